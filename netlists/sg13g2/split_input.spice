@@ -1,0 +1,31 @@
+* Contention-reduced split-input level shifter + tapered driver, IHP SG13G2 (130 nm BiCMOS, open PDK)
+* Rendered from templates/blocks/split_input.spice.j2 with netlists/sg13g2/split_input.yaml
+* (first cut from hand analysis (reports/milestone1.md)). Pins: IN OUT VDDL VDDH VSS. Every device is a kit transistor.
+
+.subckt split_input IN OUT VDDL VDDH VSS
+* LV input inverter: INB = not IN, on VDDL
+XMNI INB IN VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1
+XMPI INB IN VDDL VDDL sg13_lv_pmos w=0.6u l=0.13u ng=1
+
+* HV pull-downs: IN pulls QB, INB pulls Q (Q follows IN)
+XMN1 QB IN VSS VSS sg13_hv_nmos w=4.23u l=0.45u ng=1
+XMN2 Q INB VSS VSS sg13_hv_nmos w=4.23u l=0.45u ng=1
+* cross-coupled HV pull-ups, each in series with a PMOS gated by the same input as the
+* pull-down it fights: at IN = VDDL its source-gate drive drops to VDDH - VDDL (weakened)
+XMP1 A1 Q VDDH VDDH sg13_hv_pmos w=0.6u l=0.4u ng=1
+XMP3 QB IN A1 VDDH sg13_hv_pmos w=0.6u l=0.4u ng=1
+XMP2 A2 QB VDDH VDDH sg13_hv_pmos w=0.6u l=0.4u ng=1
+XMP4 Q INB A2 VDDH sg13_hv_pmos w=0.6u l=0.4u ng=1
+* tapered driver: 3 stages, from node QB
+XMND1 d1 QB VSS VSS sg13_hv_nmos w=1u l=0.45u ng=1
+XMPD1 d1 QB VDDH VDDH sg13_hv_pmos w=2.63u l=0.4u ng=1
+XMND2 d2 d1 VSS VSS sg13_hv_nmos w=4.13u l=0.45u ng=1
+XMPD2 d2 d1 VDDH VDDH sg13_hv_pmos w=10.84u l=0.4u ng=3
+XMND3 OUT d2 VSS VSS sg13_hv_nmos w=17.03u l=0.45u ng=4
+XMPD3 OUT d2 VDDH VDDH sg13_hv_pmos w=44.74u l=0.4u ng=9
+
+* dummy load balancing node Q against the driver's first stage
+XMNX VSS Q VSS VSS sg13_hv_nmos w=1u l=0.45u ng=1
+XMPX VDDH Q VDDH VDDH sg13_hv_pmos w=2.63u l=0.4u ng=1
+
+.ends split_input

@@ -1,0 +1,31 @@
+* Contention-reduced split-input level shifter + tapered driver, SkyWater SKY130 (130 nm, open PDK, sky130A)
+* Rendered from templates/blocks/split_input.spice.j2 with netlists/sky130/split_input.yaml
+* (first cut from hand analysis (reports/milestone1.md)). Pins: IN OUT VDDL VDDH VSS. Every device is a kit transistor.
+
+.subckt split_input IN OUT VDDL VDDH VSS
+* LV input inverter: INB = not IN, on VDDL
+XMNI INB IN VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XMPI INB IN VDDL VDDL sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 nf=1 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
+
+* HV pull-downs: IN pulls QB, INB pulls Q (Q follows IN)
+XMN1 QB IN VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=1.49 l=0.5 nf=1 ad=0.4321 as=0.4321 pd=3.56 ps=3.56
+XMN2 Q INB VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=1.49 l=0.5 nf=1 ad=0.4321 as=0.4321 pd=3.56 ps=3.56
+* cross-coupled HV pull-ups, each in series with a PMOS gated by the same input as the
+* pull-down it fights: at IN = VDDL its source-gate drive drops to VDDH - VDDL (weakened)
+XMP1 A1 Q VDDH VDDH sky130_fd_pr__pfet_g5v0d10v5 w=0.84 l=0.5 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XMP3 QB IN A1 VDDH sky130_fd_pr__pfet_g5v0d10v5 w=0.84 l=0.5 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XMP2 A2 QB VDDH VDDH sky130_fd_pr__pfet_g5v0d10v5 w=0.84 l=0.5 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XMP4 Q INB A2 VDDH sky130_fd_pr__pfet_g5v0d10v5 w=0.84 l=0.5 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+* tapered driver: 3 stages, from node QB
+XMND1 d1 QB VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMPD1 d1 QB VDDH VDDH sky130_fd_pr__pfet_g5v0d10v5 w=2.54 l=0.5 nf=1 ad=0.7366 as=0.7366 pd=5.66 ps=5.66
+XMND2 d2 d1 VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=5.21 l=0.5 nf=2 ad=1.511 as=1.511 pd=11.58 ps=11.58
+XMPD2 d2 d1 VDDH VDDH sky130_fd_pr__pfet_g5v0d10v5 w=13.24 l=0.5 nf=3 ad=3.84 as=3.84 pd=28.22 ps=28.22
+XMND3 OUT d2 VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=27.14 l=0.5 nf=6 ad=7.871 as=7.871 pd=57.76 ps=57.76
+XMPD3 OUT d2 VDDH VDDH sky130_fd_pr__pfet_g5v0d10v5 w=68.99 l=0.5 nf=14 ad=20.01 as=20.01 pd=146.1 ps=146.1
+
+* dummy load balancing node Q against the driver's first stage
+XMNX VSS Q VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMPX VDDH Q VDDH VDDH sky130_fd_pr__pfet_g5v0d10v5 w=2.54 l=0.5 nf=1 ad=0.7366 as=0.7366 pd=5.66 ps=5.66
+
+.ends split_input

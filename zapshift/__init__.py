@@ -1,0 +1,16 @@
+"""zapshift-study: level shifter + tapered gate driver, sized and signed off on SG13G2 and SKY130."""
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parents[1]
+KITS = ("sg13g2", "sky130")
+TOPOLOGIES = ("cross_coupled", "wilson", "split_input")
+
+
+class ZapError(Exception):
+    """One clear message for the user: names the file and the field (or the tool) at fault."""
+
+
+def build_dir(kit: str, topology: str | None = None) -> Path:
+    d = ROOT / "build" / kit / (topology or "_kit")
+    d.mkdir(parents=True, exist_ok=True)
+    return d

@@ -1,0 +1,151 @@
+"""Netlists: Jinja2 templates of SPICE rendered with kit devices and a sizing record."""
+from pathlib import Path
+
+import jinja2
+
+from . import ROOT, TOPOLOGIES, ZapError
+from .kit import Kit
+
+TEMPLATES = ROOT / "templates"
+
+
+def _num(x: float) -> str:
+    return f"{x:.4g}"
+
+
+def device_line(kit: Kit, name: str, role: str, d: str, g: str, s: str, b: str,
+                w: float, l: float, nf: int = 1) -> str:
+    """One kit transistor instance. w is total width in um, l in um."""
+    dev = kit.device(role)
+    sp = kit["spice"]
+    u = sp["unit"]
+    nf = int(nf)
+    if w / nf > dev["wfmax"] + 1e-9 or w / nf < dev["wmin"] - 1e-9 or l < dev["lmin"] - 1e-9:
+        raise ZapError(f"device {name} ({dev['model']}): w={w:g}/nf={nf} l={l:g} outside the kit's "
+                       f"limits in {kit.path} (devices.{role})")
+    line = f"X{name} {d} {g} {s} {b} {dev['model']} w={_num(w)}{u} l={_num(l)}{u} {sp['fingers']}={nf}"
+    if sp.get("junctions"):
+        e = sp["diff_ext"]
+        a, p = w * e, 2 * (w + nf * e)
+        line += f" ad={_num(a)} as={_num(a)} pd={_num(p)} ps={_num(p)}"
+    return line
+
+
+def env(kit: Kit, extra_dirs=()) -> jinja2.Environment:
+    e = jinja2.Environment(loader=jinja2.FileSystemLoader([str(TEMPLATES), *map(str, extra_dirs)]), undefined=jinja2.StrictUndefined,
+                           trim_blocks=True, lstrip_blocks=True, keep_trailing_newline=True)
+    e.globals.update(kit=kit, dev=lambda *a, **k: device_line(kit, *a, **k), num=_num,
+                     lib_lines=kit.lib_lines)
+    return e
+
+
+def render(kit: Kit, template: str, out: Path | None = None, extra_dirs=(), **ctx) -> str:
+    try:
+        text = env(kit, extra_dirs).get_template(template).render(**ctx)
+    except jinja2.TemplateError as e:
+        raise ZapError(f"{TEMPLATES / template}: {e}") from None
+    if out is not None:
+        out.parent.mkdir(parents=True, exist_ok=True)
+        out.write_text(text)
+    return text
+
+
+# ---------------------------------------------------------------- sizing records
+# The shifter's devices per topology and their kit roles; connectivity lives in the templates.
+SHIFTER_ROLES = {
+    "cross_coupled": {"MNI": "lv_nmos", "MPI": "lv_pmos", "MN1": "hv_nmos", "MN2": "hv_nmos",
+                      "MP1": "hv_pmos", "MP2": "hv_pmos"},
+    "split_input": {"MNI": "lv_nmos", "MPI": "lv_pmos", "MN1": "hv_nmos", "MN2": "hv_nmos",
+                    "MP1": "hv_pmos", "MP2": "hv_pmos", "MP3": "hv_pmos", "MP4": "hv_pmos"},
+    "wilson": {"MNI": "lv_nmos", "MPI": "lv_pmos", "MN1": "hv_nmos", "MN2": "hv_nmos", "MN3": "hv_nmos",
+               "MP1": "hv_pmos", "MP2": "hv_pmos", "MP3": "hv_pmos", "MP4": "hv_pmos", "MP5": "hv_pmos"},
+}
+DRIVER_ROLES = {"n": "hv_nmos", "p": "hv_pmos"}
+
+
+def record_path(kit: str, topology: str) -> Path:
+    return ROOT / "netlists" / kit / f"{topology}.yaml"
+
+
+def netlist_path(kit: str, topology: str) -> Path:
+    return ROOT / "netlists" / kit / f"{topology}.spice"
+
+
+def _check_dev(kit: Kit, path: Path, where: str, d, role: str) -> dict:
+    if not isinstance(d, dict):
+        raise ZapError(f"{path}: field '{where}' should be a mapping {{w, l, nf}}")
+    for key in ("w", "l", "nf"):
+        if not isinstance(d.get(key), (int, float)) or d[key] <= 0:
+            raise ZapError(f"{path}: field '{where}.{key}' should be a positive number, got {d.get(key)!r}")
+    dev = kit.device(role)
+    if d["l"] < dev["lmin"] - 1e-9:
+        raise ZapError(f"{path}: field '{where}.l' = {d['l']} below the kit minimum {dev['lmin']} ({role})")
+    wf = d["w"] / d["nf"]
+    if not dev["wmin"] - 1e-9 <= wf <= dev["wfmax"] + 1e-9:
+        raise ZapError(f"{path}: field '{where}': w/nf = {wf:.3g} um outside [{dev['wmin']}, {dev['wfmax']}] ({role})")
+    return {"w": float(d["w"]), "l": float(d["l"]), "nf": int(d["nf"])}
+
+
+def devices(rec: dict) -> dict[str, tuple[str, dict]]:
+    """Every transistor of the block: name -> (role, {w, l, nf})."""
+    out = {n: (SHIFTER_ROLES[rec["topology"]][n], d) for n, d in rec["shifter"].items()}
+    for k, st in enumerate(rec["driver"], 1):
+        for side, role in DRIVER_ROLES.items():
+            out[f"M{side.upper()}D{k}"] = (role, st[side])
+    if rec.get("dummy"):
+        out["MNX"] = ("hv_nmos", rec["driver"][0]["n"])
+        out["MPX"] = ("hv_pmos", rec["driver"][0]["p"])
+    return out
+
+
+def validate_record(kit: Kit, rec: dict, path: Path) -> dict:
+    from .yamlio import need
+    topo = need(rec, "topology", path, "", str)
+    if topo not in TOPOLOGIES:
+        raise ZapError(f"{path}: field 'topology' is '{topo}', expected one of {TOPOLOGIES}")
+    if need(rec, "kit", path, "", str) != kit.name:
+        raise ZapError(f"{path}: field 'kit' is '{rec['kit']}', this run is for '{kit.name}'")
+    sh = need(rec, "shifter", path, "", dict)
+    want = SHIFTER_ROLES[topo]
+    if set(sh) != set(want):
+        raise ZapError(f"{path}: field 'shifter' must list exactly {sorted(want)}, has {sorted(sh)}")
+    out = {"kit": kit.name, "topology": topo, "source": rec.get("source", "hand"),
+           "dummy": bool(rec.get("dummy", False)), "shifter": {}, "driver": []}
+    for name in want:
+        out["shifter"][name] = _check_dev(kit, path, f"shifter.{name}", sh[name], want[name])
+    stages = need(rec, "driver", path, "", list)
+    if not stages:
+        raise ZapError(f"{path}: field 'driver' needs at least one stage")
+    for k, st in enumerate(stages):
+        out["driver"].append({side: _check_dev(kit, path, f"driver[{k}].{side}", (st or {}).get(side), role)
+                              for side, role in DRIVER_ROLES.items()})
+    return out
+
+
+def load_record(kit: Kit, topology: str, path: Path | None = None) -> dict:
+    from .yamlio import load_yaml
+    path = Path(path or record_path(kit.name, topology))
+    rec = validate_record(kit, load_yaml(path), path)
+    if rec["topology"] != topology:
+        raise ZapError(f"{path}: field 'topology' is '{rec['topology']}', expected '{topology}'")
+    return rec
+
+
+def render_block(kit: Kit, rec: dict, out: Path | None = None) -> str:
+    return render(kit, f"blocks/{rec['topology']}.spice.j2", out, rec=rec)
+
+
+def write_record(kit: Kit, rec: dict, note: str = "") -> tuple[Path, Path]:
+    """Write netlists/<kit>/<topology>.yaml and the rendered .spice beside it (atomically)."""
+    import yaml
+    rec = validate_record(kit, rec, record_path(kit.name, rec["topology"]))
+    yp, sp = record_path(kit.name, rec["topology"]), netlist_path(kit.name, rec["topology"])
+    yp.parent.mkdir(parents=True, exist_ok=True)
+    head = (f"# Sizing record: {rec['topology']} on {kit.name}. Units um. Rendered netlist: {sp.name}.\n"
+            f"# {note}\n" if note else f"# Sizing record: {rec['topology']} on {kit.name}. Units um.\n")
+    text = render_block(kit, rec)
+    for p, t in ((yp, head + yaml.safe_dump(rec, sort_keys=False, default_flow_style=None)), (sp, text)):
+        tmp = p.with_suffix(".tmp")
+        tmp.write_text(t)
+        tmp.replace(p)
+    return yp, sp

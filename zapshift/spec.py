@@ -1,0 +1,144 @@
+"""The spec table (spec/spec.yaml): rows, limits beside the brief's figures, and the corner sets."""
+from dataclasses import dataclass, field
+from itertools import product
+from pathlib import Path
+
+from . import ROOT, ZapError
+from .yamlio import load_yaml, need
+
+SPEC_FILE = ROOT / "spec" / "spec.yaml"
+UNITS = {"ns", "us", "%", "nA", "pJ", "pF", "um^2", "-"}
+KINDS = {"max", "min", "fact"}
+# Every row of the brief (plus the start-up row the benches added). A spec file without one is rejected.
+REQUIRED_ROWS = ("low_side", "high_side", "load", "tpd_typ", "tpd_worst", "trf", "duty", "istatic",
+                 "energy", "toggle_lowvddl", "area_shifter", "area_driver")
+
+
+@dataclass(frozen=True)
+class Corner:
+    process: str
+    temp: float
+    supply: str
+    vddl_f: float
+    vddh_f: float
+
+    @property
+    def name(self) -> str:
+        return f"{self.process}_{self.temp:g}C_L{self.vddl_f:g}_H{self.vddh_f:g}"
+
+
+@dataclass
+class Row:
+    id: str
+    name: str
+    kind: str
+    brief: object
+    limit: object
+    unit: str
+    condition: str
+    bench: str | None = None
+    measure: str | None = None
+    mc: bool = False
+    revised: str | None = None
+    test: str | None = None
+    extra: dict = field(default_factory=dict)
+
+    def passes(self, value: float) -> bool:
+        if self.kind == "max":
+            return value <= self.limit
+        if self.kind == "min":
+            return value >= self.limit
+        return True
+
+    def margin(self, value: float) -> float:
+        """Positive = inside the limit, in the row's unit."""
+        return (self.limit - value) if self.kind == "max" else (value - self.limit)
+
+
+@dataclass
+class Spec:
+    path: Path
+    rows: list[Row]
+    supply: dict[str, tuple[float, float]]
+    sets: dict[str, dict]
+    ci: list[dict]
+
+    def row(self, rid: str) -> Row:
+        for r in self.rows:
+            if r.id == rid:
+                return r
+        raise ZapError(f"{self.path}: no row '{rid}'")
+
+    def corners(self, condition: str, ci: bool = False) -> list[Corner]:
+        """The points of a corner set; with ci=True only those also in the CI subset (typical kept)."""
+        s = self.sets[condition]
+        vl = s.get("vddl_factor")
+        pts = [Corner(p, float(t), v, vl if vl else self.supply[v][0], self.supply[v][1])
+               for p, t, v in product(s["process"], s["temperature"], s["supply"])]
+        pts = list({(c.process, c.temp, c.vddl_f, c.vddh_f): c for c in pts}.values())  # vddl_factor may merge points
+        if ci:
+            keep = {(c["process"], float(c["temperature"]), c["supply"]) for c in self.ci}
+            sel = [c for c in pts if (c.process, c.temp, c.supply) in keep]
+            pts = sel or pts[:1]
+        return pts
+
+
+def load_spec(path: Path = SPEC_FILE) -> Spec:
+    path = Path(path)
+    d = load_yaml(path)
+    cor = need(d, "corners", path, "", dict)
+    procs = need(cor, "process", path, "corners.", list)
+    temps = need(cor, "temperature", path, "corners.", list)
+    sup = need(cor, "supply", path, "corners.", dict)
+    for k, v in sup.items():
+        if not (isinstance(v, list) and len(v) == 2 and all(isinstance(x, (int, float)) and x > 0 for x in v)):
+            raise ZapError(f"{path}: field 'corners.supply.{k}' should be [vddl_factor, vddh_factor]")
+    sets = need(cor, "sets", path, "corners.", dict)
+    for name, s in sets.items():
+        for key, allowed in (("process", procs), ("temperature", temps), ("supply", list(sup))):
+            vals = need(s, key, path, f"corners.sets.{name}.", list)
+            bad = [v for v in vals if v not in allowed]
+            if bad:
+                raise ZapError(f"{path}: field 'corners.sets.{name}.{key}' has unknown value(s) {bad}")
+    ci = need(cor, "ci", path, "corners.", list)
+    for i, c in enumerate(ci):
+        for key in ("process", "temperature", "supply"):
+            need(c, key, path, f"corners.ci[{i}].")
+    rows = []
+    for i, r in enumerate(need(d, "rows", path, "", list)):
+        w = f"rows[{i}]."
+        rid = need(r, "id", path, w, str)
+        w = f"rows[{rid}]."
+        kind = need(r, "kind", path, w, str)
+        if kind not in KINDS:
+            raise ZapError(f"{path}: field '{w}kind' is '{kind}', expected one of {sorted(KINDS)}")
+        unit = need(r, "unit", path, w, str)
+        if unit not in UNITS:
+            raise ZapError(f"{path}: field '{w}unit' is '{unit}', an unknown unit (known: {sorted(UNITS)})")
+        if "brief" not in r:
+            raise ZapError(f"{path}: missing field '{w}brief' (the brief's figure stays beside every limit)")
+        brief, limit = r["brief"], need(r, "limit", path, w)
+        cond = need(r, "condition", path, w, str)
+        if cond not in sets:
+            raise ZapError(f"{path}: field '{w}condition' names unknown corner set '{cond}'")
+        if kind != "fact" and not isinstance(limit, (int, float)):
+            raise ZapError(f"{path}: field '{w}limit' should be a number, got {limit!r}")
+        if isinstance(brief, (int, float)) and brief != limit and not r.get("revised"):
+            raise ZapError(f"{path}: field '{w}limit' ({limit}) differs from the brief ({brief}) "
+                           f"without a 'revised:' reason")
+        if not isinstance(brief, (int, float)) and kind != "fact" and not r.get("test"):
+            raise ZapError(f"{path}: field '{w}test' must say how the brief's words '{brief}' are measured")
+        known = {"id", "name", "kind", "brief", "limit", "unit", "condition", "bench", "measure", "mc",
+                 "revised", "test"}
+        rows.append(Row(id=rid, name=need(r, "name", path, w, str), kind=kind, brief=brief, limit=limit,
+                        unit=unit, condition=cond, bench=r.get("bench"), measure=r.get("measure"),
+                        mc=bool(r.get("mc", False)), revised=r.get("revised"), test=r.get("test"),
+                        extra={k: v for k, v in r.items() if k not in known}))
+    ids = [r.id for r in rows]
+    dup = {i for i in ids if ids.count(i) > 1}
+    if dup:
+        raise ZapError(f"{path}: row id(s) {sorted(dup)} appear more than once")
+    missing = [i for i in REQUIRED_ROWS if i not in ids]
+    if missing:
+        raise ZapError(f"{path}: missing row(s) {missing} (every row of the brief must be present)")
+    return Spec(path, rows, {k: tuple(v) for k, v in sup.items()}, sets, ci)
