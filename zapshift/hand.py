@@ -415,3 +415,9 @@ def write_milestone(spec: Spec, results: dict, path: Path = ROOT / "reports" / "
     tmp.replace(path)
     print(f"wrote {path.relative_to(ROOT)}")
     return path
+
+
+def cli(args) -> int:
+    for k in args.kits:
+        main(k, quiet=args.quiet)
+    return 0
