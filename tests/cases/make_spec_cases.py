@@ -1,0 +1,22 @@
+"""Regenerate the faulty spec files from spec/spec.yaml, one fault each:
+    python tests/cases/make_spec_cases.py"""
+import re
+from pathlib import Path
+
+here = Path(__file__).parent
+real = (here.parent.parent / "spec" / "spec.yaml").read_text()
+
+
+def one(name: str, old: str, new: str, regex: bool = False):
+    s = re.sub(old, new, real, count=1) if regex else real.replace(old, new, 1)
+    assert s != real, name
+    (here / name).write_text(s)
+
+
+one("spec_malformed.yaml", "  - id: trf\n", "  - id: trf\n   bad: [indent\n")
+one("spec_missing_row.yaml", r"  - id: trf\n(    .*\n)+", "", regex=True)
+one("spec_bad_unit.yaml", "    brief: 3.0\n    limit: 3.0\n    unit: ns", "    brief: 3.0\n    limit: 3.0\n    unit: nanoseconds")
+one("spec_unrevised_limit.yaml", "    brief: 30.0\n    limit: 30.0", "    brief: 30.0\n    limit: 35.0")
+one("spec_bad_condition.yaml", "    condition: typical\n    bench: transient\n    measure: duty",
+    "    condition: sometimes\n    bench: transient\n    measure: duty")
+one("spec_no_brief.yaml", "    brief: 30.0\n    limit: 30.0", "    limit: 30.0")

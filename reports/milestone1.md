@@ -45,7 +45,7 @@ Tapered driver (typical, step-input edge target 0.70 ns, stage effort 4)
        3   4.13      0.503      2.08
        4   2.57      0.498      2.55
 
-Output strap (Metal1, Rs 110.0 mOhm/sq from kits/sg13g2.yaml (stackup XML not written yet))
+Output strap (Metal1, Rs 110.0 mOhm/sq from stackup/sg13g2.xml)
   peak current C dV/dt                 5.28 mA  (average at 50 MHz 0.33 mA)
   width for J limit / IR drop          5.28 / 0.18 um
   strap width                          5.28 um (20 um long, 0.417 Ohm)
@@ -83,7 +83,7 @@ Tapered driver (typical, step-input edge target 0.70 ns, stage effort 4)
        3   5.21      0.578      2.54
        4   3.01      0.556      3.06
 
-Output strap (met1, Rs 125.0 mOhm/sq from kits/sky130.yaml (stackup XML not written yet))
+Output strap (met1, Rs 125.0 mOhm/sq from stackup/sky130.xml)
   peak current C dV/dt                 5.28 mA  (average at 50 MHz 0.33 mA)
   width for J limit / IR drop          5.28 / 0.20 um
   strap width                          5.28 um (20 um long, 0.473 Ohm)
