@@ -11,7 +11,7 @@ ARGS   := $(if $(KIT),--kit $(KIT)) $(if $(TOPOLOGY),--topology $(TOPOLOGY))
 export PDK_ROOT ?= /opt/pdk
 export OMP_NUM_THREADS := 1
 
-.PHONY: study test mc hand stackup sim bench-sim clean
+.PHONY: study test mc hand stackup sim bench-sim layout drc lvs clean
 
 $(VENV)/.installed: pyproject.toml
 	$(PYTHON) -m venv $(VENV)
@@ -36,6 +36,12 @@ stackup: $(VENV)/.installed
 
 sim: $(VENV)/.installed
 	$(PY) -m zapshift sim $(ARGS)
+
+bench-sim: $(VENV)/.installed
+	$(PY) -m zapshift sim --benchmark --kit $(or $(KIT),sg13g2) --topology $(or $(TOPOLOGY),cross_coupled)
+
+layout drc lvs: $(VENV)/.installed
+	$(PY) -m zapshift $@ $(ARGS)
 
 clean:
 	rm -rf build

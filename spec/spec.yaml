@@ -30,6 +30,7 @@ corners:
     - {process: ss, temperature: 125, supply: low}
     - {process: ff, temperature: -40, supply: high}
     - {process: sf, temperature: -40, supply: skew}    # slow NMOS, fast PMOS, cold: worst contention
+    - {process: ff, temperature: 27,  supply: high}    # worst leakage at 27 C
 
 rows:
   - id: low_side
@@ -118,9 +119,10 @@ rows:
     limit: 90.0
     unit: "%"
     condition: low_vddl
-    bench: lowvdd
+    bench: transient
     measure: swing
     mc: true
+    mc_at: {process: sf, temperature: -40, supply: skew}   # mismatch on top of the worst contention corner
   - id: startup
     name: Supply sequencing (either order) settles to the correct level within 1 us
     kind: max

@@ -37,6 +37,14 @@ class Result:
         return self.values[key]
 
 
+def cores() -> int:
+    """Cores this process may use (CI may pin it to fewer than the machine has)."""
+    try:
+        return len(os.sched_getaffinity(0))
+    except AttributeError:
+        return os.cpu_count() or 1
+
+
 def prepare_dir(kit: Kit, d: Path) -> Path:
     """A run folder with the kit's .spiceinit beside the decks, single-threaded for parallel runs."""
     d.mkdir(parents=True, exist_ok=True)
@@ -89,7 +97,7 @@ def run(kit: Kit, decks: list[Path], expect=(), jobs: int | None = None, timeout
     if shutil.which("ngspice") is None:
         raise ZapError("ngspice is not on PATH (needed for every simulation step)")
     os.environ.update(kit.env())
-    jobs = jobs or os.cpu_count() or 1
+    jobs = jobs or cores()
     results: dict[Path, Result] = {}
     with Progress(TextColumn(f"[bold]{label}"), BarColumn(), MofNCompleteColumn(), TimeElapsedColumn(),
                   transient=True, disable=quiet) as bar:

@@ -83,6 +83,16 @@ class Spec:
         return pts
 
 
+    def mc_corner(self, row: Row) -> Corner:
+        """Where a row's Monte Carlo runs: its 'mc_at' point (with its condition's supply rule), else typical."""
+        at = row.extra.get("mc_at")
+        if not at:
+            return self.corners("typical")[0]
+        vl = self.sets[row.condition].get("vddl_factor")
+        v = at["supply"]
+        return Corner(at["process"], float(at["temperature"]), v, vl if vl else self.supply[v][0], self.supply[v][1])
+
+
 def load_spec(path: Path = SPEC_FILE) -> Spec:
     path = Path(path)
     d = load_yaml(path)
@@ -128,6 +138,11 @@ def load_spec(path: Path = SPEC_FILE) -> Spec:
                            f"without a 'revised:' reason")
         if not isinstance(brief, (int, float)) and kind != "fact" and not r.get("test"):
             raise ZapError(f"{path}: field '{w}test' must say how the brief's words '{brief}' are measured")
+        at = r.get("mc_at")
+        if at is not None:
+            for key, allowed in (("process", procs), ("temperature", temps), ("supply", list(sup))):
+                if not isinstance(at, dict) or at.get(key) not in allowed:
+                    raise ZapError(f"{path}: field '{w}mc_at.{key}' missing or unknown")
         known = {"id", "name", "kind", "brief", "limit", "unit", "condition", "bench", "measure", "mc",
                  "revised", "test"}
         rows.append(Row(id=rid, name=need(r, "name", path, w, str), kind=kind, brief=brief, limit=limit,

@@ -1,0 +1,240 @@
+"""SKY130 layout backend: Magic draws, Magic + KLayout check DRC, netgen checks LVS.
+
+build: the floorplan (sky130_plan.py) becomes a Magic Tcl script (templates/magic/sky130_draw.tcl.j2)
+       over Magic-generated device cells; Magic writes .mag files and the GDS; the driver output
+       terminal markers (GDS 201+) are added with klayout.db; areas are the cells' bounding boxes.
+drc:   Magic drc(full) on the flattened block (errors per rule from `drc listall why`), the kit's
+       KLayout deck (sky130A_mr.drc: feol, beol, offgrid) on the GDS, and the project guard-ring rule.
+lvs:   Magic extraction of the flattened block against a netlist written from the same record,
+       compared by netgen with the kit's setup.
+"""
+import re
+import shutil
+import subprocess
+import time
+import xml.etree.ElementTree as ET
+from pathlib import Path
+
+from .. import ZapError
+from ..kit import Kit
+from ..netlist import render, render_block
+from . import Built, Check
+from .sky130_devices import IU, cache_dir, run_magic
+from .sky130_guard import guard_ring_check
+from .sky130_plan import plan, tcl_cells
+
+PARAMS = ("row_gap_n", "row_gap_p", "island_space", "island_gap", "cell_gap", "rail_width",
+          "shared_tap", "fault_island_gap", "fault_width_scale")
+FAULTS = (None, "short_out", "well_spacing", "wrong_width")
+
+
+def params(kit: Kit) -> dict:
+    lay = kit.data.get("layout", {})
+    for k in PARAMS:
+        if not isinstance(lay.get(k), (int, float)):
+            raise ZapError(f"{kit.path}: field 'layout.{k}' should be a number")
+    return {k: float(lay[k]) for k in PARAMS}
+
+
+
+# ------------------------------------------------------------------------------------------ build
+def build(kit: Kit, rec: dict, outdir: Path, fault: str | None = None) -> Built:
+    if fault not in FAULTS:
+        raise ZapError(f"layout: unknown fault '{fault}' (known: {', '.join(map(str, FAULTS[1:]))})")
+    kit.require_tools(["magic"])
+    outdir.mkdir(parents=True, exist_ok=True)
+    topo = rec["topology"]
+    gds = outdir / f"{topo}.gds"
+    gds.unlink(missing_ok=True)
+    for old in outdir.glob("*.mag"):        # Magic would load and add to a stale cell
+        old.unlink()
+    p = plan(kit, rec, params(kit), fault)
+    cells = [p["shifter"], p["driver"], p["block"]]
+    script = outdir / "draw.tcl"
+    render(kit, "magic/sky130_draw.tcl.j2", script, topology=topo, cells=tcl_cells(cells),
+           top=topo, outdir=str(outdir), devdir=str(cache_dir()))
+    raw = outdir / f"{topo}.magic.gds"
+    raw.unlink(missing_ok=True)
+    text = run_magic(kit, script, outdir, outdir / "draw.log")
+    # Magic writes the GDS as <top>.gds; keep that as the raw file until the markers are in
+    if f"ZAPGDS {topo}" not in text or not gds.exists():
+        raise ZapError(f"magic: {script} did not write {gds} (see {outdir / 'draw.log'})")
+    gds.replace(raw)
+    areas = _finish_gds(kit, raw, gds, topo, p)
+    return Built(kit.name, topo, gds, topo, areas, outdir,
+                 extra={"fault": fault, "cells": {k: c.name for k, c in p.items() if k != "dx"}})
+
+
+def _finish_gds(kit: Kit, raw: Path, gds: Path, topo: str, p: dict) -> dict:
+    """Terminal markers of the driver output stage on GDS 201+, then the drawn areas."""
+    import klayout.db as kdb
+    ly = kdb.Layout()
+    ly.read(str(raw))
+    top = ly.cell(topo)
+    if top is None:
+        raise ZapError(f"{raw}: no top cell '{topo}'")
+    dbu = ly.dbu
+    scale = IU / dbu
+    for term, (layer, dt) in kit["markers"].items():
+        if term not in p["block"].marks:
+            raise ZapError(f"{kit.path}: markers.{term} names no driver output terminal")
+        r = p["block"].marks[term]
+        li = ly.layer(layer, dt)
+        top.shapes(li).insert(kdb.Box(*(int(round(v * scale)) for v in r)))
+    areas = {}
+    for key, c in (("shifter", p["shifter"]), ("driver", p["driver"]), ("block", p["block"])):
+        cell = ly.cell(c.name)
+        if cell is None:
+            raise ZapError(f"{raw}: no cell '{c.name}'")
+        b = cell.dbbox()
+        areas[key] = round(b.width() * b.height(), 2)
+    tmp = gds.with_suffix(".tmp.gds")
+    ly.write(str(tmp))
+    tmp.replace(gds)
+    raw.unlink()
+    return areas
+
+
+# -------------------------------------------------------------------------------------------- DRC
+DRC_TCL = """units internal
+drc off
+addpath {devdir}
+path search +{outdir}
+load {top}
+flatten {top}_flat
+load {top}_flat
+select top cell
+drc style drc(full)
+drc on
+drc check
+drc catchup
+set res [drc listall why]
+foreach {{why boxes}} $res {{ puts "ZAPDRC [llength $boxes] $why" }}
+puts "ZAPDRCDONE"
+quit -noprompt
+"""
+
+
+def magic_drc(kit: Kit, built: Built) -> Check:
+    t0 = time.monotonic()
+    d = built.outdir
+    script = d / "drc.tcl"
+    script.write_text(DRC_TCL.format(devdir=cache_dir(), outdir=d, top=built.cell))
+    out = run_magic(kit, script, d, d / "magic_drc.log")
+    if "ZAPDRCDONE" not in out:
+        raise ZapError(f"magic: DRC did not finish (see {d / 'magic_drc.log'})")
+    counts = {}
+    for m in re.finditer(r"^ZAPDRC (\d+) (.*)$", out, re.M):
+        counts[m.group(2).strip()] = counts.get(m.group(2).strip(), 0) + int(m.group(1))
+    return Check("Magic drc(full), flattened block", not counts, counts, d / "magic_drc.log",
+                 time.monotonic() - t0, f"{sum(counts.values())} errors from 'drc listall why'")
+
+
+def klayout_drc(kit: Kit, built: Built) -> Check:
+    kit.require_tools(["klayout"])
+    t0 = time.monotonic()
+    d = built.outdir
+    rep = d / "klayout_drc.lyrdb"
+    rep.unlink(missing_ok=True)
+    cmd = ["klayout", "-b", "-r", str(kit.tool_path("klayout_drc")), "-rd", f"input={built.gds}",
+           "-rd", f"top_cell={built.cell}", "-rd", f"report={rep}", "-rd", "feol=1", "-rd", "beol=1",
+           "-rd", "offgrid=1", "-rd", "thr=2"]
+    p = subprocess.run(cmd, cwd=d, env=kit.env(), capture_output=True, text=True, timeout=600,
+                       stdin=subprocess.DEVNULL)
+    (d / "klayout_drc.log").write_text(p.stdout + p.stderr)
+    if p.returncode != 0 or not rep.exists():
+        raise ZapError(f"klayout: sky130A_mr.drc failed on {built.gds} (see {d / 'klayout_drc.log'})")
+    counts = {}
+    root = ET.parse(rep).getroot()
+    for item in root.iter("item"):
+        cat = item.findtext("category", "").strip("'")
+        counts[cat] = counts.get(cat, 0) + 1
+    return Check("KLayout sky130A_mr.drc (feol, beol, offgrid; no density)", not counts, counts, rep,
+                 time.monotonic() - t0, f"{sum(counts.values())} items in {rep.name}")
+
+
+def drc(kit: Kit, built: Built) -> list[Check]:
+    from concurrent.futures import ThreadPoolExecutor
+    with ThreadPoolExecutor(3) as ex:
+        jobs = [ex.submit(magic_drc, kit, built), ex.submit(klayout_drc, kit, built),
+                ex.submit(guard_ring_check, kit, built)]
+        return [j.result() for j in jobs]
+
+
+# -------------------------------------------------------------------------------------------- LVS
+EXTRACT_TCL = """units internal
+drc off
+addpath {devdir}
+path search +{outdir}
+load {top}
+flatten {top}_flat
+load {top}_flat
+select top cell
+extract path {extdir}
+extract all
+ext2spice lvs
+ext2spice -p {extdir} -o {spice}
+puts "ZAPEXTDONE"
+quit -noprompt
+"""
+
+
+def schematic(kit: Kit, rec: dict) -> str:
+    """The block netlist from the record, as netgen compares it: W, L, nf (no junction terms)."""
+    text = render_block(kit, rec)
+    return re.sub(r"\s+(ad|as|pd|ps)=\S+", "", text)
+
+
+def lvs(kit: Kit, built: Built, rec: dict) -> Check:
+    kit.require_tools(["magic", "netgen"])
+    t0 = time.monotonic()
+    d = built.outdir
+    ext = d / "ext"
+    if ext.exists():
+        shutil.rmtree(ext)
+    ext.mkdir()
+    lay = d / f"{built.cell}_layout.spice"
+    lay.unlink(missing_ok=True)
+    script = d / "extract.tcl"
+    script.write_text(EXTRACT_TCL.format(devdir=cache_dir(), outdir=d, top=built.cell, extdir=ext,
+                                         spice=lay))
+    out = run_magic(kit, script, d, d / "extract.log")
+    if "ZAPEXTDONE" not in out or not lay.exists():
+        raise ZapError(f"magic: extraction did not write {lay} (see {d / 'extract.log'})")
+    sch = d / f"{built.cell}_schematic.spice"
+    sch.write_text(schematic(kit, rec))
+    rep = d / "netgen_lvs.txt"
+    rep.unlink(missing_ok=True)
+    cmd = ["netgen", "-batch", "lvs", f"{lay} {built.cell}_flat", f"{sch} {built.cell}",
+           str(kit.tool_path("netgen_setup")), str(rep)]
+    p = subprocess.run(cmd, cwd=d, env=kit.env(), capture_output=True, text=True, timeout=600,
+                       stdin=subprocess.DEVNULL)
+    (d / "netgen.log").write_text(p.stdout + p.stderr)
+    if not rep.exists():
+        raise ZapError(f"netgen: no report {rep} (see {d / 'netgen.log'})")
+    return read_netgen(rep, time.monotonic() - t0)
+
+
+def read_netgen(rep: Path, seconds: float) -> Check:
+    """Pass = the top level's final result is a unique match and no property errors were found."""
+    text = rep.read_text()
+    finals = re.findall(r"^Final result:\s*(.*)$", text, re.M)
+    uniquely = bool(finals) and "Circuits match uniquely." in finals[-1]
+    props = re.findall(r"^\s*(\S+)\s+circuit1:\s*(\S+)\s+circuit2:\s*(\S+)", text, re.M)
+    prop = "Property errors were found" in text
+    counts = {}
+    if not uniquely:
+        counts["no unique match"] = 1
+        for what in ("devices", "nets"):
+            m = re.search(rf"Number of {what}:\s*(\d+)[^|\n]*\|\s*Number of {what}:\s*(\d+)", text)
+            if m and m.group(1) != m.group(2):
+                counts[f"{what}: layout {m.group(1)}, schematic {m.group(2)}"] = 1
+    if prop:
+        for name, a, b in props or [("?", "?", "?")]:
+            key = f"property {name} (layout {a} vs record {b})"
+            counts[key] = counts.get(key, 0) + 1
+    clean = uniquely and not prop
+    detail = (finals[-1].strip() if finals else "no final result") + \
+             ("; Property errors were found." if prop else "; no property errors")
+    return Check("netgen (sky130A_setup.tcl), flattened block vs record netlist", clean, counts, rep,
+                 seconds, detail)

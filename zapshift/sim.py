@@ -1,0 +1,332 @@
+"""Benches over corners and Monte Carlo, held against spec/spec.yaml.
+
+Each spec row names a bench (templates/benches/<bench>.cir.j2), a measure and a corner set; the
+runner renders one deck per (bench, corner, Monte Carlo chunk), runs them in parallel through
+spicelib, reduces every run to the rows' figures and prints row, corner, measured, limit, brief,
+margin, PASS/FAIL. A deck that fails counts as a failure of every row it serves.
+"""
+import json
+import math
+import time
+from dataclasses import dataclass, field
+from pathlib import Path
+
+import numpy as np
+
+from . import ROOT, ZapError, build_dir
+from .kit import Kit, load_kit
+from .netlist import load_record, render, render_block
+from .ngspice import prepare_dir, run
+from .spec import Corner, Row, Spec, load_spec
+
+MC_CHUNK = 10             # Monte Carlo samples per ngspice process (the split never depends on core count)
+MC_SEED = 1000            # base seed; chunk k uses MC_SEED + k
+PERIOD = 20e-9            # 50 MHz
+T_LAST_RAIL = 1.19e-6     # start-up bench: the later rail reaches 90 % here
+I_SUSTAINED = 100e-9      # start-up bench: more than this after settling counts as a stuck (latch-up-like) state
+
+# the figures a bench reports; a run without them has failed
+REQUIRED = {"transient": [f"v{s}{k}" for s in ("hi", "lo") for k in range(3)],
+            "static": ["ih_lo", "il_lo", "vout_lo", "ih_hi", "il_hi", "vout_hi"],
+            "startup": ["vend", "iend"]}
+TRANSIENT_FIGURES = ["tpd_lh", "tpd_hl", "tr", "tf", "thi_in", "thi_out", "energy"] + REQUIRED["transient"]
+
+
+@dataclass
+class Job:
+    bench: str
+    corner: Corner
+    name: str
+    ctx: dict = field(default_factory=dict)
+    mc: dict | None = None                     # {'seed', 'n', 'first'}
+
+
+@dataclass
+class RowResult:
+    row: Row
+    values: dict = field(default_factory=dict)   # point -> figure (None = not measured)
+    mc: dict | None = None
+
+    def worst(self) -> tuple[str | None, float | None]:
+        if not self.values:
+            return None, None
+        if any(v is None for v in self.values.values()):
+            k = next(k for k, v in self.values.items() if v is None)
+            return k, None
+        pick = max if self.row.kind == "max" else min
+        k = pick(self.values, key=self.values.get)
+        return k, self.values[k]
+
+    @property
+    def ok(self) -> bool:
+        _, v = self.worst()
+        good = v is not None and self.row.passes(v)
+        if self.mc is not None:
+            good = good and self.mc["yield"] == 1.0
+        return good
+
+
+# ---------------------------------------------------------------- figures from runs
+def figure(row: Row, bench: str, v: dict, vddh: float, sfx: str = "") -> float | None:
+    """One row's figure from one run's echoed values (sfx selects a Monte Carlo sample)."""
+    g = lambda k: v.get(k + sfx)  # noqa: E731
+    m = row.measure
+    try:
+        if bench == "transient":
+            if m == "tpd":
+                return max(g("tpd_lh"), g("tpd_hl")) * 1e9
+            if m == "trf":
+                return max(g("tr"), g("tf")) * 1e9
+            if m == "duty":
+                return abs(g("thi_out") - g("thi_in")) / PERIOD * 100
+            if m == "energy":
+                return g("energy") * 1e12
+            if m == "swing":
+                return 100 * min([g(f"vhi{k}") / vddh for k in range(3)] + [1 - g(f"vlo{k}") / vddh for k in range(3)])
+        if bench == "static":
+            if g("vout_lo") > 0.1 * vddh or g("vout_hi") < 0.9 * vddh:
+                return math.inf                          # wrong state: not a valid static point
+            return max(abs(g("ih_lo")) + abs(g("il_lo")), abs(g("ih_hi")) + abs(g("il_hi"))) * 1e9
+        if bench == "startup":
+            target = vddh if v["_state"] == "hi" else 0.0
+            if abs(g("vend") - target) > 0.1 * vddh or abs(g("iend")) > I_SUSTAINED:
+                return math.inf
+            t = g("tlast")
+            return 0.0 if t is None else max(0.0, t - T_LAST_RAIL) * 1e6
+    except TypeError:                                    # a measure the run could not make
+        return None
+    raise ZapError(f"spec/spec.yaml: row '{row.id}' asks bench '{bench}' for unknown measure '{m}'")
+
+
+# ---------------------------------------------------------------- planning
+def plan(spec: Spec, ci: bool, mc_runs: int, rows: list[str] | None = None) -> tuple[list[Job], dict]:
+    """Jobs to run, and for each row the (job name, sample suffix) that feed it."""
+    jobs: dict[str, Job] = {}
+    feeds: dict[str, list] = {}
+
+    def add(bench, corner, extra="", ctx=None, mc=None) -> str:
+        name = f"{bench}_{corner.name}{extra}".replace(".", "p").replace("-", "m")
+        jobs.setdefault(name, Job(bench, corner, name, ctx or {}, mc))
+        return name
+
+    for r in spec.rows:
+        if not r.bench or (rows and r.id not in rows):
+            continue
+        feeds[r.id] = []
+        for c in spec.corners(r.condition, ci=ci):
+            if r.bench == "startup":
+                for first in ("vddl", "vddh"):
+                    for state in ("lo", "hi"):
+                        n = add("startup", c, f"_{first}_first_{state}", {"first": first, "state": state})
+                        feeds[r.id].append((n, ""))
+            else:
+                feeds[r.id].append((add(r.bench, c), ""))
+        if r.mc and mc_runs:
+            c = spec.mc_corner(r)
+            for k in range(math.ceil(mc_runs / MC_CHUNK)):
+                n_k = min(MC_CHUNK, mc_runs - k * MC_CHUNK)
+                name = add(r.bench, c, f"_mc{k}", mc={"seed": MC_SEED + k, "n": n_k, "first": k * MC_CHUNK})
+                feeds[r.id] += [(name, f"#{i}") for i in range(n_k)]
+    return list(jobs.values()), feeds
+
+
+# ---------------------------------------------------------------- running
+@dataclass
+class SimResult:
+    kit: str
+    topology: str
+    rows: list[RowResult]
+    failures: list[dict]
+    seconds: float
+    runs: int
+
+    @property
+    def ok(self) -> bool:
+        return all(r.ok for r in self.rows) and not self.failures
+
+
+def simulate(kit: Kit, topology: str, rec: dict | None = None, ci: bool = True, mc_runs: int = 40,
+             rows: list[str] | None = None, jobs: int | None = None, outdir: Path | None = None,
+             quiet: bool = False, spec: Spec | None = None, waves: bool = True) -> SimResult:
+    spec = spec or load_spec()
+    rec = rec or load_record(kit, topology)
+    outdir = outdir or build_dir(kit.name, topology) / "sim"
+    d = prepare_dir(kit, outdir)
+    block = d / "block.spice"
+    render_block(kit, rec, block)
+    todo, feeds = plan(spec, ci, mc_runs, rows)
+    cload = f"{spec.row('load').limit:g}p"
+    decks = []
+    for j in todo:
+        vddl, vddh = kit.vddl * j.corner.vddl_f, kit.vddh * j.corner.vddh_f
+        deck = d / f"{j.name}.cir"
+        render(kit, f"benches/{j.bench}.cir.j2", deck, topology=topology, block=block, cload=cload,
+               corner=j.corner, vddl=vddl, vddh=vddh, mc=j.mc, name=j.name, figures=TRANSIENT_FIGURES,
+               waves=waves and j.name == f"transient_{spec.corners('typical')[0].name}".replace(".", "p"),
+               **j.ctx)
+        decks.append(deck)
+    t0 = time.monotonic()
+    results = run(kit, decks, jobs=jobs, label=f"sim {kit.name}/{topology}", quiet=quiet)
+    secs = time.monotonic() - t0
+    by_name = {}
+    failures = []
+    for j, r in zip(todo, results):
+        need = REQUIRED[j.bench]
+        if j.mc:
+            need = [f"{k}#{i}" for i in range(j.mc["n"]) for k in need]
+        missing = [k for k in need if k not in r.values]
+        if not r.ok or missing:
+            failures.append({"deck": str(r.deck), "log": str(r.log),
+                             "error": r.error or f"figures not measured: {', '.join(missing[:4])}"})
+        by_name[j.name] = (j, {**r.values, "_state": j.ctx.get("state")} if (r.ok and not missing) else None)
+    out = []
+    for rid, fl in feeds.items():
+        row = spec.row(rid)
+        rr = RowResult(row)
+        mc_vals = []
+        for name, sfx in fl:
+            j, vals = by_name[name]
+            vddh = kit.vddh * j.corner.vddh_f
+            val = None if vals is None else figure(row, j.bench, vals, vddh, sfx)
+            if j.mc:
+                mc_vals.append(val)
+            else:
+                label = j.corner.name + (f" {j.ctx['first']} first, IN {j.ctx['state']}" if j.ctx else "")
+                rr.values[label] = val
+        if mc_vals:
+            rr.mc = mc_stats(row, mc_vals, spec.mc_corner(row))
+        out.append(rr)
+    return SimResult(kit.name, topology, out, failures, secs, len(decks))
+
+
+def mc_stats(row: Row, vals: list, corner: Corner) -> dict:
+    good = [v for v in vals if v is not None and math.isfinite(v)]
+    n = len(vals)
+    passing = sum(1 for v in vals if v is not None and row.passes(v))
+    pick = max if row.kind == "max" else min
+    return {"n": n, "corner": corner.name, "mean": float(np.mean(good)) if good else None,
+            "sigma": float(np.std(good, ddof=1)) if len(good) > 1 else None,
+            "worst": pick(good) if len(good) == n else None, "yield": passing / n if n else 0.0}
+
+
+# ---------------------------------------------------------------- reporting
+def _f(v, nd=3) -> str:
+    if v is None:
+        return "n/a"
+    if isinstance(v, str):
+        return v
+    if isinstance(v, float) and not math.isfinite(v):
+        return "stuck"
+    return f"{v:.{nd}g}"
+
+
+def table(res: SimResult) -> str:
+    hdr = f"{'row':15s} {'condition / worst point':34s} {'measured':>9s} {'limit':>8s} {'brief':>8s} {'margin':>8s}  verdict"
+    lines = [f"Spec check  {res.kit} / {res.topology}   ({res.runs} ngspice runs, {res.seconds:.0f} s)", hdr,
+             "-" * len(hdr)]
+    for rr in res.rows:
+        r = rr.row
+        where, v = rr.worst()
+        brief = r.brief if isinstance(r.brief, (int, float)) else "(text)"
+        margin = None if v is None or not math.isfinite(v) else r.margin(v)
+        lines.append(f"{r.id:15s} {r.condition + ': ' + str(where):34.34s} {_f(v):>9s} {_f(r.limit):>8s} "
+                     f"{_f(brief):>8s} {_f(margin):>8s}  {'PASS' if rr.ok else 'FAIL'}  {r.unit}")
+        if rr.mc:
+            m = rr.mc
+            lines.append(f"{'':15s} {'MC ' + str(m['n']) + ' @ ' + m['corner']:34.34s} mean {_f(m['mean'])} "
+                         f"sigma {_f(m['sigma'])} worst {_f(m['worst'])} yield {100 * m['yield']:.1f} %")
+    for f in res.failures:
+        lines.append(f"FAILED RUN: {f['error']}\n    deck: {f['deck']}\n    log:  {f['log']}")
+    lines.append(f"verdict: {'PASS' if res.ok else 'FAIL'}")
+    return "\n".join(lines)
+
+
+def to_json(res: SimResult) -> dict:
+    rows = []
+    for rr in res.rows:
+        where, v = rr.worst()
+        r = rr.row
+        rows.append({"id": r.id, "condition": r.condition, "worst_point": where, "measured": v,
+                     "limit": r.limit, "brief": r.brief, "unit": r.unit, "pass": rr.ok,
+                     "values": rr.values, "mc": rr.mc})
+    return {"kit": res.kit, "topology": res.topology, "pass": res.ok, "runs": res.runs,
+            "seconds": res.seconds, "rows": rows, "failures": res.failures}
+
+
+def write_json(res: SimResult, path: Path) -> Path:
+    tmp = path.with_suffix(".tmp")
+    tmp.write_text(json.dumps(to_json(res), indent=1, default=lambda x: None))
+    tmp.replace(path)
+    return path
+
+
+def plot_waves(kit: Kit, res: SimResult, simdir: Path, out: Path) -> Path | None:
+    files = sorted(simdir.glob("transient_*_waves.txt"))
+    if not files:
+        return None
+    import matplotlib
+    matplotlib.use("Agg")
+    import matplotlib.pyplot as plt
+    a = np.loadtxt(files[0])
+    t, vin, vout = a[:, 0] * 1e9, a[:, 1], a[:, 3]
+    fig, ax = plt.subplots(figsize=(7, 3.2))
+    ax.plot(t, vin, label="IN (VDDL domain)")
+    ax.plot(t, vout, label="OUT (2 pF)")
+    ax.set_xlabel("time (ns)")
+    ax.set_ylabel("V")
+    ax.set_title(f"{res.topology} on {kit.name}, typical, 50 MHz")
+    ax.grid(alpha=0.3)
+    ax.legend(loc="right")
+    fig.tight_layout()
+    out.parent.mkdir(parents=True, exist_ok=True)
+    fig.savefig(out, dpi=90)
+    plt.close(fig)
+    return out
+
+
+def benchmark(kit: Kit, topology: str, mc_runs: int = 40) -> str:
+    """Wall time of the CI bench set on one block, serial (one ngspice at a time) against parallel
+    (one per core), in one run. Returns the table written to reports/bench_sim.md."""
+    from .ngspice import cores
+    n = cores()
+    times = {}
+    for label, jobs in (("serial", 1), ("parallel", n)):
+        res = simulate(kit, topology, mc_runs=mc_runs, jobs=jobs, outdir=build_dir(kit.name, topology) / f"bench_{label}")
+        if res.failures:
+            raise ZapError(f"bench-sim: {label} run had failed simulations: {res.failures[0]}")
+        times[label] = (jobs, res.seconds, res.runs)
+    s, p = times["serial"][1], times["parallel"][1]
+    lines = ["# Simulation benchmark: CI bench set, serial vs parallel", "",
+             f"Block {topology} on {kit.name}: the CI corner set plus {mc_runs}-run Monte Carlo, "
+             f"{times['serial'][2]} ngspice processes ({MC_CHUNK} Monte Carlo samples per process). "
+             f"Machine: {n} cores usable. Written by `make bench-sim`.", "",
+             "| mode | parallel ngspice | wall time (s) |", "|---|---|---|",
+             f"| serial | 1 | {s:.1f} |", f"| parallel | {n} | {p:.1f} |", "",
+             f"Speed-up: **{s / p:.2f}x** on {n} cores.", ""]
+    return "\n".join(lines)
+
+
+def cli(args) -> int:
+    if getattr(args, "benchmark", False):
+        kit = load_kit(args.kits[0])
+        text = benchmark(kit, args.topologies[0])
+        print(text)
+        (ROOT / "reports" / "bench_sim.md").write_text(text)
+        return 0
+    ci = args.corners == "ci"
+    mc = 40 if args.mc is None else args.mc
+    bad = 0
+    for k in args.kits:
+        kit = load_kit(k)
+        for t in args.topologies:
+            res = simulate(kit, t, ci=ci, mc_runs=mc, jobs=args.jobs, quiet=args.quiet)
+            text = table(res)
+            print(text + "\n")
+            bdir = build_dir(k, t)
+            write_json(res, bdir / "sim.json")
+            rdir = ROOT / "reports" / k / t
+            rdir.mkdir(parents=True, exist_ok=True)
+            (rdir / "sim.txt").write_text(f"corners: {args.corners}, Monte Carlo: {mc} runs\n\n{text}\n")
+            plot_waves(kit, res, bdir / "sim", rdir / "sim.png")
+            bad += not res.ok
+    return 1 if bad else 0
