@@ -27,7 +27,8 @@ def parser() -> argparse.ArgumentParser:
     ap.add_argument("step", choices=list(STEPS))
     ap.add_argument("--kit", choices=KITS, default=None, help="default: both kits")
     ap.add_argument("--topology", choices=TOPOLOGIES, default=None, help="default: all three")
-    ap.add_argument("--corners", choices=("ci", "full"), default="ci", help="sim: corner set")
+    ap.add_argument("--corners", choices=("ci", "full"), default=None,
+                    help="corner set and bench form (sim default: ci; study default: full)")
     ap.add_argument("--mc", type=int, default=None, help="sim: Monte Carlo runs")
     ap.add_argument("--benchmark", action="store_true", help="sim: time the CI bench set serial vs parallel")
     ap.add_argument("--jobs", type=int, default=None, help="parallel simulations (default: cores)")

@@ -22,14 +22,23 @@ from .spec import Corner, Row, Spec, load_spec
 MC_CHUNK = 10             # Monte Carlo samples per ngspice process (the split never depends on core count)
 MC_SEED = 1000            # base seed; chunk k uses MC_SEED + k
 PERIOD = 20e-9            # 50 MHz
-T_LAST_RAIL = 1.19e-6     # start-up bench: the later rail reaches 90 % here
 I_SUSTAINED = 100e-9      # start-up bench: more than this after settling counts as a stuck (latch-up-like) state
 
-# the figures a bench reports; a run without them has failed
-REQUIRED = {"transient": [f"v{s}{k}" for s in ("hi", "lo") for k in range(3)],
-            "static": ["ih_lo", "il_lo", "vout_lo", "ih_hi", "il_hi", "vout_hi"],
-            "startup": ["vend", "iend"]}
-TRANSIENT_FIGURES = ["tpd_lh", "tpd_hl", "tr", "tf", "thi_in", "thi_out", "energy"] + REQUIRED["transient"]
+# Bench forms: 'short' (CI) and 'full' (make study / --corners full)
+FORMS = {
+    "short": {"periods": 3, "ramps": [100e-9], "toggled": False},
+    "full": {"periods": 8, "ramps": [100e-9, 10e-6], "toggled": True},
+}
+PER_CYCLE = ["tpd_lh", "tpd_hl", "tr", "tf", "thi_in", "thi_out"]   # transient, measured on cycles 2..
+
+
+def required(bench: str, form: dict) -> list[str]:
+    """The figures a run must report; a run without them has failed."""
+    if bench == "transient":
+        return [f"v{s}_c{k}" for s in ("hi", "lo") for k in range(1, form["periods"] + 1)]
+    if bench == "static":
+        return [f"{q}_{s}" for s in ("lo", "hi") for q in ("ih", "il", "vout")]
+    return ["vend", "iend"]
 
 
 @dataclass
@@ -73,26 +82,34 @@ def figure(row: Row, bench: str, v: dict, vddh: float, sfx: str = "") -> float |
     m = row.measure
     try:
         if bench == "transient":
+            cycles = range(2, v["_periods"] + 1)
+            c = lambda f: [g(f"{f}_c{k}") for k in cycles]  # noqa: E731
             if m == "tpd":
-                return max(g("tpd_lh"), g("tpd_hl")) * 1e9
+                return max(c("tpd_lh") + c("tpd_hl")) * 1e9
             if m == "trf":
-                return max(g("tr"), g("tf")) * 1e9
+                return max(c("tr") + c("tf")) * 1e9
             if m == "duty":
-                return abs(g("thi_out") - g("thi_in")) / PERIOD * 100
+                return max(abs(o - i) for o, i in zip(c("thi_out"), c("thi_in"))) / PERIOD * 100
             if m == "energy":
                 return g("energy") * 1e12
             if m == "swing":
-                return 100 * min([g(f"vhi{k}") / vddh for k in range(3)] + [1 - g(f"vlo{k}") / vddh for k in range(3)])
+                every = range(1, v["_periods"] + 1)
+                return 100 * min([g(f"vhi_c{k}") / vddh for k in every] + [1 - g(f"vlo_c{k}") / vddh for k in every])
         if bench == "static":
             if g("vout_lo") > 0.1 * vddh or g("vout_hi") < 0.9 * vddh:
                 return math.inf                          # wrong state: not a valid static point
-            return max(abs(g("ih_lo")) + abs(g("il_lo")), abs(g("ih_hi")) + abs(g("il_hi"))) * 1e9
+            i = max(abs(g("ih_lo")) + abs(g("il_lo")), abs(g("ih_hi")) + abs(g("il_hi")))
+            if "it_hi" in v:                             # full form: the toggled states too
+                if g("vt_lo") > 0.1 * vddh or g("vt_hi") < 0.9 * vddh:
+                    return math.inf
+                i = max(i, abs(g("it_hi")), abs(g("it_lo")))
+            return i * 1e9
         if bench == "startup":
             target = vddh if v["_state"] == "hi" else 0.0
             if abs(g("vend") - target) > 0.1 * vddh or abs(g("iend")) > I_SUSTAINED:
                 return math.inf
             t = g("tlast")
-            return 0.0 if t is None else max(0.0, t - T_LAST_RAIL) * 1e6
+            return 0.0 if t is None else max(0.0, t - g("t_rails")) * 1e6
     except TypeError:                                    # a measure the run could not make
         return None
     raise ZapError(f"spec/spec.yaml: row '{row.id}' asks bench '{bench}' for unknown measure '{m}'")
@@ -115,10 +132,12 @@ def plan(spec: Spec, ci: bool, mc_runs: int, rows: list[str] | None = None) -> t
         feeds[r.id] = []
         for c in spec.corners(r.condition, ci=ci):
             if r.bench == "startup":
-                for first in ("vddl", "vddh"):
-                    for state in ("lo", "hi"):
-                        n = add("startup", c, f"_{first}_first_{state}", {"first": first, "state": state})
-                        feeds[r.id].append((n, ""))
+                for ramp in FORMS["short" if ci else "full"]["ramps"]:
+                    for first in ("vddl", "vddh"):
+                        for state in ("lo", "hi"):
+                            n = add("startup", c, f"_{first}_first_{state}_{ramp * 1e9:g}ns",
+                                    {"first": first, "state": state, "ramp": ramp})
+                            feeds[r.id].append((n, ""))
             else:
                 feeds[r.id].append((add(r.bench, c), ""))
         if r.mc and mc_runs:
@@ -155,13 +174,15 @@ def simulate(kit: Kit, topology: str, rec: dict | None = None, ci: bool = True, 
     block = d / "block.spice"
     render_block(kit, rec, block)
     todo, feeds = plan(spec, ci, mc_runs, rows)
+    form = FORMS["short" if ci else "full"]
     cload = f"{spec.row('load').limit:g}p"
     decks = []
     for j in todo:
         vddl, vddh = kit.vddl * j.corner.vddl_f, kit.vddh * j.corner.vddh_f
         deck = d / f"{j.name}.cir"
         render(kit, f"benches/{j.bench}.cir.j2", deck, topology=topology, block=block, cload=cload,
-               corner=j.corner, vddl=vddl, vddh=vddh, mc=j.mc, name=j.name, figures=TRANSIENT_FIGURES,
+               corner=j.corner, vddl=vddl, vddh=vddh, mc=j.mc, name=j.name, per_cycle=PER_CYCLE,
+               form="short" if ci else "full", periods=form["periods"], toggled=form["toggled"],
                waves=waves and j.name == f"transient_{spec.corners('typical')[0].name}".replace(".", "p"),
                **j.ctx)
         decks.append(deck)
@@ -171,14 +192,14 @@ def simulate(kit: Kit, topology: str, rec: dict | None = None, ci: bool = True, 
     by_name = {}
     failures = []
     for j, r in zip(todo, results):
-        need = REQUIRED[j.bench]
+        need = required(j.bench, form)
         if j.mc:
             need = [f"{k}#{i}" for i in range(j.mc["n"]) for k in need]
         missing = [k for k in need if k not in r.values]
         if not r.ok or missing:
             failures.append({"deck": str(r.deck), "log": str(r.log),
                              "error": r.error or f"figures not measured: {', '.join(missing[:4])}"})
-        by_name[j.name] = (j, {**r.values, "_state": j.ctx.get("state")} if (r.ok and not missing) else None)
+        by_name[j.name] = (j, {**r.values, "_state": j.ctx.get("state"), "_periods": form["periods"]} if (r.ok and not missing) else None)
     out = []
     for rid, fl in feeds.items():
         row = spec.row(rid)
@@ -191,7 +212,8 @@ def simulate(kit: Kit, topology: str, rec: dict | None = None, ci: bool = True, 
             if j.mc:
                 mc_vals.append(val)
             else:
-                label = j.corner.name + (f" {j.ctx['first']} first, IN {j.ctx['state']}" if j.ctx else "")
+                label = j.corner.name + (f" {j.ctx['first']} first, IN {j.ctx['state']}, "
+                                         f"{j.ctx['ramp'] * 1e9:g} ns ramp" if j.ctx else "")
                 rr.values[label] = val
         if mc_vals:
             rr.mc = mc_stats(row, mc_vals, spec.mc_corner(row))
@@ -221,7 +243,7 @@ def _f(v, nd=3) -> str:
 
 
 def table(res: SimResult) -> str:
-    hdr = f"{'row':15s} {'condition / worst point':34s} {'measured':>9s} {'limit':>8s} {'brief':>8s} {'margin':>8s}  verdict"
+    hdr = f"{'row':15s} {'condition / worst point':52s} {'measured':>9s} {'limit':>8s} {'brief':>8s} {'margin':>8s}  verdict"
     lines = [f"Spec check  {res.kit} / {res.topology}   ({res.runs} ngspice runs, {res.seconds:.0f} s)", hdr,
              "-" * len(hdr)]
     for rr in res.rows:
@@ -229,11 +251,11 @@ def table(res: SimResult) -> str:
         where, v = rr.worst()
         brief = r.brief if isinstance(r.brief, (int, float)) else "(text)"
         margin = None if v is None or not math.isfinite(v) else r.margin(v)
-        lines.append(f"{r.id:15s} {r.condition + ': ' + str(where):34.34s} {_f(v):>9s} {_f(r.limit):>8s} "
+        lines.append(f"{r.id:15s} {r.condition + ': ' + str(where):52.52s} {_f(v):>9s} {_f(r.limit):>8s} "
                      f"{_f(brief):>8s} {_f(margin):>8s}  {'PASS' if rr.ok else 'FAIL'}  {r.unit}")
         if rr.mc:
             m = rr.mc
-            lines.append(f"{'':15s} {'MC ' + str(m['n']) + ' @ ' + m['corner']:34.34s} mean {_f(m['mean'])} "
+            lines.append(f"{'':15s} {'MC ' + str(m['n']) + ' @ ' + m['corner']:52.52s} mean {_f(m['mean'])} "
                          f"sigma {_f(m['sigma'])} worst {_f(m['worst'])} yield {100 * m['yield']:.1f} %")
     for f in res.failures:
         lines.append(f"FAILED RUN: {f['error']}\n    deck: {f['deck']}\n    log:  {f['log']}")
@@ -307,6 +329,7 @@ def benchmark(kit: Kit, topology: str, mc_runs: int = 40) -> str:
 
 
 def cli(args) -> int:
+    args.corners = args.corners or "ci"
     if getattr(args, "benchmark", False):
         kit = load_kit(args.kits[0])
         text = benchmark(kit, args.topologies[0])

@@ -1,6 +1,6 @@
 * Wilson current-mirror level shifter + tapered driver, IHP SG13G2 (130 nm BiCMOS, open PDK)
 * Rendered from templates/blocks/wilson.spice.j2 with netlists/sg13g2/wilson.yaml
-* (first cut from hand analysis (reports/milestone1.md)). Pins: IN OUT VDDL VDDH VSS. Every device is a kit transistor.
+* (first cut: hand analysis, then MN2/MP3 contention and MP2 mirror strength set by hand at the CI corners). Pins: IN OUT VDDL VDDH VSS. Every device is a kit transistor.
 
 .subckt wilson IN OUT VDDL VDDH VSS
 * LV input inverter: INB = not IN, on VDDL
@@ -9,11 +9,11 @@ XMPI INB IN VDDL VDDL sg13_lv_pmos w=0.6u l=0.13u ng=1
 
 * IN pulls the mirror input X; INB pulls the output node Z
 XMN1 X IN VSS VSS sg13_hv_nmos w=4.23u l=0.45u ng=1
-XMN2 Z INB VSS VSS sg13_hv_nmos w=4.23u l=0.45u ng=1
+XMN2 Z INB VSS VSS sg13_hv_nmos w=10u l=0.45u ng=2
 * PMOS Wilson mirror: MP1 input (gate Y), MP2 diode, MP3 output (gate X, source Y)
 XMP1 X Y VDDH VDDH sg13_hv_pmos w=0.6u l=0.4u ng=1
-XMP2 Y Y VDDH VDDH sg13_hv_pmos w=0.6u l=0.4u ng=1
-XMP3 Z X Y VDDH sg13_hv_pmos w=1.2u l=0.4u ng=1
+XMP2 Y Y VDDH VDDH sg13_hv_pmos w=2u l=0.4u ng=1
+XMP3 Z X Y VDDH sg13_hv_pmos w=0.4u l=0.4u ng=1
 * feedback: once Z is high, ZB low turns MP4 on, lifting Y to VDDH: MP1 and MP2 cut off, so no
 * static current flows through MN1 in the IN = 1 state
 XMN3 ZB Z VSS VSS sg13_hv_nmos w=0.6u l=0.45u ng=1

@@ -1,6 +1,6 @@
 * Wilson current-mirror level shifter + tapered driver, SkyWater SKY130 (130 nm, open PDK, sky130A)
 * Rendered from templates/blocks/wilson.spice.j2 with netlists/sky130/wilson.yaml
-* (first cut from hand analysis (reports/milestone1.md)). Pins: IN OUT VDDL VDDH VSS. Every device is a kit transistor.
+* (first cut: hand analysis, then MN2/MP3 contention and MP2 mirror strength set by hand at the CI corners). Pins: IN OUT VDDL VDDH VSS. Every device is a kit transistor.
 
 .subckt wilson IN OUT VDDL VDDH VSS
 * LV input inverter: INB = not IN, on VDDL
@@ -8,12 +8,12 @@ XMNI INB IN VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 nf=1 ad=0.2436 as=0.24
 XMPI INB IN VDDL VDDL sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 nf=1 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
 
 * IN pulls the mirror input X; INB pulls the output node Z
-XMN1 X IN VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=1.49 l=0.5 nf=1 ad=0.4321 as=0.4321 pd=3.56 ps=3.56
-XMN2 Z INB VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=1.49 l=0.5 nf=1 ad=0.4321 as=0.4321 pd=3.56 ps=3.56
+XMN1 X IN VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=3 l=0.5 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58
+XMN2 Z INB VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=3 l=0.5 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58
 * PMOS Wilson mirror: MP1 input (gate Y), MP2 diode, MP3 output (gate X, source Y)
 XMP1 X Y VDDH VDDH sky130_fd_pr__pfet_g5v0d10v5 w=0.84 l=0.5 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-XMP2 Y Y VDDH VDDH sky130_fd_pr__pfet_g5v0d10v5 w=0.84 l=0.5 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-XMP3 Z X Y VDDH sky130_fd_pr__pfet_g5v0d10v5 w=1.68 l=0.5 nf=1 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
+XMP2 Y Y VDDH VDDH sky130_fd_pr__pfet_g5v0d10v5 w=3 l=0.5 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58
+XMP3 Z X Y VDDH sky130_fd_pr__pfet_g5v0d10v5 w=0.6 l=0.5 nf=1 ad=0.174 as=0.174 pd=1.78 ps=1.78
 * feedback: once Z is high, ZB low turns MP4 on, lifting Y to VDDH: MP1 and MP2 cut off, so no
 * static current flows through MN1 in the IN = 1 state
 XMN3 ZB Z VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.84 l=0.5 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26

@@ -1,8 +1,10 @@
 {% from "benches/common.j2" import models, dut, samples %}
 * zapshift bench: transient at 50 MHz - delay, edges, duty, energy, swing on every edge
+* {{ form }} form: {{ periods }} input periods; figures of cycle 1 (the first edges out of the DC state)
+* serve the swing only, delay/edges/duty are measured on cycles 2..{{ periods }}, energy averaged over them.
 * block {{ topology }} on {{ kit.name }}, corner {{ corner.name }}{% if mc %}, Monte Carlo {{ mc.n }} samples, seed {{ mc.seed }}{% endif %}
 
-* Run by hand: ngspice -b {{ name }}.cir   (prints 'ZAP <figure> <value>' lines)
+* Run by hand: ngspice -b {{ name }}.cir   (prints 'ZAP <figure>_c<cycle> <value>' lines)
 {{ models(corner.process, mc is not none) }}
 .temp {{ corner.temp }}
 VL vddl 0 {{ num(vddl) }}
@@ -13,22 +15,30 @@ VIN in 0 PULSE(0 {{ num(vddl) }} 5n 100p 100p 9.9n 20n)
 .control
 {% call(sfx, reseed) samples(mc) %}
 {{ reseed }}
-tran 5p 65n
+tran 5p {{ 20 * periods + 5 }}n
 let pwr = -v(vddh)*i(VH) - v(vddl)*i(VL)
-meas tran tpd_lh trig v(in) val={{ num(vddl / 2) }} rise=2 targ v(out) val={{ num(vddh / 2) }} rise=2
-meas tran tpd_hl trig v(in) val={{ num(vddl / 2) }} fall=2 targ v(out) val={{ num(vddh / 2) }} fall=2
-meas tran tr trig v(out) val={{ num(0.1 * vddh) }} rise=2 targ v(out) val={{ num(0.9 * vddh) }} rise=2
-meas tran tf trig v(out) val={{ num(0.9 * vddh) }} fall=2 targ v(out) val={{ num(0.1 * vddh) }} fall=2
-meas tran thi_in trig v(in) val={{ num(vddl / 2) }} rise=2 targ v(in) val={{ num(vddl / 2) }} fall=2
-meas tran thi_out trig v(out) val={{ num(vddh / 2) }} rise=2 targ v(out) val={{ num(vddh / 2) }} fall=2
-meas tran energy integ pwr from=23n to=43n
-{% for k in range(3) %}
-meas tran vhi{{ k }} max v(out) from={{ 5 + 20 * k }}n to={{ 15 + 20 * k }}n
-meas tran vlo{{ k }} min v(out) from={{ 15 + 20 * k }}n to={{ 25 + 20 * k }}n
+{% for k in range(1, periods + 1) %}
+{% set t0 = 5 + 20 * (k - 1) %}
+meas tran vhi_c{{ k }} max v(out) from={{ t0 }}n to={{ t0 + 10 }}n
+meas tran vlo_c{{ k }} min v(out) from={{ t0 + 10 }}n to={{ t0 + 20 }}n
+{% if k > 1 %}
+meas tran tpd_lh_c{{ k }} trig v(in) val={{ num(vddl / 2) }} rise={{ k }} targ v(out) val={{ num(vddh / 2) }} rise={{ k }}
+meas tran tpd_hl_c{{ k }} trig v(in) val={{ num(vddl / 2) }} fall={{ k }} targ v(out) val={{ num(vddh / 2) }} fall={{ k }}
+meas tran tr_c{{ k }} trig v(out) val={{ num(0.1 * vddh) }} rise={{ k }} targ v(out) val={{ num(0.9 * vddh) }} rise={{ k }}
+meas tran tf_c{{ k }} trig v(out) val={{ num(0.9 * vddh) }} fall={{ k }} targ v(out) val={{ num(0.1 * vddh) }} fall={{ k }}
+meas tran thi_in_c{{ k }} trig v(in) val={{ num(vddl / 2) }} rise={{ k }} targ v(in) val={{ num(vddl / 2) }} fall={{ k }}
+meas tran thi_out_c{{ k }} trig v(out) val={{ num(vddh / 2) }} rise={{ k }} targ v(out) val={{ num(vddh / 2) }} fall={{ k }}
+{% endif %}
 {% endfor %}
-{% for f in figures %}
-echo "ZAP {{ f }}{{ sfx }} $&{{ f }}"
+* energy per cycle: both rails, cycles 2..{{ periods }} (each window starts 2 ns before a rising edge)
+meas tran energy integ pwr from=23n to={{ 23 + 20 * (periods - 1) }}n
+let energy = energy / {{ periods - 1 }}
+{% for k in range(1, periods + 1) %}
+{% for f in (["vhi", "vlo"] + (per_cycle if k > 1 else [])) %}
+echo "ZAP {{ f }}_c{{ k }}{{ sfx }} $&{{ f }}_c{{ k }}"
 {% endfor %}
+{% endfor %}
+echo "ZAP energy{{ sfx }} $&energy"
 {% if waves and not mc %}
 wrdata {{ name }}_waves.txt v(in) v(out)
 {% endif %}
