@@ -32,6 +32,19 @@ python -m zapshift <step> [--kit sg13g2|sky130] [--topology cross_coupled|wilson
 | step | module | what it does |
 |---|---|---|
 | hand | `zapshift/hand.py` | device data measured with ngspice -> contention ratio, taper, stage count, strap width, energy, static current; writes `reports/milestone1.md` |
+| stackup | `zapshift/stackup.py` | writes `stackup/<kit>.xml` (IHP openEMS layered schema), reads it back, and holds Rs = 1/(sigma t) against Magic's extraction of a strap drawn between markers on layers 201/202 (10 %) |
+| sim | `zapshift/sim.py` | benches (`templates/benches/`) over the spec's corner sets and mismatch Monte Carlo; prints row, corner, measured, limit, brief, margin, PASS/FAIL; `build/<kit>/<topology>/sim.json`, `reports/<kit>/<topology>/sim.txt` + waveform plot |
+| layout | `zapshift/layout/` | GDS of the block from its sizing record (SG13G2: klayout.db + SG13_dev PCells; SKY130: Magic Tcl written by Python); driver output terminals marked on layers 201+ |
+| drc | `zapshift/drc.py` | the kit's full DRC (SG13G2 KLayout deck, no density; SKY130 Magic `drc(full)` + KLayout `sky130A_mr.drc`) and the project's guard-ring rule (`rules/`); `reports/<kit>/<topology>/drc.txt` |
+| lvs | `zapshift/lvs.py` | kit LVS (SG13G2 `run_lvs.py --run_mode=deep`; SKY130 netgen) against a netlist from the same record; `reports/<kit>/<topology>/lvs.txt` |
+| study | `zapshift/study.py` | all of the above for every kit and topology; `reports/study.md` (ranking) and `reports/study.png` (area versus delay) |
+
+`sim` runs the CI corner set (typical, slow/hot/low, fast/cold/high, slow-N/fast-P/cold/skewed
+supplies, fast at 27 C) with the short bench forms and 40-run Monte Carlo by default;
+`--corners full` runs every corner of spec/spec.yaml with the full bench forms (the `study`
+default). `make mc` runs 1000 mismatch samples (`MC_RUNS=`), reproducible from fixed seeds (10
+samples per ngspice process, seed 1000 + chunk). `make bench-sim` times the CI bench set serial
+against parallel (`reports/bench_sim.md`).
 
 | where | what |
 |---|---|
@@ -41,6 +54,11 @@ python -m zapshift <step> [--kit sg13g2|sky130] [--topology cross_coupled|wilson
 | `netlists/<kit>/<topology>.yaml` / `.spice` | sizing record and the rendered, sized block (`.subckt <topology> IN OUT VDDL VDDH VSS`) |
 | `reports/` | committed short reports |
 | `build/<kit>/<topology>/` | everything generated (decks, logs, GDS, DRC/LVS databases); git-ignored |
+
+## Packages
+
+Python 3.11 with the pinned packages of `pyproject.toml` (spicelib, Optuna, numpy, scipy, Jinja2,
+PyYAML, matplotlib, klayout, rich, pytest); all are served by the package registry, none replaced.
 
 ## Simulation notes
 
