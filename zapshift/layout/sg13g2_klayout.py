@@ -1,0 +1,293 @@
+"""SG13G2 layout backend: GDS from the sizing record with klayout.db and the kit's SG13_dev PCells,
+the kit's full KLayout DRC deck (+ the project's guard-ring rule) and the kit's KLayout LVS.
+
+    build(kit, rec, outdir, fault=None) -> Built
+    drc(kit, built) -> [Check, Check]     # kit deck (main + extra rules, no density), guard-ring rule
+    lvs(kit, built, rec) -> Check         # run_lvs.py --run_mode=deep against a CDL of the same record
+"""
+from __future__ import annotations
+
+import shutil
+import subprocess
+import time
+from pathlib import Path
+
+import klayout.db as db
+
+from .. import ROOT, ZapError
+from ..kit import Kit
+from ..netlist import render_block
+from . import Built, Check
+from . import sg13g2_geom as G
+
+FAULTS = ("short_out", "well_spacing", "wrong_width")
+
+
+def _layout_cfg(kit: Kit) -> dict:
+    lay = kit.data.get("layout") or {}
+    for key in ("pcells", "pcell_lib", "rules", "guard_ring_rule", "fault_device"):
+        if key not in lay:
+            raise ZapError(f"{kit.path}: missing field 'layout.{key}'")
+    return lay
+
+
+def _layers(kit: Kit) -> dict:
+    L = {k: tuple(v) for k, v in kit["layers"].items()}
+    for term, v in kit["markers"].items():
+        L[f"mark_{term}"] = tuple(v)
+    for need in ("Activ", "GatPoly", "Cont", "Metal1", "Metal1_pin", "Metal1_text", "Via1", "Metal2",
+                 "NWell", "pSD", "ThickGateOx"):
+        if need not in L:
+            raise ZapError(f"{kit.path}: field 'layers' has no '{need}'")
+    for term in ("OUT", "VDDH", "VSS"):
+        if f"mark_{term}" not in L:
+            raise ZapError(f"{kit.path}: field 'markers' has no '{term}'")
+    return L
+
+
+# ---------------------------------------------------------------------------------------- build
+
+def build(kit: Kit, rec: dict, outdir: Path, fault: str | None = None) -> Built:
+    if fault is not None and fault not in FAULTS:
+        raise ZapError(f"unknown layout fault '{fault}' (known: {', '.join(FAULTS)})")
+    cfg = _layout_cfg(kit)
+    L = _layers(kit)
+    G.LAYERS.clear()
+    G.LAYERS.update(L)
+    G.load_pcells(kit.pdk / cfg["pcell_lib"])
+    R = G.Rules(cfg["rules"])
+    text = render_block(kit, rec)
+    name, pins, devs = G.parse_block(text)
+    if set(pins) != {"IN", "OUT", "VDDL", "VDDH", "VSS"}:
+        raise ZapError(f"templates/blocks/{rec['topology']}.spice.j2: pins {pins}, the layout expects "
+                       "IN OUT VDDL VDDH VSS")
+    rails = {"VSS": kit.device("hv_nmos")["body"], "VDDH": kit.device("hv_pmos")["body"],
+             "VDDL": kit.device("lv_pmos")["body"]}
+    ly = db.Layout()
+    ly.dbu = 0.001
+    ly.technology_name = "sg13g2"
+    blk, facts = G.assemble(ly, name, devs, rails, R, cfg["pcells"], fault, cfg["fault_device"])
+    outdir.mkdir(parents=True, exist_ok=True)
+    gds = outdir / (f"{name}.gds" if fault is None else f"{name}_{fault}.gds")
+    areas = G.write_gds(blk, gds, L)
+    # the CDL LVS compares against: the same record, M devices at the widths the PCells draw
+    cdl = gds.with_suffix(".cdl")
+    wdev = write_cdl(name, pins, devs, R, cdl)
+    return Built(kit.name, rec["topology"], gds, name, areas, outdir,
+                 extra={"cdl": cdl, "fault": fault, "facts": facts, "width_dev": wdev,
+                        "cells": dict(blk.names)})
+
+
+def write_cdl(name: str, pins: list[str], devs: list, R, path: Path) -> float:
+    """CDL of the block from the rendered record: one M line per transistor, W = nf x the finger
+    width the PCell draws (w/nf on the 5 nm grid). Returns the largest relative W change."""
+    lines = [f"* {name}: written by zapshift from the sizing record (W = drawn finger width x nf)",
+             f".SUBCKT {name} {' '.join(pins)}"]
+    worst = 0.0
+    for d in devs:
+        wf = G.drawn_wf(d.w, d.nf, R.grid)
+        w = wf * d.nf / 1000.0
+        worst = max(worst, abs(w - d.w) / d.w)
+        l = G.drawn_l(d.l, R.grid) / 1000.0
+        lines.append(f"M{d.name} {d.d} {d.g} {d.s} {d.b} {d.model} W={w:.4f}u L={l:.4f}u M=1")
+    lines += [".ENDS", ""]
+    tmp = path.with_suffix(".cdl.tmp")
+    tmp.write_text("\n".join(lines))
+    tmp.replace(path)
+    return worst
+
+
+# ---------------------------------------------------------------------------------------- DRC
+
+def _rdb_counts(path: Path, with_total: bool = False):
+    """Items per rule (category) of a KLayout report database; with_total also the number of rule
+    categories it holds (the rules that ran)."""
+    import klayout.rdb as rdb
+    r = rdb.ReportDatabase("")
+    r.load(str(path))
+    counts = {}
+    ncat = 0
+    for cat in r.each_category():
+        ncat += 1
+        n = cat.num_items()
+        if n:
+            counts[cat.name()] = n
+        for sub in cat.each_sub_category():
+            if sub.num_items() and sub.name() not in counts:
+                counts[f"{cat.name()}.{sub.name()}"] = sub.num_items()
+    return (counts, ncat) if with_total else counts
+
+
+def _start_kit_drc(kit: Kit, b: Built, d: Path):
+    py = kit["tools"]["python"]
+    if not shutil.which(py) and not Path(py).exists():
+        raise ZapError(f"{kit.path}: tools.python {py} not found (the kit's DRC/LVS runners need it)")
+    if d.exists():
+        shutil.rmtree(d)
+    d.mkdir(parents=True)
+    cmd = [py, str(kit.tool_path("drc")), f"--path={b.gds}", f"--run_dir={d}", f"--topcell={b.cell}",
+           "--no_density"]
+    log = open(d / "run.log", "w")
+    return subprocess.Popen(cmd, stdout=log, stderr=subprocess.STDOUT, env=kit.env(), cwd=d), log
+
+
+def _start_guard(kit: Kit, gds: Path, cell: str, d: Path):
+    rule = ROOT / _layout_cfg(kit)["guard_ring_rule"]
+    if not rule.exists():
+        raise ZapError(f"{kit.path}: layout.guard_ring_rule {rule} does not exist")
+    if shutil.which("klayout") is None:
+        raise ZapError("tool 'klayout' is not on PATH (guard-ring rule)")
+    d.mkdir(parents=True, exist_ok=True)
+    rep = d / "guard_ring.lyrdb"
+    if rep.exists():
+        rep.unlink()
+    gap = float(_layout_cfg(kit)["rules"]["well_gap"])
+    cmd = ["klayout", "-b", "-r", str(rule), "-rd", f"input={gds}", "-rd", f"report={rep}",
+           "-rd", f"topcell={cell}", "-rd", f"well_gap={gap}"]
+    log = open(d / "guard_ring.log", "w")
+    return subprocess.Popen(cmd, stdout=log, stderr=subprocess.STDOUT, env=kit.env()), log
+
+
+def _guard_result(d: Path, rc: int, seconds: float) -> Check:
+    rep = d / "guard_ring.lyrdb"
+    if rc != 0 or not rep.exists():
+        raise ZapError(f"guard-ring rule failed to run (exit {rc}); see {d / 'guard_ring.log'}")
+    gc = _rdb_counts(rep)
+    return Check("guard-ring rule (rules/guard_ring_sg13g2.drc)", not gc, gc, rep, seconds,
+                 "closed p+ ring round every core n-well, HV region >= well_gap from it")
+
+
+def guard_ring(kit: Kit, gds: Path, cell: str, d: Path) -> Check:
+    """The project's guard-ring rule alone on a GDS."""
+    t0 = time.monotonic()
+    p, log = _start_guard(kit, gds, cell, d)
+    rc = p.wait()
+    log.close()
+    return _guard_result(d, rc, time.monotonic() - t0)
+
+
+def _crashed(log: str) -> bool:
+    """A deck run killed by a signal (KLayout segfaults now and then under heavy load)."""
+    return "returned non-zero exit status" in log and "Traceback" in log
+
+
+def drc(kit: Kit, b: Built) -> list[Check]:
+    base = b.gds.parent / (b.gds.stem + "_drc")
+    t0 = time.monotonic()
+    pk, lk = _start_kit_drc(kit, b, base / "kit")
+    pg, lg = _start_guard(kit, b.gds, b.cell, base)
+    rg = pg.wait()
+    tg = time.monotonic() - t0
+    rk = pk.wait()
+    lk.close()
+    lg.close()
+    log = (base / "kit" / "run.log").read_text(errors="replace")
+    retried = ""
+    if rk != 0 and _crashed(log):           # one retry of a crashed run (never of a violation)
+        retried = "; retried once after a crashed deck run"
+        pk, lk = _start_kit_drc(kit, b, base / "kit")
+        rk = pk.wait()
+        lk.close()
+        log = (base / "kit" / "run.log").read_text(errors="replace")
+    tk = time.monotonic() - t0
+    checks = []
+    dbs = sorted((base / "kit").glob("*.lyrdb"))
+    if not dbs:
+        raise ZapError(f"kit DRC wrote no .lyrdb (exit {rk}); see {base / 'kit' / 'run.log'}:\n{log[-1500:]}")
+    counts = {}
+    ncat = 0
+    for p in dbs:
+        c, n = _rdb_counts(p, with_total=True)
+        ncat += n
+        for k, v in c.items():
+            counts[k] = counts.get(k, 0) + v
+    crashed = rk != 0 and not counts
+    if crashed:     # the runner failed without reporting a violation: say so, never pass
+        counts = {"run failed (no verdict)": 1}
+    ok = rk == 0 and not counts
+    detail = f"run_drc.py exit {rk}; {ncat} rule categories in {', '.join(p.name for p in dbs)}"
+    if crashed:
+        tail = [ln for ln in log.splitlines() if "returned non-zero exit status" in ln]
+        detail += "; a deck run failed: " + (tail[-1][-160:] if tail else "see run.log")
+    checks.append(Check("KLayout sg13g2 deck (run_drc.py main+extra, --no_density)", ok, counts,
+                        dbs[0], tk, detail + retried))
+    checks.append(_guard_result(base, rg, tg))
+    return checks
+
+
+# ---------------------------------------------------------------------------------------- LVS
+
+def lvs(kit: Kit, b: Built, rec: dict) -> Check:
+    d = b.gds.parent / (b.gds.stem + "_lvs")
+    if d.exists():
+        shutil.rmtree(d)
+    d.mkdir(parents=True)
+    py = kit["tools"]["python"]
+    cmd = [py, str(kit.tool_path("lvs")), f"--layout={b.gds}", f"--netlist={b.extra['cdl']}",
+           f"--run_dir={d}", f"--topcell={b.cell}", "--run_mode=deep"]
+    t0 = time.monotonic()
+    with open(d / "run.log", "w") as log:
+        rc = subprocess.run(cmd, stdout=log, stderr=subprocess.STDOUT, env=kit.env(), cwd=d).returncode
+    dt = time.monotonic() - t0
+    text = (d / "run.log").read_text(errors="replace")
+    for p in d.glob("*.log"):
+        if p.name != "run.log":
+            text += p.read_text(errors="replace")
+    match = "Congratulations! Netlists match." in text
+    mism = "Netlists don't match" in text
+    dbs = sorted(d.glob("*.lvsdb"))
+    if not dbs:
+        raise ZapError(f"kit LVS wrote no .lvsdb (exit {rc}); see {d / 'run.log'}:\n{text[-1500:]}")
+    counts, black = lvsdb_counts(dbs[0])
+    sizes = counts.pop("size", [])
+    clean = match and not mism and not any(v for k, v in counts.items() if k != "devices matched") and not black
+    if match == mism:
+        detail = f"log has neither/both verdict lines (exit {rc})"
+    else:
+        detail = "log: 'Netlists match'" if match else "log: 'Netlists don't match'"
+    if black:
+        detail += f"; black-boxed: {', '.join(black)}"
+    if sizes:
+        detail += "; size: " + "; ".join(sizes)
+    if b.extra.get("width_dev"):
+        detail += f"; CDL widths = drawn (grid), max change from record {100 * b.extra['width_dev']:.2f} %"
+    return Check("KLayout sg13g2 LVS (run_lvs.py --run_mode=deep)", clean, counts, dbs[0], dt, detail)
+
+
+def lvsdb_counts(path: Path) -> tuple[dict, list]:
+    """Mismatch counts by kind from the cross-reference of an .lvsdb, and circuits without devices
+    (black boxes) on the layout side."""
+    l2n = db.LayoutVsSchematic()
+    l2n.read(str(path))
+    xref = l2n.xref()
+    c = {"devices matched": 0, "device size mismatches": 0, "devices unmatched": 0, "nets unmatched": 0,
+         "pins unmatched": 0, "circuits unmatched": 0}
+    black = []
+    S = db.NetlistCrossReference
+    for cp in xref.each_circuit_pair():
+        if cp.status() not in (S.Match, S.MatchWithWarning):
+            c["circuits unmatched"] += 1
+        for dp in xref.each_device_pair(cp):
+            a, b = dp.first(), dp.second()
+            sized = a is not None and b is not None and any(
+                abs(a.parameter(p) - b.parameter(p)) > 1e-6 * max(abs(b.parameter(p)), 1e-9) for p in ("W", "L"))
+            if sized:
+                c["device size mismatches"] += 1
+                c.setdefault("size", []).append(f"{b.expanded_name()} W {a.parameter('W'):.4g}/{b.parameter('W'):.4g}"
+                                                f" L {a.parameter('L'):.4g}/{b.parameter('L'):.4g} (layout/schematic)")
+            elif dp.status() in (S.Match, S.MatchWithWarning) and a is not None and b is not None:
+                c["devices matched"] += 1
+            else:
+                c["devices unmatched"] += 1
+        for np_ in xref.each_net_pair(cp):
+            if np_.status() not in (S.Match, S.MatchWithWarning):
+                c["nets unmatched"] += 1
+        for pp in xref.each_pin_pair(cp):
+            if pp.status() not in (S.Match, S.MatchWithWarning):
+                c["pins unmatched"] += 1
+    # own cells left without devices after alignment would be black boxes
+    for ckt in l2n.netlist().each_circuit():
+        if ckt.pin_count() and not any(True for _ in ckt.each_device()) \
+                and not any(True for _ in ckt.each_subcircuit()):
+            black.append(ckt.name)
+    return c, black
