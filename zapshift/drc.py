@@ -1,8 +1,7 @@
 """DRC of the built block: every opinion the kit signs off with (kits/<kit>.yaml layout backend),
 reported by rule; a short report goes to reports/<kit>/<topology>/drc.txt."""
 from . import ROOT
-from .kit import load_kit
-from .layout import Check, backend, build
+from .layout import Built, Check, backend, blocks
 
 
 def report(kit_name: str, topology: str, checks: list[Check], areas: dict) -> str:
@@ -26,15 +25,14 @@ def write_report(kit_name: str, topology: str, name: str, text: str):
     return p
 
 
+def check_block(kit, built: Built) -> bool:
+    """Run every DRC opinion on a built block, write and print its report; True when clean."""
+    checks = backend(kit).drc(kit, built)
+    text = report(kit.name, built.topology, checks, built.areas)
+    print(text)
+    write_report(kit.name, built.topology, "drc.txt", text)
+    return all(c.clean for c in checks)
+
+
 def cli(args) -> int:
-    bad = 0
-    for k in args.kits:
-        kit = load_kit(k)
-        for t in args.topologies:
-            b = build(kit, t)
-            checks = backend(kit).drc(kit, b)
-            text = report(k, t, checks, b.areas)
-            print(text)
-            write_report(k, t, "drc.txt", text)
-            bad += not all(c.clean for c in checks)
-    return 1 if bad else 0
+    return 0 if all([check_block(kit, b) for kit, _, _, b in blocks(args)]) else 1

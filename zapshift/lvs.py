@@ -1,9 +1,7 @@
 """LVS of the built block against a netlist written from the same sizing record; a short report
 goes to reports/<kit>/<topology>/lvs.txt."""
 from .drc import write_report
-from .kit import load_kit
-from .layout import Check, backend, build
-from .netlist import load_record
+from .layout import Built, Check, backend, blocks
 
 
 def report(kit_name: str, topology: str, c: Check) -> str:
@@ -17,16 +15,14 @@ def report(kit_name: str, topology: str, c: Check) -> str:
     return "\n".join(lines)
 
 
+def check_block(kit, built: Built, rec: dict) -> bool:
+    """LVS of a built block against its record, report written and printed; True on a match."""
+    c = backend(kit).lvs(kit, built, rec)
+    text = report(kit.name, built.topology, c)
+    print(text)
+    write_report(kit.name, built.topology, "lvs.txt", text)
+    return c.clean
+
+
 def cli(args) -> int:
-    bad = 0
-    for k in args.kits:
-        kit = load_kit(k)
-        for t in args.topologies:
-            rec = load_record(kit, t)
-            b = build(kit, t, rec=rec)
-            c = backend(kit).lvs(kit, b, rec)
-            text = report(k, t, c)
-            print(text)
-            write_report(k, t, "lvs.txt", text)
-            bad += not c.clean
-    return 1 if bad else 0
+    return 0 if all([check_block(kit, b, rec) for kit, _, rec, b in blocks(args)]) else 1

@@ -49,10 +49,8 @@ def _step(n: int, total: int, what: str) -> None:
 
 
 def run_block(kit, topology: str, corners: str, mc: int, quiet: bool) -> BlockResult:
-    from . import sim
-    from .drc import report as drc_report, write_report
-    from .layout import backend, build
-    from .lvs import report as lvs_report
+    from . import drc, lvs, sim
+    from .layout import build
     from .netlist import load_record
     b = BlockResult(kit.name, topology)
     try:
@@ -70,12 +68,8 @@ def run_block(kit, topology: str, corners: str, mc: int, quiet: bool) -> BlockRe
         rec = load_record(kit, topology)
         built = build(kit, topology, rec=rec)
         b.areas = built.areas
-        checks = backend(kit).drc(kit, built)
-        b.drc_clean = all(c.clean for c in checks)
-        write_report(kit.name, topology, "drc.txt", drc_report(kit.name, topology, checks, built.areas))
-        lv = backend(kit).lvs(kit, built, rec)
-        b.lvs_clean = lv.clean
-        write_report(kit.name, topology, "lvs.txt", lvs_report(kit.name, topology, lv))
+        b.drc_clean = drc.check_block(kit, built)
+        b.lvs_clean = lvs.check_block(kit, built, rec)
         print(f"layout: block {built.areas['block']:.1f} um^2, DRC {'clean' if b.drc_clean else 'FAIL'}, "
               f"LVS {'match' if b.lvs_clean else 'FAIL'}")
     except (ZapError, ModuleNotFoundError) as e:

@@ -59,12 +59,18 @@ def build(kit: Kit, topology: str, fault: str | None = None, outdir: Path | None
     return b
 
 
-def cli(args) -> int:
+def blocks(args):
+    """(kit, topology, record, built block) for every kit and topology the command names."""
     for k in args.kits:
         kit = load_kit(k)
         for t in args.topologies:
-            b = build(kit, t)
-            a = b.areas
-            print(f"{k:7s} {t:14s} {b.gds}  shifter {a['shifter']:7.1f}  driver {a['driver']:7.1f}  "
-                  f"block {a['block']:7.1f} um^2  ({b.seconds:.1f} s)")
+            rec = load_record(kit, t)
+            yield kit, t, rec, build(kit, t, rec=rec)
+
+
+def cli(args) -> int:
+    for kit, t, _, b in blocks(args):
+        a = b.areas
+        print(f"{kit.name:7s} {t:14s} {b.gds}  shifter {a['shifter']:7.1f}  driver {a['driver']:7.1f}  "
+              f"block {a['block']:7.1f} um^2  ({b.seconds:.1f} s)")
     return 0
