@@ -4,6 +4,7 @@ deck, the guard-ring rule and netgen LVS; each planted fault is caught by the ch
 Builds run once per session, in parallel (each is a Magic/netgen/KLayout subprocess)."""
 import shutil
 from concurrent.futures import ThreadPoolExecutor
+from pathlib import Path
 
 import pytest
 
@@ -16,6 +17,7 @@ pytestmark = pytest.mark.skipif(not all(shutil.which(t) for t in ("magic", "netg
                                 reason="SKY130 layout needs magic, netgen and klayout on PATH")
 
 TOPO = "cross_coupled"
+NARROW = Path(__file__).parent / "cases" / "layout_sky130_narrow.yaml"
 FAULTS = ("short_out", "well_spacing", "wrong_width")
 
 
@@ -51,8 +53,14 @@ def sky():
         b = build(kit, TOPO, outdir=root / "other", rec=other)
         return b, be.drc(kit, b), be.lvs(kit, b, other)
 
+    narrow = load_record(kit, "split_input", NARROW)
+
+    def narrow_rec():
+        b = build(kit, "split_input", outdir=root / "narrow", rec=narrow)
+        return b, be.drc(kit, b), be.lvs(kit, b, narrow), narrow
+
     with ThreadPoolExecutor(2) as ex:
-        jobs = {"clean": ex.submit(clean), "other": ex.submit(other_rec)}
+        jobs = {"clean": ex.submit(clean), "other": ex.submit(other_rec), "narrow": ex.submit(narrow_rec)}
         jobs.update({f: ex.submit(fault, f) for f in FAULTS})
         return {"kit": kit, "be": be, **{k: j.result() for k, j in jobs.items()}}
 
@@ -79,6 +87,21 @@ def test_other_record_is_clean(sky):
         assert c.clean, f"{c.tool}: {c.counts}"
     text = (b.outdir / f"{TOPO}_layout.spice").read_text()
     assert "sky130_fd_pr__nfet_01v8" in text and "g5v0d10v5" in text
+
+
+def test_narrow_devices_with_internal_source_and_drain(sky):
+    """Minimum finger width, source and drain both on internal nets (nf = 1 and nf = 2): both straps
+    fit, the block is DRC clean and LVS matches with no property errors."""
+    from zapshift.netlist import devices
+    b, checks, lvs, rec = sky["narrow"]
+    kit = sky["kit"]
+    both = {n: d for n, (role, d) in devices(rec).items()
+            if n in ("MP3", "MP4") and d["w"] / d["nf"] == kit.device(role)["wmin"]}
+    assert sorted(d["nf"] for d in both.values()) == [1, 2]
+    for c in checks + [lvs]:
+        assert c.clean, f"{c.tool}: {c.counts}"
+    report = lvs.log.read_text()
+    assert "Circuits match uniquely." in report and "Property errors" not in report
 
 
 def test_fault_short_out_fails_lvs(sky):

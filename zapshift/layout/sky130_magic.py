@@ -96,7 +96,8 @@ def _finish_gds(kit: Kit, raw: Path, gds: Path, topo: str, p: dict) -> dict:
 
 
 # -------------------------------------------------------------------------------------------- DRC
-DRC_TCL = """units internal
+# Both checks run on the flattened block: Magic loads the saved cells, flattens into <top>_flat
+FLAT_TCL = """units internal
 drc off
 addpath {devdir}
 path search +{outdir}
@@ -104,7 +105,9 @@ load {top}
 flatten {top}_flat
 load {top}_flat
 select top cell
-drc style drc(full)
+"""
+
+DRC_TCL = FLAT_TCL + """drc style drc(full)
 drc on
 drc check
 drc catchup
@@ -162,15 +165,7 @@ def drc(kit: Kit, built: Built) -> list[Check]:
 
 
 # -------------------------------------------------------------------------------------------- LVS
-EXTRACT_TCL = """units internal
-drc off
-addpath {devdir}
-path search +{outdir}
-load {top}
-flatten {top}_flat
-load {top}_flat
-select top cell
-extract path {extdir}
+EXTRACT_TCL = FLAT_TCL + """extract path {extdir}
 extract all
 ext2spice lvs
 ext2spice -p {extdir} -o {spice}

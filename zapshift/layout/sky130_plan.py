@@ -9,8 +9,9 @@ The flow a designer would walk, for any sizing record:
   4. the LV input inverter sits in an island closed by its own p-tap guard ring, 2 um of HV-to-LV
      n-well spacing away from the HV devices;
   5. wiring: source/drain fingers strapped by metal2 bars inside each device (metal1 straight to
-     the ring rail when the terminal is the rail), metal1 gate bars; metal1 (gates) and metal3
-     (sources/drains) drop into the channel, where each net has a metal2 track;
+     the ring rail when the terminal is the rail; a second strap on a finger too short for two runs
+     its columns on in metal1 past the diffusion, towards the rail), metal1 gate bars; metal1
+     (gates) and metal3 (sources/drains) drop into the channel, where each net has a metal2 track;
   6. the block places the shifter cell and the driver cell side by side (bottom rails aligned) and
      joins the rails and the shifter output with a few block-level wires.
 All coordinates are Magic internal units (0.005 um).
@@ -158,31 +159,61 @@ class Router:
                 r = (lo, r[1], r[2], r[3]) if self.extend[net] == "left" else (r[0], r[1], hi, r[3])
             c.add("metal2", r)
             self.track_rect[net] = r
-        placed = {"metal1": [], "metal3": []}
-        for p in self.pins:
-            net, dev, kind, layer, (a, b), yf = p["net"], p["dev"], p["kind"], p["layer"], p["xr"], p["y"]
-            y = self.ty[net]
-            w, sp = (M1W, M1S) if layer == "metal1" else (M3W, M3S)
-            half = w // 2
-            ext = V1 // 2 + V1X if layer == "metal1" else M3W // 2
-            y0, y1 = min(yf, y) - ext, max(yf, y) + ext
-            if layer == "metal1":       # the gate bar end needs no overhang
-                y0, y1 = (min(yf, y) - ext, max(yf, y)) if y < yf else (min(yf, y), max(yf, y) + ext)
-            for x in range(a + half, b - half + 1, 2):
-                r = (x - half, y0, x + half, y1)
-                if all(r[2] + sp <= q[0] or r[0] >= q[2] + sp or r[3] + sp <= q[1] or r[1] >= q[3] + sp
-                       for q in placed[layer]):
-                    break
-            else:
-                raise ZapError(f"layout {c.name}: no room to drop {dev.name}.{kind} ({net}) to its "
-                               f"channel track")
-            placed[layer].append(r)
-            c.add(layer, r)
-            if layer == "metal1":
+        order = sorted(range(len(self.pins)), key=self._slack)
+        for _ in range(len(self.pins) + 1):
+            xs = self._place(order)
+            if isinstance(xs, dict):
+                break
+            order.remove(xs)                # the pin that found no room goes first next time
+            order.insert(0, xs)
+        else:
+            p = self.pins[xs]
+            raise ZapError(f"layout {c.name}: no room to drop {p['dev'].name}.{p['kind']} ({p['net']}) "
+                           f"to its channel track")
+        for i, p in enumerate(self.pins):
+            x, r, y = xs[i], self._drop(p, xs[i]), self.ty[p["net"]]
+            c.add(p["layer"], r)
+            if p["layer"] == "metal1":
                 c.add("via1", (x - V1 // 2, y - V1 // 2, x + V1 // 2, y + V1 // 2))
             else:
-                for yy in (yf, y):
+                for yy in (p["y"], y):
                     c.add("via2", (x - V2 // 2, yy - V2 // 2, x + V2 // 2, yy + V2 // 2))
+
+    def _slack(self, i: int) -> int:
+        """Room left in a pin's x range once its device's other drops on the layer are in."""
+        p = self.pins[i]
+        w, sp = (M1W, M1S) if p["layer"] == "metal1" else (M3W, M3S)
+        k = sum(q["dev"] is p["dev"] and q["layer"] == p["layer"] for q in self.pins)
+        return p["xr"][1] - p["xr"][0] - k * w - (k - 1) * sp
+
+    def _drop(self, p: dict, x: int) -> Rect:
+        """The vertical drop of pin p at x: from its strap (y) to its net's track."""
+        yf, y = p["y"], self.ty[p["net"]]
+        if p["layer"] == "metal1":      # via1 landing at the track; the gate bar end needs no overhang
+            ext = V1 // 2 + V1X
+            y0, y1 = (min(yf, y) - ext, max(yf, y)) if y < yf else (min(yf, y), max(yf, y) + ext)
+            return (x - M1W // 2, y0, x + M1W // 2, y1)
+        return (x - M3W // 2, min(yf, y) - M3W // 2, x + M3W // 2, max(yf, y) + M3W // 2)
+
+    def _place(self, order: list[int]) -> dict | int:
+        """Greedy: each pin in turn takes the leftmost x clear of the drops placed before it.
+        Returns pin index -> x, or the index of the first pin that found no room."""
+        placed = {"metal1": [], "metal3": []}
+        xs = {}
+        for i in order:
+            p = self.pins[i]
+            half, sp = (M1W // 2, M1S) if p["layer"] == "metal1" else (M3W // 2, M3S)
+            a, b = p["xr"]
+            for x in range(a + half, b - half + 1, 2):
+                r = self._drop(p, x)
+                if all(r[2] + sp <= q[0] or r[0] >= q[2] + sp or r[3] + sp <= q[1] or r[1] >= q[3] + sp
+                       for q in placed[p["layer"]]):
+                    break
+            else:
+                return i
+            placed[p["layer"]].append(r)
+            xs[i] = x
+        return xs
 
 
 def inner(dev: Dev, margin: int = 40) -> tuple[int, int]:
@@ -232,16 +263,25 @@ def wire_device(c: Cell, dev: Dev, router: Router, fault: str | None = None):
                 c.add("metal1", (col[0], rail[1], col[2], col[1]) if n else (col[0], col[3], col[2], rail[3]))
             if net == rail_of(dev):
                 continue
+        # strap levels step from the channel side towards the rail; a level past the end of the
+        # columns (narrow fingers) is reached by running the columns on in metal1 into the free
+        # space between diffusion and ring, short of the rail metal
         top, bot = min(k[3] for k in cs), max(k[1] for k in cs)
         step = level * (M2W + M2S)
-        yc = (top - V1X - V1 // 2 - step) if n else (bot + V1X + V1 // 2 + step)
-        if not bot + V1X + V1 // 2 <= yc <= top - V1X - V1 // 2:
-            raise ZapError(f"layout: {dev.name} is too narrow (w/nf) for separate source and drain straps")
+        land = V1 // 2 + V1X
+        yc = (top - land - step) if n else (bot + land + step)
+        if (yc < rail[3] + M1S + land) if n else (yc > rail[1] - M1S - land):
+            raise ZapError(f"layout: {dev.name} has no room between diffusion and ring for separate "
+                           f"source and drain straps (w/nf {g.spec.wf} um)")
         level += 1
         for col in cs:
             xc = (col[0] + col[2]) // 2
-            c.add("metal1", (xc - V1 // 2, yc - V1 // 2 - V1X, xc + V1 // 2, yc + V1 // 2 + V1X))
+            c.add("metal1", (xc - V1 // 2, yc - land, xc + V1 // 2, yc + land))
             c.add("via1", (xc - V1 // 2, yc - V1 // 2, xc + V1 // 2, yc + V1 // 2))
+            if n and yc - land < col[1]:
+                c.add("metal1", (col[0], yc - land, col[2], col[1]))
+            elif not n and yc + land > col[3]:
+                c.add("metal1", (col[0], col[3], col[2], yc + land))
         bar = (xr[0], yc - M2W // 2, xr[1], yc + M2W // 2)
         c.add("metal2", bar)
         dev.bars[net] = bar
