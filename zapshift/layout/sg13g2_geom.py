@@ -373,23 +373,23 @@ class Block:
         self.texts.append((part, layer, s, pt))
 
 
-def _contacts_along(x0, x1, yc, R: Rules):
-    """Cont boxes in a row between x0 and x1 (centre line yc), pitch cont + space."""
+def _contact_starts(a0, a1, R: Rules) -> list[int]:
+    """Lower edges of the contacts centred between a0 and a1 (pitch cont + space, 5 nm grid)."""
     p = R.cont + R.cont_sp + 20
-    n = max(1, (x1 - x0 - R.cont) // p + 1)
-    used = (n - 1) * p + R.cont
-    start = x0 + (x1 - x0 - used) // 2
+    n = max(1, (a1 - a0 - R.cont) // p + 1)
+    start = a0 + (a1 - a0 - ((n - 1) * p + R.cont)) // 2
     start -= start % 5
-    return [B(start + i * p, yc - R.cont // 2, start + i * p + R.cont, yc + R.cont // 2) for i in range(n)]
+    return [start + i * p for i in range(n)]
+
+
+def _contacts_along(x0, x1, yc, R: Rules):
+    """Cont boxes in a row between x0 and x1 (centre line yc)."""
+    return [B(x, yc - R.cont // 2, x + R.cont, yc + R.cont // 2) for x in _contact_starts(x0, x1, R)]
 
 
 def _contacts_column(xc, y0, y1, R: Rules):
-    p = R.cont + R.cont_sp + 20
-    n = max(1, (y1 - y0 - R.cont) // p + 1)
-    used = (n - 1) * p + R.cont
-    start = y0 + (y1 - y0 - used) // 2
-    start -= start % 5
-    return [B(xc - R.cont // 2, start + i * p, xc + R.cont // 2, start + i * p + R.cont) for i in range(n)]
+    """Cont boxes in a column between y0 and y1 (centre line xc)."""
+    return [B(xc - R.cont // 2, y, xc + R.cont // 2, y + R.cont) for y in _contact_starts(y0, y1, R)]
 
 
 def assemble(ly: db.Layout, topology: str, devs: list[Dev], rails: dict, R: Rules,
