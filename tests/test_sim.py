@@ -91,4 +91,4 @@ def test_plan_splits_monte_carlo_independent_of_cores():
     mc = [j for j in jobs if j.mc]
     assert [j.mc["n"] for j in mc] == [MC_CHUNK, MC_CHUNK, 5]
     assert len({j.mc["seed"] for j in mc}) == 3
-    assert sum(1 for _, s in feeds["duty"] if s) == 25
+    assert sum(1 for _, s, use in feeds["duty"] if s and use == "mc") == 25

@@ -52,6 +52,7 @@ def test_corner_sets():
     ("spec_unrevised_limit.yaml", "without a 'revised:' reason"),
     ("spec_bad_condition.yaml", "rows[duty].condition"),
     ("spec_no_brief.yaml", "rows[energy].brief"),
+    ("spec_no_bench.yaml", "rows[trf].bench"),
 ])
 def test_bad_spec_files_stop_with_a_clear_message(case, needle):
     path = CASES / case
@@ -87,3 +88,37 @@ def test_kits_load_and_reject_bad_input(tmp_path):
             load_kit("sky130")
     finally:
         km.ROOT = real
+
+
+def _points(spec, condition):
+    return {(c.process, c.temp, c.vddl_f, c.vddh_f) for c in spec.corners(condition)}
+
+
+def test_limits_frozen_since_milestone_1_and_conditions_at_least_as_strict():
+    """The milestone-1 record (tests/cases/spec_milestone1.yaml, the spec as committed at milestone 1):
+    every limit and brief figure is unchanged, every row is still there, and each row is held over
+    every corner it was held over then (a condition may only grow)."""
+    old = load_spec(CASES / "spec_milestone1.yaml")
+    new = load_spec()
+    for r in old.rows:
+        n = new.row(r.id)
+        assert n.limit == r.limit and n.brief == r.brief and n.kind == r.kind and n.unit == r.unit, r.id
+        assert _points(old, r.condition) <= _points(new, n.condition), f"{r.id}: condition narrowed"
+        assert n.mc or not r.mc, f"{r.id}: Monte Carlo dropped"
+    # issue 9: rise/fall and duty over every corner, energy over process and temperature
+    assert new.row("trf").condition == "all" and new.row("duty").condition == "all"
+    e = new.sets[new.row("energy").condition]
+    assert set(e["process"]) == {"tt", "ss", "ff", "sf", "fs"} and set(e["temperature"]) == {-40, 27, 125}
+    assert e["supply"] == ["nom"] and new.row("energy").extra.get("inform") == "all"
+    for rid in ("trf", "duty", "energy"):
+        assert new.row(rid).extra.get("condition_reason"), f"{rid}: condition changed without a reason"
+
+
+def test_ci_subset_holds_typical_and_extremes_for_every_measured_row():
+    spec = load_spec()
+    for r in spec.rows:
+        if not r.bench or r.condition == "typical":
+            continue
+        pts = spec.corners(r.condition, ci=True)
+        assert len(pts) >= 3, r.id
+        assert {c.process for c in pts} >= {"tt", "ss", "ff"}, r.id

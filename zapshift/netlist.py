@@ -1,4 +1,5 @@
 """Netlists: Jinja2 templates of SPICE rendered with kit devices and a sizing record."""
+import math
 from pathlib import Path
 
 import jinja2
@@ -13,6 +14,12 @@ def _num(x: float) -> str:
     return f"{x:.4g}"
 
 
+def _size(x: float) -> str:
+    """A device size (um) exactly as the record holds it: on the drawable grid, never rounded to a
+    few digits (the netlist that is simulated is the one LVS compares)."""
+    return f"{round(x, 6):g}"
+
+
 def device_line(kit: Kit, name: str, role: str, d: str, g: str, s: str, b: str,
                 w: float, l: float, nf: int = 1) -> str:
     """One kit transistor instance. w is total width in um, l in um."""
@@ -23,11 +30,11 @@ def device_line(kit: Kit, name: str, role: str, d: str, g: str, s: str, b: str,
     if w / nf > dev["wfmax"] + 1e-9 or w / nf < dev["wmin"] - 1e-9 or l < dev["lmin"] - 1e-9:
         raise ZapError(f"device {name} ({dev['model']}): w={w:g}/nf={nf} l={l:g} outside the kit's "
                        f"limits in {kit.path} (devices.{role})")
-    line = f"X{name} {d} {g} {s} {b} {dev['model']} w={_num(w)}{u} l={_num(l)}{u} {sp['fingers']}={nf}"
+    line = f"X{name} {d} {g} {s} {b} {dev['model']} w={_size(w)}{u} l={_size(l)}{u} {sp['fingers']}={nf}"
     if sp.get("junctions"):
         e = sp["diff_ext"]
         a, p = w * e, 2 * (w + nf * e)
-        line += f" ad={_num(a)} as={_num(a)} pd={_num(p)} ps={_num(p)}"
+        line += f" ad={_size(a)} as={_size(a)} pd={_size(p)} ps={_size(p)}"
     return line
 
 
@@ -71,19 +78,55 @@ def netlist_path(kit: str, topology: str) -> Path:
     return ROOT / "netlists" / kit / f"{topology}.spice"
 
 
+def on_grid(x: float, grid: float) -> bool:
+    return abs(x / grid - round(x / grid)) < 1e-6
+
+
+def drawable_wf(dev: dict, wf: float) -> bool:
+    """A finger width the kit's device generator draws as given: a multiple of the device grid (and
+    of the coarser grid below `narrow.below`, where the generator needs it)."""
+    g = float(dev.get("grid", 0.005))
+    nar = dev.get("narrow")
+    if nar and wf < float(nar["below"]) - 1e-9:
+        g = float(nar["grid"])
+    return on_grid(wf, g)
+
+
 def _check_dev(kit: Kit, path: Path, where: str, d, role: str) -> dict:
     if not isinstance(d, dict):
         raise ZapError(f"{path}: field '{where}' should be a mapping {{w, l, nf}}")
-    for key in ("w", "l", "nf"):
-        if not isinstance(d.get(key), (int, float)) or d[key] <= 0:
-            raise ZapError(f"{path}: field '{where}.{key}' should be a positive number, got {d.get(key)!r}")
+    for key in ("w", "l"):
+        v = d.get(key)
+        if isinstance(v, bool) or not isinstance(v, (int, float)) or not v > 0:
+            raise ZapError(f"{path}: field '{where}.{key}' should be a positive number (um), got {v!r}")
+    nf = d.get("nf")
+    if isinstance(nf, bool) or not isinstance(nf, int) or nf < 1:
+        raise ZapError(f"{path}: field '{where}.nf' should be a positive integer, got {nf!r}")
     dev = kit.device(role)
     if d["l"] < dev["lmin"] - 1e-9:
         raise ZapError(f"{path}: field '{where}.l' = {d['l']} below the kit minimum {dev['lmin']} ({role})")
-    wf = d["w"] / d["nf"]
+    wf = d["w"] / nf
     if not dev["wmin"] - 1e-9 <= wf <= dev["wfmax"] + 1e-9:
         raise ZapError(f"{path}: field '{where}': w/nf = {wf:.3g} um outside [{dev['wmin']}, {dev['wfmax']}] ({role})")
-    return {"w": float(d["w"]), "l": float(d["l"]), "nf": int(d["nf"])}
+    g = float(dev.get("grid", 0.005))
+    if not on_grid(d["l"], g):
+        raise ZapError(f"{path}: field '{where}.l' = {d['l']} is off the kit's {g} um grid ({role})")
+    if not drawable_wf(dev, wf):
+        raise ZapError(f"{path}: field '{where}': w/nf = {wf:.6g} um is off the drawable grid of {role} "
+                       f"({kit.path} devices.{role}.grid/narrow); the layout would draw another width")
+    return {"w": float(d["w"]), "l": float(d["l"]), "nf": nf}
+
+
+def snap_wf(dev: dict, w: float, nf: int) -> float:
+    """The largest drawable total width <= w for nf fingers (records are written on the grid)."""
+    g = float(dev.get("grid", 0.005))
+    wf = math.floor(w / nf / g + 1e-6) * g
+    nar = dev.get("narrow")
+    if nar and wf < float(nar["below"]) - 1e-9:
+        gn = float(nar["grid"])
+        wf = math.floor(wf / gn + 1e-6) * gn
+    wf = max(wf, float(dev["wmin"]))
+    return round(wf * nf, 6)
 
 
 def devices(rec: dict) -> dict[str, tuple[str, dict]]:

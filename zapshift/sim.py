@@ -55,6 +55,7 @@ class RowResult:
     row: Row
     values: dict = field(default_factory=dict)   # point -> figure (None = not measured)
     mc: dict | None = None
+    info: dict = field(default_factory=dict)     # point -> figure of the row's `inform` set (not held)
 
     def worst(self) -> tuple[str | None, float | None]:
         if not self.values:
@@ -117,7 +118,8 @@ def figure(row: Row, bench: str, v: dict, vddh: float, sfx: str = "") -> float |
 
 # ---------------------------------------------------------------- planning
 def plan(spec: Spec, ci: bool, mc_runs: int, rows: list[str] | None = None) -> tuple[list[Job], dict]:
-    """Jobs to run, and for each row the (job name, sample suffix) that feed it."""
+    """Jobs to run, and for each row the (job name, sample suffix, use) that feed it; use is 'held'
+    (a corner the row must hold at), 'info' (its `inform` set, reported only) or 'mc'."""
     jobs: dict[str, Job] = {}
     feeds: dict[str, list] = {}
 
@@ -126,26 +128,35 @@ def plan(spec: Spec, ci: bool, mc_runs: int, rows: list[str] | None = None) -> t
         jobs.setdefault(name, Job(bench, corner, name, ctx or {}, mc))
         return name
 
+    def at(r, c, use):
+        if r.bench == "startup":
+            for ramp in FORMS["short" if ci else "full"]["ramps"]:
+                for first in ("vddl", "vddh"):
+                    for state in ("lo", "hi"):
+                        n = add("startup", c, f"_{first}_first_{state}_{ramp * 1e9:g}ns",
+                                {"first": first, "state": state, "ramp": ramp})
+                        feeds[r.id].append((n, "", use))
+        else:
+            feeds[r.id].append((add(r.bench, c), "", use))
+
     for r in spec.rows:
         if not r.bench or (rows and r.id not in rows):
             continue
         feeds[r.id] = []
-        for c in spec.corners(r.condition, ci=ci):
-            if r.bench == "startup":
-                for ramp in FORMS["short" if ci else "full"]["ramps"]:
-                    for first in ("vddl", "vddh"):
-                        for state in ("lo", "hi"):
-                            n = add("startup", c, f"_{first}_first_{state}_{ramp * 1e9:g}ns",
-                                    {"first": first, "state": state, "ramp": ramp})
-                            feeds[r.id].append((n, ""))
-            else:
-                feeds[r.id].append((add(r.bench, c), ""))
+        held = spec.corners(r.condition, ci=ci)
+        for c in held:
+            at(r, c, "held")
+        if r.extra.get("inform"):
+            names = {c.name for c in held}
+            for c in spec.corners(r.extra["inform"], ci=ci):
+                if c.name not in names:
+                    at(r, c, "info")
         if r.mc and mc_runs:
             c = spec.mc_corner(r)
             for k in range(math.ceil(mc_runs / MC_CHUNK)):
                 n_k = min(MC_CHUNK, mc_runs - k * MC_CHUNK)
                 name = add(r.bench, c, f"_mc{k}", mc={"seed": MC_SEED + k, "n": n_k, "first": k * MC_CHUNK})
-                feeds[r.id] += [(name, f"#{i}") for i in range(n_k)]
+                feeds[r.id] += [(name, f"#{i}", "mc") for i in range(n_k)]
     return list(jobs.values()), feeds
 
 
@@ -158,6 +169,7 @@ class SimResult:
     failures: list[dict]
     seconds: float
     runs: int
+    view: str = "schematic"
 
     @property
     def ok(self) -> bool:
@@ -166,13 +178,25 @@ class SimResult:
 
 def simulate(kit: Kit, topology: str, rec: dict | None = None, ci: bool = True, mc_runs: int = 40,
              rows: list[str] | None = None, jobs: int | None = None, outdir: Path | None = None,
-             quiet: bool = False, spec: Spec | None = None, waves: bool = True) -> SimResult:
+             quiet: bool = False, spec: Spec | None = None, waves: bool = True,
+             view: str = "schematic", block_text: str | None = None) -> SimResult:
+    """Benches of one block over the spec's corners. view 'schematic' renders the block from its
+    record; view 'extracted' takes the extracted subckt (block_text, from `zapshift pex`): the same
+    benches and templates, only the block swapped."""
     spec = spec or load_spec()
     rec = rec or load_record(kit, topology)
     outdir = outdir or build_dir(kit.name, topology) / "sim"
     d = prepare_dir(kit, outdir)
     block = d / "block.spice"
-    render_block(kit, rec, block)
+    if view == "schematic":
+        render_block(kit, rec, block)
+    elif view == "extracted":
+        if not block_text:
+            raise ZapError(f"sim {kit.name}/{topology}: the extracted view needs the extracted netlist "
+                           "(run `python -m zapshift pex` first)")
+        block.write_text(block_text)
+    else:
+        raise ZapError(f"sim: unknown view '{view}' (schematic or extracted)")
     todo, feeds = plan(spec, ci, mc_runs, rows)
     form = FORMS["short" if ci else "full"]
     cload = f"{spec.row('load').limit:g}p"
@@ -205,20 +229,20 @@ def simulate(kit: Kit, topology: str, rec: dict | None = None, ci: bool = True, 
         row = spec.row(rid)
         rr = RowResult(row)
         mc_vals = []
-        for name, sfx in fl:
+        for name, sfx, use in fl:
             j, vals = by_name[name]
             vddh = kit.vddh * j.corner.vddh_f
             val = None if vals is None else figure(row, j.bench, vals, vddh, sfx)
-            if j.mc:
+            if use == "mc":
                 mc_vals.append(val)
             else:
                 label = j.corner.name + (f" {j.ctx['first']} first, IN {j.ctx['state']}, "
                                          f"{j.ctx['ramp'] * 1e9:g} ns ramp" if j.ctx else "")
-                rr.values[label] = val
+                (rr.values if use == "held" else rr.info)[label] = val
         if mc_vals:
             rr.mc = mc_stats(row, mc_vals, spec.mc_corner(row))
         out.append(rr)
-    return SimResult(kit.name, topology, out, failures, secs, len(decks))
+    return SimResult(kit.name, topology, out, failures, secs, len(decks), view)
 
 
 def mc_stats(row: Row, vals: list, corner: Corner) -> dict:
@@ -253,6 +277,12 @@ def table(res: SimResult) -> str:
         margin = None if v is None or not math.isfinite(v) else r.margin(v)
         lines.append(f"{r.id:15s} {r.condition + ': ' + str(where):52.52s} {_f(v):>9s} {_f(r.limit):>8s} "
                      f"{_f(brief):>8s} {_f(margin):>8s}  {'PASS' if rr.ok else 'FAIL'}  {r.unit}")
+        if rr.info:
+            pick = max if r.kind == "max" else min
+            got = {k: v for k, v in rr.info.items() if v is not None}
+            if got:
+                k = pick(got, key=got.get)
+                lines.append(f"{'':15s} {'info (not held), ' + r.extra['inform'] + ': ' + k:52.52s} {_f(got[k]):>9s}")
         if rr.mc:
             m = rr.mc
             lines.append(f"{'':15s} {'MC ' + str(m['n']) + ' @ ' + m['corner']:52.52s} mean {_f(m['mean'])} "
@@ -270,7 +300,7 @@ def to_json(res: SimResult) -> dict:
         r = rr.row
         rows.append({"id": r.id, "condition": r.condition, "worst_point": where, "measured": v,
                      "limit": r.limit, "brief": r.brief, "unit": r.unit, "pass": rr.ok,
-                     "values": rr.values, "mc": rr.mc})
+                     "values": rr.values, "info": rr.info, "mc": rr.mc})
     return {"kit": res.kit, "topology": res.topology, "pass": res.ok, "runs": res.runs,
             "seconds": res.seconds, "rows": rows, "failures": res.failures}
 

@@ -70,18 +70,25 @@ class Spec:
         raise ZapError(f"{self.path}: no row '{rid}'")
 
     def corners(self, condition: str, ci: bool = False) -> list[Corner]:
-        """The points of a corner set; with ci=True only those also in the CI subset (typical kept)."""
+        """The points of a corner set. With ci=True, the CI subset projected onto the set: each CI
+        point keeps its process, temperature and supply where the set allows them and takes the
+        set's first value where it does not (typical is always kept, duplicates merged)."""
         s = self.sets[condition]
         vl = s.get("vddl_factor")
-        pts = [Corner(p, float(t), v, vl if vl else self.supply[v][0], self.supply[v][1])
-               for p, t, v in product(s["process"], s["temperature"], s["supply"])]
-        pts = list({(c.process, c.temp, c.vddl_f, c.vddh_f): c for c in pts}.values())  # vddl_factor may merge points
-        if ci:
-            keep = {(c["process"], float(c["temperature"]), c["supply"]) for c in self.ci}
-            sel = [c for c in pts if (c.process, c.temp, c.supply) in keep]
-            pts = sel or pts[:1]
-        return pts
 
+        def pt(p, t, v) -> Corner:
+            return Corner(p, float(t), v, vl if vl else self.supply[v][0], self.supply[v][1])
+
+        if ci:
+            raw = []
+            for c in self.ci:
+                p = c["process"] if c["process"] in s["process"] else s["process"][0]
+                t = c["temperature"] if c["temperature"] in s["temperature"] else s["temperature"][0]
+                v = c["supply"] if c["supply"] in s["supply"] else s["supply"][0]
+                raw.append(pt(p, t, v))
+        else:
+            raw = [pt(p, t, v) for p, t, v in product(s["process"], s["temperature"], s["supply"])]
+        return list({(c.process, c.temp, c.vddl_f, c.vddh_f): c for c in raw}.values())
 
     def mc_corner(self, row: Row) -> Corner:
         """Where a row's Monte Carlo runs: its 'mc_at' point (with its condition's supply rule), else typical."""
@@ -143,6 +150,14 @@ def load_spec(path: Path = SPEC_FILE) -> Spec:
             for key, allowed in (("process", procs), ("temperature", temps), ("supply", list(sup))):
                 if not isinstance(at, dict) or at.get(key) not in allowed:
                     raise ZapError(f"{path}: field '{w}mc_at.{key}' missing or unknown")
+        for key in ("inform",):
+            if r.get(key) is not None and r[key] not in sets:
+                raise ZapError(f"{path}: field '{w}{key}' names unknown corner set '{r[key]}'")
+        if kind in ("max", "min") and not r.get("measure"):
+            raise ZapError(f"{path}: row '{rid}' of kind {kind} has no 'measure' (how is it held?)")
+        if kind in ("max", "min") and not r.get("bench") and not str(r.get("measure")).startswith("area"):
+            raise ZapError(f"{path}: missing field '{w}bench' (a {kind} row without a bench is never "
+                           "measured; only area rows are measured on the layout)")
         known = {"id", "name", "kind", "brief", "limit", "unit", "condition", "bench", "measure", "mc",
                  "revised", "test"}
         rows.append(Row(id=rid, name=need(r, "name", path, w, str), kind=kind, brief=brief, limit=limit,

@@ -1,6 +1,6 @@
 * Wilson current-mirror level shifter + tapered driver, IHP SG13G2 (130 nm BiCMOS, open PDK)
 * Rendered from templates/blocks/wilson.spice.j2 with netlists/sg13g2/wilson.yaml
-* (first cut: hand analysis, then MN2/MP3 contention and MP2 mirror strength set by hand at the CI corners). Pins: IN OUT VDDL VDDH VSS. Every device is a kit transistor.
+* (first cut: hand analysis, then MN2/MP3 contention and MP2 mirror strength set by hand at the CI corners; widths put on the drawable grid (w/nf a multiple of the kit grid)). Pins: IN OUT VDDL VDDH VSS. Every device is a kit transistor.
 
 .subckt wilson IN OUT VDDL VDDH VSS
 * LV input inverter: INB = not IN, on VDDL
@@ -23,8 +23,8 @@ XMP4 Y ZB VDDH VDDH sg13_hv_pmos w=0.6u l=0.4u ng=1
 XMND1 d1 ZB VSS VSS sg13_hv_nmos w=1u l=0.45u ng=1
 XMPD1 d1 ZB VDDH VDDH sg13_hv_pmos w=2.63u l=0.4u ng=1
 XMND2 d2 d1 VSS VSS sg13_hv_nmos w=4.13u l=0.45u ng=1
-XMPD2 d2 d1 VDDH VDDH sg13_hv_pmos w=10.84u l=0.4u ng=3
-XMND3 OUT d2 VSS VSS sg13_hv_nmos w=17.03u l=0.45u ng=4
-XMPD3 OUT d2 VDDH VDDH sg13_hv_pmos w=44.74u l=0.4u ng=9
+XMPD2 d2 d1 VDDH VDDH sg13_hv_pmos w=10.83u l=0.4u ng=3
+XMND3 OUT d2 VSS VSS sg13_hv_nmos w=17.02u l=0.45u ng=4
+XMPD3 OUT d2 VDDH VDDH sg13_hv_pmos w=44.73u l=0.4u ng=9
 
 .ends wilson

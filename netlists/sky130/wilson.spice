@@ -1,6 +1,6 @@
 * Wilson current-mirror level shifter + tapered driver, SkyWater SKY130 (130 nm, open PDK, sky130A)
 * Rendered from templates/blocks/wilson.spice.j2 with netlists/sky130/wilson.yaml
-* (first cut: hand analysis, then MN2/MP3 contention and MP2 mirror strength set by hand at the CI corners). Pins: IN OUT VDDL VDDH VSS. Every device is a kit transistor.
+* (first cut: hand analysis, then MN2/MP3 contention and MP2 mirror strength set by hand at the CI corners; widths put on the drawable grid (w/nf a multiple of the kit grid)). Pins: IN OUT VDDL VDDH VSS. Every device is a kit transistor.
 
 .subckt wilson IN OUT VDDL VDDH VSS
 * LV input inverter: INB = not IN, on VDDL
@@ -22,9 +22,9 @@ XMP4 Y ZB VDDH VDDH sky130_fd_pr__pfet_g5v0d10v5 w=0.84 l=0.5 nf=1 ad=0.2436 as=
 * tapered driver: 3 stages, from node ZB
 XMND1 d1 ZB VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMPD1 d1 ZB VDDH VDDH sky130_fd_pr__pfet_g5v0d10v5 w=2.54 l=0.5 nf=1 ad=0.7366 as=0.7366 pd=5.66 ps=5.66
-XMND2 d2 d1 VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=5.21 l=0.5 nf=2 ad=1.511 as=1.511 pd=11.58 ps=11.58
-XMPD2 d2 d1 VDDH VDDH sky130_fd_pr__pfet_g5v0d10v5 w=13.24 l=0.5 nf=3 ad=3.84 as=3.84 pd=28.22 ps=28.22
-XMND3 OUT d2 VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=27.14 l=0.5 nf=6 ad=7.871 as=7.871 pd=57.76 ps=57.76
-XMPD3 OUT d2 VDDH VDDH sky130_fd_pr__pfet_g5v0d10v5 w=68.99 l=0.5 nf=14 ad=20.01 as=20.01 pd=146.1 ps=146.1
+XMND2 d2 d1 VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=5.2 l=0.5 nf=2 ad=1.508 as=1.508 pd=11.56 ps=11.56
+XMPD2 d2 d1 VDDH VDDH sky130_fd_pr__pfet_g5v0d10v5 w=13.23 l=0.5 nf=3 ad=3.8367 as=3.8367 pd=28.2 ps=28.2
+XMND3 OUT d2 VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=27.12 l=0.5 nf=6 ad=7.8648 as=7.8648 pd=57.72 ps=57.72
+XMPD3 OUT d2 VDDH VDDH sky130_fd_pr__pfet_g5v0d10v5 w=68.88 l=0.5 nf=14 ad=19.9752 as=19.9752 pd=145.88 ps=145.88
 
 .ends wilson

@@ -17,6 +17,7 @@ one("spec_malformed.yaml", "  - id: trf\n", "  - id: trf\n   bad: [indent\n")
 one("spec_missing_row.yaml", r"  - id: trf\n(    .*\n)+", "", regex=True)
 one("spec_bad_unit.yaml", "    brief: 3.0\n    limit: 3.0\n    unit: ns", "    brief: 3.0\n    limit: 3.0\n    unit: nanoseconds")
 one("spec_unrevised_limit.yaml", "    brief: 30.0\n    limit: 30.0", "    brief: 30.0\n    limit: 35.0")
-one("spec_bad_condition.yaml", "    condition: typical\n    bench: transient\n    measure: duty",
+one("spec_bad_condition.yaml", "    condition: all\n    condition_reason: \"issue 9: the brief holds each measured figure at typical and the extremes (was typical at milestone 1)\"\n    bench: transient\n    measure: duty",
     "    condition: sometimes\n    bench: transient\n    measure: duty")
+one("spec_no_bench.yaml", "    bench: transient\n    measure: trf\n", "    measure: trf\n")
 one("spec_no_brief.yaml", "    brief: 30.0\n    limit: 30.0", "    limit: 30.0")

@@ -24,7 +24,10 @@ corners:
     all:            {process: [tt, ss, ff, sf, fs], temperature: [-40, 27, 125], supply: [nom, low, high, skew]}
     all_27C:        {process: [tt, ss, ff, sf, fs], temperature: [27], supply: [nom, low, high, skew]}
     low_vddl:       {process: [tt, ss, ff, sf, fs], temperature: [-40, 27, 125], supply: [nom, low, high, skew], vddl_factor: 0.8}
-  # the CI subset: typical plus the two extremes; a row's condition is intersected with it
+    nom_supply:     {process: [tt, ss, ff, sf, fs], temperature: [-40, 27, 125], supply: [nom]}
+  # the CI subset: typical plus the extremes. A row's condition is projected onto it: each CI point
+  # keeps its process, temperature and supply where the row's set allows them, and takes the set's
+  # own value where it does not (so 'nom_supply' is held at ss/125 C and ff/-40 C at nominal rails)
   ci:
     - {process: tt, temperature: 27,  supply: nom}
     - {process: ss, temperature: 125, supply: low}
@@ -79,7 +82,8 @@ rows:
     brief: 5.0
     limit: 5.0
     unit: "%"
-    condition: typical
+    condition: all
+    condition_reason: "issue 9: the brief holds each measured figure at typical and the extremes (was typical at milestone 1)"
     bench: transient
     measure: duty
     mc: true
@@ -98,7 +102,13 @@ rows:
     brief: 30.0
     limit: 30.0
     unit: pJ
-    condition: typical
+    condition: nom_supply
+    condition_reason: >-
+      issue 9 (was typical at milestone 1): held over every process and temperature at nominal
+      supplies. Energy per cycle scales with VDDH^2, and the brief's ideal 21.8 pJ beside this row is
+      C V^2 at 3.3 V; at VDDH x 1.1 the ideal alone is 26.4 pJ, so the high-supply figure is reported
+      as information (inform), not held against a limit set at 3.3 V.
+    inform: all
     bench: transient
     measure: energy
     ideal: 21.78                    # C_load * VDDH^2 = 2 pF * (3.3 V)^2
