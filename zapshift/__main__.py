@@ -33,6 +33,9 @@ def parser() -> argparse.ArgumentParser:
     ap.add_argument("--benchmark", action="store_true", help="sim: time the CI bench set serial vs parallel")
     ap.add_argument("--jobs", type=int, default=None, help="parallel simulations (default: cores)")
     ap.add_argument("--quiet", action="store_true", help="no progress display")
+    ap.add_argument("--trials", type=int, default=None, help="optimise: trials per block (default spec/optimise.yaml)")
+    ap.add_argument("--storage", default=None, help="optimise: Optuna storage URL (default SQLite under build/)")
+    ap.add_argument("--seed", type=int, default=None, help="optimise: sampler seed (default spec/optimise.yaml)")
     return ap
 
 

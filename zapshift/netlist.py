@@ -68,6 +68,21 @@ SHIFTER_ROLES = {
                "MP1": "hv_pmos", "MP2": "hv_pmos", "MP3": "hv_pmos", "MP4": "hv_pmos", "MP5": "hv_pmos"},
 }
 DRIVER_ROLES = {"n": "hv_nmos", "p": "hv_pmos"}
+# Devices sized alike (the symmetric halves of a shifter); the optimiser ties them
+SHIFTER_PAIRS = {
+    "cross_coupled": [["MNI"], ["MPI"], ["MN1", "MN2"], ["MP1", "MP2"]],
+    "split_input": [["MNI"], ["MPI"], ["MN1", "MN2"], ["MP1", "MP2"], ["MP3", "MP4"]],
+    "wilson": [[n] for n in SHIFTER_ROLES["wilson"]],
+}
+# Pull-downs that must win a fight against a pull-up (group names as in SHIFTER_PAIRS): the
+# optimiser sizes them by the contention ratio (W/L)pd / (W/L)pu, the hand analysis' variable
+CONTENTION = {
+    "cross_coupled": [("MN1_MN2", "MP1_MP2")],
+    "split_input": [("MN1_MN2", "MP1_MP2")],
+    "wilson": [("MN1", "MP1"), ("MN2", "MP3")],
+}
+# Topologies whose template loads the unused shifter node with a copy of the first driver stage
+DUMMY_LOAD = {"cross_coupled", "split_input"}
 
 
 def record_path(kit: str, topology: str) -> Path:

@@ -117,7 +117,8 @@ def figure(row: Row, bench: str, v: dict, vddh: float, sfx: str = "") -> float |
 
 
 # ---------------------------------------------------------------- planning
-def plan(spec: Spec, ci: bool, mc_runs: int, rows: list[str] | None = None) -> tuple[list[Job], dict]:
+def plan(spec: Spec, ci: bool, mc_runs: int, rows: list[str] | None = None,
+         keep=None) -> tuple[list[Job], dict]:
     """Jobs to run, and for each row the (job name, sample suffix, use) that feed it; use is 'held'
     (a corner the row must hold at), 'info' (its `inform` set, reported only) or 'mc'."""
     jobs: dict[str, Job] = {}
@@ -143,10 +144,10 @@ def plan(spec: Spec, ci: bool, mc_runs: int, rows: list[str] | None = None) -> t
         if not r.bench or (rows and r.id not in rows):
             continue
         feeds[r.id] = []
-        held = spec.corners(r.condition, ci=ci)
+        held = [c for c in spec.corners(r.condition, ci=ci) if keep is None or keep(r, c)]
         for c in held:
             at(r, c, "held")
-        if r.extra.get("inform"):
+        if r.extra.get("inform") and keep is None:
             names = {c.name for c in held}
             for c in spec.corners(r.extra["inform"], ci=ci):
                 if c.name not in names:
@@ -179,10 +180,11 @@ class SimResult:
 def simulate(kit: Kit, topology: str, rec: dict | None = None, ci: bool = True, mc_runs: int = 40,
              rows: list[str] | None = None, jobs: int | None = None, outdir: Path | None = None,
              quiet: bool = False, spec: Spec | None = None, waves: bool = True,
-             view: str = "schematic", block_text: str | None = None) -> SimResult:
+             view: str = "schematic", block_text: str | None = None, keep=None) -> SimResult:
     """Benches of one block over the spec's corners. view 'schematic' renders the block from its
     record; view 'extracted' takes the extracted subckt (block_text, from `zapshift pex`): the same
-    benches and templates, only the block swapped."""
+    benches and templates, only the block swapped. keep(row, corner) -> bool narrows the corners
+    a row is held at (the optimiser's staged evaluation)."""
     spec = spec or load_spec()
     rec = rec or load_record(kit, topology)
     outdir = outdir or build_dir(kit.name, topology) / "sim"
@@ -197,7 +199,7 @@ def simulate(kit: Kit, topology: str, rec: dict | None = None, ci: bool = True, 
         block.write_text(block_text)
     else:
         raise ZapError(f"sim: unknown view '{view}' (schematic or extracted)")
-    todo, feeds = plan(spec, ci, mc_runs, rows)
+    todo, feeds = plan(spec, ci, mc_runs, rows, keep)
     form = FORMS["short" if ci else "full"]
     cload = f"{spec.row('load').limit:g}p"
     decks = []

@@ -1,0 +1,453 @@
+"""Sizing: the smallest drawn block that holds every spec row after extraction.
+
+    python -m zapshift optimise --kit K --topology T [--trials N] [--storage URL] [--jobs J] [--seed S]
+
+Design variables (spec/optimise.yaml, kits/<kit>.yaml `optimise`): every shifter device's W and L
+(symmetric halves tied, netlist.SHIFTER_PAIRS), the driver's stage count, last-stage NMOS width,
+taper, Wp/Wn of every stage, the finger width the driver is folded to, and the dummy load; each
+candidate is snapped to the kit's drawable grid (netlist.snap_wf) before it is built.
+
+Objective: the block's drawn area, from the cell boundary the layout generator draws for the
+candidate. Constraints (Optuna, one named trial.set_constraint per row; Optuna 5 deprecates
+constraints_func in its favour): every spec row with a bench, measured on the
+candidate's Magic extraction (C only) at the CI corner set, each with the margin of
+spec/optimise.yaml; the shifter and driver area rows. The evaluation is staged: the slow and the
+worst-contention corners of the rows that fail most run first, and a candidate that fails them
+stops there.
+
+Storage: an Optuna study in SQLite under build/<kit>/<topology>/optimise/ (any Optuna storage URL
+with --storage, e.g. postgresql://user@host/db to spread one search over several machines: start
+the same command on each). The study is named after a hash of everything that decides a trial's
+outcome (spec, kit, templates, layout generator, optimiser settings), so a re-run with unchanged
+inputs resumes it: finished trials are reused, interrupted ones re-run. Candidates are asked in
+fixed batches and told in order, so a seed gives the same study whatever --jobs is.
+
+After the search the feasible points are verified best first on the extracted block at the full
+corner set with 40-run Monte Carlo, DRC and LVS; the first that passes becomes the sizing record
+netlists/<kit>/<topology>.yaml (+ .spice), the trials go to reports/<kit>/<topology>/trials.csv.
+"""
+from __future__ import annotations
+
+import csv
+import hashlib
+import json
+import math
+import shutil
+import threading
+import time
+from dataclasses import dataclass, field
+from pathlib import Path
+
+from . import ROOT, TOPOLOGIES, ZapError, build_dir
+from .kit import Kit, load_kit
+from .netlist import (CONTENTION, DUMMY_LOAD, SHIFTER_PAIRS, SHIFTER_ROLES, render_block, snap_wf, validate_record,
+                      write_record)
+from .spec import Spec, load_spec
+from .yamlio import load_yaml, need
+
+SETTINGS = ROOT / "spec" / "optimise.yaml"
+BIG = 10.0          # constraint value of a figure that could not be measured
+_BUILD_LOCK = threading.Lock()
+
+
+# ------------------------------------------------------------------------------------ settings
+def settings(path: Path = SETTINGS) -> dict:
+    d = load_yaml(path)
+    for key in ("margins", "first_stage", "l_factors", "stages", "trials", "batch", "startup_trials", "seed",
+                "verify_candidates"):
+        need(d, key, path, "")
+    for k, v in d["margins"].items():
+        if isinstance(v, bool) or not isinstance(v, (int, float)) or not 0 <= v < 1:
+            raise ZapError(f"{path}: field 'margins.{k}' should be a fraction in [0, 1), got {v!r}")
+    return d
+
+
+def space(kit: Kit) -> dict:
+    o = kit.data.get("optimise")
+    if not isinstance(o, dict):
+        raise ZapError(f"{kit.path}: missing field 'optimise' (the sizing search space)")
+    for key in ("wn_last", "ratio", "taper", "finger"):
+        v = need(o, key, kit.path, "optimise.", list)
+        if len(v) != 2 or not all(isinstance(x, (int, float)) and x > 0 for x in v) or v[0] >= v[1]:
+            raise ZapError(f"{kit.path}: field 'optimise.{key}' should be [low, high], got {v!r}")
+    need(o, "shifter_w", kit.path, "optimise.", dict)
+    need(o, "contention", kit.path, "optimise.", list)
+    need(o, "wn_first_min", kit.path, "optimise.", (int, float))
+    return o
+
+
+def inputs_hash(kit: Kit, topology: str, extra: dict | None = None) -> str:
+    """Everything that decides a trial's outcome: spec, kit, settings, block and bench templates,
+    the layout generator and the benches' and extraction's code."""
+    h = hashlib.sha256()
+    files = [ROOT / "spec" / "spec.yaml", SETTINGS, kit.path]
+    files += sorted((ROOT / "templates").rglob("*.j2"))
+    files += sorted((ROOT / "zapshift" / "layout").glob("*.py"))
+    files += [ROOT / "zapshift" / f for f in ("sim.py", "pex.py", "netlist.py", "optimise.py")]
+    for f in files:
+        h.update(f.relative_to(ROOT).as_posix().encode())
+        h.update(f.read_bytes())
+    h.update(topology.encode())
+    h.update(json.dumps(extra or {}, sort_keys=True).encode())
+    return h.hexdigest()[:12]
+
+
+# ------------------------------------------------------------------------------------ candidates
+def _dev(kit: Kit, role: str, w: float, l: float, finger: float) -> dict:
+    d = kit.device(role)
+    w = max(w, d["wmin"])
+    nf = max(1, math.ceil(w / min(finger, d["wfmax"]) - 1e-9))
+    g = float(d.get("grid", 0.005))
+    l = round(round(l / g) * g, 6)
+    return {"w": snap_wf(d, w, nf), "l": l, "nf": nf}
+
+
+def suggest(trial, kit: Kit, topology: str, st: dict, sp: dict) -> dict:
+    """A sizing record from the trial's parameters (on the drawable grid)."""
+    roles = SHIFTER_ROLES[topology]
+    finger = trial.suggest_float("finger", *sp["finger"])
+    shifter = {}
+    pulldown = {pd: pu for pd, pu in CONTENTION[topology]}
+    groups = sorted(SHIFTER_PAIRS[topology], key=lambda g: "_".join(g) in pulldown)  # pull-ups first
+    for group in groups:
+        role = roles[group[0]]
+        lo, hi = sp["shifter_w"]["lv" if role.startswith("lv") else "hv"]
+        key = "_".join(group)
+        lf = trial.suggest_categorical(f"lf_{key}", st["l_factors"])
+        l = kit.device(role)["lmin"] * lf
+        if key in pulldown:        # W from the contention ratio against its pull-up
+            pu = shifter[pulldown[key].split("_")[0]]
+            k = trial.suggest_float(f"k_{key}", *sp["contention"], log=True)
+            w = min(max(k * pu["w"] / pu["l"] * l, lo), hi)
+        else:
+            w = trial.suggest_float(f"w_{key}", lo, hi, log=True)
+        for n in group:
+            shifter[n] = _dev(kit, role, w, l, finger)
+    n = trial.suggest_categorical("stages", st["stages"])
+    wn_last = trial.suggest_float("wn_last", *sp["wn_last"], log=True)
+    taper = trial.suggest_float("taper", *sp["taper"], log=True)
+    driver = []
+    for k in range(1, n + 1):
+        r = trial.suggest_float(f"ratio{k}" if k < n else "ratio_last", *sp["ratio"], log=True)
+        wn = max(sp["wn_first_min"], wn_last / taper ** (n - k))
+        driver.append({"n": _dev(kit, "hv_nmos", wn, kit.device("hv_nmos")["lmin"], finger),
+                       "p": _dev(kit, "hv_pmos", wn * r, kit.device("hv_pmos")["lmin"], finger)})
+    dummy = trial.suggest_categorical("dummy", [True, False]) if topology in DUMMY_LOAD else False
+    rec = {"kit": kit.name, "topology": topology, "source": f"optimiser trial {trial.number}",
+           "dummy": dummy, "shifter": shifter, "driver": driver}
+    return validate_record(kit, rec, Path(f"optimiser trial {trial.number}"))
+
+
+def params_of(kit: Kit, rec: dict, st: dict, sp: dict) -> dict:
+    """The trial parameters closest to a sizing record (the committed record seeds a new study)."""
+    clip = lambda v, lo, hi: min(max(v, lo), hi)  # noqa: E731
+    topo = rec["topology"]
+    roles = SHIFTER_ROLES[topo]
+    drv = rec["driver"]
+    wf = max(d[s]["w"] / d[s]["nf"] for d in drv for s in ("n", "p"))
+    p = {"finger": clip(wf, *sp["finger"])}
+    pulldown = {pd: pu for pd, pu in CONTENTION[topo]}
+    for group in SHIFTER_PAIRS[topo]:
+        role = roles[group[0]]
+        d = rec["shifter"][group[0]]
+        key = "_".join(group)
+        if key in pulldown:
+            pu = rec["shifter"][pulldown[key].split("_")[0]]
+            p[f"k_{key}"] = clip((d["w"] / d["l"]) / (pu["w"] / pu["l"]), *sp["contention"])
+        else:
+            p[f"w_{key}"] = clip(d["w"], *sp["shifter_w"]["lv" if role.startswith("lv") else "hv"])
+        lf = d["l"] / kit.device(role)["lmin"]
+        p[f"lf_{key}"] = min(st["l_factors"], key=lambda f: abs(f - lf))
+    n = len(drv)
+    p["stages"] = min(st["stages"], key=lambda s: abs(s - n))
+    p["wn_last"] = clip(drv[-1]["n"]["w"], *sp["wn_last"])
+    t = (drv[-1]["n"]["w"] / drv[0]["n"]["w"]) ** (1 / (n - 1)) if n > 1 else sp["taper"][0]
+    p["taper"] = clip(t, *sp["taper"])
+    for k in range(1, p["stages"] + 1):
+        d = drv[min(k, n) - 1] if k < p["stages"] else drv[-1]
+        p[f"ratio{k}" if k < p["stages"] else "ratio_last"] = clip(d["p"]["w"] / d["n"]["w"], *sp["ratio"])
+    if topo in DUMMY_LOAD:
+        p["dummy"] = bool(rec.get("dummy"))
+    return p
+
+
+# ------------------------------------------------------------------------------------ evaluation
+@dataclass
+class Evaluation:
+    area: float | None
+    areas: dict = field(default_factory=dict)
+    utilisation: float | None = None
+    constraints: dict = field(default_factory=dict)   # row id -> value (<= 0 holds)
+    figures: dict = field(default_factory=dict)       # row id -> worst value at the corners run
+    stage: int = 0                                    # 1: stopped after the first stage, 2: full CI set
+    error: str | None = None
+
+    @property
+    def feasible(self) -> bool:
+        return self.error is None and self.stage == 2 and all(v <= 0 for v in self.constraints.values())
+
+
+def violation(row, value, margin: float) -> float:
+    """Normalised constraint value: <= 0 when the row holds with its margin."""
+    if value is None or not math.isfinite(value):
+        return BIG
+    if row.kind == "max":
+        return (value - row.limit * (1 - margin)) / row.limit
+    return (row.limit * (1 + margin) - value) / row.limit
+
+
+def evaluate(kit: Kit, rec: dict, work: Path, st: dict, spec: Spec, jobs: int | None = None) -> Evaluation:
+    """Build, extract (C only), check the extraction against the schematic, then the staged benches
+    on the extracted block at the CI corners."""
+    from . import pex, sim
+    from .layout import build
+    topo = rec["topology"]
+    if work.exists():
+        shutil.rmtree(work)
+    work.mkdir(parents=True)
+    try:
+        with _BUILD_LOCK:      # klayout.db PCells are not thread-safe: one build at a time
+            built = build(kit, topo, rec=rec, outdir=work / "layout")
+    except ZapError as e:
+        return Evaluation(None, error=f"layout: {e}")
+    ev = Evaluation(built.areas["block"], dict(built.areas), built.extra.get("utilisation"))
+    m = st["margins"]
+    for rid, key in (("area_shifter", "shifter"), ("area_driver", "driver")):
+        ev.constraints[rid] = violation(spec.row(rid), built.areas[key], m.get(rid, 0.0))
+        ev.figures[rid] = built.areas[key]
+    try:
+        ext = pex.extract(kit, built, "c", work)
+        agr = pex.compare(kit, render_block(kit, rec), ext.text)
+    except ZapError as e:
+        ev.error = f"extraction: {e}"
+        return ev
+    if not agr.ok:
+        ev.error = "extraction differs from the schematic: " + "; ".join(agr.problems[:3])
+        return ev
+    fs = st["first_stage"]
+    first = lambda r, c: r.id in fs["rows"] and c.process in fs["processes"]  # noqa: E731
+    rest = lambda r, c: not first(r, c)  # noqa: E731
+    for stage, keep, rows in ((1, first, fs["rows"]), (2, rest, None)):
+        res = sim.simulate(kit, topo, rec=rec, ci=True, mc_runs=0, rows=rows, jobs=jobs, quiet=True,
+                           outdir=work / f"sim{stage}", spec=spec, waves=False, view="extracted",
+                           block_text=ext.text, keep=keep)
+        for rr in res.rows:
+            if not rr.values:
+                continue
+            _, v = rr.worst()
+            old = ev.figures.get(rr.row.id)
+            worse = v is None or old is None or (v > old if rr.row.kind == "max" else v < old)
+            if rr.row.id not in ev.figures or worse:
+                ev.figures[rr.row.id] = v
+            c = violation(rr.row, v, m.get(rr.row.id, 0.0))
+            ev.constraints[rr.row.id] = max(c, ev.constraints.get(rr.row.id, -math.inf))
+        ev.stage = stage
+        if res.failures:
+            ev.error = f"simulation failed: {res.failures[0]['error']} ({res.failures[0]['log']})"
+            return ev
+        if any(v > 0 for v in ev.constraints.values()):
+            break
+    return ev
+
+
+# ------------------------------------------------------------------------------------ the search
+def row_ids(spec: Spec) -> list[str]:
+    return [r.id for r in spec.rows if r.bench or (r.measure or "").startswith("area")]
+
+
+def open_study(kit: Kit, topology: str, storage: str | None, seed: int, st: dict):
+    import optuna
+    optuna.logging.set_verbosity(optuna.logging.WARNING)
+    d = build_dir(kit.name, topology) / "optimise"
+    d.mkdir(parents=True, exist_ok=True)
+    url = storage or f"sqlite:///{d / 'study.db'}"
+    name = f"zapshift-{kit.name}-{topology}-{inputs_hash(kit, topology, {'seed': seed})}"
+    import warnings
+    with warnings.catch_warnings():
+        warnings.simplefilter("ignore", optuna.exceptions.ExperimentalWarning)
+        # constraints come from trial.set_constraint (Optuna 5 deprecates constraints_func)
+        sampler = optuna.samplers.TPESampler(seed=seed, multivariate=True, group=True,
+                                             n_startup_trials=int(st["startup_trials"]))
+    try:
+        study = optuna.create_study(study_name=name, storage=url, sampler=sampler, direction="minimize",
+                                    load_if_exists=True)
+    except Exception as e:      # a bad URL or an unreachable database: one message
+        raise ZapError(f"optimise: cannot open Optuna storage '{url}': {e}") from None
+    return study, url
+
+
+def _progress(quiet: bool, total: int):
+    from rich.progress import BarColumn, MofNCompleteColumn, Progress, TextColumn, TimeElapsedColumn
+    return Progress(TextColumn("[bold]{task.description}"), BarColumn(), MofNCompleteColumn(),
+                    TextColumn("{task.fields[info]}"), TimeElapsedColumn(), disable=quiet)
+
+
+def search(kit: Kit, topology: str, trials: int, storage: str | None = None, jobs: int = 1,
+           seed: int | None = None, quiet: bool = False, spec: Spec | None = None):
+    """Run (or resume) the study until it holds `trials` finished trials. Returns the study."""
+    import optuna
+    from concurrent.futures import ThreadPoolExecutor
+    from .ngspice import cores
+    st = settings()
+    sp = space(kit)
+    spec = spec or load_spec()
+    seed = st["seed"] if seed is None else seed
+    study, url = open_study(kit, topology, storage, seed, st)
+    ids = row_ids(spec)
+    if not study.get_trials(deepcopy=False):
+        # a new study starts from the committed record (hand first cut or an earlier optimum)
+        from .netlist import load_record
+        try:
+            study.enqueue_trial(params_of(kit, load_record(kit, topology), st, sp))
+        except ZapError:
+            pass
+    # interrupted trials: closed as failed, their parameters asked again first
+    for t in study.get_trials(deepcopy=False, states=(optuna.trial.TrialState.RUNNING,)):
+        study.tell(t.number, state=optuna.trial.TrialState.FAIL)
+        study.enqueue_trial(t.params, skip_if_exists=False)
+    work = build_dir(kit.name, topology) / "optimise" / "trials"
+    per = max(1, cores() // max(1, jobs))
+    batch = int(st["batch"])
+    lock = threading.Lock()
+
+    def done():
+        return [t for t in study.get_trials(deepcopy=False) if t.state == optuna.trial.TrialState.COMPLETE]
+
+    def run_one(trial):
+        rec = suggest(trial, kit, topology, st, sp)
+        t0 = time.monotonic()
+        ev = evaluate(kit, rec, work / f"{trial.number:05d}", st, spec, jobs=per)
+        return rec, ev, time.monotonic() - t0
+
+    with _progress(quiet, trials) as bar:
+        task = bar.add_task(f"optimise {kit.name}/{topology}", total=trials, info="")
+        while True:
+            finished = done()
+            bar.update(task, completed=min(len(finished), trials), info=_info(finished))
+            if len(finished) >= trials:
+                break
+            asked = [study.ask() for _ in range(min(batch, trials - len(finished)))]
+            out = {}
+            try:
+                with ThreadPoolExecutor(max_workers=max(1, jobs)) as pool:
+                    futs = {pool.submit(run_one, t): t for t in asked}
+                    for f, t in futs.items():
+                        out[t.number] = f.result()
+            except ZapError:
+                for t in asked:
+                    if t.number not in out:
+                        study.tell(t, state=optuna.trial.TrialState.FAIL)
+                raise
+            for t in asked:                                  # told in ask order: deterministic
+                rec, ev, secs = out[t.number]
+                cons = [BIG] * len(ids) if ev.error else [ev.constraints.get(i, 0.0) for i in ids]
+                with lock:
+                    for i, c in zip(ids, cons):
+                        t.set_constraint(i, c)
+                    t.set_user_attr("record", rec)
+                    t.set_user_attr("areas", ev.areas)
+                    t.set_user_attr("utilisation", ev.utilisation)
+                    t.set_user_attr("figures", ev.figures)
+                    t.set_user_attr("stage", ev.stage)
+                    t.set_user_attr("feasible", ev.feasible)
+                    t.set_user_attr("error", ev.error)
+                    t.set_user_attr("seconds", round(secs, 1))
+                    study.tell(t, ev.area if ev.area is not None else 1e6)
+    return study
+
+
+def _info(trials) -> str:
+    feas = [t for t in trials if t.user_attrs.get("feasible")]
+    best = min((t.value for t in feas), default=None)
+    return f"feasible {len(feas)}/{len(trials)}" + (f", best {best:.1f} um^2" if best is not None else "")
+
+
+def feasible(study) -> list:
+    import optuna
+    ts = [t for t in study.get_trials(deepcopy=False)
+          if t.state == optuna.trial.TrialState.COMPLETE and t.user_attrs.get("feasible")]
+    return sorted(ts, key=lambda t: (t.value, t.number))
+
+
+def front(points: list[tuple[float, float]]) -> list[tuple[float, float]]:
+    """Non-dominated (delay, area) points, both minimised, sorted by delay."""
+    out = []
+    for d, a in sorted(points):
+        if not out or a < out[-1][1]:
+            out.append((d, a))
+    return out
+
+
+def write_trials_csv(study, spec: Spec, path: Path) -> Path:
+    import optuna
+    ids = row_ids(spec)
+    path.parent.mkdir(parents=True, exist_ok=True)
+    tmp = path.with_suffix(".tmp")
+    with open(tmp, "w", newline="") as f:
+        w = csv.writer(f)
+        w.writerow(["trial", "state", "feasible", "stage", "area_block", "area_shifter", "area_driver",
+                    "utilisation"] + [f"{i}" for i in ids] + ["seconds", "error", "record"])
+        for t in study.get_trials(deepcopy=False):
+            if t.state != optuna.trial.TrialState.COMPLETE:
+                continue
+            a, fig = t.user_attrs.get("areas") or {}, t.user_attrs.get("figures") or {}
+            u = t.user_attrs.get("utilisation")
+            w.writerow([t.number, t.state.name, int(bool(t.user_attrs.get("feasible"))), t.user_attrs.get("stage"),
+                        a.get("block"), a.get("shifter"), a.get("driver"), None if u is None else round(u, 3)]
+                       + [None if fig.get(i) is None else round(fig[i], 4) for i in ids]
+                       + [t.user_attrs.get("seconds"), t.user_attrs.get("error") or "",
+                          json.dumps(t.user_attrs.get("record"), separators=(",", ":"))])
+    tmp.replace(path)
+    return path
+
+
+# ------------------------------------------------------------------------------------ verification
+def verify(kit: Kit, rec: dict, quiet: bool = False, mc: int = 40, corners: str = "full",
+           outdir: Path | None = None) -> tuple[bool, object, list]:
+    """The chosen point on the extracted block at the full corner set with Monte Carlo, plus DRC
+    and LVS of its layout. Returns (signed off, pex result, DRC/LVS checks)."""
+    from . import pex
+    from .layout import backend
+    p = pex.run_block(kit, rec["topology"], corners=corners, mc=mc, quiet=quiet, rec=rec, outdir=outdir)
+    be = backend(kit)
+    checks = be.drc(kit, p.built) + [be.lvs(kit, p.built, rec)]
+    return p.ok and all(c.clean for c in checks), p, checks
+
+
+def cli(args) -> int:
+    st = settings()
+    trials = args.trials or int(st["trials"])
+    bad = 0
+    for k in args.kits:
+        kit = load_kit(k)
+        spec = load_spec()
+        for t in args.topologies:
+            t0 = time.monotonic()
+            study = search(kit, t, trials, storage=args.storage, jobs=args.jobs or 1, seed=args.seed,
+                           quiet=args.quiet, spec=spec)
+            rdir = ROOT / "reports" / k / t
+            write_trials_csv(study, spec, rdir / "trials.csv")
+            cands = feasible(study)
+            print(f"{k}/{t}: {len(study.trials)} trials, {len(cands)} feasible, "
+                  f"{(time.monotonic() - t0) / 60:.1f} min")
+            chosen = None
+            for tr in cands[: int(st["verify_candidates"])]:
+                rec = validate_record(kit, tr.user_attrs["record"], Path(f"trial {tr.number}"))
+                ok, p, checks = verify(kit, rec, quiet=args.quiet)
+                print(f"  trial {tr.number}: {tr.value:.1f} um^2 -> full corners + MC "
+                      f"{'PASS' if p.ok else 'FAIL'}, DRC/LVS {'clean' if all(c.clean for c in checks) else 'FAIL'}")
+                if ok:
+                    chosen = (tr, rec)
+                    break
+            if chosen is None:
+                print(f"{k}/{t}: no feasible point passed verification; the record is left as it was")
+                bad += 1
+                continue
+            tr, rec = chosen
+            rec["source"] = (f"optimiser: trial {tr.number} of study {study.study_name} "
+                             f"({len(study.trials)} trials), verified at the full corner set with "
+                             f"40-run Monte Carlo after extraction, DRC and LVS clean")
+            write_record(kit, rec, note="Sized by python -m zapshift optimise; see reports/"
+                         f"{k}/{t}/trials.csv")
+            print(f"{k}/{t}: wrote netlists/{k}/{t}.yaml ({tr.value:.1f} um^2)")
+    return 1 if bad else 0
