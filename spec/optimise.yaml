@@ -24,7 +24,7 @@ first_stage:
   processes: [ss, sf]
 l_factors: [1.0, 1.5, 2.0, 3.0, 4.0]   # gate length choices, x the kit minimum
 stages: [2, 3, 4]                      # driver stage counts
-trials: 120                            # default budget per block (make study)
+trials: 160                            # default budget per block (make study)
 batch: 4                               # candidates asked per round (determinism does not depend on --jobs)
 startup_trials: 24                     # random trials before TPE models the space
 seed: 7

@@ -66,7 +66,7 @@ def space(kit: Kit) -> dict:
     o = kit.data.get("optimise")
     if not isinstance(o, dict):
         raise ZapError(f"{kit.path}: missing field 'optimise' (the sizing search space)")
-    for key in ("wn_last", "ratio", "taper", "finger"):
+    for key in ("wn_last", "ratio", "ratio_last", "taper", "finger", "contention"):
         v = need(o, key, kit.path, "optimise.", list)
         if len(v) != 2 or not all(isinstance(x, (int, float)) and x > 0 for x in v) or v[0] >= v[1]:
             raise ZapError(f"{kit.path}: field 'optimise.{key}' should be [low, high], got {v!r}")
@@ -107,18 +107,25 @@ def suggest(trial, kit: Kit, topology: str, st: dict, sp: dict) -> dict:
     roles = SHIFTER_ROLES[topology]
     finger = trial.suggest_float("finger", *sp["finger"])
     shifter = {}
-    pulldown = {pd: pu for pd, pu in CONTENTION[topology]}
-    groups = sorted(SHIFTER_PAIRS[topology], key=lambda g: "_".join(g) in pulldown)  # pull-ups first
+    pullup = {pu: pd for pd, pu in CONTENTION[topology]}
+    groups = sorted(SHIFTER_PAIRS[topology], key=lambda g: "_".join(g) in pullup)   # pull-downs first
     for group in groups:
         role = roles[group[0]]
+        dev = kit.device(role)
         lo, hi = sp["shifter_w"]["lv" if role.startswith("lv") else "hv"]
         key = "_".join(group)
         lf = trial.suggest_categorical(f"lf_{key}", st["l_factors"])
-        l = kit.device(role)["lmin"] * lf
-        if key in pulldown:        # W from the contention ratio against its pull-up
-            pu = shifter[pulldown[key].split("_")[0]]
-            k = trial.suggest_float(f"k_{key}", *sp["contention"], log=True)
-            w = min(max(k * pu["w"] / pu["l"] * l, lo), hi)
+        l = dev["lmin"] * lf
+        if key in pullup:
+            # the pull-up from the contention ratio (W/L)pd / (W/L)pu against its pull-down: at the
+            # minimum width a weaker pull-up takes a longer gate instead
+            pd = shifter[pullup[key].split("_")[0]]
+            k = trial.suggest_float(f"k_{pullup[key]}", *sp["contention"], log=True)
+            wl = pd["w"] / pd["l"] / k
+            w = wl * l
+            if w < dev["wmin"]:
+                w, l = dev["wmin"], dev["wmin"] / wl
+            w = min(w, hi)
         else:
             w = trial.suggest_float(f"w_{key}", lo, hi, log=True)
         for n in group:
@@ -128,7 +135,8 @@ def suggest(trial, kit: Kit, topology: str, st: dict, sp: dict) -> dict:
     taper = trial.suggest_float("taper", *sp["taper"], log=True)
     driver = []
     for k in range(1, n + 1):
-        r = trial.suggest_float(f"ratio{k}" if k < n else "ratio_last", *sp["ratio"], log=True)
+        r = trial.suggest_float(f"ratio{k}" if k < n else "ratio_last",
+                                *(sp["ratio"] if k < n else sp["ratio_last"]), log=True)
         wn = max(sp["wn_first_min"], wn_last / taper ** (n - k))
         driver.append({"n": _dev(kit, "hv_nmos", wn, kit.device("hv_nmos")["lmin"], finger),
                        "p": _dev(kit, "hv_pmos", wn * r, kit.device("hv_pmos")["lmin"], finger)})
@@ -146,18 +154,18 @@ def params_of(kit: Kit, rec: dict, st: dict, sp: dict) -> dict:
     drv = rec["driver"]
     wf = max(d[s]["w"] / d[s]["nf"] for d in drv for s in ("n", "p"))
     p = {"finger": clip(wf, *sp["finger"])}
-    pulldown = {pd: pu for pd, pu in CONTENTION[topo]}
+    pullup = {pu: pd for pd, pu in CONTENTION[topo]}
     for group in SHIFTER_PAIRS[topo]:
         role = roles[group[0]]
         d = rec["shifter"][group[0]]
         key = "_".join(group)
-        if key in pulldown:
-            pu = rec["shifter"][pulldown[key].split("_")[0]]
-            p[f"k_{key}"] = clip((d["w"] / d["l"]) / (pu["w"] / pu["l"]), *sp["contention"])
-        else:
-            p[f"w_{key}"] = clip(d["w"], *sp["shifter_w"]["lv" if role.startswith("lv") else "hv"])
         lf = d["l"] / kit.device(role)["lmin"]
         p[f"lf_{key}"] = min(st["l_factors"], key=lambda f: abs(f - lf))
+        if key in pullup:
+            pd = rec["shifter"][pullup[key].split("_")[0]]
+            p[f"k_{pullup[key]}"] = clip((pd["w"] / pd["l"]) / (d["w"] / d["l"]), *sp["contention"])
+        else:
+            p[f"w_{key}"] = clip(d["w"], *sp["shifter_w"]["lv" if role.startswith("lv") else "hv"])
     n = len(drv)
     p["stages"] = min(st["stages"], key=lambda s: abs(s - n))
     p["wn_last"] = clip(drv[-1]["n"]["w"], *sp["wn_last"])
@@ -165,7 +173,8 @@ def params_of(kit: Kit, rec: dict, st: dict, sp: dict) -> dict:
     p["taper"] = clip(t, *sp["taper"])
     for k in range(1, p["stages"] + 1):
         d = drv[min(k, n) - 1] if k < p["stages"] else drv[-1]
-        p[f"ratio{k}" if k < p["stages"] else "ratio_last"] = clip(d["p"]["w"] / d["n"]["w"], *sp["ratio"])
+        p[f"ratio{k}" if k < p["stages"] else "ratio_last"] = clip(d["p"]["w"] / d["n"]["w"],
+                                                                  *sp["ratio" if k < p["stages"] else "ratio_last"])
     if topo in DUMMY_LOAD:
         p["dummy"] = bool(rec.get("dummy"))
     return p
