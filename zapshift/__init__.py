@@ -1,4 +1,5 @@
 """zapshift-study: level shifter + tapered gate driver, sized and signed off on SG13G2 and SKY130."""
+import os
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -10,7 +11,17 @@ class ZapError(Exception):
     """One clear message for the user: names the file and the field (or the tool) at fault."""
 
 
+def build_root() -> Path:
+    """build/ of the work tree, or $ZAPSHIFT_BUILD (tests point it at a scratch folder)."""
+    return Path(os.environ.get("ZAPSHIFT_BUILD") or ROOT / "build")
+
+
+def reports_dir() -> Path:
+    """reports/ of the work tree (the committed reports), or $ZAPSHIFT_REPORTS."""
+    return Path(os.environ.get("ZAPSHIFT_REPORTS") or ROOT / "reports")
+
+
 def build_dir(kit: str, topology: str | None = None) -> Path:
-    d = ROOT / "build" / kit / (topology or "_kit")
+    d = build_root() / kit / (topology or "_kit")
     d.mkdir(parents=True, exist_ok=True)
     return d

@@ -1,12 +1,15 @@
 """python -m zapshift <step> [--kit sg13g2|sky130] [--topology cross_coupled|wilson|split_input]
 
 Each step is a module of the package with a `cli(args) -> int`; without --kit or --topology a step
-runs for both kits and all three topologies."""
+runs for both kits and all three topologies.
+
+SIGINT (Ctrl-C) and SIGTERM end every tool process the run started (ngspice, KLayout, Magic,
+netgen, the kit's runners, with their children), say which pids were ended, and exit 130 / 143."""
 import argparse
 import importlib
 import sys
 
-from . import KITS, TOPOLOGIES, ZapError
+from . import KITS, TOPOLOGIES, ZapError, tools
 
 STEPS = {
     "hand": "hand",           # hand analysis -> reports/milestone1.md
@@ -21,6 +24,19 @@ STEPS = {
 }
 
 
+def _int_at_least(lo: int, what: str):
+    def conv(text: str) -> int:
+        try:
+            v = int(text)
+        except ValueError:
+            raise argparse.ArgumentTypeError(f"must be an integer, got '{text}'") from None
+        if v < lo:
+            raise argparse.ArgumentTypeError(f"must be at least {lo}, got {v}")
+        return v
+    conv.__name__ = what
+    return conv
+
+
 def parser() -> argparse.ArgumentParser:
     ap = argparse.ArgumentParser(prog="python -m zapshift", description=__doc__,
                                  formatter_class=argparse.RawDescriptionHelpFormatter)
@@ -29,9 +45,10 @@ def parser() -> argparse.ArgumentParser:
     ap.add_argument("--topology", choices=TOPOLOGIES, default=None, help="default: all three")
     ap.add_argument("--corners", choices=("ci", "full"), default=None,
                     help="corner set and bench form (sim default: ci; study default: full)")
-    ap.add_argument("--mc", type=int, default=None, help="sim: Monte Carlo runs")
+    ap.add_argument("--mc", type=_int_at_least(0, "--mc"), default=None, help="sim: Monte Carlo runs (>= 0)")
     ap.add_argument("--benchmark", action="store_true", help="sim: time the CI bench set serial vs parallel")
-    ap.add_argument("--jobs", type=int, default=None, help="parallel simulations (default: cores)")
+    ap.add_argument("--jobs", type=_int_at_least(1, "--jobs"), default=None,
+                    help="parallel simulations (>= 1; default: cores)")
     ap.add_argument("--quiet", action="store_true", help="no progress display")
     return ap
 
@@ -40,6 +57,7 @@ def main(argv=None) -> int:
     a = parser().parse_args(argv)
     a.kits = [a.kit] if a.kit else list(KITS)
     a.topologies = [a.topology] if a.topology else list(TOPOLOGIES)
+    tools.install_signal_handlers()
     try:
         try:
             mod = importlib.import_module(f".{STEPS[a.step]}", __package__)
@@ -51,9 +69,15 @@ def main(argv=None) -> int:
     except ZapError as e:
         print(f"zapshift {a.step}: {e}", file=sys.stderr)
         return 1
-    except KeyboardInterrupt:
-        print(f"zapshift {a.step}: interrupted", file=sys.stderr)
-        return 130
+    except KeyboardInterrupt as e:
+        signum = getattr(e, "signum", 2)
+        ended = getattr(e, "ended", None)
+        if ended is None:                     # a KeyboardInterrupt raised before the handler was in
+            ended = tools.kill_all()
+        ended = sorted(set(ended) | set(tools.kill_all()))
+        print(f"zapshift {a.step}: interrupted (signal {signum}); {tools.describe_ended(ended)}",
+              file=sys.stderr)
+        return 128 + signum
 
 
 if __name__ == "__main__":

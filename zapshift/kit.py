@@ -63,35 +63,85 @@ class Kit:
 
     def require_tools(self, names=None):
         for t in names or self.data["tools"]["need"]:
-            if shutil.which(t) is None:
+            if shutil.which(t, path=self.env().get("PATH")) is None:
                 raise ZapError(f"{self.path}: tool '{t}' (tools.need) is not on PATH")
 
+    def python(self) -> str:
+        """The interpreter the kit's DRC/LVS runners expect (tools.python); a ZapError naming the kit
+        file and field when it is not there."""
+        from .tools import resolve
+        py = need(self.data["tools"], "python", self.path, "tools.", str)
+        return resolve(py, self.env(), f"{self.path}: field 'tools.python'")
 
-def load_kit(name: str) -> Kit:
+    def source(self, key: str) -> str:
+        """How a tool's missing-executable error names this kit file and field."""
+        return f"{self.path}: field 'tools.{key}'"
+
+
+def _number(d: dict, key: str, path: Path, where: str, positive: bool = True) -> float:
+    """A number (int or float, not bool, not a string such as "0.3u"), else a ZapError."""
+    v = need(d, key, path, where)
+    if isinstance(v, bool) or not isinstance(v, (int, float)):
+        raise ZapError(f"{path}: field '{where}{key}' should be a number (um / SI units, no suffix), got {v!r}")
+    if positive and not v > 0:
+        raise ZapError(f"{path}: field '{where}{key}' must be positive, got {v!r}")
+    return v
+
+
+def _layer_pair(v, path: Path, field: str) -> tuple[int, int]:
+    if not (isinstance(v, (list, tuple)) and len(v) == 2
+            and all(isinstance(x, int) and not isinstance(x, bool) and x >= 0 for x in v)):
+        raise ZapError(f"{path}: field '{field}' should be a [layer, datatype] pair of integers, got {v!r}")
+    return int(v[0]), int(v[1])
+
+
+def load_kit(name: str, path: Path | None = None) -> Kit:
     if name not in KITS:
         raise ZapError(f"unknown kit '{name}' (known: {', '.join(KITS)})")
-    path = ROOT / "kits" / f"{name}.yaml"
+    path = Path(path or ROOT / "kits" / f"{name}.yaml")
     d = load_yaml(path)
     for key in ("name", "pdk", "supplies", "spice", "devices", "metals", "strap_metal", "layers",
                 "markers", "tools"):
         need(d, key, path, "")
+    need(d, "supplies", path, "", dict)
     for key in ("vddl", "vddh"):
-        v = need(d["supplies"], key, path, "supplies.", (int, float))
-        if v <= 0:
-            raise ZapError(f"{path}: field 'supplies.{key}' must be positive")
-    sp = d["spice"]
+        _number(d["supplies"], key, path, "supplies.")
+    sp = need(d, "spice", path, "", dict)
     for key in ("lib_lines", "corners", "mismatch_suffix", "unit", "fingers", "mc_reseed"):
         need(sp, key, path, "spice.")
+    need(sp, "lib_lines", path, "spice.", list)
+    need(sp, "corners", path, "spice.", dict)
+    if sp.get("junctions"):
+        _number(sp, "diff_ext", path, "spice.")
+    need(d, "devices", path, "", dict)
     for role in ROLES:
         dev = need(d["devices"], role, path, "devices.", dict)
-        for key in ("model", "lmin", "wmin", "wfmax", "body"):
-            need(dev, key, path, f"devices.{role}.")
-    for m, md in d["metals"].items():
-        for key in ("rs", "t", "jmax", "wmin", "gds"):
-            need(md, key, path, f"metals.{m}.")
+        need(dev, "model", path, f"devices.{role}.", str)
+        need(dev, "body", path, f"devices.{role}.")
+        for key in ("lmin", "wmin", "wfmax"):
+            _number(dev, key, path, f"devices.{role}.")
+        if "grid" in dev:
+            _number(dev, "grid", path, f"devices.{role}.")
+        if dev.get("narrow") is not None:
+            nar = need(dev, "narrow", path, f"devices.{role}.", dict)
+            for key in ("below", "grid"):
+                _number(nar, key, path, f"devices.{role}.narrow.")
+        if dev["wmin"] > dev["wfmax"]:
+            raise ZapError(f"{path}: field 'devices.{role}.wmin' ({dev['wmin']}) exceeds wfmax ({dev['wfmax']})")
+    for m, md in need(d, "metals", path, "", dict).items():
+        if not isinstance(md, dict):
+            raise ZapError(f"{path}: field 'metals.{m}' should be a mapping")
+        for key in ("rs", "t", "jmax", "wmin"):
+            _number(md, key, path, f"metals.{m}.")
+        _layer_pair(need(md, "gds", path, f"metals.{m}."), path, f"metals.{m}.gds")
     if d["strap_metal"] not in d["metals"]:
         raise ZapError(f"{path}: field 'strap_metal' names '{d['strap_metal']}', not in 'metals'")
-    for term, (layer, _dt) in d["markers"].items():
+    for lname, v in need(d, "layers", path, "", dict).items():
+        _layer_pair(v, path, f"layers.{lname}")
+    for term, v in need(d, "markers", path, "", dict).items():
+        layer, _dt = _layer_pair(v, path, f"markers.{term}")
         if layer < 201:
             raise ZapError(f"{path}: field 'markers.{term}' is layer {layer}; terminal markers use 201 and up")
+    tools = need(d, "tools", path, "", dict)
+    need(tools, "need", path, "tools.", list)
     return Kit(name, path, d)

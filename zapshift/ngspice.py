@@ -4,6 +4,9 @@ A deck reports its figures by echoing lines 'ZAP <name> <value>' from its .contr
 'ZAP_DONE' at its end (spicelib passes -r, under which ngspice drops .meas in batch mode, so all
 measuring happens in .control). A deck that fails, times out or leaves a figure out is reported
 with its deck and log path; it is never dropped silently.
+
+Every run starts from a clean slate: the deck's .log, .raw and .exe.log (and its waveform file)
+are removed before it runs, so a run that writes no log fails; nothing of an earlier run is read.
 """
 import os
 import re
@@ -15,10 +18,11 @@ from pathlib import Path
 from rich.progress import BarColumn, MofNCompleteColumn, Progress, TextColumn, TimeElapsedColumn
 from spicelib.simulators.ngspice_simulator import NGspiceSimulator
 
-from . import ZapError
+from . import ZapError, tools
 from .kit import Kit
 
 NGspiceSimulator.set_compatibility_mode(None)   # spicelib's default 'kiltpsa' breaks '.lib file section'
+tools.hook_spicelib()                           # spicelib builds the command; tools.py starts and ends it
 ZAP = re.compile(r"^ZAP\s+(\S+)\s+(\S+)\s*$")
 
 
@@ -83,9 +87,21 @@ def parse_log(deck: Path, expect=()) -> Result:
     return Result(deck, True, vals)
 
 
-def _run_one(deck: Path, timeout: float, expect) -> Result:
+def outputs(deck: Path) -> list[Path]:
+    """Everything a run of the deck writes and a later step reads."""
+    return [deck.with_suffix(s) for s in (".log", ".raw", ".exe.log")] + \
+        [deck.with_name(f"{deck.stem}_waves.txt")]
+
+
+def clean_slate(deck: Path) -> None:
+    for p in outputs(deck):
+        p.unlink(missing_ok=True)
+
+
+def _run_one(deck: Path, timeout: float, expect, env: dict) -> Result:
     try:
-        NGspiceSimulator.run(deck, cwd=deck.parent, timeout=timeout, exe_log=True)
+        with tools.thread_env(env):
+            NGspiceSimulator.run(deck, cwd=deck.parent, timeout=timeout, exe_log=True)
     except Exception as e:                 # timeout or missing executable: still one clear result
         return Result(deck, False, error=f"{type(e).__name__}: {e}")
     return parse_log(deck, expect)
@@ -94,19 +110,26 @@ def _run_one(deck: Path, timeout: float, expect) -> Result:
 def run(kit: Kit, decks: list[Path], expect=(), jobs: int | None = None, timeout: float = 600,
         label: str = "ngspice", quiet: bool = False) -> list[Result]:
     """Run decks (already written, each in a prepared folder); results in the order given."""
-    if shutil.which("ngspice") is None:
-        raise ZapError("ngspice is not on PATH (needed for every simulation step)")
-    os.environ.update(kit.env())
+    env = kit.env()
+    if shutil.which("ngspice", path=env.get("PATH")) is None:
+        raise ZapError(f"{kit.path}: tool 'ngspice' (tools.need) is not on PATH (needed for every simulation step)")
     jobs = jobs or cores()
+    if jobs < 1:
+        raise ZapError(f"ngspice: jobs must be at least 1, got {jobs}")
+    for d in decks:
+        clean_slate(Path(d))
     results: dict[Path, Result] = {}
     with Progress(TextColumn(f"[bold]{label}"), BarColumn(), MofNCompleteColumn(), TimeElapsedColumn(),
                   transient=True, disable=quiet) as bar:
         task = bar.add_task(label, total=len(decks))
-        with ThreadPoolExecutor(max_workers=jobs) as pool:
-            futs = {pool.submit(_run_one, Path(d), timeout, expect): Path(d) for d in decks}
+        pool = ThreadPoolExecutor(max_workers=jobs)
+        try:
+            futs = {pool.submit(_run_one, Path(d), timeout, expect, env): Path(d) for d in decks}
             for f in as_completed(futs):
                 results[futs[f]] = f.result()
                 bar.advance(task)
+        finally:                           # an interrupt: queued decks never start
+            pool.shutdown(wait=True, cancel_futures=True)
     return [results[Path(d)] for d in decks]
 
 

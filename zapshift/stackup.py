@@ -3,14 +3,13 @@ for strap sizing (Rs = 1 / (sigma * t)), and checked against Magic's extracted s
 import math
 import re
 import shutil
-import subprocess
 import xml.etree.ElementTree as ET
 from dataclasses import dataclass
 from pathlib import Path
 
 import numpy as np
 
-from . import ROOT, ZapError, build_dir
+from . import ROOT, ZapError, build_dir, tools
 from .kit import Kit, load_kit
 from .yamlio import need
 
@@ -272,10 +271,9 @@ def magic_resistance(kit: Kit, metal: str, gds: Path, ta: Terminal, tb: Terminal
            magic_layer=magic_layer)
     cmd = ["magic", "-dnull", "-noconsole", "-rcfile", str(kit.tool_path("magicrc")), tcl.name]
     try:
-        p = subprocess.run(cmd, cwd=work, env=kit.env(), capture_output=True, text=True, timeout=120,
-                           stdin=subprocess.DEVNULL)
-    except subprocess.TimeoutExpired:
-        raise ZapError(f"magic: timed out extracting {tcl}") from None
+        p = tools.run(cmd, cwd=work, env=kit.env(), timeout=120, source=kit.source("need"), what="magic")
+    except tools.ToolTimeout as e:
+        raise ZapError(f"magic: timed out extracting {tcl}; {tools.describe_ended(e.ended)}") from None
     log = work / f"{cell}.log"
     log.write_text(p.stdout + p.stderr)
     if p.returncode != 0:

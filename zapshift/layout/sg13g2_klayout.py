@@ -14,13 +14,14 @@ from pathlib import Path
 
 import klayout.db as db
 
-from .. import ROOT, ZapError
+from .. import ROOT, ZapError, tools
 from ..kit import Kit
 from ..netlist import render_block
 from . import Built, Check
 from . import sg13g2_geom as G
 
 FAULTS = ("short_out", "well_spacing", "wrong_width")
+TIMEOUT = 1800             # s, per kit DRC/LVS runner or KLayout rule run (its process tree is ended after)
 
 
 def _layout_cfg(kit: Kit) -> dict:
@@ -119,24 +120,23 @@ def _rdb_counts(path: Path, with_total: bool = False):
 
 
 def _start_kit_drc(kit: Kit, b: Built, d: Path):
-    py = kit["tools"]["python"]
-    if not shutil.which(py) and not Path(py).exists():
-        raise ZapError(f"{kit.path}: tools.python {py} not found (the kit's DRC/LVS runners need it)")
+    py = kit.python()                      # ZapError naming kits/<kit>.yaml tools.python when missing
     if d.exists():
         shutil.rmtree(d)
     d.mkdir(parents=True)
     cmd = [py, str(kit.tool_path("drc")), f"--path={b.gds}", f"--run_dir={d}", f"--topcell={b.cell}",
            "--no_density"]
     log = open(d / "run.log", "w")
-    return subprocess.Popen(cmd, stdout=log, stderr=subprocess.STDOUT, env=kit.env(), cwd=d), log
+    return tools.start(cmd, stdout=log, stderr=subprocess.STDOUT, env=kit.env(), cwd=d, timeout=TIMEOUT,
+                       source=kit.source("python"), what="run_drc.py"), log
 
 
 def _start_guard(kit: Kit, gds: Path, cell: str, d: Path):
     rule = ROOT / _layout_cfg(kit)["guard_ring_rule"]
     if not rule.exists():
         raise ZapError(f"{kit.path}: layout.guard_ring_rule {rule} does not exist")
-    if shutil.which("klayout") is None:
-        raise ZapError("tool 'klayout' is not on PATH (guard-ring rule)")
+    if shutil.which("klayout", path=kit.env().get("PATH")) is None:
+        raise ZapError(f"{kit.path}: tool 'klayout' (tools.need) is not on PATH (guard-ring rule)")
     d.mkdir(parents=True, exist_ok=True)
     rep = d / "guard_ring.lyrdb"
     if rep.exists():
@@ -145,7 +145,8 @@ def _start_guard(kit: Kit, gds: Path, cell: str, d: Path):
     cmd = ["klayout", "-b", "-r", str(rule), "-rd", f"input={gds}", "-rd", f"report={rep}",
            "-rd", f"topcell={cell}", "-rd", f"well_gap={gap}"]
     log = open(d / "guard_ring.log", "w")
-    return subprocess.Popen(cmd, stdout=log, stderr=subprocess.STDOUT, env=kit.env()), log
+    return tools.start(cmd, stdout=log, stderr=subprocess.STDOUT, env=kit.env(), timeout=TIMEOUT,
+                       source=kit.source("need"), what="klayout guard-ring rule"), log
 
 
 def _guard_result(d: Path, rc: int, seconds: float) -> Check:
@@ -222,12 +223,13 @@ def lvs(kit: Kit, b: Built, rec: dict) -> Check:
     if d.exists():
         shutil.rmtree(d)
     d.mkdir(parents=True)
-    py = kit["tools"]["python"]
+    py = kit.python()                      # ZapError naming kits/<kit>.yaml tools.python when missing
     cmd = [py, str(kit.tool_path("lvs")), f"--layout={b.gds}", f"--netlist={b.extra['cdl']}",
            f"--run_dir={d}", f"--topcell={b.cell}", "--run_mode=deep"]
     t0 = time.monotonic()
     with open(d / "run.log", "w") as log:
-        rc = subprocess.run(cmd, stdout=log, stderr=subprocess.STDOUT, env=kit.env(), cwd=d).returncode
+        rc = tools.run(cmd, stdout=log, stderr=subprocess.STDOUT, capture=False, env=kit.env(), cwd=d,
+                       timeout=TIMEOUT, source=kit.source("python"), what="run_lvs.py").returncode
     dt = time.monotonic() - t0
     text = (d / "run.log").read_text(errors="replace")
     for p in d.glob("*.log"):

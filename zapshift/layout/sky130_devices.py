@@ -7,12 +7,12 @@ source/drain metal1 columns, the gate contacts and the guard ring. Units: Magic 
 (1 iu = 0.005 um), the unit of the .mag files and of every drawing command the flow writes.
 """
 import re
-import subprocess
 import time
 from dataclasses import dataclass, field
 from pathlib import Path
 
-from .. import ZapError, build_dir
+from .. import ZapError, build_dir, tools
+from ..tools import describe_ended
 from ..kit import Kit
 
 GEN_VERSION = 2                 # bump when the generator call changes (cache key)
@@ -97,10 +97,9 @@ def run_magic(kit: Kit, script: Path, cwd: Path, log: Path, timeout: int = 300) 
     kit.require_tools(["magic"])
     cmd = ["magic", "-dnull", "-noconsole", "-rcfile", str(kit.tool_path("magicrc")), str(script)]
     try:
-        p = subprocess.run(cmd, cwd=cwd, env=kit.env(), capture_output=True, text=True, timeout=timeout,
-                           stdin=subprocess.DEVNULL)
-    except subprocess.TimeoutExpired:
-        raise ZapError(f"magic: {script} did not finish in {timeout} s (log {log})") from None
+        p = tools.run(cmd, cwd=cwd, env=kit.env(), timeout=timeout, source=kit.source("need"), what="magic")
+    except tools.ToolTimeout as e:
+        raise ZapError(f"magic: {script} did not finish in {timeout} s (log {log}); {describe_ended(e.ended)}") from None
     out = p.stdout + p.stderr
     log.write_text(out)
     return out

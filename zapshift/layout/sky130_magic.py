@@ -10,12 +10,11 @@ lvs:   Magic extraction of the flattened block against a netlist written from th
 """
 import re
 import shutil
-import subprocess
 import time
 import xml.etree.ElementTree as ET
 from pathlib import Path
 
-from .. import ZapError
+from .. import ZapError, tools
 from ..kit import Kit
 from ..netlist import render, render_block
 from . import Built, Check
@@ -142,8 +141,7 @@ def klayout_drc(kit: Kit, built: Built) -> Check:
     cmd = ["klayout", "-b", "-r", str(kit.tool_path("klayout_drc")), "-rd", f"input={built.gds}",
            "-rd", f"top_cell={built.cell}", "-rd", f"report={rep}", "-rd", "feol=1", "-rd", "beol=1",
            "-rd", "offgrid=1", "-rd", "thr=2"]
-    p = subprocess.run(cmd, cwd=d, env=kit.env(), capture_output=True, text=True, timeout=600,
-                       stdin=subprocess.DEVNULL)
+    p = tools.run(cmd, cwd=d, env=kit.env(), timeout=600, source=kit.source("need"), what="klayout sky130A_mr.drc")
     (d / "klayout_drc.log").write_text(p.stdout + p.stderr)
     if p.returncode != 0 or not rep.exists():
         raise ZapError(f"klayout: sky130A_mr.drc failed on {built.gds} (see {d / 'klayout_drc.log'})")
@@ -202,8 +200,7 @@ def lvs(kit: Kit, built: Built, rec: dict) -> Check:
     rep.unlink(missing_ok=True)
     cmd = ["netgen", "-batch", "lvs", f"{lay} {built.cell}_flat", f"{sch} {built.cell}",
            str(kit.tool_path("netgen_setup")), str(rep)]
-    p = subprocess.run(cmd, cwd=d, env=kit.env(), capture_output=True, text=True, timeout=600,
-                       stdin=subprocess.DEVNULL)
+    p = tools.run(cmd, cwd=d, env=kit.env(), timeout=600, source=kit.source("need"), what="netgen")
     (d / "netgen.log").write_text(p.stdout + p.stderr)
     if not rep.exists():
         raise ZapError(f"netgen: no report {rep} (see {d / 'netgen.log'})")
