@@ -4,19 +4,31 @@ Each spec row names a bench (templates/benches/<bench>.cir.j2), a measure and a 
 runner renders one deck per (bench, corner, Monte Carlo chunk), runs them in parallel through
 spicelib, reduces every run to the rows' figures and prints row, corner, measured, limit, brief,
 margin, PASS/FAIL. A deck that fails counts as a failure of every row it serves.
+
+Each run has its own folder, build/<kit>/<topology>/sim/<run-id>/ (or the outdir given, which it
+locks): two runs of one block at once never share a file. The latest KEEP_RUNS folders are kept.
 """
+import fcntl
+import io
+import itertools
 import json
 import math
+import os
+import re
+import shutil
+import threading
 import time
+from contextlib import contextmanager
 from dataclasses import dataclass, field
 from pathlib import Path
 
 import numpy as np
 
-from . import ROOT, ZapError, build_dir
+from . import ZapError, build_dir, reports_dir
 from .kit import Kit, load_kit
-from .netlist import load_record, render, render_block
+from .netlist import TEMPLATES, load_record, render, render_block
 from .ngspice import prepare_dir, run
+from .report import replace_together, stamp, write_report
 from .spec import Corner, Row, Spec, load_spec
 
 MC_CHUNK = 10             # Monte Carlo samples per ngspice process (the split never depends on core count)
@@ -30,6 +42,10 @@ FORMS = {
     "full": {"periods": 8, "ramps": [100e-9, 10e-6], "toggled": True},
 }
 PER_CYCLE = ["tpd_lh", "tpd_hl", "tr", "tf", "thi_in", "thi_out"]   # transient, measured on cycles 2..
+KEEP_RUNS = 5             # run folders kept per block (older ones are removed when a new run starts)
+RUN_ID = re.compile(r"^\d{8}-\d{6}-\d+-\d+$")
+_run_count = itertools.count(1)
+_run_lock = threading.Lock()
 
 
 def required(bench: str, form: dict) -> list[str]:
@@ -170,6 +186,8 @@ class SimResult:
     seconds: float
     runs: int
     view: str = "schematic"
+    outdir: Path | None = None                     # the run's own folder
+    waves: Path | None = None                      # its waveform file (typical transient), if written
 
     @property
     def ok(self) -> bool:
@@ -185,8 +203,77 @@ def simulate(kit: Kit, topology: str, rec: dict | None = None, ci: bool = True, 
     benches and templates, only the block swapped."""
     spec = spec or load_spec()
     rec = rec or load_record(kit, topology)
-    outdir = outdir or build_dir(kit.name, topology) / "sim"
+    with run_folder(kit.name, topology, outdir) as d:
+        return _simulate(kit, topology, rec, ci, mc_runs, rows, jobs, d, quiet, spec, waves, view, block_text)
+
+
+# ---------------------------------------------------------------- run folders
+def _lock(d: Path):
+    """An exclusive lock on d/.lock, or None when another run holds it."""
+    fd = os.open(d / ".lock", os.O_CREAT | os.O_RDWR, 0o644)
+    try:
+        fcntl.flock(fd, fcntl.LOCK_EX | fcntl.LOCK_NB)
+    except BlockingIOError:
+        os.close(fd)
+        return None
+    return fd
+
+
+def _unlock(fd) -> None:
+    fcntl.flock(fd, fcntl.LOCK_UN)
+    os.close(fd)
+
+
+def prune_runs(base: Path, keep: int = KEEP_RUNS) -> list[Path]:
+    """Remove run folders of base beyond the newest `keep`, never one a run still holds."""
+    runs = sorted((p for p in base.iterdir() if p.is_dir() and RUN_ID.match(p.name)),
+                  key=lambda p: (p.name[:15], p.stat().st_mtime), reverse=True)
+    gone = []
+    for p in runs[keep:]:
+        fd = _lock(p) if (p / ".lock").exists() else None
+        if (p / ".lock").exists() and fd is None:
+            continue                                   # in use
+        shutil.rmtree(p, ignore_errors=True)
+        if fd is not None:
+            os.close(fd)
+        gone.append(p)
+    return gone
+
+
+def new_run_dir(kit_name: str, topology: str) -> Path:
+    base = build_dir(kit_name, topology) / "sim"
+    base.mkdir(parents=True, exist_ok=True)
+    with _run_lock:
+        n = next(_run_count)
+    d = base / f"{time.strftime('%Y%m%d-%H%M%S')}-{os.getpid()}-{n}"
+    d.mkdir()
+    return d
+
+
+@contextmanager
+def run_folder(kit_name: str, topology: str, outdir: Path | None = None):
+    """The run's folder, locked while the run uses it: a new one under build/<kit>/<topology>/sim/
+    (older ones beyond KEEP_RUNS removed), or `outdir` (a ZapError if another run holds it)."""
+    if outdir is None:
+        d = new_run_dir(kit_name, topology)
+    else:
+        d = Path(outdir)
+        d.mkdir(parents=True, exist_ok=True)
+    fd = _lock(d)
+    if fd is None:
+        raise ZapError(f"sim {kit_name}/{topology}: folder {d} is in use by another run")
+    try:
+        if outdir is None:
+            prune_runs(d.parent)
+        yield d
+    finally:
+        _unlock(fd)
+
+
+def _simulate(kit, topology, rec, ci, mc_runs, rows, jobs, outdir, quiet, spec, waves, view, block_text) -> SimResult:
     d = prepare_dir(kit, outdir)
+    for old in d.glob("*_waves.txt"):           # clean slate: nothing of an earlier run is plotted
+        old.unlink()
     block = d / "block.spice"
     if view == "schematic":
         render_block(kit, rec, block)
@@ -201,13 +288,14 @@ def simulate(kit: Kit, topology: str, rec: dict | None = None, ci: bool = True, 
     form = FORMS["short" if ci else "full"]
     cload = f"{spec.row('load').limit:g}p"
     decks = []
+    wave_deck = f"transient_{spec.corners('typical')[0].name}".replace(".", "p")
     for j in todo:
         vddl, vddh = kit.vddl * j.corner.vddl_f, kit.vddh * j.corner.vddh_f
         deck = d / f"{j.name}.cir"
         render(kit, f"benches/{j.bench}.cir.j2", deck, topology=topology, block=block, cload=cload,
                corner=j.corner, vddl=vddl, vddh=vddh, mc=j.mc, name=j.name, per_cycle=PER_CYCLE,
                form="short" if ci else "full", periods=form["periods"], toggled=form["toggled"],
-               waves=waves and j.name == f"transient_{spec.corners('typical')[0].name}".replace(".", "p"),
+               waves=waves and j.name == wave_deck,
                **j.ctx)
         decks.append(deck)
     t0 = time.monotonic()
@@ -242,7 +330,8 @@ def simulate(kit: Kit, topology: str, rec: dict | None = None, ci: bool = True, 
         if mc_vals:
             rr.mc = mc_stats(row, mc_vals, spec.mc_corner(row))
         out.append(rr)
-    return SimResult(kit.name, topology, out, failures, secs, len(decks), view)
+    wf = d / f"{wave_deck}_waves.txt"
+    return SimResult(kit.name, topology, out, failures, secs, len(decks), view, d, wf if wf.is_file() else None)
 
 
 def mc_stats(row: Row, vals: list, corner: Corner) -> dict:
@@ -305,21 +394,23 @@ def to_json(res: SimResult) -> dict:
             "seconds": res.seconds, "rows": rows, "failures": res.failures}
 
 
+def json_bytes(res: SimResult) -> bytes:
+    return json.dumps(to_json(res), indent=1, default=lambda x: None).encode()
+
+
 def write_json(res: SimResult, path: Path) -> Path:
-    tmp = path.with_suffix(".tmp")
-    tmp.write_text(json.dumps(to_json(res), indent=1, default=lambda x: None))
-    tmp.replace(path)
+    replace_together({path: json_bytes(res)})
     return path
 
 
-def plot_waves(kit: Kit, res: SimResult, simdir: Path, out: Path) -> Path | None:
-    files = sorted(simdir.glob("transient_*_waves.txt"))
-    if not files:
+def waves_png(kit: Kit, res: SimResult) -> bytes | None:
+    """The typical transient of this run (its own waveform file), as PNG bytes; None without one."""
+    if res.waves is None or not res.waves.is_file():
         return None
     import matplotlib
     matplotlib.use("Agg")
     import matplotlib.pyplot as plt
-    a = np.loadtxt(files[0])
+    a = np.loadtxt(res.waves)
     t, vin, vout = a[:, 0] * 1e9, a[:, 1], a[:, 3]
     fig, ax = plt.subplots(figsize=(7, 3.2))
     ax.plot(t, vin, label="IN (VDDL domain)")
@@ -330,10 +421,37 @@ def plot_waves(kit: Kit, res: SimResult, simdir: Path, out: Path) -> Path | None
     ax.grid(alpha=0.3)
     ax.legend(loc="right")
     fig.tight_layout()
-    out.parent.mkdir(parents=True, exist_ok=True)
-    fig.savefig(out, dpi=90)
+    buf = io.BytesIO()
+    fig.savefig(buf, dpi=90, format="png")
     plt.close(fig)
-    return out
+    return buf.getvalue()
+
+
+def sim_inputs(kit: Kit, rec: dict, spec: Spec | None = None) -> dict:
+    """What a sim report depends on: the sizing record, the kit and spec files, the templates."""
+    spec = spec or load_spec()
+    ins = {"record": json.dumps(rec, sort_keys=True), "kit": kit.path, "spec": spec.path,
+           f"template:blocks/{rec['topology']}.spice.j2": TEMPLATES / "blocks" / f"{rec['topology']}.spice.j2"}
+    for p in sorted((TEMPLATES / "benches").glob("*.j2")):
+        ins[f"template:benches/{p.name}"] = p
+    return ins
+
+
+def status(res: SimResult) -> str:
+    """PASS, FAIL (a row fails) or FAILED (a run failed: a tool error, no figures)."""
+    return "FAILED" if res.failures else ("PASS" if res.ok else "FAIL")
+
+
+def write_sim_report(kit: Kit, res: SimResult, rec: dict, scope: str, spec: Spec | None = None,
+                     rdir: Path | None = None) -> Path:
+    """reports/<kit>/<topology>/sim.txt with its stamp, sim.png and build/.../sim.json, replaced
+    together (an old sim.png is removed when this run drew none)."""
+    rdir = rdir or reports_dir() / kit.name / res.topology
+    text = f"{scope}\n\n{table(res)}\n"
+    st = stamp(sim_inputs(kit, rec, spec), tools=["ngspice"], status=status(res), scope=scope,
+               run_folder=str(res.outdir))
+    return write_report(rdir / "sim.txt", text, st, extra_files={
+        rdir / "sim.png": waves_png(kit, res), build_dir(kit.name, res.topology) / "sim.json": json_bytes(res)})
 
 
 def benchmark(kit: Kit, topology: str, mc_runs: int = 40) -> str:
@@ -343,7 +461,7 @@ def benchmark(kit: Kit, topology: str, mc_runs: int = 40) -> str:
     n = cores()
     times = {}
     for label, jobs in (("serial", 1), ("parallel", n)):
-        res = simulate(kit, topology, mc_runs=mc_runs, jobs=jobs, outdir=build_dir(kit.name, topology) / f"bench_{label}")
+        res = simulate(kit, topology, mc_runs=mc_runs, jobs=jobs)
         if res.failures:
             raise ZapError(f"bench-sim: {label} run had failed simulations: {res.failures[0]}")
         times[label] = (jobs, res.seconds, res.runs)
@@ -362,24 +480,23 @@ def cli(args) -> int:
     args.corners = args.corners or "ci"
     if getattr(args, "benchmark", False):
         kit = load_kit(args.kits[0])
+        rec = load_record(kit, args.topologies[0])
         text = benchmark(kit, args.topologies[0])
         print(text)
-        (ROOT / "reports" / "bench_sim.md").write_text(text)
+        write_report(reports_dir() / "bench_sim.md", text,
+                     stamp(sim_inputs(kit, rec), tools=["ngspice"], status="PASS"))
         return 0
     ci = args.corners == "ci"
     mc = 40 if args.mc is None else args.mc
     bad = 0
+    spec = load_spec()
     for k in args.kits:
         kit = load_kit(k)
         for t in args.topologies:
-            res = simulate(kit, t, ci=ci, mc_runs=mc, jobs=args.jobs, quiet=args.quiet)
-            text = table(res)
-            print(text + "\n")
-            bdir = build_dir(k, t)
-            write_json(res, bdir / "sim.json")
-            rdir = ROOT / "reports" / k / t
-            rdir.mkdir(parents=True, exist_ok=True)
-            (rdir / "sim.txt").write_text(f"corners: {args.corners}, Monte Carlo: {mc} runs\n\n{text}\n")
-            plot_waves(kit, res, bdir / "sim", rdir / "sim.png")
+            rec = load_record(kit, t)
+            res = simulate(kit, t, rec=rec, ci=ci, mc_runs=mc, jobs=args.jobs, quiet=args.quiet, spec=spec)
+            print(table(res) + "\n")
+            p = write_sim_report(kit, res, rec, f"corners: {args.corners}, Monte Carlo: {mc} runs", spec)
+            print(f"wrote {p} ({status(res)}); run folder {res.outdir}")
             bad += not res.ok
     return 1 if bad else 0
