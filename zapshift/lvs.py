@@ -1,6 +1,8 @@
 """LVS of the built block against a netlist written from the same sizing record; a short report
-goes to reports/<kit>/<topology>/lvs.txt."""
-from .drc import write_report
+goes to reports/<kit>/<topology>/lvs.txt, stamped like drc.txt (a tool failure rewrites it marked
+FAILED)."""
+from . import ZapError
+from .drc import mark_failed, write_report
 from .layout import Built, Check, backend, blocks
 
 
@@ -17,10 +19,14 @@ def report(kit_name: str, topology: str, c: Check) -> str:
 
 def check_block(kit, built: Built, rec: dict) -> bool:
     """LVS of a built block against its record, report written and printed; True on a match."""
-    c = backend(kit).lvs(kit, built, rec)
+    try:
+        c = backend(kit).lvs(kit, built, rec)
+    except ZapError as e:
+        mark_failed(kit, built, rec, "lvs.txt", "LVS", e)
+        raise
     text = report(kit.name, built.topology, c)
     print(text)
-    write_report(kit.name, built.topology, "lvs.txt", text)
+    write_report(kit, built, rec, "lvs.txt", text, "PASS" if c.clean else "FAIL")
     return c.clean
 
 

@@ -138,7 +138,7 @@ def load_spec(path: Path = SPEC_FILE) -> Spec:
         cond = need(r, "condition", path, w, str)
         if cond not in sets:
             raise ZapError(f"{path}: field '{w}condition' names unknown corner set '{cond}'")
-        if kind != "fact" and not isinstance(limit, (int, float)):
+        if kind != "fact" and (isinstance(limit, bool) or not isinstance(limit, (int, float))):
             raise ZapError(f"{path}: field '{w}limit' should be a number, got {limit!r}")
         if isinstance(brief, (int, float)) and brief != limit and not r.get("revised"):
             raise ZapError(f"{path}: field '{w}limit' ({limit}) differs from the brief ({brief}) "
