@@ -113,7 +113,7 @@ def run(kit: Kit, decks: list[Path], expect=(), jobs: int | None = None, timeout
     env = kit.env()
     if shutil.which("ngspice", path=env.get("PATH")) is None:
         raise ZapError(f"{kit.path}: tool 'ngspice' (tools.need) is not on PATH (needed for every simulation step)")
-    jobs = jobs or cores()
+    jobs = cores() if jobs is None else jobs
     if jobs < 1:
         raise ZapError(f"ngspice: jobs must be at least 1, got {jobs}")
     for d in decks:
