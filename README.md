@@ -69,3 +69,23 @@ PyYAML, matplotlib, klayout, rich, pytest); all are served by the package regist
   PMOS, so the spec's `sf` (slow N, fast P) maps to the library's `fs` (`kits/sky130.yaml`).
 - ngspice runs through spicelib (compatibility mode off; figures measured in `.control` and echoed
   as `ZAP name value` lines, since spicelib's `-r` makes batch ngspice drop `.meas`).
+
+## Runs, reports and interrupts (issue 11: no stale PASS)
+
+- **One runner** (`zapshift/tools.py`) starts every external tool (ngspice through spicelib, Magic,
+  netgen, KLayout, the kit's `run_drc.py`/`run_lvs.py`) in its own session, keeps its pid in a
+  registry, and on a timeout, Ctrl-C or SIGTERM ends the whole process tree and says which pids it
+  ended (exit 130 / 143). A missing executable names the kit file and field (`tools.python`, `tools.need`).
+- **Clean slate, own folder**: a deck's `.log`/`.raw`/waves are removed before it runs (a run that
+  writes no log fails its rows); each `sim` run gets `build/<kit>/<topology>/sim/<run-id>/` (locked
+  while in use, the latest 5 kept), so two runs of one block never share a file.
+- **Stamped reports** (`zapshift/report.py`): `drc.txt`, `lvs.txt`, `sim.txt` (+ `sim.png`,
+  `build/.../sim.json`), `study.md` start with a stamp (sha256 of what was checked: GDS with its
+  dates zeroed, record, kit, spec, templates; tool versions; date; commit) and have a sidecar
+  `<name>.stamp.json`. A report and its sidecars are replaced together or not at all (a full disk or
+  read-only folder is one message, exit 1, old files untouched). A tool failure rewrites DRC/LVS
+  reports marked FAILED. The study ranks DRC/LVS from the stamped reports: a stale one is not clean.
+  Reports written before stamps existed read as stale.
+- **Narrowed study** (`--kit`, `--topology` or `--corners ci`) writes its ranking under
+  `build/study/<scope>/`, never `reports/study.md`.
+- `ZAPSHIFT_REPORTS` and `ZAPSHIFT_BUILD` move reports/ and build/ (the tests use scratch folders).
