@@ -355,6 +355,8 @@ def _spicelib_dispatch(*a, **k):
 
 # ---------------------------------------------------------------------------------- signals
 def _on_signal(signum, _frame):
+    if _STOP.is_set():                   # a second Ctrl-C while the first one is being handled
+        return
     _STOP.set()
     ended = kill_all()
     raise Interrupted(signum, ended)
