@@ -526,6 +526,26 @@ def plot(kit: Kit, p: PexResult, out: Path) -> Path:
     return out
 
 
+def pex_inputs(kit: Kit, p: PexResult, rec: dict) -> dict:
+    """What pex.md checked: the sim inputs (record, kit, spec, templates), the GDS and the extraction."""
+    from .sim import sim_inputs
+    return {**sim_inputs(kit, rec), "gds": p.built.gds, "extracted": p.c_only.spice,
+            "template:magic/pex.tcl.j2": ROOT / "templates" / "magic" / "pex.tcl.j2"}
+
+
+def write(kit: Kit, p: PexResult, rec: dict, rdir: Path | None = None) -> Path:
+    """reports/<kit>/<topology>/pex.md + pex.png, stamped, replaced together."""
+    from .report import stamp, write_report
+    from . import reports_dir
+    rdir = rdir or reports_dir() / kit.name / p.topology
+    tmp_png = plot(kit, p, p.built.outdir.parent / "pex.png")
+    st = stamp(pex_inputs(kit, p, rec), tools=["ngspice", "magic"],
+               status="PASS" if p.ok else ("FAILED" if p.ext.failures else "FAIL"),
+               scope=f"{p.corners} corners, {p.mc}-run Monte Carlo, extracted (C only)")
+    return write_report(rdir / "pex.md", report(kit, p, "pex.png"), st,
+                        extra_files={rdir / "pex.png": tmp_png.read_bytes()})
+
+
 def cli(args) -> int:
     from . import sim
     corners = args.corners or "ci"
@@ -534,14 +554,10 @@ def cli(args) -> int:
     for k in args.kits:
         kit = load_kit(k)
         for t in args.topologies:
-            p = run_block(kit, t, corners, mc, jobs=args.jobs, quiet=args.quiet)
+            rec = load_record(kit, t)
+            p = run_block(kit, t, corners, mc, jobs=args.jobs, quiet=args.quiet, rec=rec)
             print(sim.table(p.ext))
-            rdir = ROOT / "reports" / k / t
-            png = plot(kit, p, rdir / "pex.png")
-            text = report(kit, p, png.name)
-            tmp = rdir / "pex.md.tmp"
-            tmp.write_text(text)
-            tmp.replace(rdir / "pex.md")
-            print(f"\n{k}/{t}: extracted block {'PASS' if p.ok else 'FAIL'}; wrote {(rdir / 'pex.md').relative_to(ROOT)}")
+            out = write(kit, p, rec)
+            print(f"\n{k}/{t}: extracted block {'PASS' if p.ok else 'FAIL'}; wrote {out.relative_to(ROOT)}")
             bad += not p.ok
     return 1 if bad else 0

@@ -206,7 +206,8 @@ def simulate(kit: Kit, topology: str, rec: dict | None = None, ci: bool = True, 
     spec = spec or load_spec()
     rec = rec or load_record(kit, topology)
     with run_folder(kit.name, topology, outdir) as d:
-        return _simulate(kit, topology, rec, ci, mc_runs, rows, jobs, d, quiet, spec, waves, view, block_text)
+        return _simulate(kit, topology, rec, ci, mc_runs, rows, jobs, d, quiet, spec, waves, view, block_text,
+                         keep)
 
 
 # ---------------------------------------------------------------- run folders
@@ -272,7 +273,8 @@ def run_folder(kit_name: str, topology: str, outdir: Path | None = None):
         _unlock(fd)
 
 
-def _simulate(kit, topology, rec, ci, mc_runs, rows, jobs, outdir, quiet, spec, waves, view, block_text) -> SimResult:
+def _simulate(kit, topology, rec, ci, mc_runs, rows, jobs, outdir, quiet, spec, waves, view, block_text,
+              keep=None) -> SimResult:
     d = prepare_dir(kit, outdir)
     for old in d.glob("*_waves.txt"):           # clean slate: nothing of an earlier run is plotted
         old.unlink()
