@@ -20,6 +20,7 @@ STEPS = {
     "drc": "drc",             # kit DRC decks + guard-ring rule
     "lvs": "lvs",             # LVS against the sizing record
     "pex": "pex",             # extraction and re-simulation
+    "signoff": "signoff",     # DRC + LVS + extraction + every row at the full corners, one build
     "study": "study",         # everything, in flow order
 }
 

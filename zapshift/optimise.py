@@ -40,7 +40,7 @@ from pathlib import Path
 
 from . import ROOT, TOPOLOGIES, ZapError, build_dir
 from .kit import Kit, load_kit
-from .netlist import (CONTENTION, DUMMY_LOAD, SHIFTER_PAIRS, SHIFTER_ROLES, render_block, snap_wf, validate_record,
+from .netlist import (CONTENTION, DUMMY_LOAD, load_record, SHIFTER_PAIRS, SHIFTER_ROLES, render_block, snap_wf, validate_record,
                       write_record)
 from .spec import Spec, load_spec
 from .yamlio import load_yaml, need
@@ -77,17 +77,12 @@ def space(kit: Kit) -> dict:
 
 
 def inputs_hash(kit: Kit, topology: str, extra: dict | None = None) -> str:
-    """Everything that decides a trial's outcome: spec, kit, settings, block and bench templates,
-    the layout generator and the benches' and extraction's code."""
-    h = hashlib.sha256()
-    files = [ROOT / "spec" / "spec.yaml", SETTINGS, kit.path]
-    files += sorted((ROOT / "templates").rglob("*.j2"))
-    files += sorted((ROOT / "zapshift" / "layout").glob("*.py"))
-    files += [ROOT / "zapshift" / f for f in ("sim.py", "pex.py", "netlist.py", "optimise.py")]
-    for f in files:
-        h.update(f.relative_to(ROOT).as_posix().encode())
+    """Everything that decides a trial's outcome: the flow's inputs (signoff.flow_hash: spec, kit,
+    templates, layout generator, benches, extraction) plus the optimiser's code and settings."""
+    from .signoff import flow_hash
+    h = hashlib.sha256(flow_hash(kit, topology).encode())
+    for f in (SETTINGS, ROOT / "zapshift" / "optimise.py"):
         h.update(f.read_bytes())
-    h.update(topology.encode())
     h.update(json.dumps(extra or {}, sort_keys=True).encode())
     return h.hexdigest()[:12]
 
@@ -178,6 +173,24 @@ def params_of(kit: Kit, rec: dict, st: dict, sp: dict) -> dict:
     if topo in DUMMY_LOAD:
         p["dummy"] = bool(rec.get("dummy"))
     return p
+
+
+def seeds(kit: Kit, rec: dict, st: dict, sp: dict) -> list[dict]:
+    """A designer's first guesses, enqueued before the sampler's own: the committed record, and
+    the same with what the first extracted runs asked for: a last stage 30 % stronger fed by a
+    gentler taper, a first stage skewed to trip early on the shifter's slow (pull-up) edge."""
+    base = params_of(kit, rec, st, sp)
+    clip = lambda v, lo, hi: min(max(v, lo), hi)  # noqa: E731
+    out = [base]
+    for stages in (base["stages"], min(base["stages"] + 1, max(st["stages"]))):
+        p = dict(base)
+        p["stages"] = stages
+        p["wn_last"] = clip(base["wn_last"] * 1.3, *sp["wn_last"])
+        p["taper"] = clip((p["wn_last"] / max(sp["wn_first_min"], 1.0)) ** (1 / max(1, stages - 1)), *sp["taper"])
+        for k in range(1, stages):
+            p[f"ratio{k}"] = clip(0.35 if k == 1 else base.get(f"ratio{k}", base["ratio_last"]), *sp["ratio"])
+        out.append(p)
+    return out
 
 
 # ------------------------------------------------------------------------------------ evaluation
@@ -307,7 +320,8 @@ def search(kit: Kit, topology: str, trials: int, storage: str | None = None, job
         # a new study starts from the committed record (hand first cut or an earlier optimum)
         from .netlist import load_record
         try:
-            study.enqueue_trial(params_of(kit, load_record(kit, topology), st, sp))
+            for params in seeds(kit, load_record(kit, topology), st, sp):
+                study.enqueue_trial(params)
         except ZapError:
             pass
     # interrupted trials: closed as failed, their parameters asked again first
@@ -412,15 +426,11 @@ def write_trials_csv(study, spec: Spec, path: Path) -> Path:
 
 # ------------------------------------------------------------------------------------ verification
 def verify(kit: Kit, rec: dict, quiet: bool = False, mc: int = 40, corners: str = "full",
-           outdir: Path | None = None) -> tuple[bool, object, list]:
-    """The chosen point on the extracted block at the full corner set with Monte Carlo, plus DRC
-    and LVS of its layout. Returns (signed off, pex result, DRC/LVS checks)."""
-    from . import pex
-    from .layout import backend
-    p = pex.run_block(kit, rec["topology"], corners=corners, mc=mc, quiet=quiet, rec=rec, outdir=outdir)
-    be = backend(kit)
-    checks = be.drc(kit, p.built) + [be.lvs(kit, p.built, rec)]
-    return p.ok and all(c.clean for c in checks), p, checks
+           jobs: int | None = None):
+    """The chosen point signed off: full corner set with Monte Carlo on the extracted block, DRC,
+    LVS (zapshift.signoff.run, nothing written to reports/)."""
+    from .signoff import run
+    return run(kit, rec, corners=corners, mc=mc, quiet=quiet, jobs=jobs)
 
 
 def cli(args) -> int:
@@ -442,21 +452,25 @@ def cli(args) -> int:
             chosen = None
             for tr in cands[: int(st["verify_candidates"])]:
                 rec = validate_record(kit, tr.user_attrs["record"], Path(f"trial {tr.number}"))
-                ok, p, checks = verify(kit, rec, quiet=args.quiet)
-                print(f"  trial {tr.number}: {tr.value:.1f} um^2 -> full corners + MC "
-                      f"{'PASS' if p.ok else 'FAIL'}, DRC/LVS {'clean' if all(c.clean for c in checks) else 'FAIL'}")
-                if ok:
-                    chosen = (tr, rec)
+                so = verify(kit, rec, quiet=args.quiet)
+                print(f"  trial {tr.number}: {tr.value:.1f} um^2 -> full corners + MC on the extracted block "
+                      f"{'PASS' if so.pex.ok else 'FAIL'}, DRC {'clean' if all(c.clean for c in so.drc) else 'FAIL'}, "
+                      f"LVS {'match' if so.lvs.clean else 'FAIL'}")
+                if so.ok:
+                    chosen = (tr, rec, so)
                     break
             if chosen is None:
                 print(f"{k}/{t}: no feasible point passed verification; the record is left as it was")
                 bad += 1
                 continue
-            tr, rec = chosen
+            tr, rec, so = chosen
             rec["source"] = (f"optimiser: trial {tr.number} of study {study.study_name} "
                              f"({len(study.trials)} trials), verified at the full corner set with "
                              f"40-run Monte Carlo after extraction, DRC and LVS clean")
             write_record(kit, rec, note="Sized by python -m zapshift optimise; see reports/"
                          f"{k}/{t}/trials.csv")
+            from .signoff import write as write_signoff
+            so.rec = load_record(kit, t)          # the record as written (with its source)
+            write_signoff(kit, so)
             print(f"{k}/{t}: wrote netlists/{k}/{t}.yaml ({tr.value:.1f} um^2)")
     return 1 if bad else 0

@@ -354,12 +354,14 @@ class PexResult:
 
 def run_block(kit: Kit, topology: str, corners: str = "ci", mc: int = 40, jobs: int | None = None,
               quiet: bool = False, rec: dict | None = None, outdir: Path | None = None,
-              with_rc: bool = True) -> PexResult:
+              with_rc: bool = True, built=None) -> PexResult:
+    """Build (unless `built` is given), extract, check the devices, run both views."""
     from . import sim
     from .layout import build
     rec = rec or load_record(kit, topology)
     base = Path(outdir or build_dir(kit.name, topology) / "pex")
-    built = build(kit, topology, rec=rec, outdir=base / "layout")
+    if built is None:
+        built = build(kit, topology, rec=rec, outdir=base / "layout")
     c_only = extract(kit, built, "c", base)
     rc = extract(kit, built, "rc", base) if with_rc else None
     agr = compare(kit, render_block(kit, rec), c_only.text)
@@ -484,8 +486,8 @@ def plot(kit: Kit, p: PexResult, out: Path) -> Path:
     import matplotlib.pyplot as plt
     import numpy as np
     fig, (ax, bx) = plt.subplots(1, 2, figsize=(11, 3.6), gridspec_kw={"width_ratios": [1.3, 1]})
-    for view, d, style in (("schematic", "sim_schematic", "--"), ("extracted", "sim_extracted", "-")):
-        f = sorted((p.built.outdir.parent / d).glob("transient_*_waves.txt"))
+    for view, res, style in (("schematic", p.sch, "--"), ("extracted", p.ext, "-")):
+        f = sorted(Path(res.outdir).glob("transient_*_waves.txt"))
         if f:
             w = np.loadtxt(f[0])
             if view == "schematic":
@@ -538,7 +540,7 @@ def write(kit: Kit, p: PexResult, rec: dict, rdir: Path | None = None) -> Path:
     from .report import stamp, write_report
     from . import reports_dir
     rdir = rdir or reports_dir() / kit.name / p.topology
-    tmp_png = plot(kit, p, p.built.outdir.parent / "pex.png")
+    tmp_png = plot(kit, p, Path(p.ext.outdir).parent / "pex.png")
     st = stamp(pex_inputs(kit, p, rec), tools=["ngspice", "magic"],
                status="PASS" if p.ok else ("FAILED" if p.ext.failures else "FAIL"),
                scope=f"{p.corners} corners, {p.mc}-run Monte Carlo, extracted (C only)")

@@ -1,3 +1,9 @@
+<!-- zapshift stamp cd27fa14fe04e55a  2026-12-16T05:24:39+00:00  git 6f9939df223e+dirty
+     inputs (sha256): record ab7351a5cdbf, kit 07319c3a5410, spec fdd540c8b3ca, template:blocks/cross_coupled.spice.j2 c9a52551c441, template:benches/common.j2 07023babbb8e, template:benches/startup.cir.j2 8cac88c7a320, template:benches/static.cir.j2 d556102cc065, template:benches/transient.cir.j2 b11505b9e7b6, gds a64d2824e3b8, extracted b49319e6c097, template:magic/pex.tcl.j2 da0915943f39
+     tools: ngspice ngspice-45 : Circuit level simulation program; magic 8.3.629
+     status: FAIL
+     scope: ci corners, 0-run Monte Carlo, extracted (C only) -->
+
 # Post-extraction check: cross_coupled on sg13g2
 
 **Verdict: FAIL** on the extracted block (ci corner set, 0-run Monte Carlo on the rows that ask for it). Extracted view = Magic, C only (coupling kept); the schematic column is the sizing record's netlist through the same benches.
