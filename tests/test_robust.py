@@ -174,27 +174,30 @@ def test_drc_tool_failure_after_layout_change_never_leaves_clean(fake_block):
     assert v == "FAIL" and "FAILED" in why
 
 
-def test_study_counts_a_stale_drc_report_as_not_clean(fake_block, monkeypatch):
-    """The tool fails and the FAILED report cannot be written either: the old CLEAN report stays,
-    but it describes the old GDS, so the study's summary does not count it."""
-    from zapshift import drc, lvs, sim, study
-    import zapshift.layout as layout
-    fb = fake_block
-    assert drc.check_block(fb.kit, fb.built, fb.rec) and lvs.check_block(fb.kit, fb.built, fb.rec)
-    _gds(fb.gds, width=3000)
-    fb.backend.fail = "klayout crashed"
-    monkeypatch.setattr(sim, "simulate", lambda *a, **k: (_ for _ in ()).throw(ZapError("sim skipped")))
-    monkeypatch.setattr(layout, "build", lambda kit, topology, rec=None: fb.built)
-
-    def no_disk(p, data):
-        raise OSError(errno.ENOSPC, "No space left on device", str(p))
-    monkeypatch.setattr(rp, "_write_file", no_disk)
-    b = study.run_block(fb.kit, "cross_coupled", "ci", 0, True)
-    assert "CLEAN" in drc.report_path("sg13g2", "cross_coupled", "drc.txt").read_text()   # old, untouched
-    assert b.drc_clean is False and b.lvs_clean is False and not b.ok
-    assert any("stale" in n for n in b.notes)
-    drc_errs = [e for e in b.errors if e.startswith("DRC:")]
-    assert drc_errs and "klayout crashed" in drc_errs[0] and "could not be marked FAILED" in drc_errs[0]
+def test_study_counts_a_stale_signoff_as_not_signed_off(scratch, monkeypatch):
+    """A sign-off (signoff.json) that no longer describes the committed record or the flow's inputs
+    is never ranked as signed off; the ranking says so."""
+    import json as _json
+    from zapshift import rank, signoff
+    kit = load_kit("sg13g2")
+    rec = load_record(kit, "cross_coupled")
+    s = {"kit": "sg13g2", "topology": "cross_coupled", "signed_off": True, "areas": {"shifter": 1, "driver": 2,
+         "block": 3}, "verdicts": {"drc": True, "lvs": True}, "rows": [],
+         "inputs": {"record": signoff._sha(_json.dumps(rec, sort_keys=True)), "flow": signoff.flow_hash(kit, "cross_coupled")}}
+    p = signoff.summary_path("sg13g2", "cross_coupled")
+    p.write_text(_json.dumps(s))
+    assert signoff.load_summary(kit, "cross_coupled", rec)["signed_off"]
+    other = copy.deepcopy(rec)
+    other["driver"][-1]["n"]["w"] = 8.51                    # the record changed since the sign-off
+    other["driver"][-1]["n"]["nf"] = 2
+    assert signoff.load_summary(kit, "cross_coupled", other) is None
+    monkeypatch.setattr(rank, "load_record", lambda kit, t: other)
+    got = rank.blocks(["sg13g2"], ["cross_coupled"])
+    assert got["sg13g2", "cross_coupled"] is None and rank.winners(got, ["sg13g2"]) == {"sg13g2": None}
+    assert "not signed off" in rank.ranking(got, ["sg13g2"])
+    s["inputs"]["flow"] = "0" * 12                             # the flow (spec, kit, generator...) changed
+    p.write_text(_json.dumps(s))
+    assert signoff.load_summary(kit, "cross_coupled", rec) is None
 
 
 # ============================================================ row: two sim runs of one block at once
@@ -513,18 +516,18 @@ def test_runner_registers_while_running_and_returns_output():
 
 # ============================================================ row: a failed or narrowed run
 def _fake_blocks(monkeypatch):
-    from zapshift import hand, stackup, study
-    monkeypatch.setattr(hand, "main", lambda k, quiet=False: {})
-    monkeypatch.setattr(stackup, "write_stackup", lambda kit: None)
-    monkeypatch.setattr(stackup, "check", lambda kit, xml: [])
-    monkeypatch.setattr(stackup, "print_table", lambda *a: None)
-    monkeypatch.setattr(stackup, "stackup_path", lambda kit: None)
+    from zapshift import rank, study
+    monkeypatch.setattr(study, "hand_step", lambda k, quiet: ("hand", True))
+    monkeypatch.setattr(study, "stackup_step", lambda k: ("stackup", True))
+    monkeypatch.setattr(study, "size_and_signoff", lambda *a: ("signed off", True))
+    monkeypatch.setattr(study, "views_step", lambda k, w, q: ("views", True))
 
-    def block(kit, topology, corners, mc, quiet):
-        return study.BlockResult(kit.name, topology, sim={"pass": True, "rows": [
-            {"id": "tpd_typ", "measured": 1.5}]}, areas={"shifter": 100.0, "driver": 200.0, "block": 300.0},
-            drc_clean=True, lvs_clean=True)
-    monkeypatch.setattr(study, "run_block", block)
+    def blocks(kits, topologies):
+        return {(k, t): {"kit": k, "topology": t, "signed_off": True, "areas": {"shifter": 100.0, "driver": 200.0,
+                         "block": 300.0}, "verdicts": {"drc": True, "lvs": True}, "utilisation": 0.5,
+                         "rows": [{"id": "tpd_typ", "extracted": 1.5}]} for k in kits for t in topologies}
+    monkeypatch.setattr(rank, "blocks", blocks)
+    monkeypatch.setattr(rank, "trials", lambda k, t: [])
 
 
 def test_narrowed_study_does_not_overwrite_the_whole_study_report(scratch, monkeypatch, capsys):
@@ -532,19 +535,18 @@ def test_narrowed_study_does_not_overwrite_the_whole_study_report(scratch, monke
     _fake_blocks(monkeypatch)
     rep = scratch / "reports"
     rep.mkdir()
-    (rep / "study.md").write_text("whole study ranking\n")
-    (rep / "study.png").write_bytes(b"old png")
+    (rep / "ranking.md").write_text("whole study ranking\n")
+    (rep / "summary.json").write_text("{}")
     assert main(["study", "--kit", "sg13g2", "--topology", "wilson", "--quiet"]) == 0
     out = capsys.readouterr().out
-    assert (rep / "study.md").read_text() == "whole study ranking\n" and (rep / "study.png").read_bytes() == b"old png"
-    narrowed = list((scratch / "build" / "study").rglob("study.md"))
-    assert len(narrowed) == 1 and "Narrowed run (kit sg13g2; topology wilson)" in narrowed[0].read_text()
-    assert "narrowed run" in out and "not to reports/study.md" in out
+    assert (rep / "ranking.md").read_text() == "whole study ranking\n" and (rep / "summary.json").read_text() == "{}"
+    narrowed = list((scratch / "build" / "study").rglob("ranking.md"))
+    assert len(narrowed) == 1 and "narrowed" in narrowed[0].read_text()
+    assert "narrowed run" in out
     assert main(["study", "--quiet"]) == 0                    # the whole study does write it
-    text = (rep / "study.md").read_text()
-    assert "| 1 | sg13g2 |" in text and "Narrowed" not in text and "status: PASS" in text
-    assert rp.check_report(rep / "study.md", __import__("zapshift.study", fromlist=["x"]).study_inputs(
-        ["sg13g2", "sky130"], ["cross_coupled", "wilson", "split_input"]))[0] == "fresh"
+    text = (rep / "ranking.md").read_text()
+    assert "| 1 | cross_coupled |" in text and "status: PASS" in text and "whole study" in text
+    assert __import__("json").loads((rep / "summary.json").read_text())["winners"]["sky130"] == "cross_coupled"
 
 
 # ============================================================ report stamps

@@ -21,6 +21,7 @@ STEPS = {
     "lvs": "lvs",             # LVS against the sizing record
     "pex": "pex",             # extraction and re-simulation
     "signoff": "signoff",     # DRC + LVS + extraction + every row at the full corners, one build
+    "rank": "rank",           # ranking, fronts, summary.json from the sign-offs
     "study": "study",         # everything, in flow order
 }
 

@@ -37,9 +37,11 @@ PERIOD = 20e-9            # 50 MHz
 I_SUSTAINED = 100e-9      # start-up bench: more than this after settling counts as a stuck (latch-up-like) state
 
 # Bench forms: 'short' (CI) and 'full' (make study / --corners full)
+# tstep: the transient's largest time step. 20 ps resolves the 100 ps input edges and the ns output
+# edges: against 5 ps, delay and edge figures of an extracted block moved < 0.1 % at 3.5x the speed.
 FORMS = {
-    "short": {"periods": 3, "ramps": [100e-9], "toggled": False},
-    "full": {"periods": 8, "ramps": [100e-9, 10e-6], "toggled": True},
+    "short": {"periods": 3, "ramps": [100e-9], "toggled": False, "tstep": "20p"},
+    "full": {"periods": 8, "ramps": [100e-9, 10e-6], "toggled": True, "tstep": "10p"},
 }
 PER_CYCLE = ["tpd_lh", "tpd_hl", "tr", "tf", "thi_in", "thi_out"]   # transient, measured on cycles 2..
 KEEP_RUNS = 5             # run folders kept per block (older ones are removed when a new run starts)
@@ -298,7 +300,7 @@ def _simulate(kit, topology, rec, ci, mc_runs, rows, jobs, outdir, quiet, spec, 
         deck = d / f"{j.name}.cir"
         render(kit, f"benches/{j.bench}.cir.j2", deck, topology=topology, block=block, cload=cload,
                corner=j.corner, vddl=vddl, vddh=vddh, mc=j.mc, name=j.name, per_cycle=PER_CYCLE,
-               form="short" if ci else "full", periods=form["periods"], toggled=form["toggled"],
+               form="short" if ci else "full", periods=form["periods"], toggled=form["toggled"], tstep=form["tstep"],
                waves=waves and j.name == wave_deck,
                **j.ctx)
         decks.append(deck)

@@ -1,224 +1,190 @@
-"""The whole study, in flow order, for every kit and topology:
-hand analysis -> stackup check -> benches against the spec -> layout -> DRC -> LVS,
-then the ranking table and the area-versus-delay plot (reports/study.md, reports/study.png).
+"""The whole study in one command (`make study`), in flow order, for both kits and every topology:
 
-A block that fails a step is marked FAIL in the ranking with the step's message; the study goes on
-with the other blocks and exits non-zero at the end. The DRC and LVS columns are read back from the
-blocks' stamped reports: a report whose stamp does not match the GDS/record/kit it should describe
-(stale), or that is missing or FAILED, is never counted as clean.
+    hand analysis -> stackup check -> sizing (optimiser on the extracted block at the CI corners)
+    -> sign-off of the chosen sizes (layout, DRC, LVS, extraction, every row at the full corner set,
+    40-run Monte Carlo) -> ranking, fronts, reports/summary.json -> views and datasheet of each
+    kit's winner
 
-Only the whole study (both kits, every topology, full corners) writes reports/study.md; a narrowed
-run writes its ranking under build/study/<scope>/ and says so."""
-import io
+Resumable: every step hashes its inputs and is skipped when they did not change (the optimiser's
+study is stored under build/ and resumed; a block whose signoff.json matches its record and the
+flow's inputs is not signed off again; the hand analysis keeps build/<kit>/_kit/hand.json).
+
+Only the whole study (both kits, all three topologies) writes reports/ranking.md, the fronts and
+reports/summary.json; a narrowed run (`make study KIT=sg13g2 TOPOLOGY=wilson`) writes its ranking
+under build/study/ and says so. A block that fails a step is reported with the step's message and
+the study goes on; it exits non-zero when a kit has no signed-off block.
+"""
+from __future__ import annotations
+
+import hashlib
 import json
-import math
 import time
 from dataclasses import dataclass, field
 
-from . import KITS, ROOT, TOPOLOGIES, ZapError, build_root, reports_dir
+from . import KITS, ROOT, TOPOLOGIES, ZapError, build_dir
 from .kit import load_kit
-from .report import stamp, write_report
 
 
 @dataclass
-class BlockResult:
-    kit: str
-    topology: str
-    sim: dict | None = None
-    areas: dict | None = None
-    drc_clean: bool | None = None
-    lvs_clean: bool | None = None
-    errors: list = field(default_factory=list)
-    notes: list = field(default_factory=list)
-
-    def figure(self, rid: str):
-        if not self.sim:
-            return None
-        for r in self.sim["rows"]:
-            if r["id"] == rid:
-                return r["measured"]
-        return None
-
-    @property
-    def ok(self) -> bool:
-        area_ok = bool(self.areas) and self.areas["shifter"] <= self._limit("area_shifter") \
-            and self.areas["driver"] <= self._limit("area_driver")
-        return bool(self.sim and self.sim["pass"]) and area_ok and bool(self.drc_clean) \
-            and bool(self.lvs_clean) and not self.errors
-
-    @staticmethod
-    def _limit(rid: str) -> float:
-        from .spec import load_spec
-        return load_spec().row(rid).limit
+class Step:
+    name: str
+    what: str
+    seconds: float = 0.0
+    result: str = ""
+    skipped: bool = False
 
 
-def _step(n: int, total: int, what: str) -> None:
-    print(f"\n[{n}/{total}] {what}", flush=True)
+@dataclass
+class Log:
+    steps: list = field(default_factory=list)
+    t0: float = field(default_factory=time.monotonic)
+
+    def run(self, n: int, total: int, name: str, what: str, fn):
+        print(f"\n[{n}/{total}] {what}   (study {(time.monotonic() - self.t0) / 60:.1f} min)", flush=True)
+        s = Step(name, what)
+        t = time.monotonic()
+        try:
+            s.result, s.skipped = fn()
+        except ZapError as e:
+            s.result = f"FAILED: {str(e).splitlines()[0]}"
+            print(f"  {s.result}")
+        s.seconds = time.monotonic() - t
+        self.steps.append(s)
+        print(f"  -> {s.result} ({'skipped: inputs unchanged, ' if s.skipped else ''}{s.seconds:.0f} s)", flush=True)
+        return s
+
+    def table(self) -> str:
+        w = max(len(s.what) for s in self.steps)
+        lines = [f"{'step':{w}s}  {'time':>7s}  result", "-" * (w + 40)]
+        for s in self.steps:
+            lines.append(f"{s.what:{w}s}  {s.seconds / 60:6.1f}m  {s.result}{' (reused)' if s.skipped else ''}")
+        lines.append(f"{'total':{w}s}  {(time.monotonic() - self.t0) / 60:6.1f}m")
+        return "\n".join(lines)
 
 
-def run_block(kit, topology: str, corners: str, mc: int, quiet: bool) -> BlockResult:
-    from . import drc, lvs, sim
-    from .layout import build
+def _rel(p) -> str:
+    try:
+        return str(p.relative_to(ROOT))
+    except ValueError:
+        return str(p)
+
+
+def _hash_files(paths) -> str:
+    h = hashlib.sha256()
+    for p in paths:
+        h.update(str(p.relative_to(ROOT)).encode())
+        h.update(p.read_bytes())
+    return h.hexdigest()[:16]
+
+
+def hand_step(k: str, quiet: bool):
+    from . import hand
+    kit = load_kit(k)
+    key = _hash_files([ROOT / "spec" / "spec.yaml", kit.path, ROOT / "zapshift" / "hand.py",
+                       *sorted((ROOT / "templates" / "hand").glob("*.j2"))])
+    mark = build_dir(k) / "hand.inputs"
+    if mark.exists() and mark.read_text() == key and (build_dir(k) / "hand.json").exists():
+        return "hand analysis unchanged", True
+    hand.main(k, quiet=quiet)
+    mark.write_text(key)
+    return "hand analysis done, reports/milestone1.md", False
+
+
+def stackup_step(k: str):
+    from . import stackup
+    kit = load_kit(k)
+    xml = stackup.write_stackup(kit)
+    rows = stackup.check(kit, xml)
+    stackup.print_table(kit, stackup.stackup_path(kit), rows)
+    bad = [r.metal for r in rows if not r.ok]
+    if bad:
+        raise ZapError(f"stackup {k}: Rs disagrees with Magic by more than the tolerance on {', '.join(bad)}")
+    return "Rs agrees with Magic: " + ", ".join(f"{r.metal} {r.diff:+.1f} %" for r in rows), False
+
+
+def size_and_signoff(k: str, t: str, trials: int, jobs: int, quiet: bool, storage: str | None):
+    """The optimiser's study (resumed), then the best feasible point that signs off; when the
+    committed record already carries a fresh sign-off and the study holds its trials, nothing runs."""
+    from . import optimise, signoff
     from .netlist import load_record
-    b = BlockResult(kit.name, topology)
+    kit = load_kit(k)
+    st = optimise.settings()
+    study, _ = optimise.open_study(kit, t, storage, st["seed"], st)
+    done = sum(1 for x in study.get_trials(deepcopy=False) if x.state.name == "COMPLETE")
+    fresh = signoff.load_summary(kit, t, load_record(kit, t))
+    if fresh and fresh["signed_off"] and done >= trials:
+        return f"signed off {fresh['areas']['block']:.1f} um^2 (study of {done} trials)", True
+    args = _Args(kit=k, kits=[k], topologies=[t], trials=trials, storage=storage, jobs=jobs, seed=None,
+                 quiet=quiet)
+    rc = optimise.cli(args)
+    s = signoff.load_summary(kit, t, load_record(kit, t))
+    if rc != 0 or not s:
+        # no optimised point signed off: sign off the committed record as it is, so the ranking says why
+        so = signoff.run(kit, load_record(kit, t), quiet=quiet, jobs=None)
+        s = signoff.write(kit, so)
+    return (f"{'SIGNED OFF' if s['signed_off'] else 'NOT signed off'}: block {s['areas']['block']:.1f} um^2"
+            + ("" if s["signed_off"] else f" ({', '.join(k for k, v in s['verdicts'].items() if not v)} fail)")), False
+
+
+@dataclass
+class _Args:
+    kit: str
+    kits: list
+    topologies: list
+    trials: int
+    storage: str | None
+    jobs: int
+    seed: int | None
+    quiet: bool
+    corners: str | None = None
+    mc: int | None = None
+
+
+def views_step(k: str, winner: str | None, quiet: bool):
+    if winner is None:
+        raise ZapError(f"{k}: no signed-off block, no views")
     try:
-        rec = load_record(kit, topology)
-        res = sim.simulate(kit, topology, rec=rec, ci=corners == "ci", mc_runs=mc, quiet=quiet)
-        print(sim.table(res))
-        b.sim = sim.to_json(res)
-        sim.write_sim_report(kit, res, rec, f"corners: {corners}, Monte Carlo: {mc} runs")
-    except ZapError as e:
-        b.errors.append(f"sim: {e}")
-    built = rec = None
-    try:
-        rec = load_record(kit, topology)
-        built = build(kit, topology, rec=rec)
-        b.areas = built.areas
-    except (ZapError, ModuleNotFoundError) as e:
-        b.errors.append(f"layout: {e}")
-    if built is not None:
-        for name, step, run in (("drc.txt", "DRC", lambda: drc.check_block(kit, built, rec)),
-                                ("lvs.txt", "LVS", lambda: lvs.check_block(kit, built, rec))):
-            try:
-                run()
-            except ZapError as e:
-                b.errors.append(f"{step}: {e}")
-            # the ranking believes the stamped report on disk, never the run's return value alone
-            v, why = drc.read_verdict(kit, built, rec, name)
-            clean = v == "PASS"
-            if name == "drc.txt":
-                b.drc_clean = clean
-            else:
-                b.lvs_clean = clean
-            if v not in ("PASS", "FAIL"):
-                b.notes.append(f"{step} report {v.lower()}: {why}")
-        print(f"layout: block {built.areas['block']:.1f} um^2, DRC {'clean' if b.drc_clean else 'FAIL'}, "
-              f"LVS {'match' if b.lvs_clean else 'FAIL'}")
-    return b
-
-
-def ranking(blocks: list[BlockResult], scope: str | None = None) -> str:
-    def key(b):
-        return (not b.ok, b.areas["block"] if b.areas else math.inf)
-
-    def f(v, nd=3):
-        return "n/a" if v is None else f"{v:.{nd}g}"
-
-    lines = ["# zapshift study: ranking", "",
-             "Written by `make study` from this run's measurements. Rank = smallest drawn block area "
-             "among blocks that pass every spec row (simulation at the study's corners and Monte "
-             "Carlo, drawn areas), DRC and LVS."
-             + (f" **Narrowed run ({scope}): not the whole study.**" if scope else ""), "",
-             "| rank | kit | topology | block um^2 | shifter um^2 | driver um^2 | tpd typ ns | tpd worst ns "
-             "| trf ns | duty % | energy pJ | I static nA | sim | DRC | LVS | verdict |",
-             "|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|"]
-    for kit in sorted({b.kit for b in blocks}):
-        for i, b in enumerate(sorted((b for b in blocks if b.kit == kit), key=key), 1):
-            a = b.areas or {}
-            yn = lambda v, t, fl: "-" if v is None else (t if v else fl)  # noqa: E731
-            lines.append(
-                f"| {i if b.ok else '-'} | {b.kit} | {b.topology} | {f(a.get('block'), 4)} | {f(a.get('shifter'), 4)} "
-                f"| {f(a.get('driver'), 4)} | {f(b.figure('tpd_typ'))} | {f(b.figure('tpd_worst'))} "
-                f"| {f(b.figure('trf'))} | {f(b.figure('duty'))} | {f(b.figure('energy'))} "
-                f"| {f(b.figure('istatic'))} | {yn(b.sim and b.sim['pass'], 'PASS', 'FAIL')} "
-                f"| {yn(b.drc_clean, 'clean', 'FAIL')} | {yn(b.lvs_clean, 'match', 'FAIL')} "
-                f"| {'PASS' if b.ok else 'FAIL'} |")
-    errs = [f"- {b.kit}/{b.topology}: {e}" for b in blocks for e in b.errors + b.notes]
-    if errs:
-        lines += ["", "## Step failures", ""] + errs
-    lines += ["", "![area versus delay](study.png)", ""]
-    return "\n".join(lines)
-
-
-def plot(blocks: list[BlockResult]) -> bytes:
-    import matplotlib
-    matplotlib.use("Agg")
-    import matplotlib.pyplot as plt
-    fig, ax = plt.subplots(figsize=(6.5, 4))
-    marks = {"cross_coupled": "o", "wilson": "s", "split_input": "^"}
-    for b in blocks:
-        if not b.areas or b.figure("tpd_typ") is None:
-            continue
-        ax.scatter(b.figure("tpd_typ"), b.areas["block"], marker=marks[b.topology],
-                   color="C0" if b.kit == "sg13g2" else "C1", facecolors="none" if not b.ok else None,
-                   label=f"{b.kit} {b.topology}{'' if b.ok else ' (fails)'}")
-    ax.set_xlabel("propagation delay, typical (ns)")
-    ax.set_ylabel("drawn block area (um^2)")
-    ax.set_title("Area versus delay (each point one sized block)")
-    ax.grid(alpha=0.3)
-    ax.legend(fontsize=7)
-    fig.tight_layout()
-    buf = io.BytesIO()
-    fig.savefig(buf, dpi=90, format="png")
-    plt.close(fig)
-    return buf.getvalue()
-
-
-def narrowed(args, corners: str) -> str | None:
-    """None for the whole study; else what narrowed it."""
-    parts = []
-    if set(args.kits) != set(KITS):
-        parts.append("kit " + ", ".join(args.kits))
-    if set(args.topologies) != set(TOPOLOGIES):
-        parts.append("topology " + ", ".join(args.topologies))
-    if corners != "full":
-        parts.append(f"corners {corners}")
-    return "; ".join(parts) or None
-
-
-def study_inputs(kits, topologies) -> dict:
-    from .netlist import record_path
-    from .spec import SPEC_FILE
-    ins = {"spec": SPEC_FILE}
-    for k in kits:
-        ins[f"kit:{k}"] = ROOT / "kits" / f"{k}.yaml"
-        for t in topologies:
-            ins[f"record:{k}/{t}"] = record_path(k, t)
-    return ins
+        from . import views
+    except ModuleNotFoundError:
+        raise ZapError("the views step is not built yet") from None
+    views.cli(_Args(kit=k, kits=[k], topologies=[winner], trials=0, storage=None, jobs=1, seed=None, quiet=quiet))
+    return f"views/{k}/ and datasheet/{k}.md for {winner}", False
 
 
 def cli(args) -> int:
-    from . import hand, stackup
-    corners = args.corners or "full"
-    mc = 40 if args.mc is None else args.mc
-    total = len(args.kits) * (2 + len(args.topologies))
+    from . import optimise, rank
+    st = optimise.settings()
+    trials = args.trials or int(st["trials"])
+    jobs = args.jobs or max(1, min(4, __import__("os").cpu_count() // 2))
+    whole = set(args.kits) == set(KITS) and set(args.topologies) == set(TOPOLOGIES)
+    total = len(args.kits) * (2 + len(args.topologies) + 1) + 1
+    log = Log()
     n = 0
-    t0 = time.monotonic()
-    blocks = []
     for k in args.kits:
-        kit = load_kit(k)
         n += 1
-        _step(n, total, f"hand analysis, {k}")
-        hand.main(k, quiet=args.quiet)
+        log.run(n, total, "hand", f"{k}: hand analysis", lambda: hand_step(k, args.quiet))
         n += 1
-        _step(n, total, f"stackup XML and Rs agreement with Magic, {k}")
-        rows = stackup.check(kit, stackup.write_stackup(kit))
-        stackup.print_table(kit, stackup.stackup_path(kit), rows)
+        log.run(n, total, "stackup", f"{k}: stackup XML, Rs against Magic", lambda: stackup_step(k))
         for t in args.topologies:
             n += 1
-            _step(n, total, f"{k} / {t}: benches ({corners} corners, {mc}-run Monte Carlo), layout, DRC, LVS")
-            blocks.append(run_block(kit, t, corners, mc, args.quiet))
-    scope = narrowed(args, corners)
-    text = ranking(blocks, scope)
-    if scope:
-        folder = build_root() / "study" / scope_folder(args, corners)
-    else:
-        folder = reports_dir()
-    out = folder / "study.md"
-    ok = all(b.ok for b in blocks)
-    st = stamp(study_inputs(args.kits, args.topologies), tools=["ngspice"], status="PASS" if ok else "FAIL",
-               scope=scope or f"whole study: corners {corners}, Monte Carlo {mc} runs")
-    write_report(out, text, st, extra_files={
-        folder / "study.png": plot(blocks),
-        (build_root() / "study" / (scope_folder(args, corners) if scope else "") / "study.json"):
-            json.dumps([b.__dict__ for b in blocks], indent=1, default=str).encode()})
-    print("\n" + text)
-    print(f"\nstudy done in {(time.monotonic() - t0) / 60:.1f} min; wrote {out}")
-    if scope:
-        print(f"narrowed run ({scope}): ranking written under build/, not to reports/study.md "
-              "(only the whole study writes that)")
-    return 0 if ok else 1
+            log.run(n, total, "size", f"{k}/{t}: optimise ({trials} trials), sign off",
+                    lambda: size_and_signoff(k, t, trials, jobs, args.quiet, args.storage))
+    n += 1
+    got = rank.blocks(args.kits, args.topologies)
 
-
-def scope_folder(args, corners: str) -> str:
-    return "_".join(["+".join(args.kits), "+".join(args.topologies), corners])
+    def _rank():
+        out = rank.write(got, whole=whole)
+        return "wrote " + ", ".join(_rel(p) for p in out[:2]) + (
+            "" if whole else " (narrowed run: under build/, the committed whole-study reports untouched)"), False
+    log.run(n, total, "rank", "ranking, fronts, summary.json", _rank)
+    win = rank.winners(got, args.kits)
+    for k in args.kits:
+        n += 1
+        if whole or len(args.topologies) == len(TOPOLOGIES):
+            log.run(n, total, "views", f"{k}: views and datasheet of the winner ({win.get(k)})",
+                    lambda: views_step(k, win.get(k), args.quiet))
+    print("\n" + rank.ranking(got, args.kits))
+    print("\nStudy summary\n" + log.table())
+    (build_dir("study") / "steps.json").write_text(json.dumps([s.__dict__ for s in log.steps], indent=1))
+    failed = [s for s in log.steps if s.result.startswith("FAILED")]
+    return 1 if failed or not all(win.values()) else 0

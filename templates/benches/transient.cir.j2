@@ -15,7 +15,7 @@ VIN in 0 PULSE(0 {{ num(vddl) }} 5n 100p 100p 9.9n 20n)
 .control
 {% call(sfx, reseed) samples(mc) %}
 {{ reseed }}
-tran 5p {{ 20 * periods + 5 }}n
+tran {{ tstep }} {{ 20 * periods + 5 }}n
 let pwr = -v(vddh)*i(VH) - v(vddl)*i(VL)
 {% for k in range(1, periods + 1) %}
 {% set t0 = 5 + 20 * (k - 1) %}

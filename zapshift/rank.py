@@ -1,0 +1,181 @@
+"""The study's answer: per kit, the three topologies ranked by drawn block area among the signed-off
+blocks, the area-versus-delay fronts, and reports/summary.json.
+
+Reads only what earlier steps wrote and stamped: build/<kit>/<topology>/signoff.json (the committed
+record's sign-off; missing or stale = not signed off) and reports/<kit>/<topology>/trials.csv (the
+optimiser's trials, for the fronts).
+
+    python -m zapshift rank [--kit K]
+"""
+from __future__ import annotations
+
+import csv
+import json
+import math
+from pathlib import Path
+
+from . import KITS, ROOT, TOPOLOGIES, reports_dir
+from .kit import load_kit
+from .netlist import load_record
+from .signoff import load_summary
+
+MARKS = {"cross_coupled": "o", "wilson": "s", "split_input": "^"}
+TARGETS = {"sg13g2": 250.0, "sky130": 350.0}     # issue 10's aims for a signed-off block (um^2)
+
+
+def blocks(kit_names=KITS, topologies=TOPOLOGIES) -> dict:
+    """{(kit, topology): signoff summary or None (not signed off: missing or stale)}"""
+    out = {}
+    for k in kit_names:
+        kit = load_kit(k)
+        for t in topologies:
+            out[k, t] = load_summary(kit, t, load_record(kit, t))
+    return out
+
+
+def row(s: dict, rid: str, key: str = "extracted"):
+    for r in s["rows"]:
+        if r["id"] == rid:
+            return r.get(key)
+    return None
+
+
+def mc_yield(s: dict) -> float | None:
+    ys = [r["mc"]["extracted"]["yield"] for r in s["rows"] if r.get("mc") and r["mc"].get("extracted")]
+    return min(ys) if ys else None
+
+
+def trials(kit: str, topology: str) -> list[dict]:
+    p = reports_dir() / kit / topology / "trials.csv"
+    if not p.exists():
+        return []
+    with open(p) as f:
+        return list(csv.DictReader(f))
+
+
+def front(points: list[tuple[float, float]]) -> list[tuple[float, float]]:
+    """Non-dominated (delay, area) points, both minimised, by delay."""
+    out = []
+    for d, a in sorted(points):
+        if not out or a < out[-1][1]:
+            out.append((d, a))
+    return out
+
+
+def plot_front(kit: str, got: dict, out: Path) -> bytes:
+    """Area versus worst-corner delay of every feasible trial (CI corners, extracted), each
+    topology's front, and the committed point (full corners, extracted)."""
+    import io
+    import matplotlib
+    matplotlib.use("Agg")
+    import matplotlib.pyplot as plt
+    fig, ax = plt.subplots(figsize=(7, 4.5))
+    for i, t in enumerate(TOPOLOGIES):
+        pts = [(float(r["tpd_worst"]), float(r["area_block"])) for r in trials(kit, t)
+               if r.get("feasible") == "1" and r.get("tpd_worst") and r.get("area_block")]
+        c = f"C{i}"
+        if pts:
+            ax.scatter(*zip(*pts), s=10, alpha=0.35, color=c, marker=MARKS[t])
+            f = front(pts)
+            ax.step([p[0] for p in f], [p[1] for p in f], where="post", color=c, lw=1.2, label=f"{t}: front ({len(pts)} feasible trials)")
+        s = got.get((kit, t))
+        if s:
+            ax.scatter([row(s, "tpd_worst")], [s["areas"]["block"]], s=110, color=c, marker=MARKS[t],
+                       edgecolor="k", linewidth=1.2, zorder=5,
+                       label=f"{t}: committed, {'signed off' if s['signed_off'] else 'NOT signed off'}")
+    ax.axhline(TARGETS.get(kit, 0), color="0.5", ls=":", lw=1)
+    ax.set_xlabel("worst-corner propagation delay, extracted (ns)")
+    ax.set_ylabel("drawn block area (um^2)")
+    ax.set_title(f"{kit}: area versus delay (trials at the CI corners; committed points at the full set)")
+    ax.grid(alpha=0.3)
+    ax.legend(fontsize=7)
+    fig.tight_layout()
+    buf = io.BytesIO()
+    fig.savefig(buf, format="png", dpi=90)
+    plt.close(fig)
+    return buf.getvalue()
+
+
+def _f(v, nd=3) -> str:
+    if v is None:
+        return "n/a"
+    if isinstance(v, float) and not math.isfinite(v):
+        return "inf"
+    return f"{v:.{nd}g}"
+
+
+def ranking(got: dict, kits=KITS) -> str:
+    from .spec import load_spec
+    spec = load_spec()
+    lim_s, lim_d = spec.row("area_shifter").limit, spec.row("area_driver").limit
+    L = ["# zapshift study: ranking", "",
+         "Rank = smallest drawn block area among the blocks that are **signed off**: every row of "
+         "spec/spec.yaml held on the extracted block at the full corner set (40-run Monte Carlo where "
+         "the row asks), the kit's full DRC deck clean, LVS matching the simulated netlist, the "
+         "guard-ring rule clean. All figures are post-extraction worst cases from "
+         "build/<kit>/<topology>/signoff.json; a block without a fresh sign-off is listed as not "
+         f"signed off. Brief's area limits: shifter {lim_s:g} um^2, driver {lim_d:g} um^2.", ""]
+    for k in kits:
+        L += [f"## {k}", "", f"Front: ![front]({k}/front.png)", "",
+              f"| rank | topology | block um^2 | shifter um^2 (<= {lim_s:g}) | driver um^2 (<= {lim_d:g}) | utilisation "
+              "| tpd typ ns | tpd worst ns | trf ns | duty % | energy pJ | I static nA | MC yield | DRC | LVS | verdict |",
+              "|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|"]
+        ranked = sorted(TOPOLOGIES, key=lambda t: (not (got.get((k, t)) or {}).get("signed_off"),
+                                                   (got.get((k, t)) or {}).get("areas", {}).get("block", math.inf)))
+        n = 0
+        for t in ranked:
+            s = got.get((k, t))
+            if not s:
+                L.append(f"| - | {t} | | | | | | | | | | | | | | not signed off (no fresh sign-off) |")
+                continue
+            ok = s["signed_off"]
+            n += ok
+            a = s["areas"]
+            u = s.get("utilisation")
+            y = mc_yield(s)
+            L.append(f"| {n if ok else '-'} | {t} | {a['block']:.1f} | {a['shifter']:.1f} | {a['driver']:.1f} "
+                     f"| {_f(100 * u if u else None, 3)} % | {_f(row(s, 'tpd_typ'))} | {_f(row(s, 'tpd_worst'))} "
+                     f"| {_f(row(s, 'trf'))} | {_f(row(s, 'duty'))} | {_f(row(s, 'energy'))} | {_f(row(s, 'istatic'))} "
+                     f"| {_f(100 * y if y is not None else None, 3)} % | {'clean' if s['verdicts']['drc'] else 'FAIL'} "
+                     f"| {'match' if s['verdicts']['lvs'] else 'FAIL'} | {'PASS' if ok else 'FAIL'} |")
+        L.append("")
+    return "\n".join(L)
+
+
+def winners(got: dict, kits=KITS) -> dict:
+    out = {}
+    for k in kits:
+        ok = [(s["areas"]["block"], t) for (kk, t), s in got.items() if kk == k and s and s["signed_off"]]
+        out[k] = min(ok)[1] if ok else None
+    return out
+
+
+def summary_json(got: dict) -> dict:
+    return {"winners": winners(got, sorted({k for k, _ in got})),
+            "blocks": {f"{k}/{t}": s if s else {"signed_off": False, "note": "no fresh sign-off"}
+                       for (k, t), s in sorted(got.items())}}
+
+
+def write(got: dict, whole: bool = True) -> list[Path]:
+    """reports/ranking.md, reports/<kit>/front.png, reports/summary.json (stamped, together).
+    A narrowed study (whole=False) writes them under build/study/ instead."""
+    from .report import stamp, write_report
+    from . import build_root
+    base = reports_dir() if whole else build_root() / "study"
+    kits = sorted({k for k, _ in got})
+    files = {base / k / "front.png": plot_front(k, got, base / k / "front.png") for k in kits}
+    files[base / "summary.json"] = json.dumps(summary_json(got), indent=1, default=str).encode()
+    ins = {f"signoff:{k}/{t}": json.dumps(s, sort_keys=True, default=str) if s else "none"
+           for (k, t), s in sorted(got.items())}
+    st = stamp(ins, status="PASS" if all(winners(got, kits).values()) else "FAIL",
+               scope="whole study" if whole else "narrowed")
+    write_report(base / "ranking.md", ranking(got, kits), st, extra_files=files)
+    return [base / "ranking.md", *files]
+
+
+def cli(args) -> int:
+    got = blocks(args.kits, TOPOLOGIES)
+    out = write(got, whole=len(args.kits) == len(KITS))
+    print(ranking(got, args.kits))
+    print("wrote " + ", ".join(str(p) for p in out))
+    return 0 if all(winners(got, args.kits).values()) else 1
