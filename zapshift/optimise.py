@@ -277,25 +277,29 @@ def row_ids(spec: Spec) -> list[str]:
     return [r.id for r in spec.rows if r.bench or (r.measure or "").startswith("area")]
 
 
-def open_study(kit: Kit, topology: str, storage: str | None, seed: int, st: dict):
+def make_study(name: str, url: str, seed: int, startup_trials: int):
+    """An Optuna study (created or loaded) with the seeded TPE sampler."""
     import optuna
-    optuna.logging.set_verbosity(optuna.logging.WARNING)
-    d = build_dir(kit.name, topology) / "optimise"
-    d.mkdir(parents=True, exist_ok=True)
-    url = storage or f"sqlite:///{d / 'study.db'}"
-    name = f"zapshift-{kit.name}-{topology}-{inputs_hash(kit, topology, {'seed': seed})}"
     import warnings
+    optuna.logging.set_verbosity(optuna.logging.WARNING)
     with warnings.catch_warnings():
         warnings.simplefilter("ignore", optuna.exceptions.ExperimentalWarning)
         # constraints come from trial.set_constraint (Optuna 5 deprecates constraints_func)
         sampler = optuna.samplers.TPESampler(seed=seed, multivariate=True, group=True,
-                                             n_startup_trials=int(st["startup_trials"]))
+                                             n_startup_trials=int(startup_trials))
     try:
-        study = optuna.create_study(study_name=name, storage=url, sampler=sampler, direction="minimize",
-                                    load_if_exists=True)
+        return optuna.create_study(study_name=name, storage=url, sampler=sampler, direction="minimize",
+                                   load_if_exists=True)
     except Exception as e:      # a bad URL or an unreachable database: one message
         raise ZapError(f"optimise: cannot open Optuna storage '{url}': {e}") from None
-    return study, url
+
+
+def open_study(kit: Kit, topology: str, storage: str | None, seed: int, st: dict):
+    d = build_dir(kit.name, topology) / "optimise"
+    d.mkdir(parents=True, exist_ok=True)
+    url = storage or f"sqlite:///{d / 'study.db'}"
+    name = f"zapshift-{kit.name}-{topology}-{inputs_hash(kit, topology, {'seed': seed})}"
+    return make_study(name, url, seed, st["startup_trials"]), url
 
 
 def _progress(quiet: bool, total: int):
@@ -304,79 +308,91 @@ def _progress(quiet: bool, total: int):
                     TextColumn("{task.fields[info]}"), TimeElapsedColumn(), disable=quiet)
 
 
-def search(kit: Kit, topology: str, trials: int, storage: str | None = None, jobs: int = 1,
-           seed: int | None = None, quiet: bool = False, spec: Spec | None = None):
-    """Run (or resume) the study until it holds `trials` finished trials. Returns the study."""
+def run_study(study, trials: int, propose, evaluate_fn, ids: list[str], jobs: int = 1, batch: int = 4,
+              quiet: bool = False, label: str = "optimise"):
+    """The ask-and-tell loop: rounds of `batch` trials, each proposed in turn in this thread
+    (propose(trial) -> record: the sampler's draws never interleave) and evaluated `jobs` at a time
+    (evaluate_fn(trial number, record) -> Evaluation), told in ask order, so a seed gives the same
+    study whatever `jobs` is; until the study holds `trials` finished trials. Trials left RUNNING
+    by an interrupted run are closed as failed and their parameters asked again first."""
     import optuna
     from concurrent.futures import ThreadPoolExecutor
+    for t in study.get_trials(deepcopy=False, states=(optuna.trial.TrialState.RUNNING,)):
+        study.tell(t.number, state=optuna.trial.TrialState.FAIL)
+        study.enqueue_trial(t.params, skip_if_exists=False)
+
+    def done():
+        return [t for t in study.get_trials(deepcopy=False) if t.state == optuna.trial.TrialState.COMPLETE]
+
+    with _progress(quiet, trials) as bar:
+        task = bar.add_task(label, total=trials, info="")
+        while True:
+            finished = done()
+            bar.update(task, completed=min(len(finished), trials), info=_info(finished))
+            if len(finished) >= trials:
+                break
+            asked = []
+            out = {}
+            try:
+                for _ in range(min(batch, trials - len(finished))):
+                    t = study.ask()
+                    asked.append(t)
+                    out[t.number] = propose(t)
+                with ThreadPoolExecutor(max_workers=max(1, jobs)) as pool:
+                    futs = {pool.submit(_timed, evaluate_fn, t.number, out[t.number]): t for t in asked}
+                    for f, t in futs.items():
+                        out[t.number] = (out[t.number], *f.result())
+            except BaseException:
+                for t in asked:
+                    if not isinstance(out.get(t.number), tuple):
+                        study.tell(t, state=optuna.trial.TrialState.FAIL)
+                raise
+            for t in asked:                                  # told in ask order: deterministic
+                rec, ev, secs = out[t.number]
+                cons = [BIG] * len(ids) if ev.error else [ev.constraints.get(i, 0.0) for i in ids]
+                for i, c in zip(ids, cons):
+                    t.set_constraint(i, c)
+                t.set_user_attr("record", rec)
+                t.set_user_attr("areas", ev.areas)
+                t.set_user_attr("utilisation", ev.utilisation)
+                t.set_user_attr("figures", ev.figures)
+                t.set_user_attr("stage", ev.stage)
+                t.set_user_attr("feasible", ev.feasible)
+                t.set_user_attr("error", ev.error)
+                t.set_user_attr("seconds", round(secs, 1))
+                study.tell(t, ev.area if ev.area is not None else 1e6)
+    return study
+
+
+def _timed(fn, number, rec):
+    t0 = time.monotonic()
+    ev = fn(number, rec)
+    return ev, time.monotonic() - t0
+
+
+def search(kit: Kit, topology: str, trials: int, storage: str | None = None, jobs: int = 1,
+           seed: int | None = None, quiet: bool = False, spec: Spec | None = None):
+    """Run (or resume) the block's study until it holds `trials` finished trials. Returns it."""
     from .ngspice import cores
     st = settings()
     sp = space(kit)
     spec = spec or load_spec()
     seed = st["seed"] if seed is None else seed
     study, url = open_study(kit, topology, storage, seed, st)
-    ids = row_ids(spec)
     if not study.get_trials(deepcopy=False):
         # a new study starts from the committed record (hand first cut or an earlier optimum)
-        from .netlist import load_record
         try:
             for params in seeds(kit, load_record(kit, topology), st, sp):
                 study.enqueue_trial(params)
         except ZapError:
             pass
-    # interrupted trials: closed as failed, their parameters asked again first
-    for t in study.get_trials(deepcopy=False, states=(optuna.trial.TrialState.RUNNING,)):
-        study.tell(t.number, state=optuna.trial.TrialState.FAIL)
-        study.enqueue_trial(t.params, skip_if_exists=False)
     work = build_dir(kit.name, topology) / "optimise" / "trials"
     per = max(1, cores() // max(1, jobs))
-    batch = int(st["batch"])
-    lock = threading.Lock()
 
-    def done():
-        return [t for t in study.get_trials(deepcopy=False) if t.state == optuna.trial.TrialState.COMPLETE]
-
-    def run_one(trial):
-        rec = suggest(trial, kit, topology, st, sp)
-        t0 = time.monotonic()
-        ev = evaluate(kit, rec, work / f"{trial.number:05d}", st, spec, jobs=per)
-        return rec, ev, time.monotonic() - t0
-
-    with _progress(quiet, trials) as bar:
-        task = bar.add_task(f"optimise {kit.name}/{topology}", total=trials, info="")
-        while True:
-            finished = done()
-            bar.update(task, completed=min(len(finished), trials), info=_info(finished))
-            if len(finished) >= trials:
-                break
-            asked = [study.ask() for _ in range(min(batch, trials - len(finished)))]
-            out = {}
-            try:
-                with ThreadPoolExecutor(max_workers=max(1, jobs)) as pool:
-                    futs = {pool.submit(run_one, t): t for t in asked}
-                    for f, t in futs.items():
-                        out[t.number] = f.result()
-            except ZapError:
-                for t in asked:
-                    if t.number not in out:
-                        study.tell(t, state=optuna.trial.TrialState.FAIL)
-                raise
-            for t in asked:                                  # told in ask order: deterministic
-                rec, ev, secs = out[t.number]
-                cons = [BIG] * len(ids) if ev.error else [ev.constraints.get(i, 0.0) for i in ids]
-                with lock:
-                    for i, c in zip(ids, cons):
-                        t.set_constraint(i, c)
-                    t.set_user_attr("record", rec)
-                    t.set_user_attr("areas", ev.areas)
-                    t.set_user_attr("utilisation", ev.utilisation)
-                    t.set_user_attr("figures", ev.figures)
-                    t.set_user_attr("stage", ev.stage)
-                    t.set_user_attr("feasible", ev.feasible)
-                    t.set_user_attr("error", ev.error)
-                    t.set_user_attr("seconds", round(secs, 1))
-                    study.tell(t, ev.area if ev.area is not None else 1e6)
-    return study
+    return run_study(study, trials, lambda t: suggest(t, kit, topology, st, sp),
+                     lambda n, rec: evaluate(kit, rec, work / f"{n:05d}", st, spec, jobs=per),
+                     row_ids(spec), jobs=jobs, batch=int(st["batch"]), quiet=quiet,
+                     label=f"optimise {kit.name}/{topology}")
 
 
 def _info(trials) -> str:
