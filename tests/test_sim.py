@@ -31,7 +31,7 @@ def test_cross_coupled_passes_every_row_at_ci_corners_with_40_run_mc(kit_name):
 
 
 @pytest.mark.parametrize("kit_name", KITS)
-def test_planted_fault_minimum_pull_down_fails_low_supply_toggle(kit_name):
+def test_planted_fault_minimum_pull_down_fails_low_supply_toggle(kit_name, fault_table):
     """Cross-coupled pull-downs shrunk to the kit's minimum width: the shifter cannot flip at
     0.8 x VDDL at the worst contention corner, so the toggle row FAILS (the real sizing passes it
     in the test above)."""
@@ -44,6 +44,7 @@ def test_planted_fault_minimum_pull_down_fails_low_supply_toggle(kit_name):
                    outdir=build_dir(kit_name, "cross_coupled") / "test_fault_pulldown")
     (rr,) = res.rows
     where, v = rr.worst()
+    fault_table(kit_name, "pulldown_min", not rr.ok and not res.ok, f"swing {v} % at {where}")
     assert not rr.ok and not res.ok
     assert v is not None and v < rr.row.limit, f"swing {v} % at {where}"
 

@@ -87,22 +87,25 @@ def _with_thickness(src, dst, metal, t):
 
 
 @needs_magic
-def test_agreement_check_passes_on_the_xml_and_fails_on_a_wrong_thickness(tmp_path):
-    kit = load_kit("sg13g2")
+@pytest.mark.parametrize("kit_name,first,top", [("sg13g2", "Metal1", "TopMetal2"), ("sky130", "met1", "met5")])
+def test_agreement_check_passes_on_the_xml_and_fails_on_a_wrong_thickness(tmp_path, kit_name, first, top, fault_table):
+    kit = load_kit(kit_name)
     good = write_stackup(kit, tmp_path / "good.xml")
     rows = {r.metal: r for r in check(kit, good, tmp_path / "good")}
-    assert set(rows) == {"Metal1", "TopMetal2"}
+    assert set(rows) == {first, top}
     for r in rows.values():
         assert r.ok, f"{r.metal}: Rs XML {r.rs_xml:.4f} vs Magic {r.rs_magic:.4f} ({r.diff:+.1f} %)"
         assert r.r_magic > 0
-    # planted fault: Metal1 drawn thicker in the XML than the process gives
-    t0 = read_stackup(good)["Metal1"]["t"]
-    bad = _with_thickness(good, tmp_path / "bad.xml", "Metal1", t0 * 0.60 / 0.42)
+    # planted fault: the first metal drawn thicker in the XML than the process gives
+    t0 = read_stackup(good)[first]["t"]
+    bad = _with_thickness(good, tmp_path / "bad.xml", first, t0 * 1.43)
     bad_rows = {r.metal: r for r in check(kit, bad, tmp_path / "bad")}
-    assert not bad_rows["Metal1"].ok
-    assert bad_rows["Metal1"].r_magic == pytest.approx(rows["Metal1"].r_magic)   # Magic unchanged
-    assert bad_rows["Metal1"].rs_xml < rows["Metal1"].rs_xml
-    assert bad_rows["TopMetal2"].ok
+    fault_table(kit_name, "metal1_thickness", not bad_rows[first].ok,
+                f"{first} Rs XML {bad_rows[first].rs_xml:.4f} vs Magic {bad_rows[first].rs_magic:.4f}")
+    assert not bad_rows[first].ok
+    assert bad_rows[first].r_magic == pytest.approx(rows[first].r_magic)   # Magic unchanged
+    assert bad_rows[first].rs_xml < rows[first].rs_xml
+    assert bad_rows[top].ok
 
 
 @needs_magic
