@@ -17,6 +17,7 @@ STEPS = {
     "drc": "drc",             # kit DRC decks + guard-ring rule
     "lvs": "lvs",             # LVS against the sizing record
     "pex": "pex",             # extraction and re-simulation
+    "views": "views",         # symbol, schematic, LEF, Verilog, Liberty, datasheet of one block
     "study": "study",         # everything, in flow order
 }
 
