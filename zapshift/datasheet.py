@@ -151,7 +151,13 @@ def plots(kit: Kit, p, samples: dict, d: Path) -> dict[str, Path]:
         for ax, (rid, vals) in zip(axes[0], samples.items()):
             rr = rows[rid]
             good = [v for v in vals if v is not None and math.isfinite(v)]
-            ax.hist(good, bins=max(5, min(30, len(good) // 3)), color="C0")
+            lo, hi = (min(good), max(good)) if good else (0.0, 1.0)
+            if hi - lo <= 1e-6 * max(1.0, abs(hi)):          # every sample alike: one visible bar
+                span = 0.01 * max(1.0, abs(hi))
+                ax.hist(good, bins=1, range=(lo - span, hi + span), color="C0")
+                ax.annotate(f"all {len(good)} samples {hi:.4g}", (0.03, 0.9), xycoords="axes fraction", fontsize=7)
+            else:
+                ax.hist(good, bins=max(5, min(30, len(good) // 3)), color="C0")
             ax.axvline(rr.row.limit, color="C3", lw=1, label=f"limit {rr.row.limit:g}")
             ax.set_xlabel(f"{rid} ({rr.row.unit})")
             ax.set_title(f"MC {len(vals)} runs @ {rr.mc['corner'] if rr.mc else ''}", fontsize=8)

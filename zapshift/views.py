@@ -25,7 +25,6 @@ from __future__ import annotations
 
 import hashlib
 import json
-import math
 import os
 import re
 import shutil
@@ -410,7 +409,7 @@ class Abstract:
 
 
 def _poly_pts(poly, dbu) -> list[tuple[float, float]]:
-    pts = poly.each_point() if hasattr(poly, "is_box") and not hasattr(poly, "each_point_hull") else poly.each_point_hull()
+    pts = poly.each_point_hull() if hasattr(poly, "each_point_hull") else poly.each_point()   # Polygon | SimplePolygon
     return [(round(p.x * dbu, 6), round(p.y * dbu, 6)) for p in pts]
 
 
@@ -663,7 +662,7 @@ def write_liberty(kit: Kit, topology: str, pins: list[str], ch: Char, area: floa
          "  delay_model : table_lookup ;", '  time_unit : "1ns" ;', '  voltage_unit : "1V" ;',
          '  current_unit : "1uA" ;', '  leakage_power_unit : "1nW" ;', "  capacitive_load_unit (1, pf) ;",
          '  pulling_resistance_unit : "1kohm" ;',
-         f"  nom_process : 1 ;", f"  nom_temperature : {c.temp:g} ;", f"  nom_voltage : {ch.vddh:g} ;",
+         "  nom_process : 1 ;", f"  nom_temperature : {c.temp:g} ;", f"  nom_voltage : {ch.vddh:g} ;",
          f"  operating_conditions ({c.name}) {{", "    process : 1 ;", f"    temperature : {c.temp:g} ;",
          f"    voltage : {ch.vddh:g} ;", "  }", f"  default_operating_conditions : {c.name} ;",
          f"  voltage_map (VDDL, {ch.vddl:g}) ;" if "VDDL" in pins else "",

@@ -37,6 +37,7 @@ python -m zapshift <step> [--kit sg13g2|sky130] [--topology cross_coupled|wilson
 | layout | `zapshift/layout/` | GDS of the block from its sizing record (SG13G2: klayout.db + SG13_dev PCells; SKY130: Magic Tcl written by Python); driver output terminals marked on layers 201+ |
 | drc | `zapshift/drc.py` | the kit's full DRC (SG13G2 KLayout deck, no density; SKY130 Magic `drc(full)` + KLayout `sky130A_mr.drc`) and the project's guard-ring rule (`rules/`); `reports/<kit>/<topology>/drc.txt` |
 | lvs | `zapshift/lvs.py` | kit LVS (SG13G2 `run_lvs.py --run_mode=deep`; SKY130 netgen) against a netlist from the same record; `reports/<kit>/<topology>/lvs.txt` |
+| views | `zapshift/views.py`, `zapshift/datasheet.py` | for one block (`--kit K --topology T`): xschem symbol + schematic (kit device symbols), LEF abstract of the built layout, behavioural Verilog + Icarus testbench, Liberty NLDM at typical and the two extreme CI corners (post-extraction, `templates/benches/liberty.cir.j2`), all in `views/<kit>/`; `datasheet/<kit>.md` from a pex run of the block |
 | study | `zapshift/study.py` | all of the above for every kit and topology; `reports/study.md` (ranking) and `reports/study.png` (area versus delay) |
 
 `sim` runs the CI corner set (typical, slow/hot/low, fast/cold/high, slow-N/fast-P/cold/skewed
@@ -54,6 +55,26 @@ against parallel (`reports/bench_sim.md`).
 | `netlists/<kit>/<topology>.yaml` / `.spice` | sizing record and the rendered, sized block (`.subckt <topology> IN OUT VDDL VDDH VSS`) |
 | `reports/` | committed short reports |
 | `build/<kit>/<topology>/` | everything generated (decks, logs, GDS, DRC/LVS databases); git-ignored |
+
+## Views of a block (`python -m zapshift views --kit K --topology T`)
+
+Runs the block's pex step (layout, C-only extraction, benches on both views, `--corners`, `--mc`),
+then writes `views/<kit>/` and `datasheet/<kit>.md` (pictures in `datasheet/<kit>/`). Everything is
+made from the sizing record, the built GDS and the extracted netlist; nothing names a size.
+
+| file | what | made by |
+|---|---|---|
+| `<T>.sym`, `<T>.sch` | xschem symbol; schematic with the kit's device symbols (`kits/<kit>.yaml views.xschem`) | the rendered block netlist: one instance per device, nets by label |
+| `<T>.lef` | SIZE = the top cell's bounding box (what `Built.areas['block']` measures), pins = the pin-purpose shapes under the pin labels, OBS = the other metal (`views.lef.layers`) | the built GDS |
+| `<T>.v`, `tb_<T>.v` | OUT follows IN after the typical post-extraction TPLH/TPHL (0.1 ns slew, spec load); OUT = x while a supply pin is not 1 (power) / 0 (ground) | the typical Liberty table |
+| `<T>.lib`, `<T>_<corner>.lib` | NLDM cell_rise/fall, rise/fall_transition over slew 0.1/0.5/1.5 ns x load 0.5/1/1.5 x the spec load; leakage per IN state; IN capacitance | `templates/benches/liberty.cir.j2` on the extracted block at typical, ss/125 C/low and ff/-40 C/high |
+| `views.json` | topology, record hash, the figures the views were made from | |
+
+Headless xschem: netlist with `xschem -n -q -x -s --rcfile $PDK_ROOT/<kit>/libs.tech/xschem/xschemrc
+--tcl 'set top_is_subckt 1' -o DIR -N FILE <T>.sch` (PDK/PDK_ROOT from the kit); picture with
+`xvfb-run -a xschem -q --rcfile ... --command 'xschem zoom_full; xschem print png OUT W H; exit' <T>.sch`
+(xschem draws PNG through X: `apt-get install xvfb`; without it the datasheet gets xschem's `-x --svg`).
+The layout picture is KLayout's `LayoutView.save_image` with the kit's `.lyp`.
 
 ## Packages
 
