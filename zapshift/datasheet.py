@@ -211,11 +211,15 @@ def weakest(rows: list[dict], n: int = 3) -> list[dict]:
 
 
 # ------------------------------------------------------------------------------------ the page
-def datasheet(kit: Kit, topology: str, pex_result, views, out: Path | None = None) -> Path:
+def datasheet(kit: Kit, topology: str, pex_result, views=None, out: Path | None = None) -> Path:
     """Write datasheet/<kit>.md (pictures in datasheet/<kit>/) for `topology` on `kit` from a pex
-    run result (zapshift.pex.PexResult of that block) and its views (zapshift.views.Views)."""
-    from .views import PIN_ROLE, read_lef, read_liberty, xschem_image
+    run result (zapshift.pex.PexResult of that block: built layout, extracted netlist, schematic and
+    extracted SimResults) and its views (zapshift.views.Views; made here from the same result, into
+    views/<kit>/, when not given)."""
+    from .views import PIN_ROLE, make_views, read_lef, read_liberty, xschem_image
     p = pex_result
+    if views is None:
+        views = make_views(kit, topology, p.built, p.c_only.text)
     if p.topology != topology or p.kit != kit.name or views.topology != topology:
         raise ZapError(f"datasheet: results are for {p.kit}/{p.topology} and views for {views.topology}, "
                        f"asked for {kit.name}/{topology}")
