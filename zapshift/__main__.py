@@ -22,6 +22,7 @@ STEPS = {
     "pex": "pex",             # extraction and re-simulation
     "signoff": "signoff",     # DRC + LVS + extraction + every row at the full corners, one build
     "rank": "rank",           # ranking, fronts, summary.json from the sign-offs
+    "views": "views",         # symbol, schematic, LEF, Verilog, Liberty, datasheet of one block
     "study": "study",         # everything, in flow order
 }
 
