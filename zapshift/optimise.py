@@ -449,44 +449,46 @@ def verify(kit: Kit, rec: dict, quiet: bool = False, mc: int = 40, corners: str 
     return run(kit, rec, corners=corners, mc=mc, quiet=quiet, jobs=jobs)
 
 
-def cli(args) -> int:
+def optimise_block(kit: Kit, t: str, trials: int, storage: str | None = None, jobs: int = 1,
+                   seed: int | None = None, quiet: bool = False):
+    """Search (or resume), then sign off the feasible points best first; the first that signs off
+    becomes the committed record, with its reports. Returns its SignOff, or None."""
     st = settings()
-    trials = args.trials or int(st["trials"])
+    spec = load_spec()
+    t0 = time.monotonic()
+    study = search(kit, t, trials, storage=storage, jobs=jobs, seed=seed, quiet=quiet, spec=spec)
+    from . import reports_dir
+    write_trials_csv(study, spec, reports_dir() / kit.name / t / "trials.csv")
+    cands = feasible(study)
+    print(f"{kit.name}/{t}: {len(study.trials)} trials, {len(cands)} feasible, {(time.monotonic() - t0) / 60:.1f} min")
+    for tr in cands[: int(st["verify_candidates"])]:
+        rec = validate_record(kit, tr.user_attrs["record"], Path(f"trial {tr.number}"))
+        so = verify(kit, rec, quiet=quiet)
+        print(f"  trial {tr.number}: {tr.value:.1f} um^2 -> full corners + MC on the extracted block "
+              f"{'PASS' if so.pex.ok else 'FAIL'}, DRC {'clean' if all(c.clean for c in so.drc) else 'FAIL'}, "
+              f"LVS {'match' if so.lvs.clean else 'FAIL'}")
+        if not so.ok:
+            continue
+        rec["source"] = (f"optimiser: trial {tr.number} of study {study.study_name} ({len(study.trials)} "
+                         "trials), signed off at the full corner set with 40-run Monte Carlo after "
+                         "extraction, DRC and LVS clean")
+        write_record(kit, rec, note=f"Sized by python -m zapshift optimise; see reports/{kit.name}/{t}/trials.csv")
+        from .signoff import write as write_signoff
+        so.rec = load_record(kit, t)          # the record as written (with its source)
+        write_signoff(kit, so)
+        print(f"{kit.name}/{t}: wrote netlists/{kit.name}/{t}.yaml ({tr.value:.1f} um^2)")
+        return so
+    print(f"{kit.name}/{t}: no feasible point signed off; the record is left as it was")
+    return None
+
+
+def cli(args) -> int:
+    trials = args.trials or int(settings()["trials"])
     bad = 0
     for k in args.kits:
         kit = load_kit(k)
-        spec = load_spec()
         for t in args.topologies:
-            t0 = time.monotonic()
-            study = search(kit, t, trials, storage=args.storage, jobs=args.jobs or 1, seed=args.seed,
-                           quiet=args.quiet, spec=spec)
-            rdir = ROOT / "reports" / k / t
-            write_trials_csv(study, spec, rdir / "trials.csv")
-            cands = feasible(study)
-            print(f"{k}/{t}: {len(study.trials)} trials, {len(cands)} feasible, "
-                  f"{(time.monotonic() - t0) / 60:.1f} min")
-            chosen = None
-            for tr in cands[: int(st["verify_candidates"])]:
-                rec = validate_record(kit, tr.user_attrs["record"], Path(f"trial {tr.number}"))
-                so = verify(kit, rec, quiet=args.quiet)
-                print(f"  trial {tr.number}: {tr.value:.1f} um^2 -> full corners + MC on the extracted block "
-                      f"{'PASS' if so.pex.ok else 'FAIL'}, DRC {'clean' if all(c.clean for c in so.drc) else 'FAIL'}, "
-                      f"LVS {'match' if so.lvs.clean else 'FAIL'}")
-                if so.ok:
-                    chosen = (tr, rec, so)
-                    break
-            if chosen is None:
-                print(f"{k}/{t}: no feasible point passed verification; the record is left as it was")
-                bad += 1
-                continue
-            tr, rec, so = chosen
-            rec["source"] = (f"optimiser: trial {tr.number} of study {study.study_name} "
-                             f"({len(study.trials)} trials), verified at the full corner set with "
-                             f"40-run Monte Carlo after extraction, DRC and LVS clean")
-            write_record(kit, rec, note="Sized by python -m zapshift optimise; see reports/"
-                         f"{k}/{t}/trials.csv")
-            from .signoff import write as write_signoff
-            so.rec = load_record(kit, t)          # the record as written (with its source)
-            write_signoff(kit, so)
-            print(f"{k}/{t}: wrote netlists/{k}/{t}.yaml ({tr.value:.1f} um^2)")
+            so = optimise_block(kit, t, trials, storage=args.storage, jobs=args.jobs or 1, seed=args.seed,
+                                quiet=args.quiet)
+            bad += so is None
     return 1 if bad else 0

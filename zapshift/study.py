@@ -102,6 +102,9 @@ def stackup_step(k: str):
     return "Rs agrees with Magic: " + ", ".join(f"{r.metal} {r.diff:+.1f} %" for r in rows), False
 
 
+SIGNOFFS: dict = {}      # (kit, topology) -> SignOff run in this process (the views reuse its extraction)
+
+
 def size_and_signoff(k: str, t: str, trials: int, jobs: int, quiet: bool, storage: str | None):
     """The optimiser's study (resumed), then the best feasible point that signs off; when the
     committed record already carries a fresh sign-off and the study holds its trials, nothing runs."""
@@ -114,16 +117,16 @@ def size_and_signoff(k: str, t: str, trials: int, jobs: int, quiet: bool, storag
     fresh = signoff.load_summary(kit, t, load_record(kit, t))
     if fresh and fresh["signed_off"] and done >= trials:
         return f"signed off {fresh['areas']['block']:.1f} um^2 (study of {done} trials)", True
-    args = _Args(kit=k, kits=[k], topologies=[t], trials=trials, storage=storage, jobs=jobs, seed=None,
-                 quiet=quiet)
-    rc = optimise.cli(args)
-    s = signoff.load_summary(kit, t, load_record(kit, t))
-    if rc != 0 or not s:
+    so = optimise.optimise_block(kit, t, trials, storage=storage, jobs=jobs, quiet=quiet)
+    if so is None:
         # no optimised point signed off: sign off the committed record as it is, so the ranking says why
-        so = signoff.run(kit, load_record(kit, t), quiet=quiet, jobs=None)
-        s = signoff.write(kit, so)
-    return (f"{'SIGNED OFF' if s['signed_off'] else 'NOT signed off'}: block {s['areas']['block']:.1f} um^2"
-            + ("" if s["signed_off"] else f" ({', '.join(k for k, v in s['verdicts'].items() if not v)} fail)")), False
+        so = signoff.run(kit, load_record(kit, t), quiet=quiet)
+        signoff.write(kit, so)
+    SIGNOFFS[k, t] = so
+    s = signoff.load_summary(kit, t, load_record(kit, t)) or {}
+    ok = s.get("signed_off")
+    return (f"{'SIGNED OFF' if ok else 'NOT signed off'}: block {so.built.areas['block']:.1f} um^2"
+            + ("" if ok else f" ({', '.join(x for x, v in so.verdicts().items() if not v)} fail)")), False
 
 
 @dataclass
@@ -138,16 +141,27 @@ class _Args:
     quiet: bool
     corners: str | None = None
     mc: int | None = None
+    topology: str | None = None
 
 
 def views_step(k: str, winner: str | None, quiet: bool):
+    """Views and datasheet of the kit's winner, from its sign-off's extraction when this run made
+    it (else the views step extracts and characterises it again at the CI corners)."""
+    from . import views
+    from .datasheet import datasheet
+    from .netlist import load_record
     if winner is None:
         raise ZapError(f"{k}: no signed-off block, no views")
-    try:
-        from . import views
-    except ModuleNotFoundError:
-        raise ZapError("the views step is not built yet") from None
-    views.cli(_Args(kit=k, kits=[k], topologies=[winner], trials=0, storage=None, jobs=1, seed=None, quiet=quiet))
+    kit = load_kit(k)
+    so = SIGNOFFS.get((k, winner))
+    if so is None:
+        views.cli(_Args(kit=k, kits=[k], topologies=[winner], trials=0, storage=None, jobs=3, seed=None,
+                        quiet=quiet, topology=winner))
+    else:
+        rec = load_record(kit, winner)
+        v = views.make_views(kit, winner, so.built, so.pex.c_only.text, rec=rec,
+                             workdir=build_dir(k, winner) / "views", jobs=3, quiet=quiet)
+        datasheet(kit, winner, so.pex, v)
     return f"views/{k}/ and datasheet/{k}.md for {winner}", False
 
 
