@@ -1,10 +1,11 @@
 """SKY130 device cells from Magic's own generators, cached by sizing, and read back as geometry.
 
-Each transistor of a sizing record becomes one Magic device cell (`magic::gencell`, guard ring on),
-generated once per (model, w per finger, l, nf, orientation) into build/sky130/_kit/devices/.
-Its .mag file is read back (text) so the floorplan can wire to the cell's own metal: the
-source/drain metal1 columns, the gate contacts and the guard ring. Units: Magic internal units
-(1 iu = 0.005 um), the unit of the .mag files and of every drawing command the flow writes.
+Each transistor of a sizing record becomes one Magic device cell (`magic::gencell`, no guard ring:
+the floorplan draws one shared ring per row), generated once per (model, w per finger, l, nf, gate
+side, gate metal) into build/sky130/_kit/devices_v<N>/. Its .mag file is read back (text) so the
+floorplan can wire to the cell's own metal: the source/drain metal1 columns and the gate contacts.
+Units: Magic internal units (1 iu = 0.005 um), the unit of the .mag files and of every drawing
+command the flow writes.
 """
 import re
 import subprocess
@@ -15,10 +16,17 @@ from pathlib import Path
 from .. import ZapError, build_dir
 from ..kit import Kit
 
-GEN_VERSION = 2                 # bump when the generator call changes (cache key)
+GEN_VERSION = 3                 # bump when the generator call changes (cache key)
 IU = 0.005                      # um per Magic internal unit (magscale 1 2 on a 0.01 um lambda)
 
 Rect = tuple[int, int, int, int]
+
+DIFF_LAYERS = {
+    "lv_nmos": ("ndiff", "ndiffc", "nmos"),
+    "lv_pmos": ("pdiff", "pdiffc", "pmos"),
+    "hv_nmos": ("mvndiff", "mvndiffc", "mvnmos"),
+    "hv_pmos": ("mvpdiff", "mvpdiffc", "mvpmos"),
+}
 
 
 def iu(um: float) -> int:
@@ -27,14 +35,16 @@ def iu(um: float) -> int:
 
 @dataclass
 class DevSpec:
-    """One device cell to generate. w is per finger (um, on the 0.01 um grid)."""
+    """One device cell to generate. w is per finger (um, on the 0.01 um grid). `up`: gate contacts
+    above the diffusion (else below); `gvia`: the generator's mcon + metal1 on every gate contact
+    (off for output-stage devices, whose gate row is crossed by the OUT strap in metal1)."""
     role: str
     model: str
     wf: float
     l: float
     nf: int
-    glc: int = 1                # contacts on the ring's left side (0 where it shares a ring side)
-    gbc: int = 1                # contacts on the ring's bottom side
+    up: bool = True
+    gvia: bool = True
 
     @property
     def nmos(self) -> bool:
@@ -43,37 +53,41 @@ class DevSpec:
     @property
     def name(self) -> str:
         tag = {"lv_nmos": "ln", "lv_pmos": "lp", "hv_nmos": "hn", "hv_pmos": "hp"}[self.role]
-        return f"zd_{tag}_w{self.wf:.2f}_l{self.l:.2f}_f{self.nf}_c{self.glc}{self.gbc}".replace(".", "p")
+        return (f"zd_{tag}_w{self.wf:.2f}_l{self.l:.2f}_f{self.nf}_"
+                f"{'t' if self.up else 'b'}{'m' if self.gvia else 'l'}").replace(".", "p")
 
-    # NMOS: gate contacts on top (towards the routing channel); PMOS: at the bottom. The ring's
-    # metal contacts to the supply rail are drawn along whole rows by the floorplan.
     def tcl(self) -> dict:
-        n = self.nmos
         return {"name": self.name, "model": self.model, "wf": f"{self.wf:.2f}", "l": f"{self.l:.2f}",
-                "nf": self.nf, "topc": int(n), "botc": int(not n), "glc": self.glc, "gbc": self.gbc}
+                "nf": self.nf, "topc": int(self.up), "botc": int(not self.up),
+                "viagate": 100 if self.gvia else 0}
 
 
 @dataclass
 class DevGeom:
     """What the wiring needs of one generated device cell (cell coordinates, iu)."""
     spec: DevSpec
-    ring: Rect                  # guard ring centre line (FIXED_BBOX)
-    bbox: Rect                  # everything drawn (wells included)
+    diff: Rect                  # the transistor proper: diffusion under and beside the gates
+    bbox: Rect                  # everything drawn (the generator's n-well included)
     columns: list[Rect]         # source/drain metal1 columns, left to right (column 0 = source)
-    gates: list[Rect]           # gate contact metal1 pieces (on the channel side)
-    rail: Rect                  # the ring's rail-side line (metal1 drawn there by the floorplan)
-    diff: tuple[int, int]       # diffusion y range
-    gate_poly: Rect = (0, 0, 0, 0)   # span of the gate contact row: poly pads
-    gate_li: Rect = (0, 0, 0, 0)     # and their local interconnect pads
+    pads: list[Rect]            # gate contact pads (metal1 if spec.gvia, else local interconnect)
+    gate_poly: Rect             # span of the gate contact row: poly pads
+    gate_li: Rect               # and their local interconnect pads
+    poly: Rect                  # every poly of the cell
     layers: dict = field(default_factory=dict)
 
     @property
     def width(self) -> int:
-        return self.ring[2] - self.ring[0]
+        return self.diff[2] - self.diff[0]
 
     @property
     def height(self) -> int:
-        return self.ring[3] - self.ring[1]
+        return self.diff[3] - self.diff[1]
+
+    @property
+    def gate_row(self) -> tuple[int, int]:
+        """y range of the gate contact row beyond the diffusion (poly pads, metal on them)."""
+        ys = [self.gate_poly[1], self.gate_poly[3]] + [p[1] for p in self.pads] + [p[3] for p in self.pads]
+        return min(ys), max(ys)
 
 
 def finger_width(w: float, nf: int) -> float:
@@ -81,9 +95,10 @@ def finger_width(w: float, nf: int) -> float:
     return round(w / nf + 1e-9, 2)
 
 
-def spec_for(kit: Kit, role: str, d: dict, scale: float = 1.0, glc: int = 1, gbc: int = 1) -> DevSpec:
-    return DevSpec(role, kit.device(role)["model"], finger_width(d["w"] * scale, d["nf"]),
-                   round(d["l"], 2), int(d["nf"]), glc, gbc)
+def spec_for(kit: Kit, role: str, d: dict, wscale: float = 1.0, l: float | None = None,
+             up: bool = True, gvia: bool = True) -> DevSpec:
+    return DevSpec(role, kit.device(role)["model"], finger_width(d["w"] * wscale, d["nf"]),
+                   round(l if l is not None else d["l"], 2), int(d["nf"]), up, gvia)
 
 
 def cache_dir() -> Path:
@@ -134,13 +149,18 @@ def read_mag(path: Path) -> tuple[dict[str, list[Rect]], dict[str, str]]:
     layers: dict[str, list[Rect]] = {}
     props: dict[str, str] = {}
     cur = None
+    scale = 2                   # without a 'magscale' line the file is in lambda (2 iu)
     for line in path.read_text().splitlines():
+        if line.startswith("magscale "):
+            num, den = (int(v) for v in line.split()[1:3])
+            scale = 2 * num // den
+            continue
         m = re.match(r"<< (\S+) >>", line)
         if m:
             cur = m.group(1)
             continue
         if cur and line.startswith("rect "):
-            layers.setdefault(cur, []).append(tuple(int(v) for v in line.split()[1:5]))
+            layers.setdefault(cur, []).append(tuple(scale * int(v) for v in line.split()[1:5]))
         elif cur == "properties" and line.startswith("string "):
             _, key, val = line.split(" ", 2)
             props[key] = val
@@ -161,39 +181,35 @@ def merged(rects: list[Rect]) -> list[Rect]:
     return out
 
 
+def _span(rects) -> Rect:
+    return (min(r[0] for r in rects), min(r[1] for r in rects), max(r[2] for r in rects), max(r[3] for r in rects))
+
+
 def read_device(path: Path, spec: DevSpec) -> DevGeom:
-    layers, props = read_mag(path)
-    if "FIXED_BBOX" not in props:
-        raise ZapError(f"{path}: no FIXED_BBOX property (not a generated device cell?)")
-    ring = tuple(int(v) for v in props["FIXED_BBOX"].split())
-    gate_layer = next((k for k in ("mvnmos", "mvpmos", "nmos", "pmos") if k in layers), None)
-    if gate_layer is None:
-        raise ZapError(f"{path}: no transistor gate found")
-    gy0 = min(r[1] for r in layers[gate_layer])
-    gy1 = max(r[3] for r in layers[gate_layer])
+    layers, _ = read_mag(path)
+    diff_l, cont_l, gate_l = DIFF_LAYERS[spec.role]
+    if gate_l not in layers or diff_l not in layers:
+        raise ZapError(f"{path}: no {gate_l} transistor found (not a generated {spec.model} cell?)")
+    diff = _span(layers[diff_l] + layers.get(cont_l, []) + layers[gate_l])
     allr = [r for k, rs in layers.items() if k != "checkpaint" for r in rs]
-    bbox = (min(r[0] for r in allr), min(r[1] for r in allr), max(r[2] for r in allr), max(r[3] for r in allr))
+    bbox = _span(allr)
+    mid = (diff[1] + diff[3]) // 2
     m1 = merged(layers.get("metal1", []) + layers.get("viali", []))
-    mid = (gy0 + gy1) // 2
-    columns = sorted((b for b in m1 if b[1] <= mid <= b[3] and b[2] - b[0] < (gy1 - gy0) + 200
-                      and ring[0] < b[0] and b[2] < ring[2]), key=lambda b: b[0])
-    if spec.nmos:
-        gates = [b for b in m1 if b[1] >= gy1 and b[3] < ring[3] - 20]
-        rail = (ring[0], ring[1] - 23, ring[2], ring[1] + 23)
+    columns = sorted((b for b in m1 if b[1] <= mid <= b[3] and diff[0] <= b[0] and b[2] <= diff[2]),
+                     key=lambda b: b[0])
+    pcs = [r for r in layers.get("polycont", []) if (r[1] >= diff[3] if spec.up else r[3] <= diff[1])]
+    if spec.gvia:
+        pads = sorted(b for b in m1 if (b[1] >= diff[3] if spec.up else b[3] <= diff[1]))
     else:
-        gates = [b for b in m1 if b[3] <= gy0 and b[1] > ring[1] + 20]
-        rail = (ring[0], ring[3] - 23, ring[2], ring[3] + 23)
-    if len(columns) != spec.nf + 1 or len(gates) != spec.nf:
+        pads = sorted(b for b in merged(layers.get("locali", []) + pcs)
+                      if any(b[0] <= p[0] and p[2] <= b[2] and b[1] <= p[1] and p[3] <= b[3] for p in pcs))
+    if len(columns) != spec.nf + 1 or len(pads) != spec.nf or len(pcs) != spec.nf:
         raise ZapError(f"{path}: unexpected generator geometry ({len(columns)} source/drain columns, "
-                       f"{len(gates)} gate contacts for nf={spec.nf})")
-    # the gate contact row: poly pads (contact + 0.08 poly surround) and their li pads
-    y0, y1 = min(g[1] for g in gates), max(g[3] for g in gates)
-    pcs = [r for r in layers.get("polycont", []) if r[1] < y1 and r[3] > y0]
+                       f"{len(pads)} gate contacts for nf={spec.nf})")
     py0, py1 = min(r[1] for r in pcs), max(r[3] for r in pcs)
 
     def row_span(layer: str, grow: int) -> Rect:
-        rs = [r for r in layers.get(layer, []) if r[1] < py1 and r[3] > py0
-              and ring[0] + 40 < r[0] and r[2] < ring[2] - 40]
+        rs = [r for r in layers.get(layer, []) + pcs if r[1] < py1 and r[3] > py0]
         return (min(r[0] for r in rs), py0 - grow, max(r[2] for r in rs), py1 + grow)
-    return DevGeom(spec, ring, bbox, columns, sorted(gates), rail, (gy0, gy1),
-                   gate_poly=row_span("poly", 16), gate_li=row_span("locali", 0), layers=layers)
+    return DevGeom(spec, diff, bbox, columns, pads, gate_poly=row_span("poly", 16),
+                   gate_li=row_span("locali", 0), poly=_span(layers["poly"]), layers=layers)

@@ -23,9 +23,18 @@ from .sky130_devices import IU, cache_dir, run_magic
 from .sky130_guard import guard_ring_check
 from .sky130_plan import plan, tcl_cells
 
-PARAMS = ("row_gap_n", "row_gap_p", "island_space", "island_gap", "cell_gap", "rail_width",
-          "shared_tap", "fault_island_gap", "fault_width_scale")
-FAULTS = (None, "short_out", "well_spacing", "wrong_width")
+PARAMS = ("dev_gap", "cut_gap", "out_zone", "rail_width", "fault_well_gap", "fault_width_scale",
+          "fault_length_scale")
+# Planted faults and the check meant to catch each (tests/test_layout_sky130.py)
+FAULTS = {
+    "short_out": "LVS: the output NMOS drain (OUT) tied to the VSS rail",
+    "open_out": "LVS: the OUT pin cut off the strap between the last stage and the pin",
+    "wrong_width": "LVS property: the output NMOS drawn at fault_width_scale x its width",
+    "wrong_length": "LVS property: the output NMOS drawn at fault_length_scale x its length",
+    "vddh_vddl_short": "LVS: a metal4 jumper from the VDDL bar to the VDDH rail",
+    "well_spacing": "DRC nwell.8: the HV n-well pulled to fault_well_gap of the LV n-well",
+    "guard_ring_gap": "guard-ring rule: a stretch of the LV island's ring top side left out",
+}
 
 
 def params(kit: Kit) -> dict:
@@ -39,8 +48,8 @@ def params(kit: Kit) -> dict:
 
 # ------------------------------------------------------------------------------------------ build
 def build(kit: Kit, rec: dict, outdir: Path, fault: str | None = None) -> Built:
-    if fault not in FAULTS:
-        raise ZapError(f"layout: unknown fault '{fault}' (known: {', '.join(map(str, FAULTS[1:]))})")
+    if fault is not None and fault not in FAULTS:
+        raise ZapError(f"layout: unknown fault '{fault}' (known: {', '.join(FAULTS)})")
     kit.require_tools(["magic"])
     outdir.mkdir(parents=True, exist_ok=True)
     topo = rec["topology"]
@@ -61,8 +70,14 @@ def build(kit: Kit, rec: dict, outdir: Path, fault: str | None = None) -> Built:
         raise ZapError(f"magic: {script} did not write {gds} (see {outdir / 'draw.log'})")
     gds.replace(raw)
     areas = _finish_gds(kit, raw, gds, topo, p)
+    util = p["footprint"] / areas["block"]
     return Built(kit.name, topo, gds, topo, areas, outdir,
-                 extra={"fault": fault, "cells": {k: c.name for k, c in p.items() if k != "dx"}})
+                 extra={"fault": fault, "cells": {k: p[k].name for k in ("shifter", "driver", "block")},
+                        "strap": {k: p["strap"][k] for k in ("metal", "width", "length", "rect")},
+                        "strap_required": p["strap"]["required"],
+                        "footprint": round(p["footprint"], 3), "utilisation": round(util, 4),
+                        "out_devices": p["out_devices"],
+                        "devices": {d.name: d.geom.spec.name for d in p["devs"]}})
 
 
 def _finish_gds(kit: Kit, raw: Path, gds: Path, topo: str, p: dict) -> dict:

@@ -1,27 +1,51 @@
 """Floorplan and wiring of the SKY130 block, as plain rectangles for Magic to draw.
 
-The flow a designer would walk, for any sizing record:
-  1. the block's devices and nets come from the rendered netlist (templates/blocks/*.j2);
-  2. every transistor is a Magic-generated device cell with its own guard ring (NMOS: p-tap ring
-     at VSS, PMOS: n-tap ring at the body supply); each cell's rows abut ring to ring, sharing sides;
-  3. two rows per cell: NMOS below (rings on the VSS rail), PMOS above (rings on the VDD rail),
-     gates contacted towards a routing channel between the rows;
-  4. the LV input inverter sits in an island closed by its own p-tap guard ring, 2 um of HV-to-LV
-     n-well spacing away from the HV devices;
-  5. wiring: source/drain fingers strapped by metal2 bars inside each device (metal1 straight to
-     the ring rail when the terminal is the rail; a second strap on a finger too short for two runs
-     its columns on in metal1 past the diffusion, towards the rail), metal1 gate bars; metal1
-     (gates) and metal3 (sources/drains) drop into the channel, where each net has a metal2 track;
-  6. the block places the shifter cell and the driver cell side by side (bottom rails aligned) and
-     joins the rails and the shifter output with a few block-level wires.
+Floorplan (one double row for the whole block, the driver beside the shifter):
+
+      VDDH rail (metal1) on the top side of the PMOS ring
+    +--------------------------------------------------------------------------------------+
+    | PMOS row (one n-well, one n-tap ring):  shifter PMOS ... | driver PMOS ... | out PMOS |
+    |   gates contacted below the diffusion, towards the channel                           |
+    |--------------------------------------------------------------------------------------|
+    | channel: one metal2 track per net (left-edge assignment); metal1 gate drops,     |OUT |
+    | metal3 source/drain drops; under it the rings' channel-side tap lines            |strap
+    |--------------------------------------------------------------------------------------|
+    | LV island  | NMOS row (one p-tap ring): shifter NMOS ... | driver NMOS ... | out NMOS |
+    | (own ring) |   gates contacted above the diffusion, towards the channel               |
+    +--------------------------------------------------------------------------------------+
+      VSS rail (metal1) on the bottom sides of the island ring and the NMOS ring
+
+  1. devices and nets come from the rendered block netlist (templates/blocks/*.j2), the one
+     connectivity source; every transistor is a Magic-generated device cell (no ring of its own)
+     drawn with the record's fingers and finger width;
+  2. devices of one type and rail share a row, a ring and a well: all HV NMOS in one p-tap ring on
+     VSS, all HV PMOS in one n-well inside one n-tap ring on VDDH; within a row the devices sit one
+     MV diffusion spacing apart, their diffusions aligned on the channel side;
+  3. the LV input inverter sits in its own island at the left end of the NMOS row: a closed p-tap
+     guard ring (project rule rules/guard_ring_sky130.yaml) around the LV NMOS and the LV PMOS in its
+     n-well with its VDDL n-tap; the LV n-well keeps 2.0 um from the HV n-well (nwell.8);
+  4. the shifter cell and the driver cell split the block at one x (prBoundary of each), so the
+     driver sits beside the shifter and shares its rows, rings and channel; the two dummies go to
+     whichever side leaves the least dead space;
+  5. the output stage sits at the right end of both rows, right-aligned; its drains rise (NMOS) and
+     fall (PMOS) in metal1 straight into the OUT strap, a metal1 rectangle of the hand-analysis width
+     filling the channel above both devices; a metal2 plate over each output device collects the
+     drain fingers beyond the strap (its height is held against the current it carries there);
+     the output gates are contacted in local interconnect under the strap and in metal1 beside it;
+  6. wiring of the other devices: source/drain fingers strapped by metal2 bars inside each device
+     (metal1 straight to the rail when the terminal is the rail), metal1 gate bars; metal1 (gates)
+     and metal3 (sources/drains) drop into the channel to their net's metal2 track;
+  7. pins IN OUT VDDL VDDH VSS are metal1 labels (ports): VSS and VDDH on the rails, VDDL on the
+     island's n-tap bar, IN on the LV NMOS gate bar, OUT on the strap.
 All coordinates are Magic internal units (0.005 um).
 """
+import math
 from dataclasses import dataclass, field
 
 from .. import ZapError
 from ..kit import Kit
 from ..netlist import render_block
-from .sky130_devices import DevGeom, Rect, ensure_devices, iu, spec_for
+from .sky130_devices import IU, DevGeom, Rect, ensure_devices, iu, spec_for
 
 # Metal stack design values (iu), from the Magic sky130A DRC deck
 V1 = 52          # via1 tile (0.26)
@@ -32,9 +56,29 @@ M3W = 66         # metal3 width around via2 (0.28 + 2 * 0.025)
 M1W, M1S = 52, 28
 M2W, M2S = 60, 28
 M3S = 60
-MCON = 34        # mcon strip on a guard ring line (0.17)
-TAP_MV = 58      # generator's MV tap ring width (0.17 contact + 2 * 0.06)
-LI_RING = 34     # generator's ring local interconnect width
+LAND = V1 // 2 + V1X                     # half height of a via1 landing on metal1
+PITCH2 = M2W + M2S                       # metal2 track / strap level pitch
+
+# Taps and their spacings (iu), from the same deck (rule names in brackets)
+TAP_MV, TAP_LV = 58, 34                  # MV tap (licon + 2 x 0.06), LV tap (licon) widths
+CONT, LI_W = 34, 34                      # licon strip, local interconnect strip on a tap line
+MCON = 34                                # mcon strip on a rail's tap line
+MV_NDIFF_PTAP = 74                       # MV n-diffusion to MV p-tap 0.37 (diff/tap.15b)
+MV_PDIFF_NTAP = 54                       # MV diffusion to MV tap 0.27 (diff/tap.3)
+LV_DIFF_TAP = 54                         # LV diffusion to tap 0.27 (diff/tap.3)
+LV_MV_TAP = 54                           # LV tap to MV tap 0.27 (diff/tap.3, LV to MV)
+POLY_TAP = 11                            # poly to tap 0.055
+PC_PTAP = 47                             # poly contact to p-tap 0.235 (licon.9 + psdm.5a)
+PC_NTAP = 38                             # poly contact to n-tap 0.19 (licon.14)
+WIDE_M = 56                              # metal1/metal2 wider than 3 um to unrelated metal 0.28 (met1.3b)
+NTAP_PTAP = 152                          # MV n-tap (in n-well) to p-tap 0.76 (diff/tap.20)
+NW_MV = 66                               # n-well over MV n-tap / MV p-diffusion 0.33 (diff/tap.17, 19)
+NW_LV = 36                               # n-well over LV n-tap / p-diffusion 0.18 (diff/tap.8, 10)
+PTAP_NW = 26                             # p-tap to n-well 0.13 (diff/tap.11)
+NDIFF_NW = 68                            # n-diffusion to n-well 0.34 (diff/tap.9)
+WELL_HV_LV = 400                         # HV n-well to LV n-well 2.0 (nwell.8)
+RAIL = {"mvp": ("mvpsubdiff", "mvpsubdiffcont", TAP_MV), "mvn": ("mvnsubdiff", "mvnsubdiffcont", TAP_MV),
+        "lvp": ("psubdiff", "psubdiffcont", TAP_LV), "lvn": ("nsubdiff", "nsubdiffcont", TAP_LV)}
 
 
 @dataclass
@@ -46,14 +90,17 @@ class Dev:
     s: str
     b: str
     size: dict
-    cell: str = ""
+    cell: str = ""           # 'shifter' or 'driver'
+    up: bool = True          # NMOS row and island: gate contacts above the diffusion, rail below
+    out: bool = False        # the driver's output stage
+    rail: str = ""           # the net its rail-side columns go to
     geom: DevGeom | None = None
-    x: int = 0               # origin of the device cell in its parent
+    x: int = 0               # origin of the device cell in the block
     y: int = 0
-
-    def ring(self) -> Rect:
-        r = self.geom.ring
-        return (r[0] + self.x, r[1] + self.y, r[2] + self.x, r[3] + self.y)
+    rail_y: int = 0          # centre line of the metal its rail-side columns go to
+    rail_edge: int = 0       # that metal's edge facing the device
+    bars: dict = field(default_factory=dict)
+    gate_bar: Rect | None = None
 
     def at(self, r: Rect) -> Rect:
         return (r[0] + self.x, r[1] + self.y, r[2] + self.x, r[3] + self.y)
@@ -62,6 +109,18 @@ class Dev:
     def nmos(self) -> bool:
         return self.role.endswith("nmos")
 
+    @property
+    def diff(self) -> Rect:
+        return self.at(self.geom.diff)
+
+    @property
+    def w(self) -> int:
+        return self.geom.width
+
+    @property
+    def h(self) -> int:
+        return self.geom.height
+
 
 @dataclass
 class Cell:
@@ -69,12 +128,9 @@ class Cell:
     devs: list = field(default_factory=list)
     rects: list = field(default_factory=list)       # (layer, rect)
     labels: list = field(default_factory=list)      # {text, layer, rect, port}
-    rings: list = field(default_factory=list)       # LV island guard rings: centre-line rects
-    bbox: Rect = (0, 0, 0, 0)
-    rails: dict = field(default_factory=dict)       # 'VSS', 'VDDH': rail rects (for the block joins)
-    marks: dict = field(default_factory=dict)       # terminal -> rect (driver output stage)
     uses: list = field(default_factory=list)        # subcells: {cell, x, y, inst}
-    router: "Router | None" = None
+    boundary: Rect | None = None                    # prBoundary (Magic FIXED_BBOX)
+    marks: dict = field(default_factory=dict)       # terminal -> rect (driver output stage)
 
     def add(self, layer: str, r: Rect):
         x0, y0, x1, y1 = r
@@ -98,21 +154,19 @@ def parse_block(kit: Kit, rec: dict) -> list[Dev]:
     return devs
 
 
-def rail_of(dev: Dev) -> str:
-    return {"lv_nmos": "VSS", "hv_nmos": "VSS", "lv_pmos": "VDDL", "hv_pmos": "VDDH"}[dev.role]
-
-
+# ------------------------------------------------------------------------------------ channel router
 class Router:
-    """Channel router of one cell: a metal2 track per net, metal1 (gates) and metal3 (sources and
+    """Channel router of the block: a metal2 track per net, metal1 (gates) and metal3 (sources and
     drains) drops from the devices. Pins are declared with their x range first (track assignment
     needs no y), and get their y when the devices are wired."""
 
     def __init__(self, cell: Cell):
         self.cell = cell
         self.pins: list[dict] = []
-        self.extend: dict = {}        # net -> 'left'|'right': run the track to the cell edge
 
     def pin(self, net: str, dev: Dev, kind: str, layer: str, xr: tuple[int, int]):
+        if xr[1] - xr[0] < (M1W if layer == "metal1" else M3W):
+            raise ZapError(f"layout: no room to drop {dev.name}.{kind} ({net}): x range {xr}")
         self.pins.append({"net": net, "dev": dev, "kind": kind, "layer": layer, "xr": xr, "y": None})
 
     def set_y(self, dev: Dev, kind: str, y: int):
@@ -120,59 +174,100 @@ class Router:
             if p["dev"] is dev and p["kind"] == kind:
                 p["y"] = y
 
-    def assign(self, edges: tuple[int, int]) -> int:
-        """Left-edge track assignment; returns the number of tracks."""
+    def assign(self) -> int:
+        """Track assignment: left edge, bottom up, under vertical constraints. A drop rising from the
+        NMOS side and one falling from the PMOS side at the same x need the rising one's track two
+        below the falling one's; such constraints are added for the pins the drop placement cannot
+        fit (tried on a model of the channel) until every drop fits. Returns the number of tracks."""
         nets: dict[str, tuple[int, int]] = {}
         for p in self.pins:
             a, b = p["xr"]
             lo, hi = nets.get(p["net"], (a, b))
             nets[p["net"]] = (min(lo, a), max(hi, b))
-        for net, side in self.extend.items():
-            lo, hi = nets[net]
-            nets[net] = (edges[0], hi) if side == "left" else (lo, edges[1])
-        tracks: list[list] = []
-        self.track_of: dict[str, int] = {}
-        gap = M2S + 100
-        for net, (lo, hi) in sorted(nets.items(), key=lambda kv: kv[1][0]):
-            for t, used in enumerate(tracks):
-                if all(hi + gap < u0 or lo > u1 + gap for u0, u1 in used):
-                    used.append((lo, hi))
-                    self.track_of[net] = t
-                    break
-            else:
-                tracks.append([(lo, hi)])
-                self.track_of[net] = len(tracks) - 1
         self.nets = nets
-        return len(tracks)
+        must: set[tuple[str, str]] = set()
+        for _ in range(4 * len(self.pins) + 4):
+            self.track_of = self._left_edge(must)
+            if self.track_of is None:
+                raise ZapError(f"layout {self.cell.name}: channel routing needs a dogleg (cyclic vertical "
+                               f"constraints {sorted(must)})")
+            self.ty = {n: t * PITCH2 for n, t in self.track_of.items()}
+            far = 10 ** 6
+            ys = [p["y"] for p in self.pins]
+            for p in self.pins:
+                p["y"] = -far if p["dev"].up else far
+            res = self._solve()
+            for p, y in zip(self.pins, ys):
+                p["y"] = y
+            if isinstance(res, dict):
+                return max(self.track_of.values(), default=-1) + 1
+            p = self.pins[res]
+            new = set()
+            for q in self.pins:
+                if q["layer"] == p["layer"] and q["net"] != p["net"] and q["dev"].up != p["dev"].up \
+                        and q["xr"][0] < p["xr"][1] + 200 and p["xr"][0] < q["xr"][1] + 200:
+                    new.add((p["net"], q["net"]) if p["dev"].up else (q["net"], p["net"]))
+            if new <= must:
+                raise ZapError(f"layout {self.cell.name}: no room to drop {p['dev'].name}.{p['kind']} "
+                               f"({p['net']}) to its channel track")
+            must |= new
+        raise ZapError(f"layout {self.cell.name}: channel routing did not converge")
 
-    def height(self) -> int:
-        return max(self.track_of.values(), default=-1) * (M2W + M2S) + M2W
+    def _left_edge(self, must: set) -> dict | None:
+        gap = M2S + 100
+        used: dict[int, list] = {}
+        track: dict[str, int] = {}
+        todo = sorted(self.nets, key=lambda n: self.nets[n][0])
+        while todo:
+            progress = False
+            for net in list(todo):
+                preds = [a for a, b in must if b == net]
+                if any(a not in track for a in preds):
+                    continue
+                lo, hi = self.nets[net]
+                t = max([track[a] + 2 for a in preds], default=0)
+                while not all(hi + gap < u0 or lo > u1 + gap for u0, u1 in used.get(t, [])):
+                    t += 1
+                used.setdefault(t, []).append((lo, hi))
+                track[net] = t
+                todo.remove(net)
+                progress = True
+            if not progress:
+                return None
+        return track
 
-    def draw(self, ch_lo: int):
+    def _solve(self) -> dict | int:
+        """Drop x positions: greedy, retried with the pin that found no room first."""
+        order = sorted(range(len(self.pins)), key=self._slack)
+        xs = None
+        for _ in range(len(self.pins) + 1):
+            xs = self._place(order)
+            if isinstance(xs, dict):
+                return xs
+            order.remove(xs)
+            order.insert(0, xs)
+        return xs
+
+    def draw(self, y0: int):
+        """Tracks with their centres from y0 up, then the drops."""
         c = self.cell
-        self.ty = {n: ch_lo + M2W // 2 + t * (M2W + M2S) for n, t in self.track_of.items()}
+        self.ty = {n: y0 + t * PITCH2 for n, t in self.track_of.items()}
         self.track_rect = {}
         for net, (lo, hi) in self.nets.items():
             y = self.ty[net]
             r = (lo - 40, y - M2W // 2, hi + 40, y + M2W // 2)
-            if net in self.extend:
-                r = (lo, r[1], r[2], r[3]) if self.extend[net] == "left" else (r[0], r[1], hi, r[3])
             c.add("metal2", r)
             self.track_rect[net] = r
-        order = sorted(range(len(self.pins)), key=self._slack)
-        for _ in range(len(self.pins) + 1):
-            xs = self._place(order)
-            if isinstance(xs, dict):
-                break
-            order.remove(xs)                # the pin that found no room goes first next time
-            order.insert(0, xs)
-        else:
+        xs = self._solve()
+        if not isinstance(xs, dict):
             p = self.pins[xs]
             raise ZapError(f"layout {c.name}: no room to drop {p['dev'].name}.{p['kind']} ({p['net']}) "
                            f"to its channel track")
+        self.drops = {}
         for i, p in enumerate(self.pins):
             x, r, y = xs[i], self._drop(p, xs[i]), self.ty[p["net"]]
             c.add(p["layer"], r)
+            self.drops[(p["dev"].name, p["kind"])] = r
             if p["layer"] == "metal1":
                 c.add("via1", (x - V1 // 2, y - V1 // 2, x + V1 // 2, y + V1 // 2))
             else:
@@ -190,8 +285,7 @@ class Router:
         """The vertical drop of pin p at x: from its strap (y) to its net's track."""
         yf, y = p["y"], self.ty[p["net"]]
         if p["layer"] == "metal1":      # via1 landing at the track; the gate bar end needs no overhang
-            ext = V1 // 2 + V1X
-            y0, y1 = (min(yf, y) - ext, max(yf, y)) if y < yf else (min(yf, y), max(yf, y) + ext)
+            y0, y1 = (min(yf, y) - LAND, max(yf, y)) if y < yf else (min(yf, y), max(yf, y) + LAND)
             return (x - M1W // 2, y0, x + M1W // 2, y1)
         return (x - M3W // 2, min(yf, y) - M3W // 2, x + M3W // 2, max(yf, y) + M3W // 2)
 
@@ -207,47 +301,108 @@ class Router:
             for x in range(a + half, b - half + 1, 2):
                 r = self._drop(p, x)
                 if all(r[2] + sp <= q[0] or r[0] >= q[2] + sp or r[3] + sp <= q[1] or r[1] >= q[3] + sp
-                       for q in placed[p["layer"]]):
+                       or (net == p["net"] and r[0] == q[0]) for net, q in placed[p["layer"]]):
                     break
             else:
                 return i
-            placed[p["layer"]].append(r)
+            placed[p["layer"]].append((p["net"], r))
             xs[i] = x
         return xs
 
 
-def inner(dev: Dev, margin: int = 40) -> tuple[int, int]:
-    r = dev.ring()
-    return r[0] + margin, r[2] - margin
+# ------------------------------------------------------------------------------------ devices
+def strap_levels(dev: Dev) -> int:
+    """Metal2 strap levels a (non-output) device needs: one per source/drain net off its rail."""
+    return len([n for n in {dev.s, dev.d} if n != dev.rail])
 
 
-def declare_pins(dev: Dev, router: Router, rail_nets: set):
-    if dev.g in rail_nets:
+def rail_clear(dev: Dev) -> int:
+    """How far the rail-side strap levels run past the diffusion end (0 if they fit on it)."""
+    k = 0 if dev.out else strap_levels(dev)
+    return max(0, 2 * LAND + (k - 1) * PITCH2 - dev.h) if k else 0
+
+
+def gate_reach(dev: Dev) -> int:
+    """Gate row (poly pads and their metal) beyond the diffusion edge on the gate side."""
+    g = dev.geom
+    if dev.up:
+        return max(g.poly[3], g.gate_row[1]) - g.diff[3]
+    return g.diff[1] - min(g.poly[1], g.gate_row[0])
+
+
+def cont_reach(dev: Dev) -> int:
+    """Gate contacts (licon on poly) beyond the diffusion edge on the gate side."""
+    g = dev.geom
+    pcs = g.layers["polycont"]
+    if dev.up:
+        return max(r[3] for r in pcs) - g.diff[3]
+    return g.diff[1] - min(r[1] for r in pcs)
+
+
+def tap_clear(dev: Dev, ptap: bool) -> int:
+    """Gate-side distance from the diffusion edge to a tap line's edge: poly to tap, and the gate
+    contact to p-tap (licon.9 + psdm.5a) or n-tap (licon.14)."""
+    return max(gate_reach(dev) + POLY_TAP, cont_reach(dev) + (PC_PTAP if ptap else PC_NTAP))
+
+
+def poly_tail(dev: Dev) -> int:
+    """Poly beyond the diffusion edge on the rail side (gate end cap)."""
+    g = dev.geom
+    return (g.diff[1] - g.poly[1]) if dev.up else (g.poly[3] - g.diff[3])
+
+
+def gate_bar_x(dev: Dev) -> tuple[int, int]:
+    """x range of a device's metal1 gate bar: over its gate contacts, at least wide enough for a
+    drop with room to move (within the diffusion's x range)."""
+    pads = [dev.at(p) for p in dev.geom.pads]
+    a, b = pads[0][0], pads[-1][2]
+    want = 2 * M1W
+    if b - a < want:
+        dx = dev.diff
+        c = (a + b) // 2
+        a, b = max(dx[0], c - want // 2), min(dx[2], c + want // 2)
+        a, b = min(a, pads[0][0]), max(b, pads[-1][2])
+    return a, b
+
+
+def bar_x(dev: Dev) -> tuple[int, int]:
+    """x range of a device's metal2 strap bars: over its outer via1 with metal2 to spare."""
+    cols = [dev.at(k) for k in dev.geom.columns]
+    c0, c1 = (cols[0][0] + cols[0][2]) // 2, (cols[-1][0] + cols[-1][2]) // 2
+    return c0 - V1 // 2 - V1X, c1 + V1 // 2 + V1X
+
+
+def declare_pins(dev: Dev, router: Router, rails: set):
+    if dev.g in rails:
         raise ZapError(f"layout: gate of {dev.name} on a rail ({dev.g}) is not supported")
-    xr = inner(dev)
-    router.pin(dev.g, dev, "G", "metal1", xr)
+    if not dev.out:
+        gb = gate_bar_x(dev)
+        router.pin(dev.g, dev, "G", "metal1", gb)
+    cols = [dev.at(k) for k in dev.geom.columns]
+    bx = bar_x(dev)
+    xr = (bx[0] + 4, bx[1] - 4)
     for net, kind in ((dev.s, "S"), (dev.d, "D")):
-        if net == rail_of(dev):
+        if net == dev.rail or (dev.out and kind == "D"):
             continue
-        if net in rail_nets:
+        if net in rails:
             raise ZapError(f"layout: {dev.name} has a terminal on {net}, not its own row's rail")
         if kind == "D" and net == dev.s:
             continue
-        router.pin(net, dev, kind, "metal3", (xr[0] + V2X + 10, xr[1] - V2X - 10))
+        router.pin(net, dev, kind, "metal3", xr)
 
 
 def wire_device(c: Cell, dev: Dev, router: Router, fault: str | None = None):
-    """Straps of one placed device: rail fingers to the ring rail, metal2 bars for the other
-    nets, a metal1 gate bar; tells the router where its drops start."""
+    """Straps of one placed (non-output) device: rail fingers to the rail, metal2 bars for the
+    other nets, a metal1 gate bar; tells the router where its drops start."""
     g = dev.geom
-    n = dev.nmos
-    rail = dev.at(g.rail)
+    up = dev.up
     cols = [dev.at(k) for k in g.columns]
-    xr = inner(dev)
-    gy0 = min(dev.at(k)[1] for k in g.gates)
-    gy1 = max(dev.at(k)[3] for k in g.gates)
-    c.add("metal1", (xr[0], gy0, xr[1], gy1))
-    if dev.geom.spec.nf > 1:           # one gate: poly and li pads joined along the contact row
+    pads = [dev.at(p) for p in g.pads]
+    gy0, gy1 = min(p[1] for p in pads), max(p[3] for p in pads)
+    dev.gate_bar = (*gate_bar_x(dev), gy1)
+    dev.gate_bar = (dev.gate_bar[0], gy0, dev.gate_bar[1], gy1)
+    c.add("metal1", dev.gate_bar)
+    if g.spec.nf > 1:                  # one gate: poly and li pads joined along the contact row
         c.add("poly", dev.at(g.gate_poly))
         c.add("locali", dev.at(g.gate_li))
     router.set_y(dev, "G", (gy0 + gy1) // 2)
@@ -255,215 +410,424 @@ def wire_device(c: Cell, dev: Dev, router: Router, fault: str | None = None):
     for i, col in enumerate(cols):
         by_net.setdefault(dev.s if i % 2 == 0 else dev.d, []).append(col)
     level = 0
-    dev.bars = {}
     for net, cs in by_net.items():
-        if net == rail_of(dev) or (fault == "short_out" and net == "OUT"):
-            # straight to the ring rail, away from the channel (the planted fault does it to OUT)
+        if net == dev.rail:            # straight to the rail, away from the channel
             for col in cs:
-                c.add("metal1", (col[0], rail[1], col[2], col[1]) if n else (col[0], col[3], col[2], rail[3]))
-            if net == rail_of(dev):
-                continue
+                c.add("metal1", (col[0], dev.rail_y, col[2], col[1]) if up else (col[0], col[3], col[2], dev.rail_y))
+            continue
         # strap levels step from the channel side towards the rail; a level past the end of the
-        # columns (narrow fingers) is reached by running the columns on in metal1 into the free
-        # space between diffusion and ring, short of the rail metal
+        # columns (narrow fingers) is reached by running the columns on in metal1 towards the rail
         top, bot = min(k[3] for k in cs), max(k[1] for k in cs)
-        step = level * (M2W + M2S)
-        land = V1 // 2 + V1X
-        yc = (top - land - step) if n else (bot + land + step)
-        if (yc < rail[3] + M1S + land) if n else (yc > rail[1] - M1S - land):
-            raise ZapError(f"layout: {dev.name} has no room between diffusion and ring for separate "
+        step = level * PITCH2
+        yc = (top - LAND - step) if up else (bot + LAND + step)
+        if (yc - LAND < dev.rail_edge + M1S) if up else (yc + LAND > dev.rail_edge - M1S):
+            raise ZapError(f"layout: {dev.name} has no room between diffusion and rail for its "
                            f"source and drain straps (w/nf {g.spec.wf} um)")
         level += 1
         for col in cs:
             xc = (col[0] + col[2]) // 2
-            c.add("metal1", (xc - V1 // 2, yc - land, xc + V1 // 2, yc + land))
+            c.add("metal1", (xc - V1 // 2, yc - LAND, xc + V1 // 2, yc + LAND))
             c.add("via1", (xc - V1 // 2, yc - V1 // 2, xc + V1 // 2, yc + V1 // 2))
-            if n and yc - land < col[1]:
-                c.add("metal1", (col[0], yc - land, col[2], col[1]))
-            elif not n and yc + land > col[3]:
-                c.add("metal1", (col[0], col[3], col[2], yc + land))
-        bar = (xr[0], yc - M2W // 2, xr[1], yc + M2W // 2)
+            if up and yc - LAND < col[1]:
+                c.add("metal1", (col[0], yc - LAND, col[2], col[1]))
+            elif not up and yc + LAND > col[3]:
+                c.add("metal1", (col[0], col[3], col[2], yc + LAND))
+        bx = bar_x(dev)
+        bar = (bx[0], yc - M2W // 2, bx[1], yc + M2W // 2)
         c.add("metal2", bar)
         dev.bars[net] = bar
         router.set_y(dev, "S" if net == dev.s else "D", yc)
 
 
-def place_row(devs: list[Dev], x0: int, extra: int = 0) -> int:
-    """Rings left to right from x0, sharing sides (`extra` apart, the gap filled by the caller);
-    returns the row's right end."""
+def place_row(devs: list[Dev], x0: int, gap: int) -> int:
+    """Diffusions left to right from x0, `gap` apart; returns the row's right end."""
     x = x0
     for d in devs:
-        r = d.geom.ring
-        d.x = x - r[0]
-        x += r[2] - r[0] + extra
-    return x - extra
+        d.x = x - d.geom.diff[0]
+        x += d.w + gap
+    return x - gap if devs else x0
 
 
-def layout_cell(c: Cell, nrow: list[Dev], prow: list[Dev], p: dict, rail_nets: set,
-                extend: dict | None = None, island: tuple | None = None, fault: str | None = None):
-    """Both rows of a cell (and the LV island if given): place, assign tracks, wire, draw rails."""
-    router = Router(c)
-    router.extend = extend or {}
-    lv = list(island or ())
-    alld = lv + nrow + prow
-    for d in alld:
-        d.cell = c.name
-    # --- x: the island first, then the HV rows abutting ring to ring
-    if lv:
-        lv_n, lv_p = lv
-        place_row([lv_n], 0)
-        sp = iu(p["island_space"])
-        lv_p.x = lv_n.ring()[0] + sp - lv_p.geom.bbox[0] + 40       # n-well clear of the island ring
-        # island right side: past the LV n-well, and never within a tap spacing of the LV NMOS ring
-        isl_right = max(lv_n.ring()[2] + 100, lv_p.x + lv_p.geom.bbox[2] + sp + 40)
-        isl_right += (isl_right - lv_n.ring()[0]) % 2          # ring centre on the grid
-        gap = iu(p["island_gap"] if fault != "well_spacing" else p["fault_island_gap"])
-        hv_x0 = isl_right + gap
-    else:
-        hv_x0 = 0
-    extra = iu(p["shared_tap"]) - TAP_MV
-    n_end = place_row(nrow, hv_x0, extra)
-    p_end = place_row(prow, hv_x0)
-    x_lo = min(d.ring()[0] for d in alld)
-    x_hi = max(n_end, p_end)
-    for d in alld:
-        declare_pins(d, router, rail_nets)
-    router.assign((x_lo - 200, x_hi + 200))
-    # --- y: NMOS ring bottoms on y = 0, channel, PMOS ring tops aligned
-    for d in nrow + lv[:1]:
-        d.y = -d.geom.ring[1]
-    n_top = max(d.ring()[3] for d in nrow + lv[:1])
-    ch_lo = n_top + iu(p["row_gap_n"])
-    p_lo = ch_lo + router.height() + iu(p["row_gap_p"])
-    y_top = p_lo + max(d.geom.height for d in prow)
-    for d in prow:
-        d.y = y_top - d.geom.ring[3]
-    if lv:
-        lv[1].y = p_lo - lv[1].geom.ring[1]
-    # --- wiring
-    for d in alld:
-        wire_device(c, d, router, fault if c.name.endswith("_driver") and d is nrow[-1] else None)
-    router.draw(ch_lo)
-    # --- rails: VSS along the bottom ring line, VDDH along the PMOS ring tops
-    rw = iu(p["rail_width"])
-    vss = (x_lo, -rw + 23, x_hi, 23)
-    c.add("metal1", vss)
-    vddh = (hv_x0, y_top - 23, p_end, y_top + rw - 23)
-    c.add("metal1", vddh)
-    c.rails = {"VSS": vss, "VDDH": vddh}
-    # one n-well over the whole PMOS row: rings of different heights leave no notches (nwell.8)
-    nw = [d.at(d.geom.bbox) for d in prow]
-    c.add("nwell", (min(b[0] for b in nw), min(b[1] for b in nw), max(b[2] for b in nw), max(b[3] for b in nw)))
-    # ring-to-rail contacts (mcon) along each row's rail-side ring line
-    mc = MCON // 2
-    c.add("viali", (hv_x0 + 40, -mc, n_end - 40, mc))
-    c.add("viali", (hv_x0 + 40, y_top - mc, p_end - 40, y_top + mc))
-    # HV NMOS rings share one widened side, so the two devices' HVNTM stay 0.7 um apart (hvntm.2)
-    for a, b in zip(nrow, nrow[1:]):
-        top = min(a.ring()[3], b.ring()[3])
-        c.add("mvpsd", (a.ring()[2] - TAP_MV // 2, -TAP_MV // 2, b.ring()[0] + TAP_MV // 2, top + TAP_MV // 2))
-        c.add("locali", (a.ring()[2] - LI_RING // 2, -LI_RING // 2, b.ring()[0] + LI_RING // 2, top + LI_RING // 2))
-    if lv:
-        lv_n, lv_p = lv
-        rp = lv_p.at(lv_p.geom.rail)
-        c.rails["VDDL"] = (rp[0], rp[1], rp[2], rp[1] + rw)
-        c.add("metal1", c.rails["VDDL"])
-        c.add("viali", (rp[0] + 40, (rp[1] + rp[3]) // 2 - MCON // 2, rp[2] - 40, (rp[1] + rp[3]) // 2 + MCON // 2))
-        # the island's closed p-tap guard ring (VSS): its bottom and left sides are the LV NMOS
-        # ring's; it clears the LV n-well by island_space
-        top = lv_p.y + lv_p.geom.bbox[3] + iu(p["island_space"]) + 40
-        top += (top - lv_n.ring()[1]) % 2
-        c.rings.append((lv_n.ring()[0], lv_n.ring()[1], isl_right, top))
-    c.router = router
-    return router
+# ------------------------------------------------------------------------------------ output stage
+@dataclass
+class OutStage:
+    """The OUT strap and what the output devices need of it (iu)."""
+    s0: int                   # strap x range: s0 .. xr
+    xr: int
+    width_um: float           # strap width asked for by the hand analysis
+    i_peak: float             # mA
+    jmax: dict                # metal -> mA/um
+    modes: dict = field(default_factory=dict)   # device name -> 'pads' (gate beside the strap) | 'zone'
 
 
-def cell_bbox(c: Cell) -> Rect:
-    boxes = [r for _, r in c.rects] + [d.at(d.geom.bbox) for d in c.devs]
-    boxes += [(r[0] - 60, r[1] - 60, r[2] + 60, r[3] + 60) for r in c.rings]
-    return (min(b[0] for b in boxes), min(b[1] for b in boxes), max(b[2] for b in boxes),
-            max(b[3] for b in boxes))
+def strap_width(dev: Dev, ws: int, st: OutStage) -> int:
+    """The strap width that leaves the drain plate of a right-aligned output device no narrower
+    than the current it carries past the strap's edge (fraction of drain fingers beyond it)."""
+    cols = dev.geom.columns
+    right = dev.geom.diff[2]
+    drains = [(k[0] + k[2]) // 2 - right for i, k in enumerate(cols) if i % 2 == 1]
+    if not drains:
+        raise ZapError(f"layout: output device {dev.name} has no drain finger")
+    while True:
+        k_out = sum(1 for x in drains if x - 23 < -ws)
+        need = iu(st.i_peak * k_out / len(drains) / st.jmax["metal2"])
+        if need <= dev.h or k_out == 0:
+            return ws
+        ws = -max(x - 23 for x in drains if x - 23 < -ws) + 2
 
 
+def out_reserve(dev: Dev, st: OutStage, zone: int) -> int:
+    """Width an output device takes at the right end of its row, and how its gate is reached."""
+    ws = st.xr - st.s0
+    if dev.w - ws >= zone + 2 * 158:
+        st.modes[dev.name] = "pads"
+        return dev.w
+    st.modes[dev.name] = "zone"
+    return max(dev.w, ws + zone)
+
+
+def out_gate_x(dev: Dev, st: OutStage, zone: int) -> tuple[int, int]:
+    """x range of an output device's metal1 gate bar: over its gate contacts left of the strap, or
+    over a contact of its own in the zone left of the strap (li joins it to the gate row)."""
+    g = dev.geom
+    if st.modes[dev.name] == "pads":
+        pcs = sorted(dev.at(r) for r in g.layers["polycont"])
+        use = [p for p in pcs if p[2] + 12 <= st.s0 - WIDE_M]
+        if not use:
+            raise ZapError(f"layout: output device {dev.name}: no gate contact left of the OUT strap")
+        return use[0][0] - 12, use[-1][2] + 12
+    x0 = st.s0 - zone
+    return x0 + 4, x0 + 4 + 92
+
+
+def wire_output(c: Cell, blk: Cell, dev: Dev, router: Router, st: OutStage, strap: Rect, zone: int,
+                fault: str | None):
+    """Output device: sources to the rail, drains into the strap (metal1, inside the strap's x
+    range) and onto a metal2 plate (all of them), gate in li under the strap and metal1 beside it."""
+    g = dev.geom
+    up = dev.up
+    cols = [dev.at(k) for k in g.columns]
+    pcs = sorted(dev.at(r) for r in g.layers["polycont"] if (r[1] >= g.diff[3] if up else r[3] <= g.diff[1]))
+    if g.spec.nf > 1:
+        c.add("poly", dev.at(g.gate_poly))
+        c.add("locali", dev.at(g.gate_li))
+    gy0, gy1 = min(p[1] for p in pcs), max(p[3] for p in pcs)
+    bx0, bx1 = out_gate_x(dev, st, zone)
+    if st.modes[dev.name] == "pads":
+        for p in pcs:
+            if bx0 <= p[0] and p[2] <= bx1:
+                c.add("viali", p)
+    else:                               # li from the first contact to a pad in the zone left of the strap
+        li = dev.at(g.gate_li)
+        c.add("locali", (bx0 - 4, gy0, li[0] + 10, gy1))
+        c.add("viali", (bx0 + 12, gy0, bx1 - 12, gy1))
+    bar = (bx0, gy0 - 6, bx1, gy1 + 6)
+    c.add("metal1", bar)
+    dev.gate_bar = bar
+    router.set_y(dev, "G", (gy0 + gy1) // 2)
+    dy = dev.diff
+    plate = (min(dy[0], st.s0), dy[1], st.xr, dy[3])
+    c.add("metal2", plate)
+    dev.bars["OUT"] = plate
+    for i, col in enumerate(cols):
+        if i % 2 == 0:                  # source: straight to the rail
+            c.add("metal1", (col[0], dev.rail_y, col[2], col[1]) if up else (col[0], col[3], col[2], dev.rail_y))
+            continue
+        xc = (col[0] + col[2]) // 2
+        # drain: widened for a via1 strip onto the plate along its whole length
+        c.add("metal1", (xc - V1 // 2 - V1X, col[1], xc + V1 // 2 + V1X, col[3]))
+        if col[3] - col[1] >= V1 + 2 * V1X:
+            c.add("via1", (xc - V1 // 2, col[1] + V1X, xc + V1 // 2, col[3] - V1X))
+        else:
+            c.add("metal1", (xc - V1 // 2 - V1X, col[1] - 8, xc + V1 // 2 + V1X, col[3] + 8))
+            c.add("via1", (xc - V1 // 2, col[1] - 2, xc + V1 // 2, col[3] + 2))
+        if st.s0 <= col[0]:             # inside the strap: metal1 on into it
+            c.add("metal1", (col[0], col[3], col[2], strap[1] + 4) if up else (col[0], strap[3] - 4, col[2], col[1]))
+        if fault == "short_out" and dev.nmos:
+            blk.add("metal1", (col[0], dev.rail_y, col[2], col[1]))
+            fault = None
+
+
+def place_output_row(dev: Dev, st: OutStage):
+    dev.x = st.xr - dev.geom.diff[2]
+
+
+# ------------------------------------------------------------------------------------ rings, rails
+def ring(c: Cell, r: Rect, kind: str, gap: tuple | None = None):
+    """A tap ring on centre lines r (x0, y0, x1, y1): tap, licon strips clear of the corners, li.
+    gap = (side, x0, x1): leave that stretch of one side out (planted fault)."""
+    tap, cont, tw = RAIL[kind]
+    h = tw // 2
+    x0, y0, x1, y1 = r
+    sides = {"b": (x0 - h, y0 - h, x1 + h, y0 + h), "t": (x0 - h, y1 - h, x1 + h, y1 + h),
+             "l": (x0 - h, y0 - h, x0 + h, y1 + h), "r": (x1 - h, y0 - h, x1 + h, y1 + h)}
+    conts = {"b": (x0 + 60, y0 - CONT // 2, x1 - 60, y0 + CONT // 2),
+             "t": (x0 + 60, y1 - CONT // 2, x1 - 60, y1 + CONT // 2),
+             "l": (x0 - CONT // 2, y0 + 60, x0 + CONT // 2, y1 - 60),
+             "r": (x1 - CONT // 2, y0 + 60, x1 + CONT // 2, y1 - 60)}
+    lis = {"b": (x0 - LI_W // 2, y0 - LI_W // 2, x1 + LI_W // 2, y0 + LI_W // 2),
+           "t": (x0 - LI_W // 2, y1 - LI_W // 2, x1 + LI_W // 2, y1 + LI_W // 2),
+           "l": (x0 - LI_W // 2, y0 - LI_W // 2, x0 + LI_W // 2, y1 + LI_W // 2),
+           "r": (x1 - LI_W // 2, y0 - LI_W // 2, x1 + LI_W // 2, y1 + LI_W // 2)}
+    for s in "btlr":
+        for layer, rr in ((tap, sides[s]), (cont, conts[s]), ("locali", lis[s])):
+            if gap and gap[0] == s:
+                a, b = gap[1], gap[2]
+                pieces = [(rr[0], rr[1], min(rr[2], a), rr[3]), (max(rr[0], b), rr[1], rr[2], rr[3])]
+                for p in pieces:
+                    if p[2] - p[0] >= (CONT if layer == cont else 30) and p[3] > p[1]:
+                        c.add(layer, p)
+                continue
+            if rr[2] - rr[0] >= CONT and rr[3] - rr[1] >= CONT:
+                c.add(layer, rr)
+
+
+# ------------------------------------------------------------------------------------ the block
 def plan(kit: Kit, rec: dict, p: dict, fault: str | None = None) -> dict:
-    """The whole block as cells of rectangles, device instances, rings and labels."""
+    """The whole block as cells of rectangles, device instances and labels."""
+    from ..hand import strap as hand_strap
     topo = rec["topology"]
     devs = parse_block(kit, rec)
     by = {d.name: d for d in devs}
     nst = len(rec["driver"])
-    key = f"MND{nst}"
-    drv_n = [by[f"MND{k}"] for k in range(1, nst + 1)]
-    drv_p = [by[f"MPD{k}"] for k in range(1, nst + 1)]
-    drv = set(id(d) for d in drv_n + drv_p)
-    sh = [d for d in devs if id(d) not in drv and d.name not in ("MNI", "MPI")]
-    s_n = [d for d in sh if d.nmos]
-    s_p = [d for d in sh if not d.nmos]
-    # ring sides shared in a row carry contacts once (from the left device); the LV NMOS shares its
-    # left and bottom sides with the island ring
-    flags = {id(by["MNI"]): (0, 0)}
-    for row in (s_n, s_p, drv_n, drv_p):
-        for k, d in enumerate(row):
-            flags[id(d)] = (int(k == 0), 1)
+    on, op = by[f"MND{nst}"], by[f"MPD{nst}"]
+    for d in (on, op):
+        if d.d != "OUT" or d.s not in ("VSS", "VDDH"):
+            raise ZapError(f"layout: output device {d.name} should have its drain on OUT and source on "
+                           f"its rail (netlist has d={d.d}, s={d.s})")
+    mni, mpi = by["MNI"], by["MPI"]
+    drv_names = {f"M{s}D{k}" for s in "NP" for k in range(1, nst + 1)}
+    for d in devs:
+        d.cell = "driver" if d.name in drv_names else "shifter"
+        d.up = d.nmos or d is mpi
+        d.out = d is on or d is op
+        d.rail = {"lv_nmos": "VSS", "hv_nmos": "VSS", "lv_pmos": "VDDL", "hv_pmos": "VDDH"}[d.role]
+    # --- device cells (planted faults change the output NMOS only)
     specs = {}
     for d in devs:
-        scale = p["fault_width_scale"] if (fault == "wrong_width" and d.name == key) else 1.0
-        specs[d.name] = spec_for(kit, d.role, d.size, scale, *flags.get(id(d), (1, 1)))
+        ws, l = 1.0, None
+        if d is on and fault == "wrong_width":
+            ws = p["fault_width_scale"]
+        if d is on and fault == "wrong_length":
+            l = round(d.size["l"] * p["fault_length_scale"], 2)
+        specs[d.name] = spec_for(kit, d.role, d.size, ws, l, up=d.up, gvia=not d.out)
     geoms = ensure_devices(kit, list({s.name: s for s in specs.values()}.values()))
     for d in devs:
         d.geom = geoms[specs[d.name].name]
-    link = by["MND1"].g                      # the shifter node that drives the driver
-    shifter = Cell(f"{topo}_shifter", devs=[by["MNI"], by["MPI"]] + s_n + s_p)
-    layout_cell(shifter, s_n, s_p, p, {"VSS", "VDDH", "VDDL"}, extend={link: "right"},
-                island=(by["MNI"], by["MPI"]), fault=fault)
-    driver = Cell(f"{topo}_driver", devs=drv_n + drv_p)
-    layout_cell(driver, drv_n, drv_p, p, {"VSS", "VDDH"}, extend={link: "left"}, fault=fault)
-    for c in (shifter, driver):
-        c.bbox = cell_bbox(c)
-        c.uses = [{"cell": d.geom.spec.name, "x": d.x, "y": d.y, "inst": f"X{d.name}"} for d in c.devs]
-    # --- block: shifter at the origin, driver one HV-to-HV n-well spacing to its right
-    dx = shifter.bbox[2] + iu(p["cell_gap"]) - driver.bbox[0]
-    blk = Cell(topo)
-    blk.uses = [{"cell": shifter.name, "x": 0, "y": 0, "inst": "Xshifter"},
-                {"cell": driver.name, "x": dx, "y": 0, "inst": "Xdriver"}]
-    mv = lambda r: (r[0] + dx, r[1], r[2] + dx, r[3])
-    sv, dv = shifter.rails["VSS"], mv(driver.rails["VSS"])
-    blk.add("metal1", (sv[2] - 10, max(sv[1], dv[1]), dv[0] + 10, min(sv[3], dv[3])))
-    xm = (shifter.bbox[2] + driver.bbox[0] + dx) // 2
-    sh_v, dr_v = shifter.rails["VDDH"], mv(driver.rails["VDDH"])
+
+    gap = iu(p["dev_gap"])
+    cut_gap = iu(p["cut_gap"])
+    zone = iu(p["out_zone"])
     rw = iu(p["rail_width"])
-    blk.add("metal1", (sh_v[2] - 10, sh_v[1], xm + rw // 2, sh_v[3]))
-    blk.add("metal1", (xm - rw // 2, min(sh_v[1], dr_v[1]), xm + rw // 2, max(sh_v[3], dr_v[3])))
-    blk.add("metal1", (xm - rw // 2, dr_v[1], dr_v[0] + 10, dr_v[3]))
-    st, dt = shifter.router.track_rect[link], mv(driver.router.track_rect[link])
-    xl = xm - 100
-    blk.add("metal2", (st[2] - 10, st[1], xl + M2W // 2, st[3]))
-    blk.add("metal2", (xl - M2W // 2, min(st[1], dt[1]), xl + M2W // 2, max(st[3], dt[3])))
-    blk.add("metal2", (xl - M2W // 2, dt[1], dt[0] + 10, dt[3]))
-    # --- ports (block) on the metal they name
-    vss_j = (sv[2], max(sv[1], dv[1]), dv[0], min(sv[3], dv[3]))
-    out_t = mv(driver.router.track_rect["OUT"])
+    hs = hand_strap(kit)
+    metal = hs["metal"]
+    if metal != "met1":
+        raise ZapError(f"layout: the OUT strap is drawn on met1; {kit.path} strap_metal is {metal}")
+    ws_hand = 2 * math.ceil(hs["width"] / IU / 2)
+    st = OutStage(0, 0, hs["width"], hs["i_peak"] * 1e3,
+                  {"metal1": kit["metals"]["met1"]["jmax"], "metal2": kit["metals"]["met2"]["jmax"]})
+    ws = max(strap_width(on, ws_hand, st), strap_width(op, ws_hand, st))
+    ws = max(strap_width(on, ws, st), strap_width(op, ws, st))
+
+    # --- x: the island (LV PMOS in its n-well, LV NMOS) inside its ring, from x = 0 (ring centre)
+    h_lv = TAP_LV // 2
+    nw_l = h_lv + PTAP_NW
+    mpi.x = nw_l + NW_LV - mpi.geom.diff[0]
+    nw_r = mpi.diff[2] + NW_LV
+    mni.x = nw_r + NDIFF_NW - mni.geom.diff[0]
+    isl_r = mni.diff[2] + LV_DIFF_TAP + h_lv
+    x_nl = isl_r + h_lv + LV_MV_TAP + TAP_MV // 2          # NMOS ring, left side
+    x_pl = -h_lv + NW_MV + TAP_MV // 2                     # PMOS ring, left side (n-well flush)
+    n0 = x_nl + TAP_MV // 2 + MV_NDIFF_PTAP
+    p0 = x_pl + TAP_MV // 2 + MV_PDIFF_NTAP
+
+    s_n = [d for d in devs if d.cell == "shifter" and d.role == "hv_nmos" and d.name != "MNX"]
+    s_p = [d for d in devs if d.cell == "shifter" and d.role == "hv_pmos" and d.name != "MPX"]
+    d_n = [by[f"MND{k}"] for k in range(1, nst)]
+    d_p = [by[f"MPD{k}"] for k in range(1, nst)]
+    dummies = [d for d in (by.get("MNX"), by.get("MPX")) if d]
+
+    def layout_x(side: dict) -> int:
+        """Place both rows for a dummy assignment; returns the strap's right end (block width)."""
+        sn = s_n + [d for d in dummies if d.nmos and side[d.name] == "shifter"]
+        sp = s_p + [d for d in dummies if not d.nmos and side[d.name] == "shifter"]
+        dn = [d for d in dummies if d.nmos and side[d.name] == "driver"] + d_n
+        dp = [d for d in dummies if not d.nmos and side[d.name] == "driver"] + d_p
+        e = max(place_row(sn, n0, gap), place_row(sp, p0, gap))
+        xd = e + cut_gap
+        en = place_row(dn, xd, gap) + (gap if dn else 0)
+        ep = place_row(dp, xd, gap) + (gap if dp else 0)
+        st.s0, st.xr = 0, ws
+        xr = max(en + out_reserve(on, st, zone), ep + out_reserve(op, st, zone))
+        return xr, e + cut_gap // 2, (sn, sp, dn, dp)
+
+    options = [{}]
+    for d in dummies:
+        options = [{**o, d.name: side} for o in options for side in ("shifter", "driver")]
+    best = min(options, key=lambda o: layout_x(o)[0])
+    xr, x_cut, (sn, sp, dn, dp) = layout_x(best)
+    for d in dummies:
+        d.cell = best[d.name]
+    st.s0, st.xr = xr - ws, xr
+    out_reserve(on, st, zone)
+    out_reserve(op, st, zone)
+    place_output_row(on, st)
+    place_output_row(op, st)
+    rown, rowp = sn + dn + [on], sp + dp + [op]
+    x_nr = xr + MV_NDIFF_PTAP + TAP_MV // 2
+    x_pr = xr + MV_PDIFF_NTAP + TAP_MV // 2
+
+    # --- pins and tracks (x only)
+    blk = Cell(topo)
+    router = Router(blk)
+    rails = {"VSS", "VDDH", "VDDL"}
+    for d in [mni, mpi] + rown + rowp:
+        declare_pins(d, router, rails)
+    for d in (on, op):
+        bx0, bx1 = out_gate_x(d, st, zone)
+        router.pin(d.g, d, "G", "metal1", (bx0, min(bx1, st.s0 - 100)))
+    ntr = router.assign()
+
+    # --- y: rails at y = 0 (VSS) and y_pt (VDDH); NMOS row diffusions top-aligned at y_n
+    for d in [mni, mpi] + rown:
+        d.rail_y, d.rail_edge = 0, rw // 2
+    y_vddl = rw // 2 + M1S + 30                          # VDDL bar (60 high) over the island n-tap
+    mpi.rail_y, mpi.rail_edge = y_vddl, y_vddl + 30
+    # island: bottom-aligned
+    mni_b = max(h_lv + LV_DIFF_TAP, rw // 2 + M1S + rail_clear(mni))
+    mpi_b = max(y_vddl + h_lv + LV_DIFF_TAP, y_vddl + 30 + M1S + rail_clear(mpi))
+    mni.y = mni_b - mni.geom.diff[1]
+    mpi.y = mpi_b - mpi.geom.diff[1]
+    lvnw = (nw_l, max(h_lv + PTAP_NW, y_vddl - h_lv - NW_LV), nw_r, mpi.diff[3] + NW_LV)
+    y_it = max(max(d.diff[3] + tap_clear(d, True) for d in (mni, mpi)) + h_lv, lvnw[3] + PTAP_NW + h_lv)
+    # NMOS row
+    y_n = max(max(TAP_MV // 2 + MV_NDIFF_PTAP, TAP_MV // 2 + POLY_TAP + poly_tail(d),
+                  rw // 2 + M1S + rail_clear(d)) + d.h for d in rown)
+    for d in rown:
+        d.y = y_n - d.geom.diff[3]
+    y_nt = y_n + max(tap_clear(d, True) for d in rown) + TAP_MV // 2
+    # channel: first track clear of every NMOS-side gate bar, last clear of every PMOS-side one
+    n_gate_top = max(d.diff[3] + gate_reach(d) for d in rown + [mni, mpi])
+    y_t0 = n_gate_top + M1S + LAND
+    y_tl = y_t0 + (ntr - 1) * PITCH2
+    p_below = max(gate_reach(d) for d in rowp)
+    p_clear = max(tap_clear(d, False) for d in rowp)
+    p_tail = max(poly_tail(d) for d in rowp)
+    y_p = max(y_tl + LAND + M1S + p_below,
+              max(y_nt + TAP_MV // 2, y_it + h_lv) + NTAP_PTAP + TAP_MV + p_clear,
+              lvnw[3] + WELL_HV_LV + NW_MV + TAP_MV + p_clear)
+    y_pb = y_p - p_clear - TAP_MV // 2                    # PMOS ring, bottom side (as high as it goes)
+    for d in rowp:
+        d.y = y_p - d.geom.diff[1]
+    y_pt = max(y_p + d.h + max(MV_PDIFF_NTAP + TAP_MV // 2, POLY_TAP + poly_tail(d) + TAP_MV // 2,
+                                   rw // 2 + M1S + rail_clear(d)) for d in rowp)
+    for d in rowp:
+        d.rail_y, d.rail_edge = y_pt, y_pt - rw // 2
+
+    # --- cells and wiring
+    shifter = Cell(f"{topo}_shifter")
+    driver = Cell(f"{topo}_driver")
+    cells = {"shifter": shifter, "driver": driver}
+    for d in [mni, mpi] + rown + rowp:
+        cells[d.cell].devs.append(d)
+    strap = (st.s0, y_n + WIDE_M, st.xr, y_p - WIDE_M)
+    for d in [mni, mpi] + rown + rowp:
+        if not d.out:
+            wire_device(cells[d.cell], d, router)
+    for d in (on, op):
+        wire_output(driver, blk, d, router, st, strap, zone, fault if d is on else None)
+    router.draw(y_t0)
+
+    # the OUT strap, its via1 onto both plates, the pin
+    pin = (st.s0, y_nt + TAP_MV // 2 + 2, st.xr, y_pb - TAP_MV // 2 - 2)
+    if fault == "open_out":             # the pin piece cut off the strap (and no via into it)
+        driver.add("metal1", (strap[0], strap[1], strap[2], pin[1] - M1S - 2))
+        driver.add("metal1", (strap[0], pin[3] + M1S + 2, strap[2], strap[3]))
+        for a, b in ((strap[1], pin[1] - M1S - 2), (pin[3] + M1S + 2, strap[3])):
+            if b - a >= V1 + 2 * V1X + 20:
+                driver.add("via1", (strap[0] + 20, a + 10, strap[2] - 20, b - 10))
+        blk.add("metal1", pin)
+    else:
+        driver.add("metal1", strap)
+        driver.add("via1", (strap[0] + 20, strap[1] + 20, strap[2] - 20, strap[3] - 20))
+    driver.add("metal2", (st.s0, on.diff[1], st.xr, op.diff[3]))
+
+    # --- rings, wells, rails
+    gapspec = None
+    if fault == "guard_ring_gap":
+        mid = (0 + isl_r) // 2
+        gapspec = ("t", mid - 60, mid + 60)
+    ring(blk, (0, 0, isl_r, y_it), "lvp", gapspec)
+    ring(blk, (x_nl, 0, x_nr, y_nt), "mvp")
+    ring(blk, (x_pl, y_pb, x_pr, y_pt), "mvn")
+    blk.add("nwell", (x_pl - TAP_MV // 2 - NW_MV, y_pb - TAP_MV // 2 - NW_MV,
+                      x_pr + TAP_MV // 2 + NW_MV, y_pt + TAP_MV // 2 + NW_MV))
+    if fault == "well_spacing":         # HV n-well reaching down towards the LV n-well
+        blk.add("nwell", (lvnw[0], lvnw[3] + iu(p["fault_well_gap"]), lvnw[2], y_pb))
+    blk.add("nwell", lvnw)
+    # the island's VDDL n-tap bar
+    vt = (mpi.diff[0], y_vddl - h_lv, mpi.diff[2], y_vddl + h_lv)
+    blk.add("nsubdiff", vt)
+    if vt[2] - vt[0] >= CONT + 40:
+        blk.add("nsubdiffcont", (vt[0] + 30, vt[1], vt[2] - 30, vt[3]))
+        blk.add("viali", (vt[0] + 30, vt[1], vt[2] - 30, vt[3]))
+    blk.add("locali", vt)
+    vddl = (vt[0], y_vddl - 30, vt[2], y_vddl + 30)
+    blk.add("metal1", vddl)
+    vss = (-h_lv, -rw // 2, x_nr + TAP_MV // 2, rw // 2)
+    vddh = (x_pl - TAP_MV // 2, y_pt - rw // 2, x_pr + TAP_MV // 2, y_pt + rw // 2)
+    blk.add("metal1", vss)
+    blk.add("metal1", vddh)
+    for a, b, y in ((60, isl_r - 60, 0), (x_nl + 60, x_nr - 60, 0), (x_pl + 60, x_pr - 60, y_pt)):
+        blk.add("viali", (a, y - MCON // 2, b, y + MCON // 2))
+    if fault == "vddh_vddl_short":      # metal4 jumper from the VDDL bar up to the VDDH rail
+        xj = vddl[0] + 60
+        for y in (y_vddl, y_pt):
+            blk.add("via1", (xj - 26, y - 26, xj + 26, y + 26))
+            blk.add("metal2", (xj - 40, y - 40, xj + 40, y + 40))
+            blk.add("via2", (xj - 28, y - 28, xj + 28, y + 28))
+            blk.add("metal3", (xj - 45, y - 45, xj + 45, y + 45))
+            blk.add("via3", (xj - 32, y - 32, xj + 32, y + 32))
+        blk.add("metal4", (xj - 50, y_vddl - 50, xj + 50, y_pt + 50))
+
+    # --- ports (metal1) and the driver output-stage terminal markers (GDS 201+, added after Magic)
     blk.labels = [
-        {"text": "IN", "layer": "metal2", "rect": shifter.router.track_rect["IN"], "port": 1},
-        {"text": "OUT", "layer": "metal2", "rect": out_t, "port": 2},
-        {"text": "VDDL", "layer": "metal1", "rect": shifter.rails["VDDL"], "port": 3},
-        {"text": "VDDH", "layer": "metal1", "rect": (xm - rw // 2, min(sh_v[1], dr_v[1]), xm + rw // 2,
-                                                      max(sh_v[3], dr_v[3])), "port": 4},
-        {"text": "VSS", "layer": "metal1", "rect": vss_j, "port": 5},
+        {"text": "IN", "layer": "metal1", "rect": mni.gate_bar, "port": 1},
+        {"text": "OUT", "layer": "metal1", "rect": pin, "port": 2},
+        {"text": "VDDL", "layer": "metal1", "rect": vddl, "port": 3},
+        {"text": "VDDH", "layer": "metal1", "rect": vddh, "port": 4},
+        {"text": "VSS", "layer": "metal1", "rect": vss, "port": 5},
     ]
-    # --- driver output-stage terminal markers (GDS layers 201+, added after Magic)
-    on, op = drv_n[-1], drv_p[-1]
-    blk.marks = {"OUT": mv(on.bars["OUT"]), "VDDH": mv(op.at(op.geom.rail)), "VSS": mv(on.at(on.geom.rail))}
-    return {"shifter": shifter, "driver": driver, "block": blk, "dx": dx}
+    blk.marks = {"OUT": pin,
+                 "VDDH": (op.diff[0], vddh[1], op.diff[2], vddh[3]),
+                 "VSS": (on.diff[0], vss[1], on.diff[2], vss[3])}
+
+    # --- boundaries: the block's extent, split at x_cut
+    boxes = [r for c in (blk, shifter, driver) for _, r in c.rects] + \
+        [d.at(d.geom.bbox) for d in devs]
+    bx = (min(b[0] for b in boxes), min(b[1] for b in boxes), max(b[2] for b in boxes), max(b[3] for b in boxes))
+    bx = tuple(v - (v % 2) if i < 2 else v + (v % 2) for i, v in enumerate(bx))
+    x_cut -= x_cut % 2
+    shifter.boundary = (bx[0], bx[1], x_cut, bx[3])
+    driver.boundary = (x_cut, bx[1], bx[2], bx[3])
+    for c in (shifter, driver):
+        for layer, r in c.rects:
+            if r[0] < c.boundary[0] or r[2] > c.boundary[2]:
+                raise ZapError(f"layout: {c.name} {layer} {r} crosses the cell boundary {c.boundary}")
+        c.uses = [{"cell": d.geom.spec.name, "x": d.x, "y": d.y, "inst": f"X{d.name}"} for d in c.devs]
+    blk.uses = [{"cell": shifter.name, "x": 0, "y": 0, "inst": "Xshifter"},
+                {"cell": driver.name, "x": 0, "y": 0, "inst": "Xdriver"}]
+    footprint = sum(d.w * d.h for d in devs) * IU * IU
+    strap_um = tuple(round(v * IU, 3) for v in strap)
+    return {"shifter": shifter, "driver": driver, "block": blk, "devs": devs,
+            "footprint": footprint,
+            "strap": {"metal": metal, "width": round((strap[2] - strap[0]) * IU, 3),
+                      "length": round((strap[3] - strap[1]) * IU, 3), "rect": strap_um,
+                      "required": hs["width"]},
+            "out_devices": (on.name, op.name)}
 
 
 def tcl_cells(cells: list[Cell]) -> list[dict]:
-    """Cells in the shape the draw template wants (rings as centre + size in um)."""
-    out = []
-    for c in cells:
-        rings = []
-        for r in c.rings:
-            rings.append({"cx": (r[0] + r[2]) // 2, "cy": (r[1] + r[3]) // 2,
-                          "gw": f"{(r[2] - r[0]) * 0.005:.3f}", "gh": f"{(r[3] - r[1]) * 0.005:.3f}",
-                          "inside": (r[0] - 120, r[1] - 120, r[2] + 120, r[3] + 120)})
-        out.append({"name": c.name, "uses": c.uses, "rings": rings, "rects": c.rects, "labels": c.labels})
-    return out
+    """Cells in the shape the draw template wants."""
+    return [{"name": c.name, "uses": c.uses, "rects": c.rects, "labels": c.labels,
+             "boundary": c.boundary} for c in cells]
