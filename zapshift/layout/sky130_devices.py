@@ -16,7 +16,7 @@ from pathlib import Path
 from .. import ZapError, build_dir
 from ..kit import Kit
 
-GEN_VERSION = 3                 # bump when the generator call changes (cache key)
+GEN_VERSION = 4                 # bump when the generator call changes (cache key)
 IU = 0.005                      # um per Magic internal unit (magscale 1 2 on a 0.01 um lambda)
 
 Rect = tuple[int, int, int, int]
@@ -73,6 +73,7 @@ class DevGeom:
     gate_poly: Rect             # span of the gate contact row: poly pads
     gate_li: Rect               # and their local interconnect pads
     poly: Rect                  # every poly of the cell
+    halo: Rect = (0, 0, 0, 0)   # extent in GDS: every layer Magic writes (implants, HVI included)
     layers: dict = field(default_factory=dict)
 
     @property
@@ -135,10 +136,11 @@ def ensure_devices(kit: Kit, specs: list[DevSpec]) -> dict[str, DevGeom]:
                outdir=str(tmp))
         out = run_magic(kit, script, tmp, tmp / "gen.log")
         for name in todo:
-            f = tmp / f"{name}.mag"
-            if f"ZAPDEV {name}" not in out or not f.exists():
+            f, g = tmp / f"{name}.mag", tmp / f"{name}.gds"
+            if f"ZAPDEV {name}" not in out or not f.exists() or not g.exists():
                 raise ZapError(f"magic: device generator did not write {name} (see {tmp / 'gen.log'})")
-            f.replace(d / f"{name}.mag")            # atomic: a cached cell is always whole
+            g.replace(d / f"{name}.gds")
+            f.replace(d / f"{name}.mag")            # atomic, and last: a cached .mag has its .gds
         for f in tmp.iterdir():
             f.unlink()
         tmp.rmdir()
@@ -212,4 +214,21 @@ def read_device(path: Path, spec: DevSpec) -> DevGeom:
         rs = [r for r in layers.get(layer, []) + pcs if r[1] < py1 and r[3] > py0]
         return (min(r[0] for r in rs), py0 - grow, max(r[2] for r in rs), py1 + grow)
     return DevGeom(spec, diff, bbox, columns, pads, gate_poly=row_span("poly", 16),
-                   gate_li=row_span("locali", 0), poly=_span(layers["poly"]), layers=layers)
+                   gate_li=row_span("locali", 0), poly=_span(layers["poly"]), halo=gds_extent(path, spec.name),
+                   layers=layers)
+
+
+def gds_extent(mag: Path, cell: str) -> Rect:
+    """The cell's bounding box in the GDS Magic wrote beside the .mag (iu)."""
+    import klayout.db as kdb
+    gds = mag.with_suffix(".gds")
+    if not gds.exists():
+        raise ZapError(f"{gds}: missing (device cache written by an older generator?)")
+    ly = kdb.Layout()
+    ly.read(str(gds))
+    tops = ly.top_cells()             # Magic names the cell after the path it was saved to
+    if len(tops) != 1 or not tops[0].name.endswith(cell):
+        raise ZapError(f"{gds}: expected the one cell {cell}, found {[c.name for c in tops]}")
+    c = tops[0]
+    b = c.dbbox()
+    return (int(round(b.left / IU)), int(round(b.bottom / IU)), int(round(b.right / IU)), int(round(b.top / IU)))

@@ -81,7 +81,8 @@ def build(kit: Kit, rec: dict, outdir: Path, fault: str | None = None) -> Built:
 
 
 def _finish_gds(kit: Kit, raw: Path, gds: Path, topo: str, p: dict) -> dict:
-    """Terminal markers of the driver output stage on GDS 201+, then the drawn areas."""
+    """Terminal markers of the driver output stage on GDS 201+, the block's HV implant, the
+    cells' prBoundary, then the drawn areas."""
     import klayout.db as kdb
     ly = kdb.Layout()
     ly.read(str(raw))
@@ -96,6 +97,25 @@ def _finish_gds(kit: Kit, raw: Path, gds: Path, topo: str, p: dict) -> dict:
         r = p["block"].marks[term]
         li = ly.layer(layer, dt)
         top.shapes(li).insert(kdb.Box(*(int(round(v * scale)) for v in r)))
+    # one HV implant region over both HV rows (Magic writes HVI per cell; where the pieces of
+    # neighbouring device cells meet, their union leaves notches below the hvi.2a spacing)
+    hl = ly.layer(*kit["layers"]["hvi"])
+    for r in p["block"].hvi:
+        top.shapes(hl).insert(kdb.Box(*(int(round(v * scale)) for v in r)))
+    # prBoundary: the shifter and driver cells tile the block's extent (every layer Magic wrote,
+    # implants included), split at the plan's x between them
+    bb = top.bbox()
+    xc = int(round(p["x_cut"] / dbu))
+    bl = ly.layer(*kit["layers"]["prBoundary"])
+    for key, box in (("shifter", kdb.Box(bb.left, bb.bottom, xc, bb.top)),
+                     ("driver", kdb.Box(xc, bb.bottom, bb.right, bb.top))):
+        cell = ly.cell(p[key].name)
+        if cell is None:
+            raise ZapError(f"{raw}: no cell '{p[key].name}'")
+        cell.shapes(bl).clear()
+        cell.shapes(bl).insert(box)
+        if cell.bbox() != box:
+            raise ZapError(f"layout {topo}: cell {cell.name} reaches beyond its boundary {box} ({cell.bbox()})")
     areas = {}
     for key, c in (("shifter", p["shifter"]), ("driver", p["driver"]), ("block", p["block"])):
         cell = ly.cell(c.name)

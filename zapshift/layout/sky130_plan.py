@@ -76,6 +76,7 @@ NW_MV = 66                               # n-well over MV n-tap / MV p-diffusion
 NW_LV = 36                               # n-well over LV n-tap / p-diffusion 0.18 (diff/tap.8, 10)
 PTAP_NW = 26                             # p-tap to n-well 0.13 (diff/tap.11)
 NDIFF_NW = 68                            # n-diffusion to n-well 0.34 (diff/tap.9)
+HVI_GROW = 37                            # HV implant beyond MV diffusion 0.185 (hvi, as Magic writes it)
 WELL_HV_LV = 400                         # HV n-well to LV n-well 2.0 (nwell.8)
 RAIL = {"mvp": ("mvpsubdiff", "mvpsubdiffcont", TAP_MV), "mvn": ("mvnsubdiff", "mvnsubdiffcont", TAP_MV),
         "lvp": ("psubdiff", "psubdiffcont", TAP_LV), "lvn": ("nsubdiff", "nsubdiffcont", TAP_LV)}
@@ -129,8 +130,8 @@ class Cell:
     rects: list = field(default_factory=list)       # (layer, rect)
     labels: list = field(default_factory=list)      # {text, layer, rect, port}
     uses: list = field(default_factory=list)        # subcells: {cell, x, y, inst}
-    boundary: Rect | None = None                    # prBoundary (Magic FIXED_BBOX)
     marks: dict = field(default_factory=dict)       # terminal -> rect (driver output stage)
+    hvi: list = field(default_factory=list)         # HV implant rects (GDS only, added after Magic)
 
     def add(self, layer: str, r: Rect):
         x0, y0, x1, y1 = r
@@ -477,13 +478,18 @@ def strap_width(dev: Dev, ws: int, st: OutStage) -> int:
 
 
 def out_reserve(dev: Dev, st: OutStage, zone: int) -> int:
-    """Width an output device takes at the right end of its row, and how its gate is reached."""
+    """Width an output device takes at the right end of its row (right-aligned on the strap's
+    right end), and how its gate is reached: 'pads' when a gate contact left of the strap leaves
+    room for a metal1 drop, else 'zone' (a contact of its own in a zone left of the device)."""
     ws = st.xr - st.s0
-    if dev.w - ws >= zone + 2 * 158:
+    pcs = sorted(dev.geom.layers["polycont"])
+    right = dev.geom.diff[2]
+    use = [p for p in pcs if p[2] - right + 12 <= -ws - WIDE_M]
+    if use and use[0][0] - right - 12 + M1W <= -ws - 100:
         st.modes[dev.name] = "pads"
         return dev.w
     st.modes[dev.name] = "zone"
-    return max(dev.w, ws + zone)
+    return max(dev.w, ws) + zone
 
 
 def out_gate_x(dev: Dev, st: OutStage, zone: int) -> tuple[int, int]:
@@ -496,7 +502,7 @@ def out_gate_x(dev: Dev, st: OutStage, zone: int) -> tuple[int, int]:
         if not use:
             raise ZapError(f"layout: output device {dev.name}: no gate contact left of the OUT strap")
         return use[0][0] - 12, use[-1][2] + 12
-    x0 = st.s0 - zone
+    x0 = min(st.s0, dev.diff[0]) - zone
     return x0 + 4, x0 + 4 + 92
 
 
@@ -654,12 +660,19 @@ def plan(kit: Kit, rec: dict, p: dict, fault: str | None = None) -> dict:
         dn = [d for d in dummies if d.nmos and side[d.name] == "driver"] + d_n
         dp = [d for d in dummies if not d.nmos and side[d.name] == "driver"] + d_p
         e = max(place_row(sn, n0, gap), place_row(sp, p0, gap))
-        xd = e + cut_gap
-        en = place_row(dn, xd, gap) + (gap if dn else 0)
-        ep = place_row(dp, xd, gap) + (gap if dp else 0)
+        # the cell boundary: past the shifter's devices as Magic writes them (implants, HVI)
+        xc = max([e + cut_gap // 2] + [d.x + d.geom.halo[2] for d in sn + sp + [mni, mpi]])
+        xc += xc % 2
+
+        def start(row):                 # the first driver device's GDS extent starts at the boundary
+            if not row:
+                return xc + cut_gap // 2
+            return max(e + cut_gap, xc + row[0].geom.diff[0] - row[0].geom.halo[0])
+        en = place_row(dn, start(dn), gap) + gap if dn else start([on])
+        ep = place_row(dp, start(dp), gap) + gap if dp else start([op])
         st.s0, st.xr = 0, ws
         xr = max(en + out_reserve(on, st, zone), ep + out_reserve(op, st, zone))
-        return xr, e + cut_gap // 2, (sn, sp, dn, dp)
+        return xr, xc, (sn, sp, dn, dp)
 
     options = [{}]
     for d in dummies:
@@ -698,7 +711,9 @@ def plan(kit: Kit, rec: dict, p: dict, fault: str | None = None) -> dict:
     mpi_b = max(y_vddl + h_lv + LV_DIFF_TAP, y_vddl + 30 + M1S + rail_clear(mpi))
     mni.y = mni_b - mni.geom.diff[1]
     mpi.y = mpi_b - mpi.geom.diff[1]
-    lvnw = (nw_l, max(h_lv + PTAP_NW, y_vddl - h_lv - NW_LV), nw_r, mpi.diff[3] + NW_LV)
+    own = [mpi.at(r) for r in mpi.geom.layers.get("nwell", [])]     # the generator's own n-well
+    lvnw = (min([nw_l] + [r[0] for r in own]), max(h_lv + PTAP_NW, y_vddl - h_lv - NW_LV),
+            max([nw_r] + [r[2] for r in own]), max([mpi.diff[3] + NW_LV] + [r[3] for r in own]))
     y_it = max(max(d.diff[3] + tap_clear(d, True) for d in (mni, mpi)) + h_lv, lvnw[3] + PTAP_NW + h_lv)
     # NMOS row
     y_n = max(max(TAP_MV // 2 + MV_NDIFF_PTAP, TAP_MV // 2 + POLY_TAP + poly_tail(d),
@@ -760,8 +775,12 @@ def plan(kit: Kit, rec: dict, p: dict, fault: str | None = None) -> dict:
     ring(blk, (0, 0, isl_r, y_it), "lvp", gapspec)
     ring(blk, (x_nl, 0, x_nr, y_nt), "mvp")
     ring(blk, (x_pl, y_pb, x_pr, y_pt), "mvn")
-    blk.add("nwell", (x_pl - TAP_MV // 2 - NW_MV, y_pb - TAP_MV // 2 - NW_MV,
-                      x_pr + TAP_MV // 2 + NW_MV, y_pt + TAP_MV // 2 + NW_MV))
+    hvnw = (x_pl - TAP_MV // 2 - NW_MV, y_pb - TAP_MV // 2 - NW_MV, x_pr + TAP_MV // 2 + NW_MV,
+            y_pt + TAP_MV // 2 + NW_MV)
+    blk.add("nwell", hvnw)
+    # HV implant: the PMOS n-well, and the NMOS ring grown by 0.185 up to it (one region)
+    blk.hvi = [hvnw, (x_nl - TAP_MV // 2 - HVI_GROW, -TAP_MV // 2 - HVI_GROW,
+                      max(hvnw[2], x_nr + TAP_MV // 2 + HVI_GROW), hvnw[1] + 10)]
     if fault == "well_spacing":         # HV n-well reaching down towards the LV n-well
         blk.add("nwell", (lvnw[0], lvnw[3] + iu(p["fault_well_gap"]), lvnw[2], y_pb))
     blk.add("nwell", lvnw)
@@ -802,24 +821,18 @@ def plan(kit: Kit, rec: dict, p: dict, fault: str | None = None) -> dict:
                  "VDDH": (op.diff[0], vddh[1], op.diff[2], vddh[3]),
                  "VSS": (on.diff[0], vss[1], on.diff[2], vss[3])}
 
-    # --- boundaries: the block's extent, split at x_cut
-    boxes = [r for c in (blk, shifter, driver) for _, r in c.rects] + \
-        [d.at(d.geom.bbox) for d in devs]
-    bx = (min(b[0] for b in boxes), min(b[1] for b in boxes), max(b[2] for b in boxes), max(b[3] for b in boxes))
-    bx = tuple(v - (v % 2) if i < 2 else v + (v % 2) for i, v in enumerate(bx))
+    # --- the cell boundary between shifter and driver (prBoundary drawn on the GDS, sky130_magic.py)
     x_cut -= x_cut % 2
-    shifter.boundary = (bx[0], bx[1], x_cut, bx[3])
-    driver.boundary = (x_cut, bx[1], bx[2], bx[3])
     for c in (shifter, driver):
         for layer, r in c.rects:
-            if r[0] < c.boundary[0] or r[2] > c.boundary[2]:
-                raise ZapError(f"layout: {c.name} {layer} {r} crosses the cell boundary {c.boundary}")
+            if (r[0] < x_cut) if c is driver else (r[2] > x_cut):
+                raise ZapError(f"layout: {c.name} {layer} {r} crosses the cell boundary x = {x_cut}")
         c.uses = [{"cell": d.geom.spec.name, "x": d.x, "y": d.y, "inst": f"X{d.name}"} for d in c.devs]
     blk.uses = [{"cell": shifter.name, "x": 0, "y": 0, "inst": "Xshifter"},
                 {"cell": driver.name, "x": 0, "y": 0, "inst": "Xdriver"}]
     footprint = sum(d.w * d.h for d in devs) * IU * IU
     strap_um = tuple(round(v * IU, 3) for v in strap)
-    return {"shifter": shifter, "driver": driver, "block": blk, "devs": devs,
+    return {"shifter": shifter, "driver": driver, "block": blk, "devs": devs, "x_cut": x_cut * IU,
             "footprint": footprint,
             "strap": {"metal": metal, "width": round((strap[2] - strap[0]) * IU, 3),
                       "length": round((strap[3] - strap[1]) * IU, 3), "rect": strap_um,
@@ -829,5 +842,4 @@ def plan(kit: Kit, rec: dict, p: dict, fault: str | None = None) -> dict:
 
 def tcl_cells(cells: list[Cell]) -> list[dict]:
     """Cells in the shape the draw template wants."""
-    return [{"name": c.name, "uses": c.uses, "rects": c.rects, "labels": c.labels,
-             "boundary": c.boundary} for c in cells]
+    return [{"name": c.name, "uses": c.uses, "rects": c.rects, "labels": c.labels} for c in cells]
