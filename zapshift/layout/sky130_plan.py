@@ -41,6 +41,7 @@ All coordinates are Magic internal units (0.005 um).
 """
 import math
 from dataclasses import dataclass, field
+from itertools import islice, permutations
 
 from .. import ZapError
 from ..kit import Kit
@@ -56,8 +57,14 @@ M3W = 66         # metal3 width around via2 (0.28 + 2 * 0.025)
 M1W, M1S = 52, 28
 M2W, M2S = 60, 28
 M3S = 60
+ORDERS_TRIED = 24  # shifter row orders tried (best channel density first) before giving up
+M3_LEN = 148     # metal3 drop length for the minimum area 0.24 um^2 (met3.6) at M3W
 LAND = V1 // 2 + V1X                     # half height of a via1 landing on metal1
-PITCH2 = M2W + M2S                       # metal2 track / strap level pitch
+PITCH2 = M2W + M2S                       # metal2 strap level pitch
+# Channel track pitches tried (the one giving the lower channel wins): the metal2 pitch, where a
+# rising and a falling drop facing each other need two tracks between them, or one that keeps the
+# via1 landings of facing metal1 drops on neighbouring tracks apart
+PITCHES = (PITCH2, 2 * LAND + M1S)
 
 # Taps and their spacings (iu), from the same deck (rule names in brackets)
 TAP_MV, TAP_LV = 58, 34                  # MV tap (licon + 2 x 0.06), LV tap (licon) widths
@@ -164,6 +171,14 @@ class Router:
     def __init__(self, cell: Cell):
         self.cell = cell
         self.pins: list[dict] = []
+        self.obstacles: list[tuple] = []     # (layer, device, rect): metal the drops of other devices
+                                             # must keep clear of (the gate bars)
+        self.pitch = PITCH2
+
+    def sep(self, layer: str) -> int:
+        """Tracks between a rising and a falling drop at the same x (via landings and spacing)."""
+        w, sp = (2 * LAND, M1S) if layer == "metal1" else (M3W, M3S)
+        return -(-(w + sp) // self.pitch)
 
     def pin(self, net: str, dev: Dev, kind: str, layer: str, xr: tuple[int, int]):
         if xr[1] - xr[0] < (M1W if layer == "metal1" else M3W):
@@ -175,46 +190,59 @@ class Router:
             if p["dev"] is dev and p["kind"] == kind:
                 p["y"] = y
 
-    def assign(self) -> int:
-        """Track assignment: left edge, bottom up, under vertical constraints. A drop rising from the
-        NMOS side and one falling from the PMOS side at the same x need the rising one's track two
-        below the falling one's; such constraints are added for the pins the drop placement cannot
-        fit (tried on a model of the channel) until every drop fits. Returns the number of tracks."""
+    def assign(self, y0: int) -> int:
+        """Track assignment: left edge, bottom up, tracks from y0, under vertical constraints. Drops
+        rising from the NMOS side are at their real y; drops falling from the PMOS side are taken to
+        start above every track (the PMOS row is placed once the tracks are known). A rising and a
+        falling drop at the same x need the rising one's track SEP below the falling one's, and a
+        falling gate drop must clear the NMOS-side gate bars (obstacles) it passes; such constraints
+        are added for the pins the drop placement cannot fit until every drop fits. Returns the
+        number of tracks."""
         nets: dict[str, tuple[int, int]] = {}
         for p in self.pins:
             a, b = p["xr"]
             lo, hi = nets.get(p["net"], (a, b))
             nets[p["net"]] = (min(lo, a), max(hi, b))
         self.nets = nets
-        must: set[tuple[str, str]] = set()
+        must: dict[tuple[str, str], int] = {}       # (lower net, upper net) -> tracks apart
+        floor: dict[str, int] = {}
+        far = 10 ** 6
         for _ in range(4 * len(self.pins) + 4):
-            self.track_of = self._left_edge(must)
+            self.track_of = self._left_edge(must, floor)
             if self.track_of is None:
                 raise ZapError(f"layout {self.cell.name}: channel routing needs a dogleg (cyclic vertical "
                                f"constraints {sorted(must)})")
-            self.ty = {n: t * PITCH2 for n, t in self.track_of.items()}
-            far = 10 ** 6
+            self.ty = {n: y0 + t * self.pitch for n, t in self.track_of.items()}
             ys = [p["y"] for p in self.pins]
             for p in self.pins:
-                p["y"] = -far if p["dev"].up else far
+                if not p["dev"].up:
+                    p["y"] = far
             res = self._solve()
             for p, y in zip(self.pins, ys):
                 p["y"] = y
             if isinstance(res, dict):
                 return max(self.track_of.values(), default=-1) + 1
             p = self.pins[res]
-            new = set()
+            w = (M1W + M1S) if p["layer"] == "metal1" else (M3W + M3S)
+            lo, hi = p["xr"][0] - w, p["xr"][1] + w
+            new = {}
             for q in self.pins:
                 if q["layer"] == p["layer"] and q["net"] != p["net"] and q["dev"].up != p["dev"].up \
-                        and q["xr"][0] < p["xr"][1] + 200 and p["xr"][0] < q["xr"][1] + 200:
-                    new.add((p["net"], q["net"]) if p["dev"].up else (q["net"], p["net"]))
-            if new <= must:
+                        and q["xr"][0] < hi and lo < q["xr"][1]:
+                    k = (p["net"], q["net"]) if p["dev"].up else (q["net"], p["net"])
+                    if must.get(k, 0) < self.sep(p["layer"]):
+                        new[k] = self.sep(p["layer"])
+            blocked = any(layer == p["layer"] and dev is not p["dev"] and r[0] < hi and lo < r[2]
+                          and r[3] + M1S > self.ty[p["net"]] - LAND for layer, dev, r in self.obstacles)
+            if not p["dev"].up and blocked:
+                floor[p["net"]] = self.track_of[p["net"]] + 1
+            elif not new:
                 raise ZapError(f"layout {self.cell.name}: no room to drop {p['dev'].name}.{p['kind']} "
                                f"({p['net']}) to its channel track")
-            must |= new
+            must.update(new)
         raise ZapError(f"layout {self.cell.name}: channel routing did not converge")
 
-    def _left_edge(self, must: set) -> dict | None:
+    def _left_edge(self, must: dict, floor: dict) -> dict | None:
         gap = M2S + 100
         used: dict[int, list] = {}
         track: dict[str, int] = {}
@@ -222,11 +250,11 @@ class Router:
         while todo:
             progress = False
             for net in list(todo):
-                preds = [a for a, b in must if b == net]
-                if any(a not in track for a in preds):
+                preds = [(a, k) for (a, b), k in must.items() if b == net]
+                if any(a not in track for a, _ in preds):
                     continue
                 lo, hi = self.nets[net]
-                t = max([track[a] + 2 for a in preds], default=0)
+                t = max([track[a] + k for a, k in preds] + [floor.get(net, 0)])
                 while not all(hi + gap < u0 or lo > u1 + gap for u0, u1 in used.get(t, [])):
                     t += 1
                 used.setdefault(t, []).append((lo, hi))
@@ -252,7 +280,7 @@ class Router:
     def draw(self, y0: int):
         """Tracks with their centres from y0 up, then the drops."""
         c = self.cell
-        self.ty = {n: y0 + t * PITCH2 for n, t in self.track_of.items()}
+        self.ty = {n: y0 + t * self.pitch for n, t in self.track_of.items()}
         self.track_rect = {}
         for net, (lo, hi) in self.nets.items():
             y = self.ty[net]
@@ -288,7 +316,10 @@ class Router:
         if p["layer"] == "metal1":      # via1 landing at the track; the gate bar end needs no overhang
             y0, y1 = (min(yf, y) - LAND, max(yf, y)) if y < yf else (min(yf, y), max(yf, y) + LAND)
             return (x - M1W // 2, y0, x + M1W // 2, y1)
-        return (x - M3W // 2, min(yf, y) - M3W // 2, x + M3W // 2, max(yf, y) + M3W // 2)
+        y0, y1 = min(yf, y) - M3W // 2, max(yf, y) + M3W // 2
+        if y1 - y0 < M3_LEN:            # metal3 minimum area (met3.6): run on over the device
+            y0, y1 = (y1 - M3_LEN, y1) if p["dev"].up else (y0, y0 + M3_LEN)
+        return (x - M3W // 2, y0, x + M3W // 2, y1)
 
     def _place(self, order: list[int]) -> dict | int:
         """Greedy: each pin in turn takes the leftmost x clear of the drops placed before it.
@@ -302,7 +333,9 @@ class Router:
             for x in range(a + half, b - half + 1, 2):
                 r = self._drop(p, x)
                 if all(r[2] + sp <= q[0] or r[0] >= q[2] + sp or r[3] + sp <= q[1] or r[1] >= q[3] + sp
-                       or (net == p["net"] and r[0] == q[0]) for net, q in placed[p["layer"]]):
+                       or (net == p["net"] and r[0] == q[0]) for net, q in placed[p["layer"]]) and \
+                        all(r[2] + sp <= q[0] or r[0] >= q[2] + sp or r[3] + sp <= q[1] or r[1] >= q[3] + sp
+                            for layer, dev, q in self.obstacles if layer == p["layer"] and dev is not p["dev"]):
                     break
             else:
                 return i
@@ -438,6 +471,66 @@ def wire_device(c: Cell, dev: Dev, router: Router, fault: str | None = None):
         c.add("metal2", bar)
         dev.bars[net] = bar
         router.set_y(dev, "S" if net == dev.s else "D", yc)
+
+
+def strap_ys(dev: Dev) -> dict[str, int]:
+    """y of each metal2 strap level of a (non-output) device, by net: levels step from the channel
+    side of its columns towards the rail, one per source/drain net off the rail."""
+    cols = [dev.at(k) for k in dev.geom.columns]
+    by_net: dict[str, list] = {}
+    for i, col in enumerate(cols):
+        by_net.setdefault(dev.s if i % 2 == 0 else dev.d, []).append(col)
+    out, level = {}, 0
+    for net, cs in by_net.items():
+        if net == dev.rail:
+            continue
+        top, bot = min(k[3] for k in cs), max(k[1] for k in cs)
+        out[net] = (top - LAND - level * PITCH2) if dev.up else (bot + LAND + level * PITCH2)
+        level += 1
+    return out
+
+
+def gate_y(dev: Dev) -> tuple[int, int]:
+    g = dev.geom
+    if dev.out:
+        pcs = [dev.at(r) for r in g.layers["polycont"] if (r[1] >= g.diff[3] if dev.up else r[3] <= g.diff[1])]
+        return min(p[1] for p in pcs) - 6, max(p[3] for p in pcs) + 6
+    pads = [dev.at(p) for p in g.pads]
+    return min(p[1] for p in pads), max(p[3] for p in pads)
+
+
+def gate_rect(dev: Dev, st: "OutStage", zone: int) -> Rect:
+    """The metal1 gate bar of a placed device."""
+    x0, x1 = out_gate_x(dev, st, zone) if dev.out else gate_bar_x(dev)
+    return (x0, *gate_y(dev)[:1], x1, gate_y(dev)[1])
+
+
+def pin_ys(dev: Dev) -> dict[str, int]:
+    """The y each of a device's drops starts at: its gate bar's centre, its strap levels."""
+    y0, y1 = gate_y(dev)
+    out = {"G": (y0 + y1) // 2}
+    if not dev.out:
+        for net, y in strap_ys(dev).items():
+            out["S" if net == dev.s else "D"] = y
+    return out
+
+
+def channel_cost(order: tuple, s_n: list, s_p: list, place, devs: list, rails: set) -> tuple:
+    """(density, total length) of the nets' channel intervals with the shifter rows in `order`:
+    each device spans its diffusion for every net it drops (gate, source and drain off the rail)."""
+    s_n[:], s_p[:] = order
+    place()
+    span: dict[str, list] = {}
+    for d in devs:
+        if d.out:
+            continue
+        for net in {d.g, d.s, d.d} - rails:
+            a, b = d.diff[0], d.diff[2]
+            lo, hi = span.get(net, (a, b))
+            span[net] = [min(lo, a), max(hi, b)]
+    xs = sorted({v for lo, hi in span.values() for v in (lo, hi)})
+    dens = max(sum(lo <= x <= hi for lo, hi in span.values()) for x in xs)
+    return dens, sum(hi - lo for lo, hi in span.values())
 
 
 def place_row(devs: list[Dev], x0: int, gap: int) -> int:
@@ -674,66 +767,110 @@ def plan(kit: Kit, rec: dict, p: dict, fault: str | None = None) -> dict:
         xr = max(en + out_reserve(on, st, zone), ep + out_reserve(op, st, zone))
         return xr, xc, (sn, sp, dn, dp)
 
+    rails = {"VSS", "VDDH", "VDDL"}
     options = [{}]
     for d in dummies:
         options = [{**o, d.name: side} for o in options for side in ("shifter", "driver")]
     best = min(options, key=lambda o: layout_x(o)[0])
-    xr, x_cut, (sn, sp, dn, dp) = layout_x(best)
-    for d in dummies:
-        d.cell = best[d.name]
-    st.s0, st.xr = xr - ws, xr
-    out_reserve(on, st, zone)
-    out_reserve(op, st, zone)
-    place_output_row(on, st)
-    place_output_row(op, st)
-    rown, rowp = sn + dn + [on], sp + dp + [op]
-    x_nr = xr + MV_NDIFF_PTAP + TAP_MV // 2
-    x_pr = xr + MV_PDIFF_NTAP + TAP_MV // 2
+    def route_block():
+        """x placement, the NMOS side's y, the channel tracks (ZapError if they cannot route)."""
+        xr, x_cut, (sn, sp, dn, dp) = layout_x(best)
+        for d in dummies:
+            d.cell = best[d.name]
+        st.s0, st.xr = xr - ws, xr
+        out_reserve(on, st, zone)
+        out_reserve(op, st, zone)
+        place_output_row(on, st)
+        place_output_row(op, st)
+        rown, rowp = sn + dn + [on], sp + dp + [op]
+        x_nr = xr + MV_NDIFF_PTAP + TAP_MV // 2
+        x_pr = xr + MV_PDIFF_NTAP + TAP_MV // 2
 
-    # --- pins and tracks (x only)
-    blk = Cell(topo)
-    router = Router(blk)
-    rails = {"VSS", "VDDH", "VDDL"}
-    for d in [mni, mpi] + rown + rowp:
-        declare_pins(d, router, rails)
-    for d in (on, op):
-        bx0, bx1 = out_gate_x(d, st, zone)
-        router.pin(d.g, d, "G", "metal1", (bx0, min(bx1, st.s0 - 100)))
-    ntr = router.assign()
+        # --- y: rails at y = 0 (VSS) and y_pt (VDDH); NMOS row diffusions top-aligned at y_n
+        for d in [mni, mpi] + rown:
+            d.rail_y, d.rail_edge = 0, rw // 2
+        y_vddl = rw // 2 + M1S + 30                          # VDDL bar (60 high) over the island n-tap
+        mpi.rail_y, mpi.rail_edge = y_vddl, y_vddl + 30
+        # island: bottom-aligned
+        mni_b = max(h_lv + LV_DIFF_TAP, rw // 2 + M1S + rail_clear(mni))
+        mpi_b = max(y_vddl + h_lv + LV_DIFF_TAP, y_vddl + 30 + M1S + rail_clear(mpi))
+        mni.y = mni_b - mni.geom.diff[1]
+        mpi.y = mpi_b - mpi.geom.diff[1]
+        own = [mpi.at(r) for r in mpi.geom.layers.get("nwell", [])]     # the generator's own n-well
+        lvnw = (min([nw_l] + [r[0] for r in own]), max(h_lv + PTAP_NW, y_vddl - h_lv - NW_LV),
+                max([nw_r] + [r[2] for r in own]), max([mpi.diff[3] + NW_LV] + [r[3] for r in own]))
+        y_it = max(max(d.diff[3] + tap_clear(d, True) for d in (mni, mpi)) + h_lv, lvnw[3] + PTAP_NW + h_lv)
+        # NMOS row
+        y_n = max(max(TAP_MV // 2 + MV_NDIFF_PTAP, TAP_MV // 2 + POLY_TAP + poly_tail(d),
+                      rw // 2 + M1S + rail_clear(d)) + d.h for d in rown)
+        for d in rown:
+            d.y = y_n - d.geom.diff[3]
+        y_nt = y_n + max(tap_clear(d, True) for d in rown) + TAP_MV // 2
+        # --- pins, tracks: N-side pins at their y, PMOS-side ones above every track
+        blk = Cell(topo)
+        router = Router(blk)
+        for d in [mni, mpi] + rown + rowp:
+            declare_pins(d, router, rails)
+        for d in (on, op):
+            bx0, bx1 = out_gate_x(d, st, zone)
+            router.pin(d.g, d, "G", "metal1", (bx0, min(bx1, st.s0 - 100)))
 
-    # --- y: rails at y = 0 (VSS) and y_pt (VDDH); NMOS row diffusions top-aligned at y_n
-    for d in [mni, mpi] + rown:
-        d.rail_y, d.rail_edge = 0, rw // 2
-    y_vddl = rw // 2 + M1S + 30                          # VDDL bar (60 high) over the island n-tap
-    mpi.rail_y, mpi.rail_edge = y_vddl, y_vddl + 30
-    # island: bottom-aligned
-    mni_b = max(h_lv + LV_DIFF_TAP, rw // 2 + M1S + rail_clear(mni))
-    mpi_b = max(y_vddl + h_lv + LV_DIFF_TAP, y_vddl + 30 + M1S + rail_clear(mpi))
-    mni.y = mni_b - mni.geom.diff[1]
-    mpi.y = mpi_b - mpi.geom.diff[1]
-    own = [mpi.at(r) for r in mpi.geom.layers.get("nwell", [])]     # the generator's own n-well
-    lvnw = (min([nw_l] + [r[0] for r in own]), max(h_lv + PTAP_NW, y_vddl - h_lv - NW_LV),
-            max([nw_r] + [r[2] for r in own]), max([mpi.diff[3] + NW_LV] + [r[3] for r in own]))
-    y_it = max(max(d.diff[3] + tap_clear(d, True) for d in (mni, mpi)) + h_lv, lvnw[3] + PTAP_NW + h_lv)
-    # NMOS row
-    y_n = max(max(TAP_MV // 2 + MV_NDIFF_PTAP, TAP_MV // 2 + POLY_TAP + poly_tail(d),
-                  rw // 2 + M1S + rail_clear(d)) + d.h for d in rown)
-    for d in rown:
-        d.y = y_n - d.geom.diff[3]
-    y_nt = y_n + max(tap_clear(d, True) for d in rown) + TAP_MV // 2
-    # channel: first track clear of every NMOS-side gate bar, last clear of every PMOS-side one
-    n_gate_top = max(d.diff[3] + gate_reach(d) for d in rown + [mni, mpi])
-    y_t0 = n_gate_top + M1S + LAND
-    y_tl = y_t0 + (ntr - 1) * PITCH2
+        for d in [mni, mpi] + rown:
+            for kind, y in pin_ys(d).items():
+                router.set_y(d, kind, y)
+        # metal2 tracks clear of the NMOS-side plates and strap bars (island included)
+        y_t0 = max(y_n, mni.diff[3], mpi.diff[3]) + WIDE_M + M2W // 2
+        router.obstacles = [("metal1", d, gate_rect(d, st, zone)) for d in [mni, mpi] + rown]
+        pick = None
+        for pitch in PITCHES:
+            router.pitch = pitch
+            try:
+                n = router.assign(y_t0)
+            except ZapError as e:
+                err = e
+                continue
+            if pick is None or (n - 1) * pitch < (pick[0] - 1) * pick[1]:
+                pick = (n, pitch, router.track_of, router.nets)
+        if pick is None:
+            raise err
+        ntr, router.pitch, router.track_of, router.nets = pick
+        router.ty = {n: y_t0 + t * router.pitch for n, t in router.track_of.items()}
+
+        return ntr, router, rown, rowp, (xr, x_cut, x_nr, x_pr, y_vddl, lvnw, y_it, y_n, y_nt, y_t0, blk)
+
+    # order of the shifter's devices in each row: the fewest channel tracks (net density), then
+    # the shortest tracks (the rows' lengths do not depend on it); the next order is tried when the
+    # channel cannot be routed without a dogleg
+    ranked = sorted(((list(a), list(b)) for a in permutations(s_n) for b in islice(permutations(s_p), 720)),
+                    key=lambda ab: channel_cost(ab, s_n, s_p, lambda: layout_x(best), devs, rails))
+    err = None
+    for s_n[:], s_p[:] in ranked[:ORDERS_TRIED]:
+        try:
+            ntr, router, rown, rowp, geo = route_block()
+            break
+        except ZapError as e:
+            err = e
+    else:
+        raise err
+    (xr, x_cut, x_nr, x_pr, y_vddl, lvnw, y_it, y_n, y_nt, y_t0, blk) = geo
+
+    # PMOS row: its metal2 one wide-metal spacing above the last track if every rising drop then
+    # clears the PMOS gate bars, else the gate bars clear of the last track's via landings
+    y_tl = y_t0 + (ntr - 1) * router.pitch
     p_below = max(gate_reach(d) for d in rowp)
     p_clear = max(tap_clear(d, False) for d in rowp)
-    p_tail = max(poly_tail(d) for d in rowp)
-    y_p = max(y_tl + LAND + M1S + p_below,
-              max(y_nt + TAP_MV // 2, y_it + h_lv) + NTAP_PTAP + TAP_MV + p_clear,
-              lvnw[3] + WELL_HV_LV + NW_MV + TAP_MV + p_clear)
+    y_pmin = max(max(y_nt + TAP_MV // 2, y_it + h_lv) + NTAP_PTAP + TAP_MV + p_clear,
+                 lvnw[3] + WELL_HV_LV + NW_MV + TAP_MV + p_clear)
+    n_obst = list(router.obstacles)
+    for y_p in (max(y_tl + WIDE_M + M2W // 2, y_pmin), max(y_tl + LAND + M1S + p_below, y_pmin)):
+        for d in rowp:
+            d.y = y_p - d.geom.diff[1]
+            for kind, y in pin_ys(d).items():
+                router.set_y(d, kind, y)
+        router.obstacles = n_obst + [("metal1", d, gate_rect(d, st, zone)) for d in rowp]
+        if isinstance(router._solve(), dict):
+            break
     y_pb = y_p - p_clear - TAP_MV // 2                    # PMOS ring, bottom side (as high as it goes)
-    for d in rowp:
-        d.y = y_p - d.geom.diff[1]
     y_pt = max(y_p + d.h + max(MV_PDIFF_NTAP + TAP_MV // 2, POLY_TAP + poly_tail(d) + TAP_MV // 2,
                                    rw // 2 + M1S + rail_clear(d)) for d in rowp)
     for d in rowp:
