@@ -1,12 +1,20 @@
 """SKY130 layout backend: Magic draws, Magic + KLayout check DRC, netgen checks LVS.
 
-build: the floorplan (sky130_plan.py) becomes a Magic Tcl script (templates/magic/sky130_draw.tcl.j2)
-       over Magic-generated device cells; Magic writes .mag files and the GDS; the driver output
-       terminal markers (GDS 201+) are added with klayout.db; areas are the cells' bounding boxes.
+build: the floorplan (sky130_plan.py: one double row, shared rings and wells, the driver beside the
+       shifter, the OUT strap over the output stage) becomes a Magic Tcl script
+       (templates/magic/sky130_draw.tcl.j2) over Magic-generated device cells; Magic writes .mag
+       files and the GDS; klayout.db then adds the driver output terminal markers (GDS 201+), one
+       HV implant region over both HV rows, and the shifter's and driver's prBoundary (235/4), which
+       tile the block's written extent at the plan's cut. Areas are the cells' bounding boxes.
+       Built.extra: 'cells', 'strap' {metal, width, length, rect (um, top cell)}, 'footprint'
+       (um^2, sum of the transistors' diffusion boxes), 'utilisation' (footprint / block area),
+       'out_devices', 'devices' (device -> generated cell), 'fault'.
 drc:   Magic drc(full) on the flattened block (errors per rule from `drc listall why`), the kit's
        KLayout deck (sky130A_mr.drc: feol, beol, offgrid) on the GDS, and the project guard-ring rule.
-lvs:   Magic extraction of the flattened block against a netlist written from the same record,
-       compared by netgen with the kit's setup.
+lvs:   Magic extraction of the flattened block against the block netlist rendered from the same
+       record (the simulated netlist, junction terms ad/as/pd/ps left out), compared by netgen with
+       the kit's setup.
+Planted faults (build(..., fault=NAME)) are listed in FAULTS with the check meant to catch each.
 """
 import re
 import shutil
