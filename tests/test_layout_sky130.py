@@ -243,6 +243,25 @@ def test_lvs_reference_is_the_simulated_netlist(sky, topology):
     assert _devices_of(ref) == _devices_of(sim) and len(_devices_of(sim)) >= 10
 
 
+@pytest.mark.parametrize("block", TOPOLOGIES + ("other", "narrow", f"random{RANDOM_SEEDS[4]}"))
+def test_layout_draws_the_record_fingers(sky, block):
+    """netgen merges parallel fingers and ignores nf, so a layout with other fingers would still
+    match: the extracted transistors (one per finger) must be the record's nf fingers of w/nf."""
+    from collections import Counter
+    from zapshift.netlist import render_block
+    r = sky[block]
+    want = Counter()
+    for _, model, w, l, nf in _devices_of(render_block(sky["kit"], r["rec"])).values():
+        want[(model, round(w / nf, 2), round(l, 2))] += nf
+    got = Counter()
+    for ln in (r["built"].outdir / f"{r['built'].cell}_layout.spice").read_text().splitlines():
+        f = ln.split()
+        if f and f[0][0] in "XM" and len(f) > 5:
+            kv = dict(t.split("=") for t in f[6:] if "=" in t)
+            got[(f[5], round(float(kv["w"]), 2), round(float(kv["l"]), 2))] += 1
+    assert got == want
+
+
 # ------------------------------------------------------------------------------ OUT strap
 @pytest.mark.parametrize("topology", TOPOLOGIES)
 def test_out_strap_from_gds(sky, topology):
