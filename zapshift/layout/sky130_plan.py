@@ -58,6 +58,7 @@ M1W, M1S = 52, 28
 M2W, M2S = 60, 28
 M3S = 60
 ORDERS_TRIED = 24  # shifter row orders tried (best channel density first) before giving up
+ORDERS_ROUTED = 6  # of those that route, the lowest channel wins
 M3_LEN = 148     # metal3 drop length for the minimum area 0.24 um^2 (met3.6) at M3W
 LAND = V1 // 2 + V1X                     # half height of a via1 landing on metal1
 PITCH2 = M2W + M2S                       # metal2 strap level pitch
@@ -322,24 +323,33 @@ class Router:
         return (x - M3W // 2, y0, x + M3W // 2, y1)
 
     def _place(self, order: list[int]) -> dict | int:
-        """Greedy: each pin in turn takes the leftmost x clear of the drops placed before it.
+        """Greedy: each pin in turn takes the leftmost x clear of the drops placed before it and of
+        the obstacles (a drop of the same net may sit exactly on another one).
         Returns pin index -> x, or the index of the first pin that found no room."""
         placed = {"metal1": [], "metal3": []}
         xs = {}
         for i in order:
             p = self.pins[i]
             half, sp = (M1W // 2, M1S) if p["layer"] == "metal1" else (M3W // 2, M3S)
-            a, b = p["xr"]
-            for x in range(a + half, b - half + 1, 2):
-                r = self._drop(p, x)
-                if all(r[2] + sp <= q[0] or r[0] >= q[2] + sp or r[3] + sp <= q[1] or r[1] >= q[3] + sp
-                       or (net == p["net"] and r[0] == q[0]) for net, q in placed[p["layer"]]) and \
-                        all(r[2] + sp <= q[0] or r[0] >= q[2] + sp or r[3] + sp <= q[1] or r[1] >= q[3] + sp
-                            for layer, dev, q in self.obstacles if layer == p["layer"] and dev is not p["dev"]):
+            a, b = p["xr"][0] + half, p["xr"][1] - half
+            r = self._drop(p, a)                        # the drop's y range does not depend on x
+            near = [(net, q) for net, q in placed[p["layer"]] if r[3] + sp > q[1] and r[1] < q[3] + sp]
+            near += [(None, q) for layer, dev, q in self.obstacles
+                     if layer == p["layer"] and dev is not p["dev"] and r[3] + sp > q[1] and r[1] < q[3] + sp]
+            # x (drop centre) is blocked by q on (q[0] - sp - half, q[2] + sp + half)
+            cands = sorted({a} | {q[2] + sp + half + ((q[2] + sp + half - a) % 2) for _, q in near}
+                           | {(q[0] + q[2]) // 2 for net, q in near if net == p["net"]})
+            for x in cands:
+                if x > b:
+                    break
+                if x >= a and all(x + half + sp <= q[0] or x - half - sp >= q[2]
+                                  or (net == p["net"] and x == (q[0] + q[2]) // 2) for net, q in near):
                     break
             else:
                 return i
-            placed[p["layer"]].append((p["net"], r))
+            if x > b:
+                return i
+            placed[p["layer"]].append((p["net"], self._drop(p, x)))
             xs[i] = x
         return xs
 
@@ -836,45 +846,52 @@ def plan(kit: Kit, rec: dict, p: dict, fault: str | None = None) -> dict:
         ntr, router.pitch, router.track_of, router.nets = pick
         router.ty = {n: y_t0 + t * router.pitch for n, t in router.track_of.items()}
 
-        return ntr, router, rown, rowp, (xr, x_cut, x_nr, x_pr, y_vddl, lvnw, y_it, y_n, y_nt, y_t0, blk)
+        # PMOS row: its metal2 one wide-metal spacing above the last track if every rising drop then
+        # clears the PMOS gate bars, else the gate bars clear of the last track's via landings
+        y_tl = y_t0 + (ntr - 1) * router.pitch
+        p_below = max(gate_reach(d) for d in rowp)
+        p_clear = max(tap_clear(d, False) for d in rowp)
+        y_pmin = max(max(y_nt + TAP_MV // 2, y_it + h_lv) + NTAP_PTAP + TAP_MV + p_clear,
+                     lvnw[3] + WELL_HV_LV + NW_MV + TAP_MV + p_clear)
+        n_obst = list(router.obstacles)
+        for y_p in (max(y_tl + WIDE_M + M2W // 2, y_pmin), max(y_tl + LAND + M1S + p_below, y_pmin)):
+            for d in rowp:
+                d.y = y_p - d.geom.diff[1]
+                for kind, y in pin_ys(d).items():
+                    router.set_y(d, kind, y)
+            router.obstacles = n_obst + [("metal1", d, gate_rect(d, st, zone)) for d in rowp]
+            if isinstance(router._solve(), dict):
+                break
+        y_pb = y_p - p_clear - TAP_MV // 2                    # PMOS ring, bottom side (as high as it goes)
+        y_pt = max(y_p + d.h + max(MV_PDIFF_NTAP + TAP_MV // 2, POLY_TAP + poly_tail(d) + TAP_MV // 2,
+                                       rw // 2 + M1S + rail_clear(d)) for d in rowp)
+        for d in rowp:
+            d.rail_y, d.rail_edge = y_pt, y_pt - rw // 2
+
+        return ntr, router, rown, rowp, (xr, x_cut, x_nr, x_pr, y_vddl, lvnw, y_it, y_n, y_nt, y_t0, blk,
+                                         y_p, y_pb, y_pt)
 
     # order of the shifter's devices in each row: the fewest channel tracks (net density), then
     # the shortest tracks (the rows' lengths do not depend on it); the next order is tried when the
     # channel cannot be routed without a dogleg
     ranked = sorted(((list(a), list(b)) for a in permutations(s_n) for b in islice(permutations(s_p), 720)),
                     key=lambda ab: channel_cost(ab, s_n, s_p, lambda: layout_x(best), devs, rails))
-    err = None
-    for s_n[:], s_p[:] in ranked[:ORDERS_TRIED]:
+    err, done = None, []
+    for k, order in enumerate(ranked[:ORDERS_TRIED]):
+        s_n[:], s_p[:] = order
         try:
-            ntr, router, rown, rowp, geo = route_block()
-            break
+            geo = route_block()[4]
         except ZapError as e:
             err = e
-    else:
-        raise err
-    (xr, x_cut, x_nr, x_pr, y_vddl, lvnw, y_it, y_n, y_nt, y_t0, blk) = geo
-
-    # PMOS row: its metal2 one wide-metal spacing above the last track if every rising drop then
-    # clears the PMOS gate bars, else the gate bars clear of the last track's via landings
-    y_tl = y_t0 + (ntr - 1) * router.pitch
-    p_below = max(gate_reach(d) for d in rowp)
-    p_clear = max(tap_clear(d, False) for d in rowp)
-    y_pmin = max(max(y_nt + TAP_MV // 2, y_it + h_lv) + NTAP_PTAP + TAP_MV + p_clear,
-                 lvnw[3] + WELL_HV_LV + NW_MV + TAP_MV + p_clear)
-    n_obst = list(router.obstacles)
-    for y_p in (max(y_tl + WIDE_M + M2W // 2, y_pmin), max(y_tl + LAND + M1S + p_below, y_pmin)):
-        for d in rowp:
-            d.y = y_p - d.geom.diff[1]
-            for kind, y in pin_ys(d).items():
-                router.set_y(d, kind, y)
-        router.obstacles = n_obst + [("metal1", d, gate_rect(d, st, zone)) for d in rowp]
-        if isinstance(router._solve(), dict):
+            continue
+        done.append((geo[11] - geo[7], k))          # channel: PMOS minus NMOS diffusion edge
+        if len(done) == ORDERS_ROUTED:
             break
-    y_pb = y_p - p_clear - TAP_MV // 2                    # PMOS ring, bottom side (as high as it goes)
-    y_pt = max(y_p + d.h + max(MV_PDIFF_NTAP + TAP_MV // 2, POLY_TAP + poly_tail(d) + TAP_MV // 2,
-                                   rw // 2 + M1S + rail_clear(d)) for d in rowp)
-    for d in rowp:
-        d.rail_y, d.rail_edge = y_pt, y_pt - rw // 2
+    if not done:
+        raise err
+    s_n[:], s_p[:] = ranked[min(done)[1]]
+    ntr, router, rown, rowp, geo = route_block()
+    (xr, x_cut, x_nr, x_pr, y_vddl, lvnw, y_it, y_n, y_nt, y_t0, blk, y_p, y_pb, y_pt) = geo
 
     # --- cells and wiring
     shifter = Cell(f"{topo}_shifter")
