@@ -52,7 +52,6 @@ from .sky130_devices import IU, DevGeom, Rect, ensure_devices, iu, spec_for
 V1 = 52          # via1 tile (0.26)
 V1X = 6          # metal over via1 in one direction (0.03)
 V2 = 56          # via2 tile (0.28)
-V2X = 9          # metal2 over via2 in one direction (0.045)
 M3W = 66         # metal3 width around via2 (0.28 + 2 * 0.025)
 M1W, M1S = 52, 28
 M2W, M2S = 60, 28
