@@ -1,12 +1,20 @@
 """SKY130 layout backend: Magic draws, Magic + KLayout check DRC, netgen checks LVS.
 
-build: the floorplan (sky130_plan.py) becomes a Magic Tcl script (templates/magic/sky130_draw.tcl.j2)
-       over Magic-generated device cells; Magic writes .mag files and the GDS; the driver output
-       terminal markers (GDS 201+) are added with klayout.db; areas are the cells' bounding boxes.
+build: the floorplan (sky130_plan.py: one double row, shared rings and wells, the driver beside the
+       shifter, the OUT strap over the output stage) becomes a Magic Tcl script
+       (templates/magic/sky130_draw.tcl.j2) over Magic-generated device cells; Magic writes .mag
+       files and the GDS; klayout.db then adds the driver output terminal markers (GDS 201+), one
+       HV implant region over both HV rows, and the shifter's and driver's prBoundary (235/4), which
+       tile the block's written extent at the plan's cut. Areas are the cells' bounding boxes.
+       Built.extra: 'cells', 'strap' {metal, width, length, rect (um, top cell)}, 'footprint'
+       (um^2, sum of the transistors' diffusion boxes), 'utilisation' (footprint / block area),
+       'out_devices', 'devices' (device -> generated cell), 'fault'.
 drc:   Magic drc(full) on the flattened block (errors per rule from `drc listall why`), the kit's
        KLayout deck (sky130A_mr.drc: feol, beol, offgrid) on the GDS, and the project guard-ring rule.
-lvs:   Magic extraction of the flattened block against a netlist written from the same record,
-       compared by netgen with the kit's setup.
+lvs:   Magic extraction of the flattened block against the block netlist rendered from the same
+       record (the simulated netlist, junction terms ad/as/pd/ps left out), compared by netgen with
+       the kit's setup.
+Planted faults (build(..., fault=NAME)) are listed in FAULTS with the check meant to catch each.
 """
 import re
 import shutil
@@ -22,9 +30,18 @@ from .sky130_devices import IU, cache_dir, run_magic
 from .sky130_guard import guard_ring_check
 from .sky130_plan import plan, tcl_cells
 
-PARAMS = ("row_gap_n", "row_gap_p", "island_space", "island_gap", "cell_gap", "rail_width",
-          "shared_tap", "fault_island_gap", "fault_width_scale")
-FAULTS = (None, "short_out", "well_spacing", "wrong_width")
+PARAMS = ("dev_gap", "cut_gap", "out_zone", "rail_width", "fault_well_gap", "fault_width_scale",
+          "fault_length_scale")
+# Planted faults and the check meant to catch each (tests/test_layout_sky130.py)
+FAULTS = {
+    "short_out": "LVS: the output NMOS drain (OUT) tied to the VSS rail",
+    "open_out": "LVS: the OUT pin cut off the strap between the last stage and the pin",
+    "wrong_width": "LVS property: the output NMOS drawn at fault_width_scale x its width",
+    "wrong_length": "LVS property: the output NMOS drawn at fault_length_scale x its length",
+    "vddh_vddl_short": "LVS: a metal4 jumper from the VDDL bar to the VDDH rail",
+    "well_spacing": "DRC nwell.8: the HV n-well pulled to fault_well_gap of the LV n-well",
+    "guard_ring_gap": "guard-ring rule: a stretch of the LV island's ring top side left out",
+}
 
 
 def params(kit: Kit) -> dict:
@@ -38,8 +55,8 @@ def params(kit: Kit) -> dict:
 
 # ------------------------------------------------------------------------------------------ build
 def build(kit: Kit, rec: dict, outdir: Path, fault: str | None = None) -> Built:
-    if fault not in FAULTS:
-        raise ZapError(f"layout: unknown fault '{fault}' (known: {', '.join(map(str, FAULTS[1:]))})")
+    if fault is not None and fault not in FAULTS:
+        raise ZapError(f"layout: unknown fault '{fault}' (known: {', '.join(FAULTS)})")
     kit.require_tools(["magic"])
     outdir.mkdir(parents=True, exist_ok=True)
     topo = rec["topology"]
@@ -60,12 +77,19 @@ def build(kit: Kit, rec: dict, outdir: Path, fault: str | None = None) -> Built:
         raise ZapError(f"magic: {script} did not write {gds} (see {outdir / 'draw.log'})")
     gds.replace(raw)
     areas = _finish_gds(kit, raw, gds, topo, p)
+    util = p["footprint"] / areas["block"]
     return Built(kit.name, topo, gds, topo, areas, outdir,
-                 extra={"fault": fault, "cells": {k: c.name for k, c in p.items() if k != "dx"}})
+                 extra={"fault": fault, "cells": {k: p[k].name for k in ("shifter", "driver", "block")},
+                        "strap": {k: p["strap"][k] for k in ("metal", "width", "length", "rect")},
+                        "strap_required": p["strap"]["required"],
+                        "footprint": round(p["footprint"], 3), "utilisation": round(util, 4),
+                        "out_devices": p["out_devices"],
+                        "devices": {d.name: d.geom.spec.name for d in p["devs"]}})
 
 
 def _finish_gds(kit: Kit, raw: Path, gds: Path, topo: str, p: dict) -> dict:
-    """Terminal markers of the driver output stage on GDS 201+, then the drawn areas."""
+    """Terminal markers of the driver output stage on GDS 201+, the block's HV implant, the
+    cells' prBoundary, then the drawn areas."""
     import klayout.db as kdb
     ly = kdb.Layout()
     ly.read(str(raw))
@@ -80,6 +104,25 @@ def _finish_gds(kit: Kit, raw: Path, gds: Path, topo: str, p: dict) -> dict:
         r = p["block"].marks[term]
         li = ly.layer(layer, dt)
         top.shapes(li).insert(kdb.Box(*(int(round(v * scale)) for v in r)))
+    # one HV implant region over both HV rows (Magic writes HVI per cell; where the pieces of
+    # neighbouring device cells meet, their union leaves notches below the hvi.2a spacing)
+    hl = ly.layer(*kit["layers"]["hvi"])
+    for r in p["block"].hvi:
+        top.shapes(hl).insert(kdb.Box(*(int(round(v * scale)) for v in r)))
+    # prBoundary: the shifter and driver cells tile the block's extent (every layer Magic wrote,
+    # implants included), split at the plan's x between them
+    bb = top.bbox()
+    xc = int(round(p["x_cut"] / dbu))
+    bl = ly.layer(*kit["layers"]["prBoundary"])
+    for key, box in (("shifter", kdb.Box(bb.left, bb.bottom, xc, bb.top)),
+                     ("driver", kdb.Box(xc, bb.bottom, bb.right, bb.top))):
+        cell = ly.cell(p[key].name)
+        if cell is None:
+            raise ZapError(f"{raw}: no cell '{p[key].name}'")
+        cell.shapes(bl).clear()
+        cell.shapes(bl).insert(box)
+        if cell.bbox() != box:
+            raise ZapError(f"layout {topo}: cell {cell.name} reaches beyond its boundary {box} ({cell.bbox()})")
     areas = {}
     for key, c in (("shifter", p["shifter"]), ("driver", p["driver"]), ("block", p["block"])):
         cell = ly.cell(c.name)
