@@ -150,7 +150,7 @@ def devices(rec: dict) -> dict[str, tuple[str, dict]]:
     for k, st in enumerate(rec["driver"], 1):
         for side, role in DRIVER_ROLES.items():
             out[f"M{side.upper()}D{k}"] = (role, st[side])
-    if rec.get("dummy"):
+    if rec.get("dummy") and rec["topology"] in DUMMY_LOAD:
         out["MNX"] = ("hv_nmos", rec["driver"][0]["n"])
         out["MPX"] = ("hv_pmos", rec["driver"][0]["p"])
     return out

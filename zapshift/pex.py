@@ -298,7 +298,9 @@ def strap_resistance(kit: Kit, built, work: Path) -> dict:
     # the OUT piece: the part of the strap metal touching the OUT pin label's metal
     if piece.is_empty():
         raise ZapError(f"{built.gds}: no {metal} inside the reported strap rectangle {st['rect']}")
-    along_x = (x1 - x0) >= (y1 - y0)
+    # the current runs along the strap's length (the generator says which side that is)
+    L = float(st.get("length", max(x1 - x0, y1 - y0)))
+    along_x = abs((x1 - x0) - L) <= abs((y1 - y0) - L)
     w = (y1 - y0) if along_x else (x1 - x0)
     cut = kdb.Layout()
     cut.dbu = ly.dbu
