@@ -1,22 +1,36 @@
 """SG13G2 block geometry in klayout.db: kit PCells for the transistors, hand-drawn taps, guard ring,
-wiring and pins.
+wiring, output strap and pins.
 
-Floorplan (y up); the shifter cell on the left, the driver cell (dummy column, then stage 1..N) on
-the right, abutting at a cut; both sit on one routing channel, each with its own row heights:
+Floorplan (y up). One NMOS row and one PMOS row run the whole width of the block and face one
+routing channel; the shifter owns the left part of each row, the driver the right part, so the
+shifter | driver boundary is a step where the two rows' cuts differ (each cell's drawn boundary is
+its part of the block rectangle, on prBoundary):
 
-    VDDH ntap rail (HV n-well, thick oxide)    | LV island: closed p+ guard ring (VSS) round
-    PMOS row  (mirrored, channel side down)    |   MPI in its own VDDL n-well + VDDL ntap rail,
-    channel: M1 stubs up/down, M2 tracks       |   the channel, MNI on the ring's bottom side
-    NMOS row  (channel side up)                |
-    VSS ptap rail                              |
+    HV n-well (VDDH), thick oxide      VDDH M1 bar (sources of every PMOS)
+    PMOS row:   [ntap] MP1 MP2 ..  | MPX MPD1 .. MPD(N-1)   MPD(N) [ntap]
+    channel:    gate pads and drain bars of both rows, M2 stubs, M1 tracks | OUT strap (plate)
+    NMOS row:   [LV island] MN1 .. | MNX MND1 .. MND(N-1)   MND(N) [ptap]
+                VSS M1 bar (sources of every NMOS)
 
-Each transistor is a "macro": the kit PCell plus a poly bar joining its fingers with one gate
-contact at one end, the stripes of the rail-side terminal run to the rail, the stripes of the other
-terminal join a bar on the channel side; a device with neither terminal on a rail (series PMOS) gets
-a far-side bar and a riser. Every channel-side terminal drops one M1 stub to the M2 track of its net
-(left-edge track assignment); stub columns are chosen so that stubs of different nets never meet
-(a macro is mirrored, then shifted, when they would). Rails of different heights are joined by M1
-links at the cut. All numbers are nm; rule values come from kits/sg13g2.yaml `layout.rules`."""
+- Devices are the kit PCells with every finger as the record says (ng = nf; W/nf and L exactly as
+  the rendered netlist, else ZapError). A device is a "macro": its PCell, a poly bar over the finger
+  ends on the channel side with one gate contact above its first (rail-side) stripe, and an M1 bar
+  joining the channel-side stripes. Rail-side stripes run straight to the row's M1 bar; a device
+  with neither terminal on a rail (series PMOS) gets a far-side bar instead, reached by an M2 stub
+  that crosses the device. Devices align on their channel-side Activ edge, so every terminal sits at
+  one height per row.
+- Every terminal drops one vertical M2 stub (Via1 at both ends) to the M1 track of its net; tracks
+  are packed left-edge, stub columns are chosen so that stubs of different nets never meet (a
+  macro is mirrored in x, then shifted, when they would).
+- The last stage (MND(N), MPD(N)) is the rightmost column; its drains face each other across the
+  channel and the channel between them is one Metal1 plate, the OUT strap, at least the hand
+  analysis' strap width wide (zapshift.hand.strap); the OUT pin and marker sit on it.
+- LV island, bottom-left corner: a closed p+ guard ring (VSS) round the VDDL n-well, which holds
+  MPI and its VDDL ntap; MNI sits beside the ring, in the NW.b1 gap, tied by the ring; thick oxide
+  and HV n-wells keep well_gap from the LV n-well (the thick oxide is an L round the island).
+- Substrate and n-well ties: the guard ring, tap columns inserted so that no device is further than
+  tap_reach from a tie (LU.a / LU.b), one more under the strap where it fits for free.
+All numbers are nm; rule values come from kits/sg13g2.yaml `layout.rules`."""
 from __future__ import annotations
 
 import math
@@ -67,7 +81,7 @@ def load_pcells(base) -> None:
 
 
 # ------------------------------------------------------------------------------------------------
-# Devices from the rendered block netlist (the single source of connectivity).
+# Devices from the rendered block netlist (the single source of connectivity and sizes).
 
 _XLINE = re.compile(r"^X(\S+)\s+(\S+)\s+(\S+)\s+(\S+)\s+(\S+)\s+(\S+)\s+(.*)$")
 
@@ -80,9 +94,17 @@ class Dev:
     s: str
     b: str
     model: str
-    w: float          # total width, um (record value)
+    w: float          # total width, um, as the netlist says
     l: float
     nf: int
+    text: dict = field(default_factory=dict)   # the netlist's own w/l strings
+
+
+def _um(v: str) -> float:
+    v = v.strip()
+    if v.endswith("u"):
+        return float(v[:-1])
+    return float(v) * 1e6 if float(v) < 1e-3 else float(v)
 
 
 def parse_block(text: str) -> tuple[str, list[str], list[Dev]]:
@@ -98,29 +120,21 @@ def parse_block(text: str) -> tuple[str, list[str], list[Dev]]:
         if not m:
             continue
         params = dict(kv.split("=", 1) for kv in m.group(7).split() if "=" in kv)
-        num = lambda v: float(v.rstrip("u"))  # noqa: E731
         devs.append(Dev(m.group(1), m.group(2), m.group(3), m.group(4), m.group(5), m.group(6),
-                        num(params["w"]), num(params["l"]), int(params.get("ng", params.get("nf", 1)))))
+                        _um(params["w"]), _um(params["l"]), int(params.get("ng", params.get("nf", 1))),
+                        {"w": params["w"], "l": params["l"]}))
     if name is None or not devs:
         raise ZapError("rendered block netlist has no .subckt with devices")
     return name, pins, devs
 
 
-DOGBONE = 300   # nm: below this finger width the PCells draw contact pads wider than the Activ
-
-
-def drawn_wf(w: float, nf: int, grid: int) -> int:
-    """Finger width the PCell draws, nm: w/nf truncated to the grid (the PCell's GridFix). Below
-    0.30 um the SG13_dev PCells draw no contacts at all when the width is an odd multiple of 5 nm
-    (their dogbone offset falls off the grid), so such fingers are drawn on the 10 nm grid."""
-    wf = int(math.floor(w * 1000.0 / nf / grid + 1e-6)) * grid
-    if wf < DOGBONE and wf % (2 * grid):
-        wf -= grid
-    return wf
-
-
-def drawn_l(l: float, grid: int) -> int:
-    return int(math.floor(l * 1000.0 / grid + 1e-6)) * grid
+def nm(x_um: float, grid: int = 5) -> int:
+    """um -> nm, which must be on the grid (records are on the drawable grid)."""
+    v = x_um * 1000.0
+    r = int(round(v / grid)) * grid
+    if abs(v - r) > 1e-3:
+        raise ZapError(f"{x_um} um is off the {grid} nm drawing grid")
+    return r
 
 
 # ------------------------------------------------------------------------------------------------
@@ -130,219 +144,250 @@ def B(x0, y0, x1, y1) -> db.Box:
     return db.Box(int(round(min(x0, x1))), int(round(min(y0, y1))), int(round(max(x0, x1))), int(round(max(y0, y1))))
 
 
-@dataclass
-class Term:
-    net: str
-    lo: int           # stub centre range (local x)
-    hi: int
-    edge: int         # channel-side edge (local y, channel up)
-    kind: str         # 'g', 'd', 's'
-
-
-@dataclass
-class Macro:
-    dev: Dev
-    cell: db.Cell                       # PCell variant
-    hv: bool
-    pmos: bool
-    shapes: list                        # (layer key, Box) local
-    terms: list
-    rail_stripes: list                  # Boxes to run to the rail (local)
-    act: db.Box
-    core_x0: int
-    core_x1: int
-    far: bool                           # needs a far-side S bar (rail further away)
-    wf: int
-    bars: dict = field(default_factory=dict)   # 'd'/'s'/'g' -> local Box of the terminal metal
-    cbox: db.Box = None                 # PCell bounding box (wells, oxide), local
-    mx: bool = False                    # mirrored in x: gate pad on the right
-
-
-def mirror_macro(m: Macro) -> Macro:
-    """The same macro mirrored in x (x -> -x): gate contact on the right, riser on the left."""
-    t = db.Trans(db.Trans.M90, 0, 0)
-    f = lambda b: b.transformed(t)  # noqa: E731
-    return Macro(m.dev, m.cell, m.hv, m.pmos, [(ly, f(b)) for ly, b in m.shapes],
-                 [Term(x.net, -x.hi, -x.lo, x.edge, x.kind) for x in m.terms],
-                 [f(b) for b in m.rail_stripes], f(m.act), -m.core_x1, -m.core_x0, m.far, m.wf,
-                 {k: f(b) for k, b in m.bars.items()}, f(m.cbox), not m.mx)
+def up5(v: int) -> int:
+    return v + (-v) % 5
 
 
 class Rules:
     """Rule values (nm) from kits/sg13g2.yaml layout.rules, with the derived drawing constants."""
 
     def __init__(self, r: dict):
-        n = lambda k: int(round(float(r[k]) * 1000))  # noqa: E731
+        def n(k):
+            if k not in r:
+                raise ZapError(f"kits/sg13g2.yaml: missing field 'layout.rules.{k}'")
+            return int(round(float(r[k]) * 1000))
         self.grid = n("grid")
-        self.m1_sp = n("M1_space")           # drawn M1 space (>= M1.b, M1.e for wide rails)
-        self.stub_w = n("stub_width")        # M1 stub width (hosts Via1 with V1.c enclosure)
-        self.m2_w = n("track_width")         # M2 track width
+        self.m1_sp = n("M1_space")
+        self.m1_sp_min = n("M1_space_min")
         self.m2_sp = n("M2_space")
+        self.m2_area = float(r["M2_min_area"]) * 1e6 if "M2_min_area" in r else n("M2_min_area")
+        self.stub_w = n("stub_width")
+        self.track_w = n("track_width")
         self.via = n("Via1_size")
-        self.via_end = n("via_endcap")       # M1/M2 endcap enclosure of Via1 (V1.c1, M2.c1)
+        self.via_end = n("via_endcap")
         self.cont = n("Cont_size")
         self.cont_sp = n("Cont_space")
         self.cont_act = n("Cont_Activ_enc")
         self.poly_cont = n("GatPoly_Cont_enc")
+        self.cont_poly_act = n("Cont_poly_Activ")
         self.m1_end = n("M1_Cont_endcap")
-        self.bar = n("bar_width")            # M1 bars and pads
-        self.bar_gap = n("bar_gap")          # stripe end to bar
-        self.dev_gap = n("device_gap")       # between macro cores in a row
-        self.rail = n("rail_width")          # tap rail Activ/M1 height
-        self.ring = n("ring_width")          # guard ring Activ width
-        self.psd_enc = n("pSD_tap_enc")      # pSD beyond a p+ tap (pSD.c1)
-        self.psd_gate_hv = n("pSD_NFET_gate_hv")   # pSD.j1
-        self.psd_pfet_hv = n("pSD_PFET_gate_hv")   # pSD.i1 (PCell draws this)
-        self.psd_ntap = n("pSD_ntap_space")  # pSD.d1
-        self.nw_enc_hv = n("NW_enc_hv")      # NW.c1 / NW.d1 / NW.e1 / NW.f1 inside ThickGateOx
-        self.nw_enc_lv = n("NW_enc_lv")      # NW.c / NW.d
-        self.nw_tap_lv = n("NW_tap_lv")      # NW.e / NW.f
-        self.tgo_act = n("TGO_Activ_enc")    # TGO.a / TGO.b
-        self.well_gap = n("well_gap")        # NW.b1: PWell between n-wells on different nets
-        self.ring_in = n("ring_inner_gap")   # ring Activ to the LV devices' Activ
-        self.link = n("rail_link_width")     # M1 joining shifter and driver rails at the cut
-        self.pitch = self.stub_w + self.m1_sp
-        self.tpitch = self.m2_w + self.m2_sp
-        self.v_ext = self.via // 2 + self.via_end
-        self.chan_m = self.v_ext + self.m1_sp        # track centre to the nearest row terminal
-
-
-# ------------------------------------------------------------------------------------------------
-# Device macro
-
-PCELLS = {}   # model -> PCell name; filled from the kit
-
-
-def make_macro(ly: db.Layout, dev: Dev, rail: str, R: Rules, pcells: dict, wf_nm: int | None = None) -> Macro:
-    """One transistor in channel-up orientation: PCell + poly bar/gate contact + terminal bars."""
-    pname = pcells.get(dev.model)
-    if pname is None:
-        raise ZapError(f"kits/sg13g2.yaml layout.pcells: no PCell for model {dev.model} ({dev.name})")
-    wf = wf_nm if wf_nm is not None else drawn_wf(dev.w, dev.nf, R.grid)
-    l = drawn_l(dev.l, R.grid)
-    params = {"w": f"{wf * dev.nf / 1000:.4f}u", "l": f"{l / 1000:.4f}u", "ng": str(dev.nf)}
-    cell = ly.create_cell(pname, "SG13_dev", params)
-    if cell is None:
-        raise ZapError(f"SG13_dev PCell {pname} refused {params} ({dev.name})")
-    L = lambda k: ly.layer(*LAYERS[k])  # noqa: E731
-    act = db.Region(cell.begin_shapes_rec(L("Activ"))).bbox()
-    stripes = sorted((p.bbox() for p in db.Region(cell.begin_shapes_rec(L("Metal1"))).merged().each()),
-                     key=lambda b: b.left)
-    polys = sorted((p.bbox() for p in db.Region(cell.begin_shapes_rec(L("GatPoly"))).merged().each()),
-                   key=lambda b: b.left)
-    if len(stripes) != dev.nf + 1 or len(polys) != dev.nf:
-        raise ZapError(f"PCell {pname} {params}: expected {dev.nf + 1} S/D stripes and {dev.nf} gates, "
-                       f"got {len(stripes)} and {len(polys)} ({dev.name})")
-    conts = db.Region(cell.begin_shapes_rec(L("Cont")))
-    if any(not conts.interacting(db.Region(st)).count() for st in stripes):
-        raise ZapError(f"PCell {pname} {params} drew an S/D stripe without contacts ({dev.name})")
-    shapes = []
-    # which stripe parity is the rail side (a MOS is symmetric: swap S/D names freely)
-    par = {0: dev.s, 1: dev.d}
-    if par[1] == rail and par[0] != rail:
-        par = {0: dev.d, 1: dev.s}
-    rail_par = [p for p in (0, 1) if par[p] == rail]
-    chan_par = [p for p in (0, 1) if par[p] != rail]
-    if dev.g == rail:
-        raise ZapError(f"{dev.name}: gate on the row rail {rail} is not supported by the generator")
-    s_top = max(st.top for st in stripes)
-    s_bot = min(st.bottom for st in stripes)
-    py1 = max(p.top for p in polys)
-    # gate: poly bar over the finger ends, one contact at its left end
-    bar0 = py1 - 20
-    cx1 = stripes[0].left - R.m1_sp - R.m1_end
-    cx0 = cx1 - R.cont
-    cy0 = bar0 + R.poly_cont
-    shapes.append(("Cont", B(cx0, cy0, cx1, cy0 + R.cont)))
-    shapes.append(("GatPoly", B(cx0 - R.poly_cont, bar0, polys[-1].right, bar0 + R.cont + 2 * R.poly_cont)))
-    pad = B(cx0 - R.m1_end, cy0 - R.m1_end, cx1 + R.m1_end, cy0 + R.cont + R.m1_end)
-    shapes.append(("Metal1", pad))
-    terms = [Term(dev.g, pad.center().x, pad.center().x, pad.top, "g")]
-    bars = {"g": pad}
-    edge = pad.top
-    # channel-side bar for the odd (or the only non-rail) parity
-    far = False
-    riser = None
-    if 1 in chan_par or (0 in chan_par and 1 not in chan_par):
-        p = 1 if 1 in chan_par else 0
-        group = stripes[p::2]
-        db0 = max(st.top for st in stripes[(1 - p)::2]) + R.bar_gap if len(stripes) > 1 else s_top + R.bar_gap
-        # the bar runs over the whole device (it clears the other stripes' ends by bar_gap), so the
-        # stub can drop anywhere along it; it keeps M1 space to the gate pad
-        dbar = B(max(stripes[0].left, pad.right + R.m1_sp), db0, stripes[-1].right, db0 + R.bar)
-        shapes.append(("Metal1", dbar))
-        for st in group:
-            shapes.append(("Metal1", B(st.left, st.top - 10, st.right, db0 + 10)))
-        half = R.stub_w // 2 - 30
-        lo, hi = dbar.left + half, dbar.right - half
-        if lo > hi:
-            lo = hi = dbar.center().x
-        terms.append(Term(par[p], lo, hi, dbar.top, "d"))
-        bars["d"] = dbar
-        edge = max(edge, dbar.top)
-    if len(chan_par) == 2:
-        # neither terminal on the rail: even stripes to a far-side bar + riser at the right
-        far = True
-        group = stripes[0::2]
-        d_bot = min(st.bottom for st in stripes[1::2])
-        sb1 = d_bot - R.bar_gap
-        sb0 = sb1 - R.bar
-        rx0 = stripes[-1].right + R.m1_sp
-        if "d" in bars:     # the riser's stub one column pitch right of the drain bar's last stub
-            rx0 = max(rx0, terms[-1].hi + R.pitch - R.bar // 2)
-        rx0 += (-rx0) % 5
-        riser = B(rx0, sb0, rx0 + R.bar, edge)
-        shapes.append(("Metal1", riser))
-        shapes.append(("Metal1", B(group[0].left, sb0, riser.right, sb1)))
-        for st in group:
-            shapes.append(("Metal1", B(st.left, sb0 + 10, st.right, st.bottom + 10)))
-        terms.append(Term(par[0], riser.center().x, riser.center().x, riser.top, "s"))
-        bars["s"] = riser
-    rail_stripes = [st for p in rail_par for st in stripes[p::2]]
-    core_x0 = min(pad.left - 0, cx0 - R.poly_cont, act.left)
-    core_x1 = max(act.right, polys[-1].right, riser.right if riser else act.right)
-    return Macro(dev, cell, dev.model.startswith("sg13_hv"), "pmos" in dev.model, shapes, terms,
-                 rail_stripes, act, core_x0, core_x1, far, wf, bars, cell.bbox())
+        self.pad_w = n("pad_width")
+        self.pad_h = n("pad_height")
+        self.bar = n("bar_width")
+        self.bar_gap = n("bar_gap")
+        self.dev_gap = n("device_gap")
+        self.rail = n("rail_width")
+        self.tap = n("tap_width")
+        self.ring = n("ring_width")
+        self.psd_enc = n("pSD_tap_enc")
+        self.psd_nplus = n("pSD_nplus_space")
+        self.psd_ngate_lv = n("pSD_NFET_gate_lv")
+        self.psd_ngate_hv = n("pSD_NFET_gate_hv")
+        self.psd_pgate_lv = n("pSD_PFET_gate_lv")
+        self.psd_pgate_hv = n("pSD_PFET_gate_hv")
+        self.psd_pside = n("pSD_PFET_side")
+        self.psd_ntap = n("pSD_ntap_space")
+        self.nw_enc_hv = n("NW_enc_hv")
+        self.nw_enc_lv = n("NW_enc_lv")
+        self.nw_tap_lv = n("NW_tap_lv")
+        self.tgo_act = n("TGO_Activ_enc")
+        self.tgo_gate = n("TGO_gate_space")
+        self.well_gap = n("well_gap")
+        self.tap_reach = n("tap_reach")
+        # derived
+        self.v_half = self.via // 2                               # 95
+        self.v_ext = self.v_half + self.via_end                   # via centre to M1/M2 line end: 145
+        self.pitch = up5(self.stub_w + self.m2_sp)                # M2 stub columns: 410
+        self.tpitch = self.track_w + self.m1_sp_min               # M1 tracks: 400
+        self.stub_min = up5(int(math.ceil(self.m2_area / self.stub_w)))   # M2.d as a stub length
+        self.via_in = self.v_half + 15                            # via centre to the end of a bar's stub range
 
 
 LAYERS = {}   # name -> (layer, datatype); filled from the kit
 
 
 # ------------------------------------------------------------------------------------------------
-# Block assembly
+# Device macro (local coordinates: Activ from (0, 0), channel side up)
+
+@dataclass
+class Term:
+    net: str
+    lo: int           # range of the via centre, local x
+    hi: int
+    y: int            # via centre, local y
+    kind: str         # 'g' gate pad, 'd' channel-side bar, 'f' far-side bar
+
+
+@dataclass
+class Macro:
+    dev: Dev
+    cell: db.Cell
+    hv: bool
+    pmos: bool
+    kind: str                 # 'rail' (even stripes on the rail), 'both', 'series'
+    act: db.Box               # Activ bbox (local)
+    shapes: list              # (layer key, Box) local
+    terms: list
+    rail_stripes: list        # boxes run to the row's rail bar
+    chan_stripes: list        # channel-side stripes (the drains of a driver stage)
+    rail_gap: int             # Activ edge (rail side) to the rail bar
+    zone: int                 # channel-side extent beyond the Activ edge (pads, bars)
+    x0: int                   # x extent of everything the macro draws
+    x1: int
+    wf: int
+    l: int
+    bars: dict = field(default_factory=dict)
+    mx: bool = False
+
+
+def make_macro(ly: db.Layout, dev: Dev, rail: str, R: Rules, pcells: dict, wf: int, l: int) -> Macro:
+    """One transistor in channel-up orientation: PCell + poly bar/gate contact + terminal bars.
+    Raises ZapError unless the PCell draws exactly nf fingers of wf x l (nm)."""
+    pname = pcells.get(dev.model)
+    if pname is None:
+        raise ZapError(f"kits/sg13g2.yaml layout.pcells: no PCell for model {dev.model} ({dev.name})")
+    params = {"w": f"{wf * dev.nf / 1000:.4f}u", "l": f"{l / 1000:.4f}u", "ng": str(dev.nf)}
+    cell = ly.create_cell(pname, "SG13_dev", params)
+    if cell is None:
+        raise ZapError(f"SG13_dev PCell {pname} refused {params} ({dev.name})")
+    L = lambda k: ly.layer(*LAYERS[k])  # noqa: E731
+    act_r = db.Region(cell.begin_shapes_rec(L("Activ"))).merged()
+    poly_r = db.Region(cell.begin_shapes_rec(L("GatPoly"))).merged()
+    act = act_r.bbox()
+    gates = sorted(((poly_r & act_r).merged().each()), key=lambda p: p.bbox().left)
+    drawn = [(g.bbox().width(), g.bbox().height()) for g in gates]
+    if len(gates) != dev.nf or any(g.num_points() != 4 or (gl, gw) != (l, wf) for g, (gl, gw) in zip(gates, drawn)):
+        raise ZapError(f"{dev.name}: PCell {pname} {params} draws gates {drawn[:4]}{'...' if len(drawn) > 4 else ''} "
+                       f"(L, W nm), not {dev.nf} x ({l}, {wf}); the layout would not be the netlist")
+    stripes = sorted((p.bbox() for p in db.Region(cell.begin_shapes_rec(L("Metal1"))).merged().each()),
+                     key=lambda b: b.left)
+    polys = sorted((p.bbox() for p in poly_r.each()), key=lambda b: b.left)
+    if len(stripes) != dev.nf + 1 or len(polys) != dev.nf:
+        raise ZapError(f"PCell {pname} {params}: expected {dev.nf + 1} S/D stripes and {dev.nf} gates, "
+                       f"got {len(stripes)} and {len(polys)} ({dev.name})")
+    conts = db.Region(cell.begin_shapes_rec(L("Cont")))
+    if any(not conts.interacting(db.Region(st)).count() for st in stripes):
+        raise ZapError(f"PCell {pname} {params} drew an S/D stripe without contacts ({dev.name})")
+    if act.left != 0 or act.bottom != 0:
+        raise ZapError(f"PCell {pname} {params}: Activ does not start at the origin ({dev.name})")
+    if dev.g == rail:
+        raise ZapError(f"{dev.name}: gate on the row rail {rail} is not supported by the generator")
+    # even stripes: the rail (or far) side; odd stripes: the channel side. A MOS is symmetric, so
+    # S and D swap freely to put a rail terminal on the even stripes.
+    ev, od = dev.s, dev.d
+    if od == rail and ev != rail:
+        ev, od = od, ev
+    kind = "both" if ev == rail and od == rail else ("rail" if ev == rail else "series")
+    even, odd = stripes[0::2], stripes[1::2]
+    H = act.top
+    shapes, terms, bars = [], [], {}
+    # gate: pad over a contact on the poly bar, above the first stripe (a rail or far-side stripe)
+    xc = stripes[0].center().x
+    st_top = max(st.top for st in stripes)
+    pad_y0 = max(st_top + R.m1_sp_min, H + R.cont_poly_act - (R.pad_h - R.cont) // 2)
+    pad = B(xc - R.pad_w // 2, pad_y0, xc + R.pad_w // 2, pad_y0 + R.pad_h)
+    cy = pad.center().y
+    cont = B(xc - R.cont // 2, cy - R.cont // 2, xc + R.cont // 2, cy + R.cont // 2)
+    py1 = min(p.top for p in polys)
+    pbar = B(min(cont.left - R.poly_cont, polys[0].left), min(py1 - 20, cont.bottom - R.poly_cont),
+             polys[-1].right, cont.top + R.poly_cont)
+    shapes += [("GatPoly", pbar), ("Cont", cont), ("Metal1", pad)]
+    terms.append(Term(dev.g, xc, xc, cy, "g"))
+    bars["g"] = pad
+    zone = pad.top - H
+    chan = []
+    if kind in ("rail", "series"):
+        y0 = max(st.top for st in even) + R.bar_gap
+        bar = B(pad.right + R.m1_sp, y0, odd[-1].right, y0 + R.bar)
+        if bar.width() < R.via + 2 * 15:
+            raise ZapError(f"{dev.name}: no room for a via on the drain bar")
+        shapes.append(("Metal1", bar))
+        for st in odd:
+            shapes.append(("Metal1", B(st.left, st.top - 10, st.right, y0 + 10)))
+        terms.append(Term(od, bar.left + R.via_in, bar.right - R.via_in, bar.center().y, "d"))
+        bars["d"] = bar
+        chan = list(odd)
+        zone = max(zone, bar.top - H)
+    x1 = act.right
+    rail_gap = R.bar_gap
+    if kind == "series":
+        y1 = min(st.bottom for st in odd) - R.bar_gap
+        # wide enough for its own via one stub pitch right of the drain bar's first via
+        right = max(stripes[-1].right, bars["d"].left + R.via_in + R.pitch + R.via_in)
+        fb = B(stripes[0].left, y1 - R.bar, right, y1)
+        shapes.append(("Metal1", fb))
+        for st in even:
+            shapes.append(("Metal1", B(st.left, y1 - 10, st.right, st.bottom + 10)))
+        terms.append(Term(ev, fb.left + R.via_in, fb.right - R.via_in, fb.center().y, "f"))
+        bars["f"] = fb
+        x1 = max(x1, fb.right)
+        rail_gap = R.bar_gap + R.bar + R.m1_sp
+    rails = {"rail": list(even), "both": list(stripes), "series": []}[kind]
+    return Macro(dev, cell, dev.model.startswith("sg13_hv"), "pmos" in dev.model, kind, act, shapes, terms,
+                 rails, chan, rail_gap, zone, min(act.left, pbar.left, pad.left), x1, wf, l, bars)
+
+
+def mirror_macro(m: Macro) -> Macro:
+    """The same macro mirrored in x (x -> -x): gate pad at the right end."""
+    t = db.Trans(db.Trans.M90, 0, 0)
+    f = lambda b: b.transformed(t)  # noqa: E731
+    return Macro(m.dev, m.cell, m.hv, m.pmos, m.kind, f(m.act), [(ly, f(b)) for ly, b in m.shapes],
+                 [Term(x.net, -x.hi, -x.lo, x.y, x.kind) for x in m.terms],
+                 [f(b) for b in m.rail_stripes], [f(b) for b in m.chan_stripes], m.rail_gap, m.zone,
+                 -m.x1, -m.x0, m.wf, m.l, {k: f(b) for k, b in m.bars.items()}, not m.mx)
+
+
+# ------------------------------------------------------------------------------------------------
+# Placement
 
 @dataclass
 class Placed:
     m: Macro
-    row: str          # 'b' (NMOS, channel up) or 't' (PMOS, mirrored)
-    x: int            # x offset of the PCell origin
-    ty: int = 0       # y offset (after mirroring for 't')
-    cellname: str = ""
+    row: str          # 'n': channel side up; 'p': mirrored in y, channel side down
+    x: int            # x offset of the macro origin
+    ty: int = 0       # y offset
+    part: str = ""
 
     def tr(self) -> db.Trans:
-        return db.Trans(db.Trans.M0, self.x, self.ty) if self.row == "t" else db.Trans(0, False, self.x, self.ty)
-
-    def gx(self, x):
-        return self.x + x
+        return db.Trans(db.Trans.M0, self.x, self.ty) if self.row == "p" else db.Trans(0, False, self.x, self.ty)
 
     def gy(self, y):
-        return self.ty - y if self.row == "t" else self.ty + y
+        return self.ty - y if self.row == "p" else self.ty + y
 
     def gbox(self, b: db.Box) -> db.Box:
         return b.transformed(self.tr())
+
+    @property
+    def left(self):
+        return self.x + self.m.act.left
+
+    @property
+    def right(self):
+        return self.x + self.m.act.right
+
+
+@dataclass
+class Tap:
+    kind: str         # 'p' (substrate tie in the NMOS row) or 'n' (n-well tie in the PMOS row)
+    x: int            # Activ left
+    part: str
+
+    def right(self, R):
+        return self.x + R.tap
 
 
 DRIVER_DEV = re.compile(r"M[NP]D\d+|M[NP]X")
 
 
 class Conflict(Exception):
-    def __init__(self, key, amount):
+    def __init__(self, key, amount, own=False):
         super().__init__(f"{key} {amount}")
-        self.key, self.amount = key, amount
+        self.key, self.amount, self.own = key, amount, own   # own: the macro's terminals clash among themselves
 
 
 class Block:
-    """Collects shapes per (cell, layer) in block coordinates and writes the GDS."""
+    """Collects shapes in block coordinates: per device part ('shifter'/'driver'), 'shared' (split
+    between the two cells by their drawn boundaries), 'block' (top cell) and writes the GDS."""
 
     def __init__(self, ly: db.Layout, names: dict):
         self.ly = ly
@@ -350,23 +395,11 @@ class Block:
         self.shapes = {}                  # (part, layer) -> list of Box/Polygon
         self.texts = []                   # (part, layer, text, Point)
         self.insts = []                   # (part, cell, Trans)
-        self.cut = None                   # x of the shifter | driver boundary
+        self.boundary = {}                # part -> Region (drawn boundary)
 
-    def add(self, part: str, layer: str, box: db.Box):
-        if box.empty() or box.width() <= 0 or box.height() <= 0:
+    def add(self, part: str, layer: str, box):
+        if isinstance(box, db.Box) and (box.empty() or box.width() <= 0 or box.height() <= 0):
             return
-        if part == "block":
-            self.shapes.setdefault((part, layer), []).append(box)
-            return
-        if part == "auto":
-            part = "shifter" if box.center().x < self.cut else "driver"
-        if part == "split":
-            # horizontal strips crossing the cut belong half to each cell
-            if box.left < self.cut < box.right:
-                self.add("shifter", layer, B(box.left, box.bottom, self.cut, box.top))
-                self.add("driver", layer, B(self.cut, box.bottom, box.right, box.top))
-                return
-            part = "shifter" if box.center().x < self.cut else "driver"
         self.shapes.setdefault((part, layer), []).append(box)
 
     def text(self, part, layer, s, pt):
@@ -383,28 +416,27 @@ def _contact_starts(a0, a1, R: Rules) -> list[int]:
 
 
 def _contacts_along(x0, x1, yc, R: Rules):
-    """Cont boxes in a row between x0 and x1 (centre line yc)."""
     return [B(x, yc - R.cont // 2, x + R.cont, yc + R.cont // 2) for x in _contact_starts(x0, x1, R)]
 
 
 def _contacts_column(xc, y0, y1, R: Rules):
-    """Cont boxes in a column between y0 and y1 (centre line xc)."""
     return [B(xc - R.cont // 2, y, xc + R.cont // 2, y + R.cont) for y in _contact_starts(y0, y1, R)]
 
 
-def assemble(ly: db.Layout, topology: str, devs: list[Dev], rails: dict, R: Rules,
-             pcells: dict, fault: str | None, fault_dev: str) -> tuple[Block, dict]:
+def assemble(ly: db.Layout, topology: str, devs: list[Dev], rails: dict, R: Rules, pcells: dict,
+             fault: str | None, fault_dev: str, strap_w: int) -> tuple[Block, dict]:
     """Place, wire and collect the whole block. Returns the Block and a dict of facts."""
     names = {"shifter": f"{topology}_shifter", "driver": f"{topology}_driver", "block": topology}
     blk = Block(ly, names)
     vss, vddh, vddl = rails["VSS"], rails["VDDH"], rails["VDDL"]
-    # the driver cell: the tapered stages and the dummy copy of stage 1 (driver.j2) that balances
-    # the shifter node the driver does not use; the shifter cell: the shifter proper
     driver = [d for d in devs if DRIVER_DEV.fullmatch(d.name)]
     shifter = [d for d in devs if d not in driver]
     lv = [d for d in shifter if not d.model.startswith("sg13_hv")]
     hv_sh = [d for d in shifter if d.model.startswith("sg13_hv")]
     nstages = sum(1 for d in driver if re.fullmatch(r"MND\d+", d.name))
+    byname = {d.name: d for d in devs}
+    if nstages < 1 or any(f"M{s}D{k}" not in byname for s in "NP" for k in range(1, nstages + 1)):
+        raise ZapError(f"{topology}: the driver needs stages MND1/MPD1 .. MND{nstages}/MPD{nstages}")
 
     def rail_of(d: Dev):
         if "pmos" in d.model:
@@ -414,27 +446,44 @@ def assemble(ly: db.Layout, topology: str, devs: list[Dev], rails: dict, R: Rule
     for d in devs:
         if d.b != rail_of(d):
             raise ZapError(f"{d.name}: body on {d.b}, the generator ties {d.model} bodies to {rail_of(d)}")
-
-    def wf_of(d):
-        wf = drawn_wf(d.w, d.nf, R.grid)
-        if fault == "wrong_width" and d.name == fault_dev:
-            wf = drawn_wf(d.w * 0.8, d.nf, R.grid)
-        return wf
-
-    macros = {d.name: make_macro(ly, d, rail_of(d), R, pcells, wf_of(d)) for d in devs}
-    if fault == "short_out":
-        out_n = macros[f"MND{nstages}"]
-        # the output stage's drain stripes also run to the VSS rail: OUT shorted to ground
-        dst = [st for st in sorted((p.bbox() for p in db.Region(out_n.cell.begin_shapes_rec(
-            ly.layer(*LAYERS["Metal1"]))).merged().each()), key=lambda b: b.left)][1::2]
-        out_n.rail_stripes = out_n.rail_stripes + dst[:1]
-
-    bot = lambda ds: [d for d in ds if "nmos" in d.model]  # noqa: E731
-    top = lambda ds: [d for d in ds if "pmos" in d.model]  # noqa: E731
-    if len(bot(lv)) != 1 or len(top(lv)) != 1:
+    nmos = lambda ds: [d for d in ds if "nmos" in d.model]  # noqa: E731
+    pmos = lambda ds: [d for d in ds if "pmos" in d.model]  # noqa: E731
+    if len(nmos(lv)) != 1 or len(pmos(lv)) != 1:
         raise ZapError("the LV island expects one LV NMOS and one LV PMOS (the input inverter)")
-    extra = {}     # (row, name) -> extra left gap from conflict resolution
-    flipped = set()   # macros mirrored in x by conflict resolution
+    mni_d, mpi_d = nmos(lv)[0], pmos(lv)[0]
+    if (mni_d.g, mni_d.d if mni_d.s == vss else mni_d.s) != (mpi_d.g, mpi_d.d if mpi_d.s == vddl else mpi_d.s):
+        raise ZapError(f"{mni_d.name}/{mpi_d.name}: the LV island expects an inverter")
+
+    # drawn sizes: exactly the netlist's (records are on the drawable grid); faults redraw one device
+    def size_of(d: Dev):
+        try:
+            w, l = nm(d.w), nm(d.l)
+        except ZapError:
+            raise ZapError(f"{d.name}: w={d.text['w']} l={d.text['l']} is off the 5 nm drawing grid") from None
+        if w % d.nf:
+            raise ZapError(f"{d.name}: w={d.text['w']} / ng={d.nf} is not a whole number of nm per finger")
+        wf = w // d.nf
+        if wf % R.grid:
+            raise ZapError(f"{d.name}: finger width {wf} nm is off the {R.grid} nm grid")
+        if d.name == fault_dev and fault == "wrong_width":
+            wf = int(wf * 0.8) // 10 * 10
+        if d.name == fault_dev and fault == "wrong_length":
+            l = up5(int(l * 1.25))
+        return wf, l
+
+    macros = {d.name: make_macro(ly, d, rail_of(d), R, pcells, *size_of(d)) for d in devs}
+    out_n, out_p = f"MND{nstages}", f"MPD{nstages}"
+    for o in (out_n, out_p):
+        if macros[o].kind != "rail" or not macros[o].chan_stripes:
+            raise ZapError(f"{o}: the output stage needs its drain on the channel side")
+    part_of = {d.name: ("driver" if d in driver else "shifter") for d in devs}
+    cols = ([("MNX", "MPX")] if "MNX" in byname else []) + [(f"MND{k}", f"MPD{k}") for k in range(1, nstages)]
+    n_items = [d.name for d in nmos(hv_sh)] + [c[0] for c in cols]
+    p_items = [d.name for d in pmos(hv_sh)] + [c[1] for c in cols]
+
+    extra = {}        # name (or 'out') -> extra left gap from conflict resolution
+    flipped = set()
+    noflip = set()
     mirrored = {}
 
     def M(name):
@@ -444,382 +493,503 @@ def assemble(ly: db.Layout, topology: str, devs: list[Dev], rails: dict, R: Rule
             mirrored[name] = mirror_macro(macros[name])
         return mirrored[name]
 
-    # ---------------- x placement
+    # ---------------- island (x only; its heights follow once the rows are known)
+    def island_x():
+        mpi = M(mpi_d.name)
+        mni = M(mni_d.name)
+        I = {}
+        I["rx0"] = R.psd_enc
+        I["nw_x0"] = I["rx0"] + R.ring + R.nw_tap_lv
+        mpi_x = I["nw_x0"] + R.nw_enc_lv - mpi.act.left + extra.get(mpi_d.name, 0)
+        mpi_x = up5(mpi_x)
+        I["mpi_x"] = mpi_x
+        I["nw_x1"] = up5(max(mpi_x + mpi.act.right + R.nw_enc_lv, mpi_x + mpi.x1 + R.m1_sp - R.nw_tap_lv,
+                             I["nw_x0"] + R.tap + 2 * R.nw_tap_lv))
+        I["rx1"] = I["nw_x1"] + R.nw_tap_lv + R.ring
+        mni_x = I["rx1"] + R.psd_enc + R.psd_nplus - mni.act.left + extra.get(mni_d.name, 0)
+        mni_x = up5(max(mni_x, I["rx1"] + R.psd_enc + R.psd_ngate_lv - 340 - mni.act.left))
+        I["mni_x"] = mni_x
+        I["x_tgo"] = up5(max(I["nw_x1"] + R.well_gap, mni_x + mni.act.right + R.tgo_act,
+                             mni_x + mni.x1 + R.m1_sp))
+        return I
+
+    # ---------------- x placement of both rows
     def place_x():
-        pl = {}
-        mni, mpi = M(bot(lv)[0].name), M(top(lv)[0].name)
-        ring_x0 = 0
-        ring_x1 = ring_x0 + R.ring
-        # LV devices: Activ at ring_in from the ring, LV n-well between
-        a0 = ring_x1 + R.ring_in
-        for m, row in ((mni, "b"), (mpi, "t")):
-            pl[m.dev.name] = Placed(m, row, a0 - m.act.left + extra.get((row, m.dev.name), 0))
-        lv_right = max(p.x + p.m.core_x1 for p in pl.values())
-        lv_act_right = max(p.x + p.m.act.right for p in pl.values())
-        ringr_x0 = max(lv_act_right + R.ring_in, lv_right + R.m1_sp)
-        lvnw = (ring_x1 + R.nw_tap_lv, ringr_x0 - R.nw_tap_lv)
-        xh = lvnw[1] + (R.well_gap if fault != "well_spacing" else R.well_gap * 2 // 3)
-        ringr = (ringr_x0, ringr_x0 + R.ring)
-        # HV shifter devices, rows packed independently from xh (everything of an NMOS inside the
-        # thick oxide by TGO.a, PMOS Activ inside the HV n-well by NW.c1)
-        cur = {"b": xh + R.tgo_act, "t": xh}
-        amin = {"b": xh + R.tgo_act, "t": xh + R.nw_enc_hv}
+        pl, taps = {}, []
+        I = island_x()
+        pl[mni_d.name] = Placed(M(mni_d.name), "n", I["mni_x"], part="shifter")
+        pl[mpi_d.name] = Placed(M(mpi_d.name), "n", I["mpi_x"], part="shifter")
 
-        def put(d, row):
-            m = M(d.name)
-            x = max(cur[row] - m.core_x0, amin[row] - m.act.left) + extra.get((row, d.name), 0)
-            x += (-x) % 5
-            pl[d.name] = Placed(m, row, x)
-            cur[row] = x + m.core_x1 + R.dev_gap
+        def run(items, row, start, last_tap, tapkind, tap_first):
+            cur = start
+            if tap_first:
+                taps.append(Tap(tapkind, cur, "shifter"))
+                last_tap = cur + R.tap
+                cur = last_tap + R.dev_gap
+            for name in items:
+                m = M(name)
+                x = up5(cur - m.x0 + extra.get(name, 0))
+                if x + m.act.right - last_tap > R.tap_reach:       # LU: a tie before this device
+                    taps.append(Tap(tapkind, cur, part_of[name]))
+                    last_tap = cur + R.tap
+                    cur = last_tap + R.dev_gap
+                    x = up5(cur - m.x0 + extra.get(name, 0))
+                pl[name] = Placed(m, row, x, part=part_of[name])
+                cur = x + m.x1 + R.dev_gap
+            return cur, last_tap
 
-        for d in bot(hv_sh):
-            put(d, "b")
-        for d in top(hv_sh):
-            put(d, "t")
-        # the cut between shifter and driver clears every device's own PCell wells and oxide and
-        # leaves room for the M1 rail links (link + M1 space each side)
-        half = R.link // 2 + R.m1_sp + 10
-        sh = [pl[d.name] for d in hv_sh]
-        cut = max(max(p.x + p.m.core_x1 + half, p.x + p.m.cbox.right) for p in sh)
-        cut += (-cut) % 5
-        cur = {"b": cut + half, "t": cut + half}
-        # the first driver stage's PCell extents (well, oxide) stay right of the cut
-        columns = ([("MNX", "MPX")] if "MNX" in macros else []) + \
-            [(f"MND{k}", f"MPD{k}") for k in range(1, nstages + 1)]
-        n1, p1 = (M(c) for c in columns[0])
-        amin = {"b": cut - n1.cbox.left + n1.act.left, "t": cut - p1.cbox.left + p1.act.left}
-        byname = {d.name: d for d in driver}
-        for nn, pp in columns:
-            s = max(cur.values())
-            cur = {"b": s, "t": s}
-            put(byname[nn], "b")
-            put(byname[pp], "t")
-        x_end = max(p.x + max(p.m.core_x1, p.m.act.right + R.nw_enc_hv) for p in pl.values())
-        x_end = max(x_end, max(cur.values()))
-        x_end += (-x_end) % 5
-        return pl, dict(ring=(ring_x0, ring_x1), ringr=ringr, lvnw=lvnw, xh=xh, cut=cut, x_end=x_end)
+        # NMOS row: HV devices start inside the thick oxide, clear of the island
+        cur_n, tap_n = run(n_items, "n", I["x_tgo"] + R.tgo_act, I["rx1"], "p", False)
+        # PMOS row: an n-well tie first, then the devices
+        cur_p, tap_p = run(p_items, "p", R.nw_enc_hv, -10 ** 9, "n", True)
+        x_out = up5(max(cur_n, cur_p) + extra.get("out", 0))
+        mn, mp = M(out_n), M(out_p)
+        pl[out_n] = Placed(mn, "n", x_out - mn.act.left, part="driver")
+        pl[out_p] = Placed(mp, "p", x_out - mp.act.left, part="driver")
+        # the strap plate: from clear of the gate pads (and the gate net's track end) to the right
+        pad_r = max(pl[out_n].x + mn.bars["g"].right, pl[out_p].x + mp.bars["g"].right)
+        gx = pl[out_n].x + mn.terms[0].lo
+        plate_x0 = up5(max(pad_r + R.m1_sp, gx + R.v_ext + R.m1_sp))
+        plate_x1 = up5(max(plate_x0 + strap_w, pl[out_n].x + mn.chan_stripes[-1].right,
+                           pl[out_p].x + mp.chan_stripes[-1].right))
+        # ties after the output stage: where LU needs them, or for free under the strap
+        for nm_, tk, last, enc in ((out_n, "p", tap_n, R.tgo_act), (out_p, "n", tap_p, R.nw_enc_hv)):
+            p = pl[nm_]
+            tx = p.right + R.dev_gap
+            if p.right - last > R.tap_reach or tx + R.tap + enc <= plate_x1:
+                taps.append(Tap(tk, tx, "driver"))
+        X = dict(I, x_out=x_out, plate_x0=plate_x0, plate_x1=plate_x1)
+        return pl, taps, X
 
-    # ---------------- y placement and channel routing (iterate on stub conflicts)
-    # One channel for the block; each part (shifter, driver) has its own row heights around it, so
-    # the shifter cell does not inherit the height of the driver's output stage.
-    part_of = {d.name: ("driver" if d in driver else "shifter") for d in devs}
-    parts = ("shifter", "driver")
-    gap = {(pt, row): row_gap(R, any(macros[d.name].far for d in devs
-                                        if part_of[d.name] == pt and ("nmos" in d.model) == (row == "b")))
-           for pt in parts for row in "bt"}
-    for attempt in range(500):
-        pl, X = place_x()
-        blk.cut = X["cut"]
-        r = R.rail
-        bots = [p for p in pl.values() if p.row == "b"]
-        tops = [p for p in pl.values() if p.row == "t"]
-        lift_b = {pt: max(t.edge - p.m.act.bottom for p in bots if part_of[p.m.dev.name] == pt
-                          for t in p.m.terms) for pt in parts}
-        E_b = max(lift_b[pt] + gap[pt, "b"] + r for pt in parts)
-        E_b += (-E_b) % 5
-        y_nb = {pt: E_b - lift_b[pt] for pt in parts}
-        for p in bots:
-            p.ty = y_nb[part_of[p.m.dev.name]] - p.m.act.bottom
-        # stubs and columns
+    # ---------------- channel routing (iterate on stub conflicts)
+    for attempt in range(600):
+        pl, taps, X = place_x()
         stubs = []
-        for p in pl.values():
+        for name, p in pl.items():
             for t in p.m.terms:
-                stubs.append((t.net, p.row, p.x + t.lo, p.x + t.hi, p, t))
+                if name in (out_n, out_p) and t.kind == "d":
+                    continue            # the drains of the last stage meet on the strap plate
+                stubs.append((t.net, "n" if p.row == "n" else "p", p.x + t.lo, p.x + t.hi, p, t))
         try:
-            cols = _assign_columns(stubs, R)
+            cols_ = _assign_columns(stubs, R, X)
+            tracks, edges = _assign_tracks(cols_, R)
         except Conflict as c:
-            # first try the macro mirrored (gate contact on its other side), then shift it right
-            if c.key[1] not in flipped:
-                flipped.add(c.key[1])
+            key = c.key
+            if c.own:
+                if key in flipped:          # its own terminals do not fit mirrored: back, and shift
+                    flipped.discard(key)
+                    noflip.add(key)
+                    continue
+                raise ZapError(f"{key}: the terminals of this device do not fit in the channel")
+            if key in (out_n, out_p):
+                extra["out"] = extra.get("out", 0) + c.amount
+            elif key not in flipped and key not in noflip:
+                flipped.add(key)
             else:
-                extra[c.key] = extra.get(c.key, 0) + c.amount
+                extra[key] = extra.get(key, 0) + c.amount
             continue
-        tracks = _assign_tracks(cols, R)
-        ntr = max(tracks.values()) + 1 if tracks else 1
-        E_t = E_b + 2 * R.chan_m + (ntr - 1) * R.tpitch
-        lift_t = {pt: max(t.edge - p.m.act.bottom for p in tops if part_of[p.m.dev.name] == pt
-                          for t in p.m.terms) for pt in parts}
-        # well rules between the rows (NMOS Activ | n-well | PMOS Activ), over the whole block
-        while True:
-            y_pt = {pt: E_t + lift_t[pt] for pt in parts}
-            ok = True
-            for hv in (True, False):
-                nb = [p for p in bots if p.m.hv == hv]
-                tp = [p for p in tops if p.m.hv == hv]
-                enc = R.nw_enc_hv if hv else R.nw_enc_lv
-                n_top = max(p.ty + p.m.act.top for p in nb)
-                p_bot = min(y_pt[part_of[p.m.dev.name]] - p.m.act.height() for p in tp)
-                if p_bot - n_top < 2 * enc:
-                    E_t += 2 * enc - (p_bot - n_top)
-                    ok = False
-            if ok:
-                break
-        E_t += (-E_t) % 5
-        y_pt = {pt: E_t + lift_t[pt] for pt in parts}
-        for p in tops:
-            p.ty = y_pt[part_of[p.m.dev.name]] + p.m.act.bottom
         break
     else:
         raise ZapError(f"{topology}: could not resolve stub conflicts in the channel")
+    ntr = max(tracks.values()) + 1 if tracks else 0
 
-    facts = dict(X)
-    facts.update(E_b=E_b, E_t=E_t, tracks=ntr)
-    _draw(blk, pl, X, R, cols, tracks, E_b, y_nb, y_pt, gap, part_of, nstages)
+    # ---------------- y placement
+    mni, mpi = pl[mni_d.name].m, pl[mpi_d.name].m
+    nrow = [p for n_, p in pl.items() if p.row == "n" and n_ != mpi_d.name]
+    prow = [p for p in pl.values() if p.row == "p"]
+    vss_y0 = R.psd_enc                                   # VSS bar = the ring's bottom side
+    vss_y1 = vss_y0 + R.rail
+    y_n = up5(vss_y1 + max(p.m.rail_gap + p.m.act.height() for p in nrow))
+    hv_n = [p for p in nrow if p.m.hv]
+    hmax_n = max(p.m.act.height() for p in hv_n)
+    # island heights
+    I = {k: X[k] for k in ("rx0", "rx1", "nw_x0", "nw_x1", "mpi_x", "mni_x", "x_tgo")}
+    I["ry0"] = vss_y0
+    I["nw_y0"] = I["ry0"] + R.ring + R.nw_tap_lv
+    I["tap_y0"] = I["nw_y0"] + R.nw_tap_lv
+    I["tap_y1"] = I["tap_y0"] + R.tap
+    mpi_y = up5(I["tap_y1"] + max(R.psd_pgate_lv + R.psd_ntap + 10, mpi.rail_gap))
+    I["nw_y1"] = up5(mpi_y + mpi.act.height() + R.nw_enc_lv)
+    I["ry1"] = up5(max(I["nw_y1"] + R.nw_tap_lv, mpi_y + mpi.act.height() + mpi.zone + R.m1_sp) + R.ring)
+    pl[mpi_d.name].ty = mpi_y
+    for p in nrow:
+        p.ty = y_n - p.m.act.height()
+    zone_n = max(p.m.zone for p in nrow)
+    tb = up5(max(y_n + zone_n, I["ry1"]) + R.m1_sp)          # bottom edge of the first track
+    tr_y, ch_top = track_ys(tracks, edges, tb, R)
+    zone_p = max(p.m.zone for p in prow)
+    y_p = up5(max(ch_top + R.m1_sp + zone_p,
+                  I["nw_y1"] + R.well_gap + R.nw_enc_hv,            # HV n-well vs the LV n-well
+                  y_n + 2 * R.nw_enc_hv + 10,
+                  y_n + R.bar_gap + R.bar + 2 * R.m1_sp))            # room for the strap plate
+    for p in prow:
+        p.ty = y_p + p.m.act.height()
+    hmax_p = max(p.m.act.height() for p in prow)
+    vdd_y0 = up5(y_p + max(p.m.act.height() + p.m.rail_gap for p in prow))
+    vdd_y1 = vdd_y0 + R.rail
+    nw_top = y_p + hmax_p + R.nw_enc_hv
+    X.update(I)
+    X.update(y_n=y_n, y_p=y_p, tb=tb, ntr=ntr, vss=(vss_y0, vss_y1), vdd=(vdd_y0, vdd_y1), nw_top=nw_top,
+             hmax_n=hmax_n, hmax_p=hmax_p, y_mid=up5((tb + ch_top) // 2) if ntr else up5((y_n + y_p) // 2))
+    facts = _draw(blk, pl, taps, X, R, cols_, tracks, tr_y, nstages, fault, rails)
+    facts.update(tracks=ntr, attempts=attempt + 1, mirrored=sorted(flipped))
     return blk, facts
 
 
-def row_gap(R: Rules, far: bool) -> int:
-    """Activ edge of a row to its tap rail: implant spacing (pSD.j1 / pSD.i1 + pSD.d1), or room for
-    a far-side source bar (bar_gap + bar + M1 space) when a device of the row needs one."""
-    g = max(R.psd_enc + R.psd_gate_hv, R.psd_pfet_hv + R.psd_ntap + 20)
-    if far:
-        g = max(g, R.bar_gap + R.bar + R.m1_sp)
-    return g
-
-
-def _clash(x1, s1, x2, s2, R: Rules) -> bool:
-    """Two stub columns collide: different nets closer than the pitch, or the same net in the same
-    row closer than the pitch but not on one column (stubs of one net from opposite rows are bridged
-    at their track)."""
+def _clash(x1, s1, x2, s2, R: Rules, strict: bool = False) -> bool:
+    """Two stub columns may not both be used: closer than the pitch, unless they are one column of
+    one net, or they come from opposite rows with different nets (then the track order keeps
+    them apart: see _assign_tracks)."""
     dx = abs(x1 - x2)
     if dx >= R.pitch:
         return False
-    if s1[0] != s2[0]:
-        return True
-    return s1[1] == s2[1] and dx != 0
+    if s1[0] == s2[0]:
+        return dx != 0
+    return strict or s1[1] == s2[1]
 
 
-def _assign_columns(stubs, R: Rules) -> dict:
-    """One x per stub (see _clash), earliest-deadline greedy: stubs by the right end of their range,
-    each at the leftmost free x (or on a column its net already has). Raises Conflict naming the
-    macro to shift right: a PMOS-row macro when a PMOS stub is involved (one row stays put, so the
-    shifts cannot cycle), else the NMOS macro of the stub that found no room."""
+def _assign_columns(stubs, R: Rules, X: dict) -> dict:
+    """One x per stub (see _clash). Greedy in a few orders (by the right end of the range, by its
+    left end, narrowest range first), each stub on a column its net already has when it can, else
+    at the leftmost free x; the first order that places every stub wins. Raises Conflict (from the
+    first order) naming the macro to move: a PMOS-row macro when one is involved (so that shifts
+    cannot cycle), else the macro of the stub that found no room."""
+    first = None
+    for key in (lambda s: (s[3], s[2]), lambda s: (s[2], s[3]), lambda s: (s[3] - s[2], s[3])):
+        try:
+            return _assign_in_order(sorted(stubs, key=key), R, X.get("prefer_free", True))
+        except Conflict as c:
+            first = first or c
+    raise first
+
+
+def _assign_in_order(order, R: Rules, prefer_free: bool) -> dict:
     chosen = []     # (x, stub)
     out = {}
-    for s in sorted(stubs, key=lambda s: (s[3], s[2])):
+    for s in order:
         lo, hi = s[2], s[3]
         same = [x for x, o in chosen if o[0] == s[0] and lo <= x <= hi
                 and not any(_clash(x2, o2, x, s, R) for x2, o2 in chosen)]
         pick = same[0] if same else None
-        x = lo + (-lo) % 5
-        while pick is None and x <= hi:
-            hits = [x2 for x2, o2 in chosen if _clash(x2, o2, x, s, R)]
-            if not hits:
-                pick = x
-            else:
-                x = max(hits) + R.pitch
-                x += (-x) % 5
+        for strict in ((True, False) if prefer_free else (False,)):
+            x = up5(lo)
+            while pick is None and x <= hi:
+                hits = [x2 for x2, o2 in chosen if _clash(x2, o2, x, s, R, strict)]
+                if not hits:
+                    pick = x
+                else:
+                    x = up5(max(hits) + R.pitch)
         if pick is None:
-            blockers = [o for x2, o in chosen if lo - R.pitch < x2 < hi + R.pitch
-                        and (o[0] != s[0] or o[1] == s[1])]
+            blockers = [o for x2, o in chosen if lo - R.pitch < x2 < hi + R.pitch and (o[1] == s[1] or o[0] == s[0])]
             mover = s
-            if s[1] != "t":
-                tops = [o for o in blockers if o[1] == "t"]
+            if s[1] != "p":
+                tops = [o for o in blockers if o[1] == "p"]
                 if tops:
                     mover = max(tops, key=lambda o: o[2])
-            if mover[4] is s[4] and all(o[4] is s[4] for o in blockers) and blockers:
-                raise ZapError(f"{s[4].m.dev.name}: two terminals of one device collide in the channel")
-            raise Conflict((mover[1], mover[4].m.dev.name), R.pitch // 2)
+            own = bool(blockers) and all(o[4] is s[4] for o in blockers)
+            raise Conflict(mover[4].m.dev.name, R.pitch // 2, own=own and mover is s)
         chosen.append((pick, s))
         out[id(s[5]), s[4].m.dev.name] = (pick, s)
     return out
 
 
+TRACK_GAP = 1     # an NMOS-row stub and a PMOS-row stub of different nets on one column: tracks apart
+
+
 def _assign_tracks(cols: dict, R: Rules) -> dict:
-    """Left-edge packing of the nets' M2 spans into tracks."""
-    span = {}
+    """Constrained left-edge channel routing: the nets' spans packed into M1 tracks, bottom up, a
+    net placed only once every net that must run below it is placed TRACK_GAP tracks lower (an
+    NMOS-row stub going up must end below a PMOS-row stub coming down on the same column). A cycle
+    of such constraints raises Conflict naming a PMOS-row macro to move."""
+    span, below = {}, {}
     for (x, s) in cols.values():
         a, b = span.get(s[0], (x, x))
         span[s[0]] = (min(a, x), max(b, x))
-    tr_end = []
-    out = {}
-    for net, (a, b) in sorted(span.items(), key=lambda kv: kv[1][0]):
-        a, b = a - R.v_ext - 300, b + R.v_ext + 300
-        for i, e in enumerate(tr_end):
-            if e + R.m2_sp <= a:
-                tr_end[i] = b
-                out[net] = i
-                break
-        else:
-            tr_end.append(b)
-            out[net] = len(tr_end) - 1
-    return out
+    ns = [(x, s) for x, s in cols.values() if s[1] == "n"]
+    ps = [(x, s) for x, s in cols.values() if s[1] == "p"]
+    culprit = {}
+    for x1, s1 in ns:
+        for x2, s2 in ps:
+            if s1[0] != s2[0] and abs(x1 - x2) < R.pitch:
+                below.setdefault(s2[0], set()).add(s1[0])
+                culprit[s1[0], s2[0]] = s2
+    half = max(R.v_ext, 250)
+    spans = {n: (a - half, b + half) for n, (a, b) in span.items()}
+    track = {}
+    t = 0
+    while len(track) < len(spans):
+        end = None
+        placed = False
+        for net in sorted((n for n in spans if n not in track), key=lambda n: spans[n][0]):
+            a, b = spans[net]
+            if end is not None and a < end + R.m1_sp:
+                continue
+            if all(p in track and track[p] + TRACK_GAP <= t for p in below.get(net, ())):
+                track[net] = t
+                end = b
+                placed = True
+        if not placed:
+            waiting = [n for n in spans if n not in track]
+            if all(any(p not in track for p in below.get(n, ())) for n in waiting):
+                n = waiting[0]
+                p = next(p for p in below[n] if p not in track)
+                s2 = culprit[p, n]
+                raise Conflict(s2[4].m.dev.name, R.pitch // 2)
+        t += 1
+        if t > 4 * len(spans) + 10:
+            raise ZapError("channel routing did not converge")
+    edges = {(a, b) for b, ps_ in below.items() for a in ps_}
+    return track, edges
 
 
-def _draw(blk: Block, pl: dict, X: dict, R: Rules, cols, tracks, E_b, y_nb, y_pt, gap, part_of, nstages):
+def track_ys(track: dict, edges: set, base: int, R: Rules) -> tuple[dict, int]:
+    """Track centre y per net from the bottom edge of the channel: the M1 track pitch, widened
+    where an NMOS-row stub ends one track below a PMOS-row stub on the same column (their M2 ends
+    keep M2.b apart). Returns ({net: y}, top edge of the last track)."""
+    n = max(track.values()) + 1 if track else 0
+    wide = {track[a] for a, b in edges if track[b] == track[a] + 1}
+    ys, y = [], base + R.track_w // 2
+    for t in range(n):
+        ys.append(y)
+        y += R.tpitch if t not in wide else max(R.tpitch, 2 * R.v_ext + R.m2_sp)
+    top = ys[-1] + R.track_w // 2 if n else base
+    return {net: ys[t] for net, t in track.items()}, top
+
+
+# ------------------------------------------------------------------------------------------------
+# Drawing
+
+def _draw(blk: Block, pl: dict, taps: list, X: dict, R: Rules, cols, tracks, tr_y, nstages, fault, rails) -> dict:
+    vss, vddh, vddl = rails["VSS"], rails["VDDH"], rails["VDDL"]
+    S = "shared"
     r = R.rail
-    ring, ringr, lvnw = X["ring"], X["ringr"], X["lvnw"]
-    xh, x_end, cut = X["xh"], X["x_end"], blk.cut
-    # ---- devices
+    y_n, y_p = X["y_n"], X["y_p"]
+    vss_y0, vss_y1 = X["vss"]
+    vdd_y0, vdd_y1 = X["vdd"]
+    out_n, out_p = pl[f"MND{nstages}"], pl[f"MPD{nstages}"]
+    # ---- devices: PCell + macro shapes, rail-side stripes to the row's rail bar
     for name, p in pl.items():
-        part = part_of[name]
         tr = p.tr() * db.Trans(db.Trans.M90, 0, 0) if p.m.mx else p.tr()
-        blk.insts.append((part, p.m.cell, tr))
+        blk.insts.append((p.part, p.m.cell, tr))
         for layer, b in p.m.shapes:
-            blk.add(part, layer, p.gbox(b))
-    # ---- per part: rails, HV n-well, thick oxide, PMOS pSD row
-    span = {"shifter": (xh, cut), "driver": (cut, x_end)}
-    yb, yt = {}, {}
-    ys_of = {}      # layer -> part -> (y0, y1) of its rectangle that meets the cut
-    e = R.nw_enc_hv
-    # n-well and PMOS pSD row share one bottom edge over the block: where the parts meet, their
-    # union is an L, never a Z (whose neck breaks NW.a/b and the deck's generated nBuLay, NBL.b)
-    hv_tops = [p for p in pl.values() if p.row == "t" and p.m.hv]
-    low = min(y_pt[part_of[p.m.dev.name]] - p.m.act.height() for p in hv_tops)
-    nw_bot = low - e
-    psd_bot = low - R.psd_pfet_hv
-    for pt, (x0, x1) in span.items():
-        yb[pt] = y_nb[pt] - gap[pt, "b"] - r          # VSS ptap rail bottom
-        yt[pt] = y_pt[pt] + gap[pt, "t"]              # VDDH ntap rail bottom
-        a0 = x0 + e
-        a1 = x1 - e
-        nw_top = yt[pt] + r + e
-        tops = [p for p in pl.values() if p.row == "t" and p.m.hv and part_of[p.m.dev.name] == pt]
-        blk.add(pt, "Activ", B(a0, yb[pt], a1, yb[pt] + r))
-        blk.add(pt, "pSD", B(a0 - R.psd_enc, yb[pt] - R.psd_enc, a1 + R.psd_enc, yb[pt] + r + R.psd_enc))
-        blk.add(pt, "Activ", B(a0, yt[pt], a1, yt[pt] + r))
-        blk.add(pt, "Metal1", B(a0, yt[pt], a1, yt[pt] + r))
-        for yc in (yb[pt] + r // 2, yt[pt] + r // 2):
-            for c in _contacts_along(a0 + R.cont_act, a1 - R.cont_act, yc, R):
-                blk.add(pt, "Cont", c)
-        blk.add(pt, "NWell", B(x0, nw_bot, x1, nw_top))
-        blk.add(pt, "ThickGateOx", B(x0, yb[pt] - R.psd_enc - R.tgo_act, x1, nw_top))
-        ys_of.setdefault("NWell", {})[pt] = (nw_bot, nw_top)
-        ys_of.setdefault("ThickGateOx", {})[pt] = (yb[pt] - R.psd_enc - R.tgo_act, nw_top)
-        px0 = min(p.x + p.m.act.left for p in tops) - R.psd_enc - 150 if pt == "shifter" else x0
-        px1 = x1 if pt == "shifter" else max(p.x + p.m.act.right for p in tops) + R.psd_enc + 150
-        blk.add(pt, "pSD", B(px0, psd_bot, px1, y_pt[pt] + R.psd_pfet_hv))
-        ys_of.setdefault("pSD", {})[pt] = (psd_bot, y_pt[pt] + R.psd_pfet_hv)
-    # the thick oxide's bottom follows each part's VSS rail: where the two rectangles meet at the
-    # cut with different heights, a column over both ranges keeps the union free of necks (TGO.e/f)
-    for layer, half in (("ThickGateOx", e),):
-        (a0, a1), (b0, b1) = ys_of[layer]["shifter"], ys_of[layer]["driver"]
-        if (a0, a1) != (b0, b1):
-            blk.add("shifter", layer, B(cut - half, min(a0, b0), cut, max(a1, b1)))
-            blk.add("driver", layer, B(cut, min(a0, b0), cut + half, max(a1, b1)))
-    # VSS M1 rail: LV ring bottom through the shifter to the cut, driver's from the cut; VDDH the
-    # same; an M1 link at the cut joins rails of different heights
-    h = R.link // 2
-    ys, yd = yb["shifter"], yb["driver"]
-    blk.add("shifter", "Metal1", B(ring[0], ys, cut, ys + r))
-    blk.add("driver", "Metal1", B(cut, yd, x_end - e, yd + r))
-    blk.add("shifter", "Metal1", B(cut - h, min(ys, yd), cut, max(ys, yd) + r))
-    blk.add("driver", "Metal1", B(cut, min(ys, yd), cut + h, max(ys, yd) + r))
-    ys, yd = yt["shifter"], yt["driver"]
-    blk.add("shifter", "Metal1", B(xh + e, ys, cut, ys + r))
-    blk.add("driver", "Metal1", B(cut, yd, x_end - e, yd + r))
-    blk.add("shifter", "Metal1", B(cut - h, min(ys, yd), cut, max(ys, yd) + r))
-    blk.add("driver", "Metal1", B(cut, min(ys, yd), cut + h, max(ys, yd) + r))
-    # ---- LV island: closed p+ guard ring (VSS) round the LV n-well and the VDDL ntap rail
-    lv_t = next(p for p in pl.values() if p.row == "t" and not p.m.hv)
-    y0 = yb["shifter"]
-    v0, v1 = yt["shifter"], yt["shifter"] + r                   # VDDL rail at the VDDH rail's height
-    lv_nw_top = v1 + R.nw_tap_lv
-    ring_top0 = lv_nw_top + R.nw_tap_lv
-    ring_top1 = ring_top0 + R.ring
-    rx0, rx1 = ring[0], ringr[1]
-    for b in (B(rx0, y0, rx1, y0 + r), B(rx0, ring_top0, rx1, ring_top1),
-              B(rx0, y0, ring[1], ring_top1), B(ringr[0], y0, rx1, ring_top1)):
-        blk.add("shifter", "Activ", b)
-        blk.add("shifter", "Metal1", b)
-    outer = B(rx0 - R.psd_enc, y0 - R.psd_enc, rx1 + R.psd_enc, ring_top1 + R.psd_enc)
-    inner = B(ring[1] + R.psd_enc, y0 + r + R.psd_enc, ringr[0] - R.psd_enc, ring_top0 - R.psd_enc)
-    for poly in (db.Region(outer) - db.Region(inner)).each():
-        blk.shapes.setdefault(("shifter", "pSD"), []).append(poly)
-    for yc in (y0 + r // 2, (ring_top0 + ring_top1) // 2):
-        for c in _contacts_along(rx0 + R.cont_act, rx1 - R.cont_act, yc, R):
-            blk.add("shifter", "Cont", c)
-    for xc in ((ring[0] + ring[1]) // 2, (ringr[0] + ringr[1]) // 2):
-        for c in _contacts_column(xc, y0 + r + R.cont_sp + 40, ring_top0 - R.cont_sp - 40, R):
-            blk.add("shifter", "Cont", c)
-    lv_nw_bot = y_pt["shifter"] - lv_t.m.act.height() - R.nw_enc_lv
-    blk.add("shifter", "NWell", B(lvnw[0], lv_nw_bot, lvnw[1], lv_nw_top))
-    va0, va1 = lvnw[0] + R.nw_tap_lv, lvnw[1] - R.nw_tap_lv
-    blk.add("shifter", "Activ", B(va0, v0, va1, v1))
-    blk.add("shifter", "Metal1", B(va0, v0, va1, v1))
-    for c in _contacts_along(va0 + R.cont_act, va1 - R.cont_act, (v0 + v1) // 2, R):
-        blk.add("shifter", "Cont", c)
-    # ---- rail-side stripes
-    for name, p in pl.items():
-        part = part_of[name]
+            if p in (out_n, out_p) and layer == "Metal1" and b == p.m.bars.get("d"):
+                continue        # the strap plate takes the place of the last stage's drain bars
+            blk.add(p.part, layer, p.gbox(b))
         for st in p.m.rail_stripes:
             g = p.gbox(st)
-            if p.row == "b":
-                blk.add(part, "Metal1", B(g.left, yb[part] + r - 10, g.right, g.bottom + 10))
+            if p.row == "n":
+                yr = X["tap_y1"] if p.m.dev.model.endswith("lv_pmos") else vss_y1
+                blk.add(p.part, "Metal1", B(g.left, yr - 10, g.right, g.bottom + 10))
             else:
-                blk.add(part, "Metal1", B(g.left, g.top - 10, g.right, yt[part] + 10))
-    # ---- channel: stubs, vias, tracks
-    tr_y = {net: E_b + R.chan_m + i * R.tpitch for net, i in tracks.items()}
-    span = {}
-    xs = {}
+                blk.add(p.part, "Metal1", B(g.left, g.top - 10, g.right, vdd_y0 + 10))
+    if fault == "short_out":
+        # one drain stripe of the output NMOS also runs to the VSS bar: OUT shorted to ground
+        g = out_n.gbox(out_n.m.chan_stripes[0])
+        blk.add("driver", "Metal1", B(g.left, vss_y1 - 10, g.right, g.bottom + 10))
+    n_hv = [p for p in pl.values() if p.row == "n" and p.m.hv]
+    p_all = [p for p in pl.values() if p.row == "p"]
+    n_end = max([p.x + p.m.x1 for p in n_hv] + [t.right(R) for t in taps if t.kind == "p"])
+    p_end = max([p.x + p.m.x1 for p in p_all] + [t.right(R) for t in taps if t.kind == "n"])
+    x_end = up5(max(max(p.right for p in n_hv) + R.tgo_act, max(p.right for p in p_all) + R.nw_enc_hv,
+                    max([t.right(R) + R.tgo_act for t in taps if t.kind == "p"] + [0]),
+                    max([t.right(R) + R.nw_enc_hv for t in taps if t.kind == "n"] + [0]),
+                    X["plate_x1"], n_end, p_end))
+    # ---- rail bars
+    blk.add(S, "Metal1", B(X["rx0"], vss_y0, n_end, vss_y1))
+    ntaps = [t for t in taps if t.kind == "n"]
+    blk.add(S, "Metal1", B(min(t.x for t in ntaps), vdd_y0, p_end, vdd_y1))
+    # ---- tap columns
+    hmax_n, hmax_p = X["hmax_n"], X["hmax_p"]
+    for t in taps:
+        x0, x1 = t.x, t.x + R.tap
+        if t.kind == "p":
+            a = B(x0, y_n - hmax_n, x1, y_n)
+            blk.add(S, "Activ", a)
+            blk.add(S, "pSD", a.enlarged(R.psd_enc, R.psd_enc))
+            blk.add(S, "Metal1", B(x0, vss_y1 - 10, x1, y_n))
+        else:
+            a = B(x0, y_p, x1, y_p + hmax_p)
+            blk.add(S, "Activ", a)
+            blk.add(S, "Metal1", B(x0, y_p, x1, vdd_y0 + 10))
+        for c in _contacts_column((x0 + x1) // 2, a.bottom + R.cont_act, a.top - R.cont_act, R):
+            blk.add(S, "Cont", c)
+    # ---- PMOS row: n-well, pSD (one rectangle per run of devices between n-well ties)
+    nw_y0 = y_p - R.nw_enc_hv
+    nw_top = X["nw_top"]
+    blk.add(S, "NWell", B(0, nw_y0, x_end, nw_top))
+    runs, cur = [], []
+    seq = sorted([(p.left, p.right, "d") for p in p_all] + [(t.x, t.right(R), "t") for t in ntaps])
+    for a, b, k in seq:
+        if k == "t":
+            if cur:
+                runs.append(cur)
+            cur = []
+        else:
+            cur.append((a, b))
+    if cur:
+        runs.append(cur)
+    for run in runs:
+        blk.add(S, "pSD", B(min(a for a, _ in run) - R.psd_pside, y_p - R.psd_pgate_hv,
+                            max(b for _, b in run) + R.psd_pside, y_p + hmax_p + R.psd_pgate_hv))
+    # ---- thick oxide: an L round the island (NMOS row from x_tgo, PMOS row over the whole width)
+    tgo_bot = min(y_n - hmax_n - 520, y_n - hmax_n - R.tgo_act)
+    tgo = db.Region(B(X["x_tgo"], tgo_bot, x_end, nw_top)) + db.Region(B(0, nw_y0, x_end, nw_top))
+    for poly in tgo.merged().each():
+        blk.add(S, "ThickGateOx", poly)
+    # ---- LV island: closed p+ guard ring (VSS) round the VDDL n-well (MPI + VDDL ntap); MNI beside
+    rx0, ry0, rx1, ry1 = X["rx0"], X["ry0"], X["rx1"], X["ry1"]
+    rw = R.ring
+    outer, inner = B(rx0, ry0, rx1, ry1), B(rx0 + rw, ry0 + rw, rx1 - rw, ry1 - rw)
+    ring = db.Region(outer) - db.Region(inner)
+    ring_psd = db.Region(outer.enlarged(R.psd_enc, R.psd_enc)) - db.Region(inner.enlarged(-R.psd_enc, -R.psd_enc))
+    conts = []
+    for yc in (ry0 + rw // 2, ry1 - rw // 2):
+        conts += _contacts_along(rx0 + R.cont_act, rx1 - R.cont_act, yc, R)
+    for xc in (rx0 + rw // 2, rx1 - rw // 2):
+        conts += _contacts_column(xc, ry0 + rw + R.cont_sp, ry1 - rw - R.cont_sp, R)
+    if fault == "guard_ring_gap":
+        ym = (ry0 + ry1) // 2
+        cut = db.Region(B(rx0 - 200, ym - 400, rx0 + rw + 100, ym + 400))
+        ring, ring_psd = ring - cut, ring_psd - cut
+        conts = [c for c in conts if not cut.interacting(db.Region(c)).count()]
+    for poly in ring.merged().each():
+        blk.add("shifter", "Activ", poly)
+        blk.add("shifter", "Metal1", poly)
+    for poly in ring_psd.merged().each():
+        blk.add("shifter", "pSD", poly)
+    for c in conts:
+        blk.add("shifter", "Cont", c)
+    nw = B(X["nw_x0"], X["nw_y0"], X["nw_x1"], X["nw_y1"])
+    blk.add("shifter", "NWell", nw)
+    vt = B(X["nw_x0"] + R.nw_tap_lv, X["tap_y0"], X["nw_x1"] - R.nw_tap_lv, X["tap_y1"])
+    blk.add("shifter", "Activ", vt)
+    blk.add("shifter", "Metal1", vt)
+    for c in _contacts_along(vt.left + R.cont_act, vt.right - R.cont_act, vt.center().y, R):
+        blk.add("shifter", "Cont", c)
+    if fault == "well_spacing":
+        # an HV n-well finger reaching down towards the LV n-well: NW.b1 (1.8 um) cut to 1.2 um
+        blk.add(S, "NWell", B(nw.left, nw.top + R.well_gap * 2 // 3, nw.right, nw_y0 + 10))
+    # ---- channel: M2 stubs from every terminal to its net's M1 track
     h = R.stub_w // 2
+    vh = R.v_half
+    vias = set()
+    xs = {}
     for (x, s) in cols.values():
         net, row, _, _, p, t = s
-        part = part_of[p.m.dev.name]
         ytr = tr_y[net]
-        ey = p.gy(t.edge)
-        if row == "b":
-            blk.add(part, "Metal1", B(x - h, ey - 100, x + h, ytr + R.v_ext))
-        else:
-            blk.add(part, "Metal1", B(x - h, ytr - R.v_ext, x + h, ey + 100))
-        xs.setdefault(net, []).append((x, part))
-        a, b = span.get(net, (x, x))
-        span[net] = (min(a, x), max(b, x))
-    v = R.via // 2
-    for net, lst in xs.items():
-        ytr = tr_y[net]
-        lst.sort()
-        clusters = []
-        for x, part in lst:
-            if clusters and x - clusters[-1][-1][0] < R.pitch:
-                clusters[-1].append((x, part))
+        yt = p.gy(t.y)
+        vias.add((x, yt))
+        vias.add((x, ytr))
+        lo, hi = min(yt, ytr) - R.v_ext, max(yt, ytr) + R.v_ext
+        if hi - lo < R.stub_min:            # M2.d: stretch short stubs away from the channel
+            if row == "n":
+                lo = hi - R.stub_min
             else:
-                clusters.append([(x, part)])
-        for cl in clusters:
-            x0, part = cl[0]
-            blk.add(part, "Via1", B(x0 - v, ytr - v, x0 + v, ytr + v))
-            if cl[-1][0] != x0:
-                blk.add(part, "Metal1", B(x0 - h, ytr - R.v_ext, cl[-1][0] + h, ytr + R.v_ext))
-    for net, (a, b) in span.items():
-        ytr = tr_y[net]
-        a, b = a - R.v_ext, b + R.v_ext
-        if b - a < 700:
-            a, b = (a + b) // 2 - 350, (a + b) // 2 + 350
-        blk.add("split", "Metal2", B(a, ytr - R.m2_w // 2, b, ytr + R.m2_w // 2))
+                hi = lo + R.stub_min
+        blk.add(S, "Metal2", B(x - h, lo, x + h, hi))
+        xs.setdefault(net, []).append(x)
+    for x, y in vias:
+        blk.add(S, "Via1", B(x - vh, y - vh, x + vh, y + vh))
+    for net, lst in xs.items():
+        a, b = min(lst) - R.v_ext, max(lst) + R.v_ext
+        if b - a < 500:
+            a, b = (a + b) // 2 - 250, (a + b) // 2 + 250
+        a, b = a - a % 5, up5(b)
+        blk.add(S, "Metal1", B(a, tr_y[net] - R.track_w // 2, b, tr_y[net] + R.track_w // 2))
+        if b + R.m1_sp > X["plate_x0"] and a < X["plate_x1"]:
+            raise ZapError(f"net {net}: its channel track would run into the output strap")
+    # ---- output strap: one Metal1 plate between the last stage's drains
+    plate = B(X["plate_x0"], y_n + R.bar_gap, X["plate_x1"], y_p - R.bar_gap)
+    if fault == "open_out":
+        # the plate cut between the output NMOS and the pin: the NMOS drains keep a bar of their own
+        lo = B(plate.left, plate.bottom, plate.right, plate.bottom + R.bar)
+        hi = B(plate.left, lo.top + 2 * R.m1_sp, plate.right, plate.top)
+        blk.add("driver", "Metal1", lo)
+        blk.add("driver", "Metal1", hi)
+        pin_box = hi
+    else:
+        blk.add("driver", "Metal1", plate)
+        pin_box = plate
+    # ---- pins in the block cell (M1 + pin + label)
 
-    # ---- pins in the block cell (M1 + pin + label): nets crossing the shifter | driver cells are
-    # only whole at the top, where the LVS names them
     def pin(net, box):
         for layer in ("Metal1", "Metal1_pin"):
-            blk.shapes.setdefault(("block", layer), []).append(box)
+            blk.add("block", layer, box)
         blk.text("block", "Metal1_text", net, box.center())
 
-    pin("VSS", B(ring[0], y0, ring[1] + 400, y0 + r))
-    pin("VDDL", B(va0, v0, va1, v1))
-    pin("VDDH", B(x_end - e - 800, yt["driver"], x_end - e, yt["driver"] + r))
-    lv_b = next(p for p in pl.values() if p.row == "b" and not p.m.hv)
-    pin("IN", lv_b.gbox(lv_b.m.bars["g"]))
-    outn, outp = pl[f"MND{nstages}"], pl[f"MPD{nstages}"]
-    pin("OUT", outn.gbox(outn.m.bars["d"]))
-    # driver output terminal markers (kits/<kit>.yaml markers) on the output stage's metal
-    for p in (outn, outp):
-        blk.add("driver", "mark_OUT", p.gbox(p.m.bars["d"]))
-    blk.add("driver", "mark_VSS", B(outn.x + outn.m.act.left, yb["driver"], outn.x + outn.m.act.right,
-                                    yb["driver"] + r))
-    blk.add("driver", "mark_VDDH", B(outp.x + outp.m.act.left, yt["driver"], outp.x + outp.m.act.right,
-                                     yt["driver"] + r))
+    c = pin_box.center()
+    c = db.Point(c.x - c.x % 5, c.y - c.y % 5)
+    ps = (min(1000, pin_box.height() - 100, pin_box.width() - 100) // 2) // 5 * 5
+    pin("OUT", B(c.x - ps, c.y - ps, c.x + ps, c.y + ps))
+    vss_box = B(out_n.left, vss_y0, out_n.right, vss_y1)
+    vdd_box = B(out_p.left, vdd_y0, out_p.right, vdd_y1)
+    pin("VSS", vss_box)
+    pin("VDDH", vdd_box)
+    pin("VDDL", vt)
+    mni = next(p for p in pl.values() if p.m.dev.model.endswith("lv_nmos"))
+    pin("IN", mni.gbox(mni.m.bars["g"]))
+    # driver output terminal markers (kits/<kit>.yaml markers): one shape each, on its own net only
+    blk.add("driver", "mark_OUT", pin_box)
+    blk.add("driver", "mark_VSS", vss_box)
+    blk.add("driver", "mark_VDDH", vdd_box)
+    if fault == "vddh_vddl_short":
+        # an M2 wire from the VDDL tap, left over the guard ring, up to the VDDH bar
+        xw = X["rx0"] + rw // 2
+        ytap = vt.center().y
+        blk.add(S, "Metal1", B(xw - 150, vdd_y0, min(t.x for t in ntaps) + 10, vdd_y1))
+        blk.add(S, "Metal2", B(xw - h, ytap - R.v_ext, xw + h, (vdd_y0 + vdd_y1) // 2 + R.v_ext))
+        blk.add(S, "Metal2", B(xw - h, ytap - R.v_ext, vt.left + 250, ytap + R.v_ext))
+        for (x, y) in ((xw, (vdd_y0 + vdd_y1) // 2), (vt.left + 150, ytap)):
+            blk.add(S, "Via1", B(x - vh, y - vh, x + vh, y + vh))
+    # ---- drawn boundaries: the shifter owns the rows left of each row's cut
+    top = max(nw_top, vdd_y1)
+    bbox = B(0, 0, x_end, top)
+
+    def cut_of(row_pl, row_taps):
+        sh = [p.x + p.m.x1 for p in row_pl if p.part == "shifter"] + [t.right(R) for t in row_taps if t.part == "shifter"]
+        dr = [p.x + p.m.x0 for p in row_pl if p.part == "driver"] + [t.x for t in row_taps if t.part == "driver"]
+        return up5((max(sh) + min(dr)) // 2)
+
+    x_cn = cut_of([p for p in pl.values() if p.row == "n"], [t for t in taps if t.kind == "p"])
+    x_cn = max(x_cn, up5(X["x_tgo"]))
+    x_cp = cut_of(p_all, ntaps)
+    ym = X["y_mid"]
+    shifter = db.Region(B(0, 0, x_cn, ym)) + db.Region(B(0, ym, x_cp, top))
+    blk.boundary = {"shifter": shifter.merged(), "driver": (db.Region(bbox) - shifter).merged(),
+                    "block": db.Region(bbox)}
+    strap = plate if fault != "open_out" else pin_box
+    foot = sum(p.m.act.width() * p.m.act.height() for p in pl.values())
+    return {"strap_rect": strap, "footprint_nm2": foot, "bbox": bbox, "x_cut": (x_cn, x_cp), "y_mid": ym,
+            "n_taps": sum(t.kind == "p" for t in taps), "p_taps": len(ntaps)}
 
 
 def write_gds(blk: Block, path, L: dict) -> dict:
-    """Create shifter, driver and block cells (block = both instances), write GDS; return areas um^2."""
+    """Create shifter, driver and block cells (block = both instances + pins), split the shared
+    shapes between the two cells by their drawn boundaries, write GDS; return areas um^2."""
     ly = blk.ly
     cells = {part: ly.create_cell(name) for part, name in blk.names.items()}
+    per = {}
+    cut_layers = ("Cont", "Via1")
     for (part, layer), shapes in blk.shapes.items():
-        li = ly.layer(*L[layer])
         reg = db.Region()
         for s in shapes:
             reg.insert(s)
-        cells[part].shapes(li).insert(reg.merged())
+        if part != "shared":
+            per.setdefault((part, layer), db.Region()).insert(reg)
+            continue
+        if layer in cut_layers:
+            for p in reg.each():
+                c = p.bbox().center()
+                inside = blk.boundary["shifter"].interacting(db.Region(db.Box(c.x - 1, c.y - 1, c.x + 1, c.y + 1))).count()
+                per.setdefault(("shifter" if inside else "driver", layer), db.Region()).insert(p)
+            continue
+        reg.merge()
+        per.setdefault(("shifter", layer), db.Region()).insert(reg & blk.boundary["shifter"])
+        per.setdefault(("driver", layer), db.Region()).insert(reg - blk.boundary["shifter"])
+    for (part, layer), reg in per.items():
+        cells[part].shapes(ly.layer(*L[layer])).insert(reg if layer in cut_layers else reg.merged())
+    for part, reg in blk.boundary.items():
+        cells[part].shapes(ly.layer(*L["prBoundary"])).insert(reg)
     for part, layer, s, pt in blk.texts:
         cells[part].shapes(ly.layer(*L[layer])).insert(db.Text(s, db.Trans(pt)))
     for part, cell, tr in blk.insts:
@@ -834,5 +1004,6 @@ def write_gds(blk: Block, path, L: dict) -> dict:
     tmp = str(path) + ".tmp"
     ly.write(tmp, opt)
     os.replace(tmp, path)
-    um2 = lambda c: c.dbbox().area()  # noqa: E731
-    return {"shifter": um2(cells["shifter"]), "driver": um2(cells["driver"]), "block": um2(top)}
+    um2 = lambda reg: reg.area() * ly.dbu * ly.dbu  # noqa: E731
+    return {"shifter": um2(blk.boundary["shifter"]), "driver": um2(blk.boundary["driver"]),
+            "block": top.dbbox().area()}

@@ -3,24 +3,42 @@ the kit's full KLayout DRC deck (+ the project's guard-ring rule) and the kit's 
 
     build(kit, rec, outdir, fault=None) -> Built
     drc(kit, built) -> [Check, Check]     # kit deck (main + extra rules, no density), guard-ring rule
-    lvs(kit, built, rec) -> Check         # run_lvs.py --run_mode=deep against a CDL of the same record
+    lvs(kit, built, rec) -> Check         # run_lvs.py --run_mode=deep against the rendered netlist as CDL
+
+The floorplan is described in sg13g2_geom.py. Built.extra holds, besides the CDL path:
+    strap        {"metal", "width", "length", "rect"}: the OUT strap (um, top-cell coordinates); width
+                 is measured across the current (the plate's x extent), length along it
+    footprint    um^2: sum over transistors of the bounding box of the device's Activ
+    utilisation  footprint / block boundary area
+    cells        part -> cell name ('shifter', 'driver', 'block')
+Planted faults (build(..., fault=NAME)), each caught by the check named:
+    short_out         an output NMOS drain stripe runs to VSS                  -> LVS
+    open_out          the strap plate cut between the output NMOS and the pin  -> LVS
+    wrong_width       layout.fault_device drawn at 0.8x finger width           -> LVS (size)
+    wrong_length      layout.fault_device drawn at 1.25x L                     -> LVS (size)
+    vddh_vddl_short   an M2 wire from the VDDL tap to the VDDH bar            -> LVS
+    well_spacing      an HV n-well finger 1.2 um from the LV n-well            -> kit DRC (NW.b1)
+    guard_ring_gap    a segment of the guard ring removed                      -> guard-ring rule (GR.a)
 """
 from __future__ import annotations
 
 import shutil
 import subprocess
+import threading
 import time
 from pathlib import Path
 
 import klayout.db as db
 
 from .. import ROOT, ZapError
+from ..hand import strap as hand_strap
 from ..kit import Kit
 from ..netlist import render_block
 from . import Built, Check
 from . import sg13g2_geom as G
 
-FAULTS = ("short_out", "well_spacing", "wrong_width")
+FAULTS = ("short_out", "open_out", "wrong_width", "wrong_length", "vddh_vddl_short", "well_spacing",
+          "guard_ring_gap")
 
 
 def _layout_cfg(kit: Kit) -> dict:
@@ -36,7 +54,7 @@ def _layers(kit: Kit) -> dict:
     for term, v in kit["markers"].items():
         L[f"mark_{term}"] = tuple(v)
     for need in ("Activ", "GatPoly", "Cont", "Metal1", "Metal1_pin", "Metal1_text", "Via1", "Metal2",
-                 "NWell", "pSD", "ThickGateOx"):
+                 "NWell", "pSD", "ThickGateOx", "prBoundary"):
         if need not in L:
             raise ZapError(f"{kit.path}: field 'layers' has no '{need}'")
     for term in ("OUT", "VDDH", "VSS"):
@@ -45,9 +63,33 @@ def _layers(kit: Kit) -> dict:
     return L
 
 
+_STRAP = {}
+
+
+def strap_width(kit: Kit) -> tuple[str, int]:
+    """The hand analysis' strap (metal, width nm on the grid, rounded up)."""
+    key = str(kit.path)
+    if key not in _STRAP:
+        s = hand_strap(kit)
+        if s["metal"] != kit["strap_metal"]:
+            raise ZapError(f"{kit.path}: strap_metal {kit['strap_metal']} but the hand analysis sized {s['metal']}")
+        if s["metal"] != "Metal1":
+            raise ZapError(f"{kit.path}: the SG13G2 generator draws the OUT strap in Metal1, not {s['metal']}")
+        _STRAP[key] = (s["metal"], G.up5(int(round(s["width"] * 1000 + 0.499))))
+    return _STRAP[key]
+
+
 # ---------------------------------------------------------------------------------------- build
 
+_BUILD_LOCK = threading.Lock()    # klayout.db and the PCell library are not thread-safe
+
+
 def build(kit: Kit, rec: dict, outdir: Path, fault: str | None = None) -> Built:
+    with _BUILD_LOCK:
+        return _build(kit, rec, outdir, fault)
+
+
+def _build(kit: Kit, rec: dict, outdir: Path, fault: str | None) -> Built:
     if fault is not None and fault not in FAULTS:
         raise ZapError(f"unknown layout fault '{fault}' (known: {', '.join(FAULTS)})")
     cfg = _layout_cfg(kit)
@@ -56,6 +98,7 @@ def build(kit: Kit, rec: dict, outdir: Path, fault: str | None = None) -> Built:
     G.LAYERS.update(L)
     G.load_pcells(kit.pdk / cfg["pcell_lib"])
     R = G.Rules(cfg["rules"])
+    metal, sw = strap_width(kit)
     text = render_block(kit, rec)
     name, pins, devs = G.parse_block(text)
     if set(pins) != {"IN", "OUT", "VDDL", "VDDH", "VSS"}:
@@ -66,35 +109,35 @@ def build(kit: Kit, rec: dict, outdir: Path, fault: str | None = None) -> Built:
     ly = db.Layout()
     ly.dbu = 0.001
     ly.technology_name = "sg13g2"
-    blk, facts = G.assemble(ly, name, devs, rails, R, cfg["pcells"], fault, cfg["fault_device"])
+    blk, facts = G.assemble(ly, name, devs, rails, R, cfg["pcells"], fault, cfg["fault_device"], sw)
     outdir.mkdir(parents=True, exist_ok=True)
     gds = outdir / (f"{name}.gds" if fault is None else f"{name}_{fault}.gds")
     areas = G.write_gds(blk, gds, L)
-    # the CDL LVS compares against: the same record, M devices at the widths the PCells draw
+    # the CDL LVS compares against: the rendered (simulated) netlist, line by line
     cdl = gds.with_suffix(".cdl")
-    wdev = write_cdl(name, pins, devs, R, cdl)
-    return Built(kit.name, rec["topology"], gds, name, areas, outdir,
-                 extra={"cdl": cdl, "fault": fault, "facts": facts, "width_dev": wdev,
-                        "cells": dict(blk.names)})
+    write_cdl(name, pins, devs, cdl)
+    s = facts["strap_rect"]
+    foot = facts["footprint_nm2"] * 1e-6
+    extra = {"cdl": cdl, "fault": fault, "facts": facts, "cells": dict(blk.names),
+             "strap": {"metal": metal, "width": s.width() / 1000.0, "length": s.height() / 1000.0,
+                       "rect": (s.left / 1000.0, s.bottom / 1000.0, s.right / 1000.0, s.top / 1000.0)},
+             "footprint": foot, "utilisation": foot / areas["block"]}
+    return Built(kit.name, rec["topology"], gds, name, areas, outdir, extra=extra)
 
 
-def write_cdl(name: str, pins: list[str], devs: list, R, path: Path) -> float:
-    """CDL of the block from the rendered record: one M line per transistor, W = nf x the finger
-    width the PCell draws (w/nf on the 5 nm grid). Returns the largest relative W change."""
-    lines = [f"* {name}: written by zapshift from the sizing record (W = drawn finger width x nf)",
+def write_cdl(name: str, pins: list[str], devs: list, path: Path) -> None:
+    """CDL of the block: a mechanical translation of the rendered netlist (the one simulated), one
+    M line per X line with the same nodes, model, W, L and ng. The layout draws exactly these
+    sizes (sg13g2_geom.make_macro raises ZapError otherwise)."""
+    lines = [f"* {name}: the rendered block netlist as CDL (written by zapshift; sizes as simulated)",
              f".SUBCKT {name} {' '.join(pins)}"]
-    worst = 0.0
     for d in devs:
-        wf = G.drawn_wf(d.w, d.nf, R.grid)
-        w = wf * d.nf / 1000.0
-        worst = max(worst, abs(w - d.w) / d.w)
-        l = G.drawn_l(d.l, R.grid) / 1000.0
-        lines.append(f"M{d.name} {d.d} {d.g} {d.s} {d.b} {d.model} W={w:.4f}u L={l:.4f}u M=1")
+        lines.append(f"M{d.name} {d.d} {d.g} {d.s} {d.b} {d.model} W={d.text['w']} L={d.text['l']} "
+                     f"ng={d.nf} M=1")
     lines += [".ENDS", ""]
     tmp = path.with_suffix(".cdl.tmp")
     tmp.write_text("\n".join(lines))
     tmp.replace(path)
-    return worst
 
 
 # ---------------------------------------------------------------------------------------- DRC
@@ -249,8 +292,6 @@ def lvs(kit: Kit, b: Built, rec: dict) -> Check:
         detail += f"; black-boxed: {', '.join(black)}"
     if sizes:
         detail += "; size: " + "; ".join(sizes)
-    if b.extra.get("width_dev"):
-        detail += f"; CDL widths = drawn (grid), max change from record {100 * b.extra['width_dev']:.2f} %"
     return Check("KLayout sg13g2 LVS (run_lvs.py --run_mode=deep)", clean, counts, dbs[0], dt, detail)
 
 
