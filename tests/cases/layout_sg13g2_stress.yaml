@@ -1,11 +1,11 @@
 # Stress record for the SG13G2 layout generator (tests/test_layout_sg13g2.py): many fingers,
-# a dogbone LV width, long channels, series PMOS with far-side sources, four driver stages, dummy on.
+# a narrow (dogbone) LV finger, long channels, series PMOS with far-side sources, four driver stages, dummy on.
 kit: sg13g2
 topology: split_input
 source: layout stress test
 dummy: true
 shifter:
-  MNI: {w: 0.45, l: 0.13, nf: 2}       # 0.225 um per finger: below 0.30, odd 5 nm step
+  MNI: {w: 0.44, l: 0.13, nf: 2}       # 0.22 um per finger: below 0.30 (dogbone contacts), on the 10 nm narrow grid
   MPI: {w: 1.2, l: 0.2, nf: 3}
   MN1: {w: 12.0, l: 0.45, nf: 5}
   MN2: {w: 3.3, l: 0.9, nf: 1}

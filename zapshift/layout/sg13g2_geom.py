@@ -238,6 +238,7 @@ class Macro:
     l: int
     bars: dict = field(default_factory=dict)
     mx: bool = False
+    tie: bool = False         # too wide for tap columns: a tie segment in the rail bar on its rail side
 
 
 def make_macro(ly: db.Layout, dev: Dev, rail: str, R: Rules, pcells: dict, wf: int, l: int) -> Macro:
@@ -312,8 +313,8 @@ def make_macro(ly: db.Layout, dev: Dev, rail: str, R: Rules, pcells: dict, wf: i
     rail_gap = R.bar_gap
     if kind == "series":
         y1 = min(st.bottom for st in odd) - R.bar_gap
-        # wide enough for its own via one stub pitch right of the drain bar's first via
-        right = max(stripes[-1].right, bars["d"].left + R.via_in + R.pitch + R.via_in)
+        # wide enough for its own via one stub pitch right of anywhere on the drain bar
+        right = max(stripes[-1].right, bars["d"].right + R.pitch)
         fb = B(stripes[0].left, y1 - R.bar, right, y1)
         shapes.append(("Metal1", fb))
         for st in even:
@@ -334,7 +335,7 @@ def mirror_macro(m: Macro) -> Macro:
     return Macro(m.dev, m.cell, m.hv, m.pmos, m.kind, f(m.act), [(ly, f(b)) for ly, b in m.shapes],
                  [Term(x.net, -x.hi, -x.lo, x.y, x.kind) for x in m.terms],
                  [f(b) for b in m.rail_stripes], [f(b) for b in m.chan_stripes], m.rail_gap, m.zone,
-                 -m.x1, -m.x0, m.wf, m.l, {k: f(b) for k, b in m.bars.items()}, not m.mx)
+                 -m.x1, -m.x0, m.wf, m.l, {k: f(b) for k, b in m.bars.items()}, not m.mx, m.tie)
 
 
 # ------------------------------------------------------------------------------------------------
@@ -476,6 +477,17 @@ def assemble(ly: db.Layout, topology: str, devs: list[Dev], rails: dict, R: Rule
     for o in (out_n, out_p):
         if macros[o].kind != "rail" or not macros[o].chan_stripes:
             raise ZapError(f"{o}: the output stage needs its drain on the channel side")
+    # LU.a / LU.b: a device too wide for the tap columns at its two ends gets a tie segment in the
+    # rail bar on its rail side (p+ under the VSS bar, n+ under the VDDH bar)
+    for d in devs:
+        m = macros[d.name]
+        if d is not mpi_d and m.act.width() > 2 * (R.tap_reach - R.dev_gap):
+            m.tie = True
+            if "nmos" in d.model:
+                gate = R.psd_ngate_hv if m.hv else R.psd_ngate_lv
+                m.rail_gap = max(m.rail_gap, gate + R.psd_enc)
+            else:
+                m.rail_gap = max(m.rail_gap, R.psd_pgate_hv + R.psd_ntap + 20)
     part_of = {d.name: ("driver" if d in driver else "shifter") for d in devs}
     cols = ([("MNX", "MPX")] if "MNX" in byname else []) + [(f"MND{k}", f"MPD{k}") for k in range(1, nstages)]
     n_items = [d.name for d in nmos(hv_sh)] + [c[0] for c in cols]
@@ -484,6 +496,7 @@ def assemble(ly: db.Layout, topology: str, devs: list[Dev], rails: dict, R: Rule
     extra = {}        # name (or 'out') -> extra left gap from conflict resolution
     flipped = set()
     noflip = set()
+    owns = {}
     mirrored = {}
 
     def M(name):
@@ -522,6 +535,7 @@ def assemble(ly: db.Layout, topology: str, devs: list[Dev], rails: dict, R: Rule
 
         def run(items, row, start, last_tap, tapkind, tap_first):
             cur = start
+            last_dev = start
             if tap_first:
                 taps.append(Tap(tapkind, cur, "shifter"))
                 last_tap = cur + R.tap
@@ -536,6 +550,11 @@ def assemble(ly: db.Layout, topology: str, devs: list[Dev], rails: dict, R: Rule
                     x = up5(cur - m.x0 + extra.get(name, 0))
                 pl[name] = Placed(m, row, x, part=part_of[name])
                 cur = x + m.x1 + R.dev_gap
+                last_dev = x + m.act.right
+            if items and last_dev - last_tap > R.tap_reach:         # a tie before the output stage
+                taps.append(Tap(tapkind, cur, part_of[items[-1]]))
+                last_tap = cur + R.tap
+                cur = last_tap + R.dev_gap
             return cur, last_tap
 
         # NMOS row: HV devices start inside the thick oxide, clear of the island
@@ -576,11 +595,13 @@ def assemble(ly: db.Layout, topology: str, devs: list[Dev], rails: dict, R: Rule
         except Conflict as c:
             key = c.key
             if c.own:
+                owns[key] = owns.get(key, 0) + 1
+                if owns[key] > 8:
+                    raise ZapError(f"{key}: the terminals of this device do not fit in the channel")
                 if key in flipped:          # its own terminals do not fit mirrored: back, and shift
                     flipped.discard(key)
                     noflip.add(key)
                     continue
-                raise ZapError(f"{key}: the terminals of this device do not fit in the channel")
             if key in (out_n, out_p):
                 extra["out"] = extra.get("out", 0) + c.amount
             elif key not in flipped and key not in noflip:
@@ -628,6 +649,8 @@ def assemble(ly: db.Layout, topology: str, devs: list[Dev], rails: dict, R: Rule
     vdd_y0 = up5(y_p + max(p.m.act.height() + p.m.rail_gap for p in prow))
     vdd_y1 = vdd_y0 + R.rail
     nw_top = y_p + hmax_p + R.nw_enc_hv
+    if any(p.m.tie for p in prow):
+        nw_top = max(nw_top, vdd_y1 + R.nw_enc_hv)
     X.update(I)
     X.update(y_n=y_n, y_p=y_p, tb=tb, ntr=ntr, vss=(vss_y0, vss_y1), vdd=(vdd_y0, vdd_y1), nw_top=nw_top,
              hmax_n=hmax_n, hmax_p=hmax_p, y_mid=up5((tb + ch_top) // 2) if ntr else up5((y_n + y_p) // 2))
@@ -651,15 +674,17 @@ def _clash(x1, s1, x2, s2, R: Rules, strict: bool = False) -> bool:
 def _assign_columns(stubs, R: Rules, X: dict) -> dict:
     """One x per stub (see _clash). Greedy in a few orders (by the right end of the range, by its
     left end, narrowest range first), each stub on a column its net already has when it can, else
-    at the leftmost free x; the first order that places every stub wins. Raises Conflict (from the
+    at the leftmost x free in both rows, else at the leftmost x free in its own row; then the same
+    without the preference for columns free in both rows. The first that places every stub wins. Raises Conflict (from the
     first order) naming the macro to move: a PMOS-row macro when one is involved (so that shifts
     cannot cycle), else the macro of the stub that found no room."""
     first = None
-    for key in (lambda s: (s[3], s[2]), lambda s: (s[2], s[3]), lambda s: (s[3] - s[2], s[3])):
-        try:
-            return _assign_in_order(sorted(stubs, key=key), R, X.get("prefer_free", True))
-        except Conflict as c:
-            first = first or c
+    for prefer_free in (True, False):
+        for key in (lambda s: (s[3], s[2]), lambda s: (s[2], s[3]), lambda s: (s[3] - s[2], s[3])):
+            try:
+                return _assign_in_order(sorted(stubs, key=key), R, prefer_free)
+            except Conflict as c:
+                first = first or c
     raise first
 
 
@@ -813,6 +838,18 @@ def _draw(blk: Block, pl: dict, taps: list, X: dict, R: Rules, cols, tracks, tr_
             blk.add(S, "Metal1", B(x0, y_p, x1, vdd_y0 + 10))
         for c in _contacts_column((x0 + x1) // 2, a.bottom + R.cont_act, a.top - R.cont_act, R):
             blk.add(S, "Cont", c)
+    # ---- tie segments in the rail bars under devices too wide for the tap columns
+    ties = []
+    for p in pl.values():
+        if not p.m.tie:
+            continue
+        a = B(p.left, vss_y0, p.right, vss_y1) if p.row == "n" else B(p.left, vdd_y0, p.right, vdd_y1)
+        blk.add(S, "Activ", a)
+        if p.row == "n":
+            blk.add(S, "pSD", a.enlarged(R.psd_enc, R.psd_enc))
+        ties.append((p.row, a))
+        for c in _contacts_along(a.left + R.cont_act, a.right - R.cont_act, a.center().y, R):
+            blk.add(S, "Cont", c)
     # ---- PMOS row: n-well, pSD (one rectangle per run of devices between n-well ties)
     nw_y0 = y_p - R.nw_enc_hv
     nw_top = X["nw_top"]
@@ -828,11 +865,15 @@ def _draw(blk: Block, pl: dict, taps: list, X: dict, R: Rules, cols, tracks, tr_
             cur.append((a, b))
     if cur:
         runs.append(cur)
+    psd_top = y_p + hmax_p + R.psd_pgate_hv
+    if any(row == "p" for row, _ in ties):      # keep the row's pSD off the n+ tie segments
+        psd_top = min(psd_top, vdd_y0 - R.psd_ntap - 20)
     for run in runs:
         blk.add(S, "pSD", B(min(a for a, _ in run) - R.psd_pside, y_p - R.psd_pgate_hv,
-                            max(b for _, b in run) + R.psd_pside, y_p + hmax_p + R.psd_pgate_hv))
+                            max(b for _, b in run) + R.psd_pside, psd_top))
     # ---- thick oxide: an L round the island (NMOS row from x_tgo, PMOS row over the whole width)
-    tgo_bot = min(y_n - hmax_n - 520, y_n - hmax_n - R.tgo_act)
+    tgo_bot = min(y_n - hmax_n - 520, y_n - hmax_n - R.tgo_act,
+                  *[a.bottom - R.tgo_act for row, a in ties if row == "n"])
     tgo = db.Region(B(X["x_tgo"], tgo_bot, x_end, nw_top)) + db.Region(B(0, nw_y0, x_end, nw_top))
     for poly in tgo.merged().each():
         blk.add(S, "ThickGateOx", poly)
@@ -850,8 +891,9 @@ def _draw(blk: Block, pl: dict, taps: list, X: dict, R: Rules, cols, tracks, tr_
     if fault == "guard_ring_gap":
         ym = (ry0 + ry1) // 2
         cut = db.Region(B(rx0 - 200, ym - 400, rx0 + rw + 100, ym + 400))
-        ring, ring_psd = ring - cut, ring_psd - cut
-        conts = [c for c in conts if not cut.interacting(db.Region(c)).count()]
+        ring, ring_psd = ring - cut, ring_psd - cut.sized(0, -R.psd_enc, 2)
+        keep = cut.sized(R.cont_act + R.psd_enc)
+        conts = [c for c in conts if not keep.interacting(db.Region(c)).count()]
     for poly in ring.merged().each():
         blk.add("shifter", "Activ", poly)
         blk.add("shifter", "Metal1", poly)
@@ -867,8 +909,11 @@ def _draw(blk: Block, pl: dict, taps: list, X: dict, R: Rules, cols, tracks, tr_
     for c in _contacts_along(vt.left + R.cont_act, vt.right - R.cont_act, vt.center().y, R):
         blk.add("shifter", "Cont", c)
     if fault == "well_spacing":
-        # an HV n-well finger reaching down towards the LV n-well: NW.b1 (1.8 um) cut to 1.2 um
-        blk.add(S, "NWell", B(nw.left, nw.top + R.well_gap * 2 // 3, nw.right, nw_y0 + 10))
+        # an HV n-well finger reaching down to 0.5 um from the LV n-well. (The kit deck's NW.b1 is
+        # net-aware and its connectivity runs through the transistor channels, so it takes VDDH and
+        # VDDL for one net: only a gap below NW.b, 0.62 um, is a kit-deck violation; the guard-ring
+        # rule's GR.c holds the full 1.8 um.)
+        blk.add(S, "NWell", B(nw.left, nw.top + 500, nw.right, nw_y0 + 10))
     # ---- channel: M2 stubs from every terminal to its net's M1 track
     h = R.stub_w // 2
     vh = R.v_half
@@ -943,7 +988,8 @@ def _draw(blk: Block, pl: dict, taps: list, X: dict, R: Rules, cols, tracks, tr_
             blk.add(S, "Via1", B(x - vh, y - vh, x + vh, y + vh))
     # ---- drawn boundaries: the shifter owns the rows left of each row's cut
     top = max(nw_top, vdd_y1)
-    bbox = B(0, 0, x_end, top)
+    bot = min(0, tgo_bot)
+    bbox = B(0, bot, x_end, top)
 
     def cut_of(row_pl, row_taps):
         sh = [p.x + p.m.x1 for p in row_pl if p.part == "shifter"] + [t.right(R) for t in row_taps if t.part == "shifter"]
@@ -954,7 +1000,7 @@ def _draw(blk: Block, pl: dict, taps: list, X: dict, R: Rules, cols, tracks, tr_
     x_cn = max(x_cn, up5(X["x_tgo"]))
     x_cp = cut_of(p_all, ntaps)
     ym = X["y_mid"]
-    shifter = db.Region(B(0, 0, x_cn, ym)) + db.Region(B(0, ym, x_cp, top))
+    shifter = db.Region(B(0, bot, x_cn, ym)) + db.Region(B(0, ym, x_cp, top))
     blk.boundary = {"shifter": shifter.merged(), "driver": (db.Region(bbox) - shifter).merged(),
                     "block": db.Region(bbox)}
     strap = plate if fault != "open_out" else pin_box
