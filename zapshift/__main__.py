@@ -13,7 +13,7 @@ STEPS = {
     "stackup": "stackup",     # stackup XML + Rs agreement with Magic
     "sim": "sim",             # benches over corners and Monte Carlo, held against the spec
     "optimise": "optimise",   # area-minimising sizing under every spec row
-    "layout": "layout",       # GDS of the block
+    "layout": "layout.report",  # GDS of the block (areas, utilisation)
     "drc": "drc",             # kit DRC decks + guard-ring rule
     "lvs": "lvs",             # LVS against the sizing record
     "pex": "pex",             # extraction and re-simulation
