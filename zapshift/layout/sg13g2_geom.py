@@ -372,6 +372,8 @@ class Tap:
     kind: str         # 'p' (substrate tie in the NMOS row) or 'n' (n-well tie in the PMOS row)
     x: int            # Activ left
     part: str
+    y0: int = 0       # Activ bottom / top (set with the rows' heights)
+    y1: int = 0
 
     def right(self, R):
         return self.x + R.tap
@@ -493,129 +495,163 @@ def assemble(ly: db.Layout, topology: str, devs: list[Dev], rails: dict, R: Rule
     n_items = [d.name for d in nmos(hv_sh)] + [c[0] for c in cols]
     p_items = [d.name for d in pmos(hv_sh)] + [c[1] for c in cols]
 
-    extra = {}        # name (or 'out') -> extra left gap from conflict resolution
-    flipped = set()
-    noflip = set()
-    owns = {}
-    mirrored = {}
+    def variant(mode: str):
+        """Place, route (track packing `mode`: 'left' or 'right' edge first) and place in y."""
+        extra = {}        # name (or 'out') -> extra left gap from conflict resolution
+        flipped = set()
+        noflip = set()
+        owns = {}
+        mirrored = {}
 
-    def M(name):
-        if name not in flipped:
-            return macros[name]
-        if name not in mirrored:
-            mirrored[name] = mirror_macro(macros[name])
-        return mirrored[name]
+        def M(name):
+            if name not in flipped:
+                return macros[name]
+            if name not in mirrored:
+                mirrored[name] = mirror_macro(macros[name])
+            return mirrored[name]
 
-    # ---------------- island (x only; its heights follow once the rows are known)
-    def island_x():
-        mpi = M(mpi_d.name)
-        mni = M(mni_d.name)
-        I = {}
-        I["rx0"] = R.psd_enc
-        I["nw_x0"] = I["rx0"] + R.ring + R.nw_tap_lv
-        mpi_x = I["nw_x0"] + R.nw_enc_lv - mpi.act.left + extra.get(mpi_d.name, 0)
-        mpi_x = up5(mpi_x)
-        I["mpi_x"] = mpi_x
-        I["nw_x1"] = up5(max(mpi_x + mpi.act.right + R.nw_enc_lv, mpi_x + mpi.x1 + R.m1_sp - R.nw_tap_lv,
-                             I["nw_x0"] + R.tap + 2 * R.nw_tap_lv))
-        I["rx1"] = I["nw_x1"] + R.nw_tap_lv + R.ring
-        mni_x = I["rx1"] + R.psd_enc + R.psd_nplus - mni.act.left + extra.get(mni_d.name, 0)
-        mni_x = up5(max(mni_x, I["rx1"] + R.psd_enc + R.psd_ngate_lv - 340 - mni.act.left))
-        I["mni_x"] = mni_x
-        I["x_tgo"] = up5(max(I["nw_x1"] + R.well_gap, mni_x + mni.act.right + R.tgo_act,
-                             mni_x + mni.x1 + R.m1_sp))
-        return I
+        # ---------------- island (x only; its heights follow once the rows are known)
+        def island_x():
+            mpi = M(mpi_d.name)
+            mni = M(mni_d.name)
+            I = {}
+            I["rx0"] = R.psd_enc
+            I["nw_x0"] = I["rx0"] + R.ring + R.nw_tap_lv
+            mpi_x = I["nw_x0"] + R.nw_enc_lv - mpi.act.left + extra.get(mpi_d.name, 0)
+            mpi_x = up5(mpi_x)
+            I["mpi_x"] = mpi_x
+            I["nw_x1"] = up5(max(mpi_x + mpi.act.right + R.nw_enc_lv, mpi_x + mpi.x1 + R.m1_sp - R.nw_tap_lv,
+                                 I["nw_x0"] + R.tap + 2 * R.nw_tap_lv))
+            I["rx1"] = I["nw_x1"] + R.nw_tap_lv + R.ring
+            mni_x = I["rx1"] + R.psd_enc + R.psd_nplus - mni.act.left + extra.get(mni_d.name, 0)
+            mni_x = up5(max(mni_x, I["rx1"] + R.psd_enc + R.psd_ngate_lv - 340 - mni.act.left))
+            I["mni_x"] = mni_x
+            I["x_tgo"] = up5(max(I["nw_x1"] + R.well_gap, mni_x + mni.act.right + R.tgo_act,
+                                 mni_x + mni.x1 + R.m1_sp))
+            return I
 
-    # ---------------- x placement of both rows
-    def place_x():
-        pl, taps = {}, []
-        I = island_x()
-        pl[mni_d.name] = Placed(M(mni_d.name), "n", I["mni_x"], part="shifter")
-        pl[mpi_d.name] = Placed(M(mpi_d.name), "n", I["mpi_x"], part="shifter")
+        # ---------------- x placement of both rows
+        def place_x():
+            pl, taps = {}, []
+            I = island_x()
+            pl[mni_d.name] = Placed(M(mni_d.name), "n", I["mni_x"], part="shifter")
+            pl[mpi_d.name] = Placed(M(mpi_d.name), "n", I["mpi_x"], part="shifter")
 
-        def run(items, row, start, last_tap, tapkind, tap_first):
-            cur = start
-            last_dev = start
-            if tap_first:
-                taps.append(Tap(tapkind, cur, "shifter"))
-                last_tap = cur + R.tap
-                cur = last_tap + R.dev_gap
-            for name in items:
-                m = M(name)
-                x = up5(cur - m.x0 + extra.get(name, 0))
-                if x + m.act.right - last_tap > R.tap_reach:       # LU: a tie before this device
-                    taps.append(Tap(tapkind, cur, part_of[name]))
+            def run(items, row, start, last_tap, tapkind, tap_first):
+                cur = start
+                last_dev = start
+                if tap_first:
+                    taps.append(Tap(tapkind, cur, "shifter"))
                     last_tap = cur + R.tap
                     cur = last_tap + R.dev_gap
+                for name in items:
+                    m = M(name)
                     x = up5(cur - m.x0 + extra.get(name, 0))
-                pl[name] = Placed(m, row, x, part=part_of[name])
-                cur = x + m.x1 + R.dev_gap
-                last_dev = x + m.act.right
-            if items and last_dev - last_tap > R.tap_reach:         # a tie before the output stage
-                taps.append(Tap(tapkind, cur, part_of[items[-1]]))
-                last_tap = cur + R.tap
-                cur = last_tap + R.dev_gap
-            return cur, last_tap
+                    if x + m.act.right - last_tap > R.tap_reach:       # LU: a tie before this device
+                        taps.append(Tap(tapkind, cur, part_of[name]))
+                        last_tap = cur + R.tap
+                        cur = last_tap + R.dev_gap
+                        x = up5(cur - m.x0 + extra.get(name, 0))
+                    pl[name] = Placed(m, row, x, part=part_of[name])
+                    cur = x + m.x1 + R.dev_gap
+                    last_dev = x + m.act.right
+                if items and last_dev - last_tap > R.tap_reach:         # a tie before the output stage
+                    taps.append(Tap(tapkind, cur, part_of[items[-1]]))
+                    last_tap = cur + R.tap
+                    cur = last_tap + R.dev_gap
+                return cur, last_tap
 
-        # NMOS row: HV devices start inside the thick oxide, clear of the island
-        cur_n, tap_n = run(n_items, "n", I["x_tgo"] + R.tgo_act, I["rx1"], "p", False)
-        # PMOS row: an n-well tie first, then the devices
-        cur_p, tap_p = run(p_items, "p", R.nw_enc_hv, -10 ** 9, "n", True)
-        x_out = up5(max(cur_n, cur_p) + extra.get("out", 0))
-        mn, mp = M(out_n), M(out_p)
-        pl[out_n] = Placed(mn, "n", x_out - mn.act.left, part="driver")
-        pl[out_p] = Placed(mp, "p", x_out - mp.act.left, part="driver")
-        # the strap plate: from clear of the gate pads (and the gate net's track end) to the right
-        pad_r = max(pl[out_n].x + mn.bars["g"].right, pl[out_p].x + mp.bars["g"].right)
-        gx = pl[out_n].x + mn.terms[0].lo
-        plate_x0 = up5(max(pad_r + R.m1_sp, gx + R.v_ext + R.m1_sp))
-        plate_x1 = up5(max(plate_x0 + strap_w, pl[out_n].x + mn.chan_stripes[-1].right,
-                           pl[out_p].x + mp.chan_stripes[-1].right))
-        # ties after the output stage: where LU needs them, or for free under the strap
-        for nm_, tk, last, enc in ((out_n, "p", tap_n, R.tgo_act), (out_p, "n", tap_p, R.nw_enc_hv)):
-            p = pl[nm_]
-            tx = p.right + R.dev_gap
-            if p.right - last > R.tap_reach or tx + R.tap + enc <= plate_x1:
-                taps.append(Tap(tk, tx, "driver"))
-        X = dict(I, x_out=x_out, plate_x0=plate_x0, plate_x1=plate_x1)
-        return pl, taps, X
+            # NMOS row: HV devices start inside the thick oxide, clear of the island
+            cur_n, tap_n = run(n_items, "n", I["x_tgo"] + R.tgo_act, I["rx1"], "p", False)
+            # PMOS row: an n-well tie first, then the devices
+            cur_p, tap_p = run(p_items, "p", R.nw_enc_hv, -10 ** 9, "n", True)
+            x_out = up5(max(cur_n, cur_p) + extra.get("out", 0))
+            mn, mp = M(out_n), M(out_p)
+            pl[out_n] = Placed(mn, "n", x_out - mn.act.left, part="driver")
+            pl[out_p] = Placed(mp, "p", x_out - mp.act.left, part="driver")
+            # the strap plate: from clear of the gate pads (and the gate net's track end) to the right
+            pad_r = max(pl[out_n].x + mn.bars["g"].right, pl[out_p].x + mp.bars["g"].right)
+            gx = pl[out_n].x + mn.terms[0].lo
+            plate_x0 = up5(max(pad_r + R.m1_sp, gx + R.v_ext + R.m1_sp))
+            plate_x1 = up5(max(plate_x0 + strap_w, pl[out_n].x + mn.chan_stripes[-1].right,
+                               pl[out_p].x + mp.chan_stripes[-1].right))
+            # ties after the output stage: where LU needs them, or for free under the strap
+            for nm_, tk, last, enc in ((out_n, "p", tap_n, R.tgo_act), (out_p, "n", tap_p, R.nw_enc_hv)):
+                p = pl[nm_]
+                tx = p.right + R.dev_gap
+                if p.right - last > R.tap_reach or tx + R.tap + enc <= plate_x1:
+                    taps.append(Tap(tk, tx, "driver"))
+            X = dict(I, x_out=x_out, plate_x0=plate_x0, plate_x1=plate_x1)
+            return pl, taps, X
 
-    # ---------------- channel routing (iterate on stub conflicts)
-    for attempt in range(600):
-        pl, taps, X = place_x()
-        stubs = []
-        for name, p in pl.items():
-            for t in p.m.terms:
-                if name in (out_n, out_p) and t.kind == "d":
-                    continue            # the drains of the last stage meet on the strap plate
-                stubs.append((t.net, "n" if p.row == "n" else "p", p.x + t.lo, p.x + t.hi, p, t))
+        # ---------------- channel routing (iterate on stub conflicts)
+        for attempt in range(600):
+            pl, taps, X = place_x()
+            stubs = []
+            for name, p in pl.items():
+                for t in p.m.terms:
+                    if name in (out_n, out_p) and t.kind == "d":
+                        continue            # the drains of the last stage meet on the strap plate
+                    stubs.append((t.net, "n" if p.row == "n" else "p", p.x + t.lo, p.x + t.hi, p, t))
+            try:
+                cols_ = _assign_columns(stubs, R, X)
+                tracks, edges = _assign_tracks(cols_, R, mode)
+            except Conflict as c:
+                key = c.key
+                if c.own:
+                    owns[key] = owns.get(key, 0) + 1
+                    if owns[key] > 8:
+                        raise ZapError(f"{key}: the terminals of this device do not fit in the channel")
+                    if key in flipped:          # its own terminals do not fit mirrored: back, and shift
+                        flipped.discard(key)
+                        noflip.add(key)
+                        continue
+                if key in (out_n, out_p):
+                    extra["out"] = extra.get("out", 0) + c.amount
+                elif key not in flipped and key not in noflip:
+                    flipped.add(key)
+                else:
+                    extra[key] = extra.get(key, 0) + c.amount
+                continue
+            break
+        else:
+            raise ZapError(f"{topology}: could not resolve stub conflicts in the channel")
+        X.update(mode=mode, attempts=attempt + 1, mirrored=sorted(flipped))
+        return _place_y(pl, taps, X, R, tracks, edges, cols_, mni_d, mpi_d, out_n, out_p)
+
+    cands = []
+    for mode in ("left", "right"):
         try:
-            cols_ = _assign_columns(stubs, R, X)
-            tracks, edges = _assign_tracks(cols_, R)
-        except Conflict as c:
-            key = c.key
-            if c.own:
-                owns[key] = owns.get(key, 0) + 1
-                if owns[key] > 8:
-                    raise ZapError(f"{key}: the terminals of this device do not fit in the channel")
-                if key in flipped:          # its own terminals do not fit mirrored: back, and shift
-                    flipped.discard(key)
-                    noflip.add(key)
-                    continue
-            if key in (out_n, out_p):
-                extra["out"] = extra.get("out", 0) + c.amount
-            elif key not in flipped and key not in noflip:
-                flipped.add(key)
-            else:
-                extra[key] = extra.get(key, 0) + c.amount
-            continue
-        break
-    else:
-        raise ZapError(f"{topology}: could not resolve stub conflicts in the channel")
-    ntr = max(tracks.values()) + 1 if tracks else 0
+            cands.append(variant(mode))
+        except ZapError:
+            if mode == "left":
+                raise
+    X, pl, taps, cols_, tracks, tr_y = min(cands, key=lambda c: c[0]["area"])
+    facts = _draw(blk, pl, taps, X, R, cols_, tracks, tr_y, nstages, fault, rails)
+    facts.update(tracks=X["ntr"], attempts=X["attempts"], mirrored=X["mirrored"], packing=X["mode"],
+                 variants={c[0]["mode"]: round(c[0]["area"] * 1e-6, 2) for c in cands})
+    return blk, facts
 
-    # ---------------- y placement
-    mni, mpi = pl[mni_d.name].m, pl[mpi_d.name].m
+
+def _track_extents(cols, R: Rules) -> dict:
+    """x extent of each net's M1 track as drawn (Via1 endcaps, 0.5 um at least)."""
+    xs = {}
+    for (x, s) in cols.values():
+        xs.setdefault(s[0], []).append(x)
+    ext = {}
+    for net, lst in xs.items():
+        a, b = min(lst) - R.v_ext, max(lst) + R.v_ext
+        if b - a < 500:
+            a, b = (a + b) // 2 - 250, (a + b) // 2 + 250
+        ext[net] = (a - a % 5, up5(b))
+    return ext
+
+
+def _place_y(pl, taps, X, R: Rules, tracks, edges, cols_, mni_d, mpi_d, out_n, out_p):
+    """Heights: the NMOS row on one line (channel side), the channel's tracks above it, each PMOS as
+    low as the tracks passing over it allow (the block's height is set where the tall output stage
+    meets few tracks, not where the shifter's short devices meet many)."""
+    mpi = pl[mpi_d.name].m
     nrow = [p for n_, p in pl.items() if p.row == "n" and n_ != mpi_d.name]
     prow = [p for p in pl.values() if p.row == "p"]
     vss_y0 = R.psd_enc                                   # VSS bar = the ring's bottom side
@@ -624,7 +660,7 @@ def assemble(ly: db.Layout, topology: str, devs: list[Dev], rails: dict, R: Rule
     hv_n = [p for p in nrow if p.m.hv]
     hmax_n = max(p.m.act.height() for p in hv_n)
     # island heights
-    I = {k: X[k] for k in ("rx0", "rx1", "nw_x0", "nw_x1", "mpi_x", "mni_x", "x_tgo")}
+    I = {}
     I["ry0"] = vss_y0
     I["nw_y0"] = I["ry0"] + R.ring + R.nw_tap_lv
     I["tap_y0"] = I["nw_y0"] + R.nw_tap_lv
@@ -638,25 +674,58 @@ def assemble(ly: db.Layout, topology: str, devs: list[Dev], rails: dict, R: Rule
     zone_n = max(p.m.zone for p in nrow)
     tb = up5(max(y_n + zone_n, I["ry1"]) + R.m1_sp)          # bottom edge of the first track
     tr_y, ch_top = track_ys(tracks, edges, tb, R)
-    zone_p = max(p.m.zone for p in prow)
-    y_p = up5(max(ch_top + R.m1_sp + zone_p,
-                  I["nw_y1"] + R.well_gap + R.nw_enc_hv,            # HV n-well vs the LV n-well
-                  y_n + 2 * R.nw_enc_hv + 10,
-                  y_n + R.bar_gap + R.bar + 2 * R.m1_sp))            # room for the strap plate
+    ext = _track_extents(cols_, R)
+
+    def ceiling(x0, x1):
+        """Top edge of the highest track within M1 space of [x0, x1] (tb - M1 space if none)."""
+        c = tb - R.m1_sp
+        for net, (a, b) in ext.items():
+            if a < x1 + R.m1_sp and b > x0 - R.m1_sp:
+                c = max(c, tr_y[net] + R.track_w // 2)
+        return c
+
+    base = max(I["nw_y1"] + R.well_gap + R.nw_enc_hv,            # HV n-well vs the LV n-well
+               y_n + 2 * R.nw_enc_hv + 10)                       # NMOS and PMOS Activ in their wells
     for p in prow:
-        p.ty = y_p + p.m.act.height()
-    hmax_p = max(p.m.act.height() for p in prow)
-    vdd_y0 = up5(y_p + max(p.m.act.height() + p.m.rail_gap for p in prow))
+        yp = max(ceiling(p.x + p.m.x0, p.x + p.m.x1) + R.m1_sp + p.m.zone, base)
+        if p is pl[out_p]:                                       # room for the strap plate
+            yp = max(yp, y_n + R.bar_gap + R.bar + 2 * R.m1_sp)
+        p.ty = up5(yp) + p.m.act.height()
+    y_pmin = min(p.ty - p.m.act.height() for p in prow)
+    ymax_p = max(p.ty for p in prow)
+    plate_top = pl[out_p].ty - pl[out_p].m.act.height() - R.bar_gap
+    for t in taps:
+        if t.kind == "p":
+            t.y0, t.y1 = y_n - hmax_n, y_n
+        else:
+            y0 = max(ceiling(t.x, t.x + R.tap) + R.m1_sp, y_pmin)
+            if t.x + R.tap + R.m1_sp > X["plate_x0"] and t.x < X["plate_x1"] + R.m1_sp:
+                y0 = max(y0, plate_top + R.m1_sp)
+            t.y0, t.y1 = up5(y0), up5(max(y0 + R.tap, ymax_p))
+    vdd_y0 = up5(max(p.ty + p.m.rail_gap for p in prow))
     vdd_y1 = vdd_y0 + R.rail
-    nw_top = y_p + hmax_p + R.nw_enc_hv
+    nw_top = max([ymax_p] + [t.y1 for t in taps if t.kind == "n"]) + R.nw_enc_hv
     if any(p.m.tie for p in prow):
         nw_top = max(nw_top, vdd_y1 + R.nw_enc_hv)
-    X.update(I)
-    X.update(y_n=y_n, y_p=y_p, tb=tb, ntr=ntr, vss=(vss_y0, vss_y1), vdd=(vdd_y0, vdd_y1), nw_top=nw_top,
-             hmax_n=hmax_n, hmax_p=hmax_p, y_mid=up5((tb + ch_top) // 2) if ntr else up5((y_n + y_p) // 2))
-    facts = _draw(blk, pl, taps, X, R, cols_, tracks, tr_y, nstages, fault, rails)
-    facts.update(tracks=ntr, attempts=attempt + 1, mirrored=sorted(flipped))
-    return blk, facts
+    # the block's right edge
+    n_hv = [p for p in pl.values() if p.row == "n" and p.m.hv]
+    n_end = max([p.x + p.m.x1 for p in n_hv] + [t.right(R) for t in taps if t.kind == "p"])
+    p_end = max([p.x + p.m.x1 for p in prow] + [t.right(R) for t in taps if t.kind == "n"])
+    x_end = up5(max(max(p.right for p in n_hv) + R.tgo_act, max(p.right for p in prow) + R.nw_enc_hv,
+                    max([t.right(R) + R.tgo_act for t in taps if t.kind == "p"] + [0]),
+                    max([t.right(R) + R.nw_enc_hv for t in taps if t.kind == "n"] + [0]),
+                    X["plate_x1"], n_end, p_end))
+    tgo_bot = min(y_n - hmax_n - 520, y_n - hmax_n - R.tgo_act,
+                  *[vss_y0 - R.tgo_act for p in n_hv if p.m.tie])
+    top = max(nw_top, vdd_y1)
+    bot = min(0, tgo_bot)
+    X = dict(X, **I)
+    X.update(y_n=y_n, y_pmin=y_pmin, ymax_p=ymax_p, plate_top=plate_top, tb=tb, ntr=len(set(tracks.values())),
+             vss=(vss_y0, vss_y1), vdd=(vdd_y0, vdd_y1), nw_top=nw_top, hmax_n=hmax_n, n_end=n_end, p_end=p_end,
+             x_end=x_end, tgo_bot=tgo_bot, top=top, bot=bot, track_ext=ext,
+             y_mid=up5((tb + ch_top) // 2) if tracks else up5((y_n + y_pmin) // 2),
+             area=x_end * (top - bot))
+    return X, pl, taps, cols_, tracks, tr_y
 
 
 def _clash(x1, s1, x2, s2, R: Rules, strict: bool = False) -> bool:
@@ -721,7 +790,7 @@ def _assign_in_order(order, R: Rules, prefer_free: bool) -> dict:
 TRACK_GAP = 1     # an NMOS-row stub and a PMOS-row stub of different nets on one column: tracks apart
 
 
-def _assign_tracks(cols: dict, R: Rules) -> dict:
+def _assign_tracks(cols: dict, R: Rules, mode: str = "left") -> dict:
     """Constrained left-edge channel routing: the nets' spans packed into M1 tracks, bottom up, a
     net placed only once every net that must run below it is placed TRACK_GAP tracks lower (an
     NMOS-row stub going up must end below a PMOS-row stub coming down on the same column). A cycle
@@ -742,16 +811,18 @@ def _assign_tracks(cols: dict, R: Rules) -> dict:
     spans = {n: (a - half, b + half) for n, (a, b) in span.items()}
     track = {}
     t = 0
+    right = mode == "right"       # right-edge first: the nets reaching furthest right get the low tracks
     while len(track) < len(spans):
         end = None
         placed = False
-        for net in sorted((n for n in spans if n not in track), key=lambda n: spans[n][0]):
+        order = sorted((n for n in spans if n not in track), key=lambda n: -spans[n][1] if right else spans[n][0])
+        for net in order:
             a, b = spans[net]
-            if end is not None and a < end + R.m1_sp:
+            if end is not None and (b + R.m1_sp > end if right else a < end + R.m1_sp):
                 continue
             if all(p in track and track[p] + TRACK_GAP <= t for p in below.get(net, ())):
                 track[net] = t
-                end = b
+                end = a if right else b
                 placed = True
         if not placed:
             waiting = [n for n in spans if n not in track]
@@ -788,7 +859,7 @@ def _draw(blk: Block, pl: dict, taps: list, X: dict, R: Rules, cols, tracks, tr_
     vss, vddh, vddl = rails["VSS"], rails["VDDH"], rails["VDDL"]
     S = "shared"
     r = R.rail
-    y_n, y_p = X["y_n"], X["y_p"]
+    y_n = X["y_n"]
     vss_y0, vss_y1 = X["vss"]
     vdd_y0, vdd_y1 = X["vdd"]
     out_n, out_p = pl[f"MND{nstages}"], pl[f"MPD{nstages}"]
@@ -811,31 +882,22 @@ def _draw(blk: Block, pl: dict, taps: list, X: dict, R: Rules, cols, tracks, tr_
         # one drain stripe of the output NMOS also runs to the VSS bar: OUT shorted to ground
         g = out_n.gbox(out_n.m.chan_stripes[0])
         blk.add("driver", "Metal1", B(g.left, vss_y1 - 10, g.right, g.bottom + 10))
-    n_hv = [p for p in pl.values() if p.row == "n" and p.m.hv]
     p_all = [p for p in pl.values() if p.row == "p"]
-    n_end = max([p.x + p.m.x1 for p in n_hv] + [t.right(R) for t in taps if t.kind == "p"])
-    p_end = max([p.x + p.m.x1 for p in p_all] + [t.right(R) for t in taps if t.kind == "n"])
-    x_end = up5(max(max(p.right for p in n_hv) + R.tgo_act, max(p.right for p in p_all) + R.nw_enc_hv,
-                    max([t.right(R) + R.tgo_act for t in taps if t.kind == "p"] + [0]),
-                    max([t.right(R) + R.nw_enc_hv for t in taps if t.kind == "n"] + [0]),
-                    X["plate_x1"], n_end, p_end))
+    n_end, p_end, x_end = X["n_end"], X["p_end"], X["x_end"]
     # ---- rail bars
     blk.add(S, "Metal1", B(X["rx0"], vss_y0, n_end, vss_y1))
     ntaps = [t for t in taps if t.kind == "n"]
     blk.add(S, "Metal1", B(min(t.x for t in ntaps), vdd_y0, p_end, vdd_y1))
     # ---- tap columns
-    hmax_n, hmax_p = X["hmax_n"], X["hmax_p"]
     for t in taps:
         x0, x1 = t.x, t.x + R.tap
+        a = B(x0, t.y0, x1, t.y1)
+        blk.add(S, "Activ", a)
         if t.kind == "p":
-            a = B(x0, y_n - hmax_n, x1, y_n)
-            blk.add(S, "Activ", a)
             blk.add(S, "pSD", a.enlarged(R.psd_enc, R.psd_enc))
-            blk.add(S, "Metal1", B(x0, vss_y1 - 10, x1, y_n))
+            blk.add(S, "Metal1", B(x0, vss_y1 - 10, x1, t.y1))
         else:
-            a = B(x0, y_p, x1, y_p + hmax_p)
-            blk.add(S, "Activ", a)
-            blk.add(S, "Metal1", B(x0, y_p, x1, vdd_y0 + 10))
+            blk.add(S, "Metal1", B(x0, t.y0, x1, vdd_y0 + 10))
         for c in _contacts_column((x0 + x1) // 2, a.bottom + R.cont_act, a.top - R.cont_act, R):
             blk.add(S, "Cont", c)
     # ---- tie segments in the rail bars under devices too wide for the tap columns
@@ -851,7 +913,8 @@ def _draw(blk: Block, pl: dict, taps: list, X: dict, R: Rules, cols, tracks, tr_
         for c in _contacts_along(a.left + R.cont_act, a.right - R.cont_act, a.center().y, R):
             blk.add(S, "Cont", c)
     # ---- PMOS row: n-well, pSD (one rectangle per run of devices between n-well ties)
-    nw_y0 = y_p - R.nw_enc_hv
+    y_pmin, ymax_p = X["y_pmin"], X["ymax_p"]
+    nw_y0 = y_pmin - R.nw_enc_hv
     nw_top = X["nw_top"]
     blk.add(S, "NWell", B(0, nw_y0, x_end, nw_top))
     runs, cur = [], []
@@ -865,15 +928,14 @@ def _draw(blk: Block, pl: dict, taps: list, X: dict, R: Rules, cols, tracks, tr_
             cur.append((a, b))
     if cur:
         runs.append(cur)
-    psd_top = y_p + hmax_p + R.psd_pgate_hv
+    psd_top = ymax_p + R.psd_pgate_hv
     if any(row == "p" for row, _ in ties):      # keep the row's pSD off the n+ tie segments
         psd_top = min(psd_top, vdd_y0 - R.psd_ntap - 20)
     for run in runs:
-        blk.add(S, "pSD", B(min(a for a, _ in run) - R.psd_pside, y_p - R.psd_pgate_hv,
+        blk.add(S, "pSD", B(min(a for a, _ in run) - R.psd_pside, y_pmin - R.psd_pgate_hv,
                             max(b for _, b in run) + R.psd_pside, psd_top))
     # ---- thick oxide: an L round the island (NMOS row from x_tgo, PMOS row over the whole width)
-    tgo_bot = min(y_n - hmax_n - 520, y_n - hmax_n - R.tgo_act,
-                  *[a.bottom - R.tgo_act for row, a in ties if row == "n"])
+    tgo_bot = X["tgo_bot"]
     tgo = db.Region(B(X["x_tgo"], tgo_bot, x_end, nw_top)) + db.Region(B(0, nw_y0, x_end, nw_top))
     for poly in tgo.merged().each():
         blk.add(S, "ThickGateOx", poly)
@@ -935,16 +997,12 @@ def _draw(blk: Block, pl: dict, taps: list, X: dict, R: Rules, cols, tracks, tr_
         xs.setdefault(net, []).append(x)
     for x, y in vias:
         blk.add(S, "Via1", B(x - vh, y - vh, x + vh, y + vh))
-    for net, lst in xs.items():
-        a, b = min(lst) - R.v_ext, max(lst) + R.v_ext
-        if b - a < 500:
-            a, b = (a + b) // 2 - 250, (a + b) // 2 + 250
-        a, b = a - a % 5, up5(b)
+    for net, (a, b) in X["track_ext"].items():
         blk.add(S, "Metal1", B(a, tr_y[net] - R.track_w // 2, b, tr_y[net] + R.track_w // 2))
         if b + R.m1_sp > X["plate_x0"] and a < X["plate_x1"]:
             raise ZapError(f"net {net}: its channel track would run into the output strap")
     # ---- output strap: one Metal1 plate between the last stage's drains
-    plate = B(X["plate_x0"], y_n + R.bar_gap, X["plate_x1"], y_p - R.bar_gap)
+    plate = B(X["plate_x0"], y_n + R.bar_gap, X["plate_x1"], X["plate_top"])
     if fault == "open_out":
         # the plate cut between the output NMOS and the pin: the NMOS drains keep a bar of their own
         lo = B(plate.left, plate.bottom, plate.right, plate.bottom + R.bar)
@@ -987,8 +1045,7 @@ def _draw(blk: Block, pl: dict, taps: list, X: dict, R: Rules, cols, tracks, tr_
         for (x, y) in ((xw, (vdd_y0 + vdd_y1) // 2), (vt.left + 150, ytap)):
             blk.add(S, "Via1", B(x - vh, y - vh, x + vh, y + vh))
     # ---- drawn boundaries: the shifter owns the rows left of each row's cut
-    top = max(nw_top, vdd_y1)
-    bot = min(0, tgo_bot)
+    top, bot = X["top"], X["bot"]
     bbox = B(0, bot, x_end, top)
 
     def cut_of(row_pl, row_taps):
