@@ -492,11 +492,14 @@ def assemble(ly: db.Layout, topology: str, devs: list[Dev], rails: dict, R: Rule
                 m.rail_gap = max(m.rail_gap, R.psd_pgate_hv + R.psd_ntap + 20)
     part_of = {d.name: ("driver" if d in driver else "shifter") for d in devs}
     cols = ([("MNX", "MPX")] if "MNX" in byname else []) + [(f"MND{k}", f"MPD{k}") for k in range(1, nstages)]
-    n_items = [d.name for d in nmos(hv_sh)] + [c[0] for c in cols]
-    p_items = [d.name for d in pmos(hv_sh)] + [c[1] for c in cols]
+    sh_n0 = [d.name for d in nmos(hv_sh)]
+    sh_p0 = [d.name for d in pmos(hv_sh)]
 
-    def variant(mode: str):
-        """Place, route (track packing `mode`: 'left' or 'right' edge first) and place in y."""
+    def variant(mode: str, sh_n: list, sh_p: list):
+        """Place (the shifter's HV devices in the orders given), route (track packing `mode`:
+        'left' or 'right' edge first) and place in y."""
+        n_items = list(sh_n) + [c[0] for c in cols]
+        p_items = list(sh_p) + [c[1] for c in cols]
         extra = {}        # name (or 'out') -> extra left gap from conflict resolution
         flipped = set()
         noflip = set()
@@ -565,8 +568,17 @@ def assemble(ly: db.Layout, topology: str, devs: list[Dev], rails: dict, R: Rule
             cur_n, tap_n = run(n_items, "n", I["x_tgo"] + R.tgo_act, I["rx1"], "p", False)
             # PMOS row: an n-well tie first, then the devices
             cur_p, tap_p = run(p_items, "p", R.nw_enc_hv, -10 ** 9, "n", True)
-            x_out = up5(max(cur_n, cur_p) + extra.get("out", 0))
             mn, mp = M(out_n), M(out_p)
+            # LU: a row whose output device would end beyond reach of its last tie gets one before it
+            for _ in range(2):
+                x_out = up5(max(cur_n, cur_p) + extra.get("out", 0))
+                if x_out + mn.act.width() - tap_n > R.tap_reach:
+                    taps.append(Tap("p", cur_n, "driver"))
+                    tap_n, cur_n = cur_n + R.tap, cur_n + R.tap + R.dev_gap
+                if x_out + mp.act.width() - tap_p > R.tap_reach:
+                    taps.append(Tap("n", cur_p, "driver"))
+                    tap_p, cur_p = cur_p + R.tap, cur_p + R.tap + R.dev_gap
+            x_out = up5(max(cur_n, cur_p) + extra.get("out", 0))
             pl[out_n] = Placed(mn, "n", x_out - mn.act.left, part="driver")
             pl[out_p] = Placed(mp, "p", x_out - mp.act.left, part="driver")
             # the strap plate: from clear of the gate pads (and the gate net's track end) to the right
@@ -620,17 +632,43 @@ def assemble(ly: db.Layout, topology: str, devs: list[Dev], rails: dict, R: Rule
         return _place_y(pl, taps, X, R, tracks, edges, cols_, mni_d, mpi_d, out_n, out_p)
 
     cands = []
-    for mode in ("left", "right"):
+    for k, (mode, sh_n, sh_p) in enumerate(_variants(sh_n0, sh_p0)):
         try:
-            cands.append(variant(mode))
+            cands.append(variant(mode, sh_n, sh_p))
         except ZapError:
-            if mode == "left":
+            if k == 0:
                 raise
     X, pl, taps, cols_, tracks, tr_y = min(cands, key=lambda c: c[0]["area"])
     facts = _draw(blk, pl, taps, X, R, cols_, tracks, tr_y, nstages, fault, rails)
     facts.update(tracks=X["ntr"], attempts=X["attempts"], mirrored=X["mirrored"], packing=X["mode"],
                  variants={c[0]["mode"]: round(c[0]["area"] * 1e-6, 2) for c in cands})
     return blk, facts
+
+
+VARIANTS = 160      # placement variants tried per block (about 1 ms each on the committed records)
+
+
+def _variants(sh_n: list, sh_p: list):
+    """(track packing, shifter NMOS order, shifter PMOS order) tried per block: the orders as the
+    netlist gives them first, then every order, or a fixed pseudo-random sample of VARIANTS when
+    there are more (the result stays a function of the record alone)."""
+    import itertools
+    import random
+    modes = ("left", "right")
+    for mode in modes:
+        yield mode, list(sh_n), list(sh_p)
+    ns = list(itertools.permutations(sh_n))
+    ps = list(itertools.permutations(sh_p))
+    combos = [(m, a, b) for a in ns for b in ps for m in modes]
+    if os.environ.get("ZAP_ALL_ORDERS"):         # exploration only
+        pick = combos
+    elif len(combos) <= VARIANTS:
+        pick = combos
+    else:
+        pick = random.Random(len(combos)).sample(combos, VARIANTS)
+    for m, a, b in pick:
+        if list(a) != list(sh_n) or list(b) != list(sh_p):
+            yield m, list(a), list(b)
 
 
 def _track_extents(cols, R: Rules) -> dict:
