@@ -380,6 +380,8 @@ class Tap:
 
 
 DRIVER_DEV = re.compile(r"M[NP]D\d+|M[NP]X")
+PTAP_H = 450                  # substrate tie columns: 0.30 x 0.45 um Activ (Act.d 0.122 um^2) ...
+PTAP_PSD_X, PTAP_PSD_Y = 70, 100   # ... in 0.44 x 0.65 um pSD (pSD.k 0.25 um^2; pSD.d 0.18 to N+ 0.25 away)
 
 
 class Conflict(Exception):
@@ -607,7 +609,8 @@ def assemble(ly: db.Layout, topology: str, devs: list[Dev], rails: dict, R: Rule
                     stubs.append((t.net, "n" if p.row == "n" else "p", p.x + t.lo, p.x + t.hi, p, t))
             try:
                 cols_ = _assign_columns(stubs, R, X)
-                tracks, edges = _assign_tracks(cols_, R, mode)
+                Y, floor = _place_n(pl, taps, X, R, mpi_d)
+                tr_y, edges = _assign_tracks(cols_, R, mode, floor)
             except Conflict as c:
                 key = c.key
                 if c.own:
@@ -629,7 +632,7 @@ def assemble(ly: db.Layout, topology: str, devs: list[Dev], rails: dict, R: Rule
         else:
             raise ZapError(f"{topology}: could not resolve stub conflicts in the channel")
         X.update(mode=mode, attempts=attempt + 1, mirrored=sorted(flipped))
-        return _place_y(pl, taps, X, R, tracks, edges, cols_, mni_d, mpi_d, out_n, out_p)
+        return _place_p(pl, taps, X, Y, R, tr_y, edges, cols_, out_n, out_p)
 
     cands = []
     for k, (mode, sh_n, sh_p) in enumerate(_variants(sh_n0, sh_p0)):
@@ -638,8 +641,8 @@ def assemble(ly: db.Layout, topology: str, devs: list[Dev], rails: dict, R: Rule
         except ZapError:
             if k == 0:
                 raise
-    X, pl, taps, cols_, tracks, tr_y = min(cands, key=lambda c: c[0]["area"])
-    facts = _draw(blk, pl, taps, X, R, cols_, tracks, tr_y, nstages, fault, rails)
+    X, pl, taps, cols_, tr_y = min(cands, key=lambda c: c[0]["area"])
+    facts = _draw(blk, pl, taps, X, R, cols_, tr_y, nstages, fault, rails)
     facts.update(tracks=X["ntr"], attempts=X["attempts"], mirrored=X["mirrored"], packing=X["mode"],
                  variants={c[0]["mode"]: round(c[0]["area"] * 1e-6, 2) for c in cands})
     return blk, facts
@@ -685,57 +688,72 @@ def _track_extents(cols, R: Rules) -> dict:
     return ext
 
 
-def _place_y(pl, taps, X, R: Rules, tracks, edges, cols_, mni_d, mpi_d, out_n, out_p):
-    """Heights: the NMOS row on one line (channel side), the channel's tracks above it, each PMOS as
-    low as the tracks passing over it allow (the block's height is set where the tall output stage
-    meets few tracks, not where the shifter's short devices meet many)."""
+def _place_n(pl, taps, X, R: Rules, mpi_d):
+    """Heights of the NMOS side: every NMOS (and MNI) on its rail (Activ a rail gap above the VSS
+    bar), the island, the ties. Returns (facts, floor) where floor(a, b) is the lowest centre of a
+    track over [a, b] clear of everything below the channel."""
     mpi = pl[mpi_d.name].m
     nrow = [p for n_, p in pl.items() if p.row == "n" and n_ != mpi_d.name]
-    prow = [p for p in pl.values() if p.row == "p"]
     vss_y0 = R.psd_enc                                   # VSS bar = the ring's bottom side
     vss_y1 = vss_y0 + R.rail
-    y_n = up5(vss_y1 + max(p.m.rail_gap + p.m.act.height() for p in nrow))
-    hv_n = [p for p in nrow if p.m.hv]
-    hmax_n = max(p.m.act.height() for p in hv_n)
-    # island heights
-    I = {}
-    I["ry0"] = vss_y0
-    I["nw_y0"] = I["ry0"] + R.ring + R.nw_tap_lv
-    I["tap_y0"] = I["nw_y0"] + R.nw_tap_lv
-    I["tap_y1"] = I["tap_y0"] + R.tap
-    mpi_y = up5(I["tap_y1"] + max(R.psd_pgate_lv + R.psd_ntap + 10, mpi.rail_gap))
-    I["nw_y1"] = up5(mpi_y + mpi.act.height() + R.nw_enc_lv)
-    I["ry1"] = up5(max(I["nw_y1"] + R.nw_tap_lv, mpi_y + mpi.act.height() + mpi.zone + R.m1_sp) + R.ring)
-    pl[mpi_d.name].ty = mpi_y
     for p in nrow:
-        p.ty = y_n - p.m.act.height()
-    zone_n = max(p.m.zone for p in nrow)
-    tb = up5(max(y_n + zone_n, I["ry1"]) + R.m1_sp)          # bottom edge of the first track
-    tr_y, ch_top = track_ys(tracks, edges, tb, R)
+        p.ty = vss_y1 + p.m.rail_gap
+    Y = {"vss": (vss_y0, vss_y1)}
+    Y["ry0"] = vss_y0
+    Y["nw_y0"] = Y["ry0"] + R.ring + R.nw_tap_lv
+    Y["tap_y0"] = Y["nw_y0"] + R.nw_tap_lv
+    Y["tap_y1"] = Y["tap_y0"] + R.tap
+    mpi_y = up5(Y["tap_y1"] + max(R.psd_pgate_lv + R.psd_ntap + 10, mpi.rail_gap))
+    Y["nw_y1"] = up5(mpi_y + mpi.act.height() + R.nw_enc_lv)
+    Y["ry1"] = up5(max(Y["nw_y1"] + R.nw_tap_lv, mpi_y + mpi.act.height() + mpi.zone + R.m1_sp) + R.ring)
+    pl[mpi_d.name].ty = mpi_y
+    for t in taps:
+        if t.kind == "p":
+            t.y0, t.y1 = vss_y1 + R.bar_gap, vss_y1 + R.bar_gap + PTAP_H
+    # obstacles below the channel: (x0, x1, top)
+    obs = [(p.x + p.m.x0, p.x + p.m.x1, p.ty + p.m.act.height() + p.m.zone) for p in nrow]
+    obs += [(t.x, t.right(R), t.y1) for t in taps if t.kind == "p"]
+    obs.append((0, X["rx1"] + R.psd_enc, Y["ry1"]))
+    Y["ntop"] = max(p.ty + p.m.act.height() for p in nrow)          # highest NMOS Activ
+    Y["hv_n"] = [p for p in nrow if p.m.hv]
+    Y["tb"] = up5(min(o[2] for o in obs) + R.m1_sp)
+
+    def floor(a, b):
+        top = max([o[2] for o in obs if o[0] < b + R.m1_sp and o[1] > a - R.m1_sp] + [Y["tb"] - R.m1_sp])
+        return top + R.m1_sp + R.track_w // 2
+
+    return Y, floor
+
+
+def _place_p(pl, taps, X, Y, R: Rules, tr_y, edges, cols_, out_n, out_p):
+    """Each PMOS as low as the tracks passing over it allow (the block's height is set where the
+    tall output stage meets few tracks, not where the shifter's short devices meet many), the
+    n-well ties likewise; then the rails, wells and the block outline."""
+    prow = [p for p in pl.values() if p.row == "p"]
     ext = _track_extents(cols_, R)
 
     def ceiling(x0, x1):
-        """Top edge of the highest track within M1 space of [x0, x1] (tb - M1 space if none)."""
-        c = tb - R.m1_sp
+        """Top edge of the highest track within M1 space of [x0, x1]."""
+        c = Y["tb"] - R.m1_sp
         for net, (a, b) in ext.items():
             if a < x1 + R.m1_sp and b > x0 - R.m1_sp:
                 c = max(c, tr_y[net] + R.track_w // 2)
         return c
 
-    base = max(I["nw_y1"] + R.well_gap + R.nw_enc_hv,            # HV n-well vs the LV n-well
-               y_n + 2 * R.nw_enc_hv + 10)                       # NMOS and PMOS Activ in their wells
+    base = max(Y["nw_y1"] + R.well_gap + R.nw_enc_hv,           # HV n-well vs the LV n-well
+               Y["ntop"] + 2 * R.nw_enc_hv + 10)                # NMOS Activ vs the (one) HV n-well
+    pn = pl[out_n]
     for p in prow:
         yp = max(ceiling(p.x + p.m.x0, p.x + p.m.x1) + R.m1_sp + p.m.zone, base)
         if p is pl[out_p]:                                       # room for the strap plate
-            yp = max(yp, y_n + R.bar_gap + R.bar + 2 * R.m1_sp)
+            yp = max(yp, pn.ty + pn.m.act.height() + R.bar_gap + R.bar + 2 * R.m1_sp)
         p.ty = up5(yp) + p.m.act.height()
     y_pmin = min(p.ty - p.m.act.height() for p in prow)
     ymax_p = max(p.ty for p in prow)
+    plate_bot = pn.ty + pn.m.act.height() + R.bar_gap
     plate_top = pl[out_p].ty - pl[out_p].m.act.height() - R.bar_gap
     for t in taps:
-        if t.kind == "p":
-            t.y0, t.y1 = y_n - hmax_n, y_n
-        else:
+        if t.kind == "n":
             y0 = max(ceiling(t.x, t.x + R.tap) + R.m1_sp, y_pmin)
             if t.x + R.tap + R.m1_sp > X["plate_x0"] and t.x < X["plate_x1"] + R.m1_sp:
                 y0 = max(y0, plate_top + R.m1_sp)
@@ -746,24 +764,26 @@ def _place_y(pl, taps, X, R: Rules, tracks, edges, cols_, mni_d, mpi_d, out_n, o
     if any(p.m.tie for p in prow):
         nw_top = max(nw_top, vdd_y1 + R.nw_enc_hv)
     # the block's right edge
-    n_hv = [p for p in pl.values() if p.row == "n" and p.m.hv]
+    n_hv = Y["hv_n"]
     n_end = max([p.x + p.m.x1 for p in n_hv] + [t.right(R) for t in taps if t.kind == "p"])
     p_end = max([p.x + p.m.x1 for p in prow] + [t.right(R) for t in taps if t.kind == "n"])
     x_end = up5(max(max(p.right for p in n_hv) + R.tgo_act, max(p.right for p in prow) + R.nw_enc_hv,
                     max([t.right(R) + R.tgo_act for t in taps if t.kind == "p"] + [0]),
                     max([t.right(R) + R.nw_enc_hv for t in taps if t.kind == "n"] + [0]),
                     X["plate_x1"], n_end, p_end))
-    tgo_bot = min(y_n - hmax_n - 520, y_n - hmax_n - R.tgo_act,
-                  *[vss_y0 - R.tgo_act for p in n_hv if p.m.tie])
+    vss_y0 = Y["vss"][0]
+    tgo_bot = min([p.ty - 520 for p in n_hv] + [t.y0 - R.tgo_act for t in taps if t.kind == "p"]
+                  + [vss_y0 - R.tgo_act for p in n_hv if p.m.tie])
     top = max(nw_top, vdd_y1)
     bot = min(0, tgo_bot)
-    X = dict(X, **I)
-    X.update(y_n=y_n, y_pmin=y_pmin, ymax_p=ymax_p, plate_top=plate_top, tb=tb, ntr=len(set(tracks.values())),
-             vss=(vss_y0, vss_y1), vdd=(vdd_y0, vdd_y1), nw_top=nw_top, hmax_n=hmax_n, n_end=n_end, p_end=p_end,
+    X = dict(X, **{k: v for k, v in Y.items() if k != "hv_n"})
+    tys = sorted(set(tr_y.values()))
+    X.update(y_pmin=y_pmin, ymax_p=ymax_p, plate_bot=plate_bot, plate_top=plate_top, ntr=len(tys),
+             vdd=(vdd_y0, vdd_y1), nw_top=nw_top, n_end=n_end, p_end=p_end,
              x_end=x_end, tgo_bot=tgo_bot, top=top, bot=bot, track_ext=ext,
-             y_mid=up5((tb + ch_top) // 2) if tracks else up5((y_n + y_pmin) // 2),
+             y_mid=up5((tys[0] + tys[-1]) // 2) if tys else up5((Y["ntop"] + y_pmin) // 2),
              area=x_end * (top - bot))
-    return X, pl, taps, cols_, tracks, tr_y
+    return X, pl, taps, cols_, tr_y
 
 
 def _clash(x1, s1, x2, s2, R: Rules, strict: bool = False) -> bool:
@@ -825,79 +845,54 @@ def _assign_in_order(order, R: Rules, prefer_free: bool) -> dict:
     return out
 
 
-TRACK_GAP = 1     # an NMOS-row stub and a PMOS-row stub of different nets on one column: tracks apart
-
-
-def _assign_tracks(cols: dict, R: Rules, mode: str = "left") -> dict:
-    """Constrained left-edge channel routing: the nets' spans packed into M1 tracks, bottom up, a
-    net placed only once every net that must run below it is placed TRACK_GAP tracks lower (an
-    NMOS-row stub going up must end below a PMOS-row stub coming down on the same column). A cycle
-    of such constraints raises Conflict naming a PMOS-row macro to move."""
-    span, below = {}, {}
-    for (x, s) in cols.values():
-        a, b = span.get(s[0], (x, x))
-        span[s[0]] = (min(a, x), max(b, x))
+def _assign_tracks(cols: dict, R: Rules, mode: str, floor) -> tuple[dict, set]:
+    """Channel routing by skyline: each net's M1 track (its drawn extent, _track_extents) at the
+    lowest height above `floor(a, b)` (the NMOS-side obstacles under it) that keeps a track pitch
+    from every track already placed over the same x, nets taken in the order of the vertical
+    constraints (an NMOS-row stub going up must end below a PMOS-row stub of another net coming
+    down on the same column: that PMOS net's track at least two Via1 endcaps + M2 space higher),
+    ties broken by the left end ('left') or by the right end, furthest first ('right', so that the
+    nets reaching the tall output stage run low). A cycle of constraints raises Conflict naming a
+    PMOS-row macro to move. Returns ({net: track centre y}, {(lower net, upper net)})."""
+    below, culprit = {}, {}
     ns = [(x, s) for x, s in cols.values() if s[1] == "n"]
     ps = [(x, s) for x, s in cols.values() if s[1] == "p"]
-    culprit = {}
     for x1, s1 in ns:
         for x2, s2 in ps:
             if s1[0] != s2[0] and abs(x1 - x2) < R.pitch:
                 below.setdefault(s2[0], set()).add(s1[0])
                 culprit[s1[0], s2[0]] = s2
-    half = max(R.v_ext, 250)
-    spans = {n: (a - half, b + half) for n, (a, b) in span.items()}
-    track = {}
-    t = 0
-    right = mode == "right"       # right-edge first: the nets reaching furthest right get the low tracks
-    while len(track) < len(spans):
-        end = None
-        placed = False
-        order = sorted((n for n in spans if n not in track), key=lambda n: -spans[n][1] if right else spans[n][0])
-        for net in order:
-            a, b = spans[net]
-            if end is not None and (b + R.m1_sp > end if right else a < end + R.m1_sp):
-                continue
-            if all(p in track and track[p] + TRACK_GAP <= t for p in below.get(net, ())):
-                track[net] = t
-                end = a if right else b
-                placed = True
-        if not placed:
-            waiting = [n for n in spans if n not in track]
-            if all(any(p not in track for p in below.get(n, ())) for n in waiting):
-                n = waiting[0]
-                p = next(p for p in below[n] if p not in track)
-                s2 = culprit[p, n]
-                raise Conflict(s2[4].m.dev.name, R.pitch // 2)
-        t += 1
-        if t > 4 * len(spans) + 10:
-            raise ZapError("channel routing did not converge")
+    ext = _track_extents(cols, R)
+    vgap = max(R.tpitch, 2 * R.v_ext + R.m2_sp)
+    ys = {}
+    right = mode == "right"
+    while len(ys) < len(ext):
+        ready = [n for n in ext if n not in ys and all(p in ys for p in below.get(n, ()))]
+        if not ready:
+            n = next(n for n in ext if n not in ys)
+            p = next(p for p in below[n] if p not in ys)
+            raise Conflict(culprit[p, n][4].m.dev.name, R.pitch // 2)
+        net = min(ready, key=lambda n: (-ext[n][1], ext[n][0]) if right else (ext[n][0], ext[n][1]))
+        a, b = ext[net]
+        y = up5(max([floor(a, b)] + [ys[p] + vgap for p in below.get(net, ())]))
+        near = sorted(ys[m] for m, (c, d) in ext.items() if m in ys and c < b + R.m1_sp and d > a - R.m1_sp)
+        for cand in [y] + [up5(v + R.tpitch) for v in near]:
+            if cand >= y and all(abs(cand - v) >= R.tpitch for v in near):
+                y = cand
+                break
+        ys[net] = y
     edges = {(a, b) for b, ps_ in below.items() for a in ps_}
-    return track, edges
-
-
-def track_ys(track: dict, edges: set, base: int, R: Rules) -> tuple[dict, int]:
-    """Track centre y per net from the bottom edge of the channel: the M1 track pitch, widened
-    where an NMOS-row stub ends one track below a PMOS-row stub on the same column (their M2 ends
-    keep M2.b apart). Returns ({net: y}, top edge of the last track)."""
-    n = max(track.values()) + 1 if track else 0
-    wide = {track[a] for a, b in edges if track[b] == track[a] + 1}
-    ys, y = [], base + R.track_w // 2
-    for t in range(n):
-        ys.append(y)
-        y += R.tpitch if t not in wide else max(R.tpitch, 2 * R.v_ext + R.m2_sp)
-    top = ys[-1] + R.track_w // 2 if n else base
-    return {net: ys[t] for net, t in track.items()}, top
+    return ys, edges
 
 
 # ------------------------------------------------------------------------------------------------
 # Drawing
 
-def _draw(blk: Block, pl: dict, taps: list, X: dict, R: Rules, cols, tracks, tr_y, nstages, fault, rails) -> dict:
+def _draw(blk: Block, pl: dict, taps: list, X: dict, R: Rules, cols, tr_y, nstages, fault, rails) -> dict:
     vss, vddh, vddl = rails["VSS"], rails["VDDH"], rails["VDDL"]
     S = "shared"
     r = R.rail
-    y_n = X["y_n"]
+
     vss_y0, vss_y1 = X["vss"]
     vdd_y0, vdd_y1 = X["vdd"]
     out_n, out_p = pl[f"MND{nstages}"], pl[f"MPD{nstages}"]
@@ -932,7 +927,7 @@ def _draw(blk: Block, pl: dict, taps: list, X: dict, R: Rules, cols, tracks, tr_
         a = B(x0, t.y0, x1, t.y1)
         blk.add(S, "Activ", a)
         if t.kind == "p":
-            blk.add(S, "pSD", a.enlarged(R.psd_enc, R.psd_enc))
+            blk.add(S, "pSD", a.enlarged(PTAP_PSD_X, PTAP_PSD_Y))
             blk.add(S, "Metal1", B(x0, vss_y1 - 10, x1, t.y1))
         else:
             blk.add(S, "Metal1", B(x0, t.y0, x1, vdd_y0 + 10))
@@ -1040,7 +1035,7 @@ def _draw(blk: Block, pl: dict, taps: list, X: dict, R: Rules, cols, tracks, tr_
         if b + R.m1_sp > X["plate_x0"] and a < X["plate_x1"]:
             raise ZapError(f"net {net}: its channel track would run into the output strap")
     # ---- output strap: one Metal1 plate between the last stage's drains
-    plate = B(X["plate_x0"], y_n + R.bar_gap, X["plate_x1"], X["plate_top"])
+    plate = B(X["plate_x0"], X["plate_bot"], X["plate_x1"], X["plate_top"])
     if fault == "open_out":
         # the plate cut between the output NMOS and the pin: the NMOS drains keep a bar of their own
         lo = B(plate.left, plate.bottom, plate.right, plate.bottom + R.bar)
