@@ -542,45 +542,70 @@ def assemble(ly: db.Layout, topology: str, devs: list[Dev], rails: dict, R: Rule
             pl[mni_d.name] = Placed(M(mni_d.name), "n", I["mni_x"], part="shifter")
             pl[mpi_d.name] = Placed(M(mpi_d.name), "n", I["mpi_x"], part="shifter")
 
-            def run(items, row, start, last_tap, tapkind, tap_first):
-                cur = start
-                last_dev = start
-                if tap_first:
-                    taps.append(Tap(tapkind, cur, "shifter"))
-                    last_tap = cur + R.tap
-                    cur = last_tap + R.dev_gap
+            def run(items, row, start, last_tap, tapkind):
+                """Place a row left to right. LU ties go in lazily: a device out of reach of the
+                last tie on its left waits for one on its right, unless that one would come too
+                late for the leftmost device still waiting (then a tie goes in before it).
+                Returns (next x, right edge of the last tie, leftmost Activ still waiting)."""
+                cur, pend = start, None
                 for name in items:
                     m = M(name)
                     x = up5(cur - m.x0 + extra.get(name, 0))
-                    if x + m.act.right - last_tap > R.tap_reach:       # LU: a tie before this device
-                        taps.append(Tap(tapkind, cur, part_of[name]))
-                        last_tap = cur + R.tap
-                        cur = last_tap + R.dev_gap
-                        x = up5(cur - m.x0 + extra.get(name, 0))
+                    if x + m.act.right - last_tap > R.tap_reach:
+                        p0 = x + m.act.left if pend is None else pend
+                        if x + m.x1 + R.dev_gap - p0 > R.tap_reach:          # a tie before it
+                            taps.append(Tap(tapkind, cur, part_of[name]))
+                            last_tap = cur + R.tap
+                            cur = last_tap + R.dev_gap
+                            x = up5(cur - m.x0 + extra.get(name, 0))
+                            pend = None if x + m.act.right - last_tap <= R.tap_reach else x + m.act.left
+                        else:
+                            pend = p0
                     pl[name] = Placed(m, row, x, part=part_of[name])
                     cur = x + m.x1 + R.dev_gap
-                    last_dev = x + m.act.right
-                if items and last_dev - last_tap > R.tap_reach:         # a tie before the output stage
-                    taps.append(Tap(tapkind, cur, part_of[items[-1]]))
-                    last_tap = cur + R.tap
-                    cur = last_tap + R.dev_gap
-                return cur, last_tap
+                return cur, last_tap, pend
 
-            # NMOS row: HV devices start inside the thick oxide, clear of the island
-            cur_n, tap_n = run(n_items, "n", I["x_tgo"] + R.tgo_act, I["rx1"], "p", False)
-            # PMOS row: an n-well tie first, then the devices
-            cur_p, tap_p = run(p_items, "p", R.nw_enc_hv, -10 ** 9, "n", True)
+            # NMOS row: HV devices start inside the thick oxide, clear of the island (the guard
+            # ring ties the substrate on the left); PMOS row from the n-well's edge
+            cur_n, tap_n, pend_n = run(n_items, "n", I["x_tgo"] + R.tgo_act, I["rx1"], "p")
+            cur_p, tap_p, pend_p = run(p_items, "p", R.nw_enc_hv, -10 ** 9, "n")
             mn, mp = M(out_n), M(out_p)
-            # LU: a row whose output device would end beyond reach of its last tie gets one before it
-            for _ in range(2):
-                x_out = up5(max(cur_n, cur_p) + extra.get("out", 0))
-                if x_out + mn.act.width() - tap_n > R.tap_reach:
-                    taps.append(Tap("p", cur_n, "driver"))
-                    tap_n, cur_n = cur_n + R.tap, cur_n + R.tap + R.dev_gap
-                if x_out + mp.act.width() - tap_p > R.tap_reach:
-                    taps.append(Tap("n", cur_p, "driver"))
-                    tap_p, cur_p = cur_p + R.tap, cur_p + R.tap + R.dev_gap
+            # the last stage: a tie right of it where one fits under the strap for free; ties on
+            # its left for devices still waiting and for the output device itself when needed
+            # (next to it where the row has room); a tie right of it in any case when it is wider
+            # than the reach
+            def out_ties(k, cur, last, pend, m, x_out):
+                enc = R.tgo_act if k == "p" else R.nw_enc_hv
+                pw = max(strap_w + 515, mn.chan_stripes[-1].right, mp.chan_stripes[-1].right)
+                right = x_out + m.act.width()
+                tx = right + R.dev_gap
+                free = tx + R.tap + enc <= x_out + pw and (k == "n" or m.act.height() >= PTAP_H + R.m1_sp)
+                before = []
+                if pend is not None and not (free and tx - pend <= R.tap_reach):
+                    before.append(cur)
+                    last, cur = cur + R.tap, cur + R.tap + R.dev_gap
+                post = free
+                if not free and right - last > R.tap_reach:
+                    tb = max(cur, x_out - R.dev_gap - R.tap)
+                    before.append(tb)
+                    last, cur = tb + R.tap, tb + R.tap + R.dev_gap
+                    post = right - last > R.tap_reach
+                return before, post, cur
+
             x_out = up5(max(cur_n, cur_p) + extra.get("out", 0))
+            for _ in range(10):
+                tn = out_ties("p", cur_n, tap_n, pend_n, mn, x_out)
+                tp = out_ties("n", cur_p, tap_p, pend_p, mp, x_out)
+                x2 = up5(max(tn[2], tp[2]) + extra.get("out", 0))
+                if x2 <= x_out:
+                    break
+                x_out = x2
+            else:
+                raise ZapError(f"{topology}: the ties before the output stage did not settle")
+            for k, (before, post_, _c) in (("p", tn), ("n", tp)):
+                for tx_ in before:
+                    taps.append(Tap(k, tx_, "driver"))
+            post = {"p": tn[1], "n": tp[1]}
             pl[out_n] = Placed(mn, "n", x_out - mn.act.left, part="driver")
             pl[out_p] = Placed(mp, "p", x_out - mp.act.left, part="driver")
             # the strap plate: from clear of the gate pads (and the gate net's track end) to the right
@@ -589,12 +614,9 @@ def assemble(ly: db.Layout, topology: str, devs: list[Dev], rails: dict, R: Rule
             plate_x0 = up5(max(pad_r + R.m1_sp, gx + R.v_ext + R.m1_sp))
             plate_x1 = up5(max(plate_x0 + strap_w, pl[out_n].x + mn.chan_stripes[-1].right,
                                pl[out_p].x + mp.chan_stripes[-1].right))
-            # ties after the output stage: where LU needs them, or for free under the strap
-            for nm_, tk, last, enc in ((out_n, "p", tap_n, R.tgo_act), (out_p, "n", tap_p, R.nw_enc_hv)):
-                p = pl[nm_]
-                tx = p.right + R.dev_gap
-                if p.right - last > R.tap_reach or tx + R.tap + enc <= plate_x1:
-                    taps.append(Tap(tk, tx, "driver"))
+            for k, o in (("p", out_n), ("n", out_p)):
+                if post[k]:
+                    taps.append(Tap(k, pl[o].right + R.dev_gap, "driver"))
             X = dict(I, x_out=x_out, plate_x0=plate_x0, plate_x1=plate_x1)
             return pl, taps, X
 
@@ -920,7 +942,7 @@ def _draw(blk: Block, pl: dict, taps: list, X: dict, R: Rules, cols, tr_y, nstag
     # ---- rail bars
     blk.add(S, "Metal1", B(X["rx0"], vss_y0, n_end, vss_y1))
     ntaps = [t for t in taps if t.kind == "n"]
-    blk.add(S, "Metal1", B(min(t.x for t in ntaps), vdd_y0, p_end, vdd_y1))
+    blk.add(S, "Metal1", B(min([t.x for t in ntaps] + [p.x + p.m.x0 for p in p_all]), vdd_y0, p_end, vdd_y1))
     # ---- tap columns
     for t in taps:
         x0, x1 = t.x, t.x + R.tap
@@ -1072,7 +1094,7 @@ def _draw(blk: Block, pl: dict, taps: list, X: dict, R: Rules, cols, tr_y, nstag
         # an M2 wire from the VDDL tap, left over the guard ring, up to the VDDH bar
         xw = X["rx0"] + rw // 2
         ytap = vt.center().y
-        blk.add(S, "Metal1", B(xw - 150, vdd_y0, min(t.x for t in ntaps) + 10, vdd_y1))
+        blk.add(S, "Metal1", B(xw - 150, vdd_y0, min([t.x for t in ntaps] + [p.x + p.m.x0 for p in p_all]) + 10, vdd_y1))
         blk.add(S, "Metal2", B(xw - h, ytap - R.v_ext, xw + h, (vdd_y0 + vdd_y1) // 2 + R.v_ext))
         blk.add(S, "Metal2", B(xw - h, ytap - R.v_ext, vt.left + 250, ytap + R.v_ext))
         for (x, y) in ((xw, (vdd_y0 + vdd_y1) // 2), (vt.left + 150, ytap)):
