@@ -944,12 +944,13 @@ def _draw(blk: Block, pl: dict, taps: list, X: dict, R: Rules, cols, tr_y, nstag
     ntaps = [t for t in taps if t.kind == "n"]
     blk.add(S, "Metal1", B(min([t.x for t in ntaps] + [p.x + p.m.x0 for p in p_all]), vdd_y0, p_end, vdd_y1))
     # ---- tap columns
+    tap_psd = db.Region()
     for t in taps:
         x0, x1 = t.x, t.x + R.tap
         a = B(x0, t.y0, x1, t.y1)
         blk.add(S, "Activ", a)
         if t.kind == "p":
-            blk.add(S, "pSD", a.enlarged(PTAP_PSD_X, PTAP_PSD_Y))
+            tap_psd.insert(a.enlarged(PTAP_PSD_X, PTAP_PSD_Y))
             blk.add(S, "Metal1", B(x0, vss_y1 - 10, x1, t.y1))
         else:
             blk.add(S, "Metal1", B(x0, t.y0, x1, vdd_y0 + 10))
@@ -967,6 +968,10 @@ def _draw(blk: Block, pl: dict, taps: list, X: dict, R: Rules, cols, tr_y, nstag
         ties.append((p.row, a))
         for c in _contacts_along(a.left + R.cont_act, a.right - R.cont_act, a.center().y, R):
             blk.add(S, "Cont", c)
+    # neighbouring substrate ties share one implant (no pSD.b notch between them)
+    half = 160
+    for poly in tap_psd.merged().sized(half).sized(-half).each():
+        blk.add(S, "pSD", poly)
     # ---- PMOS row: n-well, pSD (one rectangle per run of devices between n-well ties)
     y_pmin, ymax_p = X["y_pmin"], X["ymax_p"]
     nw_y0 = y_pmin - R.nw_enc_hv
