@@ -1,35 +1,42 @@
-"""SG13G2 block geometry in klayout.db: kit PCells for the transistors, hand-drawn taps, guard ring,
+"""SG13G2 block geometry in klayout.db: kit PCells for the transistors, hand-drawn ties, guard ring,
 wiring, output strap and pins.
 
 Floorplan (y up). One NMOS row and one PMOS row run the whole width of the block and face one
 routing channel; the shifter owns the left part of each row, the driver the right part, so the
 shifter | driver boundary is a step where the two rows' cuts differ (each cell's drawn boundary is
-its part of the block rectangle, on prBoundary):
+its part of the block rectangle, on prBoundary; the two add up to the block):
 
-    HV n-well (VDDH), thick oxide      VDDH M1 bar (sources of every PMOS)
-    PMOS row:   [ntap] MP1 MP2 ..  | MPX MPD1 .. MPD(N-1)   MPD(N) [ntap]
-    channel:    gate pads and drain bars of both rows, M2 stubs, M1 tracks | OUT strap (plate)
-    NMOS row:   [LV island] MN1 .. | MNX MND1 .. MND(N-1)   MND(N) [ptap]
-                VSS M1 bar (sources of every NMOS)
+    HV n-well (VDDH), thick oxide        VDDH M1 bar (sources of every PMOS)
+    PMOS row:   MP1 MP2 ..  | MPX MPD1 .. MPD(N-1) [ntap]  MPD(N)     each PMOS as low as the
+                                                                      tracks over it allow
+    channel:    M1 tracks, M2 stubs from every pad/bar      | OUT strap (Metal1 plate)
+    NMOS row:   [LV island] MN1 .. | MNX MND1 .. MND(N-1)   MND(N) [ptap]   NMOS on their rail
+                VSS M1 bar (sources of every NMOS; the guard ring's bottom side)
 
 - Devices are the kit PCells with every finger as the record says (ng = nf; W/nf and L exactly as
   the rendered netlist, else ZapError). A device is a "macro": its PCell, a poly bar over the finger
   ends on the channel side with one gate contact above its first (rail-side) stripe, and an M1 bar
   joining the channel-side stripes. Rail-side stripes run straight to the row's M1 bar; a device
   with neither terminal on a rail (series PMOS) gets a far-side bar instead, reached by an M2 stub
-  that crosses the device. Devices align on their channel-side Activ edge, so every terminal sits at
-  one height per row.
-- Every terminal drops one vertical M2 stub (Via1 at both ends) to the M1 track of its net; tracks
-  are packed left-edge, stub columns are chosen so that stubs of different nets never meet (a
-  macro is mirrored in x, then shifted, when they would).
-- The last stage (MND(N), MPD(N)) is the rightmost column; its drains face each other across the
-  channel and the channel between them is one Metal1 plate, the OUT strap, at least the hand
-  analysis' strap width wide (zapshift.hand.strap); the OUT pin and marker sit on it.
+  across the device. Macros may be mirrored in x.
+- Rows are filled left to right: the shifter's HV devices (every order tried, or a fixed sample),
+  the dummy and the stages, then the last stage as one column at the right end.
+- Channel: every terminal drops one vertical M2 stub (Via1 at both ends) to the M1 track of its
+  net. Stub columns are exclusive within a row; an NMOS and a PMOS stub of different nets may share
+  a column when the NMOS net's track runs lower (vertical constraint). Each net's track is packed
+  over the NMOS skyline beneath it (skyline packing in constraint order, left- or right-edge first;
+  the smaller block wins). Each PMOS then sits just above the highest track passing over it, so the
+  block's height is set where the tall output stage meets few tracks.
+- OUT strap: the last stage's drains face each other across the channel, and the channel between
+  them is one Metal1 plate at least the hand analysis' strap width wide (zapshift.hand.strap); the
+  OUT pin and the OUT marker sit on it; the VSS and VDDH markers on the rail bars at the stage.
 - LV island, bottom-left corner: a closed p+ guard ring (VSS) round the VDDL n-well, which holds
-  MPI and its VDDL ntap; MNI sits beside the ring, in the NW.b1 gap, tied by the ring; thick oxide
+  MPI and its VDDL ntap; MNI sits beside the ring in the NW.b1 gap, tied by the ring; thick oxide
   and HV n-wells keep well_gap from the LV n-well (the thick oxide is an L round the island).
-- Substrate and n-well ties: the guard ring, tap columns inserted so that no device is further than
-  tap_reach from a tie (LU.a / LU.b), one more under the strap where it fits for free.
+- Ties (LU.a / LU.b, tap_reach): the guard ring on the left; tie columns in a row only where its
+  devices would otherwise end out of reach (placed lazily, next to the output where the row has
+  room), one under the strap where it fits for free; a device too wide for ties at its two ends
+  gets a tie segment in the rail bar on its rail side.
 All numbers are nm; rule values come from kits/sg13g2.yaml `layout.rules`."""
 from __future__ import annotations
 
