@@ -504,7 +504,7 @@ def assemble(ly: db.Layout, topology: str, devs: list[Dev], rails: dict, R: Rule
     sh_n0 = [d.name for d in nmos(hv_sh)]
     sh_p0 = [d.name for d in pmos(hv_sh)]
 
-    def variant(mode: str, sh_n: list, sh_p: list):
+    def variant(mode: str, sh_n: list, sh_p: list, tries: int):
         """Place (the shifter's HV devices in the orders given), route (track packing `mode`:
         'left' or 'right' edge first) and place in y."""
         n_items = list(sh_n) + [c[0] for c in cols]
@@ -628,7 +628,7 @@ def assemble(ly: db.Layout, topology: str, devs: list[Dev], rails: dict, R: Rule
             return pl, taps, X
 
         # ---------------- channel routing (iterate on stub conflicts)
-        for attempt in range(600):
+        for attempt in range(tries):
             pl, taps, X = place_x()
             stubs = []
             for name, p in pl.items():
@@ -666,7 +666,7 @@ def assemble(ly: db.Layout, topology: str, devs: list[Dev], rails: dict, R: Rule
     cands = []
     for k, (mode, sh_n, sh_p) in enumerate(_variants(sh_n0, sh_p0)):
         try:
-            cands.append(variant(mode, sh_n, sh_p))
+            cands.append(variant(mode, sh_n, sh_p, 600 if k == 0 else 150))
         except ZapError:
             if k == 0:
                 raise
@@ -677,7 +677,7 @@ def assemble(ly: db.Layout, topology: str, devs: list[Dev], rails: dict, R: Rule
     return blk, facts
 
 
-VARIANTS = 160      # placement variants tried per block (about 1 ms each on the committed records)
+VARIANTS = 96       # placement variants tried per block (a few ms each)
 
 
 def _variants(sh_n: list, sh_p: list):
@@ -845,31 +845,56 @@ def _assign_columns(stubs, R: Rules, X: dict) -> dict:
 
 
 def _assign_in_order(order, R: Rules, prefer_free: bool) -> dict:
-    chosen = []     # (x, stub)
+    import bisect
+    xs, objs = [], []           # chosen columns, sorted by x, and their stubs
     out = {}
+
+    def near(x):
+        i = bisect.bisect_left(xs, x - R.pitch + 1)
+        while i < len(xs) and xs[i] < x + R.pitch:
+            yield xs[i], objs[i]
+            i += 1
+
     for s in order:
         lo, hi = s[2], s[3]
-        same = [x for x, o in chosen if o[0] == s[0] and lo <= x <= hi
-                and not any(_clash(x2, o2, x, s, R) for x2, o2 in chosen)]
-        pick = same[0] if same else None
+        pick = None
+        # a column its net already has, when nothing else clashes there
+        i = bisect.bisect_left(xs, lo)
+        while pick is None and i < len(xs) and xs[i] <= hi:
+            x, o = xs[i], objs[i]
+            if o[0] == s[0] and not any(_clash(x2, o2, x, s, R) for x2, o2 in near(x)):
+                pick = x
+            i += 1
         for strict in ((True, False) if prefer_free else (False,)):
             x = up5(lo)
             while pick is None and x <= hi:
-                hits = [x2 for x2, o2 in chosen if _clash(x2, o2, x, s, R, strict)]
+                hits = [x2 for x2, o2 in near(x) if _clash(x2, o2, x, s, R, strict)]
                 if not hits:
                     pick = x
                 else:
                     x = up5(max(hits) + R.pitch)
         if pick is None:
-            blockers = [o for x2, o in chosen if lo - R.pitch < x2 < hi + R.pitch and (o[1] == s[1] or o[0] == s[0])]
+            # the first free column right of the range: how far the stub's own macro must move
+            x = up5(hi + 1)
+            while True:
+                hits = [x2 for x2, o2 in near(x) if _clash(x2, o2, x, s, R)]
+                if not hits:
+                    break
+                x = up5(max(hits) + R.pitch)
+            need = max(5, up5(x - hi))
+            blockers = [o for x2, o in zip(xs, objs) if lo - R.pitch < x2 < hi + R.pitch
+                        and (o[1] == s[1] or o[0] == s[0])]
             mover = s
             if s[1] != "p":
                 tops = [o for o in blockers if o[1] == "p"]
                 if tops:
                     mover = max(tops, key=lambda o: o[2])
             own = bool(blockers) and all(o[4] is s[4] for o in blockers)
-            raise Conflict(mover[4].m.dev.name, R.pitch // 2, own=own and mover is s)
-        chosen.append((pick, s))
+            raise Conflict(mover[4].m.dev.name, min(need, R.pitch) if mover is s else R.pitch // 2,
+                           own=own and mover is s)
+        j = bisect.bisect_right(xs, pick)
+        xs.insert(j, pick)
+        objs.insert(j, s)
         out[id(s[5]), s[4].m.dev.name] = (pick, s)
     return out
 
