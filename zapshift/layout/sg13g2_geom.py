@@ -981,8 +981,8 @@ def _draw(blk: Block, pl: dict, taps: list, X: dict, R: Rules, cols, tr_y, nstag
         x0, x1 = t.x, t.x + R.tap
         a = B(x0, t.y0, x1, t.y1)
         blk.add(S, "Activ", a)
-        if t.kind == "p":
-            tap_psd.insert(a.enlarged(PTAP_PSD_X, PTAP_PSD_Y))
+        if t.kind == "p":           # the implant reaches over the VSS bar, level with tie segments
+            tap_psd.insert(B(x0 - PTAP_PSD_X, vss_y0 - R.psd_enc, x1 + PTAP_PSD_X, t.y1 + PTAP_PSD_Y))
             blk.add(S, "Metal1", B(x0, vss_y1 - 10, x1, t.y1))
         else:
             blk.add(S, "Metal1", B(x0, t.y0, x1, vdd_y0 + 10))
@@ -996,11 +996,11 @@ def _draw(blk: Block, pl: dict, taps: list, X: dict, R: Rules, cols, tr_y, nstag
         a = B(p.left, vss_y0, p.right, vss_y1) if p.row == "n" else B(p.left, vdd_y0, p.right, vdd_y1)
         blk.add(S, "Activ", a)
         if p.row == "n":
-            blk.add(S, "pSD", a.enlarged(R.psd_enc, R.psd_enc))
+            tap_psd.insert(a.enlarged(R.psd_enc, R.psd_enc))
         ties.append((p.row, a))
         for c in _contacts_along(a.left + R.cont_act, a.right - R.cont_act, a.center().y, R):
             blk.add(S, "Cont", c)
-    # neighbouring substrate ties share one implant (no pSD.b notch between them)
+    # neighbouring substrate ties (columns, segments) share one implant (no pSD.b gap between them)
     half = 160
     for poly in tap_psd.merged().sized(half).sized(-half).each():
         blk.add(S, "pSD", poly)
