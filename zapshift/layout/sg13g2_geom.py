@@ -739,17 +739,21 @@ def _place_n(pl, taps, X, R: Rules, mpi_d):
     for t in taps:
         if t.kind == "p":
             t.y0, t.y1 = vss_y1 + R.bar_gap, vss_y1 + R.bar_gap + PTAP_H
-    # obstacles below the channel: (x0, x1, top)
-    obs = [(p.x + p.m.x0, p.x + p.m.x1, p.ty + p.m.act.height() + p.m.zone) for p in nrow]
-    obs += [(t.x, t.right(R), t.y1) for t in taps if t.kind == "p"]
-    obs.append((0, X["rx1"] + R.psd_enc, Y["ry1"]))
+    # obstacles below the channel: (x0, x1, top, M1 space to a track). Pads (0.26), bars (0.29),
+    # tie columns (0.30) and tracks (0.22) are no wider than M1.e's 0.30: M1.b applies; the guard
+    # ring (0.36) keeps M1.e's space
+    sp = R.m1_sp_min
+    obs = [(p.x + p.m.x0, p.x + p.m.x1, p.ty + p.m.act.height() + p.m.zone, sp) for p in nrow]
+    obs += [(t.x, t.right(R), t.y1, sp) for t in taps if t.kind == "p"]
+    obs.append((0, X["rx1"] + R.psd_enc, Y["ry1"], R.m1_sp))
     Y["ntop"] = max(p.ty + p.m.act.height() for p in nrow)          # highest NMOS Activ
     Y["hv_n"] = [p for p in nrow if p.m.hv]
-    Y["tb"] = up5(min(o[2] for o in obs) + R.m1_sp)
+    Y["tb"] = up5(min(o[2] + o[3] for o in obs))
 
     def floor(a, b):
-        top = max([o[2] for o in obs if o[0] < b + R.m1_sp and o[1] > a - R.m1_sp] + [Y["tb"] - R.m1_sp])
-        return top + R.m1_sp + R.track_w // 2
+        """Lowest track centre over [a, b]."""
+        top = max([o[2] + o[3] for o in obs if o[0] < b + o[3] and o[1] > a - o[3]] + [Y["tb"]])
+        return top + R.track_w // 2
 
     return Y, floor
 
@@ -761,21 +765,50 @@ def _place_p(pl, taps, X, Y, R: Rules, tr_y, edges, cols_, out_n, out_p):
     prow = [p for p in pl.values() if p.row == "p"]
     ext = _track_extents(cols_, R)
 
-    def ceiling(x0, x1):
-        """Top edge of the highest track within M1 space of [x0, x1]."""
-        c = Y["tb"] - R.m1_sp
+    sp = R.m1_sp_min            # tracks, pads, bars, ties: none wider than M1.e's 0.30 (see _place_n)
+
+    def ceiling(x0, x1, skip=None):
+        """Top edge of the highest track within M1 space of [x0, x1] (other than net `skip`)."""
+        c = Y["tb"] - sp
         for net, (a, b) in ext.items():
-            if a < x1 + R.m1_sp and b > x0 - R.m1_sp:
+            if net != skip and a < x1 + sp and b > x0 - sp:
                 c = max(c, tr_y[net] + R.track_w // 2)
         return c
 
     base = max(Y["nw_y1"] + R.well_gap + R.nw_enc_hv,           # HV n-well vs the LV n-well
                Y["ntop"] + 2 * R.nw_enc_hv + 10)                # NMOS Activ vs the (one) HV n-well
     pn = pl[out_n]
+    po = pl[out_p]
+    vgap = max(R.tpitch, 2 * R.v_ext + R.m2_sp)
+
+    def track_can_move(net, y):
+        """Track `net` at centre y keeps the track pitch and the vertical constraints."""
+        a, b = ext[net]
+        for m, (c, d) in ext.items():
+            if m != net and c < b + sp and d > a - sp and abs(tr_y[m] - y) < R.tpitch:
+                return False
+        return all(tr_y[hi] - y >= vgap for lo, hi in edges if lo == net) and \
+            all(y - tr_y[lo] >= vgap for lo, hi in edges if hi == net)
+
+    # the output PMOS first: its gate net's track ends at its gate pad, so the track may run into
+    # the pad (same net, one via on one column), raised to the pad if need be; the PMOS then only
+    # clears the other tracks, the NMOS gate pad below it on the same column and the n-well rule
+    plate = pn.ty + pn.m.act.height() + R.bar_gap + R.bar + 2 * R.m1_sp   # room for the strap
+    yp = max(ceiling(po.x + po.m.x0, po.x + po.m.x1) + sp + po.m.zone, base, plate)
+    g = po.m.terms[0]
+    if g.net in tr_y and g.lo == g.hi and ext[g.net][1] <= po.x + g.lo + R.v_ext:
+        off = g.y - po.m.act.height()                          # gate via above the channel-side edge
+        n_pad_top = pn.ty + pn.m.bars["g"].top
+        low = up5(max(ceiling(po.x + po.m.x0, po.x + po.m.x1, g.net) + sp + po.m.zone, base, plate,
+                      n_pad_top + sp + R.pad_h // 2 + off, tr_y[g.net] + off))
+        if low < yp and (low - off == tr_y[g.net] or track_can_move(g.net, low - off)):
+            tr_y[g.net] = low - off
+            yp = low
+    po.ty = up5(yp) + po.m.act.height()
     for p in prow:
-        yp = max(ceiling(p.x + p.m.x0, p.x + p.m.x1) + R.m1_sp + p.m.zone, base)
-        if p is pl[out_p]:                                       # room for the strap plate
-            yp = max(yp, pn.ty + pn.m.act.height() + R.bar_gap + R.bar + 2 * R.m1_sp)
+        if p is po:
+            continue
+        yp = max(ceiling(p.x + p.m.x0, p.x + p.m.x1) + sp + p.m.zone, base)
         p.ty = up5(yp) + p.m.act.height()
     y_pmin = min(p.ty - p.m.act.height() for p in prow)
     ymax_p = max(p.ty for p in prow)
@@ -783,7 +816,7 @@ def _place_p(pl, taps, X, Y, R: Rules, tr_y, edges, cols_, out_n, out_p):
     plate_top = pl[out_p].ty - pl[out_p].m.act.height() - R.bar_gap
     for t in taps:
         if t.kind == "n":
-            y0 = max(ceiling(t.x, t.x + R.tap) + R.m1_sp, y_pmin)
+            y0 = max(ceiling(t.x, t.x + R.tap) + sp, y_pmin)
             if t.x + R.tap + R.m1_sp > X["plate_x0"] and t.x < X["plate_x1"] + R.m1_sp:
                 y0 = max(y0, plate_top + R.m1_sp)
             t.y0, t.y1 = up5(y0), up5(max(y0 + R.tap, ymax_p))
