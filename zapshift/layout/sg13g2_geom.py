@@ -747,6 +747,8 @@ def _place_n(pl, taps, X, R: Rules, mpi_d):
     obs += [(t.x, t.right(R), t.y1, sp) for t in taps if t.kind == "p"]
     obs.append((0, X["rx1"] + R.psd_enc, Y["ry1"], R.m1_sp))
     Y["ntop"] = max(p.ty + p.m.act.height() for p in nrow)          # highest NMOS Activ
+    Y["ntops"] = [(p.x + p.m.act.left, p.x + p.m.act.right, p.ty + p.m.act.height()) for p in nrow] + \
+        [(t.x, t.right(R), t.y1) for t in taps if t.kind == "p"]
     Y["hv_n"] = [p for p in nrow if p.m.hv]
     Y["tb"] = up5(min(o[2] + o[3] for o in obs))
 
@@ -780,6 +782,13 @@ def _place_p(pl, taps, X, Y, R: Rules, tr_y, edges, cols_, out_n, out_p):
     pn = pl[out_n]
     po = pl[out_p]
     vgap = max(R.tpitch, 2 * R.v_ext + R.m2_sp)
+    # the output column has an n-well of its own from x_step (a step in the n-well's lower edge):
+    # only the NMOS and ties within two well enclosures of it bound it (NW.d1, NW.f1)
+    x_step = po.x + po.m.act.left - R.nw_enc_hv
+    near = [top for a, b, top in Y["ntops"] if b > x_step - R.nw_enc_hv]
+    base_out = max(near) + 2 * R.nw_enc_hv + 10
+    if x_step < X["nw_x1"] + R.well_gap:
+        base_out = max(base_out, Y["nw_y1"] + R.well_gap + R.nw_enc_hv)
 
     def track_can_move(net, y):
         """Track `net` at centre y keeps the track pitch and the vertical constraints."""
@@ -794,12 +803,12 @@ def _place_p(pl, taps, X, Y, R: Rules, tr_y, edges, cols_, out_n, out_p):
     # the pad (same net, one via on one column), raised to the pad if need be; the PMOS then only
     # clears the other tracks, the NMOS gate pad below it on the same column and the n-well rule
     plate = pn.ty + pn.m.act.height() + R.bar_gap + R.bar + 2 * R.m1_sp   # room for the strap
-    yp = max(ceiling(po.x + po.m.x0, po.x + po.m.x1) + sp + po.m.zone, base, plate)
+    yp = max(ceiling(po.x + po.m.x0, po.x + po.m.x1) + sp + po.m.zone, base_out, plate)
     g = po.m.terms[0]
     if g.net in tr_y and g.lo == g.hi and ext[g.net][1] <= po.x + g.lo + R.v_ext:
         off = g.y - po.m.act.height()                          # gate via above the channel-side edge
         n_pad_top = pn.ty + pn.m.bars["g"].top
-        low = up5(max(ceiling(po.x + po.m.x0, po.x + po.m.x1, g.net) + sp + po.m.zone, base, plate,
+        low = up5(max(ceiling(po.x + po.m.x0, po.x + po.m.x1, g.net) + sp + po.m.zone, base_out, plate,
                       n_pad_top + sp + R.pad_h // 2 + off, tr_y[g.net] + off))
         if low < yp and (low - off == tr_y[g.net] or track_can_move(g.net, low - off)):
             tr_y[g.net] = low - off
@@ -810,13 +819,15 @@ def _place_p(pl, taps, X, Y, R: Rules, tr_y, edges, cols_, out_n, out_p):
             continue
         yp = max(ceiling(p.x + p.m.x0, p.x + p.m.x1) + sp + p.m.zone, base)
         p.ty = up5(yp) + p.m.act.height()
-    y_pmin = min(p.ty - p.m.act.height() for p in prow)
+    y_pmin = min(p.ty - p.m.act.height() for p in prow if p is not po)
+    y_pout = po.ty - po.m.act.height()
+    in_b = lambda t: t.kind == "n" and t.x >= x_step + R.nw_enc_hv    # noqa: E731  (right of the output PMOS)
     ymax_p = max(p.ty for p in prow)
     plate_bot = pn.ty + pn.m.act.height() + R.bar_gap
     plate_top = pl[out_p].ty - pl[out_p].m.act.height() - R.bar_gap
     for t in taps:
         if t.kind == "n":
-            y0 = max(ceiling(t.x, t.x + R.tap) + sp, y_pmin)
+            y0 = max(ceiling(t.x, t.x + R.tap) + sp, y_pout if in_b(t) else y_pmin)
             if t.x + R.tap + R.m1_sp > X["plate_x0"] and t.x < X["plate_x1"] + R.m1_sp:
                 y0 = max(y0, plate_top + R.m1_sp)
             t.y0, t.y1 = up5(y0), up5(max(y0 + R.tap, ymax_p))
@@ -840,7 +851,13 @@ def _place_p(pl, taps, X, Y, R: Rules, tr_y, edges, cols_, out_n, out_p):
     bot = min(0, tgo_bot)
     X = dict(X, **{k: v for k, v in Y.items() if k != "hv_n"})
     tys = sorted(set(tr_y.values()))
+    # n-well: one part left of the step (every PMOS but the output one, their ties), one right of it
+    left = [p.right for p in prow if p is not po] + [t.right(R) for t in taps if t.kind == "n" and not in_b(t)]
+    bot_a = min([y_pmin] + [t.y0 for t in taps if t.kind == "n" and not in_b(t)]) - R.nw_enc_hv
+    bot_b = min([y_pout] + [t.y0 for t in taps if in_b(t)]) - R.nw_enc_hv
+    nw_parts = [(0, bot_a, max([x_step] + [v + R.nw_enc_hv for v in left]), "a"), (x_step, bot_b, None, "b")]
     X.update(y_pmin=y_pmin, ymax_p=ymax_p, plate_bot=plate_bot, plate_top=plate_top, ntr=len(tys),
+             nw_parts=nw_parts, x_step=x_step, y_pout=y_pout,
              vdd=(vdd_y0, vdd_y1), nw_top=nw_top, n_end=n_end, p_end=p_end,
              x_end=x_end, tgo_bot=tgo_bot, top=top, bot=bot, track_ext=ext,
              y_mid=up5((tys[0] + tys[-1]) // 2) if tys else up5((Y["ntop"] + y_pmin) // 2),
@@ -1038,30 +1055,40 @@ def _draw(blk: Block, pl: dict, taps: list, X: dict, R: Rules, cols, tr_y, nstag
     for poly in tap_psd.merged().sized(half).sized(-half).each():
         blk.add(S, "pSD", poly)
     # ---- PMOS row: n-well, pSD (one rectangle per run of devices between n-well ties)
-    y_pmin, ymax_p = X["y_pmin"], X["ymax_p"]
-    nw_y0 = y_pmin - R.nw_enc_hv
+    ymax_p = X["ymax_p"]
     nw_top = X["nw_top"]
-    blk.add(S, "NWell", B(0, nw_y0, x_end, nw_top))
+    nwell = db.Region()
+    for x0, y0, x1, _ in X["nw_parts"]:     # a step in the lower edge at the output column
+        nwell.insert(B(x0, y0, x_end if x1 is None else x1, nw_top))
+    nwell.merge()
+    for poly in nwell.each():
+        blk.add(S, "NWell", poly)
+    nw_y0 = min(y0 for _, y0, _, _ in X["nw_parts"])
+    po = out_p
     runs, cur = [], []
-    seq = sorted([(p.left, p.right, "d") for p in p_all] + [(t.x, t.right(R), "t") for t in ntaps])
-    for a, b, k in seq:
-        if k == "t":
+    seq = sorted([(p.left, p.right, "o" if p is po else "d", p) for p in p_all] +
+                 [(t.x, t.right(R), "t", None) for t in ntaps], key=lambda v: v[:3])
+    for a, b, k, p in seq:
+        if k in "to":
             if cur:
                 runs.append(cur)
             cur = []
+            if k == "o":            # the output PMOS: a run of its own (its own n-well step)
+                runs.append([(a, b, p)])
         else:
-            cur.append((a, b))
+            cur.append((a, b, p))
     if cur:
         runs.append(cur)
     psd_top = ymax_p + R.psd_pgate_hv
     if any(row == "p" for row, _ in ties):      # keep the row's pSD off the n+ tie segments
         psd_top = min(psd_top, vdd_y0 - R.psd_ntap - 20)
     for run in runs:
-        blk.add(S, "pSD", B(min(a for a, _ in run) - R.psd_pside, y_pmin - R.psd_pgate_hv,
-                            max(b for _, b in run) + R.psd_pside, psd_top))
+        bot = min(p.ty - p.m.act.height() for _, _, p in run)
+        blk.add(S, "pSD", B(min(a for a, _, _ in run) - R.psd_pside, bot - R.psd_pgate_hv,
+                            max(b for _, b, _ in run) + R.psd_pside, psd_top))
     # ---- thick oxide: an L round the island (NMOS row from x_tgo, PMOS row over the whole width)
     tgo_bot = X["tgo_bot"]
-    tgo = db.Region(B(X["x_tgo"], tgo_bot, x_end, nw_top)) + db.Region(B(0, nw_y0, x_end, nw_top))
+    tgo = db.Region(B(X["x_tgo"], tgo_bot, x_end, nw_top)) + db.Region(B(0, X["nw_parts"][0][1], x_end, nw_top))
     for poly in tgo.merged().each():
         blk.add(S, "ThickGateOx", poly)
     # ---- LV island: closed p+ guard ring (VSS) round the VDDL n-well (MPI + VDDL ntap); MNI beside
@@ -1100,7 +1127,7 @@ def _draw(blk: Block, pl: dict, taps: list, X: dict, R: Rules, cols, tr_y, nstag
         # net-aware and its connectivity runs through the transistor channels, so it takes VDDH and
         # VDDL for one net: only a gap below NW.b, 0.62 um, is a kit-deck violation; the guard-ring
         # rule's GR.c holds the full 1.8 um.)
-        blk.add(S, "NWell", B(nw.left, nw.top + 500, nw.right, nw_y0 + 10))
+        blk.add(S, "NWell", B(nw.left, nw.top + 500, nw.right, X["nw_parts"][0][1] + 10))
     # ---- channel: M2 stubs from every terminal to its net's M1 track
     h = R.stub_w // 2
     vh = R.v_half
