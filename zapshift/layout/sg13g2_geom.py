@@ -26,7 +26,9 @@ its part of the block rectangle, on prBoundary; the two add up to the block):
   a column when the NMOS net's track runs lower (vertical constraint). Each net's track is packed
   over the NMOS skyline beneath it (skyline packing in constraint order, left- or right-edge first;
   the smaller block wins). Each PMOS then sits just above the highest track passing over it, so the
-  block's height is set where the tall output stage meets few tracks.
+  block's height is set where the tall output stage meets few tracks. The output PMOS's gate net
+  may run its track into that PMOS's gate pad, and the output column has an n-well step of its own
+  (only the NMOS near it bound it), so a tall shifter NMOS does not raise the output stage.
 - OUT strap: the last stage's drains face each other across the channel, and the channel between
   them is one Metal1 plate at least the hand analysis' strap width wide (zapshift.hand.strap); the
   OUT pin and the OUT marker sit on it; the VSS and VDDH markers on the rail bars at the stage.
