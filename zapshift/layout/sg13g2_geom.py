@@ -675,7 +675,7 @@ def assemble(ly: db.Layout, topology: str, devs: list[Dev], rails: dict, R: Rule
     X, pl, taps, cols_, tr_y = min(cands, key=lambda c: c[0]["area"])
     facts = _draw(blk, pl, taps, X, R, cols_, tr_y, nstages, fault, rails)
     facts.update(tracks=X["ntr"], attempts=X["attempts"], mirrored=X["mirrored"], packing=X["mode"],
-                 variants={c[0]["mode"]: round(c[0]["area"] * 1e-6, 2) for c in cands})
+                 variants=len(cands))
     return blk, facts
 
 
