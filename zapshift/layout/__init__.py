@@ -68,9 +68,18 @@ def blocks(args):
             yield kit, t, rec, build(kit, t, rec=rec)
 
 
+def line(kit_name: str, topology: str, b: Built) -> str:
+    a = b.areas
+    s = (f"{kit_name:7s} {topology:14s} {b.gds}  shifter {a['shifter']:7.1f}  driver {a['driver']:7.1f}  "
+         f"block {a['block']:7.1f} um^2")
+    if "utilisation" in b.extra:
+        s += f"  footprint {b.extra['footprint']:6.1f} um^2  utilisation {100 * b.extra['utilisation']:4.1f} %"
+    return s + f"  ({b.seconds:.1f} s)"
+
+
 def cli(args) -> int:
+    """python -m zapshift layout: build every named block, print its drawn areas, transistor
+    footprint and utilisation (footprint / block boundary)."""
     for kit, t, _, b in blocks(args):
-        a = b.areas
-        print(f"{kit.name:7s} {t:14s} {b.gds}  shifter {a['shifter']:7.1f}  driver {a['driver']:7.1f}  "
-              f"block {a['block']:7.1f} um^2  ({b.seconds:.1f} s)")
+        print(line(kit.name, t, b))
     return 0

@@ -1,22 +1,45 @@
-"""SG13G2 block geometry in klayout.db: kit PCells for the transistors, hand-drawn taps, guard ring,
-wiring and pins.
+"""SG13G2 block geometry in klayout.db: kit PCells for the transistors, hand-drawn ties, guard ring,
+wiring, output strap and pins.
 
-Floorplan (y up); the shifter cell on the left, the driver cell (dummy column, then stage 1..N) on
-the right, abutting at a cut; both sit on one routing channel, each with its own row heights:
+Floorplan (y up). One NMOS row and one PMOS row run the whole width of the block and face one
+routing channel; the shifter owns the left part of each row, the driver the right part, so the
+shifter | driver boundary is a step where the two rows' cuts differ (each cell's drawn boundary is
+its part of the block rectangle, on prBoundary; the two add up to the block):
 
-    VDDH ntap rail (HV n-well, thick oxide)    | LV island: closed p+ guard ring (VSS) round
-    PMOS row  (mirrored, channel side down)    |   MPI in its own VDDL n-well + VDDL ntap rail,
-    channel: M1 stubs up/down, M2 tracks       |   the channel, MNI on the ring's bottom side
-    NMOS row  (channel side up)                |
-    VSS ptap rail                              |
+    HV n-well (VDDH), thick oxide        VDDH M1 bar (sources of every PMOS)
+    PMOS row:   MP1 MP2 ..  | MPX MPD1 .. MPD(N-1) [ntap]  MPD(N)     each PMOS as low as the
+                                                                      tracks over it allow
+    channel:    M1 tracks, M2 stubs from every pad/bar      | OUT strap (Metal1 plate)
+    NMOS row:   [LV island] MN1 .. | MNX MND1 .. MND(N-1)   MND(N) [ptap]   NMOS on their rail
+                VSS M1 bar (sources of every NMOS; the guard ring's bottom side)
 
-Each transistor is a "macro": the kit PCell plus a poly bar joining its fingers with one gate
-contact at one end, the stripes of the rail-side terminal run to the rail, the stripes of the other
-terminal join a bar on the channel side; a device with neither terminal on a rail (series PMOS) gets
-a far-side bar and a riser. Every channel-side terminal drops one M1 stub to the M2 track of its net
-(left-edge track assignment); stub columns are chosen so that stubs of different nets never meet
-(a macro is mirrored, then shifted, when they would). Rails of different heights are joined by M1
-links at the cut. All numbers are nm; rule values come from kits/sg13g2.yaml `layout.rules`."""
+- Devices are the kit PCells with every finger as the record says (ng = nf; W/nf and L exactly as
+  the rendered netlist, else ZapError). A device is a "macro": its PCell, a poly bar over the finger
+  ends on the channel side with one gate contact above its first (rail-side) stripe, and an M1 bar
+  joining the channel-side stripes. Rail-side stripes run straight to the row's M1 bar; a device
+  with neither terminal on a rail (series PMOS) gets a far-side bar instead, reached by an M2 stub
+  across the device. Macros may be mirrored in x.
+- Rows are filled left to right: the shifter's HV devices (every order tried, or a fixed sample),
+  the dummy and the stages, then the last stage as one column at the right end.
+- Channel: every terminal drops one vertical M2 stub (Via1 at both ends) to the M1 track of its
+  net. Stub columns are exclusive within a row; an NMOS and a PMOS stub of different nets may share
+  a column when the NMOS net's track runs lower (vertical constraint). Each net's track is packed
+  over the NMOS skyline beneath it (skyline packing in constraint order, left- or right-edge first;
+  the smaller block wins). Each PMOS then sits just above the highest track passing over it, so the
+  block's height is set where the tall output stage meets few tracks. The output PMOS's gate net
+  may run its track into that PMOS's gate pad, and the output column has an n-well step of its own
+  (only the NMOS near it bound it), so a tall shifter NMOS does not raise the output stage.
+- OUT strap: the last stage's drains face each other across the channel, and the channel between
+  them is one Metal1 plate at least the hand analysis' strap width wide (zapshift.hand.strap); the
+  OUT pin and the OUT marker sit on it; the VSS and VDDH markers on the rail bars at the stage.
+- LV island, bottom-left corner: a closed p+ guard ring (VSS) round the VDDL n-well, which holds
+  MPI and its VDDL ntap; MNI sits beside the ring in the NW.b1 gap, tied by the ring; thick oxide
+  and HV n-wells keep well_gap from the LV n-well (the thick oxide is an L round the island).
+- Ties (LU.a / LU.b, tap_reach): the guard ring on the left; tie columns in a row only where its
+  devices would otherwise end out of reach (placed lazily, next to the output where the row has
+  room), one under the strap where it fits for free; a device too wide for ties at its two ends
+  gets a tie segment in the rail bar on its rail side.
+All numbers are nm; rule values come from kits/sg13g2.yaml `layout.rules`."""
 from __future__ import annotations
 
 import math
@@ -67,7 +90,7 @@ def load_pcells(base) -> None:
 
 
 # ------------------------------------------------------------------------------------------------
-# Devices from the rendered block netlist (the single source of connectivity).
+# Devices from the rendered block netlist (the single source of connectivity and sizes).
 
 _XLINE = re.compile(r"^X(\S+)\s+(\S+)\s+(\S+)\s+(\S+)\s+(\S+)\s+(\S+)\s+(.*)$")
 
@@ -80,9 +103,17 @@ class Dev:
     s: str
     b: str
     model: str
-    w: float          # total width, um (record value)
+    w: float          # total width, um, as the netlist says
     l: float
     nf: int
+    text: dict = field(default_factory=dict)   # the netlist's own w/l strings
+
+
+def _um(v: str) -> float:
+    v = v.strip()
+    if v.endswith("u"):
+        return float(v[:-1])
+    return float(v) * 1e6 if float(v) < 1e-3 else float(v)
 
 
 def parse_block(text: str) -> tuple[str, list[str], list[Dev]]:
@@ -98,29 +129,21 @@ def parse_block(text: str) -> tuple[str, list[str], list[Dev]]:
         if not m:
             continue
         params = dict(kv.split("=", 1) for kv in m.group(7).split() if "=" in kv)
-        num = lambda v: float(v.rstrip("u"))  # noqa: E731
         devs.append(Dev(m.group(1), m.group(2), m.group(3), m.group(4), m.group(5), m.group(6),
-                        num(params["w"]), num(params["l"]), int(params.get("ng", params.get("nf", 1)))))
+                        _um(params["w"]), _um(params["l"]), int(params.get("ng", params.get("nf", 1))),
+                        {"w": params["w"], "l": params["l"]}))
     if name is None or not devs:
         raise ZapError("rendered block netlist has no .subckt with devices")
     return name, pins, devs
 
 
-DOGBONE = 300   # nm: below this finger width the PCells draw contact pads wider than the Activ
-
-
-def drawn_wf(w: float, nf: int, grid: int) -> int:
-    """Finger width the PCell draws, nm: w/nf truncated to the grid (the PCell's GridFix). Below
-    0.30 um the SG13_dev PCells draw no contacts at all when the width is an odd multiple of 5 nm
-    (their dogbone offset falls off the grid), so such fingers are drawn on the 10 nm grid."""
-    wf = int(math.floor(w * 1000.0 / nf / grid + 1e-6)) * grid
-    if wf < DOGBONE and wf % (2 * grid):
-        wf -= grid
-    return wf
-
-
-def drawn_l(l: float, grid: int) -> int:
-    return int(math.floor(l * 1000.0 / grid + 1e-6)) * grid
+def nm(x_um: float, grid: int = 5) -> int:
+    """um -> nm, which must be on the grid (records are on the drawable grid)."""
+    v = x_um * 1000.0
+    r = int(round(v / grid)) * grid
+    if abs(v - r) > 1e-3:
+        raise ZapError(f"{x_um} um is off the {grid} nm drawing grid")
+    return r
 
 
 # ------------------------------------------------------------------------------------------------
@@ -130,219 +153,255 @@ def B(x0, y0, x1, y1) -> db.Box:
     return db.Box(int(round(min(x0, x1))), int(round(min(y0, y1))), int(round(max(x0, x1))), int(round(max(y0, y1))))
 
 
-@dataclass
-class Term:
-    net: str
-    lo: int           # stub centre range (local x)
-    hi: int
-    edge: int         # channel-side edge (local y, channel up)
-    kind: str         # 'g', 'd', 's'
-
-
-@dataclass
-class Macro:
-    dev: Dev
-    cell: db.Cell                       # PCell variant
-    hv: bool
-    pmos: bool
-    shapes: list                        # (layer key, Box) local
-    terms: list
-    rail_stripes: list                  # Boxes to run to the rail (local)
-    act: db.Box
-    core_x0: int
-    core_x1: int
-    far: bool                           # needs a far-side S bar (rail further away)
-    wf: int
-    bars: dict = field(default_factory=dict)   # 'd'/'s'/'g' -> local Box of the terminal metal
-    cbox: db.Box = None                 # PCell bounding box (wells, oxide), local
-    mx: bool = False                    # mirrored in x: gate pad on the right
-
-
-def mirror_macro(m: Macro) -> Macro:
-    """The same macro mirrored in x (x -> -x): gate contact on the right, riser on the left."""
-    t = db.Trans(db.Trans.M90, 0, 0)
-    f = lambda b: b.transformed(t)  # noqa: E731
-    return Macro(m.dev, m.cell, m.hv, m.pmos, [(ly, f(b)) for ly, b in m.shapes],
-                 [Term(x.net, -x.hi, -x.lo, x.edge, x.kind) for x in m.terms],
-                 [f(b) for b in m.rail_stripes], f(m.act), -m.core_x1, -m.core_x0, m.far, m.wf,
-                 {k: f(b) for k, b in m.bars.items()}, f(m.cbox), not m.mx)
+def up5(v: int) -> int:
+    return v + (-v) % 5
 
 
 class Rules:
     """Rule values (nm) from kits/sg13g2.yaml layout.rules, with the derived drawing constants."""
 
     def __init__(self, r: dict):
-        n = lambda k: int(round(float(r[k]) * 1000))  # noqa: E731
+        def n(k):
+            if k not in r:
+                raise ZapError(f"kits/sg13g2.yaml: missing field 'layout.rules.{k}'")
+            return int(round(float(r[k]) * 1000))
         self.grid = n("grid")
-        self.m1_sp = n("M1_space")           # drawn M1 space (>= M1.b, M1.e for wide rails)
-        self.stub_w = n("stub_width")        # M1 stub width (hosts Via1 with V1.c enclosure)
-        self.m2_w = n("track_width")         # M2 track width
+        self.m1_sp = n("M1_space")
+        self.m1_sp_min = n("M1_space_min")
         self.m2_sp = n("M2_space")
+        self.m2_area = float(r["M2_min_area"]) * 1e6 if "M2_min_area" in r else n("M2_min_area")
+        self.stub_w = n("stub_width")
+        self.track_w = n("track_width")
         self.via = n("Via1_size")
-        self.via_end = n("via_endcap")       # M1/M2 endcap enclosure of Via1 (V1.c1, M2.c1)
+        self.via_end = n("via_endcap")
         self.cont = n("Cont_size")
         self.cont_sp = n("Cont_space")
         self.cont_act = n("Cont_Activ_enc")
         self.poly_cont = n("GatPoly_Cont_enc")
+        self.cont_poly_act = n("Cont_poly_Activ")
         self.m1_end = n("M1_Cont_endcap")
-        self.bar = n("bar_width")            # M1 bars and pads
-        self.bar_gap = n("bar_gap")          # stripe end to bar
-        self.dev_gap = n("device_gap")       # between macro cores in a row
-        self.rail = n("rail_width")          # tap rail Activ/M1 height
-        self.ring = n("ring_width")          # guard ring Activ width
-        self.psd_enc = n("pSD_tap_enc")      # pSD beyond a p+ tap (pSD.c1)
-        self.psd_gate_hv = n("pSD_NFET_gate_hv")   # pSD.j1
-        self.psd_pfet_hv = n("pSD_PFET_gate_hv")   # pSD.i1 (PCell draws this)
-        self.psd_ntap = n("pSD_ntap_space")  # pSD.d1
-        self.nw_enc_hv = n("NW_enc_hv")      # NW.c1 / NW.d1 / NW.e1 / NW.f1 inside ThickGateOx
-        self.nw_enc_lv = n("NW_enc_lv")      # NW.c / NW.d
-        self.nw_tap_lv = n("NW_tap_lv")      # NW.e / NW.f
-        self.tgo_act = n("TGO_Activ_enc")    # TGO.a / TGO.b
-        self.well_gap = n("well_gap")        # NW.b1: PWell between n-wells on different nets
-        self.ring_in = n("ring_inner_gap")   # ring Activ to the LV devices' Activ
-        self.link = n("rail_link_width")     # M1 joining shifter and driver rails at the cut
-        self.pitch = self.stub_w + self.m1_sp
-        self.tpitch = self.m2_w + self.m2_sp
-        self.v_ext = self.via // 2 + self.via_end
-        self.chan_m = self.v_ext + self.m1_sp        # track centre to the nearest row terminal
-
-
-# ------------------------------------------------------------------------------------------------
-# Device macro
-
-PCELLS = {}   # model -> PCell name; filled from the kit
-
-
-def make_macro(ly: db.Layout, dev: Dev, rail: str, R: Rules, pcells: dict, wf_nm: int | None = None) -> Macro:
-    """One transistor in channel-up orientation: PCell + poly bar/gate contact + terminal bars."""
-    pname = pcells.get(dev.model)
-    if pname is None:
-        raise ZapError(f"kits/sg13g2.yaml layout.pcells: no PCell for model {dev.model} ({dev.name})")
-    wf = wf_nm if wf_nm is not None else drawn_wf(dev.w, dev.nf, R.grid)
-    l = drawn_l(dev.l, R.grid)
-    params = {"w": f"{wf * dev.nf / 1000:.4f}u", "l": f"{l / 1000:.4f}u", "ng": str(dev.nf)}
-    cell = ly.create_cell(pname, "SG13_dev", params)
-    if cell is None:
-        raise ZapError(f"SG13_dev PCell {pname} refused {params} ({dev.name})")
-    L = lambda k: ly.layer(*LAYERS[k])  # noqa: E731
-    act = db.Region(cell.begin_shapes_rec(L("Activ"))).bbox()
-    stripes = sorted((p.bbox() for p in db.Region(cell.begin_shapes_rec(L("Metal1"))).merged().each()),
-                     key=lambda b: b.left)
-    polys = sorted((p.bbox() for p in db.Region(cell.begin_shapes_rec(L("GatPoly"))).merged().each()),
-                   key=lambda b: b.left)
-    if len(stripes) != dev.nf + 1 or len(polys) != dev.nf:
-        raise ZapError(f"PCell {pname} {params}: expected {dev.nf + 1} S/D stripes and {dev.nf} gates, "
-                       f"got {len(stripes)} and {len(polys)} ({dev.name})")
-    conts = db.Region(cell.begin_shapes_rec(L("Cont")))
-    if any(not conts.interacting(db.Region(st)).count() for st in stripes):
-        raise ZapError(f"PCell {pname} {params} drew an S/D stripe without contacts ({dev.name})")
-    shapes = []
-    # which stripe parity is the rail side (a MOS is symmetric: swap S/D names freely)
-    par = {0: dev.s, 1: dev.d}
-    if par[1] == rail and par[0] != rail:
-        par = {0: dev.d, 1: dev.s}
-    rail_par = [p for p in (0, 1) if par[p] == rail]
-    chan_par = [p for p in (0, 1) if par[p] != rail]
-    if dev.g == rail:
-        raise ZapError(f"{dev.name}: gate on the row rail {rail} is not supported by the generator")
-    s_top = max(st.top for st in stripes)
-    s_bot = min(st.bottom for st in stripes)
-    py1 = max(p.top for p in polys)
-    # gate: poly bar over the finger ends, one contact at its left end
-    bar0 = py1 - 20
-    cx1 = stripes[0].left - R.m1_sp - R.m1_end
-    cx0 = cx1 - R.cont
-    cy0 = bar0 + R.poly_cont
-    shapes.append(("Cont", B(cx0, cy0, cx1, cy0 + R.cont)))
-    shapes.append(("GatPoly", B(cx0 - R.poly_cont, bar0, polys[-1].right, bar0 + R.cont + 2 * R.poly_cont)))
-    pad = B(cx0 - R.m1_end, cy0 - R.m1_end, cx1 + R.m1_end, cy0 + R.cont + R.m1_end)
-    shapes.append(("Metal1", pad))
-    terms = [Term(dev.g, pad.center().x, pad.center().x, pad.top, "g")]
-    bars = {"g": pad}
-    edge = pad.top
-    # channel-side bar for the odd (or the only non-rail) parity
-    far = False
-    riser = None
-    if 1 in chan_par or (0 in chan_par and 1 not in chan_par):
-        p = 1 if 1 in chan_par else 0
-        group = stripes[p::2]
-        db0 = max(st.top for st in stripes[(1 - p)::2]) + R.bar_gap if len(stripes) > 1 else s_top + R.bar_gap
-        # the bar runs over the whole device (it clears the other stripes' ends by bar_gap), so the
-        # stub can drop anywhere along it; it keeps M1 space to the gate pad
-        dbar = B(max(stripes[0].left, pad.right + R.m1_sp), db0, stripes[-1].right, db0 + R.bar)
-        shapes.append(("Metal1", dbar))
-        for st in group:
-            shapes.append(("Metal1", B(st.left, st.top - 10, st.right, db0 + 10)))
-        half = R.stub_w // 2 - 30
-        lo, hi = dbar.left + half, dbar.right - half
-        if lo > hi:
-            lo = hi = dbar.center().x
-        terms.append(Term(par[p], lo, hi, dbar.top, "d"))
-        bars["d"] = dbar
-        edge = max(edge, dbar.top)
-    if len(chan_par) == 2:
-        # neither terminal on the rail: even stripes to a far-side bar + riser at the right
-        far = True
-        group = stripes[0::2]
-        d_bot = min(st.bottom for st in stripes[1::2])
-        sb1 = d_bot - R.bar_gap
-        sb0 = sb1 - R.bar
-        rx0 = stripes[-1].right + R.m1_sp
-        if "d" in bars:     # the riser's stub one column pitch right of the drain bar's last stub
-            rx0 = max(rx0, terms[-1].hi + R.pitch - R.bar // 2)
-        rx0 += (-rx0) % 5
-        riser = B(rx0, sb0, rx0 + R.bar, edge)
-        shapes.append(("Metal1", riser))
-        shapes.append(("Metal1", B(group[0].left, sb0, riser.right, sb1)))
-        for st in group:
-            shapes.append(("Metal1", B(st.left, sb0 + 10, st.right, st.bottom + 10)))
-        terms.append(Term(par[0], riser.center().x, riser.center().x, riser.top, "s"))
-        bars["s"] = riser
-    rail_stripes = [st for p in rail_par for st in stripes[p::2]]
-    core_x0 = min(pad.left - 0, cx0 - R.poly_cont, act.left)
-    core_x1 = max(act.right, polys[-1].right, riser.right if riser else act.right)
-    return Macro(dev, cell, dev.model.startswith("sg13_hv"), "pmos" in dev.model, shapes, terms,
-                 rail_stripes, act, core_x0, core_x1, far, wf, bars, cell.bbox())
+        self.pad_w = n("pad_width")
+        self.pad_h = n("pad_height")
+        self.bar = n("bar_width")
+        self.bar_gap = n("bar_gap")
+        self.dev_gap = n("device_gap")
+        self.rail = n("rail_width")
+        self.tap = n("tap_width")
+        self.ring = n("ring_width")
+        self.psd_enc = n("pSD_tap_enc")
+        self.psd_nplus = n("pSD_nplus_space")
+        self.psd_ngate_lv = n("pSD_NFET_gate_lv")
+        self.psd_ngate_hv = n("pSD_NFET_gate_hv")
+        self.psd_pgate_lv = n("pSD_PFET_gate_lv")
+        self.psd_pgate_hv = n("pSD_PFET_gate_hv")
+        self.psd_pside = n("pSD_PFET_side")
+        self.psd_ntap = n("pSD_ntap_space")
+        self.nw_enc_hv = n("NW_enc_hv")
+        self.nw_enc_lv = n("NW_enc_lv")
+        self.nw_tap_lv = n("NW_tap_lv")
+        self.tgo_act = n("TGO_Activ_enc")
+        self.tgo_gate = n("TGO_gate_space")
+        self.well_gap = n("well_gap")
+        self.tap_reach = n("tap_reach")
+        # derived
+        self.v_half = self.via // 2                               # 95
+        self.v_ext = self.v_half + self.via_end                   # via centre to M1/M2 line end: 145
+        self.pitch = up5(self.stub_w + self.m2_sp)                # M2 stub columns: 410
+        self.tpitch = self.track_w + self.m1_sp_min               # M1 tracks: 400
+        self.stub_min = up5(int(math.ceil(self.m2_area / self.stub_w)))   # M2.d as a stub length
+        self.via_in = self.v_half + 15                            # via centre to the end of a bar's stub range
 
 
 LAYERS = {}   # name -> (layer, datatype); filled from the kit
 
 
 # ------------------------------------------------------------------------------------------------
-# Block assembly
+# Device macro (local coordinates: Activ from (0, 0), channel side up)
+
+@dataclass
+class Term:
+    net: str
+    lo: int           # range of the via centre, local x
+    hi: int
+    y: int            # via centre, local y
+    kind: str         # 'g' gate pad, 'd' channel-side bar, 'f' far-side bar
+
+
+@dataclass
+class Macro:
+    dev: Dev
+    cell: db.Cell
+    hv: bool
+    pmos: bool
+    kind: str                 # 'rail' (even stripes on the rail), 'both', 'series'
+    act: db.Box               # Activ bbox (local)
+    shapes: list              # (layer key, Box) local
+    terms: list
+    rail_stripes: list        # boxes run to the row's rail bar
+    chan_stripes: list        # channel-side stripes (the drains of a driver stage)
+    rail_gap: int             # Activ edge (rail side) to the rail bar
+    zone: int                 # channel-side extent beyond the Activ edge (pads, bars)
+    x0: int                   # x extent of everything the macro draws
+    x1: int
+    wf: int
+    l: int
+    bars: dict = field(default_factory=dict)
+    mx: bool = False
+    tie: bool = False         # too wide for tap columns: a tie segment in the rail bar on its rail side
+
+
+def make_macro(ly: db.Layout, dev: Dev, rail: str, R: Rules, pcells: dict, wf: int, l: int) -> Macro:
+    """One transistor in channel-up orientation: PCell + poly bar/gate contact + terminal bars.
+    Raises ZapError unless the PCell draws exactly nf fingers of wf x l (nm)."""
+    pname = pcells.get(dev.model)
+    if pname is None:
+        raise ZapError(f"kits/sg13g2.yaml layout.pcells: no PCell for model {dev.model} ({dev.name})")
+    params = {"w": f"{wf * dev.nf / 1000:.4f}u", "l": f"{l / 1000:.4f}u", "ng": str(dev.nf)}
+    cell = ly.create_cell(pname, "SG13_dev", params)
+    if cell is None:
+        raise ZapError(f"SG13_dev PCell {pname} refused {params} ({dev.name})")
+    L = lambda k: ly.layer(*LAYERS[k])  # noqa: E731
+    act_r = db.Region(cell.begin_shapes_rec(L("Activ"))).merged()
+    poly_r = db.Region(cell.begin_shapes_rec(L("GatPoly"))).merged()
+    act = act_r.bbox()
+    gates = sorted(((poly_r & act_r).merged().each()), key=lambda p: p.bbox().left)
+    drawn = [(g.bbox().width(), g.bbox().height()) for g in gates]
+    if len(gates) != dev.nf or any(g.num_points() != 4 or (gl, gw) != (l, wf) for g, (gl, gw) in zip(gates, drawn)):
+        raise ZapError(f"{dev.name}: PCell {pname} {params} draws gates {drawn[:4]}{'...' if len(drawn) > 4 else ''} "
+                       f"(L, W nm), not {dev.nf} x ({l}, {wf}); the layout would not be the netlist")
+    stripes = sorted((p.bbox() for p in db.Region(cell.begin_shapes_rec(L("Metal1"))).merged().each()),
+                     key=lambda b: b.left)
+    polys = sorted((p.bbox() for p in poly_r.each()), key=lambda b: b.left)
+    if len(stripes) != dev.nf + 1 or len(polys) != dev.nf:
+        raise ZapError(f"PCell {pname} {params}: expected {dev.nf + 1} S/D stripes and {dev.nf} gates, "
+                       f"got {len(stripes)} and {len(polys)} ({dev.name})")
+    conts = db.Region(cell.begin_shapes_rec(L("Cont")))
+    if any(not conts.interacting(db.Region(st)).count() for st in stripes):
+        raise ZapError(f"PCell {pname} {params} drew an S/D stripe without contacts ({dev.name})")
+    if act.left != 0 or act.bottom != 0:
+        raise ZapError(f"PCell {pname} {params}: Activ does not start at the origin ({dev.name})")
+    if dev.g == rail:
+        raise ZapError(f"{dev.name}: gate on the row rail {rail} is not supported by the generator")
+    # even stripes: the rail (or far) side; odd stripes: the channel side. A MOS is symmetric, so
+    # S and D swap freely to put a rail terminal on the even stripes.
+    ev, od = dev.s, dev.d
+    if od == rail and ev != rail:
+        ev, od = od, ev
+    kind = "both" if ev == rail and od == rail else ("rail" if ev == rail else "series")
+    even, odd = stripes[0::2], stripes[1::2]
+    H = act.top
+    shapes, terms, bars = [], [], {}
+    # gate: pad over a contact on the poly bar, above the first stripe (a rail or far-side stripe)
+    xc = stripes[0].center().x
+    st_top = max(st.top for st in stripes)
+    pad_y0 = max(st_top + R.m1_sp_min, H + R.cont_poly_act - (R.pad_h - R.cont) // 2)
+    pad = B(xc - R.pad_w // 2, pad_y0, xc + R.pad_w // 2, pad_y0 + R.pad_h)
+    cy = pad.center().y
+    cont = B(xc - R.cont // 2, cy - R.cont // 2, xc + R.cont // 2, cy + R.cont // 2)
+    py1 = min(p.top for p in polys)
+    pbar = B(min(cont.left - R.poly_cont, polys[0].left), min(py1 - 20, cont.bottom - R.poly_cont),
+             polys[-1].right, cont.top + R.poly_cont)
+    shapes += [("GatPoly", pbar), ("Cont", cont), ("Metal1", pad)]
+    terms.append(Term(dev.g, xc, xc, cy, "g"))
+    bars["g"] = pad
+    zone = pad.top - H
+    chan = []
+    if kind in ("rail", "series"):
+        y0 = max(st.top for st in even) + R.bar_gap
+        bar = B(pad.right + R.m1_sp, y0, odd[-1].right, y0 + R.bar)
+        if bar.width() < R.via + 2 * 15:
+            raise ZapError(f"{dev.name}: no room for a via on the drain bar")
+        shapes.append(("Metal1", bar))
+        for st in odd:
+            shapes.append(("Metal1", B(st.left, st.top - 10, st.right, y0 + 10)))
+        terms.append(Term(od, bar.left + R.via_in, bar.right - R.via_in, bar.center().y, "d"))
+        bars["d"] = bar
+        chan = list(odd)
+        zone = max(zone, bar.top - H)
+    x1 = act.right
+    rail_gap = R.bar_gap
+    if kind == "series":
+        y1 = min(st.bottom for st in odd) - R.bar_gap
+        # wide enough for its own via one stub pitch right of anywhere on the drain bar
+        right = max(stripes[-1].right, bars["d"].right + R.pitch)
+        fb = B(stripes[0].left, y1 - R.bar, right, y1)
+        shapes.append(("Metal1", fb))
+        for st in even:
+            shapes.append(("Metal1", B(st.left, y1 - 10, st.right, st.bottom + 10)))
+        terms.append(Term(ev, fb.left + R.via_in, fb.right - R.via_in, fb.center().y, "f"))
+        bars["f"] = fb
+        x1 = max(x1, fb.right)
+        rail_gap = R.bar_gap + R.bar + R.m1_sp
+    rails = {"rail": list(even), "both": list(stripes), "series": []}[kind]
+    return Macro(dev, cell, dev.model.startswith("sg13_hv"), "pmos" in dev.model, kind, act, shapes, terms,
+                 rails, chan, rail_gap, zone, min(act.left, pbar.left, pad.left), x1, wf, l, bars)
+
+
+def mirror_macro(m: Macro) -> Macro:
+    """The same macro mirrored in x (x -> -x): gate pad at the right end."""
+    t = db.Trans(db.Trans.M90, 0, 0)
+    f = lambda b: b.transformed(t)  # noqa: E731
+    return Macro(m.dev, m.cell, m.hv, m.pmos, m.kind, f(m.act), [(ly, f(b)) for ly, b in m.shapes],
+                 [Term(x.net, -x.hi, -x.lo, x.y, x.kind) for x in m.terms],
+                 [f(b) for b in m.rail_stripes], [f(b) for b in m.chan_stripes], m.rail_gap, m.zone,
+                 -m.x1, -m.x0, m.wf, m.l, {k: f(b) for k, b in m.bars.items()}, not m.mx, m.tie)
+
+
+# ------------------------------------------------------------------------------------------------
+# Placement
 
 @dataclass
 class Placed:
     m: Macro
-    row: str          # 'b' (NMOS, channel up) or 't' (PMOS, mirrored)
-    x: int            # x offset of the PCell origin
-    ty: int = 0       # y offset (after mirroring for 't')
-    cellname: str = ""
+    row: str          # 'n': channel side up; 'p': mirrored in y, channel side down
+    x: int            # x offset of the macro origin
+    ty: int = 0       # y offset
+    part: str = ""
 
     def tr(self) -> db.Trans:
-        return db.Trans(db.Trans.M0, self.x, self.ty) if self.row == "t" else db.Trans(0, False, self.x, self.ty)
-
-    def gx(self, x):
-        return self.x + x
+        return db.Trans(db.Trans.M0, self.x, self.ty) if self.row == "p" else db.Trans(0, False, self.x, self.ty)
 
     def gy(self, y):
-        return self.ty - y if self.row == "t" else self.ty + y
+        return self.ty - y if self.row == "p" else self.ty + y
 
     def gbox(self, b: db.Box) -> db.Box:
         return b.transformed(self.tr())
 
+    @property
+    def left(self):
+        return self.x + self.m.act.left
+
+    @property
+    def right(self):
+        return self.x + self.m.act.right
+
+
+@dataclass
+class Tap:
+    kind: str         # 'p' (substrate tie in the NMOS row) or 'n' (n-well tie in the PMOS row)
+    x: int            # Activ left
+    part: str
+    y0: int = 0       # Activ bottom / top (set with the rows' heights)
+    y1: int = 0
+
+    def right(self, R):
+        return self.x + R.tap
+
 
 DRIVER_DEV = re.compile(r"M[NP]D\d+|M[NP]X")
+PTAP_H = 450                  # substrate tie columns: 0.30 x 0.45 um Activ (Act.d 0.122 um^2) ...
+PTAP_PSD_X, PTAP_PSD_Y = 70, 100   # ... in 0.44 x 0.65 um pSD (pSD.k 0.25 um^2; pSD.d 0.18 to N+ 0.25 away)
 
 
 class Conflict(Exception):
-    def __init__(self, key, amount):
+    def __init__(self, key, amount, own=False):
         super().__init__(f"{key} {amount}")
-        self.key, self.amount = key, amount
+        self.key, self.amount, self.own = key, amount, own   # own: the macro's terminals clash among themselves
 
 
 class Block:
-    """Collects shapes per (cell, layer) in block coordinates and writes the GDS."""
+    """Collects shapes in block coordinates: per device part ('shifter'/'driver'), 'shared' (split
+    between the two cells by their drawn boundaries), 'block' (top cell) and writes the GDS."""
 
     def __init__(self, ly: db.Layout, names: dict):
         self.ly = ly
@@ -350,23 +409,11 @@ class Block:
         self.shapes = {}                  # (part, layer) -> list of Box/Polygon
         self.texts = []                   # (part, layer, text, Point)
         self.insts = []                   # (part, cell, Trans)
-        self.cut = None                   # x of the shifter | driver boundary
+        self.boundary = {}                # part -> Region (drawn boundary)
 
-    def add(self, part: str, layer: str, box: db.Box):
-        if box.empty() or box.width() <= 0 or box.height() <= 0:
+    def add(self, part: str, layer: str, box):
+        if isinstance(box, db.Box) and (box.empty() or box.width() <= 0 or box.height() <= 0):
             return
-        if part == "block":
-            self.shapes.setdefault((part, layer), []).append(box)
-            return
-        if part == "auto":
-            part = "shifter" if box.center().x < self.cut else "driver"
-        if part == "split":
-            # horizontal strips crossing the cut belong half to each cell
-            if box.left < self.cut < box.right:
-                self.add("shifter", layer, B(box.left, box.bottom, self.cut, box.top))
-                self.add("driver", layer, B(self.cut, box.bottom, box.right, box.top))
-                return
-            part = "shifter" if box.center().x < self.cut else "driver"
         self.shapes.setdefault((part, layer), []).append(box)
 
     def text(self, part, layer, s, pt):
@@ -383,28 +430,27 @@ def _contact_starts(a0, a1, R: Rules) -> list[int]:
 
 
 def _contacts_along(x0, x1, yc, R: Rules):
-    """Cont boxes in a row between x0 and x1 (centre line yc)."""
     return [B(x, yc - R.cont // 2, x + R.cont, yc + R.cont // 2) for x in _contact_starts(x0, x1, R)]
 
 
 def _contacts_column(xc, y0, y1, R: Rules):
-    """Cont boxes in a column between y0 and y1 (centre line xc)."""
     return [B(xc - R.cont // 2, y, xc + R.cont // 2, y + R.cont) for y in _contact_starts(y0, y1, R)]
 
 
-def assemble(ly: db.Layout, topology: str, devs: list[Dev], rails: dict, R: Rules,
-             pcells: dict, fault: str | None, fault_dev: str) -> tuple[Block, dict]:
+def assemble(ly: db.Layout, topology: str, devs: list[Dev], rails: dict, R: Rules, pcells: dict,
+             fault: str | None, fault_dev: str, strap_w: int) -> tuple[Block, dict]:
     """Place, wire and collect the whole block. Returns the Block and a dict of facts."""
     names = {"shifter": f"{topology}_shifter", "driver": f"{topology}_driver", "block": topology}
     blk = Block(ly, names)
     vss, vddh, vddl = rails["VSS"], rails["VDDH"], rails["VDDL"]
-    # the driver cell: the tapered stages and the dummy copy of stage 1 (driver.j2) that balances
-    # the shifter node the driver does not use; the shifter cell: the shifter proper
     driver = [d for d in devs if DRIVER_DEV.fullmatch(d.name)]
     shifter = [d for d in devs if d not in driver]
     lv = [d for d in shifter if not d.model.startswith("sg13_hv")]
     hv_sh = [d for d in shifter if d.model.startswith("sg13_hv")]
     nstages = sum(1 for d in driver if re.fullmatch(r"MND\d+", d.name))
+    byname = {d.name: d for d in devs}
+    if nstages < 1 or any(f"M{s}D{k}" not in byname for s in "NP" for k in range(1, nstages + 1)):
+        raise ZapError(f"{topology}: the driver needs stages MND1/MPD1 .. MND{nstages}/MPD{nstages}")
 
     def rail_of(d: Dev):
         if "pmos" in d.model:
@@ -414,412 +460,793 @@ def assemble(ly: db.Layout, topology: str, devs: list[Dev], rails: dict, R: Rule
     for d in devs:
         if d.b != rail_of(d):
             raise ZapError(f"{d.name}: body on {d.b}, the generator ties {d.model} bodies to {rail_of(d)}")
-
-    def wf_of(d):
-        wf = drawn_wf(d.w, d.nf, R.grid)
-        if fault == "wrong_width" and d.name == fault_dev:
-            wf = drawn_wf(d.w * 0.8, d.nf, R.grid)
-        return wf
-
-    macros = {d.name: make_macro(ly, d, rail_of(d), R, pcells, wf_of(d)) for d in devs}
-    if fault == "short_out":
-        out_n = macros[f"MND{nstages}"]
-        # the output stage's drain stripes also run to the VSS rail: OUT shorted to ground
-        dst = [st for st in sorted((p.bbox() for p in db.Region(out_n.cell.begin_shapes_rec(
-            ly.layer(*LAYERS["Metal1"]))).merged().each()), key=lambda b: b.left)][1::2]
-        out_n.rail_stripes = out_n.rail_stripes + dst[:1]
-
-    bot = lambda ds: [d for d in ds if "nmos" in d.model]  # noqa: E731
-    top = lambda ds: [d for d in ds if "pmos" in d.model]  # noqa: E731
-    if len(bot(lv)) != 1 or len(top(lv)) != 1:
+    nmos = lambda ds: [d for d in ds if "nmos" in d.model]  # noqa: E731
+    pmos = lambda ds: [d for d in ds if "pmos" in d.model]  # noqa: E731
+    if len(nmos(lv)) != 1 or len(pmos(lv)) != 1:
         raise ZapError("the LV island expects one LV NMOS and one LV PMOS (the input inverter)")
-    extra = {}     # (row, name) -> extra left gap from conflict resolution
-    flipped = set()   # macros mirrored in x by conflict resolution
-    mirrored = {}
+    mni_d, mpi_d = nmos(lv)[0], pmos(lv)[0]
+    if (mni_d.g, mni_d.d if mni_d.s == vss else mni_d.s) != (mpi_d.g, mpi_d.d if mpi_d.s == vddl else mpi_d.s):
+        raise ZapError(f"{mni_d.name}/{mpi_d.name}: the LV island expects an inverter")
 
-    def M(name):
-        if name not in flipped:
-            return macros[name]
-        if name not in mirrored:
-            mirrored[name] = mirror_macro(macros[name])
-        return mirrored[name]
-
-    # ---------------- x placement
-    def place_x():
-        pl = {}
-        mni, mpi = M(bot(lv)[0].name), M(top(lv)[0].name)
-        ring_x0 = 0
-        ring_x1 = ring_x0 + R.ring
-        # LV devices: Activ at ring_in from the ring, LV n-well between
-        a0 = ring_x1 + R.ring_in
-        for m, row in ((mni, "b"), (mpi, "t")):
-            pl[m.dev.name] = Placed(m, row, a0 - m.act.left + extra.get((row, m.dev.name), 0))
-        lv_right = max(p.x + p.m.core_x1 for p in pl.values())
-        lv_act_right = max(p.x + p.m.act.right for p in pl.values())
-        ringr_x0 = max(lv_act_right + R.ring_in, lv_right + R.m1_sp)
-        lvnw = (ring_x1 + R.nw_tap_lv, ringr_x0 - R.nw_tap_lv)
-        xh = lvnw[1] + (R.well_gap if fault != "well_spacing" else R.well_gap * 2 // 3)
-        ringr = (ringr_x0, ringr_x0 + R.ring)
-        # HV shifter devices, rows packed independently from xh (everything of an NMOS inside the
-        # thick oxide by TGO.a, PMOS Activ inside the HV n-well by NW.c1)
-        cur = {"b": xh + R.tgo_act, "t": xh}
-        amin = {"b": xh + R.tgo_act, "t": xh + R.nw_enc_hv}
-
-        def put(d, row):
-            m = M(d.name)
-            x = max(cur[row] - m.core_x0, amin[row] - m.act.left) + extra.get((row, d.name), 0)
-            x += (-x) % 5
-            pl[d.name] = Placed(m, row, x)
-            cur[row] = x + m.core_x1 + R.dev_gap
-
-        for d in bot(hv_sh):
-            put(d, "b")
-        for d in top(hv_sh):
-            put(d, "t")
-        # the cut between shifter and driver clears every device's own PCell wells and oxide and
-        # leaves room for the M1 rail links (link + M1 space each side)
-        half = R.link // 2 + R.m1_sp + 10
-        sh = [pl[d.name] for d in hv_sh]
-        cut = max(max(p.x + p.m.core_x1 + half, p.x + p.m.cbox.right) for p in sh)
-        cut += (-cut) % 5
-        cur = {"b": cut + half, "t": cut + half}
-        # the first driver stage's PCell extents (well, oxide) stay right of the cut
-        columns = ([("MNX", "MPX")] if "MNX" in macros else []) + \
-            [(f"MND{k}", f"MPD{k}") for k in range(1, nstages + 1)]
-        n1, p1 = (M(c) for c in columns[0])
-        amin = {"b": cut - n1.cbox.left + n1.act.left, "t": cut - p1.cbox.left + p1.act.left}
-        byname = {d.name: d for d in driver}
-        for nn, pp in columns:
-            s = max(cur.values())
-            cur = {"b": s, "t": s}
-            put(byname[nn], "b")
-            put(byname[pp], "t")
-        x_end = max(p.x + max(p.m.core_x1, p.m.act.right + R.nw_enc_hv) for p in pl.values())
-        x_end = max(x_end, max(cur.values()))
-        x_end += (-x_end) % 5
-        return pl, dict(ring=(ring_x0, ring_x1), ringr=ringr, lvnw=lvnw, xh=xh, cut=cut, x_end=x_end)
-
-    # ---------------- y placement and channel routing (iterate on stub conflicts)
-    # One channel for the block; each part (shifter, driver) has its own row heights around it, so
-    # the shifter cell does not inherit the height of the driver's output stage.
-    part_of = {d.name: ("driver" if d in driver else "shifter") for d in devs}
-    parts = ("shifter", "driver")
-    gap = {(pt, row): row_gap(R, any(macros[d.name].far for d in devs
-                                        if part_of[d.name] == pt and ("nmos" in d.model) == (row == "b")))
-           for pt in parts for row in "bt"}
-    for attempt in range(500):
-        pl, X = place_x()
-        blk.cut = X["cut"]
-        r = R.rail
-        bots = [p for p in pl.values() if p.row == "b"]
-        tops = [p for p in pl.values() if p.row == "t"]
-        lift_b = {pt: max(t.edge - p.m.act.bottom for p in bots if part_of[p.m.dev.name] == pt
-                          for t in p.m.terms) for pt in parts}
-        E_b = max(lift_b[pt] + gap[pt, "b"] + r for pt in parts)
-        E_b += (-E_b) % 5
-        y_nb = {pt: E_b - lift_b[pt] for pt in parts}
-        for p in bots:
-            p.ty = y_nb[part_of[p.m.dev.name]] - p.m.act.bottom
-        # stubs and columns
-        stubs = []
-        for p in pl.values():
-            for t in p.m.terms:
-                stubs.append((t.net, p.row, p.x + t.lo, p.x + t.hi, p, t))
+    # drawn sizes: exactly the netlist's (records are on the drawable grid); faults redraw one device
+    def size_of(d: Dev):
         try:
-            cols = _assign_columns(stubs, R)
-        except Conflict as c:
-            # first try the macro mirrored (gate contact on its other side), then shift it right
-            if c.key[1] not in flipped:
-                flipped.add(c.key[1])
-            else:
-                extra[c.key] = extra.get(c.key, 0) + c.amount
-            continue
-        tracks = _assign_tracks(cols, R)
-        ntr = max(tracks.values()) + 1 if tracks else 1
-        E_t = E_b + 2 * R.chan_m + (ntr - 1) * R.tpitch
-        lift_t = {pt: max(t.edge - p.m.act.bottom for p in tops if part_of[p.m.dev.name] == pt
-                          for t in p.m.terms) for pt in parts}
-        # well rules between the rows (NMOS Activ | n-well | PMOS Activ), over the whole block
-        while True:
-            y_pt = {pt: E_t + lift_t[pt] for pt in parts}
-            ok = True
-            for hv in (True, False):
-                nb = [p for p in bots if p.m.hv == hv]
-                tp = [p for p in tops if p.m.hv == hv]
-                enc = R.nw_enc_hv if hv else R.nw_enc_lv
-                n_top = max(p.ty + p.m.act.top for p in nb)
-                p_bot = min(y_pt[part_of[p.m.dev.name]] - p.m.act.height() for p in tp)
-                if p_bot - n_top < 2 * enc:
-                    E_t += 2 * enc - (p_bot - n_top)
-                    ok = False
-            if ok:
-                break
-        E_t += (-E_t) % 5
-        y_pt = {pt: E_t + lift_t[pt] for pt in parts}
-        for p in tops:
-            p.ty = y_pt[part_of[p.m.dev.name]] + p.m.act.bottom
-        break
-    else:
-        raise ZapError(f"{topology}: could not resolve stub conflicts in the channel")
+            w, l = nm(d.w), nm(d.l)
+        except ZapError:
+            raise ZapError(f"{d.name}: w={d.text['w']} l={d.text['l']} is off the 5 nm drawing grid") from None
+        if w % d.nf:
+            raise ZapError(f"{d.name}: w={d.text['w']} / ng={d.nf} is not a whole number of nm per finger")
+        wf = w // d.nf
+        if wf % R.grid:
+            raise ZapError(f"{d.name}: finger width {wf} nm is off the {R.grid} nm grid")
+        if d.name == fault_dev and fault == "wrong_width":
+            wf = int(wf * 0.8) // 10 * 10
+        if d.name == fault_dev and fault == "wrong_length":
+            l = up5(int(l * 1.25))
+        return wf, l
 
-    facts = dict(X)
-    facts.update(E_b=E_b, E_t=E_t, tracks=ntr)
-    _draw(blk, pl, X, R, cols, tracks, E_b, y_nb, y_pt, gap, part_of, nstages)
+    macros = {d.name: make_macro(ly, d, rail_of(d), R, pcells, *size_of(d)) for d in devs}
+    out_n, out_p = f"MND{nstages}", f"MPD{nstages}"
+    for o in (out_n, out_p):
+        if macros[o].kind != "rail" or not macros[o].chan_stripes:
+            raise ZapError(f"{o}: the output stage needs its drain on the channel side")
+    # LU.a / LU.b: a device too wide for the tap columns at its two ends gets a tie segment in the
+    # rail bar on its rail side (p+ under the VSS bar, n+ under the VDDH bar)
+    for d in devs:
+        m = macros[d.name]
+        if d is not mpi_d and m.act.width() > 2 * (R.tap_reach - R.dev_gap):
+            m.tie = True
+            if "nmos" in d.model:
+                gate = R.psd_ngate_hv if m.hv else R.psd_ngate_lv
+                m.rail_gap = max(m.rail_gap, gate + R.psd_enc)
+            else:
+                m.rail_gap = max(m.rail_gap, R.psd_pgate_hv + R.psd_ntap + 20)
+    part_of = {d.name: ("driver" if d in driver else "shifter") for d in devs}
+    cols = ([("MNX", "MPX")] if "MNX" in byname else []) + [(f"MND{k}", f"MPD{k}") for k in range(1, nstages)]
+    sh_n0 = [d.name for d in nmos(hv_sh)]
+    sh_p0 = [d.name for d in pmos(hv_sh)]
+
+    def variant(mode: str, sh_n: list, sh_p: list, tries: int):
+        """Place (the shifter's HV devices in the orders given), route (track packing `mode`:
+        'left' or 'right' edge first) and place in y."""
+        n_items = list(sh_n) + [c[0] for c in cols]
+        p_items = list(sh_p) + [c[1] for c in cols]
+        extra = {}        # name (or 'out') -> extra left gap from conflict resolution
+        flipped = set()
+        noflip = set()
+        owns = {}
+        mirrored = {}
+
+        def M(name):
+            if name not in flipped:
+                return macros[name]
+            if name not in mirrored:
+                mirrored[name] = mirror_macro(macros[name])
+            return mirrored[name]
+
+        # ---------------- island (x only; its heights follow once the rows are known)
+        def island_x():
+            mpi = M(mpi_d.name)
+            mni = M(mni_d.name)
+            I = {}
+            I["rx0"] = R.psd_enc
+            I["nw_x0"] = I["rx0"] + R.ring + R.nw_tap_lv
+            mpi_x = I["nw_x0"] + R.nw_enc_lv - mpi.act.left + extra.get(mpi_d.name, 0)
+            mpi_x = up5(mpi_x)
+            I["mpi_x"] = mpi_x
+            I["nw_x1"] = up5(max(mpi_x + mpi.act.right + R.nw_enc_lv, mpi_x + mpi.x1 + R.m1_sp - R.nw_tap_lv,
+                                 I["nw_x0"] + R.tap + 2 * R.nw_tap_lv))
+            I["rx1"] = I["nw_x1"] + R.nw_tap_lv + R.ring
+            mni_x = I["rx1"] + R.psd_enc + R.psd_nplus - mni.act.left + extra.get(mni_d.name, 0)
+            mni_x = up5(max(mni_x, I["rx1"] + R.psd_enc + R.psd_ngate_lv - 340 - mni.act.left))
+            I["mni_x"] = mni_x
+            I["x_tgo"] = up5(max(I["nw_x1"] + R.well_gap, mni_x + mni.act.right + R.tgo_act,
+                                 mni_x + mni.x1 + R.m1_sp))
+            return I
+
+        # ---------------- x placement of both rows
+        def place_x():
+            pl, taps = {}, []
+            I = island_x()
+            pl[mni_d.name] = Placed(M(mni_d.name), "n", I["mni_x"], part="shifter")
+            pl[mpi_d.name] = Placed(M(mpi_d.name), "n", I["mpi_x"], part="shifter")
+
+            def run(items, row, start, last_tap, tapkind):
+                """Place a row left to right. LU ties go in lazily: a device out of reach of the
+                last tie on its left waits for one on its right, unless that one would come too
+                late for the leftmost device still waiting (then a tie goes in before it).
+                Returns (next x, right edge of the last tie, leftmost Activ still waiting)."""
+                cur, pend = start, None
+                for name in items:
+                    m = M(name)
+                    x = up5(cur - m.x0 + extra.get(name, 0))
+                    if x + m.act.right - last_tap > R.tap_reach:
+                        p0 = x + m.act.left if pend is None else pend
+                        if x + m.x1 + R.dev_gap - p0 > R.tap_reach:          # a tie before it
+                            taps.append(Tap(tapkind, cur, part_of[name]))
+                            last_tap = cur + R.tap
+                            cur = last_tap + R.dev_gap
+                            x = up5(cur - m.x0 + extra.get(name, 0))
+                            pend = None if x + m.act.right - last_tap <= R.tap_reach else x + m.act.left
+                        else:
+                            pend = p0
+                    pl[name] = Placed(m, row, x, part=part_of[name])
+                    cur = x + m.x1 + R.dev_gap
+                return cur, last_tap, pend
+
+            # NMOS row: HV devices start inside the thick oxide, clear of the island (the guard
+            # ring ties the substrate on the left); PMOS row from the n-well's edge
+            cur_n, tap_n, pend_n = run(n_items, "n", I["x_tgo"] + R.tgo_act, I["rx1"], "p")
+            cur_p, tap_p, pend_p = run(p_items, "p", R.nw_enc_hv, -10 ** 9, "n")
+            mn, mp = M(out_n), M(out_p)
+            # the last stage: a tie right of it where one fits under the strap for free; ties on
+            # its left for devices still waiting and for the output device itself when needed
+            # (next to it where the row has room); a tie right of it in any case when it is wider
+            # than the reach
+            def out_ties(k, cur, last, pend, m, x_out):
+                enc = R.tgo_act if k == "p" else R.nw_enc_hv
+                pw = max(strap_w + 515, mn.chan_stripes[-1].right, mp.chan_stripes[-1].right)
+                right = x_out + m.act.width()
+                tx = right + R.dev_gap
+                free = tx + R.tap + enc <= x_out + pw and (k == "n" or m.act.height() >= PTAP_H + R.m1_sp)
+                before = []
+                if pend is not None and not (free and tx - pend <= R.tap_reach):
+                    before.append(cur)
+                    last, cur = cur + R.tap, cur + R.tap + R.dev_gap
+                post = free
+                if not free and right - last > R.tap_reach:
+                    tb = max(cur, x_out - R.dev_gap - R.tap)
+                    before.append(tb)
+                    last, cur = tb + R.tap, tb + R.tap + R.dev_gap
+                    post = right - last > R.tap_reach
+                return before, post, cur
+
+            x_out = up5(max(cur_n, cur_p) + extra.get("out", 0))
+            for _ in range(10):
+                tn = out_ties("p", cur_n, tap_n, pend_n, mn, x_out)
+                tp = out_ties("n", cur_p, tap_p, pend_p, mp, x_out)
+                x2 = up5(max(tn[2], tp[2]) + extra.get("out", 0))
+                if x2 <= x_out:
+                    break
+                x_out = x2
+            else:
+                raise ZapError(f"{topology}: the ties before the output stage did not settle")
+            for k, (before, post_, _c) in (("p", tn), ("n", tp)):
+                for tx_ in before:
+                    taps.append(Tap(k, tx_, "driver"))
+            post = {"p": tn[1], "n": tp[1]}
+            pl[out_n] = Placed(mn, "n", x_out - mn.act.left, part="driver")
+            pl[out_p] = Placed(mp, "p", x_out - mp.act.left, part="driver")
+            # the strap plate: from clear of the gate pads (and the gate net's track end) to the right
+            pad_r = max(pl[out_n].x + mn.bars["g"].right, pl[out_p].x + mp.bars["g"].right)
+            gx = pl[out_n].x + mn.terms[0].lo
+            plate_x0 = up5(max(pad_r + R.m1_sp, gx + R.v_ext + R.m1_sp))
+            plate_x1 = up5(max(plate_x0 + strap_w, pl[out_n].x + mn.chan_stripes[-1].right,
+                               pl[out_p].x + mp.chan_stripes[-1].right))
+            for k, o in (("p", out_n), ("n", out_p)):
+                if post[k]:
+                    taps.append(Tap(k, pl[o].right + R.dev_gap, "driver"))
+            X = dict(I, x_out=x_out, plate_x0=plate_x0, plate_x1=plate_x1)
+            return pl, taps, X
+
+        # ---------------- channel routing (iterate on stub conflicts)
+        for attempt in range(tries):
+            pl, taps, X = place_x()
+            stubs = []
+            for name, p in pl.items():
+                for t in p.m.terms:
+                    if name in (out_n, out_p) and t.kind == "d":
+                        continue            # the drains of the last stage meet on the strap plate
+                    stubs.append((t.net, "n" if p.row == "n" else "p", p.x + t.lo, p.x + t.hi, p, t))
+            try:
+                cols_ = _assign_columns(stubs, R, X)
+                Y, floor = _place_n(pl, taps, X, R, mpi_d)
+                tr_y, edges = _assign_tracks(cols_, R, mode, floor)
+            except Conflict as c:
+                key = c.key
+                if c.own:
+                    owns[key] = owns.get(key, 0) + 1
+                    if owns[key] > 8:
+                        raise ZapError(f"{key}: the terminals of this device do not fit in the channel")
+                    if key in flipped:          # its own terminals do not fit mirrored: back, and shift
+                        flipped.discard(key)
+                        noflip.add(key)
+                        continue
+                if key in (out_n, out_p):
+                    extra["out"] = extra.get("out", 0) + c.amount
+                elif key not in flipped and key not in noflip:
+                    flipped.add(key)
+                else:
+                    extra[key] = extra.get(key, 0) + c.amount
+                continue
+            break
+        else:
+            raise ZapError(f"{topology}: could not resolve stub conflicts in the channel")
+        X.update(mode=mode, attempts=attempt + 1, mirrored=sorted(flipped))
+        return _place_p(pl, taps, X, Y, R, tr_y, edges, cols_, out_n, out_p)
+
+    cands = []
+    for k, (mode, sh_n, sh_p) in enumerate(_variants(sh_n0, sh_p0)):
+        try:
+            cands.append(variant(mode, sh_n, sh_p, 600 if k == 0 else 150))
+        except ZapError:
+            if k == 0:
+                raise
+    X, pl, taps, cols_, tr_y = min(cands, key=lambda c: c[0]["area"])
+    facts = _draw(blk, pl, taps, X, R, cols_, tr_y, nstages, fault, rails)
+    facts.update(tracks=X["ntr"], attempts=X["attempts"], mirrored=X["mirrored"], packing=X["mode"],
+                 variants=len(cands))
     return blk, facts
 
 
-def row_gap(R: Rules, far: bool) -> int:
-    """Activ edge of a row to its tap rail: implant spacing (pSD.j1 / pSD.i1 + pSD.d1), or room for
-    a far-side source bar (bar_gap + bar + M1 space) when a device of the row needs one."""
-    g = max(R.psd_enc + R.psd_gate_hv, R.psd_pfet_hv + R.psd_ntap + 20)
-    if far:
-        g = max(g, R.bar_gap + R.bar + R.m1_sp)
-    return g
+VARIANTS = 96       # placement variants tried per block (a few ms each)
 
 
-def _clash(x1, s1, x2, s2, R: Rules) -> bool:
-    """Two stub columns collide: different nets closer than the pitch, or the same net in the same
-    row closer than the pitch but not on one column (stubs of one net from opposite rows are bridged
-    at their track)."""
+def _variants(sh_n: list, sh_p: list):
+    """(track packing, shifter NMOS order, shifter PMOS order) tried per block: the orders as the
+    netlist gives them first, then every order, or a fixed pseudo-random sample of VARIANTS when
+    there are more (the result stays a function of the record alone)."""
+    import itertools
+    import random
+    modes = ("left", "right")
+    for mode in modes:
+        yield mode, list(sh_n), list(sh_p)
+    ns = list(itertools.permutations(sh_n))
+    ps = list(itertools.permutations(sh_p))
+    combos = [(m, a, b) for a in ns for b in ps for m in modes]
+    if os.environ.get("ZAP_ALL_ORDERS"):         # exploration only
+        pick = combos
+    elif len(combos) <= VARIANTS:
+        pick = combos
+    else:
+        pick = random.Random(len(combos)).sample(combos, VARIANTS)
+    for m, a, b in pick:
+        if list(a) != list(sh_n) or list(b) != list(sh_p):
+            yield m, list(a), list(b)
+
+
+def _track_extents(cols, R: Rules) -> dict:
+    """x extent of each net's M1 track as drawn (Via1 endcaps, 0.5 um at least)."""
+    xs = {}
+    for (x, s) in cols.values():
+        xs.setdefault(s[0], []).append(x)
+    ext = {}
+    for net, lst in xs.items():
+        a, b = min(lst) - R.v_ext, max(lst) + R.v_ext
+        if b - a < 500:
+            a, b = (a + b) // 2 - 250, (a + b) // 2 + 250
+        ext[net] = (a - a % 5, up5(b))
+    return ext
+
+
+def _place_n(pl, taps, X, R: Rules, mpi_d):
+    """Heights of the NMOS side: every NMOS (and MNI) on its rail (Activ a rail gap above the VSS
+    bar), the island, the ties. Returns (facts, floor) where floor(a, b) is the lowest centre of a
+    track over [a, b] clear of everything below the channel."""
+    mpi = pl[mpi_d.name].m
+    nrow = [p for n_, p in pl.items() if p.row == "n" and n_ != mpi_d.name]
+    vss_y0 = R.psd_enc                                   # VSS bar = the ring's bottom side
+    vss_y1 = vss_y0 + R.rail
+    for p in nrow:
+        p.ty = vss_y1 + p.m.rail_gap
+    Y = {"vss": (vss_y0, vss_y1)}
+    Y["ry0"] = vss_y0
+    Y["nw_y0"] = Y["ry0"] + R.ring + R.nw_tap_lv
+    Y["tap_y0"] = Y["nw_y0"] + R.nw_tap_lv
+    Y["tap_y1"] = Y["tap_y0"] + R.tap
+    mpi_y = up5(Y["tap_y1"] + max(R.psd_pgate_lv + R.psd_ntap + 10, mpi.rail_gap))
+    Y["nw_y1"] = up5(mpi_y + mpi.act.height() + R.nw_enc_lv)
+    Y["ry1"] = up5(max(Y["nw_y1"] + R.nw_tap_lv, mpi_y + mpi.act.height() + mpi.zone + R.m1_sp) + R.ring)
+    pl[mpi_d.name].ty = mpi_y
+    for t in taps:
+        if t.kind == "p":
+            t.y0, t.y1 = vss_y1 + R.bar_gap, vss_y1 + R.bar_gap + PTAP_H
+    # obstacles below the channel: (x0, x1, top, M1 space to a track). Pads (0.26), bars (0.29),
+    # tie columns (0.30) and tracks (0.22) are no wider than M1.e's 0.30: M1.b applies; the guard
+    # ring (0.36) keeps M1.e's space
+    sp = R.m1_sp_min
+    obs = [(p.x + p.m.x0, p.x + p.m.x1, p.ty + p.m.act.height() + p.m.zone, sp) for p in nrow]
+    obs += [(t.x, t.right(R), t.y1, sp) for t in taps if t.kind == "p"]
+    obs.append((0, X["rx1"] + R.psd_enc, Y["ry1"], R.m1_sp))
+    Y["ntop"] = max(p.ty + p.m.act.height() for p in nrow)          # highest NMOS Activ
+    Y["ntops"] = [(p.x + p.m.act.left, p.x + p.m.act.right, p.ty + p.m.act.height()) for p in nrow] + \
+        [(t.x, t.right(R), t.y1) for t in taps if t.kind == "p"]
+    Y["hv_n"] = [p for p in nrow if p.m.hv]
+    Y["tb"] = up5(min(o[2] + o[3] for o in obs))
+
+    def floor(a, b):
+        """Lowest track centre over [a, b]."""
+        top = max([o[2] + o[3] for o in obs if o[0] < b + o[3] and o[1] > a - o[3]] + [Y["tb"]])
+        return top + R.track_w // 2
+
+    return Y, floor
+
+
+def _place_p(pl, taps, X, Y, R: Rules, tr_y, edges, cols_, out_n, out_p):
+    """Each PMOS as low as the tracks passing over it allow (the block's height is set where the
+    tall output stage meets few tracks, not where the shifter's short devices meet many), the
+    n-well ties likewise; then the rails, wells and the block outline."""
+    prow = [p for p in pl.values() if p.row == "p"]
+    ext = _track_extents(cols_, R)
+
+    sp = R.m1_sp_min            # tracks, pads, bars, ties: none wider than M1.e's 0.30 (see _place_n)
+
+    def ceiling(x0, x1, skip=None):
+        """Top edge of the highest track within M1 space of [x0, x1] (other than net `skip`)."""
+        c = Y["tb"] - sp
+        for net, (a, b) in ext.items():
+            if net != skip and a < x1 + sp and b > x0 - sp:
+                c = max(c, tr_y[net] + R.track_w // 2)
+        return c
+
+    base = max(Y["nw_y1"] + R.well_gap + R.nw_enc_hv,           # HV n-well vs the LV n-well
+               Y["ntop"] + 2 * R.nw_enc_hv + 10)                # NMOS Activ vs the (one) HV n-well
+    pn = pl[out_n]
+    po = pl[out_p]
+    vgap = max(R.tpitch, 2 * R.v_ext + R.m2_sp)
+    # the output column has an n-well of its own from x_step (a step in the n-well's lower edge):
+    # only the NMOS and ties within two well enclosures of it bound it (NW.d1, NW.f1)
+    x_step = po.x + po.m.act.left - R.nw_enc_hv
+    near = [top for a, b, top in Y["ntops"] if b > x_step - R.nw_enc_hv]
+    base_out = max(near) + 2 * R.nw_enc_hv + 10
+    if x_step < X["nw_x1"] + R.well_gap:
+        base_out = max(base_out, Y["nw_y1"] + R.well_gap + R.nw_enc_hv)
+
+    def track_can_move(net, y):
+        """Track `net` at centre y keeps the track pitch and the vertical constraints."""
+        a, b = ext[net]
+        for m, (c, d) in ext.items():
+            if m != net and c < b + sp and d > a - sp and abs(tr_y[m] - y) < R.tpitch:
+                return False
+        return all(tr_y[hi] - y >= vgap for lo, hi in edges if lo == net) and \
+            all(y - tr_y[lo] >= vgap for lo, hi in edges if hi == net)
+
+    # the output PMOS first: its gate net's track ends at its gate pad, so the track may run into
+    # the pad (same net, one via on one column), raised to the pad if need be; the PMOS then only
+    # clears the other tracks, the NMOS gate pad below it on the same column and the n-well rule
+    plate = pn.ty + pn.m.act.height() + R.bar_gap + R.bar + 2 * R.m1_sp   # room for the strap
+    yp = max(ceiling(po.x + po.m.x0, po.x + po.m.x1) + sp + po.m.zone, base_out, plate)
+    g = po.m.terms[0]
+    if g.net in tr_y and g.lo == g.hi and ext[g.net][1] <= po.x + g.lo + R.v_ext:
+        off = g.y - po.m.act.height()                          # gate via above the channel-side edge
+        n_pad_top = pn.ty + pn.m.bars["g"].top
+        low = up5(max(ceiling(po.x + po.m.x0, po.x + po.m.x1, g.net) + sp + po.m.zone, base_out, plate,
+                      n_pad_top + sp + R.pad_h // 2 + off, tr_y[g.net] + off))
+        if low < yp and (low - off == tr_y[g.net] or track_can_move(g.net, low - off)):
+            tr_y[g.net] = low - off
+            yp = low
+    po.ty = up5(yp) + po.m.act.height()
+    for p in prow:
+        if p is po:
+            continue
+        yp = max(ceiling(p.x + p.m.x0, p.x + p.m.x1) + sp + p.m.zone, base)
+        p.ty = up5(yp) + p.m.act.height()
+    y_pmin = min(p.ty - p.m.act.height() for p in prow if p is not po)
+    y_pout = po.ty - po.m.act.height()
+    in_b = lambda t: t.kind == "n" and t.x >= x_step + R.nw_enc_hv    # noqa: E731  (right of the output PMOS)
+    ymax_p = max(p.ty for p in prow)
+    plate_bot = pn.ty + pn.m.act.height() + R.bar_gap
+    plate_top = pl[out_p].ty - pl[out_p].m.act.height() - R.bar_gap
+    for t in taps:
+        if t.kind == "n":
+            y0 = max(ceiling(t.x, t.x + R.tap) + sp, y_pout if in_b(t) else y_pmin)
+            if t.x + R.tap + R.m1_sp > X["plate_x0"] and t.x < X["plate_x1"] + R.m1_sp:
+                y0 = max(y0, plate_top + R.m1_sp)
+            t.y0, t.y1 = up5(y0), up5(max(y0 + R.tap, ymax_p))
+    vdd_y0 = up5(max(p.ty + p.m.rail_gap for p in prow))
+    vdd_y1 = vdd_y0 + R.rail
+    nw_top = max([ymax_p] + [t.y1 for t in taps if t.kind == "n"]) + R.nw_enc_hv
+    if any(p.m.tie for p in prow):
+        nw_top = max(nw_top, vdd_y1 + R.nw_enc_hv)
+    # the block's right edge
+    n_hv = Y["hv_n"]
+    n_end = max([p.x + p.m.x1 for p in n_hv] + [t.right(R) for t in taps if t.kind == "p"])
+    p_end = max([p.x + p.m.x1 for p in prow] + [t.right(R) for t in taps if t.kind == "n"])
+    x_end = up5(max(max(p.right for p in n_hv) + R.tgo_act, max(p.right for p in prow) + R.nw_enc_hv,
+                    max([t.right(R) + R.tgo_act for t in taps if t.kind == "p"] + [0]),
+                    max([t.right(R) + R.nw_enc_hv for t in taps if t.kind == "n"] + [0]),
+                    X["plate_x1"], n_end, p_end))
+    vss_y0 = Y["vss"][0]
+    tgo_bot = min([p.ty - 520 for p in n_hv] + [t.y0 - R.tgo_act for t in taps if t.kind == "p"]
+                  + [vss_y0 - R.tgo_act for p in n_hv if p.m.tie])
+    top = max(nw_top, vdd_y1)
+    bot = min(0, tgo_bot)
+    X = dict(X, **{k: v for k, v in Y.items() if k != "hv_n"})
+    tys = sorted(set(tr_y.values()))
+    # n-well: one part left of the step (every PMOS but the output one, their ties), one right of it
+    left = [p.right for p in prow if p is not po] + [t.right(R) for t in taps if t.kind == "n" and not in_b(t)]
+    bot_a = min([y_pmin] + [t.y0 for t in taps if t.kind == "n" and not in_b(t)]) - R.nw_enc_hv
+    bot_b = min([y_pout] + [t.y0 for t in taps if in_b(t)]) - R.nw_enc_hv
+    nw_parts = [(0, bot_a, max([x_step] + [v + R.nw_enc_hv for v in left]), "a"), (x_step, bot_b, None, "b")]
+    X.update(y_pmin=y_pmin, ymax_p=ymax_p, plate_bot=plate_bot, plate_top=plate_top, ntr=len(tys),
+             nw_parts=nw_parts, x_step=x_step, y_pout=y_pout,
+             vdd=(vdd_y0, vdd_y1), nw_top=nw_top, n_end=n_end, p_end=p_end,
+             x_end=x_end, tgo_bot=tgo_bot, top=top, bot=bot, track_ext=ext,
+             y_mid=up5((tys[0] + tys[-1]) // 2) if tys else up5((Y["ntop"] + y_pmin) // 2),
+             area=x_end * (top - bot))
+    return X, pl, taps, cols_, tr_y
+
+
+def _clash(x1, s1, x2, s2, R: Rules, strict: bool = False) -> bool:
+    """Two stub columns may not both be used: closer than the pitch, unless they are one column of
+    one net, or they come from opposite rows with different nets (then the track order keeps
+    them apart: see _assign_tracks)."""
     dx = abs(x1 - x2)
     if dx >= R.pitch:
         return False
-    if s1[0] != s2[0]:
-        return True
-    return s1[1] == s2[1] and dx != 0
+    if s1[0] == s2[0]:
+        return dx != 0
+    return strict or s1[1] == s2[1]
 
 
-def _assign_columns(stubs, R: Rules) -> dict:
-    """One x per stub (see _clash), earliest-deadline greedy: stubs by the right end of their range,
-    each at the leftmost free x (or on a column its net already has). Raises Conflict naming the
-    macro to shift right: a PMOS-row macro when a PMOS stub is involved (one row stays put, so the
-    shifts cannot cycle), else the NMOS macro of the stub that found no room."""
-    chosen = []     # (x, stub)
+def _assign_columns(stubs, R: Rules, X: dict) -> dict:
+    """One x per stub (see _clash). Greedy in a few orders (by the right end of the range, by its
+    left end, narrowest range first), each stub on a column its net already has when it can, else
+    at the leftmost x free in both rows, else at the leftmost x free in its own row; then the same
+    without the preference for columns free in both rows. The first that places every stub wins. Raises Conflict (from the
+    first order) naming the macro to move: a PMOS-row macro when one is involved (so that shifts
+    cannot cycle), else the macro of the stub that found no room."""
+    first = None
+    for prefer_free in (True, False):
+        for key in (lambda s: (s[3], s[2]), lambda s: (s[2], s[3]), lambda s: (s[3] - s[2], s[3])):
+            try:
+                return _assign_in_order(sorted(stubs, key=key), R, prefer_free)
+            except Conflict as c:
+                first = first or c
+    raise first
+
+
+def _assign_in_order(order, R: Rules, prefer_free: bool) -> dict:
+    import bisect
+    xs, objs = [], []           # chosen columns, sorted by x, and their stubs
     out = {}
-    for s in sorted(stubs, key=lambda s: (s[3], s[2])):
+
+    def near(x):
+        i = bisect.bisect_left(xs, x - R.pitch + 1)
+        while i < len(xs) and xs[i] < x + R.pitch:
+            yield xs[i], objs[i]
+            i += 1
+
+    for s in order:
         lo, hi = s[2], s[3]
-        same = [x for x, o in chosen if o[0] == s[0] and lo <= x <= hi
-                and not any(_clash(x2, o2, x, s, R) for x2, o2 in chosen)]
-        pick = same[0] if same else None
-        x = lo + (-lo) % 5
-        while pick is None and x <= hi:
-            hits = [x2 for x2, o2 in chosen if _clash(x2, o2, x, s, R)]
-            if not hits:
+        pick = None
+        # a column its net already has, when nothing else clashes there
+        i = bisect.bisect_left(xs, lo)
+        while pick is None and i < len(xs) and xs[i] <= hi:
+            x, o = xs[i], objs[i]
+            if o[0] == s[0] and not any(_clash(x2, o2, x, s, R) for x2, o2 in near(x)):
                 pick = x
-            else:
-                x = max(hits) + R.pitch
-                x += (-x) % 5
+            i += 1
+        for strict in ((True, False) if prefer_free else (False,)):
+            x = up5(lo)
+            while pick is None and x <= hi:
+                hits = [x2 for x2, o2 in near(x) if _clash(x2, o2, x, s, R, strict)]
+                if not hits:
+                    pick = x
+                else:
+                    x = up5(max(hits) + R.pitch)
         if pick is None:
-            blockers = [o for x2, o in chosen if lo - R.pitch < x2 < hi + R.pitch
-                        and (o[0] != s[0] or o[1] == s[1])]
+            # the first free column right of the range: how far the stub's own macro must move
+            x = up5(hi + 1)
+            while True:
+                hits = [x2 for x2, o2 in near(x) if _clash(x2, o2, x, s, R)]
+                if not hits:
+                    break
+                x = up5(max(hits) + R.pitch)
+            need = max(5, up5(x - hi))
+            blockers = [o for x2, o in zip(xs, objs) if lo - R.pitch < x2 < hi + R.pitch
+                        and (o[1] == s[1] or o[0] == s[0])]
             mover = s
-            if s[1] != "t":
-                tops = [o for o in blockers if o[1] == "t"]
+            if s[1] != "p":
+                tops = [o for o in blockers if o[1] == "p"]
                 if tops:
                     mover = max(tops, key=lambda o: o[2])
-            if mover[4] is s[4] and all(o[4] is s[4] for o in blockers) and blockers:
-                raise ZapError(f"{s[4].m.dev.name}: two terminals of one device collide in the channel")
-            raise Conflict((mover[1], mover[4].m.dev.name), R.pitch // 2)
-        chosen.append((pick, s))
+            own = bool(blockers) and all(o[4] is s[4] for o in blockers)
+            raise Conflict(mover[4].m.dev.name, min(need, R.pitch) if mover is s else R.pitch // 2,
+                           own=own and mover is s)
+        j = bisect.bisect_right(xs, pick)
+        xs.insert(j, pick)
+        objs.insert(j, s)
         out[id(s[5]), s[4].m.dev.name] = (pick, s)
     return out
 
 
-def _assign_tracks(cols: dict, R: Rules) -> dict:
-    """Left-edge packing of the nets' M2 spans into tracks."""
-    span = {}
-    for (x, s) in cols.values():
-        a, b = span.get(s[0], (x, x))
-        span[s[0]] = (min(a, x), max(b, x))
-    tr_end = []
-    out = {}
-    for net, (a, b) in sorted(span.items(), key=lambda kv: kv[1][0]):
-        a, b = a - R.v_ext - 300, b + R.v_ext + 300
-        for i, e in enumerate(tr_end):
-            if e + R.m2_sp <= a:
-                tr_end[i] = b
-                out[net] = i
+def _assign_tracks(cols: dict, R: Rules, mode: str, floor) -> tuple[dict, set]:
+    """Channel routing by skyline: each net's M1 track (its drawn extent, _track_extents) at the
+    lowest height above `floor(a, b)` (the NMOS-side obstacles under it) that keeps a track pitch
+    from every track already placed over the same x, nets taken in the order of the vertical
+    constraints (an NMOS-row stub going up must end below a PMOS-row stub of another net coming
+    down on the same column: that PMOS net's track at least two Via1 endcaps + M2 space higher),
+    ties broken by the left end ('left') or by the right end, furthest first ('right', so that the
+    nets reaching the tall output stage run low). A cycle of constraints raises Conflict naming a
+    PMOS-row macro to move. Returns ({net: track centre y}, {(lower net, upper net)})."""
+    below, culprit = {}, {}
+    ns = [(x, s) for x, s in cols.values() if s[1] == "n"]
+    ps = [(x, s) for x, s in cols.values() if s[1] == "p"]
+    for x1, s1 in ns:
+        for x2, s2 in ps:
+            if s1[0] != s2[0] and abs(x1 - x2) < R.pitch:
+                below.setdefault(s2[0], set()).add(s1[0])
+                culprit[s1[0], s2[0]] = s2
+    ext = _track_extents(cols, R)
+    vgap = max(R.tpitch, 2 * R.v_ext + R.m2_sp)
+    ys = {}
+    right = mode == "right"
+    while len(ys) < len(ext):
+        ready = [n for n in ext if n not in ys and all(p in ys for p in below.get(n, ()))]
+        if not ready:
+            n = next(n for n in ext if n not in ys)
+            p = next(p for p in below[n] if p not in ys)
+            raise Conflict(culprit[p, n][4].m.dev.name, R.pitch // 2)
+        net = min(ready, key=lambda n: (-ext[n][1], ext[n][0]) if right else (ext[n][0], ext[n][1]))
+        a, b = ext[net]
+        y = up5(max([floor(a, b)] + [ys[p] + vgap for p in below.get(net, ())]))
+        near = sorted(ys[m] for m, (c, d) in ext.items() if m in ys and c < b + R.m1_sp and d > a - R.m1_sp)
+        for cand in [y] + [up5(v + R.tpitch) for v in near]:
+            if cand >= y and all(abs(cand - v) >= R.tpitch for v in near):
+                y = cand
                 break
-        else:
-            tr_end.append(b)
-            out[net] = len(tr_end) - 1
-    return out
+        ys[net] = y
+    edges = {(a, b) for b, ps_ in below.items() for a in ps_}
+    return ys, edges
 
 
-def _draw(blk: Block, pl: dict, X: dict, R: Rules, cols, tracks, E_b, y_nb, y_pt, gap, part_of, nstages):
+# ------------------------------------------------------------------------------------------------
+# Drawing
+
+def _draw(blk: Block, pl: dict, taps: list, X: dict, R: Rules, cols, tr_y, nstages, fault, rails) -> dict:
+    vss, vddh, vddl = rails["VSS"], rails["VDDH"], rails["VDDL"]
+    S = "shared"
     r = R.rail
-    ring, ringr, lvnw = X["ring"], X["ringr"], X["lvnw"]
-    xh, x_end, cut = X["xh"], X["x_end"], blk.cut
-    # ---- devices
+
+    vss_y0, vss_y1 = X["vss"]
+    vdd_y0, vdd_y1 = X["vdd"]
+    out_n, out_p = pl[f"MND{nstages}"], pl[f"MPD{nstages}"]
+    # ---- devices: PCell + macro shapes, rail-side stripes to the row's rail bar
     for name, p in pl.items():
-        part = part_of[name]
         tr = p.tr() * db.Trans(db.Trans.M90, 0, 0) if p.m.mx else p.tr()
-        blk.insts.append((part, p.m.cell, tr))
+        blk.insts.append((p.part, p.m.cell, tr))
         for layer, b in p.m.shapes:
-            blk.add(part, layer, p.gbox(b))
-    # ---- per part: rails, HV n-well, thick oxide, PMOS pSD row
-    span = {"shifter": (xh, cut), "driver": (cut, x_end)}
-    yb, yt = {}, {}
-    ys_of = {}      # layer -> part -> (y0, y1) of its rectangle that meets the cut
-    e = R.nw_enc_hv
-    # n-well and PMOS pSD row share one bottom edge over the block: where the parts meet, their
-    # union is an L, never a Z (whose neck breaks NW.a/b and the deck's generated nBuLay, NBL.b)
-    hv_tops = [p for p in pl.values() if p.row == "t" and p.m.hv]
-    low = min(y_pt[part_of[p.m.dev.name]] - p.m.act.height() for p in hv_tops)
-    nw_bot = low - e
-    psd_bot = low - R.psd_pfet_hv
-    for pt, (x0, x1) in span.items():
-        yb[pt] = y_nb[pt] - gap[pt, "b"] - r          # VSS ptap rail bottom
-        yt[pt] = y_pt[pt] + gap[pt, "t"]              # VDDH ntap rail bottom
-        a0 = x0 + e
-        a1 = x1 - e
-        nw_top = yt[pt] + r + e
-        tops = [p for p in pl.values() if p.row == "t" and p.m.hv and part_of[p.m.dev.name] == pt]
-        blk.add(pt, "Activ", B(a0, yb[pt], a1, yb[pt] + r))
-        blk.add(pt, "pSD", B(a0 - R.psd_enc, yb[pt] - R.psd_enc, a1 + R.psd_enc, yb[pt] + r + R.psd_enc))
-        blk.add(pt, "Activ", B(a0, yt[pt], a1, yt[pt] + r))
-        blk.add(pt, "Metal1", B(a0, yt[pt], a1, yt[pt] + r))
-        for yc in (yb[pt] + r // 2, yt[pt] + r // 2):
-            for c in _contacts_along(a0 + R.cont_act, a1 - R.cont_act, yc, R):
-                blk.add(pt, "Cont", c)
-        blk.add(pt, "NWell", B(x0, nw_bot, x1, nw_top))
-        blk.add(pt, "ThickGateOx", B(x0, yb[pt] - R.psd_enc - R.tgo_act, x1, nw_top))
-        ys_of.setdefault("NWell", {})[pt] = (nw_bot, nw_top)
-        ys_of.setdefault("ThickGateOx", {})[pt] = (yb[pt] - R.psd_enc - R.tgo_act, nw_top)
-        px0 = min(p.x + p.m.act.left for p in tops) - R.psd_enc - 150 if pt == "shifter" else x0
-        px1 = x1 if pt == "shifter" else max(p.x + p.m.act.right for p in tops) + R.psd_enc + 150
-        blk.add(pt, "pSD", B(px0, psd_bot, px1, y_pt[pt] + R.psd_pfet_hv))
-        ys_of.setdefault("pSD", {})[pt] = (psd_bot, y_pt[pt] + R.psd_pfet_hv)
-    # the thick oxide's bottom follows each part's VSS rail: where the two rectangles meet at the
-    # cut with different heights, a column over both ranges keeps the union free of necks (TGO.e/f)
-    for layer, half in (("ThickGateOx", e),):
-        (a0, a1), (b0, b1) = ys_of[layer]["shifter"], ys_of[layer]["driver"]
-        if (a0, a1) != (b0, b1):
-            blk.add("shifter", layer, B(cut - half, min(a0, b0), cut, max(a1, b1)))
-            blk.add("driver", layer, B(cut, min(a0, b0), cut + half, max(a1, b1)))
-    # VSS M1 rail: LV ring bottom through the shifter to the cut, driver's from the cut; VDDH the
-    # same; an M1 link at the cut joins rails of different heights
-    h = R.link // 2
-    ys, yd = yb["shifter"], yb["driver"]
-    blk.add("shifter", "Metal1", B(ring[0], ys, cut, ys + r))
-    blk.add("driver", "Metal1", B(cut, yd, x_end - e, yd + r))
-    blk.add("shifter", "Metal1", B(cut - h, min(ys, yd), cut, max(ys, yd) + r))
-    blk.add("driver", "Metal1", B(cut, min(ys, yd), cut + h, max(ys, yd) + r))
-    ys, yd = yt["shifter"], yt["driver"]
-    blk.add("shifter", "Metal1", B(xh + e, ys, cut, ys + r))
-    blk.add("driver", "Metal1", B(cut, yd, x_end - e, yd + r))
-    blk.add("shifter", "Metal1", B(cut - h, min(ys, yd), cut, max(ys, yd) + r))
-    blk.add("driver", "Metal1", B(cut, min(ys, yd), cut + h, max(ys, yd) + r))
-    # ---- LV island: closed p+ guard ring (VSS) round the LV n-well and the VDDL ntap rail
-    lv_t = next(p for p in pl.values() if p.row == "t" and not p.m.hv)
-    y0 = yb["shifter"]
-    v0, v1 = yt["shifter"], yt["shifter"] + r                   # VDDL rail at the VDDH rail's height
-    lv_nw_top = v1 + R.nw_tap_lv
-    ring_top0 = lv_nw_top + R.nw_tap_lv
-    ring_top1 = ring_top0 + R.ring
-    rx0, rx1 = ring[0], ringr[1]
-    for b in (B(rx0, y0, rx1, y0 + r), B(rx0, ring_top0, rx1, ring_top1),
-              B(rx0, y0, ring[1], ring_top1), B(ringr[0], y0, rx1, ring_top1)):
-        blk.add("shifter", "Activ", b)
-        blk.add("shifter", "Metal1", b)
-    outer = B(rx0 - R.psd_enc, y0 - R.psd_enc, rx1 + R.psd_enc, ring_top1 + R.psd_enc)
-    inner = B(ring[1] + R.psd_enc, y0 + r + R.psd_enc, ringr[0] - R.psd_enc, ring_top0 - R.psd_enc)
-    for poly in (db.Region(outer) - db.Region(inner)).each():
-        blk.shapes.setdefault(("shifter", "pSD"), []).append(poly)
-    for yc in (y0 + r // 2, (ring_top0 + ring_top1) // 2):
-        for c in _contacts_along(rx0 + R.cont_act, rx1 - R.cont_act, yc, R):
-            blk.add("shifter", "Cont", c)
-    for xc in ((ring[0] + ring[1]) // 2, (ringr[0] + ringr[1]) // 2):
-        for c in _contacts_column(xc, y0 + r + R.cont_sp + 40, ring_top0 - R.cont_sp - 40, R):
-            blk.add("shifter", "Cont", c)
-    lv_nw_bot = y_pt["shifter"] - lv_t.m.act.height() - R.nw_enc_lv
-    blk.add("shifter", "NWell", B(lvnw[0], lv_nw_bot, lvnw[1], lv_nw_top))
-    va0, va1 = lvnw[0] + R.nw_tap_lv, lvnw[1] - R.nw_tap_lv
-    blk.add("shifter", "Activ", B(va0, v0, va1, v1))
-    blk.add("shifter", "Metal1", B(va0, v0, va1, v1))
-    for c in _contacts_along(va0 + R.cont_act, va1 - R.cont_act, (v0 + v1) // 2, R):
-        blk.add("shifter", "Cont", c)
-    # ---- rail-side stripes
-    for name, p in pl.items():
-        part = part_of[name]
+            if p in (out_n, out_p) and layer == "Metal1" and b == p.m.bars.get("d"):
+                continue        # the strap plate takes the place of the last stage's drain bars
+            blk.add(p.part, layer, p.gbox(b))
         for st in p.m.rail_stripes:
             g = p.gbox(st)
-            if p.row == "b":
-                blk.add(part, "Metal1", B(g.left, yb[part] + r - 10, g.right, g.bottom + 10))
+            if p.row == "n":
+                yr = X["tap_y1"] if p.m.dev.model.endswith("lv_pmos") else vss_y1
+                blk.add(p.part, "Metal1", B(g.left, yr - 10, g.right, g.bottom + 10))
             else:
-                blk.add(part, "Metal1", B(g.left, g.top - 10, g.right, yt[part] + 10))
-    # ---- channel: stubs, vias, tracks
-    tr_y = {net: E_b + R.chan_m + i * R.tpitch for net, i in tracks.items()}
-    span = {}
-    xs = {}
+                blk.add(p.part, "Metal1", B(g.left, g.top - 10, g.right, vdd_y0 + 10))
+    if fault == "short_out":
+        # one drain stripe of the output NMOS also runs to the VSS bar: OUT shorted to ground
+        g = out_n.gbox(out_n.m.chan_stripes[0])
+        blk.add("driver", "Metal1", B(g.left, vss_y1 - 10, g.right, g.bottom + 10))
+    p_all = [p for p in pl.values() if p.row == "p"]
+    n_end, p_end, x_end = X["n_end"], X["p_end"], X["x_end"]
+    # ---- rail bars
+    blk.add(S, "Metal1", B(X["rx0"], vss_y0, n_end, vss_y1))
+    ntaps = [t for t in taps if t.kind == "n"]
+    blk.add(S, "Metal1", B(min([t.x for t in ntaps] + [p.x + p.m.x0 for p in p_all]), vdd_y0, p_end, vdd_y1))
+    # ---- tap columns
+    tap_psd = db.Region()
+    for t in taps:
+        x0, x1 = t.x, t.x + R.tap
+        a = B(x0, t.y0, x1, t.y1)
+        blk.add(S, "Activ", a)
+        if t.kind == "p":           # the implant reaches over the VSS bar, level with tie segments
+            tap_psd.insert(B(x0 - PTAP_PSD_X, vss_y0 - R.psd_enc, x1 + PTAP_PSD_X, t.y1 + PTAP_PSD_Y))
+            blk.add(S, "Metal1", B(x0, vss_y1 - 10, x1, t.y1))
+        else:
+            blk.add(S, "Metal1", B(x0, t.y0, x1, vdd_y0 + 10))
+        for c in _contacts_column((x0 + x1) // 2, a.bottom + R.cont_act, a.top - R.cont_act, R):
+            blk.add(S, "Cont", c)
+    # ---- tie segments in the rail bars under devices too wide for the tap columns
+    ties = []
+    for p in pl.values():
+        if not p.m.tie:
+            continue
+        a = B(p.left, vss_y0, p.right, vss_y1) if p.row == "n" else B(p.left, vdd_y0, p.right, vdd_y1)
+        blk.add(S, "Activ", a)
+        if p.row == "n":
+            tap_psd.insert(a.enlarged(R.psd_enc, R.psd_enc))
+        ties.append((p.row, a))
+        for c in _contacts_along(a.left + R.cont_act, a.right - R.cont_act, a.center().y, R):
+            blk.add(S, "Cont", c)
+    # neighbouring substrate ties (columns, segments) share one implant (no pSD.b gap between them)
+    half = 160
+    for poly in tap_psd.merged().sized(half).sized(-half).each():
+        blk.add(S, "pSD", poly)
+    # ---- PMOS row: n-well, pSD (one rectangle per run of devices between n-well ties)
+    ymax_p = X["ymax_p"]
+    nw_top = X["nw_top"]
+    nwell = db.Region()
+    for x0, y0, x1, _ in X["nw_parts"]:     # a step in the lower edge at the output column
+        nwell.insert(B(x0, y0, x_end if x1 is None else x1, nw_top))
+    nwell.merge()
+    for poly in nwell.each():
+        blk.add(S, "NWell", poly)
+    nw_y0 = min(y0 for _, y0, _, _ in X["nw_parts"])
+    po = out_p
+    runs, cur = [], []
+    seq = sorted([(p.left, p.right, "o" if p is po else "d", p) for p in p_all] +
+                 [(t.x, t.right(R), "t", None) for t in ntaps], key=lambda v: v[:3])
+    for a, b, k, p in seq:
+        if k in "to":
+            if cur:
+                runs.append(cur)
+            cur = []
+            if k == "o":            # the output PMOS: a run of its own (its own n-well step)
+                runs.append([(a, b, p)])
+        else:
+            cur.append((a, b, p))
+    if cur:
+        runs.append(cur)
+    psd_top = ymax_p + R.psd_pgate_hv
+    if any(row == "p" for row, _ in ties):      # keep the row's pSD off the n+ tie segments
+        psd_top = min(psd_top, vdd_y0 - R.psd_ntap - 20)
+    for run in runs:
+        bot = min(p.ty - p.m.act.height() for _, _, p in run)
+        blk.add(S, "pSD", B(min(a for a, _, _ in run) - R.psd_pside, bot - R.psd_pgate_hv,
+                            max(b for _, b, _ in run) + R.psd_pside, psd_top))
+    # ---- thick oxide: an L round the island (NMOS row from x_tgo, PMOS row over the whole width)
+    tgo_bot = X["tgo_bot"]
+    tgo = db.Region(B(X["x_tgo"], tgo_bot, x_end, nw_top)) + db.Region(B(0, X["nw_parts"][0][1], x_end, nw_top))
+    for poly in tgo.merged().each():
+        blk.add(S, "ThickGateOx", poly)
+    # ---- LV island: closed p+ guard ring (VSS) round the VDDL n-well (MPI + VDDL ntap); MNI beside
+    rx0, ry0, rx1, ry1 = X["rx0"], X["ry0"], X["rx1"], X["ry1"]
+    rw = R.ring
+    outer, inner = B(rx0, ry0, rx1, ry1), B(rx0 + rw, ry0 + rw, rx1 - rw, ry1 - rw)
+    ring = db.Region(outer) - db.Region(inner)
+    ring_psd = db.Region(outer.enlarged(R.psd_enc, R.psd_enc)) - db.Region(inner.enlarged(-R.psd_enc, -R.psd_enc))
+    conts = []
+    for yc in (ry0 + rw // 2, ry1 - rw // 2):
+        conts += _contacts_along(rx0 + R.cont_act, rx1 - R.cont_act, yc, R)
+    for xc in (rx0 + rw // 2, rx1 - rw // 2):
+        conts += _contacts_column(xc, ry0 + rw + R.cont_sp, ry1 - rw - R.cont_sp, R)
+    if fault == "guard_ring_gap":
+        ym = (ry0 + ry1) // 2
+        cut = db.Region(B(rx0 - 200, ym - 400, rx0 + rw + 100, ym + 400))
+        ring, ring_psd = ring - cut, ring_psd - cut.sized(0, -R.psd_enc, 2)
+        keep = cut.sized(R.cont_act + R.psd_enc)
+        conts = [c for c in conts if not keep.interacting(db.Region(c)).count()]
+    for poly in ring.merged().each():
+        blk.add("shifter", "Activ", poly)
+        blk.add("shifter", "Metal1", poly)
+    for poly in ring_psd.merged().each():
+        blk.add("shifter", "pSD", poly)
+    for c in conts:
+        blk.add("shifter", "Cont", c)
+    nw = B(X["nw_x0"], X["nw_y0"], X["nw_x1"], X["nw_y1"])
+    blk.add("shifter", "NWell", nw)
+    vt = B(X["nw_x0"] + R.nw_tap_lv, X["tap_y0"], X["nw_x1"] - R.nw_tap_lv, X["tap_y1"])
+    blk.add("shifter", "Activ", vt)
+    blk.add("shifter", "Metal1", vt)
+    for c in _contacts_along(vt.left + R.cont_act, vt.right - R.cont_act, vt.center().y, R):
+        blk.add("shifter", "Cont", c)
+    if fault == "well_spacing":
+        # an HV n-well finger reaching down to 0.5 um from the LV n-well. (The kit deck's NW.b1 is
+        # net-aware and its connectivity runs through the transistor channels, so it takes VDDH and
+        # VDDL for one net: only a gap below NW.b, 0.62 um, is a kit-deck violation; the guard-ring
+        # rule's GR.c holds the full 1.8 um.)
+        blk.add(S, "NWell", B(nw.left, nw.top + 500, nw.right, X["nw_parts"][0][1] + 10))
+    # ---- channel: M2 stubs from every terminal to its net's M1 track
     h = R.stub_w // 2
+    vh = R.v_half
+    vias = set()
+    xs = {}
     for (x, s) in cols.values():
         net, row, _, _, p, t = s
-        part = part_of[p.m.dev.name]
         ytr = tr_y[net]
-        ey = p.gy(t.edge)
-        if row == "b":
-            blk.add(part, "Metal1", B(x - h, ey - 100, x + h, ytr + R.v_ext))
-        else:
-            blk.add(part, "Metal1", B(x - h, ytr - R.v_ext, x + h, ey + 100))
-        xs.setdefault(net, []).append((x, part))
-        a, b = span.get(net, (x, x))
-        span[net] = (min(a, x), max(b, x))
-    v = R.via // 2
-    for net, lst in xs.items():
-        ytr = tr_y[net]
-        lst.sort()
-        clusters = []
-        for x, part in lst:
-            if clusters and x - clusters[-1][-1][0] < R.pitch:
-                clusters[-1].append((x, part))
+        yt = p.gy(t.y)
+        vias.add((x, yt))
+        vias.add((x, ytr))
+        lo, hi = min(yt, ytr) - R.v_ext, max(yt, ytr) + R.v_ext
+        if hi - lo < R.stub_min:            # M2.d: stretch short stubs away from the channel
+            if row == "n":
+                lo = hi - R.stub_min
             else:
-                clusters.append([(x, part)])
-        for cl in clusters:
-            x0, part = cl[0]
-            blk.add(part, "Via1", B(x0 - v, ytr - v, x0 + v, ytr + v))
-            if cl[-1][0] != x0:
-                blk.add(part, "Metal1", B(x0 - h, ytr - R.v_ext, cl[-1][0] + h, ytr + R.v_ext))
-    for net, (a, b) in span.items():
-        ytr = tr_y[net]
-        a, b = a - R.v_ext, b + R.v_ext
-        if b - a < 700:
-            a, b = (a + b) // 2 - 350, (a + b) // 2 + 350
-        blk.add("split", "Metal2", B(a, ytr - R.m2_w // 2, b, ytr + R.m2_w // 2))
+                hi = lo + R.stub_min
+        blk.add(S, "Metal2", B(x - h, lo, x + h, hi))
+        xs.setdefault(net, []).append(x)
+    for x, y in vias:
+        blk.add(S, "Via1", B(x - vh, y - vh, x + vh, y + vh))
+    for net, (a, b) in X["track_ext"].items():
+        blk.add(S, "Metal1", B(a, tr_y[net] - R.track_w // 2, b, tr_y[net] + R.track_w // 2))
+        if b + R.m1_sp > X["plate_x0"] and a < X["plate_x1"]:
+            raise ZapError(f"net {net}: its channel track would run into the output strap")
+    # ---- output strap: one Metal1 plate between the last stage's drains
+    plate = B(X["plate_x0"], X["plate_bot"], X["plate_x1"], X["plate_top"])
+    if fault == "open_out":
+        # the plate cut between the output NMOS and the pin: the NMOS drains keep a bar of their own
+        lo = B(plate.left, plate.bottom, plate.right, plate.bottom + R.bar)
+        hi = B(plate.left, lo.top + 2 * R.m1_sp, plate.right, plate.top)
+        blk.add("driver", "Metal1", lo)
+        blk.add("driver", "Metal1", hi)
+        pin_box = hi
+    else:
+        blk.add("driver", "Metal1", plate)
+        pin_box = plate
+    # ---- pins in the block cell (M1 + pin + label)
 
-    # ---- pins in the block cell (M1 + pin + label): nets crossing the shifter | driver cells are
-    # only whole at the top, where the LVS names them
     def pin(net, box):
         for layer in ("Metal1", "Metal1_pin"):
-            blk.shapes.setdefault(("block", layer), []).append(box)
+            blk.add("block", layer, box)
         blk.text("block", "Metal1_text", net, box.center())
 
-    pin("VSS", B(ring[0], y0, ring[1] + 400, y0 + r))
-    pin("VDDL", B(va0, v0, va1, v1))
-    pin("VDDH", B(x_end - e - 800, yt["driver"], x_end - e, yt["driver"] + r))
-    lv_b = next(p for p in pl.values() if p.row == "b" and not p.m.hv)
-    pin("IN", lv_b.gbox(lv_b.m.bars["g"]))
-    outn, outp = pl[f"MND{nstages}"], pl[f"MPD{nstages}"]
-    pin("OUT", outn.gbox(outn.m.bars["d"]))
-    # driver output terminal markers (kits/<kit>.yaml markers) on the output stage's metal
-    for p in (outn, outp):
-        blk.add("driver", "mark_OUT", p.gbox(p.m.bars["d"]))
-    blk.add("driver", "mark_VSS", B(outn.x + outn.m.act.left, yb["driver"], outn.x + outn.m.act.right,
-                                    yb["driver"] + r))
-    blk.add("driver", "mark_VDDH", B(outp.x + outp.m.act.left, yt["driver"], outp.x + outp.m.act.right,
-                                     yt["driver"] + r))
+    c = pin_box.center()
+    c = db.Point(c.x - c.x % 5, c.y - c.y % 5)
+    ps = (min(1000, pin_box.height() - 100, pin_box.width() - 100) // 2) // 5 * 5
+    pin("OUT", B(c.x - ps, c.y - ps, c.x + ps, c.y + ps))
+    vss_box = B(out_n.left, vss_y0, out_n.right, vss_y1)
+    vdd_box = B(out_p.left, vdd_y0, out_p.right, vdd_y1)
+    pin("VSS", vss_box)
+    pin("VDDH", vdd_box)
+    pin("VDDL", vt)
+    mni = next(p for p in pl.values() if p.m.dev.model.endswith("lv_nmos"))
+    pin("IN", mni.gbox(mni.m.bars["g"]))
+    # driver output terminal markers (kits/<kit>.yaml markers): one shape each, on its own net only
+    blk.add("driver", "mark_OUT", pin_box)
+    blk.add("driver", "mark_VSS", vss_box)
+    blk.add("driver", "mark_VDDH", vdd_box)
+    if fault == "vddh_vddl_short":
+        # an M2 wire from the VDDL tap, left over the guard ring, up to the VDDH bar
+        xw = X["rx0"] + rw // 2
+        ytap = vt.center().y
+        blk.add(S, "Metal1", B(xw - 150, vdd_y0, min([t.x for t in ntaps] + [p.x + p.m.x0 for p in p_all]) + 10, vdd_y1))
+        blk.add(S, "Metal2", B(xw - h, ytap - R.v_ext, xw + h, (vdd_y0 + vdd_y1) // 2 + R.v_ext))
+        blk.add(S, "Metal2", B(xw - h, ytap - R.v_ext, vt.left + 250, ytap + R.v_ext))
+        for (x, y) in ((xw, (vdd_y0 + vdd_y1) // 2), (vt.left + 150, ytap)):
+            blk.add(S, "Via1", B(x - vh, y - vh, x + vh, y + vh))
+    # ---- drawn boundaries: the shifter owns the rows left of each row's cut
+    top, bot = X["top"], X["bot"]
+    bbox = B(0, bot, x_end, top)
+
+    def cut_of(row_pl, row_taps):
+        sh = [p.x + p.m.x1 for p in row_pl if p.part == "shifter"] + [t.right(R) for t in row_taps if t.part == "shifter"]
+        dr = [p.x + p.m.x0 for p in row_pl if p.part == "driver"] + [t.x for t in row_taps if t.part == "driver"]
+        return up5((max(sh) + min(dr)) // 2)
+
+    x_cn = cut_of([p for p in pl.values() if p.row == "n"], [t for t in taps if t.kind == "p"])
+    x_cn = max(x_cn, up5(X["x_tgo"]))
+    x_cp = cut_of(p_all, ntaps)
+    ym = X["y_mid"]
+    shifter = db.Region(B(0, bot, x_cn, ym)) + db.Region(B(0, ym, x_cp, top))
+    blk.boundary = {"shifter": shifter.merged(), "driver": (db.Region(bbox) - shifter).merged(),
+                    "block": db.Region(bbox)}
+    strap = plate if fault != "open_out" else pin_box
+    foot = sum(p.m.act.width() * p.m.act.height() for p in pl.values())
+    return {"strap_rect": strap, "footprint_nm2": foot, "bbox": bbox, "x_cut": (x_cn, x_cp), "y_mid": ym,
+            "n_taps": sum(t.kind == "p" for t in taps), "p_taps": len(ntaps)}
 
 
 def write_gds(blk: Block, path, L: dict) -> dict:
-    """Create shifter, driver and block cells (block = both instances), write GDS; return areas um^2."""
+    """Create shifter, driver and block cells (block = both instances + pins), split the shared
+    shapes between the two cells by their drawn boundaries, write GDS; return areas um^2."""
     ly = blk.ly
     cells = {part: ly.create_cell(name) for part, name in blk.names.items()}
+    per = {}
+    cut_layers = ("Cont", "Via1")
     for (part, layer), shapes in blk.shapes.items():
-        li = ly.layer(*L[layer])
         reg = db.Region()
         for s in shapes:
             reg.insert(s)
-        cells[part].shapes(li).insert(reg.merged())
+        if part != "shared":
+            per.setdefault((part, layer), db.Region()).insert(reg)
+            continue
+        if layer in cut_layers:
+            for p in reg.each():
+                c = p.bbox().center()
+                inside = blk.boundary["shifter"].interacting(db.Region(db.Box(c.x - 1, c.y - 1, c.x + 1, c.y + 1))).count()
+                per.setdefault(("shifter" if inside else "driver", layer), db.Region()).insert(p)
+            continue
+        reg.merge()
+        per.setdefault(("shifter", layer), db.Region()).insert(reg & blk.boundary["shifter"])
+        per.setdefault(("driver", layer), db.Region()).insert(reg - blk.boundary["shifter"])
+    for (part, layer), reg in per.items():
+        cells[part].shapes(ly.layer(*L[layer])).insert(reg if layer in cut_layers else reg.merged())
+    for part, reg in blk.boundary.items():
+        cells[part].shapes(ly.layer(*L["prBoundary"])).insert(reg)
     for part, layer, s, pt in blk.texts:
         cells[part].shapes(ly.layer(*L[layer])).insert(db.Text(s, db.Trans(pt)))
     for part, cell, tr in blk.insts:
@@ -834,5 +1261,6 @@ def write_gds(blk: Block, path, L: dict) -> dict:
     tmp = str(path) + ".tmp"
     ly.write(tmp, opt)
     os.replace(tmp, path)
-    um2 = lambda c: c.dbbox().area()  # noqa: E731
-    return {"shifter": um2(cells["shifter"]), "driver": um2(cells["driver"]), "block": um2(top)}
+    um2 = lambda reg: reg.area() * ly.dbu * ly.dbu  # noqa: E731
+    return {"shifter": um2(blk.boundary["shifter"]), "driver": um2(blk.boundary["driver"]),
+            "block": top.dbbox().area()}
