@@ -350,8 +350,9 @@ def test_committed_block_is_clean(blocks, signoff, topology):
 
 
 @pytest.mark.parametrize("fault", LVS_FAULTS)
-def test_fault_fails_lvs(signoff, fault):
+def test_fault_fails_lvs(signoff, fault, fault_table):
     c = signoff[fault]
+    fault_table("sg13g2", fault, not c.clean and "don't match" in c.detail, c.detail[:120])
     assert not c.clean and "don't match" in c.detail, (c.detail, c.counts)
     if fault in ("wrong_width", "wrong_length"):        # caught on the size of the very device
         assert c.counts["device size mismatches"] == 1 and "size: MN1 W" in c.detail
@@ -362,14 +363,16 @@ def test_fault_fails_lvs(signoff, fault):
         assert c.counts["nets unmatched"] > 0
 
 
-def test_fault_well_spacing_fails_kit_drc(signoff):
+def test_fault_well_spacing_fails_kit_drc(signoff, fault_table):
     kit_deck, guard = signoff["well_spacing"]
+    fault_table("sg13g2", "well_spacing", not kit_deck.clean, str(kit_deck.counts))
     assert not kit_deck.clean and any(k.startswith("NW.b") for k in kit_deck.counts), kit_deck.counts
     assert guard.counts.get("GR.c", 0) > 0
 
 
-def test_fault_guard_ring_gap_fails_rule(signoff):
+def test_fault_guard_ring_gap_fails_rule(signoff, fault_table):
     c = signoff["guard_ring_gap"]
+    fault_table("sg13g2", "guard_ring_gap", not c.clean, str(c.counts))
     assert not c.clean and c.counts.get("GR.a", 0) > 0, c.counts
 
 

@@ -401,47 +401,54 @@ def test_committed_blocks_stay_packed(sky, topology):
 
 
 # ------------------------------------------------------------------------------ planted faults
-def test_fault_short_out_fails_lvs(sky):
+def test_fault_short_out_fails_lvs(sky, fault_table):
     lvs = sky["fault:short_out"]["lvs"]
+    fault_table("sky130", "short_out", not lvs.clean, str(lvs.counts))
     assert not lvs.clean
     assert "no unique match" in lvs.counts
     assert any(k.startswith("nets:") for k in lvs.counts)     # OUT merged into VSS: one net fewer
 
 
-def test_fault_open_out_fails_lvs(sky):
+def test_fault_open_out_fails_lvs(sky, fault_table):
     lvs = sky["fault:open_out"]["lvs"]
+    fault_table("sky130", "open_out", not lvs.clean, str(lvs.counts))
     assert not lvs.clean
     assert "no unique match" in lvs.counts
 
 
-def test_fault_wrong_width_is_a_property_error(sky):
+def test_fault_wrong_width_is_a_property_error(sky, fault_table):
     lvs = sky["fault:wrong_width"]["lvs"]
+    fault_table("sky130", "wrong_width", not lvs.clean, str(lvs.counts))
     assert not lvs.clean
     assert "Property errors were found" in lvs.log.read_text()
     assert any(k.startswith("property w") for k in lvs.counts), lvs.counts
 
 
-def test_fault_wrong_length_is_a_property_error(sky):
+def test_fault_wrong_length_is_a_property_error(sky, fault_table):
     lvs = sky["fault:wrong_length"]["lvs"]
+    fault_table("sky130", "wrong_length", not lvs.clean, str(lvs.counts))
     assert not lvs.clean
     assert "Property errors were found" in lvs.log.read_text()
     assert any(k.startswith("property l") for k in lvs.counts), lvs.counts
 
 
-def test_fault_vddh_vddl_short_fails_lvs(sky):
+def test_fault_vddh_vddl_short_fails_lvs(sky, fault_table):
     lvs = sky["fault:vddh_vddl_short"]["lvs"]
+    fault_table("sky130", "vddh_vddl_short", not lvs.clean, str(lvs.counts))
     assert not lvs.clean
     assert "no unique match" in lvs.counts
 
 
-def test_fault_well_spacing_fails_drc(sky):
+def test_fault_well_spacing_fails_drc(sky, fault_table):
     magic = sky["fault:well_spacing"]["drc"]
+    fault_table("sky130", "well_spacing", not magic.clean, str(magic.counts))
     assert not magic.clean
     assert any("nwell.8" in rule and "LV" in rule for rule in magic.counts), magic.counts
 
 
-def test_fault_guard_ring_gap_fails_the_guard_ring_rule(sky):
+def test_fault_guard_ring_gap_fails_the_guard_ring_rule(sky, fault_table):
     g = sky["fault:guard_ring_gap"]["guard"]
+    fault_table("sky130", "guard_ring_gap", not g.clean, str(g.counts))
     assert not g.clean
     assert any("LV n-well" in k for k in g.counts), g.counts
 
