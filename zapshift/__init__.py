@@ -5,6 +5,7 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parents[1]
 KITS = ("sg13g2", "sky130")
 TOPOLOGIES = ("cross_coupled", "wilson", "split_input")
+VARIANT_TOPOLOGIES = tuple(f"{t}_en" for t in TOPOLOGIES)     # next release: with a low-side EN pin
 
 
 class ZapError(Exception):

@@ -67,12 +67,25 @@ SHIFTER_ROLES = {
     "wilson": {"MNI": "lv_nmos", "MPI": "lv_pmos", "MN1": "hv_nmos", "MN2": "hv_nmos", "MN3": "hv_nmos",
                "MP1": "hv_pmos", "MP2": "hv_pmos", "MP3": "hv_pmos", "MP4": "hv_pmos", "MP5": "hv_pmos"},
 }
+# Enable variants (<topology>_en, pins IN EN OUT VDDL VDDH VSS): the LV input inverter becomes an
+# enable gate, A = NAND(IN, EN) and AB = not A (MNI/MPI), driving the same HV shifter
+EN_GATE = {"MNA1": "lv_nmos", "MNA2": "lv_nmos", "MPA1": "lv_pmos", "MPA2": "lv_pmos"}
+for _t in list(SHIFTER_ROLES):
+    SHIFTER_ROLES[f"{_t}_en"] = {**EN_GATE, **SHIFTER_ROLES[_t]}
+BLOCK_PINS = {t: (["IN", "EN", "OUT", "VDDL", "VDDH", "VSS"] if t.endswith("_en") else
+                  ["IN", "OUT", "VDDL", "VDDH", "VSS"]) for t in SHIFTER_ROLES}
 DRIVER_ROLES = {"n": "hv_nmos", "p": "hv_pmos"}
 # Devices sized alike (the symmetric halves of a shifter); the optimiser ties them
 SHIFTER_PAIRS = {
     "cross_coupled": [["MNI"], ["MPI"], ["MN1", "MN2"], ["MP1", "MP2"]],
     "split_input": [["MNI"], ["MPI"], ["MN1", "MN2"], ["MP1", "MP2"], ["MP3", "MP4"]],
     "wilson": [[n] for n in SHIFTER_ROLES["wilson"]],
+    # enable variants: the latch's pull-ups are sized apart, so that with VDDL off it powers up in
+    # its IN = 0 state (OUT low); the enable gate's halves are tied
+    "cross_coupled_en": [["MNI"], ["MPI"], ["MNA1", "MNA2"], ["MPA1", "MPA2"], ["MN1", "MN2"], ["MP1"], ["MP2"]],
+    "split_input_en": [["MNI"], ["MPI"], ["MNA1", "MNA2"], ["MPA1", "MPA2"], ["MN1", "MN2"], ["MP1"], ["MP2"],
+                       ["MP3", "MP4"]],
+    "wilson_en": [["MNA1", "MNA2"], ["MPA1", "MPA2"]] + [[n] for n in SHIFTER_ROLES["wilson"]],
 }
 # Pull-downs that must win a fight against a pull-up (group names as in SHIFTER_PAIRS): the
 # optimiser sizes them by the contention ratio (W/L)pd / (W/L)pu, the hand analysis' variable
@@ -80,9 +93,12 @@ CONTENTION = {
     "cross_coupled": [("MN1_MN2", "MP1_MP2")],
     "split_input": [("MN1_MN2", "MP1_MP2")],
     "wilson": [("MN1", "MP1"), ("MN2", "MP3")],
+    "cross_coupled_en": [("MN1_MN2", "MP1"), ("MN1_MN2", "MP2")],
+    "split_input_en": [("MN1_MN2", "MP1"), ("MN1_MN2", "MP2")],
+    "wilson_en": [("MN1", "MP1"), ("MN2", "MP3")],
 }
 # Topologies whose template loads the unused shifter node with a copy of the first driver stage
-DUMMY_LOAD = {"cross_coupled", "split_input"}
+DUMMY_LOAD = {"cross_coupled", "split_input", "cross_coupled_en", "split_input_en"}
 
 
 def record_path(kit: str, topology: str) -> Path:
@@ -159,16 +175,21 @@ def devices(rec: dict) -> dict[str, tuple[str, dict]]:
 def validate_record(kit: Kit, rec: dict, path: Path) -> dict:
     from .yamlio import need
     topo = need(rec, "topology", path, "", str)
-    if topo not in TOPOLOGIES:
-        raise ZapError(f"{path}: field 'topology' is '{topo}', expected one of {TOPOLOGIES}")
+    if topo not in SHIFTER_ROLES:
+        raise ZapError(f"{path}: field 'topology' is '{topo}', expected one of {tuple(SHIFTER_ROLES)}")
     if need(rec, "kit", path, "", str) != kit.name:
         raise ZapError(f"{path}: field 'kit' is '{rec['kit']}', this run is for '{kit.name}'")
     sh = need(rec, "shifter", path, "", dict)
     want = SHIFTER_ROLES[topo]
     if set(sh) != set(want):
         raise ZapError(f"{path}: field 'shifter' must list exactly {sorted(want)}, has {sorted(sh)}")
+    inv = rec.get("invert", False)
+    if not isinstance(inv, bool):
+        raise ZapError(f"{path}: field 'invert' should be true or false, got {inv!r}")
     out = {"kit": kit.name, "topology": topo, "source": rec.get("source", "hand"),
            "dummy": bool(rec.get("dummy", False)), "shifter": {}, "driver": []}
+    if inv:
+        out["invert"] = True
     for name in want:
         out["shifter"][name] = _check_dev(kit, path, f"shifter.{name}", sh[name], want[name])
     stages = need(rec, "driver", path, "", list)
@@ -190,7 +211,7 @@ def load_record(kit: Kit, topology: str, path: Path | None = None) -> dict:
 
 
 def render_block(kit: Kit, rec: dict, out: Path | None = None) -> str:
-    return render(kit, f"blocks/{rec['topology']}.spice.j2", out, rec=rec)
+    return render(kit, f"blocks/{rec['topology']}.spice.j2", out, rec=rec, pins=BLOCK_PINS[rec["topology"]])
 
 
 def write_record(kit: Kit, rec: dict, note: str = "") -> tuple[Path, Path]:

@@ -26,8 +26,18 @@
 {{ dev("MPI", "lv_pmos", "INB", "IN", "VDDL", "VDDL", s.MPI.w, s.MPI.l, s.MPI.nf) }}
 {% endmacro %}
 
+{% macro lv_enable_gate(s) %}
+* LV enable gate on VDDL: A = NAND(IN, EN), AB = not A = IN AND EN
+{{ dev("MNA1", "lv_nmos", "A", "IN", "NA", "VSS", s.MNA1.w, s.MNA1.l, s.MNA1.nf) }}
+{{ dev("MNA2", "lv_nmos", "NA", "EN", "VSS", "VSS", s.MNA2.w, s.MNA2.l, s.MNA2.nf) }}
+{{ dev("MPA1", "lv_pmos", "A", "IN", "VDDL", "VDDL", s.MPA1.w, s.MPA1.l, s.MPA1.nf) }}
+{{ dev("MPA2", "lv_pmos", "A", "EN", "VDDL", "VDDL", s.MPA2.w, s.MPA2.l, s.MPA2.nf) }}
+{{ dev("MNI", "lv_nmos", "AB", "A", "VSS", "VSS", s.MNI.w, s.MNI.l, s.MNI.nf) }}
+{{ dev("MPI", "lv_pmos", "AB", "A", "VDDL", "VDDL", s.MPI.w, s.MPI.l, s.MPI.nf) }}
+{% endmacro %}
+
 {% macro header(rec, title) %}
 * {{ title }} level shifter + tapered driver, {{ kit.data.title }}
 * Rendered from templates/blocks/{{ rec.topology }}.spice.j2 with netlists/{{ kit.name }}/{{ rec.topology }}.yaml
-* ({{ rec.source }}). Pins: IN OUT VDDL VDDH VSS. Every device is a kit transistor.
+* ({{ rec.source }}). Pins: {{ pins | join(" ") }}. Every device is a kit transistor.{% if rec.invert | default(false) %} OUT = not IN.{% endif %}
 {% endmacro %}

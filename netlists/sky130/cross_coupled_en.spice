@@ -1,0 +1,33 @@
+* Cross-coupled, with enable level shifter + tapered driver, SkyWater SKY130 (130 nm, open PDK, sky130A)
+* Rendered from templates/blocks/cross_coupled_en.spice.j2 with netlists/sky130/cross_coupled_en.yaml
+* (first cut: the plain block's sizes, with an enable gate of the input inverter's size (the optimiser replaces it)). Pins: IN EN OUT VDDL VDDH VSS. Every device is a kit transistor.
+
+* EN low: AB = IN AND EN is held low, the shifter rests in its IN = 0 state and OUT stays at VSS.
+.subckt cross_coupled_en IN EN OUT VDDL VDDH VSS
+* LV enable gate on VDDL: A = NAND(IN, EN), AB = not A = IN AND EN
+XMNA1 A IN NA VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XMNA2 NA EN VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XMPA1 A IN VDDL VDDL sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 nf=1 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
+XMPA2 A EN VDDL VDDL sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 nf=1 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
+XMNI AB A VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XMPI AB A VDDL VDDL sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 nf=1 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
+
+* HV pull-downs: AB pulls QB, A pulls Q (Q follows AB)
+XMN1 QB AB VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=2.98 l=0.5 nf=1 ad=0.8642 as=0.8642 pd=6.54 ps=6.54
+XMN2 Q A VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=2.98 l=0.5 nf=1 ad=0.8642 as=0.8642 pd=6.54 ps=6.54
+* cross-coupled HV pull-ups
+XMP1 QB Q VDDH VDDH sky130_fd_pr__pfet_g5v0d10v5 w=0.84 l=1 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XMP2 Q QB VDDH VDDH sky130_fd_pr__pfet_g5v0d10v5 w=0.84 l=1 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+* tapered driver: 3 stages, from node QB
+XMND1 d1 QB VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMPD1 d1 QB VDDH VDDH sky130_fd_pr__pfet_g5v0d10v5 w=2.54 l=0.5 nf=1 ad=0.7366 as=0.7366 pd=5.66 ps=5.66
+XMND2 d2 d1 VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=5.2 l=0.5 nf=2 ad=1.508 as=1.508 pd=11.56 ps=11.56
+XMPD2 d2 d1 VDDH VDDH sky130_fd_pr__pfet_g5v0d10v5 w=13.23 l=0.5 nf=3 ad=3.8367 as=3.8367 pd=28.2 ps=28.2
+XMND3 OUT d2 VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=27.12 l=0.5 nf=6 ad=7.8648 as=7.8648 pd=57.72 ps=57.72
+XMPD3 OUT d2 VDDH VDDH sky130_fd_pr__pfet_g5v0d10v5 w=68.88 l=0.5 nf=14 ad=19.9752 as=19.9752 pd=145.88 ps=145.88
+
+* dummy load balancing node Q against the driver's first stage
+XMNX VSS Q VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMPX VDDH Q VDDH VDDH sky130_fd_pr__pfet_g5v0d10v5 w=2.54 l=0.5 nf=1 ad=0.7366 as=0.7366 pd=5.66 ps=5.66
+
+.ends cross_coupled_en

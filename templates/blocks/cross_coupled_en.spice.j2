@@ -1,0 +1,9 @@
+{% from "blocks/driver.j2" import lv_enable_gate, header with context %}
+{% import "blocks/shifters.j2" as hv with context %}
+{{ header(rec, "Cross-coupled, with enable") }}
+
+* EN low: AB = IN AND EN is held low, the shifter rests in its IN = 0 state and OUT stays at VSS.
+.subckt cross_coupled_en IN EN OUT VDDL VDDH VSS
+{{ lv_enable_gate(rec.shifter) }}
+{{ hv.cross_coupled(rec, "AB", "A") -}}
+.ends cross_coupled_en
