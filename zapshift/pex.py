@@ -36,6 +36,13 @@ from .kit import Kit, load_kit
 from .netlist import load_record, render, render_block
 
 PINS = ["IN", "OUT", "VDDL", "VDDH", "VSS"]
+
+
+def pins_of(built) -> list[str]:
+    """The block's pins in subckt order: the generator's own list (Built.extra['pins'], e.g. a
+    bank), else the topology's (netlist.BLOCK_PINS)."""
+    from .netlist import BLOCK_PINS
+    return list(built.extra.get("pins") or BLOCK_PINS.get(built.topology, PINS))
 MODES = ("c", "rc")
 _SI = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "k": 1e3, "meg": 1e6, "g": 1e9, "t": 1e12}
 _NUM = re.compile(r"^([-+]?[0-9]*\.?[0-9]+(?:[eE][-+]?[0-9]+)?)(meg|[fpnumkgt])?", re.I)
@@ -139,12 +146,15 @@ class Agreement:
     netmap: dict = field(default_factory=dict)   # extracted net -> schematic net
 
 
-def compare(kit: Kit, schematic_text: str, extracted_text: str) -> Agreement:
+def compare(kit: Kit, schematic_text: str, extracted_text: str, pins: list[str] | None = None) -> Agreement:
     """Extracted transistors (fingers merged) against the schematic: count, model, W, L, nets."""
     sch = merge_fingers(parse_devices(kit, schematic_text))
     raw = parse_devices(kit, extracted_text)
     ext = merge_fingers(raw)
-    netmap = match_nets(sch, ext, PINS)
+    if pins is None:
+        head = next((ln.split() for ln in schematic_text.splitlines() if ln.lower().startswith(".subckt")), None)
+        pins = head[2:] if head else PINS
+    netmap = match_nets(sch, ext, pins)
     probs = []
     lab = lambda m: (m.model, round(m.w, 3), round(m.l, 3))  # noqa: E731
     cs, ce = Counter(map(lab, sch)), Counter(map(lab, ext))
@@ -175,16 +185,16 @@ class Extracted:
     seconds: float
 
 
-def _fix_subckt(text: str, flat: str, topology: str, where: Path) -> str:
+def _fix_subckt(text: str, flat: str, topology: str, where: Path, pins: list[str] = PINS) -> str:
     """Rename the flattened cell to the topology, put the pins in the block's order, drop 0 F caps."""
     out = []
     seen = False
     for ln in text.splitlines():
         f = ln.split()
         if f and f[0].lower() == ".subckt" and f[1] == flat:
-            if sorted(f[2:]) != sorted(PINS):
-                raise ZapError(f"{where}: extracted ports {f[2:]}, expected {PINS} (pin labels on the layout?)")
-            ln = f".subckt {topology} {' '.join(PINS)}"
+            if sorted(f[2:]) != sorted(pins):
+                raise ZapError(f"{where}: extracted ports {f[2:]}, expected {pins} (pin labels on the layout?)")
+            ln = f".subckt {topology} {' '.join(pins)}"
             seen = True
         elif f and f[0].lower() == ".ends":
             ln = ".ends"
@@ -196,7 +206,7 @@ def _fix_subckt(text: str, flat: str, topology: str, where: Path) -> str:
     return "\n".join(out) + "\n"
 
 
-def net_caps(text: str) -> dict[str, float]:
+def net_caps(text: str, pins: list[str] = PINS) -> dict[str, float]:
     """Total parasitic capacitance per net (F). In an RC netlist the sub-nodes of one net (joined by
     its resistors) are summed under the net's name (a port name where the net has one)."""
     parent: dict[str, str] = {}
@@ -220,8 +230,8 @@ def net_caps(text: str) -> dict[str, float]:
     name: dict[str, str] = {}
     for n in list(parent):
         r = find(n)
-        if base(n) in PINS or r not in name:
-            name[r] = base(n) if base(n) in PINS or r not in name else name[r]
+        if base(n) in pins or r not in name:
+            name[r] = base(n) if base(n) in pins or r not in name else name[r]
     total: dict[str, float] = {}
     for a, b, c in caps:
         for n in (a, b):
@@ -262,15 +272,16 @@ def extract(kit: Kit, built, mode: str = "c", outdir: Path | None = None) -> Ext
     out = run_magic(kit, script, ext, ext / "pex.log")
     if "ZAPPEXDONE" not in out or not raw.exists():
         raise ZapError(f"magic: extraction of {built.gds} did not finish (see {ext / 'pex.log'})")
-    text = _fix_subckt(raw.read_text(), flat, built.topology, raw)
+    pins = pins_of(built)
+    text = _fix_subckt(raw.read_text(), flat, built.topology, raw, pins)
     spice = d / f"{built.cell}_pex_{mode}.spice"
     head = (f"* {built.topology} on {kit.name}: Magic extraction ({'C only, coupling kept' if mode == 'c' else 'RC'})"
-            f" of {built.gds.name}\n* written by zapshift pex; pins IN OUT VDDL VDDH VSS\n")
+            f" of {built.gds.name}\n* written by zapshift pex; pins {' '.join(pins)}\n")
     tmp = spice.with_suffix(".tmp")
     tmp.write_text(head + text)
     tmp.replace(spice)
     nres = sum(1 for ln in text.splitlines() if ln[:1].upper() == "R")
-    return Extracted(kit.name, built.topology, mode, spice, head + text, net_caps(text), nres,
+    return Extracted(kit.name, built.topology, mode, spice, head + text, net_caps(text, pins), nres,
                      time.monotonic() - t0)
 
 
