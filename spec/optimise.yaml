@@ -29,3 +29,6 @@ batch: 4                               # candidates asked per round (determinism
 startup_trials: 24                     # random trials before TPE models the space
 seed: 7
 verify_candidates: 4                   # feasible points tried, best first, at the full corner set + MC
+# refinement: the last part of the budget perturbs the best feasible point (log-normal steps)
+local_fraction: 0.35
+local_sigma: 0.10

@@ -309,7 +309,7 @@ def _progress(quiet: bool, total: int):
 
 
 def run_study(study, trials: int, propose, evaluate_fn, ids: list[str], jobs: int = 1, batch: int = 4,
-              quiet: bool = False, label: str = "optimise"):
+              quiet: bool = False, label: str = "optimise", before_batch=None):
     """The ask-and-tell loop: rounds of `batch` trials, each proposed in turn in this thread
     (propose(trial) -> record: the sampler's draws never interleave) and evaluated `jobs` at a time
     (evaluate_fn(trial number, record) -> Evaluation), told in ask order, so a seed gives the same
@@ -333,6 +333,8 @@ def run_study(study, trials: int, propose, evaluate_fn, ids: list[str], jobs: in
                 break
             asked = []
             out = {}
+            if before_batch is not None:
+                before_batch(study, len(finished), min(batch, trials - len(finished)))
             try:
                 for _ in range(min(batch, trials - len(finished))):
                     t = study.ask()
@@ -389,10 +391,41 @@ def search(kit: Kit, topology: str, trials: int, storage: str | None = None, job
     work = build_dir(kit.name, topology) / "optimise" / "trials"
     per = max(1, cores() // max(1, jobs))
 
+    local_from = int(round(trials * (1 - float(st.get("local_fraction", 0.0)))))
     return run_study(study, trials, lambda t: suggest(t, kit, topology, st, sp),
                      lambda n, rec: evaluate(kit, rec, work / f"{n:05d}", st, spec, jobs=per),
                      row_ids(spec), jobs=jobs, batch=int(st["batch"]), quiet=quiet,
-                     label=f"optimise {kit.name}/{topology}")
+                     label=f"optimise {kit.name}/{topology}",
+                     before_batch=lambda s_, n, k: local_step(s_, n, k, local_from, seed,
+                                                              float(st.get("local_sigma", 0.1))))
+
+
+def local_step(study, finished: int, k: int, local_from: int, seed: int, sigma: float) -> None:
+    """The refinement phase (the last `local_fraction` of the budget): each round enqueues k
+    perturbations of the best feasible point so far (log-normal steps of `sigma` on the sizes, a
+    categorical choice kept with probability 0.8), seeded by the round, so the phase is
+    deterministic too. Before the phase, or without a feasible point, TPE proposes alone."""
+    import numpy as np
+    import optuna
+    if finished < local_from:
+        return
+    best = feasible(study)
+    if not best:
+        return
+    b = best[0]
+    rng = np.random.default_rng(seed * 100003 + finished)
+    for _ in range(k):
+        p = {}
+        for name, v in b.params.items():
+            dist = b.distributions[name]
+            if isinstance(dist, optuna.distributions.FloatDistribution):
+                p[name] = float(min(max(v * math.exp(rng.normal(0.0, sigma)), dist.low), dist.high))
+            elif isinstance(dist, optuna.distributions.CategoricalDistribution) and name != "stages" \
+                    and rng.random() > 0.8:
+                p[name] = dist.choices[int(rng.integers(len(dist.choices)))]
+            else:
+                p[name] = v
+        study.enqueue_trial(p, skip_if_exists=True)
 
 
 def _info(trials) -> str:
