@@ -1,4 +1,5 @@
-"""Benches, corners and Monte Carlo held against the spec; planted faults are caught."""
+"""Benches, corners and Monte Carlo: the planner, failures, reproducibility, the planted pull-down
+fault (every block held at the CI corners: tests/test_ci_benches.py)."""
 import copy
 import math
 
@@ -9,25 +10,6 @@ from zapshift.kit import load_kit
 from zapshift.netlist import load_record
 from zapshift.sim import MC_CHUNK, plan, simulate, table
 from zapshift.spec import load_spec
-
-
-@pytest.mark.parametrize("kit_name", KITS)
-def test_cross_coupled_passes_every_row_at_ci_corners_with_40_run_mc(kit_name):
-    kit = load_kit(kit_name)
-    res = simulate(kit, "cross_coupled", ci=True, mc_runs=40, quiet=True,
-                   outdir=build_dir(kit_name, "cross_coupled") / "test_sim")
-    print(table(res))
-    assert not res.failures
-    ids = {rr.row.id for rr in res.rows}
-    assert {"tpd_typ", "tpd_worst", "trf", "duty", "istatic", "energy", "toggle_lowvddl", "startup"} <= ids
-    for rr in res.rows:
-        where, v = rr.worst()
-        assert v is not None and rr.ok, f"{rr.row.id} at {where}: {v}"
-        if rr.row.mc:
-            assert rr.mc["n"] == 40 and rr.mc["yield"] == 1.0
-    # the CI set holds typical and both extremes for the worst-corner delay
-    pts = set(next(r for r in res.rows if r.row.id == "tpd_worst").values)
-    assert {"tt_27C_L1_H1", "ss_125C_L0.9_H0.9", "ff_-40C_L1.1_H1.1"} <= pts
 
 
 @pytest.mark.parametrize("kit_name", KITS)
@@ -47,18 +29,6 @@ def test_planted_fault_minimum_pull_down_fails_low_supply_toggle(kit_name, fault
     fault_table(kit_name, "pulldown_min", not rr.ok and not res.ok, f"swing {v} % at {where}")
     assert not rr.ok and not res.ok
     assert v is not None and v < rr.row.limit, f"swing {v} % at {where}"
-
-
-def test_every_topology_simulates_on_both_kits():
-    for k in KITS:
-        kit = load_kit(k)
-        for t in TOPOLOGIES:
-            res = simulate(kit, t, ci=True, mc_runs=0, rows=["tpd_typ", "energy"], quiet=True,
-                           outdir=build_dir(k, t) / "test_typ")
-            assert not res.failures, res.failures
-            for rr in res.rows:
-                _, v = rr.worst()
-                assert v is not None and 0 < v < 100, (k, t, rr.row.id, v)
 
 
 def test_failed_simulation_is_reported_and_fails_its_rows(monkeypatch):

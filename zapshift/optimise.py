@@ -32,6 +32,7 @@ import csv
 import hashlib
 import json
 import math
+import re
 import shutil
 import threading
 import time
@@ -373,7 +374,8 @@ def _timed(fn, number, rec):
 
 
 def search(kit: Kit, topology: str, trials: int, storage: str | None = None, jobs: int = 1,
-           seed: int | None = None, quiet: bool = False, spec: Spec | None = None):
+           seed: int | None = None, quiet: bool = False, spec: Spec | None = None,
+           ngspice_jobs: int | None = None, work: Path | None = None):
     """Run (or resume) the block's study until it holds `trials` finished trials. Returns it."""
     from .ngspice import cores
     st = settings()
@@ -388,8 +390,8 @@ def search(kit: Kit, topology: str, trials: int, storage: str | None = None, job
                 study.enqueue_trial(params)
         except ZapError:
             pass
-    work = build_dir(kit.name, topology) / "optimise" / "trials"
-    per = max(1, cores() // max(1, jobs))
+    work = Path(work or build_dir(kit.name, topology) / "optimise" / "trials")
+    per = ngspice_jobs or max(1, cores() // max(1, jobs))
 
     local_from = int(round(trials * (1 - float(st.get("local_fraction", 0.0)))))
     return run_study(study, trials, lambda t: suggest(t, kit, topology, st, sp),
@@ -482,6 +484,69 @@ def verify(kit: Kit, rec: dict, quiet: bool = False, mc: int = 40, corners: str 
     return run(kit, rec, corners=corners, mc=mc, quiet=quiet, jobs=jobs)
 
 
+def time_to_optimum(study, number: int) -> float | None:
+    """Minutes from the study's first trial to the end of trial `number`."""
+    ts = [t for t in study.get_trials(deepcopy=False) if t.datetime_start]
+    if not ts:
+        return None
+    t0 = min(t.datetime_start for t in ts)
+    t = next((t for t in ts if t.number == number and t.datetime_complete), None)
+    return None if t is None else (t.datetime_complete - t0).total_seconds() / 60
+
+
+def benchmark(kit: Kit, topology: str, trials: int = 12) -> str:
+    """Trials per minute, serial (one candidate, one ngspice at a time) against parallel (four
+    candidates on all cores), on fresh studies with the same seed; and, per committed block, the
+    time its study took to reach the committed point. Written to reports/optimise_bench.md."""
+    import tempfile
+    from .ngspice import cores
+    from .signoff import load_summary
+    n = cores()
+    rows = []
+    with tempfile.TemporaryDirectory(prefix="zapshift_bench_") as tmp:
+        for label, jobs, per in (("serial", 1, 1), ("parallel", 4, None)):
+            t0 = time.monotonic()
+            search(kit, topology, trials, storage=f"sqlite:///{tmp}/{label}.db", jobs=jobs, quiet=True,
+                   ngspice_jobs=per, work=Path(tmp) / label)
+            dt = time.monotonic() - t0
+            rows.append((label, jobs, per or max(1, n // jobs), dt, trials / dt * 60))
+    L = ["# Optimiser benchmark", "",
+         f"Written by `python -m zapshift optimise --benchmark --kit {kit.name} --topology {topology}`: "
+         f"{trials} trials of a fresh study (same seed; staged evaluation on the extracted block), "
+         f"machine with {n} usable cores.", "",
+         "| mode | candidates at once | ngspice per candidate | wall time (s) | trials per minute |",
+         "|---|---|---|---|---|"]
+    for label, jobs, per, dt, tpm in rows:
+        L.append(f"| {label} | {jobs} | {per} | {dt:.0f} | {tpm:.1f} |")
+    L += ["", f"Speed-up: **{rows[0][3] / rows[1][3]:.2f}x**.", "",
+          "## Time to the committed optimum (the study that produced each committed record)", "",
+          "| kit | topology | committed trial | trials in study | minutes to it | block um^2 |", "|---|---|---|---|---|---|"]
+    st = settings()
+    for k in KITS_ALL():
+        kk = load_kit(k)
+        for t in TOPOLOGIES:
+            rec = load_record(kk, t)
+            m = re.search(r"trial (\d+) of study (\S+)", rec.get("source", ""))
+            s = load_summary(kk, t, rec)
+            if not m:
+                L.append(f"| {k} | {t} | not optimised | | | |")
+                continue
+            try:
+                study, _ = open_study(kk, t, None, st["seed"], st)
+                mins = time_to_optimum(study, int(m.group(1)))
+                n_tr = len(study.trials)
+            except ZapError:
+                mins, n_tr = None, None
+            L.append(f"| {k} | {t} | {m.group(1)} | {n_tr if n_tr else 'study not in build/'} | "
+                     f"{'n/a' if mins is None else f'{mins:.1f}'} | {s['areas']['block'] if s else 'n/a'} |")
+    return "\n".join(L) + "\n"
+
+
+def KITS_ALL():
+    from . import KITS
+    return KITS
+
+
 def optimise_block(kit: Kit, t: str, trials: int, storage: str | None = None, jobs: int = 1,
                    seed: int | None = None, quiet: bool = False):
     """Search (or resume), then sign off the feasible points best first; the first that signs off
@@ -516,6 +581,12 @@ def optimise_block(kit: Kit, t: str, trials: int, storage: str | None = None, jo
 
 
 def cli(args) -> int:
+    if getattr(args, "benchmark", False):
+        from . import reports_dir
+        text = benchmark(load_kit(args.kits[0]), args.topologies[0], trials=args.trials or 12)
+        print(text)
+        (reports_dir() / "optimise_bench.md").write_text(text)
+        return 0
     trials = args.trials or int(settings()["trials"])
     bad = 0
     for k in args.kits:
