@@ -51,9 +51,16 @@ class Kit:
             section = sp["corners"][corner]
         except KeyError:
             raise ZapError(f"{self.path}: field 'spice.corners' has no corner '{corner}'") from None
+        base = section
         if mismatch:
             section += sp["mismatch_suffix"]
-        return [ln.replace("$PDK_ROOT", str(pdk_root())).format(corner=section) for ln in sp["lib_lines"]]
+        # {section}: the library section (with the mismatch suffix); {corner}: the corner alone;
+        # {mm}: 1 with mismatch, else 0
+        try:
+            return [ln.replace("$PDK_ROOT", str(pdk_root())).format(section=section, corner=base, mm=int(mismatch))
+                    for ln in sp["lib_lines"]]
+        except (KeyError, IndexError) as e:
+            raise ZapError(f"{self.path}: field 'spice.lib_lines' uses an unknown placeholder {e}") from None
 
     def tool_path(self, key: str) -> Path:
         p = self.pdk / need(self.data["tools"], key, self.path, "tools.")
