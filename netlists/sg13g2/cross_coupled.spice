@@ -1,28 +1,27 @@
 * Cross-coupled level shifter + tapered driver, IHP SG13G2 (130 nm BiCMOS, open PDK)
 * Rendered from templates/blocks/cross_coupled.spice.j2 with netlists/sg13g2/cross_coupled.yaml
-* (first cut from hand analysis (reports/milestone1.md); widths put on the drawable grid (w/nf a multiple of the kit grid)). Pins: IN OUT VDDL VDDH VSS. Every device is a kit transistor.
+* (optimiser: trial 155 of study zapshift-sg13g2-cross_coupled-178ba5390c76 (160 trials), signed off at the full corner set with 40-run Monte Carlo after extraction, DRC and LVS clean). Pins: IN OUT VDDL VDDH VSS. Every device is a kit transistor.
 
 .subckt cross_coupled IN OUT VDDL VDDH VSS
 * LV input inverter: INB = not IN, on VDDL
-XMNI INB IN VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1
-XMPI INB IN VDDL VDDL sg13_lv_pmos w=0.6u l=0.13u ng=1
+XMNI INB IN VSS VSS sg13_lv_nmos w=0.39u l=0.13u ng=1
+XMPI INB IN VDDL VDDL sg13_lv_pmos w=0.785u l=0.13u ng=1
 
 * HV pull-downs: IN pulls QB, INB pulls Q (Q follows IN)
-XMN1 QB IN VSS VSS sg13_hv_nmos w=8.46u l=0.45u ng=2
-XMN2 Q INB VSS VSS sg13_hv_nmos w=8.46u l=0.45u ng=2
+XMN1 QB IN VSS VSS sg13_hv_nmos w=6.11u l=0.45u ng=2
+XMN2 Q INB VSS VSS sg13_hv_nmos w=6.11u l=0.45u ng=2
 * cross-coupled HV pull-ups
-XMP1 QB Q VDDH VDDH sg13_hv_pmos w=0.6u l=0.8u ng=1
-XMP2 Q QB VDDH VDDH sg13_hv_pmos w=0.6u l=0.8u ng=1
-* tapered driver: 3 stages, from node QB
-XMND1 d1 QB VSS VSS sg13_hv_nmos w=1u l=0.45u ng=1
-XMPD1 d1 QB VDDH VDDH sg13_hv_pmos w=2.63u l=0.4u ng=1
-XMND2 d2 d1 VSS VSS sg13_hv_nmos w=4.13u l=0.45u ng=1
-XMPD2 d2 d1 VDDH VDDH sg13_hv_pmos w=10.83u l=0.4u ng=3
-XMND3 OUT d2 VSS VSS sg13_hv_nmos w=17.02u l=0.45u ng=4
-XMPD3 OUT d2 VDDH VDDH sg13_hv_pmos w=44.73u l=0.4u ng=9
+XMP1 QB Q VDDH VDDH sg13_hv_pmos w=0.3u l=0.445u ng=1
+XMP2 Q QB VDDH VDDH sg13_hv_pmos w=0.3u l=0.445u ng=1
+* tapered driver: 4 stages, from node Q
+XMND1 d1 Q VSS VSS sg13_hv_nmos w=0.43u l=0.45u ng=1
+XMPD1 d1 Q VDDH VDDH sg13_hv_pmos w=0.3u l=0.4u ng=1
+XMND2 d2 d1 VSS VSS sg13_hv_nmos w=1.565u l=0.45u ng=1
+XMPD2 d2 d1 VDDH VDDH sg13_hv_pmos w=5.96u l=0.4u ng=2
+XMND3 d3 d2 VSS VSS sg13_hv_nmos w=5.65u l=0.45u ng=2
+XMPD3 d3 d2 VDDH VDDH sg13_hv_pmos w=10.02u l=0.4u ng=3
+XMND4 OUT d3 VSS VSS sg13_hv_nmos w=20.425u l=0.45u ng=5
+XMPD4 OUT d3 VDDH VDDH sg13_hv_pmos w=60.645u l=0.4u ng=13
 
-* dummy load balancing node Q against the driver's first stage
-XMNX VSS Q VSS VSS sg13_hv_nmos w=1u l=0.45u ng=1
-XMPX VDDH Q VDDH VDDH sg13_hv_pmos w=2.63u l=0.4u ng=1
 
 .ends cross_coupled
