@@ -438,7 +438,7 @@ def _contacts_column(xc, y0, y1, R: Rules):
 
 
 def assemble(ly: db.Layout, topology: str, devs: list[Dev], rails: dict, R: Rules, pcells: dict,
-             fault: str | None, fault_dev: str, strap_w: int) -> tuple[Block, dict]:
+             fault: str | None, fault_dev: str, strap_w: int, inputs=("IN",)) -> tuple[Block, dict]:
     """Place, wire and collect the whole block. Returns the Block and a dict of facts."""
     names = {"shifter": f"{topology}_shifter", "driver": f"{topology}_driver", "block": topology}
     blk = Block(ly, names)
@@ -462,11 +462,13 @@ def assemble(ly: db.Layout, topology: str, devs: list[Dev], rails: dict, R: Rule
             raise ZapError(f"{d.name}: body on {d.b}, the generator ties {d.model} bodies to {rail_of(d)}")
     nmos = lambda ds: [d for d in ds if "nmos" in d.model]  # noqa: E731
     pmos = lambda ds: [d for d in ds if "pmos" in d.model]  # noqa: E731
-    if len(nmos(lv)) != 1 or len(pmos(lv)) != 1:
-        raise ZapError("the LV island expects one LV NMOS and one LV PMOS (the input inverter)")
-    mni_d, mpi_d = nmos(lv)[0], pmos(lv)[0]
-    if (mni_d.g, mni_d.d if mni_d.s == vss else mni_d.s) != (mpi_d.g, mpi_d.d if mpi_d.s == vddl else mpi_d.s):
-        raise ZapError(f"{mni_d.name}/{mpi_d.name}: the LV island expects an inverter")
+    lv_n, lv_p = nmos(lv), pmos(lv)
+    if not lv_n or not lv_p:
+        raise ZapError("the LV island expects LV NMOS and LV PMOS devices (the input inverter or enable gate)")
+    for d in lv_p:
+        if vddl not in (d.s, d.d):
+            raise ZapError(f"{d.name}: an LV PMOS of the island needs a terminal on {vddl} (its n-well tap)")
+    lv_pnames = {d.name for d in lv_p}
 
     # drawn sizes: exactly the netlist's (records are on the drawable grid); faults redraw one device
     def size_of(d: Dev):
@@ -494,7 +496,7 @@ def assemble(ly: db.Layout, topology: str, devs: list[Dev], rails: dict, R: Rule
     # rail bar on its rail side (p+ under the VSS bar, n+ under the VDDH bar)
     for d in devs:
         m = macros[d.name]
-        if d is not mpi_d and m.act.width() > 2 * (R.tap_reach - R.dev_gap):
+        if d.name not in lv_pnames and m.act.width() > 2 * (R.tap_reach - R.dev_gap):
             m.tie = True
             if "nmos" in d.model:
                 gate = R.psd_ngate_hv if m.hv else R.psd_ngate_lv
@@ -526,30 +528,40 @@ def assemble(ly: db.Layout, topology: str, devs: list[Dev], rails: dict, R: Rule
 
         # ---------------- island (x only; its heights follow once the rows are known)
         def island_x():
-            mpi = M(mpi_d.name)
-            mni = M(mni_d.name)
-            I = {}
+            """The LV PMOS side by side in the VDDL n-well inside the ring, the LV NMOS in a row
+            beside it (in the NW.b1 gap), then the thick oxide."""
+            I = {"lvx": {}}
             I["rx0"] = R.psd_enc
             I["nw_x0"] = I["rx0"] + R.ring + R.nw_tap_lv
-            mpi_x = I["nw_x0"] + R.nw_enc_lv - mpi.act.left + extra.get(mpi_d.name, 0)
-            mpi_x = up5(mpi_x)
-            I["mpi_x"] = mpi_x
-            I["nw_x1"] = up5(max(mpi_x + mpi.act.right + R.nw_enc_lv, mpi_x + mpi.x1 + R.m1_sp - R.nw_tap_lv,
+            cur, right, x1 = I["nw_x0"] + R.nw_enc_lv, 0, 0
+            for k, d in enumerate(lv_p):
+                m = M(d.name)
+                x = up5((cur - m.act.left if k == 0 else cur - m.x0) + extra.get(d.name, 0))
+                I["lvx"][d.name] = x
+                right, x1 = x + m.act.right, x + m.x1
+                cur = max(x + m.x1, right) + R.dev_gap
+            I["nw_x1"] = up5(max(right + R.nw_enc_lv, x1 + R.m1_sp - R.nw_tap_lv,
                                  I["nw_x0"] + R.tap + 2 * R.nw_tap_lv))
             I["rx1"] = I["nw_x1"] + R.nw_tap_lv + R.ring
-            mni_x = I["rx1"] + R.psd_enc + R.psd_nplus - mni.act.left + extra.get(mni_d.name, 0)
-            mni_x = up5(max(mni_x, I["rx1"] + R.psd_enc + R.psd_ngate_lv - 340 - mni.act.left))
-            I["mni_x"] = mni_x
-            I["x_tgo"] = up5(max(I["nw_x1"] + R.well_gap, mni_x + mni.act.right + R.tgo_act,
-                                 mni_x + mni.x1 + R.m1_sp))
+            for k, d in enumerate(lv_n):
+                m = M(d.name)
+                if k == 0:
+                    x = I["rx1"] + R.psd_enc + R.psd_nplus - m.act.left + extra.get(d.name, 0)
+                    x = up5(max(x, I["rx1"] + R.psd_enc + R.psd_ngate_lv - 340 - m.act.left))
+                else:
+                    x = up5(cur - m.x0 + extra.get(d.name, 0))
+                I["lvx"][d.name] = x
+                right, x1 = x + m.act.right, x + m.x1
+                cur = x + m.x1 + R.dev_gap
+            I["x_tgo"] = up5(max(I["nw_x1"] + R.well_gap, right + R.tgo_act, x1 + R.m1_sp))
             return I
 
         # ---------------- x placement of both rows
         def place_x():
             pl, taps = {}, []
             I = island_x()
-            pl[mni_d.name] = Placed(M(mni_d.name), "n", I["mni_x"], part="shifter")
-            pl[mpi_d.name] = Placed(M(mpi_d.name), "n", I["mpi_x"], part="shifter")
+            for d in lv_n + lv_p:
+                pl[d.name] = Placed(M(d.name), "n", I["lvx"][d.name], part="shifter")
 
             def run(items, row, start, last_tap, tapkind):
                 """Place a row left to right. LU ties go in lazily: a device out of reach of the
@@ -640,7 +652,7 @@ def assemble(ly: db.Layout, topology: str, devs: list[Dev], rails: dict, R: Rule
                     stubs.append((t.net, "n" if p.row == "n" else "p", p.x + t.lo, p.x + t.hi, p, t))
             try:
                 cols_ = _assign_columns(stubs, R, X)
-                Y, floor = _place_n(pl, taps, X, R, mpi_d)
+                Y, floor = _place_n(pl, taps, X, R, lv_pnames)
                 tr_y, edges = _assign_tracks(cols_, R, mode, floor)
             except Conflict as c:
                 key = c.key
@@ -673,7 +685,7 @@ def assemble(ly: db.Layout, topology: str, devs: list[Dev], rails: dict, R: Rule
             if k == 0:
                 raise
     X, pl, taps, cols_, tr_y = min(cands, key=lambda c: c[0]["area"])
-    facts = _draw(blk, pl, taps, X, R, cols_, tr_y, nstages, fault, rails)
+    facts = _draw(blk, pl, taps, X, R, cols_, tr_y, nstages, fault, rails, inputs)
     facts.update(tracks=X["ntr"], attempts=X["attempts"], mirrored=X["mirrored"], packing=X["mode"],
                  variants=len(cands))
     return blk, facts
@@ -719,12 +731,12 @@ def _track_extents(cols, R: Rules) -> dict:
     return ext
 
 
-def _place_n(pl, taps, X, R: Rules, mpi_d):
-    """Heights of the NMOS side: every NMOS (and MNI) on its rail (Activ a rail gap above the VSS
-    bar), the island, the ties. Returns (facts, floor) where floor(a, b) is the lowest centre of a
-    track over [a, b] clear of everything below the channel."""
-    mpi = pl[mpi_d.name].m
-    nrow = [p for n_, p in pl.items() if p.row == "n" and n_ != mpi_d.name]
+def _place_n(pl, taps, X, R: Rules, lv_p):
+    """Heights of the NMOS side: every NMOS (the LV ones too) on its rail (Activ a rail gap above
+    the VSS bar), the island (its LV PMOS `lv_p` on the VDDL tap), the ties. Returns (facts, floor)
+    where floor(a, b) is the lowest centre of a track over [a, b] clear of everything below the
+    channel."""
+    nrow = [p for n_, p in pl.items() if p.row == "n" and n_ not in lv_p]
     vss_y0 = R.psd_enc                                   # VSS bar = the ring's bottom side
     vss_y1 = vss_y0 + R.rail
     for p in nrow:
@@ -734,10 +746,15 @@ def _place_n(pl, taps, X, R: Rules, mpi_d):
     Y["nw_y0"] = Y["ry0"] + R.ring + R.nw_tap_lv
     Y["tap_y0"] = Y["nw_y0"] + R.nw_tap_lv
     Y["tap_y1"] = Y["tap_y0"] + R.tap
-    mpi_y = up5(Y["tap_y1"] + max(R.psd_pgate_lv + R.psd_ntap + 10, mpi.rail_gap))
-    Y["nw_y1"] = up5(mpi_y + mpi.act.height() + R.nw_enc_lv)
-    Y["ry1"] = up5(max(Y["nw_y1"] + R.nw_tap_lv, mpi_y + mpi.act.height() + mpi.zone + R.m1_sp) + R.ring)
-    pl[mpi_d.name].ty = mpi_y
+    nw_y1, ry1 = 0, 0
+    for name in lv_p:
+        mp = pl[name].m
+        y = up5(Y["tap_y1"] + max(R.psd_pgate_lv + R.psd_ntap + 10, mp.rail_gap))
+        pl[name].ty = y
+        nw_y1 = max(nw_y1, up5(y + mp.act.height() + R.nw_enc_lv))
+        ry1 = max(ry1, y + mp.act.height() + mp.zone + R.m1_sp)
+    Y["nw_y1"] = nw_y1
+    Y["ry1"] = up5(max(nw_y1 + R.nw_tap_lv, ry1) + R.ring)
     for t in taps:
         if t.kind == "p":
             t.y0, t.y1 = vss_y1 + R.bar_gap, vss_y1 + R.bar_gap + PTAP_H
@@ -976,7 +993,7 @@ def _assign_tracks(cols: dict, R: Rules, mode: str, floor) -> tuple[dict, set]:
         ready = [n for n in ext if n not in ys and all(p in ys for p in below.get(n, ()))]
         if not ready:
             n = next(n for n in ext if n not in ys)
-            p = next(p for p in below[n] if p not in ys)
+            p = next(p for p in sorted(below[n]) if p not in ys)
             raise Conflict(culprit[p, n][4].m.dev.name, R.pitch // 2)
         net = min(ready, key=lambda n: (-ext[n][1], ext[n][0]) if right else (ext[n][0], ext[n][1]))
         a, b = ext[net]
@@ -994,7 +1011,8 @@ def _assign_tracks(cols: dict, R: Rules, mode: str, floor) -> tuple[dict, set]:
 # ------------------------------------------------------------------------------------------------
 # Drawing
 
-def _draw(blk: Block, pl: dict, taps: list, X: dict, R: Rules, cols, tr_y, nstages, fault, rails) -> dict:
+def _draw(blk: Block, pl: dict, taps: list, X: dict, R: Rules, cols, tr_y, nstages, fault, rails,
+          pins_in) -> dict:
     vss, vddh, vddl = rails["VSS"], rails["VDDH"], rails["VDDL"]
     S = "shared"
     r = R.rail
@@ -1183,8 +1201,11 @@ def _draw(blk: Block, pl: dict, taps: list, X: dict, R: Rules, cols, tr_y, nstag
     pin("VSS", vss_box)
     pin("VDDH", vdd_box)
     pin("VDDL", vt)
-    mni = next(p for p in pl.values() if p.m.dev.model.endswith("lv_nmos"))
-    pin("IN", mni.gbox(mni.m.bars["g"]))
+    for net in pins_in:         # each input on the gate pad of the first LV NMOS it drives
+        lvn = next((p for p in pl.values() if p.m.dev.model.endswith("lv_nmos") and p.m.dev.g == net), None)
+        if lvn is None:
+            raise ZapError(f"input {net}: no LV NMOS gate on it to carry the pin")
+        pin(net, lvn.gbox(lvn.m.bars["g"]))
     # driver output terminal markers (kits/<kit>.yaml markers): one shape each, on its own net only
     blk.add("driver", "mark_OUT", pin_box)
     blk.add("driver", "mark_VSS", vss_box)

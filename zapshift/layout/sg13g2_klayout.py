@@ -33,7 +33,7 @@ import klayout.db as db
 from .. import ROOT, ZapError, tools
 from ..hand import strap as hand_strap
 from ..kit import Kit
-from ..netlist import render_block
+from ..netlist import BLOCK_PINS, render_block
 from . import Built, Check
 from . import sg13g2_geom as G
 
@@ -102,15 +102,18 @@ def _build(kit: Kit, rec: dict, outdir: Path, fault: str | None) -> Built:
     metal, sw = strap_width(kit)
     text = render_block(kit, rec)
     name, pins, devs = G.parse_block(text)
-    if set(pins) != {"IN", "OUT", "VDDL", "VDDH", "VSS"}:
+    want = BLOCK_PINS.get(rec["topology"])
+    if want is None or pins != want:
         raise ZapError(f"templates/blocks/{rec['topology']}.spice.j2: pins {pins}, the layout expects "
-                       "IN OUT VDDL VDDH VSS")
+                       f"{' '.join(want or BLOCK_PINS['cross_coupled'])}")
+    inputs = [p for p in pins if p not in ("OUT", "VDDL", "VDDH", "VSS")]
     rails = {"VSS": kit.device("hv_nmos")["body"], "VDDH": kit.device("hv_pmos")["body"],
              "VDDL": kit.device("lv_pmos")["body"]}
     ly = db.Layout()
     ly.dbu = 0.001
     ly.technology_name = "sg13g2"
-    blk, facts = G.assemble(ly, name, devs, rails, R, cfg["pcells"], fault, cfg["fault_device"], sw)
+    blk, facts = G.assemble(ly, name, devs, rails, R, cfg["pcells"], fault, cfg["fault_device"], sw,
+                             inputs)
     outdir.mkdir(parents=True, exist_ok=True)
     gds = outdir / (f"{name}.gds" if fault is None else f"{name}_{fault}.gds")
     areas = G.write_gds(blk, gds, L)
