@@ -15,6 +15,9 @@
 #   GR.c  HV region to LV well >= well_gap (NW.b1, PWell between n-wells on different nets)
 #   GR.d  HV region to the ring that separates them >= 0.27 (TGO.b) and ring to LV well >= 0.24 (NW.f)
 #   GR.e  the ring is contacted: every ring polygon carries Cont covered by Metal1
+#   GR.f  ONE closed ring separates ALL LV wells from the HV region: every LV well lies in the same
+#         hole (a block's one island; a bank's islands in their shared ring). Each guarded hole is
+#         flagged when there is more than one.
 
 $topcell ? source($input, $topcell) : source($input)
 report("guard ring between HV (thick oxide) and LV (core) wells", $report)
@@ -54,3 +57,9 @@ lv_well.separation(rings_used, 0.24.um, euclidian).output("GR.d1", "GR.d1: core 
 
 # GR.e: the ring is tied: contacted and covered by Metal1
 rings_used.not_interacting(cont.and(m1)).output("GR.e", "GR.e: guard ring without contacts under Metal1")
+
+# GR.f: all LV wells in one hole of one ring (one guard ring for a bank's islands, not one each)
+n_guarded = guarded.count         # flat count (one per hole, whatever the hierarchy)
+if n_guarded > 1
+  guarded.output("GR.f", "GR.f: core (LV) n-wells in #{n_guarded} separate guard-ring holes; one closed ring must hold them all")
+end

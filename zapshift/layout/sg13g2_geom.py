@@ -438,9 +438,14 @@ def _contacts_column(xc, y0, y1, R: Rules):
 
 
 def assemble(ly: db.Layout, topology: str, devs: list[Dev], rails: dict, R: Rules, pcells: dict,
-             fault: str | None, fault_dev: str, strap_w: int, inputs=("IN",)) -> tuple[Block, dict]:
-    """Place, wire and collect the whole block. Returns the Block and a dict of facts."""
-    names = {"shifter": f"{topology}_shifter", "driver": f"{topology}_driver", "block": topology}
+             fault: str | None, fault_dev: str, strap_w: int, inputs=("IN",), bank: bool = False,
+             ) -> tuple[Block, dict]:
+    """Place, wire and collect the whole block. Returns the Block and a dict of facts.
+    bank=True draws one channel of a bank (sg13g2_bank.py): no guard ring, pins or markers (the
+    bank draws them, from facts['pin_boxes'] and facts['marker_boxes']), the VSS bar starting at
+    the ring's right side and the VDDH bar at the mirror axis (x = ring centre line)."""
+    base = f"bank_{topology}_ch" if bank else topology
+    names = {"shifter": f"{base}_shifter", "driver": f"{base}_driver", "block": base}
     blk = Block(ly, names)
     vss, vddh, vddl = rails["VSS"], rails["VDDH"], rails["VDDL"]
     driver = [d for d in devs if DRIVER_DEV.fullmatch(d.name)]
@@ -685,7 +690,7 @@ def assemble(ly: db.Layout, topology: str, devs: list[Dev], rails: dict, R: Rule
             if k == 0:
                 raise
     X, pl, taps, cols_, tr_y = min(cands, key=lambda c: c[0]["area"])
-    facts = _draw(blk, pl, taps, X, R, cols_, tr_y, nstages, fault, rails, inputs)
+    facts = _draw(blk, pl, taps, X, R, cols_, tr_y, nstages, fault, rails, inputs, bank)
     facts.update(tracks=X["ntr"], attempts=X["attempts"], mirrored=X["mirrored"], packing=X["mode"],
                  variants=len(cands))
     return blk, facts
@@ -1012,7 +1017,7 @@ def _assign_tracks(cols: dict, R: Rules, mode: str, floor) -> tuple[dict, set]:
 # Drawing
 
 def _draw(blk: Block, pl: dict, taps: list, X: dict, R: Rules, cols, tr_y, nstages, fault, rails,
-          pins_in) -> dict:
+          pins_in, bank=False) -> dict:
     vss, vddh, vddl = rails["VSS"], rails["VDDH"], rails["VDDL"]
     S = "shared"
     r = R.rail
@@ -1042,9 +1047,11 @@ def _draw(blk: Block, pl: dict, taps: list, X: dict, R: Rules, cols, tr_y, nstag
     p_all = [p for p in pl.values() if p.row == "p"]
     n_end, p_end, x_end = X["n_end"], X["p_end"], X["x_end"]
     # ---- rail bars
-    blk.add(S, "Metal1", B(X["rx0"], vss_y0, n_end, vss_y1))
+    axis = X["rx0"] + R.ring // 2           # a bank mirrors its channels about the ring's left side
+    blk.add(S, "Metal1", B(X["rx1"] - R.ring if bank else X["rx0"], vss_y0, n_end, vss_y1))
     ntaps = [t for t in taps if t.kind == "n"]
-    blk.add(S, "Metal1", B(min([t.x for t in ntaps] + [p.x + p.m.x0 for p in p_all]), vdd_y0, p_end, vdd_y1))
+    vdd_x0 = min([t.x for t in ntaps] + [p.x + p.m.x0 for p in p_all])
+    blk.add(S, "Metal1", B(min(vdd_x0, axis) if bank else vdd_x0, vdd_y0, p_end, vdd_y1))
     # ---- tap columns
     tap_psd = db.Region()
     for t in taps:
@@ -1128,13 +1135,14 @@ def _draw(blk: Block, pl: dict, taps: list, X: dict, R: Rules, cols, tr_y, nstag
         ring, ring_psd = ring - cut, ring_psd - cut.sized(0, -R.psd_enc, 2)
         keep = cut.sized(R.cont_act + R.psd_enc)
         conts = [c for c in conts if not keep.interacting(db.Region(c)).count()]
-    for poly in ring.merged().each():
-        blk.add("shifter", "Activ", poly)
-        blk.add("shifter", "Metal1", poly)
-    for poly in ring_psd.merged().each():
-        blk.add("shifter", "pSD", poly)
-    for c in conts:
-        blk.add("shifter", "Cont", c)
+    if not bank:
+        for poly in ring.merged().each():
+            blk.add("shifter", "Activ", poly)
+            blk.add("shifter", "Metal1", poly)
+        for poly in ring_psd.merged().each():
+            blk.add("shifter", "pSD", poly)
+        for c in conts:
+            blk.add("shifter", "Cont", c)
     nw = B(X["nw_x0"], X["nw_y0"], X["nw_x1"], X["nw_y1"])
     blk.add("shifter", "NWell", nw)
     vt = B(X["nw_x0"] + R.nw_tap_lv, X["tap_y0"], X["nw_x1"] - R.nw_tap_lv, X["tap_y1"])
@@ -1187,7 +1195,12 @@ def _draw(blk: Block, pl: dict, taps: list, X: dict, R: Rules, cols, tr_y, nstag
         pin_box = plate
     # ---- pins in the block cell (M1 + pin + label)
 
+    pin_boxes, marker_boxes = {}, {}
+
     def pin(net, box):
+        pin_boxes[net] = box
+        if bank:
+            return
         for layer in ("Metal1", "Metal1_pin"):
             blk.add("block", layer, box)
         blk.text("block", "Metal1_text", net, box.center())
@@ -1207,9 +1220,10 @@ def _draw(blk: Block, pl: dict, taps: list, X: dict, R: Rules, cols, tr_y, nstag
             raise ZapError(f"input {net}: no LV NMOS gate on it to carry the pin")
         pin(net, lvn.gbox(lvn.m.bars["g"]))
     # driver output terminal markers (kits/<kit>.yaml markers): one shape each, on its own net only
-    blk.add("driver", "mark_OUT", pin_box)
-    blk.add("driver", "mark_VSS", vss_box)
-    blk.add("driver", "mark_VDDH", vdd_box)
+    marker_boxes.update(OUT=pin_box, VSS=vss_box, VDDH=vdd_box)
+    if not bank:
+        for term, box in marker_boxes.items():
+            blk.add("driver", f"mark_{term}", box)
     if fault == "vddh_vddl_short":
         # an M2 wire from the VDDL tap, left over the guard ring, up to the VDDH bar
         xw = X["rx0"] + rw // 2
@@ -1238,12 +1252,32 @@ def _draw(blk: Block, pl: dict, taps: list, X: dict, R: Rules, cols, tr_y, nstag
     strap = plate if fault != "open_out" else pin_box
     foot = sum(p.m.act.width() * p.m.act.height() for p in pl.values())
     return {"strap_rect": strap, "footprint_nm2": foot, "bbox": bbox, "x_cut": (x_cn, x_cp), "y_mid": ym,
-            "n_taps": sum(t.kind == "p" for t in taps), "p_taps": len(ntaps)}
+            "n_taps": sum(t.kind == "p" for t in taps), "p_taps": len(ntaps), "pin_boxes": pin_boxes,
+            "marker_boxes": marker_boxes, "island": outer, "vddl_tap": vt, "vdd_bar": (vdd_y0, vdd_y1),
+            "axis": (axis, (vss_y0 + vss_y1) // 2)}
 
 
 def write_gds(blk: Block, path, L: dict) -> dict:
     """Create shifter, driver and block cells (block = both instances + pins), split the shared
     shapes between the two cells by their drawn boundaries, write GDS; return areas um^2."""
+    _, areas = make_cells(blk, L)
+    save(blk.ly, path)
+    return areas
+
+
+def save(ly: db.Layout, path) -> None:
+    """Write the layout as GDS (atomically, no context info: PCells as plain cells)."""
+    opt = db.SaveLayoutOptions()
+    opt.write_context_info = False
+    opt.format = "GDS2"
+    opt.select_all_cells()
+    tmp = str(path) + ".tmp"
+    ly.write(tmp, opt)
+    os.replace(tmp, path)
+
+
+def make_cells(blk: Block, L: dict) -> tuple[dict, dict]:
+    """The shifter, driver and block cells of a Block in its layout: (part -> cell, areas um^2)."""
     ly = blk.ly
     cells = {part: ly.create_cell(name) for part, name in blk.names.items()}
     per = {}
@@ -1275,13 +1309,6 @@ def write_gds(blk: Block, path, L: dict) -> dict:
     top = cells["block"]
     for part in ("shifter", "driver"):
         top.insert(db.CellInstArray(cells[part].cell_index(), db.Trans()))
-    opt = db.SaveLayoutOptions()
-    opt.write_context_info = False
-    opt.format = "GDS2"
-    opt.select_all_cells()
-    tmp = str(path) + ".tmp"
-    ly.write(tmp, opt)
-    os.replace(tmp, path)
     um2 = lambda reg: reg.area() * ly.dbu * ly.dbu  # noqa: E731
-    return {"shifter": um2(blk.boundary["shifter"]), "driver": um2(blk.boundary["driver"]),
-            "block": top.dbbox().area()}
+    return cells, {"shifter": um2(blk.boundary["shifter"]), "driver": um2(blk.boundary["driver"]),
+                   "block": top.dbbox().area()}

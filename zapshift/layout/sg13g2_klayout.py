@@ -90,9 +90,19 @@ def build(kit: Kit, rec: dict, outdir: Path, fault: str | None = None) -> Built:
         return _build(kit, rec, outdir, fault)
 
 
-def _build(kit: Kit, rec: dict, outdir: Path, fault: str | None) -> Built:
-    if fault is not None and fault not in FAULTS:
-        raise ZapError(f"unknown layout fault '{fault}' (known: {', '.join(FAULTS)})")
+def build_bank(kit: Kit, rec: dict, outdir: Path, channels: int = 4, fault: str | None = None) -> Built:
+    """`channels` copies of the record's block in one cell, their LV islands in one guard ring
+    (sg13g2_bank.py). Built.cell = bank_<topology>; Built.extra['pins'] = the bank's pins in order;
+    Built.extra['cdl'] = the bank netlist (templates/blocks/bank.spice.j2) for lvs()."""
+    from .sg13g2_bank import _build_bank
+    with _BUILD_LOCK:
+        return _build_bank(kit, rec, Path(outdir), channels, fault)
+
+
+def prepare(kit: Kit, rec: dict) -> dict:
+    """Everything a build needs from the kit and the record: layout config, layers (also set in
+    sg13g2_geom.LAYERS), rules, strap, the rendered block's name, pins and devices, its inputs and
+    rails. Call with _BUILD_LOCK held."""
     cfg = _layout_cfg(kit)
     L = _layers(kit)
     G.LAYERS.clear()
@@ -109,6 +119,16 @@ def _build(kit: Kit, rec: dict, outdir: Path, fault: str | None) -> Built:
     inputs = [p for p in pins if p not in ("OUT", "VDDL", "VDDH", "VSS")]
     rails = {"VSS": kit.device("hv_nmos")["body"], "VDDH": kit.device("hv_pmos")["body"],
              "VDDL": kit.device("lv_pmos")["body"]}
+    return dict(cfg=cfg, L=L, R=R, metal=metal, sw=sw, text=text, name=name, pins=pins, devs=devs, inputs=inputs,
+                rails=rails)
+
+
+def _build(kit: Kit, rec: dict, outdir: Path, fault: str | None) -> Built:
+    if fault is not None and fault not in FAULTS:
+        raise ZapError(f"unknown layout fault '{fault}' (known: {', '.join(FAULTS)})")
+    P = prepare(kit, rec)
+    cfg, L, R, metal, sw = P["cfg"], P["L"], P["R"], P["metal"], P["sw"]
+    name, pins, devs, inputs, rails = P["name"], P["pins"], P["devs"], P["inputs"], P["rails"]
     ly = db.Layout()
     ly.dbu = 0.001
     ly.technology_name = "sg13g2"
@@ -133,15 +153,19 @@ def write_cdl(name: str, pins: list[str], devs: list, path: Path) -> None:
     """CDL of the block: a mechanical translation of the rendered netlist (the one simulated), one
     M line per X line with the same nodes, model, W, L and ng. The layout draws exactly these
     sizes (sg13g2_geom.make_macro raises ZapError otherwise)."""
+    tmp = path.with_suffix(".cdl.tmp")
+    tmp.write_text(cdl_text(name, pins, devs))
+    tmp.replace(path)
+
+
+def cdl_text(name: str, pins: list[str], devs: list) -> str:
     lines = [f"* {name}: the rendered block netlist as CDL (written by zapshift; sizes as simulated)",
              f".SUBCKT {name} {' '.join(pins)}"]
     for d in devs:
         lines.append(f"M{d.name} {d.d} {d.g} {d.s} {d.b} {d.model} W={d.text['w']} L={d.text['l']} "
                      f"ng={d.nf} M=1")
     lines += [".ENDS", ""]
-    tmp = path.with_suffix(".cdl.tmp")
-    tmp.write_text("\n".join(lines))
-    tmp.replace(path)
+    return "\n".join(lines)
 
 
 # ---------------------------------------------------------------------------------------- DRC
