@@ -1,10 +1,11 @@
 """SG13G2 layout: generator checks read back from the GDS (no tools), then the sign-off and the
 planted faults.
 
-The sign-off part builds the three committed blocks, every planted fault (on cross_coupled), the
-stress record (tests/cases/layout_sg13g2_stress.yaml) and four random records, then runs the kit's
-full DRC deck, the guard-ring rule and the kit's LVS on them, three runs at a time, in one module
-fixture."""
+Blocks: the three committed records, their enable variants (<topology>_en, pins IN EN OUT VDDL VDDH
+VSS) and inverted records ('invert': true). The sign-off part builds them, every planted fault (on
+cross_coupled and on cross_coupled_en), the stress records (tests/cases/layout_sg13g2_stress*.yaml)
+and random records (plain and enable), then runs the kit's full DRC deck, the guard-ring rule and
+the kit's LVS on them, three runs at a time, in one module fixture."""
 import math
 import random
 import re
@@ -21,8 +22,9 @@ from zapshift import ROOT, TOPOLOGIES, ZapError
 from zapshift.hand import strap as hand_strap
 from zapshift.kit import load_kit
 from zapshift.layout import backend, build
-from zapshift.netlist import (SHIFTER_ROLES, devices, load_record, netlist_path, snap_wf,
-                              validate_record)
+from zapshift.layout.sg13g2_geom import parse_block
+from zapshift.netlist import (BLOCK_PINS, SHIFTER_ROLES, devices, load_record, netlist_path, render_block,
+                              snap_wf, validate_record)
 
 CASES = Path(__file__).parent / "cases"
 TEST_DIR = ROOT / "build" / "sg13g2" / "_test"
@@ -36,6 +38,16 @@ def kit():
     return load_kit("sg13g2")
 
 
+EN = [f"{t}_en" for t in TOPOLOGIES]
+INV = ["cross_coupled+inv", "split_input+inv", "wilson_en+inv"]     # record + 'invert: true'
+VARIANTS = EN + INV
+ALL = list(TOPOLOGIES) + VARIANTS
+
+
+def topo_of(key: str) -> str:
+    return key.split("+")[0]
+
+
 @pytest.fixture(scope="module")
 def blocks(kit):
     """The three committed records, built once: {topology: (record, Built)}."""
@@ -44,6 +56,24 @@ def blocks(kit):
         rec = load_record(kit, t)
         out[t] = (rec, build(kit, t, outdir=TEST_DIR / "gen" / t, rec=rec))
     return out
+
+
+@pytest.fixture(scope="module")
+def variants(kit):
+    """The committed enable records and inverted records, built once: {key: (record, Built)}."""
+    out = {}
+    for key in VARIANTS:
+        t = topo_of(key)
+        rec = load_record(kit, t)
+        if key.endswith("+inv"):
+            rec = validate_record(kit, {**rec, "invert": True}, Path(key))
+        out[key] = (rec, build(kit, t, outdir=TEST_DIR / "gen" / key.replace("+", "_"), rec=rec))
+    return out
+
+
+@pytest.fixture(scope="module")
+def every(blocks, variants):
+    return {**blocks, **variants}
 
 
 def _read(gds: Path) -> tuple[db.Layout, db.Cell]:
@@ -79,9 +109,10 @@ def metal_nets(gds: Path) -> tuple[db.Layout, dict]:
 
 # ------------------------------------------------------------------ generator, read back from the GDS
 
-@pytest.mark.parametrize("topology", TOPOLOGIES)
-def test_block_cells_pins_boundaries(kit, blocks, topology):
-    _, b = blocks[topology]
+@pytest.mark.parametrize("key", ALL)
+def test_block_cells_pins_boundaries(kit, every, key):
+    topology = topo_of(key)
+    _, b = every[key]
     ly, top = _read(b.gds)
     assert top.name == topology == b.cell
     names = {ly.cell(i.cell_index).name for i in top.each_inst()}
@@ -99,7 +130,8 @@ def test_block_cells_pins_boundaries(kit, blocks, topology):
     assert 0 < a["shifter"] < a["block"] and 0 < a["driver"] < a["block"]
     # pins: Metal1 + Metal1.pin + a label on 8/25, each label on its pin shape, in the top cell
     labels = {s.text.string: s.text.position() for s in top.shapes(ly.layer(8, 25)).each() if s.is_text()}
-    assert set(labels) == {"IN", "OUT", "VDDL", "VDDH", "VSS"}
+    assert set(labels) == set(BLOCK_PINS[topology]) >= {"IN", "OUT", "VDDL", "VDDH", "VSS"}
+    assert ("EN" in labels) == topology.endswith("_en")
     pin = db.Region(top.shapes(ly.layer(8, 2)))
     m1 = _flat(ly, top, (8, 0))
     for net, pt in labels.items():
@@ -107,14 +139,14 @@ def test_block_cells_pins_boundaries(kit, blocks, topology):
         assert not (probe & pin).is_empty() and not (probe & m1).is_empty(), net
 
 
-@pytest.mark.parametrize("topology", TOPOLOGIES)
-def test_markers_one_shape_on_own_net_only(kit, blocks, topology):
+@pytest.mark.parametrize("key", ALL)
+def test_markers_one_shape_on_own_net_only(kit, every, key):
     """Each terminal marker (layers 201+) is one polygon and, in plan view, overlaps metal of its
     own terminal's net and of no other net."""
-    _, b = blocks[topology]
+    _, b = every[key]
     ly, nets = metal_nets(b.gds)
     top = ly.top_cell()
-    assert {"OUT", "VDDH", "VSS", "IN", "VDDL"} <= set(nets)
+    assert set(BLOCK_PINS[topo_of(key)]) <= set(nets)
     for term, ld in kit["markers"].items():
         mk = _flat(ly, top, tuple(ld))
         assert mk.count() == 1, f"marker {term}: {mk.count()} polygons"
@@ -122,11 +154,11 @@ def test_markers_one_shape_on_own_net_only(kit, blocks, topology):
         assert touched == {term}, f"marker {term} overlaps metal of {sorted(touched)}"
 
 
-@pytest.mark.parametrize("topology", TOPOLOGIES)
-def test_out_strap_from_gds(kit, blocks, topology):
+@pytest.mark.parametrize("key", ALL)
+def test_out_strap_from_gds(kit, every, key):
     """On the strap metal, the OUT net holds a rectangle at least the hand-analysis width wide,
     reaching from the drains of both output devices to the OUT pin shape."""
-    _, b = blocks[topology]
+    _, b = every[key]
     s = b.extra["strap"]
     hs = hand_strap(kit)
     assert s["metal"] == kit["strap_metal"] == hs["metal"] == "Metal1"
@@ -166,30 +198,56 @@ def test_out_strap_from_gds(kit, blocks, topology):
     assert pin.count() == 1 and (pin - db.Region(rect)).is_empty()
 
 
-@pytest.mark.parametrize("topology", TOPOLOGIES)
-def test_cdl_is_the_simulated_netlist(kit, blocks, topology):
-    """The CDL LVS compares against: every transistor of netlists/sg13g2/<topology>.spice with the
-    same nodes, model, W, L and ng."""
-    _, b = blocks[topology]
-    spice = {}
-    for ln in netlist_path("sg13g2", topology).read_text().splitlines():
-        if ln.startswith("X"):
-            f = ln.split()
-            p = dict(kv.split("=") for kv in f[6:])
-            spice[f[0][1:]] = (f[1:6], float(p["w"].rstrip("u")), float(p["l"].rstrip("u")), int(p["ng"]))
+def _cdl_devices(path: Path) -> dict:
     cdl = {}
-    for ln in b.extra["cdl"].read_text().splitlines():
+    for ln in path.read_text().splitlines():
         if ln.startswith("M"):
             f = ln.split()
             p = {k.lower(): v for k, v in (kv.split("=") for kv in f[6:])}
             cdl[f[0][1:]] = (f[1:6], float(p["w"].rstrip("u")), float(p["l"].rstrip("u")), int(p["ng"]))
+    return cdl
+
+
+@pytest.mark.parametrize("key", ALL)
+def test_cdl_is_the_simulated_netlist(kit, every, key):
+    """The CDL LVS compares against: every transistor of netlists/sg13g2/<topology>.spice (of the
+    rendered record for an inverted one) with the same nodes, model, W, L and ng."""
+    rec, b = every[key]
+    topology = topo_of(key)
+    text = render_block(kit, rec) if rec.get("invert") else netlist_path("sg13g2", topology).read_text()
+    spice = {}
+    for ln in text.splitlines():
+        if ln.startswith("X"):
+            f = ln.split()
+            p = dict(kv.split("=") for kv in f[6:])
+            spice[f[0][1:]] = (f[1:6], float(p["w"].rstrip("u")), float(p["l"].rstrip("u")), int(p["ng"]))
+    cdl = _cdl_devices(b.extra["cdl"])
     assert cdl == spice and len(cdl) >= 12
+    if topology.endswith("_en"):                 # the enable gate: six LV devices on IN, EN, A, NA, AB
+        lv = {n: v for n, v in cdl.items() if "_lv_" in v[0][4]}
+        assert set(lv) == {"MNA1", "MNA2", "MPA1", "MPA2", "MNI", "MPI"}
+        assert {n for v in lv.values() for n in v[0][:3]} >= {"IN", "EN", "A", "NA", "AB"}
 
 
-@pytest.mark.parametrize("topology", TOPOLOGIES)
-def test_utilisation_from_gds(blocks, topology):
+@pytest.mark.parametrize("key", INV)
+def test_inverted_block_taps_the_other_node(kit, every, key):
+    """An inverted record's layout is drawn from its own netlist: the first driver stage's gate
+    (and the dummy's) sit on the other shifter node than in the non-inverted block."""
+    rec, b = every[key]
+    plain = dict(rec)
+    del plain["invert"]
+    name, pins, devs = parse_block(render_block(kit, plain))
+    g_plain = {d.name: d.g for d in devs}
+    g_inv = {n: v[0][1] for n, v in _cdl_devices(b.extra["cdl"]).items()}
+    assert g_inv["MND1"] != g_plain["MND1"]
+    if "MNX" in g_plain:
+        assert (g_inv["MND1"], g_inv["MNX"]) == (g_plain["MNX"], g_plain["MND1"])
+
+
+@pytest.mark.parametrize("key", ALL)
+def test_utilisation_from_gds(every, key):
     """footprint = sum over transistors of their Activ bounding box; utilisation = / block area."""
-    _, b = blocks[topology]
+    _, b = every[key]
     ly, top = _read(b.gds)
     act = ly.layer(1, 0)
     foot, n = 0.0, 0
@@ -199,7 +257,7 @@ def test_utilisation_from_gds(blocks, topology):
             assert not bb.empty()
             foot += bb.width() * bb.height() * ly.dbu ** 2
             n += 1
-    assert n == len(devices(blocks[topology][0]))
+    assert n == len(devices(every[key][0]))
     assert b.extra["footprint"] == pytest.approx(foot, rel=1e-9)
     assert b.extra["utilisation"] == pytest.approx(foot / b.areas["block"], rel=1e-9)
     assert 0.2 < b.extra["utilisation"] < 1
@@ -223,16 +281,18 @@ def test_pcell_mismatch_raises(kit):
             build(kit, "cross_coupled", outdir=TEST_DIR / "gen" / "bad", rec=bad)
 
 
-def random_record(kit, r: random.Random, wmax: float = 10.0, nfs=(1, 1, 2, 3, 4, 6, 9, 13, 20)) -> dict:
-    """A valid random record: any topology, 1-5 driver stages, nf 1..20, L from lmin to 4 lmin,
-    dummy on or off, finger widths on the drawable grid (snap_wf)."""
+def random_record(kit, r: random.Random, wmax: float = 10.0, nfs=(1, 1, 2, 3, 4, 6, 9, 13, 20),
+                  topologies=None) -> dict:
+    """A valid random record: any topology (of `topologies`, default all, enable variants too), 1-5
+    driver stages, nf 1..20, L from lmin to 4 lmin, dummy on or off, finger widths on the drawable
+    grid (snap_wf)."""
     def dev(role):
         d = kit.device(role)
         nf = r.choice(nfs)
         wf = math.exp(r.uniform(math.log(d["wmin"]), math.log(min(wmax, d["wfmax"]))))
         l = round(d["lmin"] * r.choice([1, 1, 1, 1.5, 2.5, 4]) / 0.005) * 0.005
         return {"w": snap_wf(d, wf * nf, nf), "l": round(l, 3), "nf": nf}
-    topo = r.choice(list(SHIFTER_ROLES))
+    topo = r.choice(list(topologies or SHIFTER_ROLES))
     rec = {"kit": "sg13g2", "topology": topo, "dummy": r.random() < 0.5,
            "shifter": {n: dev(role) for n, role in SHIFTER_ROLES[topo].items()},
            "driver": [{"n": dev("hv_nmos"), "p": dev("hv_pmos")} for _ in range(r.randint(1, 5))]}
@@ -253,6 +313,40 @@ def test_any_record_builds_fast(kit):
     assert max(times[1:]) < 1.0 and sorted(times)[len(times) // 2] < 0.5, times
 
 
+def test_random_enable_records_build_or_raise(kit):
+    """Random enable records (every topology, some inverted): each lays out (six pins, the six LV
+    devices drawn) or raises ZapError, fast."""
+    r = random.Random(14)
+    times, built = [], 0
+    for i in range(30):
+        rec = random_record(kit, r, topologies=EN)
+        if r.random() < 0.4:
+            rec = validate_record(kit, {**rec, "invert": True}, Path("random"))
+        try:
+            b = build(kit, rec["topology"], outdir=TEST_DIR / "random_en" / str(i), rec=rec)
+        except ZapError:
+            continue
+        built += 1
+        times.append(b.seconds)
+        ly, top = _read(b.gds)
+        labels = {s.text.string for s in top.shapes(ly.layer(8, 25)).each() if s.is_text()}
+        assert labels == set(BLOCK_PINS[rec["topology"]])
+        assert sum(d.model.endswith(("lv_nmos", "lv_pmos")) for d in parse_block(render_block(kit, rec))[2]) == 6
+        assert 0 < b.extra["utilisation"] < 1
+    assert built >= 27 and sorted(times)[len(times) // 2] < 0.6 and max(times) < 1.5, (built, times)
+
+
+def test_areas_not_regressed(kit):
+    """The records frozen in tests/cases/layout_sg13g2_areas.yaml (the committed plain and enable
+    records of Dec 2026) lay out no bigger than they did then."""
+    cases = yaml.safe_load((CASES / "layout_sg13g2_areas.yaml").read_text())
+    assert set(cases) == set(TOPOLOGIES) | set(EN)
+    for t, c in cases.items():
+        rec = validate_record(kit, {"kit": "sg13g2", **c["record"]}, CASES / "layout_sg13g2_areas.yaml")
+        b = build(kit, t, outdir=TEST_DIR / "areas" / t, rec=rec)
+        assert b.areas["block"] <= c["area"] + 0.01, (t, b.areas["block"], c["area"])
+
+
 def test_bad_fault_name(kit):
     with pytest.raises(ZapError, match="unknown layout fault"):
         build(kit, "cross_coupled", fault="nonsense", outdir=TEST_DIR / "gen" / "bad")
@@ -271,14 +365,15 @@ def _magic_extract(kit, gds: Path, cell: str, d: Path) -> str:
 
 
 @pytest.mark.skipif(shutil.which("magic") is None, reason="magic not on PATH")
-@pytest.mark.parametrize("topology", TOPOLOGIES)
-def test_magic_reads_devices_and_pins(kit, blocks, topology):
+@pytest.mark.parametrize("key", ALL)
+def test_magic_reads_devices_and_pins(kit, every, key):
     """Magic (the extraction step's reader) finds every finger as an sg13_lv/hv device of the
-    drawn size, and the five pins as ports."""
-    rec, b = blocks[topology]
-    text = _magic_extract(kit, b.gds, b.cell, TEST_DIR / "magic" / topology)
+    drawn size, and the block's pins (five, six with EN) as ports."""
+    rec, b = every[key]
+    text = _magic_extract(kit, b.gds, b.cell, TEST_DIR / "magic" / key.replace("+", "_"))
+    text = text.replace("\n+", " ")             # continuation lines
     ports = set(re.search(r"^\.subckt flat (.*)$", text, re.M).group(1).split())
-    assert ports == {"IN", "OUT", "VDDL", "VDDH", "VSS"}
+    assert ports == set(BLOCK_PINS[topo_of(key)])
     got = sorted((m.group(1), float(m.group(2)), float(m.group(3)))
                  for m in re.finditer(r"^X\S+ \S+ \S+ \S+ \S+ (sg13_\w+) .*w=([\d.]+)u l=([\d.]+)u", text, re.M))
     want = []
@@ -293,7 +388,7 @@ LVS_FAULTS = ("short_out", "open_out", "wrong_width", "wrong_length", "vddh_vddl
 
 
 @pytest.fixture(scope="module")
-def signoff(kit, blocks):
+def signoff(kit, blocks, variants):
     """Build the faulted, stress and random blocks, then check everything, three runs at a time:
     {name: result}."""
     be = backend(kit)
@@ -321,6 +416,29 @@ def signoff(kit, blocks):
     jobs["stress_lvs"] = lambda: be.lvs(kit, stress, stress_rec)
     for i, (rr, rb) in enumerate(rnd):
         jobs[f"random{i}"] = lambda rr=rr, rb=rb: (rr, be.drc(kit, rb), be.lvs(kit, rb, rr))
+    # enable variants and inverted records; the planted faults on an enable block; the enable stress
+    # record; random enable records (some inverted)
+    for key, (vr, vb) in variants.items():
+        jobs[f"drc:{key}"] = lambda vb=vb: be.drc(kit, vb)
+        jobs[f"lvs:{key}"] = lambda vb=vb, vr=vr: be.lvs(kit, vb, vr)
+    en_rec = variants["cross_coupled_en"][0]
+    en_faulted = {f: build(kit, "cross_coupled_en", fault=f, outdir=out / "en", rec=en_rec) for f in be.FAULTS}
+    for f in LVS_FAULTS:
+        jobs[f"en:{f}"] = lambda f=f: be.lvs(kit, en_faulted[f], en_rec)
+    jobs["en:well_spacing"] = lambda: be.drc(kit, en_faulted["well_spacing"])
+    ge = en_faulted["guard_ring_gap"]
+    jobs["en:guard_ring_gap"] = lambda: be.guard_ring(kit, ge.gds, ge.cell, out / "en_guard_ring_gap_rule")
+    p = CASES / "layout_sg13g2_stress_en.yaml"
+    sen_rec = validate_record(kit, yaml.safe_load(p.read_text()), p)
+    sen = build(kit, sen_rec["topology"], outdir=out / "stress_en", rec=sen_rec)
+    jobs["stress_en"] = lambda: (be.drc(kit, sen), be.lvs(kit, sen, sen_rec))
+    r = random.Random(20261217)
+    for i in range(2):
+        rr = random_record(kit, r, wmax=2.5, nfs=(1, 1, 2, 3, 4, 6, 9), topologies=EN)
+        if i == 1:
+            rr = validate_record(kit, {**rr, "invert": True}, Path("random"))
+        rb = build(kit, rr["topology"], outdir=out / f"random_en{i}", rec=rr)
+        jobs[f"random_en{i}"] = lambda rr=rr, rb=rb: (rr, be.drc(kit, rb), be.lvs(kit, rb, rr))
     with ThreadPoolExecutor(3) as ex:
         futs = {k: ex.submit(f) for k, f in jobs.items()}
         return {k: f.result() for k, f in futs.items()}
@@ -384,5 +502,69 @@ def test_stress_record_is_clean(signoff):
 @pytest.mark.parametrize("i", range(4))
 def test_random_record_is_clean(signoff, i):
     rec, checks, lvs = signoff[f"random{i}"]
+    _drc_clean(checks)
+    assert lvs.clean, (rec, lvs.detail, lvs.counts)
+
+
+# ------------------------------------------------------------------ enable variants and inverted records
+
+@pytest.mark.parametrize("key", VARIANTS)
+def test_variant_block_is_clean(every, signoff, key):
+    """Enable and inverted blocks: kit DRC and guard-ring rule clean; LVS clean with every device
+    matched, the enable gate's LV devices among them."""
+    _drc_clean(signoff[f"drc:{key}"])
+    lvs = signoff[f"lvs:{key}"]
+    assert lvs.clean, (lvs.detail, lvs.counts)
+    rec = every[key][0]
+    assert lvs.counts["devices matched"] == len(devices(rec))
+    assert lvs.counts["pins unmatched"] == 0 and lvs.counts["device size mismatches"] == 0
+    matched = _matched_devices(lvs.log)
+    assert matched == set(devices(rec))
+    if topo_of(key).endswith("_en"):
+        assert {"MNA1", "MNA2", "MPA1", "MPA2", "MNI", "MPI"} <= matched
+
+
+def _matched_devices(lvsdb: Path) -> set:
+    """Names of the schematic devices the LVS cross-reference pairs with a layout device."""
+    l2n = db.LayoutVsSchematic()
+    l2n.read(str(lvsdb))
+    xref = l2n.xref()
+    S = db.NetlistCrossReference
+    out = set()
+    for cp in xref.each_circuit_pair():
+        for dp in xref.each_device_pair(cp):
+            if dp.first() is not None and dp.second() is not None and dp.status() in (S.Match, S.MatchWithWarning):
+                out.add(dp.second().expanded_name().upper())
+    return out
+
+
+@pytest.mark.parametrize("fault", LVS_FAULTS)
+def test_enable_block_fault_fails_lvs(signoff, fault):
+    c = signoff[f"en:{fault}"]
+    assert not c.clean and "don't match" in c.detail, (c.detail, c.counts)
+    if fault in ("wrong_width", "wrong_length"):
+        assert c.counts["device size mismatches"] == 1 and "size: MN1 W" in c.detail
+    else:
+        assert c.counts["nets unmatched"] > 0
+
+
+def test_enable_block_well_spacing_and_ring_gap(signoff):
+    kit_deck, guard = signoff["en:well_spacing"]
+    assert not kit_deck.clean and any(k.startswith("NW.b") for k in kit_deck.counts), kit_deck.counts
+    assert guard.counts.get("GR.c", 0) > 0
+    c = signoff["en:guard_ring_gap"]
+    assert not c.clean and c.counts.get("GR.a", 0) > 0, c.counts
+
+
+def test_enable_stress_record_is_clean(signoff):
+    checks, lvs = signoff["stress_en"]
+    _drc_clean(checks)
+    assert lvs.clean, (lvs.detail, lvs.counts)
+
+
+@pytest.mark.parametrize("i", range(2))
+def test_random_enable_record_is_clean(signoff, i):
+    rec, checks, lvs = signoff[f"random_en{i}"]
+    assert rec["topology"].endswith("_en")
     _drc_clean(checks)
     assert lvs.clean, (rec, lvs.detail, lvs.counts)

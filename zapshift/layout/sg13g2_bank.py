@@ -103,9 +103,12 @@ def _build_bank(kit: Kit, rec: dict, outdir: Path, channels: int, fault: str | N
         for term in ("OUT", "VDDH", "VSS"):
             if f"{term}{k}" not in marks:
                 raise ZapError(f"{kit.path}: field 'layout.bank.markers' has no '{term}{k}'")
+    L = dict(L)
     for need in ("Via2", "Metal3"):
-        if need not in L:
-            raise ZapError(f"{kit.path}: field 'layers' has no '{need}'")
+        v = ((cfg.get("bank") or {}).get("layers") or {}).get(need)
+        if v is None:
+            raise ZapError(f"{kit.path}: field 'layout.bank.layers' has no '{need}'")
+        L[need] = tuple(v)
     topo = rec["topology"]
     ly = db.Layout()
     ly.dbu = 0.001
