@@ -33,8 +33,16 @@ its part of the block rectangle, on prBoundary; the two add up to the block):
   them is one Metal1 plate at least the hand analysis' strap width wide (zapshift.hand.strap); the
   OUT pin and the OUT marker sit on it; the VSS and VDDH markers on the rail bars at the stage.
 - LV island, bottom-left corner: a closed p+ guard ring (VSS) round the VDDL n-well, which holds
-  MPI and its VDDL ntap; MNI sits beside the ring in the NW.b1 gap, tied by the ring; thick oxide
-  and HV n-wells keep well_gap from the LV n-well (the thick oxide is an L round the island).
+  the LV PMOS side by side on its VDDL ntap (MPI; an enable gate's MPA1 MPA2 MPI); the LV NMOS
+  stand in the NMOS row beside the ring, on the VSS bar, in the NW.b1 gap it leaves (MNI; an enable
+  gate's MNA1 MNA2 MNI, the series MNA1 with its far-side bar), tied by the ring; thick oxide and HV
+  n-wells keep well_gap from the LV n-well (the thick oxide is an L round the island). Each input
+  pin (IN, EN) sits on the gate pad of the first LV NMOS it drives. An enable block's width grows by
+  the two extra devices of each row (tried: the NMOS inside the ring under the n-well, which the
+  channel's stub columns do not allow to overlap the PMOS; every LV order, < 1 % gain).
+- Bank mode (assemble(..., bank=True), sg13g2_bank.py): the same channel without its guard ring,
+  pins and markers (returned as facts), the VSS bar starting at the ring's right side, the VDDH
+  bar at the ring's centre line (the bank's mirror axis).
 - Ties (LU.a / LU.b, tap_reach): the guard ring on the left; tie columns in a row only where its
   devices would otherwise end out of reach (placed lazily, next to the output where the row has
   room), one under the strap where it fits for free; a device too wide for ties at its two ends

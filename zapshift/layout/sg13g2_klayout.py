@@ -2,8 +2,14 @@
 the kit's full KLayout DRC deck (+ the project's guard-ring rule) and the kit's KLayout LVS.
 
     build(kit, rec, outdir, fault=None) -> Built
+    build_bank(kit, rec, outdir, channels=4, fault=None) -> Built   # sg13g2_bank.py
     drc(kit, built) -> [Check, Check]     # kit deck (main + extra rules, no density), guard-ring rule
     lvs(kit, built, rec) -> Check         # run_lvs.py --run_mode=deep against the rendered netlist as CDL
+
+Blocks: every topology and its enable variant (<topology>_en: pins IN EN OUT VDDL VDDH VSS, the
+enable gate's six LV devices in the island), inverted or not (the record's 'invert' moves the
+driver's tap; the layout follows the rendered netlist). A bank's Built has the bank netlist as its
+CDL, so drc() and lvs() sign it off like a block.
 
 The floorplan is described in sg13g2_geom.py. Built.extra holds, besides the CDL path:
     strap        {"metal", "width", "length", "rect"}: the OUT strap (um, top-cell coordinates); width
@@ -19,6 +25,8 @@ Planted faults (build(..., fault=NAME)), each caught by the check named:
     vddh_vddl_short   an M2 wire from the VDDL tap to the VDDH bar            -> LVS
     well_spacing      an HV n-well finger 1.2 um from the LV n-well            -> kit DRC (NW.b1)
     guard_ring_gap    a segment of the guard ring removed                      -> guard-ring rule (GR.a)
+(each works on enable blocks too) and, for build_bank:
+    island_outside    the last channel's island in a ring of its own           -> guard-ring rule (GR.f)
 """
 from __future__ import annotations
 
