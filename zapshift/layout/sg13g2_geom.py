@@ -33,8 +33,16 @@ its part of the block rectangle, on prBoundary; the two add up to the block):
   them is one Metal1 plate at least the hand analysis' strap width wide (zapshift.hand.strap); the
   OUT pin and the OUT marker sit on it; the VSS and VDDH markers on the rail bars at the stage.
 - LV island, bottom-left corner: a closed p+ guard ring (VSS) round the VDDL n-well, which holds
-  MPI and its VDDL ntap; MNI sits beside the ring in the NW.b1 gap, tied by the ring; thick oxide
-  and HV n-wells keep well_gap from the LV n-well (the thick oxide is an L round the island).
+  the LV PMOS side by side on its VDDL ntap (MPI; an enable gate's MPA1 MPA2 MPI); the LV NMOS
+  stand in the NMOS row beside the ring, on the VSS bar, in the NW.b1 gap it leaves (MNI; an enable
+  gate's MNA1 MNA2 MNI, the series MNA1 with its far-side bar), tied by the ring; thick oxide and HV
+  n-wells keep well_gap from the LV n-well (the thick oxide is an L round the island). Each input
+  pin (IN, EN) sits on the gate pad of the first LV NMOS it drives. An enable block's width grows by
+  the two extra devices of each row (tried: the NMOS inside the ring under the n-well, which the
+  channel's stub columns do not allow to overlap the PMOS; every LV order, < 1 % gain).
+- Bank mode (assemble(..., bank=True), sg13g2_bank.py): the same channel without its guard ring,
+  pins and markers (returned as facts), the VSS bar starting at the ring's right side, the VDDH
+  bar at the ring's centre line (the bank's mirror axis).
 - Ties (LU.a / LU.b, tap_reach): the guard ring on the left; tie columns in a row only where its
   devices would otherwise end out of reach (placed lazily, next to the output where the row has
   room), one under the strap where it fits for free; a device too wide for ties at its two ends
@@ -438,9 +446,14 @@ def _contacts_column(xc, y0, y1, R: Rules):
 
 
 def assemble(ly: db.Layout, topology: str, devs: list[Dev], rails: dict, R: Rules, pcells: dict,
-             fault: str | None, fault_dev: str, strap_w: int) -> tuple[Block, dict]:
-    """Place, wire and collect the whole block. Returns the Block and a dict of facts."""
-    names = {"shifter": f"{topology}_shifter", "driver": f"{topology}_driver", "block": topology}
+             fault: str | None, fault_dev: str, strap_w: int, inputs=("IN",), bank: bool = False,
+             ) -> tuple[Block, dict]:
+    """Place, wire and collect the whole block. Returns the Block and a dict of facts.
+    bank=True draws one channel of a bank (sg13g2_bank.py): no guard ring, pins or markers (the
+    bank draws them, from facts['pin_boxes'] and facts['marker_boxes']), the VSS bar starting at
+    the ring's right side and the VDDH bar at the mirror axis (x = ring centre line)."""
+    base = f"bank_{topology}_ch" if bank else topology
+    names = {"shifter": f"{base}_shifter", "driver": f"{base}_driver", "block": base}
     blk = Block(ly, names)
     vss, vddh, vddl = rails["VSS"], rails["VDDH"], rails["VDDL"]
     driver = [d for d in devs if DRIVER_DEV.fullmatch(d.name)]
@@ -462,11 +475,13 @@ def assemble(ly: db.Layout, topology: str, devs: list[Dev], rails: dict, R: Rule
             raise ZapError(f"{d.name}: body on {d.b}, the generator ties {d.model} bodies to {rail_of(d)}")
     nmos = lambda ds: [d for d in ds if "nmos" in d.model]  # noqa: E731
     pmos = lambda ds: [d for d in ds if "pmos" in d.model]  # noqa: E731
-    if len(nmos(lv)) != 1 or len(pmos(lv)) != 1:
-        raise ZapError("the LV island expects one LV NMOS and one LV PMOS (the input inverter)")
-    mni_d, mpi_d = nmos(lv)[0], pmos(lv)[0]
-    if (mni_d.g, mni_d.d if mni_d.s == vss else mni_d.s) != (mpi_d.g, mpi_d.d if mpi_d.s == vddl else mpi_d.s):
-        raise ZapError(f"{mni_d.name}/{mpi_d.name}: the LV island expects an inverter")
+    lv_n, lv_p = nmos(lv), pmos(lv)
+    if not lv_n or not lv_p:
+        raise ZapError("the LV island expects LV NMOS and LV PMOS devices (the input inverter or enable gate)")
+    for d in lv_p:
+        if vddl not in (d.s, d.d):
+            raise ZapError(f"{d.name}: an LV PMOS of the island needs a terminal on {vddl} (its n-well tap)")
+    lv_pnames = {d.name for d in lv_p}
 
     # drawn sizes: exactly the netlist's (records are on the drawable grid); faults redraw one device
     def size_of(d: Dev):
@@ -494,7 +509,7 @@ def assemble(ly: db.Layout, topology: str, devs: list[Dev], rails: dict, R: Rule
     # rail bar on its rail side (p+ under the VSS bar, n+ under the VDDH bar)
     for d in devs:
         m = macros[d.name]
-        if d is not mpi_d and m.act.width() > 2 * (R.tap_reach - R.dev_gap):
+        if d.name not in lv_pnames and m.act.width() > 2 * (R.tap_reach - R.dev_gap):
             m.tie = True
             if "nmos" in d.model:
                 gate = R.psd_ngate_hv if m.hv else R.psd_ngate_lv
@@ -526,30 +541,40 @@ def assemble(ly: db.Layout, topology: str, devs: list[Dev], rails: dict, R: Rule
 
         # ---------------- island (x only; its heights follow once the rows are known)
         def island_x():
-            mpi = M(mpi_d.name)
-            mni = M(mni_d.name)
-            I = {}
+            """The LV PMOS side by side in the VDDL n-well inside the ring, the LV NMOS in a row
+            beside it (in the NW.b1 gap), then the thick oxide."""
+            I = {"lvx": {}}
             I["rx0"] = R.psd_enc
             I["nw_x0"] = I["rx0"] + R.ring + R.nw_tap_lv
-            mpi_x = I["nw_x0"] + R.nw_enc_lv - mpi.act.left + extra.get(mpi_d.name, 0)
-            mpi_x = up5(mpi_x)
-            I["mpi_x"] = mpi_x
-            I["nw_x1"] = up5(max(mpi_x + mpi.act.right + R.nw_enc_lv, mpi_x + mpi.x1 + R.m1_sp - R.nw_tap_lv,
+            cur, right, x1 = I["nw_x0"] + R.nw_enc_lv, 0, 0
+            for k, d in enumerate(lv_p):
+                m = M(d.name)
+                x = up5((cur - m.act.left if k == 0 else cur - m.x0) + extra.get(d.name, 0))
+                I["lvx"][d.name] = x
+                right, x1 = x + m.act.right, x + m.x1
+                cur = max(x + m.x1, right) + R.dev_gap
+            I["nw_x1"] = up5(max(right + R.nw_enc_lv, x1 + R.m1_sp - R.nw_tap_lv,
                                  I["nw_x0"] + R.tap + 2 * R.nw_tap_lv))
             I["rx1"] = I["nw_x1"] + R.nw_tap_lv + R.ring
-            mni_x = I["rx1"] + R.psd_enc + R.psd_nplus - mni.act.left + extra.get(mni_d.name, 0)
-            mni_x = up5(max(mni_x, I["rx1"] + R.psd_enc + R.psd_ngate_lv - 340 - mni.act.left))
-            I["mni_x"] = mni_x
-            I["x_tgo"] = up5(max(I["nw_x1"] + R.well_gap, mni_x + mni.act.right + R.tgo_act,
-                                 mni_x + mni.x1 + R.m1_sp))
+            for k, d in enumerate(lv_n):
+                m = M(d.name)
+                if k == 0:
+                    x = I["rx1"] + R.psd_enc + R.psd_nplus - m.act.left + extra.get(d.name, 0)
+                    x = up5(max(x, I["rx1"] + R.psd_enc + R.psd_ngate_lv - 340 - m.act.left))
+                else:
+                    x = up5(cur - m.x0 + extra.get(d.name, 0))
+                I["lvx"][d.name] = x
+                right, x1 = x + m.act.right, x + m.x1
+                cur = x + m.x1 + R.dev_gap
+            I["x_tgo"] = up5(max(I["nw_x1"] + R.well_gap, right + R.tgo_act, x1 + R.m1_sp))
             return I
 
         # ---------------- x placement of both rows
         def place_x():
             pl, taps = {}, []
             I = island_x()
-            pl[mni_d.name] = Placed(M(mni_d.name), "n", I["mni_x"], part="shifter")
-            pl[mpi_d.name] = Placed(M(mpi_d.name), "n", I["mpi_x"], part="shifter")
+            for d in lv_n + lv_p:
+                pl[d.name] = Placed(M(d.name), "n", I["lvx"][d.name], part="shifter")
 
             def run(items, row, start, last_tap, tapkind):
                 """Place a row left to right. LU ties go in lazily: a device out of reach of the
@@ -640,7 +665,7 @@ def assemble(ly: db.Layout, topology: str, devs: list[Dev], rails: dict, R: Rule
                     stubs.append((t.net, "n" if p.row == "n" else "p", p.x + t.lo, p.x + t.hi, p, t))
             try:
                 cols_ = _assign_columns(stubs, R, X)
-                Y, floor = _place_n(pl, taps, X, R, mpi_d)
+                Y, floor = _place_n(pl, taps, X, R, lv_pnames)
                 tr_y, edges = _assign_tracks(cols_, R, mode, floor)
             except Conflict as c:
                 key = c.key
@@ -673,7 +698,7 @@ def assemble(ly: db.Layout, topology: str, devs: list[Dev], rails: dict, R: Rule
             if k == 0:
                 raise
     X, pl, taps, cols_, tr_y = min(cands, key=lambda c: c[0]["area"])
-    facts = _draw(blk, pl, taps, X, R, cols_, tr_y, nstages, fault, rails)
+    facts = _draw(blk, pl, taps, X, R, cols_, tr_y, nstages, fault, rails, inputs, bank)
     facts.update(tracks=X["ntr"], attempts=X["attempts"], mirrored=X["mirrored"], packing=X["mode"],
                  variants=len(cands))
     return blk, facts
@@ -719,12 +744,12 @@ def _track_extents(cols, R: Rules) -> dict:
     return ext
 
 
-def _place_n(pl, taps, X, R: Rules, mpi_d):
-    """Heights of the NMOS side: every NMOS (and MNI) on its rail (Activ a rail gap above the VSS
-    bar), the island, the ties. Returns (facts, floor) where floor(a, b) is the lowest centre of a
-    track over [a, b] clear of everything below the channel."""
-    mpi = pl[mpi_d.name].m
-    nrow = [p for n_, p in pl.items() if p.row == "n" and n_ != mpi_d.name]
+def _place_n(pl, taps, X, R: Rules, lv_p):
+    """Heights of the NMOS side: every NMOS (the LV ones too) on its rail (Activ a rail gap above
+    the VSS bar), the island (its LV PMOS `lv_p` on the VDDL tap), the ties. Returns (facts, floor)
+    where floor(a, b) is the lowest centre of a track over [a, b] clear of everything below the
+    channel."""
+    nrow = [p for n_, p in pl.items() if p.row == "n" and n_ not in lv_p]
     vss_y0 = R.psd_enc                                   # VSS bar = the ring's bottom side
     vss_y1 = vss_y0 + R.rail
     for p in nrow:
@@ -734,10 +759,15 @@ def _place_n(pl, taps, X, R: Rules, mpi_d):
     Y["nw_y0"] = Y["ry0"] + R.ring + R.nw_tap_lv
     Y["tap_y0"] = Y["nw_y0"] + R.nw_tap_lv
     Y["tap_y1"] = Y["tap_y0"] + R.tap
-    mpi_y = up5(Y["tap_y1"] + max(R.psd_pgate_lv + R.psd_ntap + 10, mpi.rail_gap))
-    Y["nw_y1"] = up5(mpi_y + mpi.act.height() + R.nw_enc_lv)
-    Y["ry1"] = up5(max(Y["nw_y1"] + R.nw_tap_lv, mpi_y + mpi.act.height() + mpi.zone + R.m1_sp) + R.ring)
-    pl[mpi_d.name].ty = mpi_y
+    nw_y1, ry1 = 0, 0
+    for name in lv_p:
+        mp = pl[name].m
+        y = up5(Y["tap_y1"] + max(R.psd_pgate_lv + R.psd_ntap + 10, mp.rail_gap))
+        pl[name].ty = y
+        nw_y1 = max(nw_y1, up5(y + mp.act.height() + R.nw_enc_lv))
+        ry1 = max(ry1, y + mp.act.height() + mp.zone + R.m1_sp)
+    Y["nw_y1"] = nw_y1
+    Y["ry1"] = up5(max(nw_y1 + R.nw_tap_lv, ry1) + R.ring)
     for t in taps:
         if t.kind == "p":
             t.y0, t.y1 = vss_y1 + R.bar_gap, vss_y1 + R.bar_gap + PTAP_H
@@ -976,7 +1006,7 @@ def _assign_tracks(cols: dict, R: Rules, mode: str, floor) -> tuple[dict, set]:
         ready = [n for n in ext if n not in ys and all(p in ys for p in below.get(n, ()))]
         if not ready:
             n = next(n for n in ext if n not in ys)
-            p = next(p for p in below[n] if p not in ys)
+            p = next(p for p in sorted(below[n]) if p not in ys)
             raise Conflict(culprit[p, n][4].m.dev.name, R.pitch // 2)
         net = min(ready, key=lambda n: (-ext[n][1], ext[n][0]) if right else (ext[n][0], ext[n][1]))
         a, b = ext[net]
@@ -994,7 +1024,8 @@ def _assign_tracks(cols: dict, R: Rules, mode: str, floor) -> tuple[dict, set]:
 # ------------------------------------------------------------------------------------------------
 # Drawing
 
-def _draw(blk: Block, pl: dict, taps: list, X: dict, R: Rules, cols, tr_y, nstages, fault, rails) -> dict:
+def _draw(blk: Block, pl: dict, taps: list, X: dict, R: Rules, cols, tr_y, nstages, fault, rails,
+          pins_in, bank=False) -> dict:
     vss, vddh, vddl = rails["VSS"], rails["VDDH"], rails["VDDL"]
     S = "shared"
     r = R.rail
@@ -1024,9 +1055,11 @@ def _draw(blk: Block, pl: dict, taps: list, X: dict, R: Rules, cols, tr_y, nstag
     p_all = [p for p in pl.values() if p.row == "p"]
     n_end, p_end, x_end = X["n_end"], X["p_end"], X["x_end"]
     # ---- rail bars
-    blk.add(S, "Metal1", B(X["rx0"], vss_y0, n_end, vss_y1))
+    axis = X["rx0"] + R.ring // 2           # a bank mirrors its channels about the ring's left side
+    blk.add(S, "Metal1", B(X["rx1"] - R.ring if bank else X["rx0"], vss_y0, n_end, vss_y1))
     ntaps = [t for t in taps if t.kind == "n"]
-    blk.add(S, "Metal1", B(min([t.x for t in ntaps] + [p.x + p.m.x0 for p in p_all]), vdd_y0, p_end, vdd_y1))
+    vdd_x0 = min([t.x for t in ntaps] + [p.x + p.m.x0 for p in p_all])
+    blk.add(S, "Metal1", B(min(vdd_x0, axis) if bank else vdd_x0, vdd_y0, p_end, vdd_y1))
     # ---- tap columns
     tap_psd = db.Region()
     for t in taps:
@@ -1110,13 +1143,14 @@ def _draw(blk: Block, pl: dict, taps: list, X: dict, R: Rules, cols, tr_y, nstag
         ring, ring_psd = ring - cut, ring_psd - cut.sized(0, -R.psd_enc, 2)
         keep = cut.sized(R.cont_act + R.psd_enc)
         conts = [c for c in conts if not keep.interacting(db.Region(c)).count()]
-    for poly in ring.merged().each():
-        blk.add("shifter", "Activ", poly)
-        blk.add("shifter", "Metal1", poly)
-    for poly in ring_psd.merged().each():
-        blk.add("shifter", "pSD", poly)
-    for c in conts:
-        blk.add("shifter", "Cont", c)
+    if not bank:
+        for poly in ring.merged().each():
+            blk.add("shifter", "Activ", poly)
+            blk.add("shifter", "Metal1", poly)
+        for poly in ring_psd.merged().each():
+            blk.add("shifter", "pSD", poly)
+        for c in conts:
+            blk.add("shifter", "Cont", c)
     nw = B(X["nw_x0"], X["nw_y0"], X["nw_x1"], X["nw_y1"])
     blk.add("shifter", "NWell", nw)
     vt = B(X["nw_x0"] + R.nw_tap_lv, X["tap_y0"], X["nw_x1"] - R.nw_tap_lv, X["tap_y1"])
@@ -1169,7 +1203,12 @@ def _draw(blk: Block, pl: dict, taps: list, X: dict, R: Rules, cols, tr_y, nstag
         pin_box = plate
     # ---- pins in the block cell (M1 + pin + label)
 
+    pin_boxes, marker_boxes = {}, {}
+
     def pin(net, box):
+        pin_boxes[net] = box
+        if bank:
+            return
         for layer in ("Metal1", "Metal1_pin"):
             blk.add("block", layer, box)
         blk.text("block", "Metal1_text", net, box.center())
@@ -1183,12 +1222,16 @@ def _draw(blk: Block, pl: dict, taps: list, X: dict, R: Rules, cols, tr_y, nstag
     pin("VSS", vss_box)
     pin("VDDH", vdd_box)
     pin("VDDL", vt)
-    mni = next(p for p in pl.values() if p.m.dev.model.endswith("lv_nmos"))
-    pin("IN", mni.gbox(mni.m.bars["g"]))
+    for net in pins_in:         # each input on the gate pad of the first LV NMOS it drives
+        lvn = next((p for p in pl.values() if p.m.dev.model.endswith("lv_nmos") and p.m.dev.g == net), None)
+        if lvn is None:
+            raise ZapError(f"input {net}: no LV NMOS gate on it to carry the pin")
+        pin(net, lvn.gbox(lvn.m.bars["g"]))
     # driver output terminal markers (kits/<kit>.yaml markers): one shape each, on its own net only
-    blk.add("driver", "mark_OUT", pin_box)
-    blk.add("driver", "mark_VSS", vss_box)
-    blk.add("driver", "mark_VDDH", vdd_box)
+    marker_boxes.update(OUT=pin_box, VSS=vss_box, VDDH=vdd_box)
+    if not bank:
+        for term, box in marker_boxes.items():
+            blk.add("driver", f"mark_{term}", box)
     if fault == "vddh_vddl_short":
         # an M2 wire from the VDDL tap, left over the guard ring, up to the VDDH bar
         xw = X["rx0"] + rw // 2
@@ -1217,12 +1260,32 @@ def _draw(blk: Block, pl: dict, taps: list, X: dict, R: Rules, cols, tr_y, nstag
     strap = plate if fault != "open_out" else pin_box
     foot = sum(p.m.act.width() * p.m.act.height() for p in pl.values())
     return {"strap_rect": strap, "footprint_nm2": foot, "bbox": bbox, "x_cut": (x_cn, x_cp), "y_mid": ym,
-            "n_taps": sum(t.kind == "p" for t in taps), "p_taps": len(ntaps)}
+            "n_taps": sum(t.kind == "p" for t in taps), "p_taps": len(ntaps), "pin_boxes": pin_boxes,
+            "marker_boxes": marker_boxes, "island": outer, "vddl_tap": vt, "vdd_bar": (vdd_y0, vdd_y1),
+            "axis": (axis, (vss_y0 + vss_y1) // 2)}
 
 
 def write_gds(blk: Block, path, L: dict) -> dict:
     """Create shifter, driver and block cells (block = both instances + pins), split the shared
     shapes between the two cells by their drawn boundaries, write GDS; return areas um^2."""
+    _, areas = make_cells(blk, L)
+    save(blk.ly, path)
+    return areas
+
+
+def save(ly: db.Layout, path) -> None:
+    """Write the layout as GDS (atomically, no context info: PCells as plain cells)."""
+    opt = db.SaveLayoutOptions()
+    opt.write_context_info = False
+    opt.format = "GDS2"
+    opt.select_all_cells()
+    tmp = str(path) + ".tmp"
+    ly.write(tmp, opt)
+    os.replace(tmp, path)
+
+
+def make_cells(blk: Block, L: dict) -> tuple[dict, dict]:
+    """The shifter, driver and block cells of a Block in its layout: (part -> cell, areas um^2)."""
     ly = blk.ly
     cells = {part: ly.create_cell(name) for part, name in blk.names.items()}
     per = {}
@@ -1254,13 +1317,6 @@ def write_gds(blk: Block, path, L: dict) -> dict:
     top = cells["block"]
     for part in ("shifter", "driver"):
         top.insert(db.CellInstArray(cells[part].cell_index(), db.Trans()))
-    opt = db.SaveLayoutOptions()
-    opt.write_context_info = False
-    opt.format = "GDS2"
-    opt.select_all_cells()
-    tmp = str(path) + ".tmp"
-    ly.write(tmp, opt)
-    os.replace(tmp, path)
     um2 = lambda reg: reg.area() * ly.dbu * ly.dbu  # noqa: E731
-    return {"shifter": um2(blk.boundary["shifter"]), "driver": um2(blk.boundary["driver"]),
-            "block": top.dbbox().area()}
+    return cells, {"shifter": um2(blk.boundary["shifter"]), "driver": um2(blk.boundary["driver"]),
+                   "block": top.dbbox().area()}

@@ -2,8 +2,14 @@
 the kit's full KLayout DRC deck (+ the project's guard-ring rule) and the kit's KLayout LVS.
 
     build(kit, rec, outdir, fault=None) -> Built
+    build_bank(kit, rec, outdir, channels=4, fault=None) -> Built   # sg13g2_bank.py
     drc(kit, built) -> [Check, Check]     # kit deck (main + extra rules, no density), guard-ring rule
     lvs(kit, built, rec) -> Check         # run_lvs.py --run_mode=deep against the rendered netlist as CDL
+
+Blocks: every topology and its enable variant (<topology>_en: pins IN EN OUT VDDL VDDH VSS, the
+enable gate's six LV devices in the island), inverted or not (the record's 'invert' moves the
+driver's tap; the layout follows the rendered netlist). A bank's Built has the bank netlist as its
+CDL, so drc() and lvs() sign it off like a block.
 
 The floorplan is described in sg13g2_geom.py. Built.extra holds, besides the CDL path:
     strap        {"metal", "width", "length", "rect"}: the OUT strap (um, top-cell coordinates); width
@@ -19,6 +25,8 @@ Planted faults (build(..., fault=NAME)), each caught by the check named:
     vddh_vddl_short   an M2 wire from the VDDL tap to the VDDH bar            -> LVS
     well_spacing      an HV n-well finger 1.2 um from the LV n-well            -> kit DRC (NW.b1)
     guard_ring_gap    a segment of the guard ring removed                      -> guard-ring rule (GR.a)
+(each works on enable blocks too) and, for build_bank:
+    island_outside    the last channel's island in a ring of its own           -> guard-ring rule (GR.f)
 """
 from __future__ import annotations
 
@@ -33,7 +41,7 @@ import klayout.db as db
 from .. import ROOT, ZapError, tools
 from ..hand import strap as hand_strap
 from ..kit import Kit
-from ..netlist import render_block
+from ..netlist import BLOCK_PINS, render_block
 from . import Built, Check
 from . import sg13g2_geom as G
 
@@ -90,9 +98,19 @@ def build(kit: Kit, rec: dict, outdir: Path, fault: str | None = None) -> Built:
         return _build(kit, rec, outdir, fault)
 
 
-def _build(kit: Kit, rec: dict, outdir: Path, fault: str | None) -> Built:
-    if fault is not None and fault not in FAULTS:
-        raise ZapError(f"unknown layout fault '{fault}' (known: {', '.join(FAULTS)})")
+def build_bank(kit: Kit, rec: dict, outdir: Path, channels: int = 4, fault: str | None = None) -> Built:
+    """`channels` copies of the record's block in one cell, their LV islands in one guard ring
+    (sg13g2_bank.py). Built.cell = bank_<topology>; Built.extra['pins'] = the bank's pins in order;
+    Built.extra['cdl'] = the bank netlist (templates/blocks/bank.spice.j2) for lvs()."""
+    from .sg13g2_bank import _build_bank
+    with _BUILD_LOCK:
+        return _build_bank(kit, rec, Path(outdir), channels, fault)
+
+
+def prepare(kit: Kit, rec: dict) -> dict:
+    """Everything a build needs from the kit and the record: layout config, layers (also set in
+    sg13g2_geom.LAYERS), rules, strap, the rendered block's name, pins and devices, its inputs and
+    rails. Call with _BUILD_LOCK held."""
     cfg = _layout_cfg(kit)
     L = _layers(kit)
     G.LAYERS.clear()
@@ -102,15 +120,28 @@ def _build(kit: Kit, rec: dict, outdir: Path, fault: str | None) -> Built:
     metal, sw = strap_width(kit)
     text = render_block(kit, rec)
     name, pins, devs = G.parse_block(text)
-    if set(pins) != {"IN", "OUT", "VDDL", "VDDH", "VSS"}:
+    want = BLOCK_PINS.get(rec["topology"])
+    if want is None or pins != want:
         raise ZapError(f"templates/blocks/{rec['topology']}.spice.j2: pins {pins}, the layout expects "
-                       "IN OUT VDDL VDDH VSS")
+                       f"{' '.join(want or BLOCK_PINS['cross_coupled'])}")
+    inputs = [p for p in pins if p not in ("OUT", "VDDL", "VDDH", "VSS")]
     rails = {"VSS": kit.device("hv_nmos")["body"], "VDDH": kit.device("hv_pmos")["body"],
              "VDDL": kit.device("lv_pmos")["body"]}
+    return dict(cfg=cfg, L=L, R=R, metal=metal, sw=sw, text=text, name=name, pins=pins, devs=devs, inputs=inputs,
+                rails=rails)
+
+
+def _build(kit: Kit, rec: dict, outdir: Path, fault: str | None) -> Built:
+    if fault is not None and fault not in FAULTS:
+        raise ZapError(f"unknown layout fault '{fault}' (known: {', '.join(FAULTS)})")
+    P = prepare(kit, rec)
+    cfg, L, R, metal, sw = P["cfg"], P["L"], P["R"], P["metal"], P["sw"]
+    name, pins, devs, inputs, rails = P["name"], P["pins"], P["devs"], P["inputs"], P["rails"]
     ly = db.Layout()
     ly.dbu = 0.001
     ly.technology_name = "sg13g2"
-    blk, facts = G.assemble(ly, name, devs, rails, R, cfg["pcells"], fault, cfg["fault_device"], sw)
+    blk, facts = G.assemble(ly, name, devs, rails, R, cfg["pcells"], fault, cfg["fault_device"], sw,
+                             inputs)
     outdir.mkdir(parents=True, exist_ok=True)
     gds = outdir / (f"{name}.gds" if fault is None else f"{name}_{fault}.gds")
     areas = G.write_gds(blk, gds, L)
@@ -130,15 +161,19 @@ def write_cdl(name: str, pins: list[str], devs: list, path: Path) -> None:
     """CDL of the block: a mechanical translation of the rendered netlist (the one simulated), one
     M line per X line with the same nodes, model, W, L and ng. The layout draws exactly these
     sizes (sg13g2_geom.make_macro raises ZapError otherwise)."""
+    tmp = path.with_suffix(".cdl.tmp")
+    tmp.write_text(cdl_text(name, pins, devs))
+    tmp.replace(path)
+
+
+def cdl_text(name: str, pins: list[str], devs: list) -> str:
     lines = [f"* {name}: the rendered block netlist as CDL (written by zapshift; sizes as simulated)",
              f".SUBCKT {name} {' '.join(pins)}"]
     for d in devs:
         lines.append(f"M{d.name} {d.d} {d.g} {d.s} {d.b} {d.model} W={d.text['w']} L={d.text['l']} "
                      f"ng={d.nf} M=1")
     lines += [".ENDS", ""]
-    tmp = path.with_suffix(".cdl.tmp")
-    tmp.write_text("\n".join(lines))
-    tmp.replace(path)
+    return "\n".join(lines)
 
 
 # ---------------------------------------------------------------------------------------- DRC
