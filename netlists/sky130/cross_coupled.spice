@@ -1,28 +1,30 @@
 * Cross-coupled level shifter + tapered driver, SkyWater SKY130 (130 nm, open PDK, sky130A)
 * Rendered from templates/blocks/cross_coupled.spice.j2 with netlists/sky130/cross_coupled.yaml
-* (first cut from hand analysis (reports/milestone1.md); widths put on the drawable grid (w/nf a multiple of the kit grid)). Pins: IN OUT VDDL VDDH VSS. Every device is a kit transistor.
+* (optimiser: trial 97 of study zapshift-sky130-cross_coupled-1dc03d70b7de (100 trials), signed off at the full corner set with 40-run Monte Carlo after extraction, DRC and LVS clean). Pins: IN OUT VDDL VDDH VSS. Every device is a kit transistor.
 
 .subckt cross_coupled IN OUT VDDL VDDH VSS
 * LV input inverter: INB = not IN, on VDDL
-XMNI INB IN VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-XMPI INB IN VDDL VDDL sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 nf=1 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
+XMNI INB IN VSS VSS sky130_fd_pr__nfet_01v8 w=0.95 l=0.15 nf=1 ad=0.2755 as=0.2755 pd=2.48 ps=2.48
+XMPI INB IN VDDL VDDL sky130_fd_pr__pfet_01v8 w=1.64 l=0.15 nf=1 ad=0.4756 as=0.4756 pd=3.86 ps=3.86
 
 * HV pull-downs: IN pulls QB, INB pulls Q (Q follows IN)
-XMN1 QB IN VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=2.98 l=0.5 nf=1 ad=0.8642 as=0.8642 pd=6.54 ps=6.54
-XMN2 Q INB VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=2.98 l=0.5 nf=1 ad=0.8642 as=0.8642 pd=6.54 ps=6.54
+XMN1 QB IN VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=2.8 l=0.5 nf=1 ad=0.812 as=0.812 pd=6.18 ps=6.18
+XMN2 Q INB VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=2.8 l=0.5 nf=1 ad=0.812 as=0.812 pd=6.18 ps=6.18
 * cross-coupled HV pull-ups
-XMP1 QB Q VDDH VDDH sky130_fd_pr__pfet_g5v0d10v5 w=0.84 l=1 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-XMP2 Q QB VDDH VDDH sky130_fd_pr__pfet_g5v0d10v5 w=0.84 l=1 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-* tapered driver: 3 stages, from node QB
-XMND1 d1 QB VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMPD1 d1 QB VDDH VDDH sky130_fd_pr__pfet_g5v0d10v5 w=2.54 l=0.5 nf=1 ad=0.7366 as=0.7366 pd=5.66 ps=5.66
-XMND2 d2 d1 VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=5.2 l=0.5 nf=2 ad=1.508 as=1.508 pd=11.56 ps=11.56
-XMPD2 d2 d1 VDDH VDDH sky130_fd_pr__pfet_g5v0d10v5 w=13.23 l=0.5 nf=3 ad=3.8367 as=3.8367 pd=28.2 ps=28.2
-XMND3 OUT d2 VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=27.12 l=0.5 nf=6 ad=7.8648 as=7.8648 pd=57.72 ps=57.72
-XMPD3 OUT d2 VDDH VDDH sky130_fd_pr__pfet_g5v0d10v5 w=68.88 l=0.5 nf=14 ad=19.9752 as=19.9752 pd=145.88 ps=145.88
+XMP1 QB Q VDDH VDDH sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=0.53 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMP2 Q QB VDDH VDDH sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=0.53 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+* tapered driver: 4 stages, from node Q
+XMND1 d1 Q VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMPD1 d1 Q VDDH VDDH sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=0.5 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMND2 d2 d1 VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=1.88 l=0.5 nf=1 ad=0.5452 as=0.5452 pd=4.34 ps=4.34
+XMPD2 d2 d1 VDDH VDDH sky130_fd_pr__pfet_g5v0d10v5 w=4.1 l=0.5 nf=1 ad=1.189 as=1.189 pd=8.78 ps=8.78
+XMND3 d3 d2 VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=8.44 l=0.5 nf=2 ad=2.4476 as=2.4476 pd=18.04 ps=18.04
+XMPD3 d3 d2 VDDH VDDH sky130_fd_pr__pfet_g5v0d10v5 w=9.76 l=0.5 nf=2 ad=2.8304 as=2.8304 pd=20.68 ps=20.68
+XMND4 OUT d3 VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=37.84 l=0.5 nf=8 ad=10.9736 as=10.9736 pd=80.32 ps=80.32
+XMPD4 OUT d3 VDDH VDDH sky130_fd_pr__pfet_g5v0d10v5 w=80 l=0.5 nf=16 ad=23.2 as=23.2 pd=169.28 ps=169.28
 
-* dummy load balancing node Q against the driver's first stage
-XMNX VSS Q VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMPX VDDH Q VDDH VDDH sky130_fd_pr__pfet_g5v0d10v5 w=2.54 l=0.5 nf=1 ad=0.7366 as=0.7366 pd=5.66 ps=5.66
+* dummy load balancing node QB against the driver's first stage
+XMNX VSS QB VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMPX VDDH QB VDDH VDDH sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=0.5 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 .ends cross_coupled
