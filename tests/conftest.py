@@ -31,6 +31,7 @@ EXPECTED_FAULTS = [
     ("well_spacing", "DRC (kit deck, well rule)"),
     ("guard_ring_gap", "guard-ring rule"),
     ("metal1_thickness", "stackup Rs agreement"),
+    ("island_outside", "guard-ring rule (bank: one ring)"),
 ]
 
 

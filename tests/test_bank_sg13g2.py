@@ -229,9 +229,10 @@ def test_bank_signs_off(banks, signoff, topology):
     assert lvs.counts["pins unmatched"] == 0 and lvs.counts["nets unmatched"] == 0
 
 
-def test_bank_fault_island_outside_fails_rule(signoff, faulted):
+def test_bank_fault_island_outside_fails_rule(signoff, faulted, fault_table):
     """One channel's island in a guard ring of its own, outside the shared ring: GR.f (not every LV
     well in one ring) fires; each island is still ringed (GR.a quiet), so GR.f alone catches it."""
     c = signoff["fault"]
+    fault_table("sg13g2", "island_outside", not c.clean, str(c.counts))
     assert not c.clean and c.counts.get("GR.f", 0) == 2, c.counts
     assert c.counts.get("GR.a", 0) == 0

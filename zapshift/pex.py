@@ -189,7 +189,13 @@ def _fix_subckt(text: str, flat: str, topology: str, where: Path, pins: list[str
     """Rename the flattened cell to the topology, put the pins in the block's order, drop 0 F caps."""
     out = []
     seen = False
-    for ln in text.splitlines():
+    lines = []
+    for ln in text.splitlines():             # join SPICE continuation lines (long port lists)
+        if ln.startswith("+") and lines:
+            lines[-1] += " " + ln[1:].strip()
+        else:
+            lines.append(ln)
+    for ln in lines:
         f = ln.split()
         if f and f[0].lower() == ".subckt" and f[1] == flat:
             if sorted(f[2:]) != sorted(pins):

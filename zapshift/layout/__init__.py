@@ -59,6 +59,21 @@ def build(kit: Kit, topology: str, fault: str | None = None, outdir: Path | None
     return b
 
 
+def build_bank(kit: Kit, topology: str, channels: int = 4, fault: str | None = None,
+               outdir: Path | None = None, rec: dict | None = None) -> Built:
+    """A bank of `channels` copies of the block in one cell, the LV islands inside one shared guard
+    ring (issue 15); the kit's backend draws it (`build_bank(kit, rec, outdir, channels, fault)`)."""
+    rec = rec or load_record(kit, topology)
+    be = backend(kit)
+    if not hasattr(be, "build_bank"):
+        raise ZapError(f"layout backend {kit.data['layout']['backend']} draws no bank yet")
+    outdir = outdir or build_dir(kit.name, topology) / "bank"
+    t0 = time.monotonic()
+    b = be.build_bank(kit, rec, outdir, channels=channels, fault=fault)
+    b.seconds = time.monotonic() - t0
+    return b
+
+
 def blocks(args):
     """(kit, topology, record, built block) for every kit and topology the command names."""
     for k in args.kits:
