@@ -261,7 +261,7 @@ def magic_resistance(kit: Kit, metal: str, gds: Path, ta: Terminal, tb: Terminal
     from .netlist import render
     if shutil.which("magic") is None:
         raise ZapError(f"{kit.path}: tool 'magic' (tools.need) is not on PATH")
-    magic_layer = kit["stackup_check"]["metals"][metal]["magic"]
+    magic_layer = kit["metals"].get(metal, {}).get("magic") or kit["stackup_check"]["metals"][metal]["magic"]
     cell = gds.stem
     for stale in work.glob(f"{cell}.*"):
         if stale.suffix != ".gds":
