@@ -23,6 +23,7 @@ STEPS = {
     "signoff": "signoff",     # DRC + LVS + extraction + every row at the full corners, one build
     "rank": "rank",           # ranking, fronts, summary.json from the sign-offs
     "views": "views",         # symbol, schematic, LEF, Verilog, Liberty, datasheet of one block
+    "bank": "bank",           # four channels in one guard ring: sign-off, per-channel rows, crosstalk
     "study": "study",         # everything, in flow order
 }
 

@@ -38,6 +38,12 @@ from .netlist import load_record, render, render_block
 PINS = ["IN", "OUT", "VDDL", "VDDH", "VSS"]
 
 
+def subckt_of(built) -> str:
+    """The extracted subckt's name: the topology for a block, the cell's own name (bank_<topology>)
+    for a bank of channels."""
+    return built.extra.get("subckt") or (built.cell if built.extra.get("channels") else built.topology)
+
+
 def pins_of(built) -> list[str]:
     """The block's pins in subckt order: the generator's own list (Built.extra['pins'], e.g. a
     bank), else the topology's (netlist.BLOCK_PINS)."""
@@ -279,7 +285,7 @@ def extract(kit: Kit, built, mode: str = "c", outdir: Path | None = None) -> Ext
     if "ZAPPEXDONE" not in out or not raw.exists():
         raise ZapError(f"magic: extraction of {built.gds} did not finish (see {ext / 'pex.log'})")
     pins = pins_of(built)
-    text = _fix_subckt(raw.read_text(), flat, built.topology, raw, pins)
+    text = _fix_subckt(raw.read_text(), flat, subckt_of(built), raw, pins)
     spice = d / f"{built.cell}_pex_{mode}.spice"
     head = (f"* {built.topology} on {kit.name}: Magic extraction ({'C only, coupling kept' if mode == 'c' else 'RC'})"
             f" of {built.gds.name}\n* written by zapshift pex; pins {' '.join(pins)}\n")
