@@ -21,9 +21,13 @@ Floorplan (one double row for the whole block, the driver beside the shifter):
   2. devices of one type and rail share a row, a ring and a well: all HV NMOS in one p-tap ring on
      VSS, all HV PMOS in one n-well inside one n-tap ring on VDDH; within a row the devices sit one
      MV diffusion spacing apart, their diffusions aligned on the channel side;
-  3. the LV input inverter sits in its own island at the left end of the NMOS row: a closed p-tap
-     guard ring (project rule rules/guard_ring_sky130.yaml) around the LV NMOS and the LV PMOS in its
-     n-well with its VDDL n-tap; the LV n-well keeps 2.0 um from the HV n-well (nwell.8);
+  3. the LV devices (the input inverter; in an enable variant the enable gate MNA1/MNA2/MPA1/MPA2
+     and the inverter) sit in one island at the left end of the NMOS row: a closed p-tap guard ring
+     (project rule rules/guard_ring_sky130.yaml) around the LV PMOS in their n-well over their VDDL
+     n-tap and the LV NMOS beside it, in one row, gates contacted above, ordered for the fewest
+     channel tracks; the LV n-well keeps 2.0 um from the HV n-well (nwell.8). A device whose drops
+     need more room than its columns span runs its strap bars on past them (and its neighbours
+     move over);
   4. the shifter cell and the driver cell split the block at one x (prBoundary of each), so the
      driver sits beside the shifter and shares its rows, rings and channel; the two dummies go to
      whichever side leaves the least dead space;
@@ -35,8 +39,32 @@ Floorplan (one double row for the whole block, the driver beside the shifter):
   6. wiring of the other devices: source/drain fingers strapped by metal2 bars inside each device
      (metal1 straight to the rail when the terminal is the rail), metal1 gate bars; metal1 (gates)
      and metal3 (sources/drains) drop into the channel to their net's metal2 track;
-  7. pins IN OUT VDDL VDDH VSS are metal1 labels (ports): VSS and VDDH on the rails, VDDL on the
-     island's n-tap bar, IN on the LV NMOS gate bar, OUT on the strap.
+  7. pins (netlist.BLOCK_PINS: IN OUT VDDL VDDH VSS, or IN EN OUT VDDL VDDH VSS) are metal1 labels
+     (ports): VSS and VDDH on the rails, VDDL on the island's n-tap bar, IN (EN) on the gate bar of
+     the LV NMOS the pin drives, OUT on the strap.
+
+A bank (plan(..., channels=n), sky130_magic.build_bank) is n copies of the block in ONE cell on the
+same double row: channel k's devices carry the suffix _k, its pins are IN<k> (EN<k>) OUT<k>, the
+rails are shared; one NMOS ring, one PMOS n-well and ring, one VSS and one VDDH rail for all.
+
+      +------------------------------------------------------------------------------------+
+      | PMOS row:  [ch0 P ...  OUT0] [ch1 P ... OUT1] [ch2 ...] [ch3 ...]                   |
+      |---------------------- one channel, one metal2 track per net ------------------------|
+      | ONE LV ring:        | NMOS row: [ch0 N ... OUT0] [ch1 N ... OUT1] ...               |
+      |  N3 P3 P2 N2 N1 P1 P0 N0 |  metal4 bus lines (island k >= 1 <-> channel k) over it   |
+      +------------------------------------------------------------------------------------+
+
+  - every channel's LV island sits in the one p-tap ring at the left, in reverse channel order
+    (channel 0's next to the HV rows), every other island mirrored so that neighbours share an
+    n-well; each n-well's VDDL bar climbs a via stack to one metal4 VDDL line;
+  - a net between channel k's island and its HV devices (k >= 1: IN/INB, or A/AB with enable) is
+    routed as two channel nets, <net>@L over the island and <net> over the channel, each dropping
+    in metal3 onto its own metal4 bus line (lines step down from under the channel); channel 0's
+    run straight over the islands;
+  - in a bank the shifter/driver cell split is dropped (one cell): each row of a channel runs on
+    from its shifter part; the next channel starts bank_gap past the previous one's strap (plus
+    room for its bus drops when that gives the smaller bank); the first PMOS row starts over the
+    islands or further right, whichever of a few starts gives the smallest bank.
 All coordinates are Magic internal units (0.005 um).
 """
 import math
@@ -45,7 +73,7 @@ from itertools import islice, permutations
 
 from .. import ZapError
 from ..kit import Kit
-from ..netlist import render_block
+from ..netlist import BLOCK_PINS, render_block
 from .sky130_devices import IU, DevGeom, Rect, ensure_devices, iu, spec_for
 
 # Metal stack design values (iu), from the Magic sky130A DRC deck
@@ -57,7 +85,13 @@ M1W, M1S = 52, 28
 M2W, M2S = 60, 28
 M3S = 60
 ORDERS_TRIED = 24  # shifter row orders tried (best channel density first) before giving up
+BUCKET = 1024    # router: x bucket of placed drops (iu)
+BANK_ORDERS_ROUTED = 2  # the same in a bank (4 x the pins), for each start of its first PMOS row
 ORDERS_ROUTED = 6  # of those that route, the lowest channel wins
+V3 = 64          # via3 tile (0.32: cut 0.2 + metal3 enclosure)
+V3X = 8          # metal3 beyond a via3 tile in one direction (0.09 - 0.06, rounded up)
+V2X = 10         # metal2 beyond a via2 tile in one direction (0.085 - 0.04, rounded up)
+M4W, M4S = 80, 60  # metal4 bus lines of a bank (0.40 wide: via3 + 0.04 each side; 0.30 apart)
 M3_LEN = 148     # metal3 drop length for the minimum area 0.24 um^2 (met3.6) at M3W
 LAND = V1 // 2 + V1X                     # half height of a via1 landing on metal1
 PITCH2 = M2W + M2S                       # metal2 strap level pitch
@@ -83,6 +117,8 @@ NW_MV = 66                               # n-well over MV n-tap / MV p-diffusion
 NW_LV = 36                               # n-well over LV n-tap / p-diffusion 0.18 (diff/tap.8, 10)
 PTAP_NW = 26                             # p-tap to n-well 0.13 (diff/tap.11)
 NDIFF_NW = 68                            # n-diffusion to n-well 0.34 (diff/tap.9)
+NSDM_TAP = 25                            # n-implant beyond an n-tap 0.125 (nsdm.3 as Magic writes it)
+NSDM_S = 76                              # n-implant spacing 0.38 (nsdm.2)
 HVI_GROW = 37                            # HV implant beyond MV diffusion 0.185 (hvi, as Magic writes it)
 WELL_HV_LV = 400                         # HV n-well to LV n-well 2.0 (nwell.8)
 RAIL = {"mvp": ("mvpsubdiff", "mvpsubdiffcont", TAP_MV), "mvn": ("mvnsubdiff", "mvnsubdiffcont", TAP_MV),
@@ -109,6 +145,9 @@ class Dev:
     rail_edge: int = 0       # that metal's edge facing the device
     bars: dict = field(default_factory=dict)
     gate_bar: Rect | None = None
+    ext: int = 0             # metal2 strap bars run on this far past the last column (room for drops)
+    base: str = ""           # name in the block netlist (a bank's devices carry a channel suffix)
+    chan: int = 0            # channel of a bank
 
     def at(self, r: Rect) -> Rect:
         return (r[0] + self.x, r[1] + self.y, r[2] + self.x, r[3] + self.y)
@@ -180,10 +219,13 @@ class Router:
         w, sp = (2 * LAND, M1S) if layer == "metal1" else (M3W, M3S)
         return -(-(w + sp) // self.pitch)
 
-    def pin(self, net: str, dev: Dev, kind: str, layer: str, xr: tuple[int, int]):
+    def pin(self, net: str, dev: Dev, kind: str, layer: str, xr: tuple[int, int], end: str = "via2"):
+        """end (metal3 drops): what joins the drop at its start: 'via2' (a metal2 strap bar), 'via3'
+        (a metal4 bus line), 'via12' (a metal1 bar, through a metal2 pad)."""
         if xr[1] - xr[0] < (M1W if layer == "metal1" else M3W):
             raise ZapError(f"layout: no room to drop {dev.name}.{kind} ({net}): x range {xr}")
-        self.pins.append({"net": net, "dev": dev, "kind": kind, "layer": layer, "xr": xr, "y": None})
+        self.pins.append({"net": net, "dev": dev, "kind": kind, "layer": layer, "xr": xr, "y": None,
+                          "end": end})
 
     def set_y(self, dev: Dev, kind: str, y: int):
         for p in self.pins:
@@ -267,7 +309,11 @@ class Router:
 
     def _solve(self) -> dict | int:
         """Drop x positions: greedy, retried with the pin that found no room first."""
-        order = sorted(range(len(self.pins)), key=self._slack)
+        count: dict = {}
+        for q in self.pins:
+            key = (id(q["dev"]), q["layer"])
+            count[key] = count.get(key, 0) + 1
+        order = sorted(range(len(self.pins)), key=lambda i: self._slack(i, count))
         xs = None
         for _ in range(len(self.pins) + 1):
             xs = self._place(order)
@@ -300,14 +346,22 @@ class Router:
             if p["layer"] == "metal1":
                 c.add("via1", (x - V1 // 2, y - V1 // 2, x + V1 // 2, y + V1 // 2))
             else:
-                for yy in (p["y"], y):
+                yy = p["y"]
+                c.add("via2", (x - V2 // 2, y - V2 // 2, x + V2 // 2, y + V2 // 2))
+                if p["end"] == "via3":
+                    c.add("via3", (x - V3 // 2, yy - V3 // 2, x + V3 // 2, yy + V3 // 2))
+                else:
                     c.add("via2", (x - V2 // 2, yy - V2 // 2, x + V2 // 2, yy + V2 // 2))
+                if p["end"] == "via12":
+                    c.add("metal2", (x - V2 // 2 - V2X, yy - M2W // 2, x + V2 // 2 + V2X, yy + M2W // 2))
+                    c.add("via1", (x - V1 // 2, yy - V1 // 2, x + V1 // 2, yy + V1 // 2))
 
-    def _slack(self, i: int) -> int:
+    def _slack(self, i: int, count: dict | None = None) -> int:
         """Room left in a pin's x range once its device's other drops on the layer are in."""
         p = self.pins[i]
         w, sp = (M1W, M1S) if p["layer"] == "metal1" else (M3W, M3S)
-        k = sum(q["dev"] is p["dev"] and q["layer"] == p["layer"] for q in self.pins)
+        k = (count[(id(p["dev"]), p["layer"])] if count is not None else
+             sum(q["dev"] is p["dev"] and q["layer"] == p["layer"] for q in self.pins))
         return p["xr"][1] - p["xr"][0] - k * w - (k - 1) * sp
 
     def _drop(self, p: dict, x: int) -> Rect:
@@ -317,6 +371,8 @@ class Router:
             y0, y1 = (min(yf, y) - LAND, max(yf, y)) if y < yf else (min(yf, y), max(yf, y) + LAND)
             return (x - M1W // 2, y0, x + M1W // 2, y1)
         y0, y1 = min(yf, y) - M3W // 2, max(yf, y) + M3W // 2
+        if p["end"] == "via3":          # metal3 past the via3 by 0.09 in one direction (via3.5)
+            y0, y1 = (y0 - V3X, y1) if yf < y else (y0, y1 + V3X)
         if y1 - y0 < M3_LEN:            # metal3 minimum area (met3.6): run on over the device
             y0, y1 = (y1 - M3_LEN, y1) if p["dev"].up else (y0, y0 + M3_LEN)
         return (x - M3W // 2, y0, x + M3W // 2, y1)
@@ -325,14 +381,19 @@ class Router:
         """Greedy: each pin in turn takes the leftmost x clear of the drops placed before it and of
         the obstacles (a drop of the same net may sit exactly on another one).
         Returns pin index -> x, or the index of the first pin that found no room."""
-        placed = {"metal1": [], "metal3": []}
+        placed = {"metal1": {}, "metal3": {}}          # layer -> x bucket -> [(net, rect)]
         xs = {}
         for i in order:
             p = self.pins[i]
             half, sp = (M1W // 2, M1S) if p["layer"] == "metal1" else (M3W // 2, M3S)
             a, b = p["xr"][0] + half, p["xr"][1] - half
             r = self._drop(p, a)                        # the drop's y range does not depend on x
-            near = [(net, q) for net, q in placed[p["layer"]] if r[3] + sp > q[1] and r[1] < q[3] + sp]
+            # only what overlaps x in [a, b] (give or take a drop and its spacing) can block it
+            lo, hi = a - half - sp, b + half + sp
+            bk = placed[p["layer"]]
+            seen = [q for k in range(lo // BUCKET, hi // BUCKET + 1) for q in bk.get(k, ())]
+            near = list({id(q): q for q in seen}.values())
+            near = [(net, q) for net, q in near if q[0] < hi and q[2] > lo and r[3] + sp > q[1] and r[1] < q[3] + sp]
             near += [(None, q) for layer, dev, q in self.obstacles
                      if layer == p["layer"] and dev is not p["dev"] and r[3] + sp > q[1] and r[1] < q[3] + sp]
             # x (drop centre) is blocked by q on (q[0] - sp - half, q[2] + sp + half)
@@ -348,7 +409,9 @@ class Router:
                 return i
             if x > b:
                 return i
-            placed[p["layer"]].append((p["net"], self._drop(p, x)))
+            q = (p["net"], self._drop(p, x))
+            for k in range(q[1][0] // BUCKET, q[1][2] // BUCKET + 1):
+                placed[p["layer"]].setdefault(k, []).append(q)
             xs[i] = x
         return xs
 
@@ -409,10 +472,25 @@ def gate_bar_x(dev: Dev) -> tuple[int, int]:
 
 
 def bar_x(dev: Dev) -> tuple[int, int]:
-    """x range of a device's metal2 strap bars: over its outer via1 with metal2 to spare."""
+    """x range of a device's metal2 strap bars: over its outer via1 with metal2 to spare, run on by
+    dev.ext when its drops need more room than its columns span."""
     cols = [dev.at(k) for k in dev.geom.columns]
     c0, c1 = (cols[0][0] + cols[0][2]) // 2, (cols[-1][0] + cols[-1][2]) // 2
-    return c0 - V1 // 2 - V1X, c1 + V1 // 2 + V1X
+    return c0 - V1 // 2 - V1X, c1 + V1 // 2 + V1X + dev.ext
+
+
+def drop_room(dev: Dev, rails: set) -> int:
+    """How far a (non-output) device's strap bars must run on past its columns so that its metal3
+    drops (one per source/drain net off the rails) fit side by side (0 when they already fit)."""
+    if dev.out:
+        return 0
+    k = len({n for n in (dev.s, dev.d) if n != dev.rail and n not in rails})
+    if k < 2:
+        return 0
+    cols = dev.geom.columns
+    span = (cols[-1][0] + cols[-1][2]) // 2 - (cols[0][0] + cols[0][2]) // 2 + V1 + 2 * V1X - 8
+    need = k * M3W + (k - 1) * M3S
+    return max(0, need - span + (need - span) % 2)
 
 
 def declare_pins(dev: Dev, router: Router, rails: set):
@@ -547,7 +625,7 @@ def place_row(devs: list[Dev], x0: int, gap: int) -> int:
     x = x0
     for d in devs:
         d.x = x - d.geom.diff[0]
-        x += d.w + gap
+        x += d.w + d.ext + gap
     return x - gap if devs else x0
 
 
@@ -691,124 +769,292 @@ def ring(c: Cell, r: Rect, kind: str, gap: tuple | None = None):
 
 
 # ------------------------------------------------------------------------------------ the block
-def plan(kit: Kit, rec: dict, p: dict, fault: str | None = None) -> dict:
-    """The whole block as cells of rectangles, device instances and labels."""
+RAILS = {"VSS", "VDDH", "VDDL"}
+LV_NW_SPACE = 254                        # LV n-well to LV n-well 1.27 (nwell.2a): islands of a bank
+BUS_PITCH = M4W + M4S
+
+
+@dataclass
+class Well:
+    """An LV n-well of the island(s) with its LV PMOS (and the VDDL n-tap bar under them)."""
+    x0: int
+    x1: int = 0
+    devs: list = field(default_factory=list)
+    nw: Rect = (0, 0, 0, 0)
+
+
+@dataclass
+class Chan:
+    """One channel's devices: a block has one, a bank several (same record, nets suffixed)."""
+    k: int
+    devs: list
+    by: dict                 # name in the block netlist -> Dev
+    on: Dev
+    op: Dev
+    lvn: list = field(default_factory=list)
+    lvp: list = field(default_factory=list)
+    s_n: list = field(default_factory=list)
+    s_p: list = field(default_factory=list)
+    d_n: list = field(default_factory=list)
+    d_p: list = field(default_factory=list)
+    dummies: list = field(default_factory=list)
+    st: OutStage | None = None
+    xr: int = 0              # right end of the channel (its OUT strap's right edge)
+    x_cut: int = 0           # shifter / driver boundary
+    isl: tuple = (0, 0)      # the island's x range (its LV devices' diffusions, bars run on)
+    bus: list = field(default_factory=list)      # nets joined over a metal4 bus line (bank, k >= 1)
+    strap: Rect = (0, 0, 0, 0)
+    pin: Rect = (0, 0, 0, 0)
+
+
+def channel_devices(kit: Kit, rec: dict, k: int, channels: int) -> list[Dev]:
+    """The block's devices for channel k: in a bank, device names and internal nets get the suffix
+    _k and the pins IN/EN/OUT become IN<k>/EN<k>/OUT<k>; the rails are shared."""
+    devs = parse_block(kit, rec)
+    for d in devs:
+        d.base, d.chan = d.name, k
+    if channels == 1:
+        return devs
+    pins = {"IN": f"IN{k}", "EN": f"EN{k}", "OUT": f"OUT{k}"}
+
+    def net(n: str) -> str:
+        return n if n in RAILS else pins.get(n, f"{n}_{k}")
+    for d in devs:
+        d.name = f"{d.base}_{k}"
+        d.d, d.g, d.s, d.b = net(d.d), net(d.g), net(d.s), net(d.b)
+    return devs
+
+
+def island_order(lvp: list[Dev], lvn: list[Dev], hv_nets: set) -> tuple[list, list]:
+    """Left-to-right order of the LV PMOS (in their n-well) and then the LV NMOS of one island: the
+    fewest overlapping net spans (channel tracks), then the shortest; nets that go on to the HV rows
+    span to the island's right end."""
+    best = None
+    for a in permutations(lvp):
+        for b in permutations(lvn):
+            row = list(a) + list(b)
+            span: dict[str, list] = {}
+            for i, d in enumerate(row):
+                for n in {d.g, d.s, d.d} - RAILS:
+                    lo, hi = span.get(n, (i, i))
+                    span[n] = [min(lo, i), max(hi, i)]
+            for n, s in span.items():
+                if n in hv_nets:
+                    s[1] = len(row)
+            dens = max(sum(lo <= t / 2 <= hi for lo, hi in span.values()) for t in range(2 * len(row) + 1))
+            cost = (dens, sum(hi - lo for lo, hi in span.values()))
+            if best is None or cost < best[0]:
+                best = (cost, list(a), list(b))
+    return best[1], best[2]
+
+
+def plan(kit: Kit, rec: dict, p: dict, fault: str | None = None, channels: int = 1) -> dict:
+    """The whole block (channels = 1) or a bank of `channels` copies of it in one cell (shared
+    rows, rings, wells and rails; every LV island in one p-tap ring at the left; channels 1.. reach
+    their islands over metal4 bus lines) as cells of rectangles, device instances and labels."""
     from ..hand import strap as hand_strap
     topo = rec["topology"]
-    devs = parse_block(kit, rec)
-    by = {d.name: d for d in devs}
+    bank = channels > 1
     nst = len(rec["driver"])
-    on, op = by[f"MND{nst}"], by[f"MPD{nst}"]
-    for d in (on, op):
-        if d.d != "OUT" or d.s not in ("VSS", "VDDH"):
-            raise ZapError(f"layout: output device {d.name} should have its drain on OUT and source on "
-                           f"its rail (netlist has d={d.d}, s={d.s})")
-    mni, mpi = by["MNI"], by["MPI"]
     drv_names = {f"M{s}D{k}" for s in "NP" for k in range(1, nst + 1)}
-    for d in devs:
-        d.cell = "driver" if d.name in drv_names else "shifter"
-        d.up = d.nmos or d is mpi
-        d.out = d is on or d is op
-        d.rail = {"lv_nmos": "VSS", "hv_nmos": "VSS", "lv_pmos": "VDDL", "hv_pmos": "VDDH"}[d.role]
-    # --- device cells (planted faults change the output NMOS only)
+    chans: list[Chan] = []
+    for k in range(channels):
+        devs = channel_devices(kit, rec, k, channels)
+        by = {d.base: d for d in devs}
+        on, op = by[f"MND{nst}"], by[f"MPD{nst}"]
+        out_net = f"OUT{k}" if bank else "OUT"
+        for d in (on, op):
+            if d.d != out_net or d.s not in ("VSS", "VDDH"):
+                raise ZapError(f"layout: output device {d.base} should have its drain on OUT and source on "
+                               f"its rail (netlist has d={d.d}, s={d.s})")
+        for d in devs:
+            d.cell = "driver" if d.base in drv_names else "shifter"
+            d.up = d.nmos or d.role == "lv_pmos"
+            d.out = d is on or d is op
+            d.rail = {"lv_nmos": "VSS", "hv_nmos": "VSS", "lv_pmos": "VDDL", "hv_pmos": "VDDH"}[d.role]
+        c = Chan(k, devs, by, on, op)
+        if "MNI" not in by or "MPI" not in by:
+            raise ZapError(f"layout: block {topo} has no LV input stage (MNI, MPI)")
+        lv = [d for d in devs if d.role.startswith("lv_")]
+        hv_nets = {n for d in devs if not d.role.startswith("lv_") for n in (d.g, d.s, d.d)} - RAILS
+        if k == 0:
+            c.lvp, c.lvn = island_order([d for d in lv if not d.nmos], [d for d in lv if d.nmos], hv_nets)
+        else:
+            c.lvp = [by[d.base] for d in chans[0].lvp]
+            c.lvn = [by[d.base] for d in chans[0].lvn]
+        if bank and k > 0:          # nets between island and HV rows: the island's side renamed @L
+            c.bus = sorted({n for d in lv for n in (d.g, d.s, d.d)} & hv_nets)
+            for d in lv:
+                d.g, d.s, d.d = (n + "@L" if n in c.bus else n for n in (d.g, d.s, d.d))
+        c.s_n = [d for d in devs if d.cell == "shifter" and d.role == "hv_nmos" and d.base != "MNX"]
+        c.s_p = [d for d in devs if d.cell == "shifter" and d.role == "hv_pmos" and d.base != "MPX"]
+        c.d_n = [by[f"MND{j}"] for j in range(1, nst)]
+        c.d_p = [by[f"MPD{j}"] for j in range(1, nst)]
+        c.dummies = [d for d in (by.get("MNX"), by.get("MPX")) if d]
+        chans.append(c)
+    devs = [d for c in chans for d in c.devs]
+    lv_all = [d for c in chans for d in c.lvp + c.lvn]
+    on0 = chans[0].on
+
+    # --- device cells (planted faults change the first channel's output NMOS only)
     specs = {}
     for d in devs:
         ws, l = 1.0, None
-        if d is on and fault == "wrong_width":
+        if d is on0 and fault == "wrong_width":
             ws = p["fault_width_scale"]
-        if d is on and fault == "wrong_length":
+        if d is on0 and fault == "wrong_length":
             l = round(d.size["l"] * p["fault_length_scale"], 2)
         specs[d.name] = spec_for(kit, d.role, d.size, ws, l, up=d.up, gvia=not d.out)
     geoms = ensure_devices(kit, list({s.name: s for s in specs.values()}.values()))
     for d in devs:
         d.geom = geoms[specs[d.name].name]
+        d.ext = drop_room(d, RAILS)
 
     gap = iu(p["dev_gap"])
     cut_gap = iu(p["cut_gap"])
     zone = iu(p["out_zone"])
     rw = iu(p["rail_width"])
+    bgap = iu(p["bank_gap"]) if bank else 0
     hs = hand_strap(kit)
     metal = hs["metal"]
     if metal != "met1":
         raise ZapError(f"layout: the OUT strap is drawn on met1; {kit.path} strap_metal is {metal}")
     ws_hand = 2 * math.ceil(hs["width"] / IU / 2)
-    st = OutStage(0, 0, hs["width"], hs["i_peak"] * 1e3,
-                  {"metal1": kit["metals"]["met1"]["jmax"], "metal2": kit["metals"]["met2"]["jmax"]})
-    ws = max(strap_width(on, ws_hand, st), strap_width(op, ws_hand, st))
-    ws = max(strap_width(on, ws, st), strap_width(op, ws, st))
+    for c in chans:
+        c.st = OutStage(0, 0, hs["width"], hs["i_peak"] * 1e3,
+                        {"metal1": kit["metals"]["met1"]["jmax"], "metal2": kit["metals"]["met2"]["jmax"]})
+    st0, op0 = chans[0].st, chans[0].op
+    ws = max(strap_width(on0, ws_hand, st0), strap_width(op0, ws_hand, st0))
+    ws = max(strap_width(on0, ws, st0), strap_width(op0, ws, st0))
 
-    # --- x: the island (LV PMOS in its n-well, LV NMOS) inside its ring, from x = 0 (ring centre)
+    def st_of(d: Dev) -> OutStage:
+        return chans[d.chan].st
+
+    # --- x: the islands (each: LV PMOS in their n-well, LV NMOS) inside one ring, from x = 0 (ring
+    # centre line). A bank's islands go in reverse channel order (channel 0's next to the HV rows,
+    # so that only its own nets run over the islands), every other one mirrored so that two
+    # neighbouring islands share one n-well: N3 P3 | P2 N2 | N1 P1 | P0 N0
     h_lv = TAP_LV // 2
-    nw_l = h_lv + PTAP_NW
-    mpi.x = nw_l + NW_LV - mpi.geom.diff[0]
-    nw_r = mpi.diff[2] + NW_LV
-    mni.x = nw_r + NDIFF_NW - mni.geom.diff[0]
-    isl_r = mni.diff[2] + LV_DIFF_TAP + h_lv
+    seq = []                                               # (device, first of an island beyond the ring)
+    for c in reversed(chans):
+        row = c.lvp + c.lvn
+        seq += [(d, bank and fault == "island_outside" and c.k == 0 and i == 0)
+                for i, d in enumerate(row[::-1] if c.k % 2 else row)]
+    wells: list[Well] = []
+
+    def right_side(prev: Dev) -> int:
+        """Centre line of a ring side right of the last placed LV device."""
+        if prev.nmos:
+            return prev.diff[2] + prev.ext + LV_DIFF_TAP + h_lv
+        return wells[-1].x1 + PTAP_NW + h_lv
+    ring_r = None                                          # the ring's right side, if not past them all
+    prev, left = None, 0                                   # last device placed; ring side left of the row
+    for d, outside in seq:
+        if outside:                                        # planted: this island beyond the ring
+            ring_r = right_side(prev)
+            prev, left = None, ring_r
+        if d.nmos:
+            x0 = (left + h_lv + LV_DIFF_TAP if prev is None else
+                  prev.diff[2] + prev.ext + gap if prev.nmos else wells[-1].x1 + NDIFF_NW)
+        elif prev is not None and not prev.nmos:
+            x0 = prev.diff[2] + prev.ext + gap
+        else:
+            nl = (left + h_lv + PTAP_NW if prev is None else
+                  max(prev.diff[2] + prev.ext + NDIFF_NW, wells[-1].x1 + LV_NW_SPACE if wells else 0))
+            wells.append(Well(nl, nl))
+            x0 = nl + NW_LV
+        d.x = x0 - d.geom.diff[0]
+        if not d.nmos:
+            w = wells[-1]
+            w.devs.append(d)
+            own = [d.at(r) for r in d.geom.layers.get("nwell", [])]
+            w.x0 = min([w.x0] + [r[0] for r in own])
+            w.x1 = max([d.diff[2] + d.ext + NW_LV, w.x1] + [r[2] for r in own])
+        prev = d
+    for c in chans:
+        lv = c.lvp + c.lvn
+        c.isl = (min(d.diff[0] for d in lv), max(d.diff[2] + d.ext for d in lv))
+    isl_r = right_side(prev)
+    ring_r = ring_r or isl_r
     x_nl = isl_r + h_lv + LV_MV_TAP + TAP_MV // 2          # NMOS ring, left side
     x_pl = -h_lv + NW_MV + TAP_MV // 2                     # PMOS ring, left side (n-well flush)
     n0 = x_nl + TAP_MV // 2 + MV_NDIFF_PTAP
     p0 = x_pl + TAP_MV // 2 + MV_PDIFF_NTAP
 
-    s_n = [d for d in devs if d.cell == "shifter" and d.role == "hv_nmos" and d.name != "MNX"]
-    s_p = [d for d in devs if d.cell == "shifter" and d.role == "hv_pmos" and d.name != "MPX"]
-    d_n = [by[f"MND{k}"] for k in range(1, nst)]
-    d_p = [by[f"MPD{k}"] for k in range(1, nst)]
-    dummies = [d for d in (by.get("MNX"), by.get("MPX")) if d]
+    ps0 = [p0]                                             # where the first PMOS row starts
+    bus_room = [0]                                         # bank: 1 = room for the bus drops in front
 
-    def layout_x(side: dict) -> int:
-        """Place both rows for a dummy assignment; returns the strap's right end (block width)."""
-        sn = s_n + [d for d in dummies if d.nmos and side[d.name] == "shifter"]
-        sp = s_p + [d for d in dummies if not d.nmos and side[d.name] == "shifter"]
-        dn = [d for d in dummies if d.nmos and side[d.name] == "driver"] + d_n
-        dp = [d for d in dummies if not d.nmos and side[d.name] == "driver"] + d_p
-        e = max(place_row(sn, n0, gap), place_row(sp, p0, gap))
-        # the cell boundary: past the shifter's devices as Magic writes them (implants, HVI)
-        xc = max([e + cut_gap // 2] + [d.x + d.geom.halo[2] for d in sn + sp + [mni, mpi]])
-        xc += xc % 2
+    def layout_x(side: dict, upto: int = channels) -> tuple[int, list]:
+        """Place both rows of the first `upto` channels for a dummy assignment; returns the last
+        one's strap right end (block width) and each channel's (shifter N, P, driver N, P) rows."""
+        rows = []
+        ns, ps = n0, ps0[0]
+        for c in chans[:upto]:
+            sn = c.s_n + [d for d in c.dummies if d.nmos and side[d.base] == "shifter"]
+            sp = c.s_p + [d for d in c.dummies if not d.nmos and side[d.base] == "shifter"]
+            dn = [d for d in c.dummies if d.nmos and side[d.base] == "driver"] + c.d_n
+            dp = [d for d in c.dummies if not d.nmos and side[d.base] == "driver"] + c.d_p
+            e_n, e_p = place_row(sn, ns, gap), place_row(sp, ps, gap)
+            e = max(e_n, e_p)
+            # the cell boundary: past the shifter's devices as Magic writes them (implants, HVI)
+            xc = max([e + cut_gap // 2] + [d.x + d.geom.halo[2] for d in sn + sp + (lv_all if c.k == 0 else [])])
+            xc += xc % 2
 
-        def start(row):                 # the first driver device's GDS extent starts at the boundary
-            if not row:
-                return xc + cut_gap // 2
-            return max(e + cut_gap, xc + row[0].geom.diff[0] - row[0].geom.halo[0])
-        en = place_row(dn, start(dn), gap) + gap if dn else start([on])
-        ep = place_row(dp, start(dp), gap) + gap if dp else start([op])
-        st.s0, st.xr = 0, ws
-        xr = max(en + out_reserve(on, st, zone), ep + out_reserve(op, st, zone))
-        return xr, xc, (sn, sp, dn, dp)
+            def start(row):             # the first driver device's GDS extent starts at the boundary
+                if bank:                # (a bank is one cell: each row runs on from its shifter part)
+                    return (e_n if row is dn or row == [c.on] else e_p) + gap
+                if not row:
+                    return xc + cut_gap // 2
+                return max(e + cut_gap, xc + row[0].geom.diff[0] - row[0].geom.halo[0])
+            en = place_row(dn, start(dn), gap) + gap if dn else start([c.on])
+            ep = place_row(dp, start(dp), gap) + gap if dp else start([c.op])
+            c.st.s0, c.st.xr = 0, ws
+            c.xr = max(en + out_reserve(c.on, c.st, zone), ep + out_reserve(c.op, c.st, zone))
+            c.x_cut = xc
+            rows.append((sn, sp, dn, dp))
+            if c.k + 1 < channels:      # room for the next channel's bus drops in front of it
+                ns = ps = c.xr + bgap + len(chans[c.k + 1].bus) * (M3W + M3S) * bus_room[0]
+        return chans[upto - 1].xr, rows
 
-    rails = {"VSS", "VDDH", "VDDL"}
     options = [{}]
-    for d in dummies:
-        options = [{**o, d.name: side} for o in options for side in ("shifter", "driver")]
-    best = min(options, key=lambda o: layout_x(o)[0])
+    for d in chans[0].dummies:
+        options = [{**o, d.base: side} for o in options for side in ("shifter", "driver")]
+    best = min(options, key=lambda o: layout_x(o, 1)[0])
+
     def route_block():
         """x placement, the NMOS side's y, the channel tracks (ZapError if they cannot route)."""
-        xr, x_cut, (sn, sp, dn, dp) = layout_x(best)
-        for d in dummies:
-            d.cell = best[d.name]
-        st.s0, st.xr = xr - ws, xr
-        out_reserve(on, st, zone)
-        out_reserve(op, st, zone)
-        place_output_row(on, st)
-        place_output_row(op, st)
-        rown, rowp = sn + dn + [on], sp + dp + [op]
+        xr, rows = layout_x(best)
+        rown, rowp = [], []
+        for c, (sn, sp, dn, dp) in zip(chans, rows):
+            for d in c.dummies:
+                d.cell = best[d.base]
+            c.st.s0, c.st.xr = c.xr - ws, c.xr
+            out_reserve(c.on, c.st, zone)
+            out_reserve(c.op, c.st, zone)
+            place_output_row(c.on, c.st)
+            place_output_row(c.op, c.st)
+            rown += sn + dn + [c.on]
+            rowp += sp + dp + [c.op]
         x_nr = xr + MV_NDIFF_PTAP + TAP_MV // 2
         x_pr = xr + MV_PDIFF_NTAP + TAP_MV // 2
 
         # --- y: rails at y = 0 (VSS) and y_pt (VDDH); NMOS row diffusions top-aligned at y_n
-        for d in [mni, mpi] + rown:
+        for d in lv_all + rown:
             d.rail_y, d.rail_edge = 0, rw // 2
         y_vddl = rw // 2 + M1S + 30                          # VDDL bar (60 high) over the island n-tap
-        mpi.rail_y, mpi.rail_edge = y_vddl, y_vddl + 30
-        # island: bottom-aligned
-        mni_b = max(h_lv + LV_DIFF_TAP, rw // 2 + M1S + rail_clear(mni))
-        mpi_b = max(y_vddl + h_lv + LV_DIFF_TAP, y_vddl + 30 + M1S + rail_clear(mpi))
-        mni.y = mni_b - mni.geom.diff[1]
-        mpi.y = mpi_b - mpi.geom.diff[1]
-        own = [mpi.at(r) for r in mpi.geom.layers.get("nwell", [])]     # the generator's own n-well
-        lvnw = (min([nw_l] + [r[0] for r in own]), max(h_lv + PTAP_NW, y_vddl - h_lv - NW_LV),
-                max([nw_r] + [r[2] for r in own]), max([mpi.diff[3] + NW_LV] + [r[3] for r in own]))
-        y_it = max(max(d.diff[3] + tap_clear(d, True) for d in (mni, mpi)) + h_lv, lvnw[3] + PTAP_NW + h_lv)
+        # islands: each device bottom-aligned on its rail
+        for c in chans:
+            for d in c.lvp:
+                d.rail_y, d.rail_edge = y_vddl, y_vddl + 30
+                d.y = max(y_vddl + h_lv + LV_DIFF_TAP, y_vddl + 30 + M1S + rail_clear(d)) - d.geom.diff[1]
+            for d in c.lvn:
+                d.y = max(h_lv + LV_DIFF_TAP, rw // 2 + M1S + rail_clear(d)) - d.geom.diff[1]
+        for w in wells:
+            own = [d.at(r) for d in w.devs for r in d.geom.layers.get("nwell", [])]
+            w.nw = (w.x0, max(h_lv + PTAP_NW, y_vddl - h_lv - NW_LV), w.x1,
+                    max([d.diff[3] + NW_LV for d in w.devs] + [r[3] for r in own]))
+        nw_top = max(w.nw[3] for w in wells)
+        y_it = max(max(d.diff[3] + tap_clear(d, True) for d in lv_all) + h_lv, nw_top + PTAP_NW + h_lv)
         # NMOS row
         y_n = max(max(TAP_MV // 2 + MV_NDIFF_PTAP, TAP_MV // 2 + POLY_TAP + poly_tail(d),
                       rw // 2 + M1S + rail_clear(d)) + d.h for d in rown)
@@ -816,20 +1062,46 @@ def plan(kit: Kit, rec: dict, p: dict, fault: str | None = None) -> dict:
             d.y = y_n - d.geom.diff[3]
         y_nt = y_n + max(tap_clear(d, True) for d in rown) + TAP_MV // 2
         # --- pins, tracks: N-side pins at their y, PMOS-side ones above every track
-        blk = Cell(topo)
+        blk = Cell(f"bank_{topo}" if bank else topo)
         router = Router(blk)
-        for d in [mni, mpi] + rown + rowp:
-            declare_pins(d, router, rails)
-        for d in (on, op):
-            bx0, bx1 = out_gate_x(d, st, zone)
-            router.pin(d.g, d, "G", "metal1", (bx0, min(bx1, st.s0 - 100)))
-
-        for d in [mni, mpi] + rown:
+        for d in lv_all + rown + rowp:
+            declare_pins(d, router, RAILS)
+        for c in chans:
+            for d in (c.on, c.op):
+                bx0, bx1 = out_gate_x(d, c.st, zone)
+                router.pin(d.g, d, "G", "metal1", (bx0, min(bx1, c.st.s0 - 100)))
+        for d in lv_all + rown:
             for kind, y in pin_ys(d).items():
                 router.set_y(d, kind, y)
-        # metal2 tracks clear of the NMOS-side plates and strap bars (island included)
-        y_t0 = max(y_n, mni.diff[3], mpi.diff[3]) + WIDE_M + M2W // 2
-        router.obstacles = [("metal1", d, gate_rect(d, st, zone)) for d in [mni, mpi] + rown]
+        # metal2 tracks clear of the NMOS-side plates and strap bars (islands included)
+        y_t0 = max([y_n] + [d.diff[3] for d in lv_all]) + WIDE_M + M2W // 2
+        buses = []
+        vstacks = []
+        if bank:
+            # each island's VDDL bar: a via stack at its left end up to one metal4 line (VDDL_LINE);
+            # each bus net of channel k >= 1 drops from its island's track and from its HV track
+            # onto its own metal4 line, the lines stepping down from under the tracks
+            for w in wells:
+                xv = w.devs[0].diff[0] + V2 // 2 + V2X
+                vstacks.append((xv, (xv - M3W // 2, y_vddl - V3 // 2 - V3X, xv + M3W // 2,
+                                     y_vddl - V3 // 2 - V3X + M3_LEN)))
+            y_b = y_t0 - M2W - M4W // 2
+            for c in chans[1:]:
+                prev = chans[c.k - 1]
+                for net in c.bus:
+                    if abs(y_b - y_vddl) < BUS_PITCH:
+                        y_b = y_vddl - BUS_PITCH
+                    lo = Dev(f"BUSL_{net}", "bus", "", "", "", "", {}, up=True, chan=c.k)
+                    hi = Dev(f"BUSH_{net}", "bus", "", "", "", "", {}, up=True, chan=c.k)
+                    router.pin(net + "@L", lo, "B", "metal3", c.isl, end="via3")
+                    x_hv = max(d.diff[2] for d in c.devs if not d.role.startswith("lv_") and net in (d.g, d.s, d.d))
+                    router.pin(net, hi, "B", "metal3", (prev.xr + WIDE_M + 44, x_hv), end="via3")
+                    router.set_y(lo, "B", y_b)
+                    router.set_y(hi, "B", y_b)
+                    buses.append((lo, hi, y_b))
+                    y_b -= BUS_PITCH
+        router.obstacles = [("metal1", d, gate_rect(d, st_of(d), zone)) for d in lv_all + rown] + \
+            [("metal3", None, r) for _, r in vstacks]
         pick = None
         for pitch in PITCHES:
             router.pitch = pitch
@@ -851,14 +1123,14 @@ def plan(kit: Kit, rec: dict, p: dict, fault: str | None = None) -> dict:
         p_below = max(gate_reach(d) for d in rowp)
         p_clear = max(tap_clear(d, False) for d in rowp)
         y_pmin = max(max(y_nt + TAP_MV // 2, y_it + h_lv) + NTAP_PTAP + TAP_MV + p_clear,
-                     lvnw[3] + WELL_HV_LV + NW_MV + TAP_MV + p_clear)
+                     nw_top + WELL_HV_LV + NW_MV + TAP_MV + p_clear)
         n_obst = list(router.obstacles)
         for y_p in (max(y_tl + WIDE_M + M2W // 2, y_pmin), max(y_tl + LAND + M1S + p_below, y_pmin)):
             for d in rowp:
                 d.y = y_p - d.geom.diff[1]
                 for kind, y in pin_ys(d).items():
                     router.set_y(d, kind, y)
-            router.obstacles = n_obst + [("metal1", d, gate_rect(d, st, zone)) for d in rowp]
+            router.obstacles = n_obst + [("metal1", d, gate_rect(d, st_of(d), zone)) for d in rowp]
             if isinstance(router._solve(), dict):
                 break
         y_pb = y_p - p_clear - TAP_MV // 2                    # PMOS ring, bottom side (as high as it goes)
@@ -867,65 +1139,119 @@ def plan(kit: Kit, rec: dict, p: dict, fault: str | None = None) -> dict:
         for d in rowp:
             d.rail_y, d.rail_edge = y_pt, y_pt - rw // 2
 
-        return ntr, router, rown, rowp, (xr, x_cut, x_nr, x_pr, y_vddl, lvnw, y_it, y_n, y_nt, y_t0, blk,
-                                         y_p, y_pb, y_pt)
+        return ntr, router, rown, rowp, (buses, vstacks), (xr, x_nr, x_pr, y_vddl, y_it, y_n, y_nt, y_t0, blk,
+                                                y_p, y_pb, y_pt)
 
     # order of the shifter's devices in each row: the fewest channel tracks (net density), then
     # the shortest tracks (the rows' lengths do not depend on it); the next order is tried when the
-    # channel cannot be routed without a dogleg
-    ranked = sorted(((list(a), list(b)) for a in permutations(s_n) for b in islice(permutations(s_p), 720)),
-                    key=lambda ab: channel_cost(ab, s_n, s_p, lambda: layout_x(best), devs, rails))
-    err, done = None, []
-    for k, order in enumerate(ranked[:ORDERS_TRIED]):
-        s_n[:], s_p[:] = order
-        try:
-            geo = route_block()[4]
-        except ZapError as e:
-            err = e
-            continue
-        done.append((geo[11] - geo[7], k))          # channel: PMOS minus NMOS diffusion edge
-        if len(done) == ORDERS_ROUTED:
-            break
-    if not done:
-        raise err
-    s_n[:], s_p[:] = ranked[min(done)[1]]
-    ntr, router, rown, rowp, geo = route_block()
-    (xr, x_cut, x_nr, x_pr, y_vddl, lvnw, y_it, y_n, y_nt, y_t0, blk, y_p, y_pb, y_pt) = geo
+    # channel cannot be routed without a dogleg. Ranked on the first channel; every channel the same.
+    c0 = chans[0]
 
-    # --- cells and wiring
-    shifter = Cell(f"{topo}_shifter")
-    driver = Cell(f"{topo}_driver")
-    cells = {"shifter": shifter, "driver": driver}
-    for d in [mni, mpi] + rown + rowp:
-        cells[d.cell].devs.append(d)
-    strap = (st.s0, y_n + WIDE_M, st.xr, y_p - WIDE_M)
-    for d in [mni, mpi] + rown + rowp:
+    def set_order(order):
+        c0.s_n[:], c0.s_p[:] = order
+        for c in chans[1:]:
+            c.s_n[:] = [c.by[d.base] for d in c0.s_n]
+            c.s_p[:] = [c.by[d.base] for d in c0.s_p]
+
+    def search(routed: int = ORDERS_ROUTED):
+        """The row order giving the lowest channel of the first `routed` orders that route."""
+        ranked = sorted(((list(a), list(b)) for a in permutations(c0.s_n) for b in islice(permutations(c0.s_p), 720)),
+                        key=lambda ab: channel_cost(ab, c0.s_n, c0.s_p, lambda: layout_x(best, 1), c0.devs, RAILS))
+        err, done = None, []
+        for k, order in enumerate(ranked[:ORDERS_TRIED]):
+            set_order(order)
+            try:
+                geo = route_block()[5]
+            except ZapError as e:
+                err = e
+                continue
+            done.append((geo[9] - geo[5], k))      # channel: PMOS minus NMOS diffusion edge
+            if len(done) == routed:
+                break
+        if not done:
+            raise err
+        return ranked[min(done)[1]]
+
+    if bank:
+        # the first PMOS row starts over the islands (as in a block) or further right: PMOS devices
+        # over the islands add channel tracks (their drops meet the islands'), so a few starts are
+        # tried and the smallest bank kept
+        # over the islands; the bus drops of a channel rise among its devices or in room of their
+        # own in front of it (fewer channel tracks, wider channels): each way is tried
+        tried, err = [], None
+        for room in (0, 1):
+            for x0 in sorted({p0 + (n0 - p0) * i // 4 for i in range(5)}):
+                ps0[0], bus_room[0] = x0, room
+                try:
+                    order = search(BANK_ORDERS_ROUTED)
+                    set_order(order)
+                    geo = route_block()[5]
+                except ZapError as e:
+                    err = e
+                    continue
+                tried.append((max(geo[1], geo[2]) * geo[11], room, x0, order))
+        if not tried:
+            raise err
+        _, bus_room[0], ps0[0], order = min(tried, key=lambda t: t[:3])
+    else:
+        order = search()
+    set_order(order)
+    ntr, router, rown, rowp, (buses, vstacks), geo = route_block()
+    (xr, x_nr, x_pr, y_vddl, y_it, y_n, y_nt, y_t0, blk, y_p, y_pb, y_pt) = geo
+
+    # --- cells and wiring (a bank is one cell)
+    if bank:
+        cells = {"shifter": blk, "driver": blk}
+    else:
+        cells = {"shifter": Cell(f"{topo}_shifter"), "driver": Cell(f"{topo}_driver")}
+    for d in lv_all + rown + rowp:
+        if cells[d.cell] is not blk:
+            cells[d.cell].devs.append(d)
+    for d in lv_all + rown + rowp:
         if not d.out:
             wire_device(cells[d.cell], d, router)
-    for d in (on, op):
-        wire_output(driver, blk, d, router, st, strap, zone, fault if d is on else None)
+    for c in chans:
+        c.strap = (c.st.s0, y_n + WIDE_M, c.st.xr, y_p - WIDE_M)
+        for d in (c.on, c.op):
+            wire_output(cells["driver"], blk, d, router, c.st, c.strap, zone,
+                        fault if d is on0 else None)
     router.draw(y_t0)
+    for lo, hi, y_b in buses:                  # the metal4 bus lines between their two drops
+        xa = [(r[0] + r[2]) // 2 for r in (router.drops[(lo.name, "B")], router.drops[(hi.name, "B")])]
+        blk.add("metal4", (min(xa) - V3 // 2 - 8, y_b - M4W // 2, max(xa) + V3 // 2 + 8, y_b + M4W // 2))
+    for xv, r3 in vstacks:                     # VDDL: via1, metal2, via2, metal3, via3 on each bar
+        blk.add("via1", (xv - V1 // 2, y_vddl - V1 // 2, xv + V1 // 2, y_vddl + V1 // 2))
+        blk.add("metal2", (xv - V2 // 2 - V2X, y_vddl - M2W // 2, xv + V2 // 2 + V2X, y_vddl + M2W // 2))
+        blk.add("via2", (xv - V2 // 2, y_vddl - V2 // 2, xv + V2 // 2, y_vddl + V2 // 2))
+        blk.add("metal3", r3)
+        blk.add("via3", (xv - V3 // 2, y_vddl - V3 // 2, xv + V3 // 2, y_vddl + V3 // 2))
+    if vstacks:
+        xs = [xv for xv, _ in vstacks]
+        blk.add("metal4", (min(xs) - V3 // 2 - 8, y_vddl - M4W // 2, max(xs) + V3 // 2 + 8, y_vddl + M4W // 2))
 
-    # the OUT strap, its via1 onto both plates, the pin
-    pin = (st.s0, y_nt + TAP_MV // 2 + 2, st.xr, y_pb - TAP_MV // 2 - 2)
-    if fault == "open_out":             # the pin piece cut off the strap (and no via into it)
-        driver.add("metal1", (strap[0], strap[1], strap[2], pin[1] - M1S - 2))
-        driver.add("metal1", (strap[0], pin[3] + M1S + 2, strap[2], strap[3]))
-        for a, b in ((strap[1], pin[1] - M1S - 2), (pin[3] + M1S + 2, strap[3])):
-            if b - a >= V1 + 2 * V1X + 20:
-                driver.add("via1", (strap[0] + 20, a + 10, strap[2] - 20, b - 10))
-        blk.add("metal1", pin)
-    else:
-        driver.add("metal1", strap)
-        driver.add("via1", (strap[0] + 20, strap[1] + 20, strap[2] - 20, strap[3] - 20))
-    driver.add("metal2", (st.s0, on.diff[1], st.xr, op.diff[3]))
+    # the OUT straps, their via1 onto both plates, the pins
+    driver = cells["driver"]
+    for c in chans:
+        strap = c.strap
+        c.pin = pin = (c.st.s0, y_nt + TAP_MV // 2 + 2, c.st.xr, y_pb - TAP_MV // 2 - 2)
+        if fault == "open_out" and c.k == 0:   # the pin piece cut off the strap (and no via into it)
+            driver.add("metal1", (strap[0], strap[1], strap[2], pin[1] - M1S - 2))
+            driver.add("metal1", (strap[0], pin[3] + M1S + 2, strap[2], strap[3]))
+            for a, b in ((strap[1], pin[1] - M1S - 2), (pin[3] + M1S + 2, strap[3])):
+                if b - a >= V1 + 2 * V1X + 20:
+                    driver.add("via1", (strap[0] + 20, a + 10, strap[2] - 20, b - 10))
+            blk.add("metal1", pin)
+        else:
+            driver.add("metal1", strap)
+            driver.add("via1", (strap[0] + 20, strap[1] + 20, strap[2] - 20, strap[3] - 20))
+        driver.add("metal2", (c.st.s0, c.on.diff[1], c.st.xr, c.op.diff[3]))
 
     # --- rings, wells, rails
     gapspec = None
     if fault == "guard_ring_gap":
-        mid = (0 + isl_r) // 2
+        mid = (0 + ring_r) // 2
         gapspec = ("t", mid - 60, mid + 60)
-    ring(blk, (0, 0, isl_r, y_it), "lvp", gapspec)
+    ring(blk, (0, 0, ring_r, y_it), "lvp", gapspec)
     ring(blk, (x_nl, 0, x_nr, y_nt), "mvp")
     ring(blk, (x_pl, y_pb, x_pr, y_pt), "mvn")
     hvnw = (x_pl - TAP_MV // 2 - NW_MV, y_pb - TAP_MV // 2 - NW_MV, x_pr + TAP_MV // 2 + NW_MV,
@@ -934,23 +1260,36 @@ def plan(kit: Kit, rec: dict, p: dict, fault: str | None = None) -> dict:
     # HV implant: the PMOS n-well, and the NMOS ring grown by 0.185 up to it (one region)
     blk.hvi = [hvnw, (x_nl - TAP_MV // 2 - HVI_GROW, -TAP_MV // 2 - HVI_GROW,
                       max(hvnw[2], x_nr + TAP_MV // 2 + HVI_GROW), hvnw[1] + 10)]
+    lvnw = next(w.nw for w in wells if chans[0].lvp[0] in w.devs)
     if fault == "well_spacing":         # HV n-well reaching down towards the LV n-well
         blk.add("nwell", (lvnw[0], lvnw[3] + iu(p["fault_well_gap"]), lvnw[2], y_pb))
-    blk.add("nwell", lvnw)
-    # the island's VDDL n-tap bar
-    vt = (mpi.diff[0], y_vddl - h_lv, mpi.diff[2], y_vddl + h_lv)
-    blk.add("nsubdiff", vt)
-    if vt[2] - vt[0] >= CONT + 40:
-        blk.add("nsubdiffcont", (vt[0] + 30, vt[1], vt[2] - 30, vt[3]))
-        blk.add("viali", (vt[0] + 30, vt[1], vt[2] - 30, vt[3]))
-    blk.add("locali", vt)
-    vddl = (vt[0], y_vddl - 30, vt[2], y_vddl + 30)
-    blk.add("metal1", vddl)
+    vddls = []
+    for w in wells:
+        blk.add("nwell", w.nw)
+        # the n-well's VDDL n-tap bar, under its LV PMOS, its n-implant kept clear of the LV
+        # NMOS implants beside the well (nsdm.2: no notch where the two would meet)
+        x0, x1 = w.devs[0].diff[0], w.devs[-1].diff[2]
+        for d in lv_all:
+            if d.nmos and d.diff[0] >= w.x1:
+                x1 = min(x1, d.x + d.geom.halo[0] - NSDM_TAP - NSDM_S)
+            elif d.nmos and d.diff[2] <= w.x0:
+                x0 = max(x0, d.x + d.geom.halo[2] + NSDM_TAP + NSDM_S)
+        vt = (x0, y_vddl - h_lv, x1, y_vddl + h_lv)
+        blk.add("nsubdiff", vt)
+        if vt[2] - vt[0] >= CONT + 40:
+            blk.add("nsubdiffcont", (vt[0] + 30, vt[1], vt[2] - 30, vt[3]))
+            blk.add("viali", (vt[0] + 30, vt[1], vt[2] - 30, vt[3]))
+        blk.add("locali", vt)
+        if vt[2] - vt[0] < CONT + 40:
+            raise ZapError(f"layout {topo}: no room for the VDDL n-tap under the LV PMOS {w.devs[0].name}")
+        vddls.append((w.devs[0].diff[0], y_vddl - 30, w.devs[-1].diff[2], y_vddl + 30))
+        blk.add("metal1", vddls[-1])
+    vddl = vddls[0]
     vss = (-h_lv, -rw // 2, x_nr + TAP_MV // 2, rw // 2)
     vddh = (x_pl - TAP_MV // 2, y_pt - rw // 2, x_pr + TAP_MV // 2, y_pt + rw // 2)
     blk.add("metal1", vss)
     blk.add("metal1", vddh)
-    for a, b, y in ((60, isl_r - 60, 0), (x_nl + 60, x_nr - 60, 0), (x_pl + 60, x_pr - 60, y_pt)):
+    for a, b, y in ((60, ring_r - 60, 0), (x_nl + 60, x_nr - 60, 0), (x_pl + 60, x_pr - 60, y_pt)):
         blk.add("viali", (a, y - MCON // 2, b, y + MCON // 2))
     if fault == "vddh_vddl_short":      # metal4 jumper from the VDDL bar up to the VDDH rail
         xj = vddl[0] + 60
@@ -963,18 +1302,44 @@ def plan(kit: Kit, rec: dict, p: dict, fault: str | None = None) -> dict:
         blk.add("metal4", (xj - 50, y_vddl - 50, xj + 50, y_pt + 50))
 
     # --- ports (metal1) and the driver output-stage terminal markers (GDS 201+, added after Magic)
-    blk.labels = [
-        {"text": "IN", "layer": "metal1", "rect": mni.gate_bar, "port": 1},
-        {"text": "OUT", "layer": "metal1", "rect": pin, "port": 2},
-        {"text": "VDDL", "layer": "metal1", "rect": vddl, "port": 3},
-        {"text": "VDDH", "layer": "metal1", "rect": vddh, "port": 4},
-        {"text": "VSS", "layer": "metal1", "rect": vss, "port": 5},
-    ]
-    blk.marks = {"OUT": pin,
-                 "VDDH": (op.diff[0], vddh[1], op.diff[2], vddh[3]),
-                 "VSS": (on.diff[0], vss[1], on.diff[2], vss[3])}
+    base_pins = BLOCK_PINS[topo]
+    lv_in = [n for n in base_pins if n not in ("OUT",) and n not in RAILS]    # IN (EN): LV gates
 
+    def gate_pin(c: Chan, net: str) -> Rect:
+        for d in c.lvn + c.lvp:
+            if d.g in (net, net + "@L"):
+                return d.gate_bar
+        raise ZapError(f"layout {topo}: no LV gate on pin {net}")
+    labels = []
+    if bank:
+        pins = [f"{n}{c.k}" for n in lv_in for c in chans] + [f"OUT{c.k}" for c in chans] + ["VDDL", "VDDH", "VSS"]
+        rects = {f"OUT{c.k}": c.pin for c in chans}
+        rects.update({f"{n}{c.k}": gate_pin(c, f"{n}{c.k}") for n in lv_in for c in chans})
+    else:
+        pins = list(base_pins)
+        rects = {n: gate_pin(chans[0], n) for n in lv_in}
+        rects["OUT"] = chans[0].pin
+    rects.update({"VDDL": vddl, "VDDH": vddh, "VSS": vss})
+    blk.labels = [{"text": n, "layer": "metal1", "rect": rects[n], "port": i + 1} for i, n in enumerate(pins)]
+    marks = [{"OUT": c.pin, "VDDH": (c.op.diff[0], vddh[1], c.op.diff[2], vddh[3]),
+              "VSS": (c.on.diff[0], vss[1], c.on.diff[2], vss[3])} for c in chans]
+    blk.marks = marks[0] if not bank else {(c.k, t): r for c in chans for t, r in marks[c.k].items()}
+
+    footprint = sum(d.w * d.h for d in devs) * IU * IU
+    straps = [{"metal": metal, "width": round((c.strap[2] - c.strap[0]) * IU, 3),
+               "length": round((c.strap[3] - c.strap[1]) * IU, 3),
+               "rect": tuple(round(v * IU, 3) for v in c.strap), "required": hs["width"]} for c in chans]
+    out = {"block": blk, "devs": devs, "footprint": footprint, "strap": straps[0], "straps": straps,
+           "pins": pins, "channels": channels,
+           "out_devices": (on0.name, chans[0].op.name),
+           "out_by_channel": [(c.on.name, c.op.name) for c in chans],
+           "lv_nwells": [tuple(round(v * IU, 3) for v in w.nw) for w in wells]}
+    if bank:
+        blk.uses = [{"cell": d.geom.spec.name, "x": d.x, "y": d.y, "inst": f"X{d.name}"} for d in devs]
+        return out
     # --- the cell boundary between shifter and driver (prBoundary drawn on the GDS, sky130_magic.py)
+    shifter, driver = cells["shifter"], cells["driver"]
+    x_cut = chans[0].x_cut
     x_cut -= x_cut % 2
     for c in (shifter, driver):
         for layer, r in c.rects:
@@ -983,14 +1348,7 @@ def plan(kit: Kit, rec: dict, p: dict, fault: str | None = None) -> dict:
         c.uses = [{"cell": d.geom.spec.name, "x": d.x, "y": d.y, "inst": f"X{d.name}"} for d in c.devs]
     blk.uses = [{"cell": shifter.name, "x": 0, "y": 0, "inst": "Xshifter"},
                 {"cell": driver.name, "x": 0, "y": 0, "inst": "Xdriver"}]
-    footprint = sum(d.w * d.h for d in devs) * IU * IU
-    strap_um = tuple(round(v * IU, 3) for v in strap)
-    return {"shifter": shifter, "driver": driver, "block": blk, "devs": devs, "x_cut": x_cut * IU,
-            "footprint": footprint,
-            "strap": {"metal": metal, "width": round((strap[2] - strap[0]) * IU, 3),
-                      "length": round((strap[3] - strap[1]) * IU, 3), "rect": strap_um,
-                      "required": hs["width"]},
-            "out_devices": (on.name, op.name)}
+    return {**out, "shifter": shifter, "driver": driver, "x_cut": x_cut * IU}
 
 
 def tcl_cells(cells: list[Cell]) -> list[dict]:
