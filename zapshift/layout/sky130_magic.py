@@ -51,7 +51,7 @@ FAULTS = {
 }
 # Planted faults of a bank (build_bank(..., fault=NAME)) and the check meant to catch each
 BANK_FAULTS = {
-    "island_outside": "guard-ring rule (bank mode): the last channel's LV island outside the shared ring",
+    "island_outside": "guard-ring rule (bank mode): channel 0's LV island left outside the shared ring",
 }
 
 
