@@ -1,10 +1,13 @@
 """SKY130 layout: every block built from a sizing record is clean in Magic drc(full), the KLayout
 deck, the guard-ring rule and netgen LVS; the OUT strap, the terminal markers, the LVS reference and
 the utilisation are checked from the written GDS and netlists; each planted fault is caught by the
-check meant for it.
+check meant for it. The enable variants (<topology>_en: the LV enable gate in the island's ring) and
+inverted blocks (record 'invert') sign off the same way, at 3.3 V and at the 5 V operating point;
+random enable records build clean or raise ZapError; the planted faults work on an enable block.
 
 Every block is built and checked once per session, on a pool of three workers, each running one
 Magic/KLayout/netgen process at a time (the machine's limit of three heavy processes)."""
+import copy
 import random
 import re
 import shutil
@@ -13,11 +16,11 @@ from pathlib import Path
 
 import pytest
 
-from zapshift import TOPOLOGIES, ZapError, build_dir
-from zapshift.kit import load_kit
+from zapshift import TOPOLOGIES, VARIANT_TOPOLOGIES, ZapError, build_dir
+from zapshift.kit import Kit, load_kit
 from zapshift.layout import backend, build
-from zapshift.netlist import (DRIVER_ROLES, SHIFTER_ROLES, load_record, netlist_path, snap_wf,
-                              validate_record)
+from zapshift.netlist import (BLOCK_PINS, DRIVER_ROLES, SHIFTER_ROLES, load_record, netlist_path,
+                              render_block, snap_wf, validate_record)
 
 pytestmark = pytest.mark.skipif(not all(shutil.which(t) for t in ("magic", "netgen", "klayout")),
                                 reason="SKY130 layout needs magic, netgen and klayout on PATH")
@@ -26,6 +29,12 @@ TOPO = "cross_coupled"
 NARROW = Path(__file__).parent / "cases" / "layout_sky130_narrow.yaml"
 LVS_FAULTS = ("short_out", "open_out", "wrong_width", "wrong_length", "vddh_vddl_short")
 RANDOM_SEEDS = (11, 12, 13, 14, 15, 16)
+EN = VARIANT_TOPOLOGIES                    # the enable variants, one per topology
+EN_TOPO = "cross_coupled_en"               # the enable block the planted faults are tried on
+RANDOM_EN_SEEDS = (31, 32, 33, 34)
+FAULTS = LVS_FAULTS + ("well_spacing", "guard_ring_gap")
+INVERTED = TOPOLOGIES + (EN_TOPO,)         # blocks also built with the record option invert: true
+LV_GATE = ("MNA1", "MNA2", "MPA1", "MPA2", "MNI", "MPI")
 # (layer, datatype) of the metals and their vias, li1 up to met5
 METALS = {"li1": (67, 20), "met1": (68, 20), "met2": (69, 20), "met3": (70, 20), "met4": (71, 20),
           "met5": (72, 20)}
@@ -44,10 +53,23 @@ def _other_record(kit):
     return validate_record(kit, rec, build_dir("sky130", "_test") / "other.yaml")
 
 
-def random_record(kit, i: int, seed: int) -> dict:
-    """A valid random record: topology and stage count spread over the seeds (all three
-    topologies, 1 to 5 stages, dummy on and off), fingers 1..20, finger widths from the minimum to
-    the maximum, lengths from lmin to 4 x lmin, all on the drawable grid."""
+def kit_5v() -> Kit:
+    """The 5 V operating point of SKY130 (same devices and layout section, VDDH 5.0 V): the kit
+    file when this tree has one, else kits/sky130.yaml with VDDH set to 5.0 V."""
+    try:
+        return load_kit("sky130_5v")
+    except ZapError:
+        kit = load_kit("sky130")
+        data = copy.deepcopy(kit.data)
+        data["name"] = "sky130_5v"
+        data["supplies"]["vddh"] = 5.0
+        return Kit("sky130_5v", kit.path, data)
+
+
+def random_record(kit, i: int, seed: int, topologies=TOPOLOGIES) -> dict:
+    """A valid random record: topology and stage count spread over the seeds (all the given
+    topologies, 1 to 5 stages, dummy on and off, invert on and off), fingers 1..20, finger widths
+    from the minimum to the maximum, lengths from lmin to 4 x lmin, all on the drawable grid."""
     rng = random.Random(seed)
 
     def dev(role, nfmax=20):
@@ -56,9 +78,10 @@ def random_record(kit, i: int, seed: int) -> dict:
         wf = d["wmin"] if rng.random() < 0.25 else rng.uniform(d["wmin"], d["wfmax"])
         l = d["lmin"] if rng.random() < 0.5 else round(d["lmin"] * rng.uniform(1, 4), 2)
         return {"w": snap_wf(d, wf * nf, nf), "l": l, "nf": nf}
-    topo = TOPOLOGIES[i % len(TOPOLOGIES)]
+    topo = topologies[i % len(topologies)]
     stages = (1, 2, 3, 4, 5, 3)[i % 6]
     rec = {"kit": kit.name, "topology": topo, "source": f"random test record {seed}", "dummy": i % 2 == 0,
+           "invert": i % 4 in (1, 2),
            "shifter": {n: dev(r, 20 if rng.random() < 0.15 else 4) for n, r in SHIFTER_ROLES[topo].items()},
            "driver": [{s: dev(r) for s, r in DRIVER_ROLES.items()} for _ in range(stages)]}
     return validate_record(kit, rec, build_dir("sky130", "_test") / f"random{seed}.yaml")
@@ -71,15 +94,21 @@ def sky():
     be = backend(kit)
     root = build_dir("sky130", "_test")
 
-    def signoff(name, rec):
+    def signoff(name, rec, k=kit):
         """Build, then every check one after the other (one heavy process per worker)."""
-        b = build(kit, rec["topology"], outdir=root / name, rec=rec)
-        checks = [be.magic_drc(kit, b), be.klayout_drc(kit, b), guard_ring_check(kit, b)]
-        return {"built": b, "rec": rec, "drc": checks, "lvs": be.lvs(kit, b, rec)}
+        b = build(k, rec["topology"], outdir=root / name, rec=rec)
+        checks = [be.magic_drc(k, b), be.klayout_drc(k, b), guard_ring_check(k, b)]
+        return {"built": b, "rec": rec, "drc": checks, "lvs": be.lvs(k, b, rec)}
 
-    def fault(name):
-        rec = load_record(kit, TOPO)
-        b = build(kit, TOPO, fault=name, outdir=root / name, rec=rec)
+    def signoff_or_error(name, rec):
+        try:
+            return signoff(name, rec)
+        except ZapError as e:
+            return {"rec": rec, "error": e}
+
+    def fault(name, topo=TOPO):
+        rec = load_record(kit, topo)
+        b = build(kit, topo, fault=name, outdir=root / (name if topo == TOPO else f"{topo}_{name}"), rec=rec)
         out = {"built": b, "rec": rec}
         if name in LVS_FAULTS:
             out["lvs"] = be.lvs(kit, b, rec)
@@ -94,8 +123,18 @@ def sky():
     jobs["narrow"] = (signoff, "narrow", load_record(kit, "split_input", NARROW))
     for i, seed in enumerate(RANDOM_SEEDS):
         jobs[f"random{seed}"] = (signoff, f"random{seed}", random_record(kit, i, seed))
-    for f in LVS_FAULTS + ("well_spacing", "guard_ring_gap"):
+    for f in FAULTS:
         jobs[f"fault:{f}"] = (fault, f)
+    for t in EN:
+        jobs[t] = (signoff, t, load_record(kit, t))
+    for t in INVERTED:
+        jobs[f"{t}+inv"] = (signoff, f"{t}_inv", {**load_record(kit, t), "invert": True})
+    for i, seed in enumerate(RANDOM_EN_SEEDS):
+        jobs[f"random_en{seed}"] = (signoff_or_error, f"random_en{seed}", random_record(kit, i, seed, EN))
+    k5 = kit_5v()
+    jobs["en_5v"] = (signoff, "en_5v", {**load_record(kit, EN_TOPO), "kit": k5.name}, k5)
+    for f in FAULTS:
+        jobs[f"fault_en:{f}"] = (fault, f, EN_TOPO)
     with ThreadPoolExecutor(3) as ex:
         futs = {k: ex.submit(fn, *a) for k, (fn, *a) in jobs.items()}
         return {"kit": kit, "be": be, **{k: f.result() for k, f in futs.items()}}
@@ -263,14 +302,14 @@ def test_layout_draws_the_record_fingers(sky, block):
 
 
 # ------------------------------------------------------------------------------ OUT strap
-@pytest.mark.parametrize("topology", TOPOLOGIES)
+@pytest.mark.parametrize("topology", TOPOLOGIES + EN + ("en_5v",))
 def test_out_strap_from_gds(sky, topology):
     """On the strap metal (kit strap_metal), the OUT net's polygon holds a rectangle at least the
     hand-analysis width wide, reaching from both output-stage devices (within one wide-metal
     spacing of their diffusion, their drain fingers running into it) to the OUT pin shape."""
     import klayout.db as kdb
     from zapshift.hand import strap
-    kit = sky["kit"]
+    kit = kit_5v() if topology == "en_5v" else sky["kit"]
     b = sky[topology]["built"]
     hs = strap(kit)
     st = b.extra["strap"]
@@ -330,7 +369,7 @@ def test_strap_collects_no_faster_than_jmax(sky):
 
 
 # ------------------------------------------------------------------------------ markers
-@pytest.mark.parametrize("block", TOPOLOGIES + ("other", "narrow"))
+@pytest.mark.parametrize("block", TOPOLOGIES + ("other", "narrow") + EN + ("cross_coupled+inv",))
 def test_terminal_markers_cover_their_own_net_only(sky, block):
     """One polygon per marker layer; in plan view it overlaps metal (li1, met1..met5) of its own
     terminal's net and of no other net."""
@@ -481,3 +520,144 @@ def test_guard_ring_rule_fails_without_the_island_ring(sky, tmp_path):
     counts = guard_ring_counts(kit, out, b.cell)
     assert counts and any("LV n-well" in k for k in counts)
     assert guard_ring_counts(kit, b.gds, b.cell) == {}
+
+
+# ------------------------------------------------------------------------------ enable variants, inverted blocks
+def _lv_island(b):
+    """LV n-wells and LV diffusions (diffusion outside the HV implant) of a built block, and the
+    holes of its closed p-tap rings that hold no HV."""
+    import klayout.db as kdb
+    kit = load_kit("sky130")
+    ly, top = _flat(b)
+    reg = {n: kdb.Region(top.begin_shapes_rec(ly.layer(*kit["layers"][n]))).merged()
+           for n in ("nwell", "hvi", "diff", "tap", "psdm")}
+    lvnw = reg["nwell"].not_interacting(reg["hvi"])
+    lvdiff = reg["diff"] - reg["hvi"]
+    hv = (reg["hvi"] + reg["nwell"].interacting(reg["hvi"])).merged()
+    holes = [kdb.Region(kdb.Polygon(list(p.each_point_hole(h))))
+             for p in (reg["tap"] & reg["psdm"]).merged().each() for h in range(p.holes())]
+    return lvnw, lvdiff, [h for h in holes if (h & hv).is_empty()]
+
+
+@pytest.mark.parametrize("topology", EN)
+def test_enable_block_signs_off_with_its_gate_in_the_island(sky, topology):
+    """The committed enable records: Magic, KLayout, guard-ring rule and netgen clean; the LVS
+    reference holds the six LV devices of the enable gate, the extracted layout their fingers; all
+    of them (and their n-well) lie in one hole of the island's p-tap ring."""
+    r = sky[topology]
+    _clean(r)
+    b = r["built"]
+    ref = (b.outdir / f"{b.cell}_schematic.spice").read_text()
+    assert {f"X{n}" for n in LV_GATE} <= set(_devices_of(ref))
+    lay = (b.outdir / f"{b.cell}_layout.spice").read_text()
+    lv_fingers = sum(r["rec"]["shifter"][n]["nf"] for n in LV_GATE)
+    assert len(re.findall(r"^\S+ .* sky130_fd_pr__[np]fet_01v8 ", lay, re.M)) == lv_fingers
+    lvnw, lvdiff, holes = _lv_island(b)
+    assert lvnw.count() == 1 and lvdiff.count() == len(LV_GATE)
+    home = [h for h in holes if (lvnw - h).is_empty()]
+    assert len(home) == 1 and (lvdiff - home[0]).is_empty()
+    assert b.extra["pins"] == BLOCK_PINS[topology] == ["IN", "EN", "OUT", "VDDL", "VDDH", "VSS"]
+
+
+@pytest.mark.parametrize("topology", EN)
+def test_enable_pins_are_ports(sky, topology):
+    """Every pin of the enable block, EN included, is a labelled metal1 port with a pin shape (LVS,
+    which matches ports by name, puts IN and EN on their own gates)."""
+    import klayout.db as kdb
+    b = sky[topology]["built"]
+    flat, l2n, lay, circ = _nets(b)
+    names = {n.name for n in circ.each_net() if n.name}
+    assert set(BLOCK_PINS[topology]) <= names
+    pins = kdb.Region(flat.top_cell().begin_shapes_rec(flat.layer(68, 16)))
+    for net in BLOCK_PINS[topology]:
+        assert not (pins & _net_region(l2n, lay, circ, net, "met1")).is_empty(), f"{net} has no pin shape"
+    ports = (b.outdir / f"{b.cell}_layout.spice").read_text()
+    head = next(ln for ln in ports.splitlines() if ln.startswith(".subckt"))
+    assert set(head.split()[2:]) == set(BLOCK_PINS[topology])
+
+
+@pytest.mark.parametrize("topology", INVERTED)
+def test_inverted_block_signs_off(sky, topology):
+    """Record 'invert': the driver taps the other shifter node (the reference netlist says so) and
+    the block still signs off."""
+    r = sky[f"{topology}+inv"]
+    _clean(r)
+    kit = sky["kit"]
+    gate = lambda text: _devices_of(text)["XMND1"][0][1]            # noqa: E731
+    inv = (r["built"].outdir / f"{r['built'].cell}_schematic.spice").read_text()
+    plain = render_block(kit, load_record(kit, topology))
+    assert gate(inv) != gate(plain)
+    assert "OUT = not IN" in render_block(kit, r["rec"])
+
+
+def test_enable_block_at_5v(sky):
+    """At the 5 V operating point (same devices, VDDH 5.0 V) the enable block signs off with the
+    OUT strap the 5 V hand analysis asks for (wider than at 3.3 V)."""
+    from zapshift.hand import strap
+    r = sky["en_5v"]
+    _clean(r)
+    w5, w33 = strap(kit_5v())["width"], strap(sky["kit"])["width"]
+    assert w5 > w33
+    assert r["built"].extra["strap"]["width"] >= w5 - 1e-6
+    assert r["built"].kit == "sky130_5v"
+
+
+@pytest.mark.parametrize("seed", RANDOM_EN_SEEDS)
+def test_random_enable_record_signs_off_or_refuses(sky, seed):
+    """Random valid enable records build DRC/LVS clean, or raise ZapError (never a dirty block)."""
+    r = sky[f"random_en{seed}"]
+    if "error" in r:
+        assert str(r["error"]).startswith("layout")
+        return
+    _clean(r)
+
+
+def test_random_enable_records_cover_the_space(sky):
+    recs = [sky[f"random_en{s}"]["rec"] for s in RANDOM_EN_SEEDS]
+    assert {r["topology"] for r in recs} == set(EN)
+    assert {r.get("invert", False) for r in recs} == {True, False}
+    assert sum("error" not in sky[f"random_en{s}"] for s in RANDOM_EN_SEEDS) >= 3
+
+
+def test_enable_blocks_area_and_utilisation(sky):
+    """Areas and utilisation are reported for the enable blocks; the enable gate costs island width
+    only (first-cut enable records = the plain sizes + the gate): less than 40 % over the plain
+    block. Committed plain blocks keep their packing (test_committed_blocks_stay_packed)."""
+    for t in TOPOLOGIES:
+        en, plain = sky[f"{t}_en"]["built"], sky[t]["built"]
+        assert 0 < en.extra["utilisation"] < 1
+        assert en.extra["footprint"] > plain.extra["footprint"]
+        assert plain.areas["block"] < en.areas["block"] < 1.4 * plain.areas["block"]
+        assert en.areas["block"] == pytest.approx(en.areas["shifter"] + en.areas["driver"], abs=0.05)
+
+
+def test_enable_block_extracts_its_devices_and_six_pins(sky, tmp_path):
+    """zapshift.pex.extract on an enable block: the subckt keeps its six pins in order and the
+    extracted transistors match the record's netlist (enable gate included)."""
+    from zapshift.pex import compare, extract, merge_fingers, parse_devices
+    kit = sky["kit"]
+    r = sky[EN_TOPO]
+    ext = extract(kit, r["built"], "c", tmp_path)
+    head = next(ln for ln in ext.text.splitlines() if ln.lower().startswith(".subckt"))
+    assert head.split()[1:] == [EN_TOPO] + BLOCK_PINS[EN_TOPO]
+    ref = render_block(kit, r["rec"])
+    agr = compare(kit, ref, ext.text, BLOCK_PINS[EN_TOPO])
+    assert agr.ok, agr.problems
+    assert agr.extracted == len(merge_fingers(parse_devices(kit, ref))) == len(_devices_of(ref)) == 18
+
+
+@pytest.mark.parametrize("name", FAULTS)
+def test_planted_fault_on_an_enable_block(sky, name):
+    """Each planted fault, planted in the enable block, is caught by the check meant for it."""
+    r = sky[f"fault_en:{name}"]
+    if name in LVS_FAULTS:
+        c = r["lvs"]
+        assert not c.clean
+        if name.startswith("wrong_"):
+            assert any(k.startswith(f"property {name[6]}") for k in c.counts), c.counts
+        else:
+            assert "no unique match" in c.counts
+    elif name == "well_spacing":
+        assert any("nwell.8" in k for k in r["drc"].counts), r["drc"].counts
+    else:
+        assert not r["guard"].clean and any("LV n-well" in k for k in r["guard"].counts)
