@@ -571,9 +571,9 @@ def test_enable_pins_are_ports(sky, topology):
     pins = kdb.Region(flat.top_cell().begin_shapes_rec(flat.layer(68, 16)))
     for net in BLOCK_PINS[topology]:
         assert not (pins & _net_region(l2n, lay, circ, net, "met1")).is_empty(), f"{net} has no pin shape"
-    ports = (b.outdir / f"{b.cell}_layout.spice").read_text()
-    head = next(ln for ln in ports.splitlines() if ln.startswith(".subckt"))
-    assert set(head.split()[2:]) == set(BLOCK_PINS[topology])
+    text = (b.outdir / f"{b.cell}_layout.spice").read_text().replace("\n+", " ")
+    head = next(ln for ln in text.splitlines() if ln.startswith(".subckt"))
+    assert head.split()[2:] == BLOCK_PINS[topology]          # Magic's ports in pin order
 
 
 @pytest.mark.parametrize("topology", INVERTED)
