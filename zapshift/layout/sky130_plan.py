@@ -56,7 +56,8 @@ rails are shared; one NMOS ring, one PMOS n-well and ring, one VSS and one VDDH 
 
   - every channel's LV island sits in the one p-tap ring at the left, in reverse channel order
     (channel 0's next to the HV rows), every other island mirrored so that neighbours share an
-    n-well; each n-well's VDDL bar climbs a via stack to one metal4 VDDL line;
+    n-well; each n-well's VDDL bar climbs a via stack (under the PMOS whose drops start highest)
+    to one metal4 VDDL line;
   - a net between channel k's island and its HV devices (k >= 1: IN/INB, or A/AB with enable) is
     routed as two channel nets, <net>@L over the island and <net> over the channel, each dropping
     in metal3 onto its own metal4 bus line (lines step down from under the channel); channel 0's
@@ -781,6 +782,7 @@ class Well:
     x1: int = 0
     devs: list = field(default_factory=list)
     nw: Rect = (0, 0, 0, 0)
+    stack_x: int | None = None   # bank: x of the VDDL via stack in room of its own right of the PMOS
 
 
 @dataclass
@@ -940,41 +942,57 @@ def plan(kit: Kit, rec: dict, p: dict, fault: str | None = None, channels: int =
         row = c.lvp + c.lvn
         seq += [(d, bank and fault == "island_outside" and c.k == 0 and i == 0)
                 for i, d in enumerate(row[::-1] if c.k % 2 else row)]
-    wells: list[Well] = []
 
-    def right_side(prev: Dev) -> int:
-        """Centre line of a ring side right of the last placed LV device."""
-        if prev.nmos:
-            return prev.diff[2] + prev.ext + LV_DIFF_TAP + h_lv
-        return wells[-1].x1 + PTAP_NW + h_lv
-    ring_r = None                                          # the ring's right side, if not past them all
-    prev, left = None, 0                                   # last device placed; ring side left of the row
-    for d, outside in seq:
-        if outside:                                        # planted: this island beyond the ring
-            ring_r = right_side(prev)
-            prev, left = None, ring_r
-        if d.nmos:
-            x0 = (left + h_lv + LV_DIFF_TAP if prev is None else
-                  prev.diff[2] + prev.ext + gap if prev.nmos else wells[-1].x1 + NDIFF_NW)
-        elif prev is not None and not prev.nmos:
-            x0 = prev.diff[2] + prev.ext + gap
-        else:
-            nl = (left + h_lv + PTAP_NW if prev is None else
-                  max(prev.diff[2] + prev.ext + NDIFF_NW, wells[-1].x1 + LV_NW_SPACE if wells else 0))
-            wells.append(Well(nl, nl))
-            x0 = nl + NW_LV
-        d.x = x0 - d.geom.diff[0]
-        if not d.nmos:
+    def place_islands(pad: bool) -> tuple[list, int | None, int]:
+        """Place the LV devices; pad: each n-well holds its VDDL via stack right of its last PMOS
+        (else the stack goes under a PMOS). Returns the wells, the ring's right side if a planted
+        fault puts it short of the last island, and the centre line right of the last island."""
+        wells: list[Well] = []
+
+        def close(prev: Dev):                              # a well ends after its last PMOS
             w = wells[-1]
-            w.devs.append(d)
-            own = [d.at(r) for r in d.geom.layers.get("nwell", [])]
-            w.x0 = min([w.x0] + [r[0] for r in own])
-            w.x1 = max([d.diff[2] + d.ext + NW_LV, w.x1] + [r[2] for r in own])
-        prev = d
-    for c in chans:
-        lv = c.lvp + c.lvn
-        c.isl = (min(d.diff[0] for d in lv), max(d.diff[2] + d.ext for d in lv))
-    isl_r = right_side(prev)
+            if pad and w.stack_x is None:
+                w.stack_x = prev.diff[2] + prev.ext + M3S + M3W // 2 + 4
+                w.x1 = max(w.x1, w.stack_x + V2 // 2 + V2X + NW_LV)
+
+        def right_side(prev: Dev) -> int:
+            """Centre line of a ring side right of the last placed LV device."""
+            if prev.nmos:
+                return prev.diff[2] + prev.ext + LV_DIFF_TAP + h_lv
+            close(prev)
+            return wells[-1].x1 + PTAP_NW + h_lv
+        ring_r = None
+        prev, left = None, 0                               # last device placed; ring side left of the row
+        for d, outside in seq:
+            if outside:                                    # planted: this island beyond the ring
+                ring_r = right_side(prev)
+                prev, left = None, ring_r
+            if d.nmos:
+                if prev is not None and not prev.nmos:
+                    close(prev)
+                x0 = (left + h_lv + LV_DIFF_TAP if prev is None else
+                      prev.diff[2] + prev.ext + gap if prev.nmos else wells[-1].x1 + NDIFF_NW)
+            elif prev is not None and not prev.nmos:
+                x0 = prev.diff[2] + prev.ext + gap
+            else:
+                nl = (left + h_lv + PTAP_NW if prev is None else
+                      max(prev.diff[2] + prev.ext + NDIFF_NW, wells[-1].x1 + LV_NW_SPACE if wells else 0))
+                wells.append(Well(nl, nl))
+                x0 = nl + NW_LV
+            d.x = x0 - d.geom.diff[0]
+            if not d.nmos:
+                w = wells[-1]
+                w.devs.append(d)
+                own = [d.at(r) for r in d.geom.layers.get("nwell", [])]
+                w.x0 = min([w.x0] + [r[0] for r in own])
+                w.x1 = max([d.diff[2] + d.ext + NW_LV, w.x1] + [r[2] for r in own])
+            prev = d
+        for c in chans:
+            lv = c.lvp + c.lvn
+            c.isl = (min(d.diff[0] for d in lv), max(d.diff[2] + d.ext for d in lv))
+        return wells, ring_r, right_side(prev)
+
+    wells, ring_r, isl_r = place_islands(False)
     ring_r = ring_r or isl_r
     x_nl = isl_r + h_lv + LV_MV_TAP + TAP_MV // 2          # NMOS ring, left side
     x_pl = -h_lv + NW_MV + TAP_MV // 2                     # PMOS ring, left side (n-well flush)
@@ -1081,8 +1099,11 @@ def plan(kit: Kit, rec: dict, p: dict, fault: str | None = None, channels: int =
             # each island's VDDL bar: a via stack at its left end up to one metal4 line (VDDL_LINE);
             # each bus net of channel k >= 1 drops from its island's track and from its HV track
             # onto its own metal4 line, the lines stepping down from under the tracks
-            for w in wells:
-                xv = w.devs[0].diff[0] + V2 // 2 + V2X
+            def low(d: Dev) -> int:    # bottom of the lowest metal3 drop of an LV PMOS
+                ys = [y for kind, y in pin_ys(d).items() if kind != "G"]
+                return min(ys) - M3W // 2 if ys else 10 ** 9
+            for w in wells:            # the stack in its room, else under the PMOS whose drops start highest
+                xv = w.stack_x if w.stack_x is not None else max(w.devs, key=low).diff[2] - V2 // 2 - V2X
                 vstacks.append((xv, (xv - M3W // 2, y_vddl - V3 // 2 - V3X, xv + M3W // 2,
                                      y_vddl - V3 // 2 - V3X + M3_LEN)))
             y_b = y_t0 - M2W - M4W // 2
@@ -1178,18 +1199,27 @@ def plan(kit: Kit, rec: dict, p: dict, fault: str | None = None, channels: int =
         # tried and the smallest bank kept
         # over the islands; the bus drops of a channel rise among its devices or in room of their
         # own in front of it (fewer channel tracks, wider channels): each way is tried
+        # (and when nothing routes, the VDDL stacks get room of their own in the islands)
         tried, err = [], None
-        for room in (0, 1):
-            for x0 in sorted({p0 + (n0 - p0) * i // 4 for i in range(5)}):
-                ps0[0], bus_room[0] = x0, room
-                try:
-                    order = search(BANK_ORDERS_ROUTED)
-                    set_order(order)
-                    geo = route_block()[5]
-                except ZapError as e:
-                    err = e
-                    continue
-                tried.append((max(geo[1], geo[2]) * geo[11], room, x0, order))
+        for pad in (False, True):
+            if pad:
+                wells, ring_r, isl_r = place_islands(True)
+                ring_r = ring_r or isl_r
+                x_nl = isl_r + h_lv + LV_MV_TAP + TAP_MV // 2
+                n0 = x_nl + TAP_MV // 2 + MV_NDIFF_PTAP
+            for room in (0, 1):
+                for x0 in sorted({p0 + (n0 - p0) * i // 4 for i in range(5)}):
+                    ps0[0], bus_room[0] = x0, room
+                    try:
+                        order = search(BANK_ORDERS_ROUTED)
+                        set_order(order)
+                        geo = route_block()[5]
+                    except ZapError as e:
+                        err = e
+                        continue
+                    tried.append((max(geo[1], geo[2]) * geo[11], room, x0, order))
+            if tried:
+                break
         if not tried:
             raise err
         _, bus_room[0], ps0[0], order = min(tried, key=lambda t: t[:3])
@@ -1268,7 +1298,7 @@ def plan(kit: Kit, rec: dict, p: dict, fault: str | None = None, channels: int =
         blk.add("nwell", w.nw)
         # the n-well's VDDL n-tap bar, under its LV PMOS, its n-implant kept clear of the LV
         # NMOS implants beside the well (nsdm.2: no notch where the two would meet)
-        x0, x1 = w.devs[0].diff[0], w.devs[-1].diff[2]
+        x0, x1 = w.devs[0].diff[0], max(w.devs[-1].diff[2], (w.stack_x or 0) + V2 // 2 + V2X)
         for d in lv_all:
             if d.nmos and d.diff[0] >= w.x1:
                 x1 = min(x1, d.x + d.geom.halo[0] - NSDM_TAP - NSDM_S)
@@ -1282,7 +1312,8 @@ def plan(kit: Kit, rec: dict, p: dict, fault: str | None = None, channels: int =
         blk.add("locali", vt)
         if vt[2] - vt[0] < CONT + 40:
             raise ZapError(f"layout {topo}: no room for the VDDL n-tap under the LV PMOS {w.devs[0].name}")
-        vddls.append((w.devs[0].diff[0], y_vddl - 30, w.devs[-1].diff[2], y_vddl + 30))
+        vddls.append((w.devs[0].diff[0], y_vddl - 30, max(w.devs[-1].diff[2], (w.stack_x or 0) + V2 // 2 + V2X),
+                      y_vddl + 30))
         blk.add("metal1", vddls[-1])
     vddl = vddls[0]
     vss = (-h_lv, -rw // 2, x_nr + TAP_MV // 2, rw // 2)
