@@ -1196,9 +1196,8 @@ def plan(kit: Kit, rec: dict, p: dict, fault: str | None = None, channels: int =
     if bank:
         # the first PMOS row starts over the islands (as in a block) or further right: PMOS devices
         # over the islands add channel tracks (their drops meet the islands'), so a few starts are
-        # tried and the smallest bank kept
-        # over the islands; the bus drops of a channel rise among its devices or in room of their
-        # own in front of it (fewer channel tracks, wider channels): each way is tried
+        # tried; the bus drops of a channel rise among its devices or in room of their own in front
+        # of it (fewer channel tracks, wider channels): each way is tried, the smallest bank kept
         # (and when nothing routes, the VDDL stacks get room of their own in the islands)
         tried, err = [], None
         for pad in (False, True):
@@ -1223,6 +1222,26 @@ def plan(kit: Kit, rec: dict, p: dict, fault: str | None = None, channels: int =
         if not tried:
             raise err
         _, bus_room[0], ps0[0], order = min(tried, key=lambda t: t[:3])
+    elif len(lv_all) > 2:
+        # a wide island (enable gate): the PMOS shifter part may move right, away from the island,
+        # as far as the NMOS shifter part (island included) reaches without moving the cell
+        # boundary; fewer of its drops meet the island's. Of the starts tried the smallest block.
+        rows = layout_x(best, 1)[1][0]
+        slack = max(0, rows[0][-1].diff[2] - rows[1][-1].diff[2])
+        tried, err = [], None
+        for x0 in sorted({p0, p0 + slack // 2 - slack // 2 % 2, p0 + slack - slack % 2}):
+            ps0[0] = x0
+            try:
+                order = search()
+                set_order(order)
+                geo = route_block()[5]
+            except ZapError as e:
+                err = e
+                continue
+            tried.append((max(geo[1], geo[2]) * geo[11], x0, order))
+        if not tried:
+            raise err
+        _, ps0[0], order = min(tried, key=lambda t: t[:2])
     else:
         order = search()
     set_order(order)
@@ -1341,7 +1360,6 @@ def plan(kit: Kit, rec: dict, p: dict, fault: str | None = None, channels: int =
             if d.g in (net, net + "@L"):
                 return d.gate_bar
         raise ZapError(f"layout {topo}: no LV gate on pin {net}")
-    labels = []
     if bank:
         pins = [f"{n}{c.k}" for n in lv_in for c in chans] + [f"OUT{c.k}" for c in chans] + ["VDDL", "VDDH", "VSS"]
         rects = {f"OUT{c.k}": c.pin for c in chans}
