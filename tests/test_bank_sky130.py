@@ -221,9 +221,14 @@ def test_one_ring_holds_every_lv_island(bank, topo):
     assert reg["nwell"].interacting(reg["hvi"]).count() == 1           # one HV n-well for all PMOS
 
 
-def test_island_outside_fails_the_bank_rule(bank):
-    """Planted fault: channel 0's island left outside the shared ring fails the rule."""
+def test_island_outside_fails_the_bank_rule(bank, fault_table):
+    """Planted fault: channel 0's island left outside the shared ring fails the rule (recorded in
+    the CI fault table where conftest lists the bank fault)."""
+    import sys
     g = bank["fault"]["guard"]
+    conf = next((m for n, m in list(sys.modules.items()) if n.endswith("conftest") and hasattr(m, "EXPECTED_FAULTS")), None)
+    if conf is not None and "island_outside" in dict(conf.EXPECTED_FAULTS):
+        fault_table("sky130", "island_outside", not g.clean, str(g.counts))
     assert not g.clean
     assert any("one shared ring" in k for k in g.counts), g.counts
     assert any("LV n-well not inside" in k for k in g.counts), g.counts
