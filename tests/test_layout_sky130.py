@@ -53,6 +53,15 @@ def _other_record(kit):
     return validate_record(kit, rec, build_dir("sky130", "_test") / "other.yaml")
 
 
+def _without_enable(kit, rec: dict) -> dict:
+    """The plain block of an enable record's sizes: its topology without _en, the enable gate's
+    devices (MNA1, MNA2, MPA1, MPA2) left out."""
+    topo = rec["topology"][:-3]
+    out = {**rec, "topology": topo, "source": f"{rec['topology']} without its enable gate",
+           "shifter": {n: d for n, d in rec["shifter"].items() if n in SHIFTER_ROLES[topo]}}
+    return validate_record(kit, out, build_dir("sky130", "_test") / f"{topo}_of_en.yaml")
+
+
 def kit_5v() -> Kit:
     """The 5 V operating point of SKY130 (same devices and layout section, VDDH 5.0 V): the kit
     file when this tree has one, else kits/sky130.yaml with VDDH set to 5.0 V."""
@@ -127,6 +136,8 @@ def sky():
         jobs[f"fault:{f}"] = (fault, f)
     for t in EN:
         jobs[t] = (signoff, t, load_record(kit, t))
+        jobs[f"{t}:plain"] = (lambda name, rec: {"built": build(kit, rec["topology"], outdir=root / name, rec=rec)},
+                              f"{t}_plain", _without_enable(kit, load_record(kit, t)))
     for t in INVERTED:
         jobs[f"{t}+inv"] = (signoff, f"{t}_inv", {**load_record(kit, t), "invert": True})
     for i, seed in enumerate(RANDOM_EN_SEEDS):
@@ -621,10 +632,10 @@ def test_random_enable_records_cover_the_space(sky):
 
 def test_enable_blocks_area_and_utilisation(sky):
     """Areas and utilisation are reported for the enable blocks; the enable gate costs island width
-    only (first-cut enable records = the plain sizes + the gate): less than 40 % over the plain
-    block. Committed plain blocks keep their packing (test_committed_blocks_stay_packed)."""
+    (and a channel track or two): less than 40 % over the plain block of the same sizes. Committed
+    plain blocks keep their packing (test_committed_blocks_stay_packed)."""
     for t in TOPOLOGIES:
-        en, plain = sky[f"{t}_en"]["built"], sky[t]["built"]
+        en, plain = sky[f"{t}_en"]["built"], sky[f"{t}_en:plain"]["built"]
         assert 0 < en.extra["utilisation"] < 1
         assert en.extra["footprint"] > plain.extra["footprint"]
         assert plain.areas["block"] < en.areas["block"] < 1.4 * plain.areas["block"]
