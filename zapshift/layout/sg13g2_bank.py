@@ -19,8 +19,8 @@ guard ring, pins and markers, mirrored about the centre lines of the ring's left
   four VSS bars; its hole holds the four VDDL n-wells (0.84 um apart, one net) and nothing of the
   HV region (the thick oxide is one region round it: the channels' oxide overlaps across the axes).
 - VDDL: the four n-well taps joined in Metal1 inside the ring (an H: one bar per pair, one up the
-  middle). VDDH: the two PMOS rows' bars meet at x = ax; a Metal3 strap up the middle (Via1 + Via2
-  on each bar) joins the top and bottom rows. VSS: the ring.
+  middle). VDDH: the two PMOS rows' bars meet at x = ax; a wide Metal3 strap up the middle (a row of
+  Via1 + Via2 stacks on each bar) joins the top and bottom rows. VSS: the ring.
 - Pins (Metal1 + Metal1.pin + 8/25 label): IN<k>, EN<k> (enable blocks), OUT<k> on channel k's own
   pin shapes; VDDL, VDDH, VSS on channel 0's. Markers: kits/sg13g2.yaml layout.bank.markers, one
   layer per terminal per channel, on the channel's strap plate, VDDH bar and VSS bar at its output.
@@ -95,7 +95,7 @@ def _build_bank(kit: Kit, rec: dict, outdir: Path, channels: int, fault: str | N
     cfg, L, R = P["cfg"], P["L"], P["R"]
     rules = cfg["rules"]
     um = lambda k: int(round(float(rules[k]) * 1000))  # noqa: E731
-    for k in ("Via2_size", "M2_pad", "M3_width"):
+    for k in ("Via2_size", "M2_pad", "M3_width", "Via_space"):
         if k not in rules:
             raise ZapError(f"{kit.path}: missing field 'layout.rules.{k}'")
     marks = (cfg.get("bank") or {}).get("markers") or {}
@@ -156,17 +156,25 @@ def _build_bank(kit: Kit, rec: dict, outdir: Path, channels: int, fault: str | N
             add("Metal1", db.Box(vts[a].left, vts[a].bottom, vts[b].right, vts[b].top))
     if channels == 4 and fault != "island_outside":
         add("Metal1", db.Box(ax - h, vts[2].bottom, ax + h, vts[0].top))
-    # ---- VDDH: a Metal3 strap up the middle, Via1 + M2 pad + Via2 on the top and bottom bars
+    # ---- VDDH: a wide Metal3 strap up the middle, a row of Via1 + Via2 stacks across it on the
+    # top and bottom PMOS bars (the far row's supply current crosses here: few vias or a narrow
+    # strap show as a VDDH droop on the quiet channels in the crosstalk bench)
     if channels == 4:
-        v2, pad, w3 = um("Via2_size"), um("M2_pad"), um("M3_width")
+        v2, pad, w3, vsp = um("Via2_size"), um("M2_pad"), um("M3_width"), um("Via_space")
+        v = max(R.via, v2)
         bars = [db.Box(0, facts["vdd_bar"][0], 1, facts["vdd_bar"][1]).transformed(T[k]) for k in (1, 3)]
         ys = [b.center().y for b in bars]
+        end = R.via_end + 10
+        n = max(1, (w3 - 2 * end - v) // (v + vsp) + 1)
+        span = n * v + (n - 1) * vsp
+        x0 = ax - span // 2
         for y in ys:
-            add("Via1", db.Box(ax - R.via // 2, y - R.via // 2, ax + R.via // 2, y + R.via // 2))
-            add("Metal2", db.Box(ax - pad // 2, y - pad // 2, ax + pad // 2, y + pad // 2))
-            add("Via2", db.Box(ax - v2 // 2, y - v2 // 2, ax + v2 // 2, y + v2 // 2))
-        end = v2 // 2 + R.via_end + 10
-        add("Metal3", db.Box(ax - w3 // 2, min(ys) - end, ax + w3 // 2, max(ys) + end))
+            for i in range(n):
+                x = x0 + i * (v + vsp)
+                add("Via1", db.Box(x + (v - R.via) // 2, y - R.via // 2, x + (v + R.via) // 2, y + R.via // 2))
+                add("Via2", db.Box(x + (v - v2) // 2, y - v2 // 2, x + (v + v2) // 2, y + v2 // 2))
+            add("Metal2", db.Box(x0 - end, y - pad // 2, x0 + span + end, y + pad // 2))
+        add("Metal3", db.Box(x0 - end, min(ys) - v // 2 - end, x0 + span + end, max(ys) + v // 2 + end))
     # ---- pins and per-channel markers
     own = [p for p in P["pins"] if p not in SHARED]
 
