@@ -10,7 +10,7 @@ import pytest
 from zapshift import build_dir
 from zapshift.kit import load_kit
 from zapshift.netlist import SHIFTER_ROLES, load_record, on_grid
-from zapshift.optimise import (Evaluation, feasible, make_study, params_of, run_study, seeds, settings, space,
+from zapshift.optimise import (Evaluation, feasible, local_step, make_study, nearest, params_of, run_study, seeds, settings, space,
                                suggest, violation)
 from zapshift.spec import load_spec
 
@@ -60,6 +60,31 @@ def test_resume_reuses_finished_trials_and_reruns_an_interrupted_one(tmp_path):
     assert len(calls) == 4                                              # only the missing ones ran
     assert calls[0] == pytest.approx((interrupted["x"], interrupted["y"]))
     assert [(t.number, t.value) for t in again.trials[:6]] == first
+
+
+def test_refinement_without_a_feasible_point_perturbs_the_nearest_miss(tmp_path):
+    """x * y >= 5 with x, y <= 2 cannot hold: no trial is feasible, and the refinement phase then
+    enqueues perturbations of the full-stage trial that missed by the least."""
+    def propose(trial):
+        return {"x": trial.suggest_float("x", 0.1, 2.0), "y": trial.suggest_float("y", 0.1, 2.0)}
+
+    def evaluate(number, rec):
+        x, y = rec["x"], rec["y"]
+        return Evaluation(x + y, {"block": x + y}, None, {"product": 5.0 - x * y}, {"x": x, "y": y}, 2)
+    study = make_study("toy", f"sqlite:///{tmp_path / 'miss.db'}", seed=2, startup_trials=6)
+    run_study(study, 12, propose, evaluate, ["product"], jobs=1, batch=4, quiet=True)
+    assert not feasible(study)
+    near = nearest(study)
+    assert near and all(t.user_attrs["figures"]["x"] * t.user_attrs["figures"]["y"]
+                        <= near[0].user_attrs["figures"]["x"] * near[0].user_attrs["figures"]["y"] + 1e-12
+                        for t in study.trials)
+    before = len(study.get_trials(deepcopy=False))
+    local_step(study, 12, 3, 0, seed=2, sigma=0.1)
+    waiting = [t for t in study.get_trials(deepcopy=False) if t.state.name == "WAITING"]
+    assert len(study.get_trials(deepcopy=False)) == before + 3 and len(waiting) == 3
+    for t in waiting:                       # each is a small step from the nearest miss
+        for k in ("x", "y"):
+            assert t.system_attrs["fixed_params"][k] == pytest.approx(near[0].params[k], rel=0.6)
 
 
 def test_seed_gives_the_same_study_whatever_jobs(tmp_path):

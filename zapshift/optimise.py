@@ -406,12 +406,14 @@ def local_step(study, finished: int, k: int, local_from: int, seed: int, sigma: 
     """The refinement phase (the last `local_fraction` of the budget): each round enqueues k
     perturbations of the best feasible point so far (log-normal steps of `sigma` on the sizes, a
     categorical choice kept with probability 0.8), seeded by the round, so the phase is
-    deterministic too. Before the phase, or without a feasible point, TPE proposes alone."""
+    deterministic too. Without a feasible point the phase perturbs the nearest miss instead (the
+    full-stage trial with the smallest sum of violations), so a block whose feasible region TPE has
+    not hit yet is searched where it is closest. Before the phase TPE proposes alone."""
     import numpy as np
     import optuna
     if finished < local_from:
         return
-    best = feasible(study)
+    best = feasible(study) or nearest(study)
     if not best:
         return
     b = best[0]
@@ -441,6 +443,19 @@ def feasible(study) -> list:
     ts = [t for t in study.get_trials(deepcopy=False)
           if t.state == optuna.trial.TrialState.COMPLETE and t.user_attrs.get("feasible")]
     return sorted(ts, key=lambda t: (t.value, t.number))
+
+
+def nearest(study) -> list:
+    """Full-stage trials that were not feasible, the nearest miss first: sorted by the sum of their
+    positive constraint values (the normalised violations), then area."""
+    import optuna
+    out = []
+    for t in study.get_trials(deepcopy=False):
+        if t.state != optuna.trial.TrialState.COMPLETE or t.user_attrs.get("stage") != 2 or t.user_attrs.get("error"):
+            continue
+        v = sum(max(0.0, c) for k, c in t.system_attrs.items() if k.startswith("constraints:"))
+        out.append((v, t.value, t.number, t))
+    return [x[-1] for x in sorted(out, key=lambda x: x[:3])]
 
 
 def front(points: list[tuple[float, float]]) -> list[tuple[float, float]]:
