@@ -165,13 +165,41 @@ def views_step(k: str, winner: str | None, quiet: bool):
     return f"views/{k}/ and datasheet/{k}.md for {winner}", False
 
 
+def _monitor(blocks: list, trials: int, stop, t0: float, every: float = 60.0):
+    """The progress display of the parallel sizing: every `every` s one line per block with its
+    study's finished trials, feasible count and best feasible area so far (read from the storage)."""
+    from . import optimise
+    st = optimise.settings()
+    while not stop.wait(every):
+        parts = []
+        for k, t in blocks:
+            try:
+                study, _ = optimise.open_study(load_kit(k), t, None, st["seed"], st)
+                done = [x for x in study.get_trials(deepcopy=False) if x.state.name == "COMPLETE"]
+                feas = [x.value for x in done if x.user_attrs.get("feasible")]
+                parts.append(f"{k}/{t} {len(done)}/{trials}" + (f" best {min(feas):.0f}" if feas else "")
+                             + f" ({len(feas)} feasible)")
+            except Exception:                    # the monitor never stops the study
+                parts.append(f"{k}/{t} ?")
+        print(f"  [sizing {(time.monotonic() - t0) / 60:.1f} min] " + " | ".join(parts), flush=True)
+
+
 def cli(args) -> int:
+    import os
+    import threading
+    from concurrent.futures import ThreadPoolExecutor
     from . import optimise, rank
     st = optimise.settings()
     trials = args.trials or int(st["trials"])
-    jobs = args.jobs or max(1, min(4, __import__("os").cpu_count() // 2))
+    cores = os.cpu_count() or 1
+    blocks = [(k, t) for k in args.kits for t in args.topologies]
+    # blocks are sized side by side (each its own Optuna study and build folder), `par` at a time,
+    # each evaluating `jobs` candidates at once: the candidates' layout and extraction are serial
+    # work, so several blocks keep the cores busier than one block with more candidates
+    par = max(1, min(len(blocks), cores // 3))
+    jobs = args.jobs or max(1, min(4, cores // (2 * par)))
     whole = set(args.kits) == set(KITS) and set(args.topologies) == set(TOPOLOGIES)
-    total = len(args.kits) * (2 + len(args.topologies) + 1) + 1
+    total = len(args.kits) * 3 + 2
     log = Log()
     n = 0
     for k in args.kits:
@@ -179,10 +207,32 @@ def cli(args) -> int:
         log.run(n, total, "hand", f"{k}: hand analysis", lambda: hand_step(k, args.quiet))
         n += 1
         log.run(n, total, "stackup", f"{k}: stackup XML, Rs against Magic", lambda: stackup_step(k))
-        for t in args.topologies:
-            n += 1
-            log.run(n, total, "size", f"{k}/{t}: optimise ({trials} trials), sign off",
-                    lambda: size_and_signoff(k, t, trials, jobs, args.quiet, args.storage))
+    n += 1
+    print(f"\n[{n}/{total}] sizing and sign-off of {len(blocks)} blocks, {par} at a time, {jobs} candidates "
+          f"each ({trials} trials per block)   (study {(time.monotonic() - log.t0) / 60:.1f} min)", flush=True)
+    quiet_blocks = args.quiet or par > 1       # one progress bar at a time: the monitor speaks for all
+    stop = threading.Event()
+    mon = threading.Thread(target=_monitor, args=(blocks, trials, stop, log.t0), daemon=True)
+    if not args.quiet:
+        mon.start()
+
+    def one(kt):
+        k, t = kt
+        s = Step("size", f"{k}/{t}: optimise ({trials} trials), sign off")
+        t1 = time.monotonic()
+        try:
+            s.result, s.skipped = size_and_signoff(k, t, trials, jobs, quiet_blocks, args.storage)
+        except ZapError as e:
+            s.result = f"FAILED: {str(e).splitlines()[0]}"
+        s.seconds = time.monotonic() - t1
+        print(f"  {s.what} -> {s.result} ({'skipped: inputs unchanged, ' if s.skipped else ''}"
+              f"{s.seconds / 60:.1f} min)", flush=True)
+        return s
+    try:
+        with ThreadPoolExecutor(max_workers=par) as pool:
+            log.steps += list(pool.map(one, blocks))
+    finally:
+        stop.set()
     n += 1
     got = rank.blocks(args.kits, args.topologies)
 
