@@ -145,3 +145,18 @@ def test_short_real_run_yields_a_feasible_clean_point(tmp_path, monkeypatch):
     be = backend(kit)
     assert all(c.clean for c in be.drc(kit, b)), "DRC"
     assert be.lvs(kit, b, rec).clean, "LVS"
+
+
+def test_within_limits_holds_the_table_not_the_margins():
+    """A nearest miss is signed off only when every figure it measured holds the limit itself."""
+    import optuna
+    from zapshift.optimise import row_ids, within_limits
+    spec = load_spec()
+    ok = {r: (spec.row(r).limit * (0.99 if spec.row(r).kind == "max" else 1.01)) for r in row_ids(spec)}
+
+    def trial(figs, stage=2):
+        return optuna.trial.create_trial(value=1.0, user_attrs={"figures": figs, "stage": stage, "error": None})
+    assert within_limits(trial(ok), spec)                       # 1 % inside every limit: inside
+    assert not within_limits(trial({**ok, "energy": 30.2}), spec)   # over one limit
+    assert not within_limits(trial({k: v for k, v in ok.items() if k != "duty"}), spec)  # a row not measured
+    assert not within_limits(trial(ok, stage=1), spec)          # stopped after the first stage

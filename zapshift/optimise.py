@@ -591,8 +591,43 @@ def optimise_block(kit: Kit, t: str, trials: int, storage: str | None = None, jo
         write_signoff(kit, so)
         print(f"{kit.name}/{t}: wrote netlists/{kit.name}/{t}.yaml ({tr.value:.1f} um^2)")
         return so
+    # the margins are the search's safety, not the table: when no feasible point signs off, the
+    # nearest misses whose measured figures hold every limit itself are signed off too (best first)
+    tried = {tr.number for tr in cands[: int(st["verify_candidates"])]}
+    near = [tr for tr in nearest(study) if tr.number not in tried and within_limits(tr, spec)]
+    for tr in near[: int(st["verify_candidates"])]:
+        rec = validate_record(kit, tr.user_attrs["record"], Path(f"trial {tr.number}"))
+        so = verify(kit, rec, quiet=quiet)
+        print(f"  trial {tr.number} (inside the limits, not the margins): {tr.value:.1f} um^2 -> full corners + MC "
+              f"{'PASS' if so.pex.ok else 'FAIL'}, DRC {'clean' if all(c.clean for c in so.drc) else 'FAIL'}, "
+              f"LVS {'match' if so.lvs.clean else 'FAIL'}")
+        if not so.ok:
+            continue
+        short = ", ".join(k.split(":", 1)[1] for k, v in tr.system_attrs.items() if k.startswith("constraints:") and v > 0)
+        rec["source"] = (f"optimiser: trial {tr.number} of study {study.study_name} ({len(study.trials)} trials), "
+                         f"no point held the search margins; this one holds every limit but the margin on "
+                         f"{short}, and signed off at the full corner set with 40-run Monte Carlo after "
+                         "extraction, DRC and LVS clean")
+        write_record(kit, rec, note=f"Sized by python -m zapshift optimise; see reports/{kit.name}/{t}/trials.csv")
+        from .signoff import write as write_signoff
+        so.rec = load_record(kit, t)
+        write_signoff(kit, so)
+        print(f"{kit.name}/{t}: wrote netlists/{kit.name}/{t}.yaml ({tr.value:.1f} um^2, inside the limits, not the margins)")
+        return so
     print(f"{kit.name}/{t}: no feasible point signed off; the record is left as it was")
     return None
+
+
+def within_limits(trial, spec: Spec) -> bool:
+    """Every figure the trial measured holds its row's limit itself (margin 0), with every row measured."""
+    figs = trial.user_attrs.get("figures") or {}
+    if trial.user_attrs.get("stage") != 2 or trial.user_attrs.get("error"):
+        return False
+    for rid in row_ids(spec):
+        v = figs.get(rid)
+        if v is None or violation(spec.row(rid), v, 0.0) > 0:
+            return False
+    return True
 
 
 def cli(args) -> int:
