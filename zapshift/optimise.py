@@ -579,7 +579,7 @@ def optimise_block(kit: Kit, t: str, trials: int, storage: str | None = None, jo
         so = verify(kit, rec, quiet=quiet)
         print(f"  trial {tr.number}: {tr.value:.1f} um^2 -> full corners + MC on the extracted block "
               f"{'PASS' if so.pex.ok else 'FAIL'}, DRC {'clean' if all(c.clean for c in so.drc) else 'FAIL'}, "
-              f"LVS {'match' if so.lvs.clean else 'FAIL'}")
+              f"LVS {'match' if so.lvs.clean else 'FAIL'}{_failing(so)}")
         if not so.ok:
             continue
         rec["source"] = (f"optimiser: trial {tr.number} of study {study.study_name} ({len(study.trials)} "
@@ -600,7 +600,7 @@ def optimise_block(kit: Kit, t: str, trials: int, storage: str | None = None, jo
         so = verify(kit, rec, quiet=quiet)
         print(f"  trial {tr.number} (inside the limits, not the margins): {tr.value:.1f} um^2 -> full corners + MC "
               f"{'PASS' if so.pex.ok else 'FAIL'}, DRC {'clean' if all(c.clean for c in so.drc) else 'FAIL'}, "
-              f"LVS {'match' if so.lvs.clean else 'FAIL'}")
+              f"LVS {'match' if so.lvs.clean else 'FAIL'}{_failing(so)}")
         if not so.ok:
             continue
         short = ", ".join(k.split(":", 1)[1] for k, v in tr.system_attrs.items() if k.startswith("constraints:") and v > 0)
@@ -616,6 +616,16 @@ def optimise_block(kit: Kit, t: str, trials: int, storage: str | None = None, jo
         return so
     print(f"{kit.name}/{t}: no feasible point signed off; the record is left as it was")
     return None
+
+
+def _failing(so) -> str:
+    """'; fails duty 5.3 at ss_125C_L0.9_H0.9, ...' for the rows a sign-off's extracted view failed."""
+    out = []
+    for rr in so.pex.ext.rows:
+        if not rr.ok:
+            where, v = rr.worst()
+            out.append(f"{rr.row.id} {v:.3g} at {where}" if isinstance(v, (int, float)) else f"{rr.row.id} (not measured)")
+    return ("; fails " + ", ".join(out)) if out else ""
 
 
 def within_limits(trial, spec: Spec) -> bool:
