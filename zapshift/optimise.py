@@ -624,7 +624,10 @@ def _failing(so) -> str:
     for rr in so.pex.ext.rows:
         if not rr.ok:
             where, v = rr.worst()
-            out.append(f"{rr.row.id} {v:.3g} at {where}" if isinstance(v, (int, float)) else f"{rr.row.id} (not measured)")
+            txt = f"{rr.row.id} {v:.3g} at {where}" if isinstance(v, (int, float)) else f"{rr.row.id} (not measured)"
+            if rr.mc is not None and rr.mc.get("yield", 1.0) < 1.0:
+                txt += f" (MC yield {rr.mc['yield'] * 100:.0f} %, worst {rr.mc.get('worst', float('nan')):.3g})"
+            out.append(txt)
     return ("; fails " + ", ".join(out)) if out else ""
 
 
