@@ -34,6 +34,11 @@ corners:
     - {process: ff, temperature: -40, supply: high}
     - {process: sf, temperature: -40, supply: skew}    # slow NMOS, fast PMOS, cold: worst contention
     - {process: ff, temperature: 27,  supply: high}    # worst leakage at 27 C
+    # fast NMOS, slow PMOS, cold, low rails: the weakest PMOS mirror. Added with the optimiser
+    # (issue 10): Wilson blocks sized without it held every CI corner and then missed duty here in
+    # the full-corner sign-off (SKY130 wilson, extracted: 16.9 % at fs/-40 C/x0.9 against 4.7 % at
+    # the worst of the five points above)
+    - {process: fs, temperature: -40, supply: low}
 
 rows:
   - id: low_side
