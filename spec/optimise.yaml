@@ -21,7 +21,7 @@ margins:
 # rejected without the rest of the CI set (the rest of its constraints are then unknown, 0)
 first_stage:
   rows: [trf, duty, tpd_worst, toggle_lowvddl]
-  processes: [ss, sf]
+  processes: [ss, sf, fs]
 l_factors: [1.0, 1.5, 2.0, 3.0, 4.0]   # gate length choices, x the kit minimum
 stages: [2, 3, 4]                      # driver stage counts
 trials: 160                            # default budget per block (make study)
