@@ -109,6 +109,7 @@ rows:
     limit: 10.0
     unit: nA
     condition: all_27C
+    test: "DC operating point of each input state; the full bench form adds the states the block toggles into, each averaged over the last 0.5 us of 10 us after its edge (a leakage-moved node settles in microseconds: templates/benches/static.cir.j2)"
     bench: static
     measure: istatic
   - id: energy
