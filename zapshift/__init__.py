@@ -3,7 +3,12 @@ import os
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parents[1]
-KITS = ("sg13g2", "sky130")
+KITS = ("sg13g2", "sky130")             # the main study: what a run without --kit covers
+# Operating-point variants of a kit (kits/<point>.yaml `inherits:` a kit of KITS and overrides a
+# few fields, e.g. the 5 V high side on SKY130, issue 14). Named with --kit; never part of the
+# default both-kits runs, the ranking or the milestone-1 record, which stay the 3.3 V study.
+POINTS = ("sky130_5v",)
+ALL_KITS = KITS + POINTS
 TOPOLOGIES = ("cross_coupled", "wilson", "split_input")
 VARIANT_TOPOLOGIES = tuple(f"{t}_en" for t in TOPOLOGIES)     # next release: with a low-side EN pin
 

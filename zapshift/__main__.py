@@ -1,7 +1,8 @@
-"""python -m zapshift <step> [--kit sg13g2|sky130] [--topology cross_coupled|wilson|split_input]
+"""python -m zapshift <step> [--kit sg13g2|sky130|sky130_5v] [--topology cross_coupled|wilson|split_input]
 
 Each step is a module of the package with a `cli(args) -> int`; without --kit or --topology a step
-runs for both kits and all three topologies.
+runs for both kits of the main study (sg13g2, sky130) and all three topologies. Operating-point
+variants of a kit (sky130_5v: VDDH 5.0 V) run only when named with --kit.
 
 SIGINT (Ctrl-C) and SIGTERM end every tool process the run started (ngspice, KLayout, Magic,
 netgen, the kit's runners, with their children), say which pids were ended, and exit 130 / 143."""
@@ -9,7 +10,7 @@ import argparse
 import importlib
 import sys
 
-from . import KITS, TOPOLOGIES, ZapError, tools
+from . import ALL_KITS, KITS, TOPOLOGIES, ZapError, tools
 
 STEPS = {
     "hand": "hand",           # hand analysis -> reports/milestone1.md
@@ -45,7 +46,8 @@ def parser() -> argparse.ArgumentParser:
     ap = argparse.ArgumentParser(prog="python -m zapshift", description=__doc__,
                                  formatter_class=argparse.RawDescriptionHelpFormatter)
     ap.add_argument("step", choices=list(STEPS))
-    ap.add_argument("--kit", choices=KITS, default=None, help="default: both kits")
+    ap.add_argument("--kit", choices=ALL_KITS, default=None,
+                    help="default: both kits of the main study (operating points such as sky130_5v only when named)")
     ap.add_argument("--topology", choices=TOPOLOGIES, default=None, help="default: all three")
     ap.add_argument("--corners", choices=("ci", "full"), default=None,
                     help="corner set and bench form (sim default: ci; study default: full)")

@@ -44,7 +44,8 @@ def tools_of(kit) -> list[str]:
 
 def inputs(kit, built: Built, rec: dict) -> dict:
     """What a DRC/LVS report of this block depends on."""
-    ins = {"gds": built.gds, "record": json.dumps(rec, sort_keys=True), "kit": kit.path}
+    ins = {"gds": built.gds, "record": json.dumps(rec, sort_keys=True), "kit": kit.path,
+           **{f"kit_base:{p.name}": p for p in kit.bases}}
     rule = (kit.data.get("layout") or {}).get("guard_ring_rule")
     if rule and (ROOT / rule).is_file():
         ins["guard_ring_rule"] = ROOT / rule

@@ -389,7 +389,7 @@ def main(kit: str, quiet: bool = False) -> dict:
     (the other kit's figures come from its last run in build/, or are measured now)."""
     spec = load_spec()
     results = {}
-    for k in (kit, *[x for x in KITS if x != kit]):
+    for k in (kit, *[x for x in KITS if x != kit and kit in KITS]):
         cache = build_dir(k) / "hand.json"
         if k == kit or not cache.exists():
             s = summary(analyse(load_kit(k), spec, quiet=quiet))
@@ -398,7 +398,8 @@ def main(kit: str, quiet: bool = False) -> dict:
             s = json.loads(cache.read_text())
         results[k] = s
     print(results[kit]["table"])
-    write_milestone(spec, {k: results[k] for k in KITS})
+    if kit in KITS:          # an operating point (POINTS) is analysed, not put in the milestone-1 record
+        write_milestone(spec, {k: results[k] for k in KITS})
     return results[kit]
 
 

@@ -4,7 +4,7 @@ import shutil
 from dataclasses import dataclass
 from pathlib import Path
 
-from . import KITS, ROOT, ZapError
+from . import ALL_KITS, ROOT, ZapError
 from .yamlio import load_yaml, need
 
 ROLES = ("lv_nmos", "lv_pmos", "hv_nmos", "hv_pmos")
@@ -19,6 +19,13 @@ class Kit:
     name: str
     path: Path
     data: dict
+    bases: tuple = ()             # the kit files this one inherits from, nearest first
+
+    @property
+    def sources(self) -> list[Path]:
+        """Every file the kit's data comes from (its own, then what it inherits): what a stamp or
+        flow hash of the kit must cover."""
+        return [self.path, *self.bases]
 
     def __getitem__(self, key):
         return self.data[key]
@@ -37,6 +44,15 @@ class Kit:
 
     def device(self, role: str) -> dict:
         return self.data["devices"][role]
+
+    def allowed(self, role: str, quantity: str) -> tuple[float, float]:
+        """(documented figure, allowed volts) of a device role for 'gate' or 'junction' stress:
+        a nominal figure allows the kit's operating tolerance on top, a maximum allows nothing."""
+        r = self.data.get("ratings")
+        if not r:
+            raise ZapError(f"{self.path}: missing field 'ratings' (device voltage ratings for the stress row)")
+        v, kind = r[role][quantity]
+        return float(v), float(v) * (1 + float(r["tolerance"])) if kind == "nominal" else float(v)
 
     def env(self) -> dict:
         """Environment for the kit's tools: the shell's PDK may name the other kit."""
@@ -102,11 +118,85 @@ def _layer_pair(v, path: Path, field: str) -> tuple[int, int]:
     return int(v[0]), int(v[1])
 
 
-def load_kit(name: str, path: Path | None = None) -> Kit:
-    if name not in KITS:
-        raise ZapError(f"unknown kit '{name}' (known: {', '.join(KITS)})")
-    path = Path(path or ROOT / "kits" / f"{name}.yaml")
+# Fields an operating point may set that its base kit does not have
+OWN_FIELDS = ("inherits", "point")
+RATING_KINDS = ("nominal", "max")
+STRESS = {"gate": ("gs", "gd", "gb"), "junction": ("ds", "db", "sb")}   # what each rating covers
+
+
+def _merge(base: dict, over: dict, path: Path, where: str = "") -> dict:
+    """base with over's values put in: mappings merge key by key, anything else is replaced. A key
+    the base lacks (a typo) or a value of another shape than the base's is refused, naming the field."""
+    out = dict(base)
+    for k, v in over.items():
+        f = f"{where}{k}"
+        if not where and k in OWN_FIELDS:
+            continue
+        if k not in base:
+            raise ZapError(f"{path}: field '{f}' is not a field of the inherited kit (an override may only "
+                           "change what the base kit has)")
+        b = base[k]
+        if isinstance(b, dict):
+            if not isinstance(v, dict):
+                raise ZapError(f"{path}: field '{f}' overrides a mapping with {v!r} (malformed override: "
+                               "give the keys to change)")
+            out[k] = _merge(b, v, path, f + ".")
+        elif isinstance(b, list) and not isinstance(v, list):
+            raise ZapError(f"{path}: field '{f}' overrides a list with {v!r} (malformed override)")
+        elif isinstance(b, (int, float)) and not isinstance(b, bool) and (
+                isinstance(v, bool) or not isinstance(v, (int, float))):
+            raise ZapError(f"{path}: field '{f}' overrides a number with {v!r} (malformed override)")
+        else:
+            out[k] = v
+    return out
+
+
+def _resolve(path: Path, seen: tuple = ()) -> tuple[dict, tuple]:
+    """A kit file's data with its `inherits:` chain merged in; (data, the inherited files)."""
     d = load_yaml(path)
+    base = d.get("inherits")
+    if base is None:
+        return d, ()
+    if not isinstance(base, str) or not base:
+        raise ZapError(f"{path}: field 'inherits' should name a kit file in kits/, got {base!r}")
+    bpath = ROOT / "kits" / f"{base}.yaml"          # a base is always a kit file of kits/
+    if not bpath.is_file():
+        raise ZapError(f"{path}: field 'inherits' names kit '{base}', but {bpath} does not exist")
+    if bpath.resolve() in seen or bpath.resolve() == path.resolve():
+        raise ZapError(f"{path}: field 'inherits' makes a loop ('{base}' inherits back)")
+    bd, chain = _resolve(bpath, seen + (path.resolve(),))
+    return _merge(bd, d, path), (bpath, *chain)
+
+
+def _ratings(d: dict, path: Path) -> None:
+    """ratings: {source, tolerance, reason, <role>: {gate: [V, kind], junction: [V, kind]}}"""
+    r = d.get("ratings")
+    if r is None:
+        return
+    if not isinstance(r, dict):
+        raise ZapError(f"{path}: field 'ratings' should be a mapping")
+    need(r, "source", path, "ratings.", str)
+    tol = _number(r, "tolerance", path, "ratings.", positive=False)
+    if not 0 <= tol < 0.5:
+        raise ZapError(f"{path}: field 'ratings.tolerance' should be a fraction in [0, 0.5), got {tol!r}")
+    need(r, "reason", path, "ratings.", str)
+    for role in ROLES:
+        dev = need(r, role, path, "ratings.", dict)
+        for q in STRESS:
+            v = need(dev, q, path, f"ratings.{role}.", list)
+            if (len(v) != 2 or isinstance(v[0], bool) or not isinstance(v[0], (int, float)) or not v[0] > 0
+                    or v[1] not in RATING_KINDS):
+                raise ZapError(f"{path}: field 'ratings.{role}.{q}' should be [volts, nominal|max], got {v!r}")
+
+
+def load_kit(name: str, path: Path | None = None) -> Kit:
+    if name not in ALL_KITS:
+        raise ZapError(f"unknown kit '{name}' (known: {', '.join(ALL_KITS)})")
+    path = Path(path or ROOT / "kits" / f"{name}.yaml")
+    d, bases = _resolve(path)
+    if d.get("name") != name:
+        raise ZapError(f"{path}: field 'name' is {d.get('name')!r}, expected '{name}' (an operating point "
+                       "sets its own name)")
     for key in ("name", "pdk", "supplies", "spice", "devices", "metals", "strap_metal", "layers",
                 "markers", "tools"):
         need(d, key, path, "")
@@ -151,4 +241,5 @@ def load_kit(name: str, path: Path | None = None) -> Kit:
             raise ZapError(f"{path}: field 'markers.{term}' is layer {layer}; terminal markers use 201 and up")
     tools = need(d, "tools", path, "", dict)
     need(tools, "need", path, "tools.", list)
-    return Kit(name, path, d)
+    _ratings(d, path)
+    return Kit(name, path, d, bases)

@@ -109,7 +109,7 @@ def flow_hash(kit: Kit, topology: str) -> str:
     generator, the project rules, benches, extraction and netlist code."""
     import hashlib
     h = hashlib.sha256()
-    files = [ROOT / "spec" / "spec.yaml", kit.path]
+    files = [ROOT / "spec" / "spec.yaml", *kit.sources]
     files += sorted((ROOT / "templates").rglob("*.j2"))
     files += sorted((ROOT / "zapshift" / "layout").glob("*.py"))
     files += sorted((ROOT / "rules").glob("*"))

@@ -80,7 +80,7 @@ def _hash_files(paths) -> str:
 def hand_step(k: str, quiet: bool):
     from . import hand
     kit = load_kit(k)
-    key = _hash_files([ROOT / "spec" / "spec.yaml", kit.path, ROOT / "zapshift" / "hand.py",
+    key = _hash_files([ROOT / "spec" / "spec.yaml", *kit.sources, ROOT / "zapshift" / "hand.py",
                        *sorted((ROOT / "templates" / "hand").glob("*.j2"))])
     mark = build_dir(k) / "hand.inputs"
     if mark.exists() and mark.read_text() == key and (build_dir(k) / "hand.json").exists():
