@@ -211,7 +211,10 @@ class Evaluation:
 
 
 def violation(row, value, margin: float) -> float:
-    """Normalised constraint value: <= 0 when the row holds with its margin."""
+    """Normalised constraint value: <= 0 when the row holds with its margin (always for a row that is
+    information only at this kit point, spec 'hold_at')."""
+    if not getattr(row, "held", True):
+        return -1.0
     if value is None or not math.isfinite(value):
         return BIG
     if row.kind == "max":

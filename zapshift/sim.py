@@ -74,6 +74,7 @@ class RowResult:
     values: dict = field(default_factory=dict)   # point -> figure (None = not measured)
     mc: dict | None = None
     info: dict = field(default_factory=dict)     # point -> figure of the row's `inform` set (not held)
+    detail: str | None = None                    # what decides the worst point (stress: device and pair)
 
     def worst(self) -> tuple[str | None, float | None]:
         if not self.values:
@@ -87,11 +88,85 @@ class RowResult:
 
     @property
     def ok(self) -> bool:
+        if not self.row.held:                      # information at this kit point (the row's hold_at)
+            return True
         _, v = self.worst()
         good = v is not None and self.row.passes(v)
         if self.mc is not None:
             good = good and self.mc["yield"] == 1.0
         return good
+
+
+# ---------------------------------------------------------------- device voltage stress
+# Top-level nets of the benches' DUT instance (templates/benches/common.j2 `dut`), by subckt pin
+DUT_NETS = {"IN": "in", "OUT": "out", "VDDL": "vddl", "VDDH": "vddh", "VSS": "0"}
+PAIRS = {"gate": (("g", "s"), ("g", "d"), ("g", "b")), "junction": (("d", "s"), ("d", "b"), ("s", "b"))}
+
+
+@dataclass
+class Stress:
+    """The voltage-stress measure of one block netlist: node pairs the benches measure (key ->
+    ngspice expression) and the checks (device, quantity, pair key, documented and allowed volts)."""
+    pairs: dict
+    checks: list
+
+    def worst(self, v: dict, sfx: str = "") -> tuple[float, str]:
+        """(worst stress as % of the allowed voltage, what it is) from a run's echoed values. The
+        figure is given to 0.1 %: below that is the solver's tolerance (reltol 1e-3), and a device
+        held at a rail that equals its allowed voltage (1.1 x nominal at the high supply corner)
+        must not fail on the last microvolt."""
+        best, what = -math.inf, ""
+        for name, role, q, (a, b), key, doc, allowed in self.checks:
+            volts = v[key + sfx]
+            pct = 100 * volts / allowed
+            if pct > best:
+                best, what = pct, (f"{name} ({role}) |V{a}{b}| {volts:.3g} V, {q} rating {doc:g} V "
+                                   f"({100 * volts / doc:.1f} % of it), allowed {allowed:.3g} V")
+        return round(best, 1), what
+
+
+def stress_of(kit: Kit, block_text: str) -> Stress:
+    """Every transistor of the block's subckt (schematic or extracted: X lines of kit models) with
+    its terminals as bench nets; each terminal pair to be held under the kit's rating (ratings)."""
+    from .pex import parse_devices
+    pins = None
+    for ln in block_text.splitlines():
+        f = ln.split()
+        if f and f[0].lower() == ".subckt":
+            pins = f[2:]
+            break
+    if not pins:
+        raise ZapError(f"stress: no .subckt line in the block netlist of {kit.name}")
+    roles = {kit.device(r)["model"]: r for r in ("lv_nmos", "lv_pmos", "hv_nmos", "hv_pmos")}
+
+    def net(n: str) -> str:
+        if n.upper() not in {p.upper() for p in pins}:
+            return f"xdut.{n}".lower()
+        if n.upper() not in DUT_NETS:
+            raise ZapError(f"stress: pin {n} of the block is not a net of the benches' DUT ({', '.join(DUT_NETS)})")
+        return DUT_NETS[n.upper()]
+
+    def volt(n: str) -> str:
+        return "0" if n == "0" else f"v({n})"
+
+    pairs, checks = {}, []
+    for m in parse_devices(kit, block_text):
+        role = roles[m.model]
+        t = {"d": net(m.d), "g": net(m.g), "s": net(m.s), "b": net(m.b)}
+        for q, prs in PAIRS.items():
+            doc, allowed = kit.allowed(role, q)
+            for a, b in prs:
+                na, nb = sorted((t[a], t[b]))
+                if na == nb:
+                    continue
+                key = next((k for k, e in pairs.items() if e[1:] == (na, nb)), None)
+                if key is None:
+                    key = f"vs{len(pairs)}"
+                    pairs[key] = (f"vecmax(abs({volt(na)} - {volt(nb)}))", na, nb)
+                checks.append((m.name, role, q, (a, b), key, doc, allowed))
+    if not checks:
+        raise ZapError(f"stress: no kit transistor found in the block netlist of {kit.name}")
+    return Stress({k: e[0] for k, e in pairs.items()}, checks)
 
 
 # ---------------------------------------------------------------- figures from runs
@@ -100,6 +175,8 @@ def figure(row: Row, bench: str, v: dict, vddh: float, sfx: str = "") -> float |
     g = lambda k: v.get(k + sfx)  # noqa: E731
     m = row.measure
     try:
+        if m == "stress" and bench in ("transient", "startup"):
+            return v["_stress"].worst(v, sfx)[0]
         if bench == "transient":
             cycles = range(2, v["_periods"] + 1)
             c = lambda f: [g(f"{f}_c{k}") for k in cycles]  # noqa: E731
@@ -129,7 +206,7 @@ def figure(row: Row, bench: str, v: dict, vddh: float, sfx: str = "") -> float |
                 return math.inf
             t = g("tlast")
             return 0.0 if t is None else max(0.0, t - g("t_rails")) * 1e6
-    except TypeError:                                    # a measure the run could not make
+    except (TypeError, KeyError):                        # a measure the run could not make
         return None
     raise ZapError(f"spec/spec.yaml: row '{row.id}' asks bench '{bench}' for unknown measure '{m}'")
 
@@ -147,8 +224,8 @@ def plan(spec: Spec, ci: bool, mc_runs: int, rows: list[str] | None = None,
         jobs.setdefault(name, Job(bench, corner, name, ctx or {}, mc))
         return name
 
-    def at(r, c, use):
-        if r.bench == "startup":
+    def at(r, c, use, bench):
+        if bench == "startup":
             for ramp in FORMS["short" if ci else "full"]["ramps"]:
                 for first in ("vddl", "vddh"):
                     for state in ("lo", "hi"):
@@ -156,20 +233,21 @@ def plan(spec: Spec, ci: bool, mc_runs: int, rows: list[str] | None = None,
                                 {"first": first, "state": state, "ramp": ramp})
                         feeds[r.id].append((n, "", use))
         else:
-            feeds[r.id].append((add(r.bench, c), "", use))
+            feeds[r.id].append((add(bench, c), "", use))
 
     for r in spec.rows:
         if not r.bench or (rows and r.id not in rows):
             continue
         feeds[r.id] = []
-        held = [c for c in spec.corners(r.condition, ci=ci) if keep is None or keep(r, c)]
-        for c in held:
-            at(r, c, "held")
-        if r.extra.get("inform") and keep is None:
-            names = {c.name for c in held}
-            for c in spec.corners(r.extra["inform"], ci=ci):
-                if c.name not in names:
-                    at(r, c, "info")
+        for bench, cond in r.benches:             # the row's bench, then any 'also' (bench, corner set)
+            held = [c for c in spec.corners(cond, ci=ci) if keep is None or keep(r, c)]
+            for c in held:
+                at(r, c, "held", bench)
+            if r.extra.get("inform") and keep is None and bench == r.bench:
+                names = {c.name for c in held}
+                for c in spec.corners(r.extra["inform"], ci=ci):
+                    if c.name not in names:
+                        at(r, c, "info", bench)
         if r.mc and mc_runs:
             c = spec.mc_corner(r)
             for k in range(math.ceil(mc_runs / MC_CHUNK)):
@@ -277,6 +355,7 @@ def run_folder(kit_name: str, topology: str, outdir: Path | None = None):
 
 def _simulate(kit, topology, rec, ci, mc_runs, rows, jobs, outdir, quiet, spec, waves, view, block_text,
               keep=None) -> SimResult:
+    spec = spec.at(kit.name)                    # the limits in force at this kit point (limit_at)
     d = prepare_dir(kit, outdir)
     for old in d.glob("*_waves.txt"):           # clean slate: nothing of an earlier run is plotted
         old.unlink()
@@ -291,6 +370,8 @@ def _simulate(kit, topology, rec, ci, mc_runs, rows, jobs, outdir, quiet, spec, 
     else:
         raise ZapError(f"sim: unknown view '{view}' (schematic or extracted)")
     todo, feeds = plan(spec, ci, mc_runs, rows, keep)
+    measured = {spec.row(rid).measure for rid in feeds}
+    stress = stress_of(kit, block.read_text()) if "stress" in measured else None
     form = FORMS["short" if ci else "full"]
     cload = f"{spec.row('load').limit:g}p"
     decks = []
@@ -301,7 +382,7 @@ def _simulate(kit, topology, rec, ci, mc_runs, rows, jobs, outdir, quiet, spec, 
         render(kit, f"benches/{j.bench}.cir.j2", deck, topology=topology, block=block, cload=cload,
                corner=j.corner, vddl=vddl, vddh=vddh, mc=j.mc, name=j.name, per_cycle=PER_CYCLE,
                form="short" if ci else "full", periods=form["periods"], toggled=form["toggled"], tstep=form["tstep"],
-               waves=waves and j.name == wave_deck,
+               waves=waves and j.name == wave_deck, stress=stress.pairs if stress else {},
                **j.ctx)
         decks.append(deck)
     t0 = time.monotonic()
@@ -317,7 +398,8 @@ def _simulate(kit, topology, rec, ci, mc_runs, rows, jobs, outdir, quiet, spec, 
         if not r.ok or missing:
             failures.append({"deck": str(r.deck), "log": str(r.log),
                              "error": r.error or f"figures not measured: {', '.join(missing[:4])}"})
-        by_name[j.name] = (j, {**r.values, "_state": j.ctx.get("state"), "_periods": form["periods"]} if (r.ok and not missing) else None)
+        by_name[j.name] = (j, {**r.values, "_state": j.ctx.get("state"), "_periods": form["periods"],
+                               "_stress": stress} if (r.ok and not missing) else None)
     out = []
     for rid, fl in feeds.items():
         row = spec.row(rid)
@@ -335,9 +417,24 @@ def _simulate(kit, topology, rec, ci, mc_runs, rows, jobs, outdir, quiet, spec, 
                 (rr.values if use == "held" else rr.info)[label] = val
         if mc_vals:
             rr.mc = mc_stats(row, mc_vals, spec.mc_corner(row))
+        if row.measure == "stress":
+            rr.detail = _stress_detail(rr, fl, by_name)
         out.append(rr)
     wf = d / f"{wave_deck}_waves.txt"
     return SimResult(kit.name, topology, out, failures, secs, len(decks), view, d, wf if wf.is_file() else None)
+
+
+def _stress_detail(rr: RowResult, fl: list, by_name: dict) -> str | None:
+    """The device, terminal pair and rating behind a stress row's worst point."""
+    where, v = rr.worst()
+    if v is None:
+        return None
+    for name, sfx, use in fl:
+        j, vals = by_name[name]
+        if use == "held" and vals is not None and where.startswith(j.corner.name) and \
+                math.isclose(vals["_stress"].worst(vals, sfx)[0], v):
+            return vals["_stress"].worst(vals, sfx)[1]
+    return None
 
 
 def mc_stats(row: Row, vals: list, corner: Corner) -> dict:
@@ -361,6 +458,10 @@ def _f(v, nd=3) -> str:
     return f"{v:.{nd}g}"
 
 
+def _verdict(rr: RowResult) -> str:
+    return "INFO" if not rr.row.held else ("PASS" if rr.ok else "FAIL")
+
+
 def table(res: SimResult) -> str:
     hdr = f"{'row':15s} {'condition / worst point':52s} {'measured':>9s} {'limit':>8s} {'brief':>8s} {'margin':>8s}  verdict"
     lines = [f"Spec check  {res.kit} / {res.topology}   ({res.runs} ngspice runs, {res.seconds:.0f} s)", hdr,
@@ -371,7 +472,20 @@ def table(res: SimResult) -> str:
         brief = r.brief if isinstance(r.brief, (int, float)) else "(text)"
         margin = None if v is None or not math.isfinite(v) else r.margin(v)
         lines.append(f"{r.id:15s} {r.condition + ': ' + str(where):52.52s} {_f(v):>9s} {_f(r.limit):>8s} "
-                     f"{_f(brief):>8s} {_f(margin):>8s}  {'PASS' if rr.ok else 'FAIL'}  {r.unit}")
+                     f"{_f(brief):>8s} {_f(margin):>8s}  {_verdict(rr)}  {r.unit}")
+        if not r.held:
+            lines.append(f"{'':15s} information at {r.extra['point']} (held at {', '.join(r.extra['hold_at'])} only): "
+                         + ("within" if v is not None and r.passes(v) else "OVER") + " the limit")
+        if r.extra.get("base_limit") is not None:
+            ideal = r.extra.get("ideal")
+            lines.append(f"{'':15s} limit {_f(r.limit)} {r.unit} at {r.extra['point']} (brief {_f(brief)} {r.unit} at 3.3 V, "
+                         f"limit elsewhere {_f(r.extra['base_limit'])}" + (f"; ideal C V^2 here {_f(ideal)} {r.unit}, "
+                         f"at 3.3 V {_f(r.extra.get('base_ideal'))}" if ideal is not None else "") + ")")
+            lines.append(f"{'':15s} reason: {' '.join(str(r.extra['limit_reason']).split())}")
+        elif r.extra.get("ideal") is not None:
+            lines.append(f"{'':15s} ideal C V^2 {_f(r.extra['ideal'])} {r.unit}")
+        if rr.detail:
+            lines.append(f"{'':15s} worst: {rr.detail}")
         if rr.info:
             pick = max if r.kind == "max" else min
             got = {k: v for k, v in rr.info.items() if v is not None}
@@ -394,7 +508,8 @@ def to_json(res: SimResult) -> dict:
         where, v = rr.worst()
         r = rr.row
         rows.append({"id": r.id, "condition": r.condition, "worst_point": where, "measured": v,
-                     "limit": r.limit, "brief": r.brief, "unit": r.unit, "pass": rr.ok,
+                     "limit": r.limit, "brief": r.brief, "unit": r.unit, "pass": rr.ok, "held": r.held, "detail": rr.detail,
+                     "limit_reason": r.extra.get("limit_reason"), "ideal": r.extra.get("ideal"),
                      "values": rr.values, "info": rr.info, "mc": rr.mc})
     return {"kit": res.kit, "topology": res.topology, "pass": res.ok, "runs": res.runs,
             "seconds": res.seconds, "rows": rows, "failures": res.failures}
@@ -437,6 +552,7 @@ def sim_inputs(kit: Kit, rec: dict, spec: Spec | None = None) -> dict:
     """What a sim report depends on: the sizing record, the kit and spec files, the templates."""
     spec = spec or load_spec()
     ins = {"record": json.dumps(rec, sort_keys=True), "kit": kit.path, "spec": spec.path,
+           **{f"kit_base:{p.name}": p for p in kit.bases},
            f"template:blocks/{rec['topology']}.spice.j2": TEMPLATES / "blocks" / f"{rec['topology']}.spice.j2"}
     for p in sorted((TEMPLATES / "benches").glob("*.j2")):
         ins[f"template:benches/{p.name}"] = p

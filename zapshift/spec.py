@@ -1,9 +1,10 @@
 """The spec table (spec/spec.yaml): rows, limits beside the brief's figures, and the corner sets."""
-from dataclasses import dataclass, field
+import copy
+from dataclasses import dataclass, field, replace
 from itertools import product
 from pathlib import Path
 
-from . import ROOT, ZapError
+from . import ALL_KITS, ROOT, ZapError
 from .yamlio import load_yaml, need
 
 SPEC_FILE = ROOT / "spec" / "spec.yaml"
@@ -43,6 +44,18 @@ class Row:
     test: str | None = None
     extra: dict = field(default_factory=dict)
 
+    @property
+    def benches(self) -> list[tuple[str, str]]:
+        """(bench, corner set) pairs the row is measured on: its own, then any under 'also'."""
+        if not self.bench:
+            return []
+        return [(self.bench, self.condition)] + [(a["bench"], a["condition"]) for a in self.extra.get("also", [])]
+
+    @property
+    def held(self) -> bool:
+        """False where the row is measured as information only (a point outside its 'hold_at')."""
+        return self.extra.get("held", True)
+
     def passes(self, value: float) -> bool:
         if self.kind == "max":
             return value <= self.limit
@@ -62,6 +75,30 @@ class Spec:
     supply: dict[str, tuple[float, float]]
     sets: dict[str, dict]
     ci: list[dict]
+    point: str | None = None          # the kit point the limits are resolved for (Spec.at)
+
+    def at(self, point: str) -> "Spec":
+        """The spec as it holds at one kit point: a row's 'limit_at' entry for the point replaces its
+        limit (and ideal); the brief and the row's base limit stay in row.extra for the tables."""
+        if self.point == point:
+            return self
+        if self.point is not None:
+            raise ZapError(f"{self.path}: spec already resolved for '{self.point}', asked for '{point}'")
+        rows = []
+        for r in self.rows:
+            hold = r.extra.get("hold_at")
+            if hold is not None and point not in hold:       # measured here as information only
+                r = replace(r, extra={**copy.deepcopy(r.extra), "held": False, "point": point})
+            o = (r.extra.get("limit_at") or {}).get(point)
+            if o is None:
+                rows.append(r)
+                continue
+            extra = copy.deepcopy(r.extra)
+            extra.update(base_limit=r.limit, limit_reason=o["reason"], point=point)
+            if "ideal" in o:
+                extra.update(base_ideal=r.extra.get("ideal"), ideal=o["ideal"])
+            rows.append(replace(r, limit=o["limit"], extra=extra))
+        return replace(self, rows=rows, point=point)
 
     def row(self, rid: str) -> Row:
         for r in self.rows:
@@ -150,6 +187,33 @@ def load_spec(path: Path = SPEC_FILE) -> Spec:
             for key, allowed in (("process", procs), ("temperature", temps), ("supply", list(sup))):
                 if not isinstance(at, dict) or at.get(key) not in allowed:
                     raise ZapError(f"{path}: field '{w}mc_at.{key}' missing or unknown")
+        for pt, o in (r.get("limit_at") or {}).items():
+            f = f"{w}limit_at.{pt}"
+            if pt not in ALL_KITS:
+                raise ZapError(f"{path}: field '{f}' names unknown kit point '{pt}' (known: {', '.join(ALL_KITS)})")
+            if not isinstance(o, dict):
+                raise ZapError(f"{path}: field '{f}' should be a mapping {{limit, reason}}")
+            lim = o.get("limit")
+            if isinstance(lim, bool) or not isinstance(lim, (int, float)):
+                raise ZapError(f"{path}: field '{f}.limit' should be a number, got {lim!r}")
+            if not isinstance(o.get("reason"), str) or not o["reason"].strip():
+                raise ZapError(f"{path}: missing field '{f}.reason' (a per-point limit needs its written reason)")
+            if "ideal" in o and (isinstance(o["ideal"], bool) or not isinstance(o["ideal"], (int, float))):
+                raise ZapError(f"{path}: field '{f}.ideal' should be a number, got {o['ideal']!r}")
+        hold = r.get("hold_at")
+        if hold is not None:
+            if not isinstance(hold, list) or not hold or any(h not in ALL_KITS for h in hold):
+                raise ZapError(f"{path}: field '{w}hold_at' should list kit points of {list(ALL_KITS)}, got {hold!r}")
+            if not isinstance(r.get("hold_reason"), str) or not r["hold_reason"].strip():
+                raise ZapError(f"{path}: missing field '{w}hold_reason' (a row held at some kit points only "
+                               "needs its written reason)")
+        also = r.get("also", [])
+        if not isinstance(also, list):
+            raise ZapError(f"{path}: field '{w}also' should be a list of {{bench, condition}}")
+        for k, a in enumerate(also):
+            need(a, "bench", path, f"{w}also[{k}].", str)
+            if need(a, "condition", path, f"{w}also[{k}].", str) not in sets:
+                raise ZapError(f"{path}: field '{w}also[{k}].condition' names unknown corner set '{a['condition']}'")
         for key in ("inform",):
             if r.get(key) is not None and r[key] not in sets:
                 raise ZapError(f"{path}: field '{w}{key}' names unknown corner set '{r[key]}'")

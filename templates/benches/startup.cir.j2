@@ -6,6 +6,10 @@
 * Run by hand: ngspice -b {{ name }}.cir
 {{ models(corner.process) }}
 .temp {{ corner.temp }}
+* Gear integration: the trapezoidal rule rings at the output's sub-ns edges under this bench's
+* ramp/100 time step (OUT 0.3 V above VDDH and d-nodes 0.1 V below VSS at 5 V, gone at a 10 ps
+* step or with Gear at the same speed); the stress row reads these peaks
+.option method=gear
 {% set t1 = 0.1e-6 %}
 {% set t2 = t1 + ramp + 1e-6 %}
 {% set t_l = t1 if first == "vddl" else t2 %}
@@ -33,6 +37,14 @@ echo "ZAP tlast $&tlast"
 echo "ZAP vend $&vend"
 echo "ZAP iend $&iend"
 echo "ZAP t_rails {{ num(t2 + 0.9 * ramp) }}"
+{% if stress %}
+* device voltage stress (spec row vstress): the largest |V| over the whole sequence across each
+* terminal pair of the block's transistors
+{% for k, e in stress.items() %}
+let {{ k }} = {{ e }}
+echo "ZAP {{ k }} $&{{ k }}"
+{% endfor %}
+{% endif %}
 echo "ZAP_DONE"
 quit
 .endc

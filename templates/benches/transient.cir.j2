@@ -39,6 +39,14 @@ echo "ZAP {{ f }}_c{{ k }}{{ sfx }} $&{{ f }}_c{{ k }}"
 {% endfor %}
 {% endfor %}
 echo "ZAP energy{{ sfx }} $&energy"
+{% if stress and not mc %}
+* device voltage stress (spec row vstress): the largest |V| over the run across each terminal pair
+* of the block's transistors (pairs from the block netlist, ratings in the kit file)
+{% for k, e in stress.items() %}
+let {{ k }} = {{ e }}
+echo "ZAP {{ k }} $&{{ k }}"
+{% endfor %}
+{% endif %}
 {% if waves and not mc %}
 wrdata {{ name }}_waves.txt v(in) v(out)
 {% endif %}

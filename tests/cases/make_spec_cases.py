@@ -21,3 +21,7 @@ one("spec_bad_condition.yaml", "    condition: all\n    condition_reason: \"issu
     "    condition: sometimes\n    bench: transient\n    measure: duty")
 one("spec_no_bench.yaml", "    bench: transient\n    measure: trf\n", "    measure: trf\n")
 one("spec_no_brief.yaml", "    brief: 30.0\n    limit: 30.0", "    limit: 30.0")
+# issue 14: a per-point limit without its written reason; a row held at an unknown kit point
+one("spec_limit_at_no_reason.yaml", r"(      sky130_5v:\n        limit: 68.9\n        ideal: 50.0 .*\n)        reason: >-\n(          .*\n)+",
+    r"\1", regex=True)
+one("spec_hold_at_unknown.yaml", "    hold_at: [sky130_5v]", "    hold_at: [sky130_9v]")

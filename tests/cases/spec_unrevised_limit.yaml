@@ -25,6 +25,7 @@ corners:
     all_27C:        {process: [tt, ss, ff, sf, fs], temperature: [27], supply: [nom, low, high, skew]}
     low_vddl:       {process: [tt, ss, ff, sf, fs], temperature: [-40, 27, 125], supply: [nom, low, high, skew], vddl_factor: 0.8}
     nom_supply:     {process: [tt, ss, ff, sf, fs], temperature: [-40, 27, 125], supply: [nom]}
+    high_supply:    {process: [tt, ss, ff, sf, fs], temperature: [-40, 27, 125], supply: [high]}
   # the CI subset: typical plus the extremes. A row's condition is projected onto it: each CI point
   # keeps its process, temperature and supply where the row's set allows them, and takes the set's
   # own value where it does not (so 'nom_supply' is held at ss/125 C and ff/-40 C at nominal rails)
@@ -122,6 +123,17 @@ rows:
     bench: transient
     measure: energy
     ideal: 21.78                    # C_load * VDDH^2 = 2 pF * (3.3 V)^2
+    # Per operating point (issue 14): a kit point whose VDDH is not the brief's 3.3 V gets its own
+    # limit here, with its reason; the brief's 30 pJ stays beside it. Every other point: 'limit'.
+    limit_at:
+      sky130_5v:
+        limit: 68.9
+        ideal: 50.0                 # 2 pF * (5.0 V)^2
+        reason: >-
+          issue 14: at VDDH = 5.0 V the ideal C V^2 on the 2 pF load alone is 50 pJ, so the brief's
+          30 pJ (set for 3.3 V, ideal 21.8 pJ) is not physical there. The limit is the brief's figure
+          scaled with VDDH^2 as the energy itself is: 30 x (5.0 / 3.3)^2 = 68.9 pJ (the same 1.38 x
+          the ideal the brief allows at 3.3 V).
   - id: toggle_lowvddl
     name: Correct toggling at 0.8 x nominal VDDL (worst edge's swing, % of VDDH)
     kind: min
@@ -144,6 +156,41 @@ rows:
     condition: typical
     bench: startup
     measure: settle
+  - id: vstress
+    name: Device voltage stress, worst device and terminal pair (% of its allowed voltage)
+    kind: max
+    brief: "not a brief row: added with the 5 V operating point (issue 14)"
+    test: >-
+      every transistor of the block (d g s b from the simulated netlist, schematic or extracted):
+      the largest |Vgs|, |Vgd|, |Vgb| over the run against its gate rating and |Vds|, |Vdb|, |Vsb|
+      against its junction rating (kits/<kit>.yaml ratings, with the documentation they come from);
+      the figure is the worst device's stress as % of its allowed voltage, over the transient at
+      every corner and over the start-up bench (both orders, both input states) at high supply
+    added: >-
+      issue 14: a 5 V high side runs the g5v0d10v5 gate oxide at its rating (5 V; 5.5 V at the high
+      supply corner), and a start-up or an edge can put more across a device than the rails do
+      (Miller kick on the LV input inverter, an HV node briefly above VDDH). The limits of every
+      other row say nothing about it, so this row holds every device of the block under its rating
+      at every corner, on every kit point: at 3.3 V it holds with room to spare, at 5 V it is what
+      decides whether the point is usable at all.
+    limit: 100.0
+    unit: "%"
+    condition: all
+    bench: transient
+    measure: stress
+    # the start-up bench too, at every process and temperature with both rails high (the largest
+    # voltages a device can see; lower supplies only lower them)
+    also: [{bench: startup, condition: high_supply}]
+    hold_at: [sky130_5v]
+    hold_reason: >-
+      Measured at every kit point, held at the 5 V point only (issue 14). At the committed 3.3 V
+      points the peaks of the transient exceed the allowed voltage on the schematic at the CI
+      corners (Dec 2026): SKY130, all three topologies, the LV input inverter's |Vds| 2.03-2.04 V
+      against 1.98 V (1.8 V + 10 %) at ff/-40 C/high supply, INB kicked past VDDL by the HV
+      pull-down's gate capacitance; SG13G2 up to 4.19 V |Vgd|/|Vds| on an HV pull-up against
+      3.63 V (3.3 V + 10 %) at sf/-40 C/skewed supplies. Holding the row there would take back the
+      3.3 V sign-offs without a redesign; that is its own issue. There the row is printed as
+      information (INFO), never as PASS.
   - id: area_shifter
     name: Shifter drawn area
     kind: max
