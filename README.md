@@ -26,7 +26,7 @@ Other targets: `make hand`, `make stackup`, `make sim`, `make mc` (`MC_RUNS=1000
 ## The flow, one module per step
 
 ```
-python -m zapshift <step> [--kit sg13g2|sky130] [--topology cross_coupled|wilson|split_input]
+python -m zapshift <step> [--kit sg13g2|sky130|sky130_5v] [--topology cross_coupled|wilson|split_input]
 ```
 
 | step | module | what it does |
@@ -61,12 +61,38 @@ mismatch samples (`MC_RUNS=`), reproducible from fixed seeds (10 samples per ngs
 |---|---|
 | `spec/spec.yaml` | the one spec table: `brief` (never edited) beside `limit`, unit, corner condition (and why it changed) |
 | `spec/optimise.yaml` | the optimiser's margins, staged evaluation, budget, seed |
-| `kits/<kit>.yaml` | everything kit-specific: models, library lines, corners, layers, metals, tools, the optimiser's search ranges, extraction source, views |
+| `kits/<kit>.yaml` | everything kit-specific: models, library lines, corners, layers, metals, tools, device voltage ratings, the optimiser's search ranges, extraction source, views; an operating point (`sky130_5v`) inherits a kit and overrides a few fields |
 | `templates/` | Jinja2 templates: blocks (`blocks/`), benches, hand-analysis decks, Magic scripts; rendered decks run by hand with ngspice |
 | `netlists/<kit>/<topology>.yaml` / `.spice` | sizing record and the rendered, sized block (`.subckt <topology> IN OUT VDDL VDDH VSS`) |
 | `reports/` | committed short reports, each stamped with what it checked |
 | `views/<kit>/`, `datasheet/<kit>.md` | the winner's views and datasheet |
 | `build/<kit>/<topology>/` | everything generated (decks, logs, GDS, extraction, Optuna studies); git-ignored |
+
+## Operating points: SKY130 at 5 V (issue 14)
+
+`kits/sky130_5v.yaml` is an operating point of SKY130, not a kit of its own: `inherits: sky130`
+and overrides only `name`, `title`, `supplies.vddh: 5.0` and the optimiser's contention range
+(`zapshift/kit.py` merges mappings key by key and replaces other values; a field the base lacks, a
+value of another shape, a missing base or a loop stops with one message naming the file and field).
+It runs when named, `--kit sky130_5v`, with its own `build/sky130_5v/<T>/`, `reports/sky130_5v/<T>/`
+and `netlists/sky130_5v/<T>.yaml`/`.spice`. Runs without `--kit` (`zapshift.KITS`: the main study,
+ranking, milestone-1 record) do not include it: `zapshift.POINTS` lists the operating points,
+`ALL_KITS` both.
+
+- **Spec per point**: a row may carry `limit_at: {<point>: {limit, reason[, ideal]}}`;
+  `Spec.at(point)` (used by every bench run) puts it in force there, the brief's figure beside it.
+  Only the energy row has one: 68.9 pJ at sky130_5v (= 30 x (5.0/3.3)^2; ideal C V^2 50 pJ), 30 pJ
+  everywhere else. The supply corners are multipliers, so the 5 V point runs at 4.5 / 5.0 / 5.5 V.
+- **Device ratings** (`ratings` in each kit file, with the documentation they come from):
+  SKY130 `libs.tech/xschem/sky130_fd_pr/README.md` (01v8: "1.8V standard"; g5v0d10v5: "10.5V Vds,
+  5V Vgs"), SG13G2 `README.md` (1.2 V thin, 3.3 V thick oxide). A nominal figure is allowed the
+  10 % supply tolerance of the spec's corners, a maximum nothing; no Vbs/Vbd figure is documented,
+  so the junctions are held to the drain figure.
+- **Row `vstress`**: every transistor of the simulated netlist (schematic or extracted), the largest
+  |Vgs|, |Vgd|, |Vgb| (gate rating) and |Vds|, |Vdb|, |Vsb| (junction rating) over the transient at
+  every corner and over the start-up bench at high supply, as % of the allowed voltage (to 0.1 %).
+  Held at sky130_5v (`hold_at`), printed as INFO at the 3.3 V points (`hold_reason` in the spec).
+  The table names the device and terminal pair behind the worst point.
 
 ## Extraction (`python -m zapshift pex`)
 
