@@ -35,6 +35,11 @@ corners:
     - {process: ff, temperature: -40, supply: high}
     - {process: sf, temperature: -40, supply: skew}    # slow NMOS, fast PMOS, cold: worst contention
     - {process: ff, temperature: 27,  supply: high}    # worst leakage at 27 C
+    # fast NMOS, slow PMOS, cold, low rails: the weakest PMOS mirror. Added with the optimiser
+    # (issue 10): Wilson blocks sized without it held every CI corner and then missed duty here in
+    # the full-corner sign-off (SKY130 wilson, extracted: 16.9 % at fs/-40 C/x0.9 against 4.7 % at
+    # the worst of the five points above)
+    - {process: fs, temperature: -40, supply: low}
 
 rows:
   - id: low_side
@@ -105,6 +110,7 @@ rows:
     limit: 10.0
     unit: nA
     condition: all_27C
+    test: "DC operating point of each input state; the full bench form adds the states the block toggles into, each averaged over the last 0.5 us of 10 us after its edge (a leakage-moved node settles in microseconds: templates/benches/static.cir.j2)"
     bench: static
     measure: istatic
   - id: energy
