@@ -134,6 +134,21 @@ def test_stress_pairs_cover_every_device_of_the_block():
         assert all("xdut." in e or "v(" in e for e in st.pairs.values())
 
 
+def test_gate_to_drain_is_held_to_the_drain_figure_where_the_kit_documents_one():
+    """SKY130's g5v0d10v5 ("10.5V Vds, 5V Vgs"): |Vgd| against 10.5 V, |Vgs| and |Vgb| against the
+    oxide's 5 V (+10 %); the 1.8 V devices and SG13G2 (one figure each) hold |Vgd| to the gate."""
+    from zapshift.sim import stress_of
+    hv = load_kit("sky130_5v")
+    st = stress_of(hv, render_block(hv, load_record(hv, "cross_coupled")))
+    by = {(c[0], c[3]): (c[2], c[6]) for c in st.checks}
+    assert by["XMP1", ("g", "d")] == ("gate_drain", 10.5)
+    assert by["XMP1", ("g", "s")] == ("gate", pytest.approx(5.5))
+    assert by["XMNI", ("g", "d")] == ("gate", pytest.approx(1.98))
+    sg = load_kit("sg13g2")
+    st = stress_of(sg, render_block(sg, load_record(sg, "cross_coupled")))
+    assert {c[2] for c in st.checks} == {"gate", "junction"}
+
+
 def _stress(kit, tmp_path):
     """The stress row at typical (transient) and tt/27 C/high supply (start-up), schematic view."""
     from zapshift.sim import simulate

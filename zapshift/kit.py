@@ -54,6 +54,9 @@ class Kit:
         v, kind = r[role][quantity]
         return float(v), float(v) * (1 + float(r["tolerance"])) if kind == "nominal" else float(v)
 
+    def has_rating(self, role: str, quantity: str) -> bool:
+        return quantity in ((self.data.get("ratings") or {}).get(role) or {})
+
     def env(self) -> dict:
         """Environment for the kit's tools: the shell's PDK may name the other kit."""
         e = dict(os.environ)
@@ -122,6 +125,7 @@ def _layer_pair(v, path: Path, field: str) -> tuple[int, int]:
 OWN_FIELDS = ("inherits", "point")
 RATING_KINDS = ("nominal", "max")
 STRESS = {"gate": ("gs", "gd", "gb"), "junction": ("ds", "db", "sb")}   # what each rating covers
+STRESS_OPTIONAL = {"gate_drain": ("gd",)}    # when given, |Vgd| is held to it instead of 'gate'
 
 
 def _merge(base: dict, over: dict, path: Path, where: str = "") -> dict:
@@ -183,9 +187,14 @@ def _ratings(d: dict, path: Path) -> None:
     for role in ROLES:
         dev = need(r, role, path, "ratings.", dict)
         for q in STRESS:
-            v = need(dev, q, path, f"ratings.{role}.", list)
-            if (len(v) != 2 or isinstance(v[0], bool) or not isinstance(v[0], (int, float)) or not v[0] > 0
-                    or v[1] not in RATING_KINDS):
+            need(dev, q, path, f"ratings.{role}.", list)
+        for q in dev:
+            v = dev[q]
+            if q not in STRESS and q not in STRESS_OPTIONAL:
+                raise ZapError(f"{path}: field 'ratings.{role}.{q}' is not a rating "
+                               f"({', '.join(list(STRESS) + list(STRESS_OPTIONAL))})")
+            if (not isinstance(v, list) or len(v) != 2 or isinstance(v[0], bool) or not isinstance(v[0], (int, float))
+                    or not v[0] > 0 or v[1] not in RATING_KINDS):
                 raise ZapError(f"{path}: field 'ratings.{role}.{q}' should be [volts, nominal|max], got {v!r}")
 
 

@@ -101,6 +101,10 @@ class RowResult:
 # Top-level nets of the benches' DUT instance (templates/benches/common.j2 `dut`), by subckt pin
 DUT_NETS = {"IN": "in", "OUT": "out", "VDDL": "vddl", "VDDH": "vddh", "VSS": "0"}
 PAIRS = {"gate": (("g", "s"), ("g", "d"), ("g", "b")), "junction": (("d", "s"), ("d", "b"), ("s", "b"))}
+# a kit whose documentation rates the gate-to-drain voltage apart from the oxide (ratings
+# <role>.gate_drain) holds |Vgd| to that figure instead of the gate's
+PAIRS_GD = {"gate": (("g", "s"), ("g", "b")), "gate_drain": (("g", "d"),),
+            "junction": (("d", "s"), ("d", "b"), ("s", "b"))}
 
 
 @dataclass
@@ -153,7 +157,7 @@ def stress_of(kit: Kit, block_text: str) -> Stress:
     for m in parse_devices(kit, block_text):
         role = roles[m.model]
         t = {"d": net(m.d), "g": net(m.g), "s": net(m.s), "b": net(m.b)}
-        for q, prs in PAIRS.items():
+        for q, prs in (PAIRS_GD if kit.has_rating(role, "gate_drain") else PAIRS).items():
             doc, allowed = kit.allowed(role, q)
             for a, b in prs:
                 na, nb = sorted((t[a], t[b]))
