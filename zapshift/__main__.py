@@ -1,7 +1,8 @@
-"""python -m zapshift <step> [--kit sg13g2|sky130] [--topology cross_coupled|wilson|split_input]
+"""python -m zapshift <step> [--kit sg13g2|sky130] [--topology cross_coupled|wilson|split_input|<topology>_en]
 
 Each step is a module of the package with a `cli(args) -> int`; without --kit or --topology a step
-runs for both kits and all three topologies.
+runs for both kits and all three topologies. The enable variants (cross_coupled_en, wilson_en,
+split_input_en) are run only when named, by the steps that handle them (VARIANT_STEPS).
 
 SIGINT (Ctrl-C) and SIGTERM end every tool process the run started (ngspice, KLayout, Magic,
 netgen, the kit's runners, with their children), say which pids were ended, and exit 130 / 143."""
@@ -9,7 +10,7 @@ import argparse
 import importlib
 import sys
 
-from . import KITS, TOPOLOGIES, ZapError, tools
+from . import KITS, TOPOLOGIES, VARIANT_TOPOLOGIES, ZapError, tools
 
 STEPS = {
     "hand": "hand",           # hand analysis -> reports/milestone1.md
@@ -26,6 +27,8 @@ STEPS = {
     "bank": "bank",           # four channels in one guard ring: sign-off, per-channel rows, crosstalk
     "study": "study",         # everything, in flow order
 }
+# Steps that take an enable variant by name (--topology <topology>_en); a default run never includes them
+VARIANT_STEPS = ("sim", "layout", "drc", "lvs", "pex", "signoff", "bank")
 
 
 def _int_at_least(lo: int, what: str):
@@ -46,7 +49,9 @@ def parser() -> argparse.ArgumentParser:
                                  formatter_class=argparse.RawDescriptionHelpFormatter)
     ap.add_argument("step", choices=list(STEPS))
     ap.add_argument("--kit", choices=KITS, default=None, help="default: both kits")
-    ap.add_argument("--topology", choices=TOPOLOGIES, default=None, help="default: all three")
+    ap.add_argument("--topology", choices=TOPOLOGIES + VARIANT_TOPOLOGIES, default=None,
+                    help="default: the three plain topologies; an enable variant only when named "
+                         f"({', '.join(VARIANT_STEPS)})")
     ap.add_argument("--corners", choices=("ci", "full"), default=None,
                     help="corner set and bench form (sim default: ci; study default: full)")
     ap.add_argument("--mc", type=_int_at_least(0, "--mc"), default=None, help="sim: Monte Carlo runs (>= 0)")
@@ -66,6 +71,10 @@ def main(argv=None) -> int:
     a.topologies = [a.topology] if a.topology else list(TOPOLOGIES)
     tools.install_signal_handlers()
     try:
+        if a.topology in VARIANT_TOPOLOGIES and a.step not in VARIANT_STEPS:
+            raise ZapError(f"--topology {a.topology}: step '{a.step}' takes the plain topologies only "
+                           f"({', '.join(TOPOLOGIES)}); the enable variants run with {', '.join(VARIANT_STEPS)} "
+                           "(zapshift/__main__.py VARIANT_STEPS)")
         try:
             mod = importlib.import_module(f".{STEPS[a.step]}", __package__)
         except ModuleNotFoundError as e:

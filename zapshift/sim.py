@@ -26,7 +26,7 @@ import numpy as np
 
 from . import ZapError, build_dir, reports_dir
 from .kit import Kit, load_kit
-from .netlist import TEMPLATES, load_record, render, render_block
+from .netlist import BLOCK_PINS, TEMPLATES, load_record, render, render_block
 from .ngspice import prepare_dir, run
 from .report import replace_together, stamp, write_report
 from .spec import Corner, Row, Spec, load_spec
@@ -50,12 +50,86 @@ _run_count = itertools.count(1)
 _run_lock = threading.Lock()
 
 
-def required(bench: str, form: dict) -> list[str]:
+# ---------------------------------------------------------------- the block's pins and polarity
+# Bench node of every block pin (the benches name their nets this way; VSS is ground)
+BENCH_NODE = {"IN": "in", "EN": "en", "OUT": "out", "VDDL": "vddl", "VDDH": "vddh", "VSS": "0"}
+# Benches that drive the EN pin themselves: only for blocks with one (spec rows 'applies_to: enable')
+EN_BENCHES = {"enable", "enable_off", "static_en"}
+APPLIES_TO = {"enable": "blocks with an EN pin"}
+
+
+@dataclass(frozen=True)
+class BlockIO:
+    """What the benches need to know of a block: its pins (netlist.BLOCK_PINS, in subckt order) and
+    its polarity (the record's `invert`). Every bench connects the block by these pins and takes its
+    expected OUT level from `out_high`, so no bench or measure names a topology."""
+    topology: str
+    pins: tuple
+    invert: bool = False
+
+    @property
+    def enable(self) -> bool:
+        return "EN" in self.pins
+
+    @property
+    def nodes(self) -> list[str]:
+        return [BENCH_NODE[p] for p in self.pins]
+
+    def out_high(self, in_high: bool, en_high: bool = True) -> bool:
+        """The expected OUT level: OUT follows IN AND EN (EN low rests the shifter in its IN = 0
+        state), inverted for an `invert: true` record."""
+        return (bool(in_high) and bool(en_high)) != self.invert
+
+    def applies(self, row: Row) -> bool:
+        """Whether a spec row is held on this block (a row 'applies_to: enable' only with an EN pin)."""
+        to = row.extra.get("applies_to")
+        return to is None or (to == "enable" and self.enable)
+
+
+PLAIN = BlockIO("plain", ("IN", "OUT", "VDDL", "VDDH", "VSS"))
+
+
+def block_io(topology: str, rec: dict | None = None) -> BlockIO:
+    """The block's pins and polarity from netlist.BLOCK_PINS and its sizing record."""
+    from .netlist import record_path
+    if topology not in BLOCK_PINS:
+        raise ZapError(f"unknown topology '{topology}': zapshift/netlist.py field BLOCK_PINS lists "
+                       f"{', '.join(BLOCK_PINS)}")
+    pins = tuple(BLOCK_PINS[topology])
+    unknown = [p for p in pins if p not in BENCH_NODE]
+    if unknown:
+        raise ZapError(f"zapshift/netlist.py: BLOCK_PINS['{topology}'] has pin(s) {unknown} no bench knows "
+                       f"(sim.BENCH_NODE: {sorted(BENCH_NODE)})")
+    if rec is not None and rec.get("topology", topology) != topology:
+        raise ZapError(f"{record_path(rec.get('kit', '<kit>'), topology)}: field 'topology' is "
+                       f"'{rec['topology']}', expected '{topology}'")
+    return BlockIO(topology, pins, bool((rec or {}).get("invert", False)))
+
+
+def static_states(bench: str, bio: BlockIO) -> list[dict]:
+    """The (IN, EN) states a static bench holds, in the order the full form's transient visits them
+    (starting from and returning to the first): the regular row with EN held at VDDL; the enable
+    row in every IN/EN state. `high`: the expected OUT level."""
+    if bench == "static_en":
+        pts = [(0, 1), (1, 1), (1, 0), (0, 0)]
+        return [{"key": f"in{i}_en{e}", "vin": i, "ven": e, "high": bio.out_high(i, e)} for i, e in pts]
+    return [{"key": k, "vin": i, "ven": 1, "high": bio.out_high(i)} for k, i in (("lo", 0), ("hi", 1))]
+
+
+def required(bench: str, form: dict, ctx: dict | None = None) -> list[str]:
     """The figures a run must report; a run without them has failed."""
+    ctx = ctx or {}
     if bench == "transient":
         return [f"v{s}_c{k}" for s in ("hi", "lo") for k in range(1, form["periods"] + 1)]
-    if bench == "static":
-        return [f"{q}_{s}" for s in ("lo", "hi") for q in ("ih", "il", "vout")]
+    if bench in ("static", "static_en"):
+        keys = [s["key"] for s in ctx.get("states") or static_states(bench, PLAIN)]
+        return [f"{q}_{s}" for s in keys for q in ("ih", "il", "vout")]
+    if bench == "enable":
+        # an EN edge that never reaches OUT leaves its delay unmeasured: the run still counts, the
+        # row fails (figure None)
+        return ["vout_max"]
+    if bench == "enable_off":
+        return ["vmax"]
     return ["vend", "iend"]
 
 
@@ -114,17 +188,29 @@ def figure(row: Row, bench: str, v: dict, vddh: float, sfx: str = "") -> float |
             if m == "swing":
                 every = range(1, v["_periods"] + 1)
                 return 100 * min([g(f"vhi_c{k}") / vddh for k in every] + [1 - g(f"vlo_c{k}") / vddh for k in every])
-        if bench == "static":
-            if g("vout_lo") > 0.1 * vddh or g("vout_hi") < 0.9 * vddh:
+        if bench in ("static", "static_en"):
+            states = (v.get("_ctx") or {}).get("states") or static_states(bench, v.get("_io") or PLAIN)
+
+            def wrong(vout, high):                       # OUT not at the state's expected level
+                return vout < 0.9 * vddh if high else vout > 0.1 * vddh
+            if any(wrong(g(f"vout_{s['key']}"), s["high"]) for s in states):
                 return math.inf                          # wrong state: not a valid static point
-            i = max(abs(g("ih_lo")) + abs(g("il_lo")), abs(g("ih_hi")) + abs(g("il_hi")))
-            if "it_hi" in v:                             # full form: the toggled states too
-                if g("vt_lo") > 0.1 * vddh or g("vt_hi") < 0.9 * vddh:
+            i = max(abs(g(f"ih_{s['key']}")) + abs(g(f"il_{s['key']}")) for s in states)
+            if f"it_{states[0]['key']}" in v:            # full form: the toggled states too
+                if any(wrong(g(f"vt_{s['key']}"), s["high"]) for s in states):
                     return math.inf
-                i = max(i, abs(g("it_hi")), abs(g("it_lo")))
+                i = max(i, *(abs(g(f"it_{s['key']}")) for s in states))
             return i * 1e9
+        if bench == "enable":
+            if m == "ten":
+                cycles = range(2, v["_periods"] + 1)
+                return max(g(f"ten_{e}_c{k}") for e in ("on", "off") for k in cycles) * 1e9
+        if bench == "enable_off":
+            if m == "hold":
+                return 100 * g("vmax") / vddh
         if bench == "startup":
-            target = vddh if v["_state"] == "hi" else 0.0
+            bio = v.get("_io") or PLAIN
+            target = vddh if bio.out_high(v["_state"] == "hi") else 0.0
             if abs(g("vend") - target) > 0.1 * vddh or abs(g("iend")) > I_SUSTAINED:
                 return math.inf
             t = g("tlast")
@@ -136,11 +222,15 @@ def figure(row: Row, bench: str, v: dict, vddh: float, sfx: str = "") -> float |
 
 # ---------------------------------------------------------------- planning
 def plan(spec: Spec, ci: bool, mc_runs: int, rows: list[str] | None = None,
-         keep=None) -> tuple[list[Job], dict]:
+         keep=None, bio: BlockIO | None = None) -> tuple[list[Job], dict]:
     """Jobs to run, and for each row the (job name, sample suffix, use) that feed it; use is 'held'
-    (a corner the row must hold at), 'info' (its `inform` set, reported only) or 'mc'."""
+    (a corner the row must hold at), 'info' (its `inform` set, reported only) or 'mc'. bio: the
+    block's pins and polarity (default: a plain block); rows 'applies_to: enable' are planned only
+    for a block with an EN pin (asked by name of a block without one: a ZapError)."""
+    bio = bio or PLAIN
     jobs: dict[str, Job] = {}
     feeds: dict[str, list] = {}
+    check_rows(spec, bio, rows)
 
     def add(bench, corner, extra="", ctx=None, mc=None) -> str:
         name = f"{bench}_{corner.name}{extra}".replace(".", "p").replace("-", "m")
@@ -148,18 +238,23 @@ def plan(spec: Spec, ci: bool, mc_runs: int, rows: list[str] | None = None,
         return name
 
     def at(r, c, use):
-        if r.bench == "startup":
+        if r.bench in ("startup", "enable_off"):
+            # supply sequencing: both orders, each input state, the form's ramps (enable_off: EN
+            # held low, IN also toggling at 50 MHz)
+            states = ("lo", "hi") + (("tog",) if r.bench == "enable_off" else ())
             for ramp in FORMS["short" if ci else "full"]["ramps"]:
                 for first in ("vddl", "vddh"):
-                    for state in ("lo", "hi"):
-                        n = add("startup", c, f"_{first}_first_{state}_{ramp * 1e9:g}ns",
+                    for state in states:
+                        n = add(r.bench, c, f"_{first}_first_{state}_{ramp * 1e9:g}ns",
                                 {"first": first, "state": state, "ramp": ramp})
                         feeds[r.id].append((n, "", use))
+        elif r.bench in ("static", "static_en"):
+            feeds[r.id].append((add(r.bench, c, ctx={"states": static_states(r.bench, bio)}), "", use))
         else:
             feeds[r.id].append((add(r.bench, c), "", use))
 
     for r in spec.rows:
-        if not r.bench or (rows and r.id not in rows):
+        if not r.bench or (rows and r.id not in rows) or not bio.applies(r):
             continue
         feeds[r.id] = []
         held = [c for c in spec.corners(r.condition, ci=ci) if keep is None or keep(r, c)]
@@ -177,6 +272,25 @@ def plan(spec: Spec, ci: bool, mc_runs: int, rows: list[str] | None = None,
                 name = add(r.bench, c, f"_mc{k}", mc={"seed": MC_SEED + k, "n": n_k, "first": k * MC_CHUNK})
                 feeds[r.id] += [(name, f"#{i}", "mc") for i in range(n_k)]
     return list(jobs.values()), feeds
+
+
+def check_rows(spec: Spec, bio: BlockIO, rows: list[str] | None = None) -> None:
+    """Rows and the block agree: a row on a bench that drives EN must say 'applies_to: enable', a
+    row's applies_to must be known, and a row asked of this block by name must apply to it."""
+    for r in spec.rows:
+        to = r.extra.get("applies_to")
+        if to is not None and to not in APPLIES_TO:
+            raise ZapError(f"{spec.path}: field 'rows[{r.id}].applies_to' is '{to}', expected one of "
+                           f"{sorted(APPLIES_TO)}")
+        if r.bench in EN_BENCHES and to != "enable":
+            raise ZapError(f"{spec.path}: field 'rows[{r.id}].applies_to' must be 'enable': bench "
+                           f"'{r.bench}' drives the EN pin, which only enable blocks have")
+    for rid in rows or ():
+        r = spec.row(rid)
+        if r.bench and not bio.applies(r):
+            raise ZapError(f"{spec.path}: field 'rows[{rid}].applies_to' is '{r.extra['applies_to']}' "
+                           f"({APPLIES_TO[r.extra['applies_to']]}); block {bio.topology} has pins "
+                           f"{' '.join(bio.pins)} (zapshift/netlist.py BLOCK_PINS), no EN")
 
 
 # ---------------------------------------------------------------- running
@@ -206,7 +320,9 @@ def simulate(kit: Kit, topology: str, rec: dict | None = None, ci: bool = True, 
     benches and templates, only the block swapped. keep(row, corner) -> bool narrows the corners
     a row is held at (the optimiser's staged evaluation)."""
     spec = spec or load_spec()
+    block_io(topology)                          # an unknown topology stops here, before any file is read
     rec = rec or load_record(kit, topology)
+    block_io(topology, rec)                     # ... and a record of another topology
     with run_folder(kit.name, topology, outdir) as d:
         return _simulate(kit, topology, rec, ci, mc_runs, rows, jobs, d, quiet, spec, waves, view, block_text,
                          keep)
@@ -290,18 +406,22 @@ def _simulate(kit, topology, rec, ci, mc_runs, rows, jobs, outdir, quiet, spec, 
         block.write_text(block_text)
     else:
         raise ZapError(f"sim: unknown view '{view}' (schematic or extracted)")
-    todo, feeds = plan(spec, ci, mc_runs, rows, keep)
+    bio = block_io(topology, rec)
+    todo, feeds = plan(spec, ci, mc_runs, rows, keep, bio)
     form = FORMS["short" if ci else "full"]
     cload = f"{spec.row('load').limit:g}p"
     decks = []
     wave_deck = f"transient_{spec.corners('typical')[0].name}".replace(".", "p")
     for j in todo:
+        if j.bench in EN_BENCHES and not bio.enable:         # plan() never asks this; a guard for callers
+            raise ZapError(f"{TEMPLATES / 'benches' / (j.bench + '.cir.j2')}: bench '{j.bench}' drives EN; block "
+                           f"{topology} has no EN pin (zapshift/netlist.py BLOCK_PINS)")
         vddl, vddh = kit.vddl * j.corner.vddl_f, kit.vddh * j.corner.vddh_f
         deck = d / f"{j.name}.cir"
         render(kit, f"benches/{j.bench}.cir.j2", deck, topology=topology, block=block, cload=cload,
                corner=j.corner, vddl=vddl, vddh=vddh, mc=j.mc, name=j.name, per_cycle=PER_CYCLE,
                form="short" if ci else "full", periods=form["periods"], toggled=form["toggled"], tstep=form["tstep"],
-               waves=waves and j.name == wave_deck,
+               waves=waves and j.name == wave_deck, io=bio,
                **j.ctx)
         decks.append(deck)
     t0 = time.monotonic()
@@ -310,14 +430,15 @@ def _simulate(kit, topology, rec, ci, mc_runs, rows, jobs, outdir, quiet, spec, 
     by_name = {}
     failures = []
     for j, r in zip(todo, results):
-        need = required(j.bench, form)
+        need = required(j.bench, form, j.ctx)
         if j.mc:
             need = [f"{k}#{i}" for i in range(j.mc["n"]) for k in need]
         missing = [k for k in need if k not in r.values]
         if not r.ok or missing:
             failures.append({"deck": str(r.deck), "log": str(r.log),
                              "error": r.error or f"figures not measured: {', '.join(missing[:4])}"})
-        by_name[j.name] = (j, {**r.values, "_state": j.ctx.get("state"), "_periods": form["periods"]} if (r.ok and not missing) else None)
+        by_name[j.name] = (j, {**r.values, "_state": j.ctx.get("state"), "_periods": form["periods"], "_io": bio,
+                               "_ctx": j.ctx} if (r.ok and not missing) else None)
     out = []
     for rid, fl in feeds.items():
         row = spec.row(rid)
@@ -331,7 +452,7 @@ def _simulate(kit, topology, rec, ci, mc_runs, rows, jobs, outdir, quiet, spec, 
                 mc_vals.append(val)
             else:
                 label = j.corner.name + (f" {j.ctx['first']} first, IN {j.ctx['state']}, "
-                                         f"{j.ctx['ramp'] * 1e9:g} ns ramp" if j.ctx else "")
+                                         f"{j.ctx['ramp'] * 1e9:g} ns ramp" if "first" in j.ctx else "")
                 (rr.values if use == "held" else rr.info)[label] = val
         if mc_vals:
             rr.mc = mc_stats(row, mc_vals, spec.mc_corner(row))

@@ -9,6 +9,7 @@ from .yamlio import load_yaml, need
 SPEC_FILE = ROOT / "spec" / "spec.yaml"
 UNITS = {"ns", "us", "%", "nA", "pJ", "pF", "um^2", "-"}
 KINDS = {"max", "min", "fact"}
+APPLIES_TO = {"enable"}      # rows held only on some blocks: 'enable' = blocks with an EN pin
 # Every row of the brief (plus the start-up row the benches added). A spec file without one is rejected.
 REQUIRED_ROWS = ("low_side", "high_side", "load", "tpd_typ", "tpd_worst", "trf", "duty", "istatic",
                  "energy", "toggle_lowvddl", "area_shifter", "area_driver")
@@ -153,6 +154,11 @@ def load_spec(path: Path = SPEC_FILE) -> Spec:
         for key in ("inform",):
             if r.get(key) is not None and r[key] not in sets:
                 raise ZapError(f"{path}: field '{w}{key}' names unknown corner set '{r[key]}'")
+        to = r.get("applies_to")
+        if to is not None and to not in APPLIES_TO:
+            raise ZapError(f"{path}: field '{w}applies_to' is {to!r}, expected one of {sorted(APPLIES_TO)}")
+        if to is not None and not (isinstance(r.get("reason"), str) and r["reason"].strip()):
+            raise ZapError(f"{path}: missing field '{w}reason' (a row that applies to some blocks only says why it exists)")
         if kind in ("max", "min") and not r.get("measure"):
             raise ZapError(f"{path}: row '{rid}' of kind {kind} has no 'measure' (how is it held?)")
         if kind in ("max", "min") and not r.get("bench") and not str(r.get("measure")).startswith("area"):

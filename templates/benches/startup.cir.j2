@@ -1,7 +1,8 @@
-{% from "benches/common.j2" import models, dut %}
+{% from "benches/common.j2" import models, dut, en_on %}
+{% set want_high = io.out_high(state == "hi") if io else state == "hi" %}
 * zapshift bench: supply sequencing. The first rail ramps at 0.1 us, the second 1 us after the
 * first is up; ramps take {{ num(ramp * 1e9) }} ns. The input sits at {{ "logic 1 (follows VDDL)" if state == "hi" else "logic 0" }}.
-* OUT must settle to the correct level and no current may stay flowing once settled.
+* OUT must settle to the correct level ({{ "VDDH" if want_high else "VSS" }}{{ ", the block inverts" if io and io.invert else "" }}) and no current may stay flowing once settled.
 * block {{ topology }} on {{ kit.name }}, corner {{ corner.name }}, {{ first }} first
 * Run by hand: ngspice -b {{ name }}.cir
 {{ models(corner.process) }}
@@ -13,17 +14,19 @@
 {% set t_end = t2 + ramp + 2e-6 %}
 VL vddl 0 PWL(0 0 {{ num(t_l) }} 0 {{ num(t_l + ramp) }} {{ num(vddl) }})
 VH vddh 0 PWL(0 0 {{ num(t_h) }} 0 {{ num(t_h + ramp) }} {{ num(vddh) }})
+{% set rail_l = "PWL(0 0 " ~ num(t_l) ~ " 0 " ~ num(t_l + ramp) ~ " " ~ num(vddl) ~ ")" %}
 {% if state == "hi" %}
 * the input driver lives on the VDDL rail: its logic 1 follows the rail
-VIN in 0 PWL(0 0 {{ num(t_l) }} 0 {{ num(t_l + ramp) }} {{ num(vddl) }})
+VIN in 0 {{ rail_l }}
 {% else %}
 VIN in 0 0
 {% endif %}
-{{ dut(topology, block, cload) }}
+{{ en_on(io, vddl, rail_l) -}}
+{{ dut(topology, block, cload, io) }}
 .control
 tran {{ num(ramp / 100) }} {{ num(t_end) }}
 * settled when OUT last leaves the band of +-10 % VDDH around its target
-let target = {{ num(vddh if state == "hi" else 0) }}
+let target = {{ num(vddh if want_high else 0) }}
 let err = abs(v(out) - target) - {{ num(0.1 * vddh) }}
 meas tran tlast when err=0 cross=LAST
 meas tran vend avg v(out) from={{ num(t_end - 0.2e-6) }} to={{ num(t_end) }}

@@ -1,6 +1,12 @@
 {% from "benches/common.j2" import models, dut %}
-* zapshift bench: static current per channel, both input states, both rails
-* {{ form }} form: DC operating points{% if toggled %}, and the states reached by toggling the input in a transient (a bistable block's DC solution need not be the state it toggles into){% endif %}.
+{#- states: the (IN, EN) states held, each {key, vin, ven, high} with vin/ven logic levels (1 = VDDL)
+    and `high` the expected OUT level (zapshift.sim.static_states); EN only for a block with an EN pin. -#}
+{% set en = io.enable if io else false %}
+{% set sts = states | default([{"key": "lo", "vin": 0, "ven": 1}, {"key": "hi", "vin": 1, "ven": 1}]) %}
+* zapshift bench: static current per channel, {{ "every IN/EN state" if (sts | length) > 2 else "both input states" }}, both rails
+* {{ form }} form: DC operating points{% if toggled %}, and the states reached by toggling the inputs in a transient (a bistable block's DC solution need not be the state it toggles into){% endif %}.
+* States (IN, {% if en %}EN, {% endif %}expected OUT): {% for s in sts %}{{ s.key }} = ({{ s.vin }}, {% if en %}{{ s.ven }}, {% endif %}{{ "VDDH" if s.high | default(s.vin) else "VSS" }}){{ "; " if not loop.last }}{% endfor %}
+
 * block {{ topology }} on {{ kit.name }}, corner {{ corner.name }}
 * Run by hand: ngspice -b {{ name }}.cir
 {{ models(corner.process) }}
@@ -8,31 +14,49 @@
 VL vddl 0 {{ num(vddl) }}
 VH vddh 0 {{ num(vddh) }}
 {% if toggled %}
-VIN in 0 PULSE(0 {{ num(vddl) }} 100n 1n 1n 300n 800n)
+{#- a sequence from the first state through every other and back to the first: 300 ns each, 1 ns edges -#}
+{% set n = sts | length %}
+{% macro seq(field) %}PWL(0 {{ num(sts[0][field] * vddl) }}{% for i in range(1, n + 1) %}{% set t = 100 + 300 * (i - 1) %} {{ t }}n {{ num(sts[(i - 1) % n][field] * vddl) }} {{ t + 1 }}n {{ num(sts[i % n][field] * vddl) }}{% endfor %}){% endmacro %}
+VIN in 0 {{ seq("vin") }}
+{% if en %}
+VEN en 0 {{ seq("ven") }}
+{% endif %}
 {% else %}
 VIN in 0 0
+{% if en %}
+VEN en 0 0
 {% endif %}
-{{ dut(topology, block, cload) }}
+{% endif %}
+{{ dut(topology, block, cload, io) }}
 .control
-{% for state, vin in (("lo", 0), ("hi", vddl)) %}
-alter VIN dc = {{ num(vin) }}
+{% for s in sts %}
+alter VIN dc = {{ num(s.vin * vddl) }}
+{% if en %}
+alter VEN dc = {{ num(s.ven * vddl) }}
+{% endif %}
 op
-echo "ZAP ih_{{ state }} $&i(VH)"
-echo "ZAP il_{{ state }} $&i(VL)"
-echo "ZAP vout_{{ state }} $&v(out)"
+echo "ZAP ih_{{ s.key }} $&i(VH)"
+echo "ZAP il_{{ s.key }} $&i(VL)"
+echo "ZAP vout_{{ s.key }} $&v(out)"
 {% endfor %}
 {% if toggled %}
-* input high 100..400 ns, low after: measure each state 100 ns after its edge settled
-tran 100p 700n
+* the sequence: {% for i in range(1, n + 1) %}{{ sts[i % n].key }} from {{ 100 + 300 * (i - 1) }} ns{{ ", " if not loop.last }}{% endfor %}
+
+* each state measured over the last 100 ns of its 300 ns
+alter VIN dc = {{ num(sts[0].vin * vddl) }}
+{% if en %}
+alter VEN dc = {{ num(sts[0].ven * vddl) }}
+{% endif %}
+tran 100p {{ 100 + 300 * n }}n
 let isup = -i(VH) - i(VL)
-meas tran ith avg isup from=300n to=400n
-meas tran itl avg isup from=600n to=700n
-meas tran vth avg v(out) from=300n to=400n
-meas tran vtl avg v(out) from=600n to=700n
-echo "ZAP it_hi $&ith"
-echo "ZAP it_lo $&itl"
-echo "ZAP vt_hi $&vth"
-echo "ZAP vt_lo $&vtl"
+{% for i in range(1, n + 1) %}
+{% set s = sts[i % n] %}
+{% set t = 100 + 300 * i %}
+meas tran it_{{ s.key }} avg isup from={{ t - 100 }}n to={{ t }}n
+meas tran vt_{{ s.key }} avg v(out) from={{ t - 100 }}n to={{ t }}n
+echo "ZAP it_{{ s.key }} $&it_{{ s.key }}"
+echo "ZAP vt_{{ s.key }} $&vt_{{ s.key }}"
+{% endfor %}
 {% endif %}
 echo "ZAP_DONE"
 quit

@@ -21,3 +21,8 @@ one("spec_bad_condition.yaml", "    condition: all\n    condition_reason: \"issu
     "    condition: sometimes\n    bench: transient\n    measure: duty")
 one("spec_no_bench.yaml", "    bench: transient\n    measure: trf\n", "    measure: trf\n")
 one("spec_no_brief.yaml", "    brief: 30.0\n    limit: 30.0", "    limit: 30.0")
+# enable rows (issue 14): an unknown applies_to, an applies_to row without its reason, an EN bench
+# on a row that does not say it applies to enable blocks only
+one("spec_bad_applies_to.yaml", "    measure: ten\n    applies_to: enable\n", "    measure: ten\n    applies_to: enabled\n")
+one("spec_no_reason.yaml", r"(  - id: istatic_en\n(?:    (?!reason).*\n)+)    reason: >-\n(      .*\n)+", r"\1", regex=True)
+one("spec_en_bench_unmarked.yaml", "    measure: hold\n    applies_to: enable\n", "    measure: hold\n")

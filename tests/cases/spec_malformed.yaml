@@ -161,3 +161,71 @@ rows:
     unit: um^2
     condition: typical
     measure: area_driver
+
+  # ---- enable variants (<topology>_en, pins IN EN OUT VDDL VDDH VSS; issue 14). These rows apply
+  # only to blocks with an EN pin ('applies_to: enable'); the regular rows above hold on those blocks
+  # too, with EN held at VDDL.
+  - id: ten_typ
+    name: Enable delay (50 % EN to 50 % OUT, IN held high, worse edge), typical
+    kind: max
+    brief: "not a brief row: added with the enable variants (issue 14), held to tpd_typ's limit"
+    test: "IN held at VDDL, EN toggled at 50 MHz (100 ps edges); delay from EN at VDDL/2 to OUT at VDDH/2, both EN edges, cycles 2.. of the transient form"
+    limit: 3.0
+    unit: ns
+    condition: typical
+    bench: enable
+    measure: ten
+    applies_to: enable
+    reason: >-
+      The enable gate (NAND(IN, EN) and its inverter) takes the place of the input inverter, so with
+      IN high an EN edge travels the same LV gate -> HV shifter -> tapered driver path as an IN edge
+      and must meet the same budget: whoever gates the power switch through EN expects the switch to
+      follow within the block's propagation delay. Held to tpd_typ's limit (3.0 ns) at typical.
+  - id: ten_worst
+    name: Enable delay (worse edge), worst corner
+    kind: max
+    brief: "not a brief row: added with the enable variants (issue 14), held to tpd_worst's limit"
+    test: "as ten_typ, over every corner"
+    limit: 6.0
+    unit: ns
+    condition: all
+    bench: enable
+    measure: ten
+    applies_to: enable
+    reason: >-
+      As ten_typ, over every corner: the EN path is the IN path through one more LV gate (the NAND's
+      series NMOS pair), slowest at the slow/hot/low corners where the propagation delay is held to
+      tpd_worst's limit (6.0 ns); the same limit applies to the EN edge.
+  - id: en_hold
+    name: EN held low keeps OUT at VSS through power-up (max v(OUT), % of VDDH)
+    kind: max
+    brief: "not a brief row: added with the enable variants (issue 14)"
+    test: "EN held at VSS; rails ramped in either order as in the start-up bench (the form's ramps), IN held low, held high (following VDDL) and toggling at 50 MHz; the figure is max v(OUT) over the whole run as % of VDDH"
+    limit: 10.0
+    unit: "%"
+    condition: all
+    bench: enable_off
+    measure: hold
+    applies_to: enable
+    reason: >-
+      EN low is the block's safe state: OUT drives the gate of a power switch, which must stay off
+      while EN is low, also while the supplies come up in either order. With VDDH up before VDDL
+      the LV gate gives no drive at all (A = AB = 0), so the latch powers up in whichever state its
+      own sizing prefers; this row makes that preference part of the spec. The limit, 10 % of VDDH
+      (0.33 V at nominal), is the band the start-up row and the bank's crosstalk limit already use
+      for an output that counts as low.
+  - id: istatic_en
+    name: Static current per channel, every IN/EN state, both rails
+    kind: max
+    brief: "not a brief row: istatic (10 nA) extended to the EN pin's states (issue 14)"
+    test: "DC operating point in each of the four (IN, EN) states, both rails, OUT at its expected level in each (full form: also the states reached by toggling IN and EN)"
+    limit: 10.0
+    unit: nA
+    condition: all_27C
+    bench: static_en
+    measure: istatic
+    applies_to: enable
+    reason: >-
+      The istatic row (10 nA per channel) holds IN low and high with EN at VDDL; a disabled channel
+      (EN low, either IN) must draw no more, or a bank of parked channels costs standby current the
+      brief does not allow. Same limit and corner set as istatic.

@@ -26,7 +26,7 @@ Other targets: `make hand`, `make stackup`, `make sim`, `make mc` (`MC_RUNS=1000
 ## The flow, one module per step
 
 ```
-python -m zapshift <step> [--kit sg13g2|sky130] [--topology cross_coupled|wilson|split_input]
+python -m zapshift <step> [--kit sg13g2|sky130] [--topology cross_coupled|wilson|split_input|<topology>_en]
 ```
 
 | step | module | what it does |
@@ -67,6 +67,32 @@ mismatch samples (`MC_RUNS=`), reproducible from fixed seeds (10 samples per ngs
 | `reports/` | committed short reports, each stamped with what it checked |
 | `views/<kit>/`, `datasheet/<kit>.md` | the winner's views and datasheet |
 | `build/<kit>/<topology>/` | everything generated (decks, logs, GDS, extraction, Optuna studies); git-ignored |
+
+## Enable variants and polarity in the benches (issue 14)
+
+`<topology>_en` blocks (pins `IN EN OUT VDDL VDDH VSS`: an LV enable gate, A = NAND(IN, EN),
+AB = not A, in place of the input inverter) and records with `invert: true` (OUT = not IN) run
+through the same benches. Nothing in a bench names a topology: `zapshift.sim.block_io` reads the
+block's pins from `netlist.BLOCK_PINS` and its polarity from the record, every deck connects the
+block by those pins (`templates/benches/common.j2 dut`), and the expected OUT level of every
+measure comes from it:
+
+- regular rows: EN held at VDDL (a DC source; in the start-up bench a copy of the VDDL ramp);
+- `invert: true`: tpd takes the OUT edge that follows each IN edge (IN rise -> OUT fall), duty
+  compares the time OUT spends in IN-high's level, the swing windows swap, the static and start-up
+  benches expect OUT = not IN.
+
+Rows marked `applies_to: enable` in `spec/spec.yaml` are held only on blocks with an EN pin (each
+with its `reason`); asked by name of a block without EN they stop with a `ZapError`:
+
+| row | bench | what | limit |
+|---|---|---|---|
+| `ten_typ` / `ten_worst` | `enable.cir.j2` | IN high, EN toggled at 50 MHz; 50 % EN to 50 % OUT, both edges | tpd_typ's 3 ns at typical / tpd_worst's 6 ns over every corner |
+| `en_hold` | `enable_off.cir.j2` | EN low; rails in either order (start-up ramps); IN low, high, toggling; max v(OUT) | 10 % of VDDH, every corner |
+| `istatic_en` | `static_en.cir.j2` | static current in the four IN/EN states, both rails | 10 nA, as istatic |
+
+`python -m zapshift sim|layout|drc|lvs|pex|signoff|bank --kit K --topology cross_coupled_en` runs
+a variant; a run without `--topology` stays on the three plain topologies.
 
 ## Extraction (`python -m zapshift pex`)
 
