@@ -1,8 +1,10 @@
-"""python -m zapshift <step> [--kit sg13g2|sky130|sky130_5v] [--topology cross_coupled|wilson|split_input]
+"""python -m zapshift <step> [--kit sg13g2|sky130|sky130_5v] [--topology cross_coupled|wilson|split_input|<topology>_en]
 
 Each step is a module of the package with a `cli(args) -> int`; without --kit or --topology a step
 runs for both kits of the main study (sg13g2, sky130) and all three topologies. Operating-point
-variants of a kit (sky130_5v: VDDH 5.0 V) run only when named with --kit.
+variants of a kit (sky130_5v: VDDH 5.0 V) run only when named with --kit; the enable variants
+(cross_coupled_en, wilson_en, split_input_en) only when named with --topology, by the steps that
+handle them (VARIANT_STEPS).
 
 SIGINT (Ctrl-C) and SIGTERM end every tool process the run started (ngspice, KLayout, Magic,
 netgen, the kit's runners, with their children), say which pids were ended, and exit 130 / 143."""
@@ -10,7 +12,7 @@ import argparse
 import importlib
 import sys
 
-from . import ALL_KITS, KITS, TOPOLOGIES, ZapError, tools
+from . import ALL_KITS, KITS, TOPOLOGIES, VARIANT_TOPOLOGIES, ZapError, tools
 
 STEPS = {
     "hand": "hand",           # hand analysis -> reports/milestone1.md
@@ -27,6 +29,8 @@ STEPS = {
     "bank": "bank",           # four channels in one guard ring: sign-off, per-channel rows, crosstalk
     "study": "study",         # everything, in flow order
 }
+# Steps that take an enable variant by name (--topology <topology>_en); a default run never includes them
+VARIANT_STEPS = ("sim", "layout", "drc", "lvs", "pex", "signoff", "bank")
 
 
 def _int_at_least(lo: int, what: str):
@@ -48,7 +52,9 @@ def parser() -> argparse.ArgumentParser:
     ap.add_argument("step", choices=list(STEPS))
     ap.add_argument("--kit", choices=ALL_KITS, default=None,
                     help="default: both kits of the main study (operating points such as sky130_5v only when named)")
-    ap.add_argument("--topology", choices=TOPOLOGIES, default=None, help="default: all three")
+    ap.add_argument("--topology", choices=TOPOLOGIES + VARIANT_TOPOLOGIES, default=None,
+                    help="default: the three plain topologies; an enable variant only when named "
+                         f"({', '.join(VARIANT_STEPS)})")
     ap.add_argument("--corners", choices=("ci", "full"), default=None,
                     help="corner set and bench form (sim default: ci; study default: full)")
     ap.add_argument("--mc", type=_int_at_least(0, "--mc"), default=None, help="sim: Monte Carlo runs (>= 0)")
@@ -68,6 +74,10 @@ def main(argv=None) -> int:
     a.topologies = [a.topology] if a.topology else list(TOPOLOGIES)
     tools.install_signal_handlers()
     try:
+        if a.topology in VARIANT_TOPOLOGIES and a.step not in VARIANT_STEPS:
+            raise ZapError(f"--topology {a.topology}: step '{a.step}' takes the plain topologies only "
+                           f"({', '.join(TOPOLOGIES)}); the enable variants run with {', '.join(VARIANT_STEPS)} "
+                           "(zapshift/__main__.py VARIANT_STEPS)")
         try:
             mod = importlib.import_module(f".{STEPS[a.step]}", __package__)
         except ModuleNotFoundError as e:

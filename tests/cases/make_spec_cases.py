@@ -25,3 +25,8 @@ one("spec_no_brief.yaml", "    brief: 30.0\n    limit: 30.0", "    limit: 30.0")
 one("spec_limit_at_no_reason.yaml", r"(      sky130_5v:\n        limit: 68.9\n        ideal: 50.0 .*\n)        reason: >-\n(          .*\n)+",
     r"\1", regex=True)
 one("spec_hold_at_unknown.yaml", "    hold_at: [sky130_5v]", "    hold_at: [sky130_9v]")
+# enable rows (issue 14): an unknown applies_to, an applies_to row without its reason, an EN bench
+# on a row that does not say it applies to enable blocks only
+one("spec_bad_applies_to.yaml", "    measure: ten\n    applies_to: enable\n", "    measure: ten\n    applies_to: enabled\n")
+one("spec_no_reason.yaml", r"(  - id: istatic_en\n(?:    (?!reason).*\n)+)    reason: >-\n(      .*\n)+", r"\1", regex=True)
+one("spec_en_bench_unmarked.yaml", "    measure: hold\n    applies_to: enable\n", "    measure: hold\n")
