@@ -142,6 +142,74 @@ def ranking(got: dict, kits=KITS) -> str:
     return "\n".join(L)
 
 
+def _variant_line(label: str, s: dict | None, base: dict | None, extra: str = "") -> str:
+    if not s:
+        return f"| {label} | | | | | | | | not signed off (no fresh sign-off) |"
+    a = s["areas"]["block"]
+    d = f"{a - base['areas']['block']:+.1f}" if base else "n/a"
+    bad = [r["id"] for r in s["rows"] if not r.get("pass", True)]
+    return (f"| {label} | {a:.1f} | {d} | {_f(row(s, 'tpd_typ'))} | {_f(row(s, 'tpd_worst'))} | {_f(row(s, 'duty'))} "
+            f"| {_f(row(s, 'energy'))} | {'clean' if s['verdicts']['drc'] else 'FAIL'} / {'match' if s['verdicts']['lvs'] else 'FAIL'} "
+            f"| {'PASS' if s['signed_off'] else 'FAIL' + (' (' + ', '.join(bad) + ')' if bad else '')}{extra} |")
+
+
+def invert_cost(kit_name: str, topology: str) -> tuple[float, float] | None:
+    """(plain, inverted) drawn block area of the committed record, the inverting option being the
+    record's `invert: true` (the driver taps the other shifter node), both drawn by the generator."""
+    import tempfile
+    from .layout import build
+    from .netlist import validate_record
+    kit = load_kit(kit_name)
+    rec = load_record(kit, topology)
+    with tempfile.TemporaryDirectory() as tmp:
+        a = build(kit, topology, rec=rec, outdir=Path(tmp) / "plain").areas["block"]
+        inv = validate_record(kit, {**rec, "invert": True}, Path("invert option"))
+        b = build(kit, topology, rec=inv, outdir=Path(tmp) / "inverted").areas["block"]
+    return a, b
+
+
+def variants(got: dict, kits=KITS) -> str:
+    """The next release beside the 3.3 V blocks: each kit winner's enable variant, its inverting
+    option's area cost, and the SKY130 5 V operating point."""
+    from . import POINTS
+    from .signoff import load_summary
+    win = winners(got, kits)
+    L = ["## Next release: enable variants, inverting option, 5 V", "",
+         "Post-extraction worst cases from the variants' own sign-offs (full corner set, 40-run Monte "
+         "Carlo, DRC, LVS); 'vs 3.3 V' is the block area against the kit's winner.", "",
+         "| block | block um^2 | vs winner um^2 | tpd typ ns | tpd worst ns | duty % | energy pJ | DRC / LVS | verdict |",
+         "|---|---|---|---|---|---|---|---|---|"]
+    for k in kits:
+        w = win.get(k)
+        if not w:
+            continue
+        base = got.get((k, w))
+        kit = load_kit(k)
+        en = f"{w}_en"
+        try:
+            s = load_summary(kit, en, load_record(kit, en))
+        except Exception:          # no record of the variant: listed as not signed off
+            s = None
+        L.append(_variant_line(f"{k}/{en}", s, base))
+        try:
+            a, b = invert_cost(k, w)
+            L.append(f"| {k}/{w} with invert: true | {b:.1f} | {b - a:+.1f} (inverting option) | | | | | | drawn only |")
+        except Exception as e:      # a layout failure is shown, not hidden
+            L.append(f"| {k}/{w} with invert: true | | | | | | | | layout failed: {str(e).splitlines()[0]} |")
+    for p in POINTS:
+        kit = load_kit(p)
+        base_kit = kit.bases[0].stem if getattr(kit, "bases", None) else None
+        base = got.get((base_kit, win.get(base_kit))) if base_kit else None
+        for t in TOPOLOGIES:
+            try:
+                s = load_summary(kit, t, load_record(kit, t))
+            except Exception:
+                s = None
+            L.append(_variant_line(f"{p}/{t}", s, base))
+    L.append("")
+    return "\n".join(L)
+
+
 def winners(got: dict, kits=KITS) -> dict:
     out = {}
     for k in kits:
@@ -169,7 +237,8 @@ def write(got: dict, whole: bool = True) -> list[Path]:
            for (k, t), s in sorted(got.items())}
     st = stamp(ins, status="PASS" if all(winners(got, kits).values()) else "FAIL",
                scope="whole study" if whole else "narrowed")
-    write_report(base / "ranking.md", ranking(got, kits), st, extra_files=files)
+    text = ranking(got, kits) + ("\n" + variants(got, kits) if whole else "")
+    write_report(base / "ranking.md", text, st, extra_files=files)
     return [base / "ranking.md", *files]
 
 
