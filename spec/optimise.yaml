@@ -24,9 +24,10 @@ first_stage:
   processes: [ss, sf, fs]
 l_factors: [1.0, 1.5, 2.0, 3.0, 4.0]   # gate length choices, x the kit minimum
 stages: [2, 3, 4]                      # driver stage counts
-trials: 160                            # default budget per block (make study)
+trials: 64                             # default budget per block (make study): the search starts from the committed
+                                       # record (an earlier optimum) and two variants of it, so a fresh clone re-finds it
 batch: 4                               # candidates asked per round (determinism does not depend on --jobs)
-startup_trials: 24                     # random trials before TPE models the space
+startup_trials: 16                     # random trials before TPE models the space
 seed: 7
 verify_candidates: 4                   # feasible points tried, best first, at the full corner set + MC
 # refinement: the last part of the budget perturbs the best feasible point (log-normal steps)

@@ -193,10 +193,10 @@ def cli(args) -> int:
     trials = args.trials or int(st["trials"])
     cores = os.cpu_count() or 1
     blocks = [(k, t) for k in args.kits for t in args.topologies]
-    # blocks are sized side by side (each its own Optuna study and build folder), `par` at a time,
+    # blocks are sized side by side (each its own Optuna study and build folder), cores/2 at a time,
     # each evaluating `jobs` candidates at once: the candidates' layout and extraction are serial
     # work, so several blocks keep the cores busier than one block with more candidates
-    par = max(1, min(len(blocks), cores // 3))
+    par = max(1, min(len(blocks), cores // 2))
     jobs = args.jobs or max(1, min(4, cores // (2 * par)))
     whole = set(args.kits) == set(KITS) and set(args.topologies) == set(TOPOLOGIES)
     total = len(args.kits) * 3 + 2
