@@ -80,12 +80,20 @@ def space(kit: Kit) -> dict:
 def inputs_hash(kit: Kit, topology: str, extra: dict | None = None) -> str:
     """Everything that decides a trial's outcome: the flow's inputs (signoff.flow_hash: spec, kit,
     templates, layout generator, benches, extraction) plus the optimiser's code and settings."""
+    import inspect
     from .signoff import flow_hash
     h = hashlib.sha256(flow_hash(kit, topology).encode())
-    for f in (SETTINGS, ROOT / "zapshift" / "optimise.py"):
-        h.update(f.read_bytes())
+    h.update(SETTINGS.read_bytes())
+    # the optimiser's code that decides what is proposed and how it scores (not its reports)
+    for fn in DECIDES:
+        h.update(inspect.getsource(globals()[fn]).encode())
     h.update(json.dumps(extra or {}, sort_keys=True).encode())
     return h.hexdigest()[:12]
+
+
+# the functions whose source names the study (inputs_hash): a change to any of them starts a new one
+DECIDES = ("settings", "space", "_dev", "suggest", "params_of", "seeds", "Evaluation", "violation", "evaluate",
+           "row_ids", "make_study", "run_study", "search", "local_step", "feasible", "nearest")
 
 
 # ------------------------------------------------------------------------------------ candidates
@@ -628,8 +636,8 @@ def _failing(so) -> str:
         if not rr.ok:
             where, v = rr.worst()
             txt = f"{rr.row.id} {v:.3g} at {where}" if isinstance(v, (int, float)) else f"{rr.row.id} (not measured)"
-            if rr.mc is not None and rr.mc.get("yield", 1.0) < 1.0:
-                txt += f" (MC yield {rr.mc['yield'] * 100:.0f} %, worst {rr.mc.get('worst', float('nan')):.3g})"
+            if rr.mc is not None and (rr.mc.get("yield") or 0.0) < 1.0:
+                txt += f" (MC yield {100 * (rr.mc.get('yield') or 0.0):.0f} %, worst {rr.mc.get('worst')})"
             out.append(txt)
     return ("; fails " + ", ".join(out)) if out else ""
 
