@@ -115,8 +115,9 @@ def size_and_signoff(k: str, t: str, trials: int, jobs: int, quiet: bool, storag
     study, _ = optimise.open_study(kit, t, storage, st["seed"], st)
     done = sum(1 for x in study.get_trials(deepcopy=False) if x.state.name == "COMPLETE")
     fresh = signoff.load_summary(kit, t, load_record(kit, t))
-    if fresh and fresh["signed_off"] and done >= trials:
-        return f"signed off {fresh['areas']['block']:.1f} um^2 (study of {done} trials)", True
+    if fresh and done >= trials:          # the study is complete and the record's sign-off is fresh
+        return (f"{'signed off' if fresh['signed_off'] else 'NOT signed off'} {fresh['areas']['block']:.1f} um^2 "
+                f"(study of {done} trials)"), True
     so = optimise.optimise_block(kit, t, trials, storage=storage, jobs=jobs, quiet=quiet)
     if so is None:
         # no optimised point signed off: sign off the committed record as it is, so the ranking says why
