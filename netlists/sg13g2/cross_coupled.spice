@@ -1,6 +1,6 @@
 * Cross-coupled level shifter + tapered driver, IHP SG13G2 (130 nm BiCMOS, open PDK)
 * Rendered from templates/blocks/cross_coupled.spice.j2 with netlists/sg13g2/cross_coupled.yaml
-* (optimiser: trial 155 of study zapshift-sg13g2-cross_coupled-178ba5390c76 (160 trials), signed off at the full corner set with 40-run Monte Carlo after extraction, DRC and LVS clean). Pins: IN OUT VDDL VDDH VSS. Every device is a kit transistor.
+* (optimiser: trial 0 of study zapshift-sg13g2-cross_coupled-c1e98153ac18 (64 trials), signed off at the full corner set with 40-run Monte Carlo after extraction, DRC and LVS clean). Pins: IN OUT VDDL VDDH VSS. Every device is a kit transistor.
 
 .subckt cross_coupled IN OUT VDDL VDDH VSS
 * LV input inverter: INB = not IN, on VDDL
@@ -16,10 +16,10 @@ XMP2 Q QB VDDH VDDH sg13_hv_pmos w=0.3u l=0.445u ng=1
 * tapered driver: 4 stages, from node Q
 XMND1 d1 Q VSS VSS sg13_hv_nmos w=0.43u l=0.45u ng=1
 XMPD1 d1 Q VDDH VDDH sg13_hv_pmos w=0.3u l=0.4u ng=1
-XMND2 d2 d1 VSS VSS sg13_hv_nmos w=1.565u l=0.45u ng=1
-XMPD2 d2 d1 VDDH VDDH sg13_hv_pmos w=5.96u l=0.4u ng=2
-XMND3 d3 d2 VSS VSS sg13_hv_nmos w=5.65u l=0.45u ng=2
-XMPD3 d3 d2 VDDH VDDH sg13_hv_pmos w=10.02u l=0.4u ng=3
+XMND2 d2 d1 VSS VSS sg13_hv_nmos w=1.555u l=0.45u ng=1
+XMPD2 d2 d1 VDDH VDDH sg13_hv_pmos w=5.93u l=0.4u ng=2
+XMND3 d3 d2 VSS VSS sg13_hv_nmos w=5.63u l=0.45u ng=2
+XMPD3 d3 d2 VDDH VDDH sg13_hv_pmos w=9.99u l=0.4u ng=3
 XMND4 OUT d3 VSS VSS sg13_hv_nmos w=20.425u l=0.45u ng=5
 XMPD4 OUT d3 VDDH VDDH sg13_hv_pmos w=60.645u l=0.4u ng=13
 

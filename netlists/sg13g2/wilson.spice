@@ -1,6 +1,6 @@
 * Wilson current-mirror level shifter + tapered driver, IHP SG13G2 (130 nm BiCMOS, open PDK)
 * Rendered from templates/blocks/wilson.spice.j2 with netlists/sg13g2/wilson.yaml
-* (seed for the optimiser: trial 198 (297.9 um^2) of an earlier sg13g2/wilson study, feasible at the CI corners of the time; not signed off (it missed the full-corner sign-off then: the study adds the fs/-40 C/low corner and settled static windows)). Pins: IN OUT VDDL VDDH VSS. Every device is a kit transistor.
+* (optimiser: trial 0 of study zapshift-sg13g2-wilson-f7010aca90e4 (64 trials), signed off at the full corner set with 40-run Monte Carlo after extraction, DRC and LVS clean). Pins: IN OUT VDDL VDDH VSS. Every device is a kit transistor.
 
 .subckt wilson IN OUT VDDL VDDH VSS
 * LV input inverter: INB = not IN, on VDDL
@@ -11,7 +11,7 @@ XMPI INB IN VDDL VDDL sg13_lv_pmos w=0.475u l=0.26u ng=1
 XMN1 X IN VSS VSS sg13_hv_nmos w=4.54u l=0.45u ng=2
 XMN2 Z INB VSS VSS sg13_hv_nmos w=9u l=0.45u ng=3
 * PMOS Wilson mirror: MP1 input (gate Y), MP2 diode, MP3 output (gate X, source Y)
-XMP1 X Y VDDH VDDH sg13_hv_pmos w=0.3u l=0.54u ng=1
+XMP1 X Y VDDH VDDH sg13_hv_pmos w=0.33u l=0.6u ng=1
 XMP2 Y Y VDDH VDDH sg13_hv_pmos w=6.39u l=0.4u ng=2
 XMP3 Z X Y VDDH sg13_hv_pmos w=0.465u l=0.4u ng=1
 * feedback: once Z is high, ZB low turns MP4 on, lifting Y to VDDH: MP1 and MP2 cut off, so no
@@ -22,10 +22,10 @@ XMP4 Y ZB VDDH VDDH sg13_hv_pmos w=1.565u l=0.4u ng=1
 * tapered driver: 4 stages, from node Z
 XMND1 d1 Z VSS VSS sg13_hv_nmos w=0.44u l=0.45u ng=1
 XMPD1 d1 Z VDDH VDDH sg13_hv_pmos w=0.55u l=0.4u ng=1
-XMND2 d2 d1 VSS VSS sg13_hv_nmos w=1.675u l=0.45u ng=1
-XMPD2 d2 d1 VDDH VDDH sg13_hv_pmos w=3.74u l=0.4u ng=2
-XMND3 d3 d2 VSS VSS sg13_hv_nmos w=6.31u l=0.45u ng=2
-XMPD3 d3 d2 VDDH VDDH sg13_hv_pmos w=4.82u l=0.4u ng=2
+XMND2 d2 d1 VSS VSS sg13_hv_nmos w=1.66u l=0.45u ng=1
+XMPD2 d2 d1 VDDH VDDH sg13_hv_pmos w=3.71u l=0.4u ng=2
+XMND3 d3 d2 VSS VSS sg13_hv_nmos w=6.28u l=0.45u ng=2
+XMPD3 d3 d2 VDDH VDDH sg13_hv_pmos w=4.8u l=0.4u ng=2
 XMND4 OUT d3 VSS VSS sg13_hv_nmos w=23.765u l=0.45u ng=7
 XMPD4 OUT d3 VDDH VDDH sg13_hv_pmos w=61.83u l=0.4u ng=18
 

@@ -1,6 +1,6 @@
 * Contention-reduced split-input level shifter + tapered driver, SkyWater SKY130 (130 nm, open PDK, sky130A)
 * Rendered from templates/blocks/split_input.spice.j2 with netlists/sky130/split_input.yaml
-* (optimiser: trial 125 of study zapshift-sky130-split_input-d02b0476f14c (200 trials), signed off at the full corner set with 40-run Monte Carlo after extraction, DRC and LVS clean). Pins: IN OUT VDDL VDDH VSS. Every device is a kit transistor.
+* (optimiser: trial 0 of study zapshift-sky130-split_input-da463762f0ef (64 trials), signed off at the full corner set with 40-run Monte Carlo after extraction, DRC and LVS clean). Pins: IN OUT VDDL VDDH VSS. Every device is a kit transistor.
 
 .subckt split_input IN OUT VDDL VDDH VSS
 * LV input inverter: INB = not IN, on VDDL
@@ -19,10 +19,10 @@ XMP4 Q INB A2 VDDH sky130_fd_pr__pfet_g5v0d10v5 w=0.81 l=0.5 nf=1 ad=0.2349 as=0
 * tapered driver: 4 stages, from node Q
 XMND1 d1 Q VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.82 l=0.5 nf=1 ad=0.2378 as=0.2378 pd=2.22 ps=2.22
 XMPD1 d1 Q VDDH VDDH sky130_fd_pr__pfet_g5v0d10v5 w=0.5 l=0.5 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
-XMND2 d2 d1 VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=2.82 l=0.5 nf=1 ad=0.8178 as=0.8178 pd=6.22 ps=6.22
-XMPD2 d2 d1 VDDH VDDH sky130_fd_pr__pfet_g5v0d10v5 w=2.86 l=0.5 nf=1 ad=0.8294 as=0.8294 pd=6.3 ps=6.3
+XMND2 d2 d1 VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=2.81 l=0.5 nf=1 ad=0.8149 as=0.8149 pd=6.2 ps=6.2
+XMPD2 d2 d1 VDDH VDDH sky130_fd_pr__pfet_g5v0d10v5 w=2.85 l=0.5 nf=1 ad=0.8265 as=0.8265 pd=6.28 ps=6.28
 XMND3 d3 d2 VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=9.68 l=0.5 nf=2 ad=2.8072 as=2.8072 pd=20.52 ps=20.52
-XMPD3 d3 d2 VDDH VDDH sky130_fd_pr__pfet_g5v0d10v5 w=10.26 l=0.5 nf=2 ad=2.9754 as=2.9754 pd=21.68 ps=21.68
+XMPD3 d3 d2 VDDH VDDH sky130_fd_pr__pfet_g5v0d10v5 w=10.26 l=0.5 nf=3 ad=2.9754 as=2.9754 pd=22.26 ps=22.26
 XMND4 OUT d3 VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=33.32 l=0.5 nf=7 ad=9.6628 as=9.6628 pd=70.7 ps=70.7
 XMPD4 OUT d3 VDDH VDDH sky130_fd_pr__pfet_g5v0d10v5 w=75.75 l=0.5 nf=15 ad=21.9675 as=21.9675 pd=160.2 ps=160.2
 

@@ -6,23 +6,23 @@ DIVIDERCHAR "/" ;
 MACRO cross_coupled
   CLASS BLOCK ;
   FOREIGN cross_coupled ;
-  ORIGIN 0.210 0.445 ;
-  SIZE 35.825 BY 16.130 ;
+  ORIGIN 0.210 0.420 ;
+  SIZE 26.810 BY 13.420 ;
   SYMMETRY X Y ;
   PIN IN
     DIRECTION INPUT ;
     USE SIGNAL ;
     PORT
-      LAYER met2 ;
-        RECT 0.000 5.000 7.640 5.300 ;
+      LAYER met1 ;
+        RECT 1.750 1.455 2.010 1.570 ;
     END
   END IN
   PIN OUT
     DIRECTION OUTPUT ;
     USE SIGNAL ;
     PORT
-      LAYER met2 ;
-        RECT 22.145 6.540 35.045 6.840 ;
+      LAYER met1 ;
+        RECT 20.385 5.760 25.665 6.335 ;
     END
   END OUT
   PIN VDDL
@@ -31,7 +31,7 @@ MACRO cross_coupled
     SHAPE ABUTMENT ;
     PORT
       LAYER met1 ;
-        RECT 0.765 10.395 2.345 10.955 ;
+        RECT 0.395 0.420 1.125 0.720 ;
     END
   END VDDL
   PIN VDDH
@@ -40,7 +40,7 @@ MACRO cross_coupled
     SHAPE ABUTMENT ;
     PORT
       LAYER met1 ;
-        RECT 14.620 11.615 15.180 15.655 ;
+        RECT 0.245 12.245 26.225 12.805 ;
     END
   END VDDH
   PIN VSS
@@ -49,193 +49,201 @@ MACRO cross_coupled
     SHAPE ABUTMENT ;
     PORT
       LAYER met1 ;
-        RECT 12.900 -0.445 16.900 0.115 ;
+        RECT -0.085 -0.280 26.325 0.280 ;
     END
   END VSS
   OBS
     LAYER li1 ;
-      RECT 0.485 0.455 0.655 1.335 ;
-      RECT 0.925 0.455 1.095 1.335 ;
-      RECT 0.625 1.505 0.955 1.675 ;
-      RECT 10.455 0.635 10.625 1.675 ;
-      RECT 11.245 0.635 11.415 1.675 ;
-      RECT 17.485 0.635 17.655 1.675 ;
-      RECT 18.275 0.635 18.445 1.675 ;
-      RECT 10.685 1.845 11.185 2.015 ;
-      RECT 17.715 1.845 18.215 2.015 ;
-      RECT 19.665 0.635 19.835 3.275 ;
-      RECT 20.455 0.635 20.625 3.275 ;
-      RECT 21.245 0.635 21.415 3.275 ;
-      RECT 19.895 3.445 21.185 3.615 ;
-      RECT 6.095 0.635 6.265 3.655 ;
-      RECT 6.885 0.635 7.055 3.655 ;
-      RECT 8.275 0.635 8.445 3.655 ;
-      RECT 9.065 0.635 9.235 3.655 ;
-      RECT 6.325 3.825 6.825 3.995 ;
-      RECT 8.505 3.825 9.005 3.995 ;
-      RECT 5.425 -0.085 12.085 0.085 ;
-      RECT 9.735 0.085 9.955 2.535 ;
-      RECT 11.915 0.085 12.085 2.535 ;
-      RECT 9.735 2.535 12.085 2.705 ;
-      RECT 5.425 0.085 5.595 4.515 ;
-      RECT 7.555 0.085 7.775 4.515 ;
-      RECT 9.735 2.705 9.905 4.515 ;
-      RECT 5.425 4.515 9.905 4.685 ;
-      RECT 22.635 0.635 22.805 5.195 ;
-      RECT 23.425 0.635 23.595 5.195 ;
-      RECT 24.215 0.635 24.385 5.195 ;
-      RECT 25.005 0.635 25.175 5.195 ;
-      RECT 25.795 0.635 25.965 5.195 ;
-      RECT 26.585 0.635 26.755 5.195 ;
-      RECT 27.375 0.635 27.545 5.195 ;
-      RECT 22.865 5.365 27.315 5.535 ;
-      RECT 16.815 -0.085 28.215 0.085 ;
-      RECT 16.815 0.085 16.985 2.535 ;
-      RECT 18.945 0.085 19.165 2.535 ;
-      RECT 16.815 2.535 19.165 2.705 ;
-      RECT 18.995 2.705 19.165 4.135 ;
-      RECT 21.915 0.085 22.135 4.135 ;
-      RECT 18.995 4.135 22.135 4.305 ;
-      RECT 21.965 4.305 22.135 6.055 ;
-      RECT 28.045 0.085 28.215 6.055 ;
-      RECT 21.965 6.055 28.215 6.225 ;
-      RECT 1.390 7.950 1.720 8.120 ;
-      RECT 11.585 8.130 12.085 8.300 ;
-      RECT 23.555 9.230 34.325 9.400 ;
-      RECT 19.845 9.740 21.925 9.910 ;
-      RECT 6.325 9.830 7.325 10.000 ;
-      RECT 8.955 9.830 9.955 10.000 ;
-      RECT 1.250 8.335 1.420 10.055 ;
-      RECT 1.690 8.335 1.860 10.055 ;
-      RECT 0.680 7.435 2.430 7.605 ;
-      RECT 0.680 7.605 0.850 10.425 ;
-      RECT 2.260 7.605 2.430 10.425 ;
-      RECT 0.680 10.425 2.430 10.595 ;
-      RECT 6.095 10.215 6.265 11.095 ;
-      RECT 7.385 10.215 7.555 11.095 ;
-      RECT 8.725 10.215 8.895 11.095 ;
-      RECT 10.015 10.215 10.185 11.095 ;
-      RECT 11.355 8.515 11.525 11.095 ;
-      RECT 12.145 8.515 12.315 11.095 ;
-      RECT -0.085 -0.085 3.195 0.085 ;
-      RECT -0.085 0.085 0.085 2.015 ;
-      RECT 1.495 0.085 1.665 2.015 ;
-      RECT -0.085 2.015 1.665 2.185 ;
-      RECT -0.085 2.185 0.085 11.195 ;
-      RECT 3.025 0.085 3.195 11.195 ;
-      RECT -0.085 11.195 3.195 11.365 ;
-      RECT 17.715 11.610 18.215 11.780 ;
-      RECT 10.685 7.435 12.985 7.605 ;
-      RECT 10.685 7.605 10.855 9.135 ;
-      RECT 5.425 9.135 10.855 9.305 ;
-      RECT 5.425 9.305 5.595 11.645 ;
-      RECT 8.055 9.305 8.225 11.645 ;
-      RECT 10.685 9.305 10.855 11.645 ;
-      RECT 12.815 7.605 12.985 11.645 ;
-      RECT 5.425 11.645 12.985 11.815 ;
-      RECT 17.485 11.995 17.655 14.575 ;
-      RECT 18.275 11.995 18.445 14.575 ;
-      RECT 19.615 10.125 19.785 14.575 ;
-      RECT 20.405 10.125 20.575 14.575 ;
-      RECT 21.195 10.125 21.365 14.575 ;
-      RECT 21.985 10.125 22.155 14.575 ;
-      RECT 23.325 9.615 23.495 14.575 ;
-      RECT 24.115 9.615 24.285 14.575 ;
-      RECT 24.905 9.615 25.075 14.575 ;
-      RECT 25.695 9.615 25.865 14.575 ;
-      RECT 26.485 9.615 26.655 14.575 ;
-      RECT 27.275 9.615 27.445 14.575 ;
-      RECT 28.065 9.615 28.235 14.575 ;
-      RECT 28.855 9.615 29.025 14.575 ;
-      RECT 29.645 9.615 29.815 14.575 ;
-      RECT 30.435 9.615 30.605 14.575 ;
-      RECT 31.225 9.615 31.395 14.575 ;
-      RECT 32.015 9.615 32.185 14.575 ;
-      RECT 32.805 9.615 32.975 14.575 ;
-      RECT 33.595 9.615 33.765 14.575 ;
-      RECT 34.385 9.615 34.555 14.575 ;
-      RECT 22.655 8.535 35.225 8.705 ;
-      RECT 22.655 8.705 22.825 9.045 ;
-      RECT 18.945 9.045 22.825 9.215 ;
-      RECT 18.945 9.215 19.115 10.915 ;
-      RECT 16.815 10.915 19.115 11.085 ;
-      RECT 16.815 11.085 16.985 15.125 ;
-      RECT 18.945 11.085 19.115 15.125 ;
-      RECT 22.655 9.215 22.825 15.125 ;
-      RECT 35.055 8.705 35.225 15.125 ;
-      RECT 16.815 15.125 35.225 15.295 ;
+      RECT 0.395 0.485 1.015 0.655 ;
+      RECT 1.705 0.400 1.875 1.200 ;
+      RECT 2.145 0.400 2.315 1.200 ;
+      RECT 1.845 1.370 2.175 1.540 ;
+      RECT 0.455 0.905 0.625 2.525 ;
+      RECT 0.895 0.905 1.065 2.525 ;
+      RECT 0.595 2.740 0.925 2.910 ;
+      RECT -0.085 -0.085 2.815 0.085 ;
+      RECT -0.085 0.085 0.085 3.145 ;
+      RECT 2.645 0.085 2.815 3.145 ;
+      RECT -0.085 3.145 2.815 3.315 ;
+      RECT 3.805 2.125 3.975 4.885 ;
+      RECT 4.595 2.125 4.765 4.885 ;
+      RECT 5.185 2.125 5.355 4.885 ;
+      RECT 5.975 2.125 6.145 4.885 ;
+      RECT 6.665 4.425 6.835 4.885 ;
+      RECT 7.455 4.425 7.625 4.885 ;
+      RECT 8.045 4.425 8.215 4.885 ;
+      RECT 8.835 4.425 9.005 4.885 ;
+      RECT 9.425 3.365 9.595 4.885 ;
+      RECT 10.215 3.365 10.385 4.885 ;
+      RECT 10.805 1.035 10.975 4.885 ;
+      RECT 11.595 1.035 11.765 4.885 ;
+      RECT 12.385 1.035 12.555 4.885 ;
+      RECT 18.325 0.495 18.495 4.885 ;
+      RECT 19.115 0.495 19.285 4.885 ;
+      RECT 19.905 0.495 20.075 4.885 ;
+      RECT 20.695 0.495 20.865 4.885 ;
+      RECT 21.485 0.495 21.655 4.885 ;
+      RECT 22.275 0.495 22.445 4.885 ;
+      RECT 23.065 0.495 23.235 4.885 ;
+      RECT 23.855 0.495 24.025 4.885 ;
+      RECT 24.645 0.495 24.815 4.885 ;
+      RECT 25.435 0.495 25.605 4.885 ;
+      RECT 4.035 5.055 4.535 5.225 ;
+      RECT 5.415 5.055 5.915 5.225 ;
+      RECT 6.895 5.055 7.395 5.225 ;
+      RECT 8.275 5.055 8.775 5.225 ;
+      RECT 9.655 5.055 10.155 5.225 ;
+      RECT 11.035 5.055 12.325 5.225 ;
+      RECT 18.555 5.055 25.375 5.225 ;
+      RECT 3.145 -0.085 26.265 0.085 ;
+      RECT 3.145 0.085 3.315 5.520 ;
+      RECT 26.095 0.085 26.265 5.520 ;
+      RECT 3.145 5.520 26.265 5.690 ;
+      RECT 1.095 6.990 2.095 7.160 ;
+      RECT 2.975 6.990 3.975 7.160 ;
+      RECT 4.855 6.990 5.355 7.160 ;
+      RECT 7.305 6.990 7.805 7.160 ;
+      RECT 8.685 6.990 9.185 7.160 ;
+      RECT 10.065 6.990 11.355 7.160 ;
+      RECT 12.235 6.990 25.375 7.160 ;
+      RECT 4.625 7.375 4.795 7.835 ;
+      RECT 5.415 7.375 5.585 7.835 ;
+      RECT 7.075 7.375 7.245 7.835 ;
+      RECT 7.865 7.375 8.035 7.835 ;
+      RECT 0.865 7.375 1.035 8.185 ;
+      RECT 2.155 7.375 2.325 8.185 ;
+      RECT 2.745 7.375 2.915 8.185 ;
+      RECT 4.035 7.375 4.205 8.185 ;
+      RECT 8.455 7.375 8.625 10.565 ;
+      RECT 9.245 7.375 9.415 10.565 ;
+      RECT 9.835 7.375 10.005 11.255 ;
+      RECT 10.625 7.375 10.795 11.255 ;
+      RECT 11.415 7.375 11.585 11.255 ;
+      RECT 12.005 7.375 12.175 12.125 ;
+      RECT 12.795 7.375 12.965 12.125 ;
+      RECT 13.585 7.375 13.755 12.125 ;
+      RECT 14.375 7.375 14.545 12.125 ;
+      RECT 15.165 7.375 15.335 12.125 ;
+      RECT 15.955 7.375 16.125 12.125 ;
+      RECT 16.745 7.375 16.915 12.125 ;
+      RECT 17.535 7.375 17.705 12.125 ;
+      RECT 18.325 7.375 18.495 12.125 ;
+      RECT 19.115 7.375 19.285 12.125 ;
+      RECT 19.905 7.375 20.075 12.125 ;
+      RECT 20.695 7.375 20.865 12.125 ;
+      RECT 21.485 7.375 21.655 12.125 ;
+      RECT 22.275 7.375 22.445 12.125 ;
+      RECT 23.065 7.375 23.235 12.125 ;
+      RECT 23.855 7.375 24.025 12.125 ;
+      RECT 24.645 7.375 24.815 12.125 ;
+      RECT 25.435 7.375 25.605 12.125 ;
+      RECT 0.305 6.570 26.165 6.740 ;
+      RECT 0.305 6.740 0.475 12.440 ;
+      RECT 25.995 6.740 26.165 12.440 ;
+      RECT 0.305 12.440 26.165 12.610 ;
     LAYER met1 ;
-      POLYGON 0.895 0.475 0.895 0.995 0.880 0.995 0.880 1.315 1.140 1.315 1.140 0.995 1.125 0.995 1.125 0.475 ;
-      POLYGON 18.245 0.655 18.245 1.335 18.230 1.335 18.230 1.655 18.490 1.655 18.490 1.335 18.475 1.335 18.475 0.655 ;
-      POLYGON 20.425 0.655 20.425 2.935 20.410 2.935 20.410 3.255 20.670 3.255 20.670 2.935 20.655 2.935 20.655 0.655 ;
-      POLYGON 6.855 0.655 6.855 3.315 6.840 3.315 6.840 3.635 7.100 3.635 7.100 3.315 7.085 3.315 7.085 0.655 ;
-      POLYGON 0.000 -0.445 0.000 0.115 0.455 0.115 0.455 1.315 0.685 1.315 0.685 0.115 6.065 0.115 6.065 3.635 6.295 3.635 6.295 0.115 8.245 0.115 8.245 3.635 8.475 3.635 8.475 0.115 10.425 0.115 10.425 1.655 10.655 1.655 10.655 0.115 11.215 0.115 11.215 1.655 11.445 1.655 11.445 0.115 12.900 0.115 12.900 -0.445 ;
-      POLYGON 9.035 0.655 9.035 3.315 9.020 3.315 9.020 3.635 9.280 3.635 9.280 3.315 9.265 3.315 9.265 0.655 ;
-      POLYGON 23.395 0.655 23.395 4.855 23.380 4.855 23.380 5.175 23.640 5.175 23.640 4.855 23.625 4.855 23.625 0.655 ;
-      POLYGON 24.975 0.655 24.975 4.855 24.960 4.855 24.960 5.175 25.220 5.175 25.220 4.855 25.205 4.855 25.205 0.655 ;
-      POLYGON 26.555 0.655 26.555 4.855 26.540 4.855 26.540 5.175 26.800 5.175 26.800 4.855 26.785 4.855 26.785 0.655 ;
-      POLYGON 16.900 -0.445 16.900 0.115 17.455 0.115 17.455 1.655 17.685 1.655 17.685 0.115 19.635 0.115 19.635 3.255 19.865 3.255 19.865 0.115 21.215 0.115 21.215 3.255 21.445 3.255 21.445 0.115 22.605 0.115 22.605 5.175 22.835 5.175 22.835 0.115 24.185 0.115 24.185 5.175 24.415 5.175 24.415 0.115 25.765 0.115 25.765 5.175 25.995 5.175 25.995 0.115 27.345 0.115 27.345 5.175 27.575 5.175 27.575 0.115 35.140 0.115 35.140 -0.445 ;
-      POLYGON 0.200 1.475 0.200 5.310 0.460 5.310 0.460 1.705 1.380 1.705 1.380 1.475 ;
-      POLYGON 5.710 3.795 5.710 5.310 5.970 5.310 5.970 4.025 7.440 4.025 7.440 3.795 ;
-      POLYGON 7.890 3.795 7.890 5.750 8.150 5.750 8.150 4.025 9.620 4.025 9.620 3.795 ;
-      POLYGON 10.070 1.815 10.070 6.190 10.330 6.190 10.330 2.045 11.800 2.045 11.800 1.815 ;
-      POLYGON 17.100 1.815 17.100 6.850 17.360 6.850 17.360 2.045 18.830 2.045 18.830 1.815 ;
-      POLYGON 19.280 3.415 19.280 7.290 19.540 7.290 19.540 3.645 21.800 3.645 21.800 3.415 ;
-      POLYGON 22.250 5.335 22.250 7.730 22.510 7.730 22.510 5.565 27.930 5.565 27.930 5.335 ;
-      POLYGON 0.965 4.990 0.965 8.150 2.145 8.150 2.145 7.920 1.225 7.920 1.225 4.990 ;
-      POLYGON 10.970 5.870 10.970 8.330 12.700 8.330 12.700 8.100 11.230 8.100 11.230 5.870 ;
-      POLYGON 22.940 7.410 22.940 9.430 34.940 9.430 34.940 9.200 23.200 9.200 23.200 7.410 ;
-      POLYGON 19.680 6.970 19.680 9.710 19.230 9.710 19.230 9.940 22.540 9.940 22.540 9.710 19.940 9.710 19.940 6.970 ;
-      POLYGON 5.710 5.870 5.710 10.030 7.940 10.030 7.940 9.800 5.970 9.800 5.970 5.870 ;
-      POLYGON 8.340 6.310 8.340 10.030 10.570 10.030 10.570 9.800 8.600 9.800 8.600 6.310 ;
-      POLYGON 1.645 8.355 1.645 8.675 1.660 8.675 1.660 10.035 1.890 10.035 1.890 8.675 1.905 8.675 1.905 8.355 ;
-      RECT 1.220 8.355 1.450 10.395 ;
-      POLYGON 7.340 10.235 7.340 10.555 7.355 10.555 7.355 11.075 7.585 11.075 7.585 10.555 7.600 10.555 7.600 10.235 ;
-      POLYGON 9.970 10.235 9.970 10.555 9.985 10.555 9.985 11.075 10.215 11.075 10.215 10.555 10.230 10.555 10.230 10.235 ;
-      POLYGON 17.500 6.530 17.500 11.580 17.100 11.580 17.100 11.810 18.830 11.810 18.830 11.580 17.760 11.580 17.760 6.530 ;
-      POLYGON 11.325 8.535 11.325 11.615 8.925 11.615 8.925 10.235 8.695 10.235 8.695 11.615 6.295 11.615 6.295 10.235 6.065 10.235 6.065 11.615 5.510 11.615 5.510 12.175 14.620 12.175 14.620 11.615 12.345 11.615 12.345 8.535 12.115 8.535 12.115 11.615 11.555 11.615 11.555 8.535 ;
-      POLYGON 18.230 12.015 18.230 12.335 18.245 12.335 18.245 14.555 18.475 14.555 18.475 12.335 18.490 12.335 18.490 12.015 ;
-      POLYGON 20.360 10.145 20.360 10.465 20.375 10.465 20.375 14.555 20.605 14.555 20.605 10.465 20.620 10.465 20.620 10.145 ;
-      POLYGON 21.940 10.145 21.940 10.465 21.955 10.465 21.955 14.555 22.185 14.555 22.185 10.465 22.200 10.465 22.200 10.145 ;
-      POLYGON 24.070 9.635 24.070 9.955 24.085 9.955 24.085 14.555 24.315 14.555 24.315 9.955 24.330 9.955 24.330 9.635 ;
-      POLYGON 25.650 9.635 25.650 9.955 25.665 9.955 25.665 14.555 25.895 14.555 25.895 9.955 25.910 9.955 25.910 9.635 ;
-      POLYGON 27.230 9.635 27.230 9.955 27.245 9.955 27.245 14.555 27.475 14.555 27.475 9.955 27.490 9.955 27.490 9.635 ;
-      POLYGON 28.810 9.635 28.810 9.955 28.825 9.955 28.825 14.555 29.055 14.555 29.055 9.955 29.070 9.955 29.070 9.635 ;
-      POLYGON 30.390 9.635 30.390 9.955 30.405 9.955 30.405 14.555 30.635 14.555 30.635 9.955 30.650 9.955 30.650 9.635 ;
-      POLYGON 31.970 9.635 31.970 9.955 31.985 9.955 31.985 14.555 32.215 14.555 32.215 9.955 32.230 9.955 32.230 9.635 ;
-      POLYGON 33.550 9.635 33.550 9.955 33.565 9.955 33.565 14.555 33.795 14.555 33.795 9.955 33.810 9.955 33.810 9.635 ;
-      POLYGON 23.295 9.635 23.295 15.095 21.395 15.095 21.395 10.145 21.165 10.145 21.165 15.095 19.815 15.095 19.815 10.145 19.585 10.145 19.585 15.095 17.685 15.095 17.685 12.015 17.455 12.015 17.455 15.095 15.180 15.095 15.180 15.655 35.140 15.655 35.140 15.095 34.585 15.095 34.585 9.635 34.355 9.635 34.355 15.095 33.005 15.095 33.005 9.635 32.775 9.635 32.775 15.095 31.425 15.095 31.425 9.635 31.195 9.635 31.195 15.095 29.845 15.095 29.845 9.635 29.615 9.635 29.615 15.095 28.265 15.095 28.265 9.635 28.035 9.635 28.035 15.095 26.685 15.095 26.685 9.635 26.455 9.635 26.455 15.095 25.105 15.095 25.105 9.635 24.875 9.635 24.875 15.095 23.525 15.095 23.525 9.635 ;
+      RECT 1.675 0.280 1.905 1.180 ;
+      POLYGON 2.115 0.420 2.115 0.860 2.100 0.860 2.100 1.180 2.360 1.180 2.360 0.860 2.345 0.860 2.345 0.420 ;
+      RECT 0.425 0.720 0.655 2.505 ;
+      POLYGON 0.865 0.925 0.865 2.185 0.850 2.185 0.850 2.505 1.110 2.505 1.110 2.185 1.095 2.185 1.095 0.925 ;
+      RECT 3.775 0.280 4.005 4.865 ;
+      POLYGON 4.565 2.145 4.565 4.545 4.550 4.545 4.550 4.865 4.810 4.865 4.810 4.545 4.795 4.545 4.795 2.145 ;
+      RECT 5.155 0.280 5.385 4.865 ;
+      POLYGON 5.945 2.145 5.945 4.545 5.930 4.545 5.930 4.865 6.190 4.865 6.190 4.545 6.175 4.545 6.175 2.145 ;
+      RECT 6.635 0.280 6.865 4.865 ;
+      RECT 7.425 0.280 7.655 4.865 ;
+      RECT 8.015 0.280 8.245 4.865 ;
+      POLYGON 8.805 4.445 8.805 4.545 8.790 4.545 8.790 4.865 9.050 4.865 9.050 4.545 9.035 4.545 9.035 4.445 ;
+      RECT 9.395 0.280 9.625 4.865 ;
+      POLYGON 10.185 3.385 10.185 4.545 10.170 4.545 10.170 4.865 10.430 4.865 10.430 4.545 10.415 4.545 10.415 3.385 ;
+      RECT 10.775 0.280 11.005 4.865 ;
+      POLYGON 11.565 1.055 11.565 4.545 11.550 4.545 11.550 4.865 11.810 4.865 11.810 4.545 11.795 4.545 11.795 1.055 ;
+      RECT 12.355 0.280 12.585 4.865 ;
+      RECT 18.295 0.280 18.525 4.865 ;
+      RECT 19.040 0.515 19.360 4.865 ;
+      RECT 19.875 0.280 20.105 4.865 ;
+      RECT 21.455 0.280 21.685 4.865 ;
+      RECT 23.035 0.280 23.265 4.865 ;
+      RECT 24.615 0.280 24.845 4.865 ;
+      POLYGON 5.405 5.025 5.405 5.455 5.665 5.455 5.665 5.255 5.925 5.255 5.925 5.025 ;
+      POLYGON 9.645 5.025 9.645 5.455 9.905 5.455 9.905 5.255 10.165 5.255 10.165 5.025 ;
+      POLYGON 20.620 0.515 20.620 4.865 20.665 4.865 20.665 5.145 20.385 5.145 20.385 5.760 25.665 5.760 25.665 5.145 25.635 5.145 25.635 4.865 25.680 4.865 25.680 0.515 25.360 0.515 25.360 4.865 25.405 4.865 25.405 5.145 24.055 5.145 24.055 4.865 24.100 4.865 24.100 0.515 23.780 0.515 23.780 4.865 23.825 4.865 23.825 5.145 22.475 5.145 22.475 4.865 22.520 4.865 22.520 0.515 22.200 0.515 22.200 4.865 22.245 4.865 22.245 5.145 20.895 5.145 20.895 4.865 20.940 4.865 20.940 0.515 ;
+      POLYGON 0.500 2.710 0.500 5.895 0.760 5.895 0.760 2.940 1.020 2.940 1.020 2.710 ;
+      POLYGON 1.750 1.340 1.750 1.455 2.010 1.455 2.010 1.570 1.750 1.570 1.750 5.895 2.010 5.895 2.010 1.570 2.270 1.570 2.270 1.340 ;
+      POLYGON 4.025 5.025 4.025 5.895 4.285 5.895 4.285 5.255 4.545 5.255 4.545 5.025 ;
+      POLYGON 11.055 5.025 11.055 5.895 11.315 5.895 11.315 5.255 12.305 5.255 12.305 5.025 ;
+      POLYGON 6.885 5.025 6.885 6.335 7.145 6.335 7.145 5.255 7.405 5.255 7.405 5.025 ;
+      POLYGON 18.575 5.025 18.575 6.335 18.835 6.335 18.835 5.255 19.825 5.255 19.825 5.025 ;
+      POLYGON 8.265 5.025 8.265 6.775 8.525 6.775 8.525 5.255 8.785 5.255 8.785 5.025 ;
+      POLYGON 1.115 6.455 1.115 7.190 2.075 7.190 2.075 6.960 1.375 6.960 1.375 6.455 ;
+      POLYGON 2.995 6.015 2.995 7.190 3.955 7.190 3.955 6.960 3.255 6.960 3.255 6.015 ;
+      POLYGON 4.845 6.015 4.845 7.190 5.365 7.190 5.365 6.960 5.105 6.960 5.105 6.015 ;
+      POLYGON 7.295 6.455 7.295 7.190 7.815 7.190 7.815 6.960 7.555 6.960 7.555 6.455 ;
+      POLYGON 8.925 5.135 8.925 6.960 8.675 6.960 8.675 7.190 9.195 7.190 9.195 6.960 9.185 6.960 9.185 5.135 ;
+      POLYGON 10.085 5.575 10.085 7.190 11.335 7.190 11.335 6.960 10.345 6.960 10.345 5.575 ;
+      POLYGON 12.255 6.015 12.255 7.190 19.825 7.190 19.825 6.960 12.515 6.960 12.515 6.015 ;
+      POLYGON 7.820 7.395 7.820 7.715 7.835 7.715 7.835 7.815 8.065 7.815 8.065 7.715 8.080 7.715 8.080 7.395 ;
+      POLYGON 2.110 7.395 2.110 7.715 2.125 7.715 2.125 8.165 2.355 8.165 2.355 7.715 2.370 7.715 2.370 7.395 ;
+      POLYGON 3.990 7.395 3.990 7.715 4.005 7.715 4.005 8.165 4.235 8.165 4.235 7.715 4.250 7.715 4.250 7.395 ;
+      POLYGON 9.200 7.395 9.200 7.715 9.215 7.715 9.215 10.545 9.445 10.545 9.445 7.715 9.460 7.715 9.460 7.395 ;
+      POLYGON 10.580 7.395 10.580 7.715 10.595 7.715 10.595 11.235 10.825 11.235 10.825 7.715 10.840 7.715 10.840 7.395 ;
+      RECT 12.720 7.395 13.040 12.105 ;
+      RECT 14.300 7.395 14.620 12.105 ;
+      RECT 15.880 7.395 16.200 12.105 ;
+      RECT 17.460 7.395 17.780 12.105 ;
+      RECT 19.040 7.395 19.360 12.105 ;
+      POLYGON 20.385 6.335 20.385 7.115 20.665 7.115 20.665 7.395 20.620 7.395 20.620 12.105 20.940 12.105 20.940 7.395 20.895 7.395 20.895 7.115 22.245 7.115 22.245 7.395 22.200 7.395 22.200 12.105 22.520 12.105 22.520 7.395 22.475 7.395 22.475 7.115 23.825 7.115 23.825 7.395 23.780 7.395 23.780 12.105 24.100 12.105 24.100 7.395 24.055 7.395 24.055 7.115 25.405 7.115 25.405 7.395 25.360 7.395 25.360 12.105 25.680 12.105 25.680 7.395 25.635 7.395 25.635 7.115 25.665 7.115 25.665 6.335 ;
+      RECT 0.835 7.395 1.065 12.245 ;
+      RECT 2.715 7.395 2.945 12.245 ;
+      RECT 4.595 7.395 4.825 12.245 ;
+      RECT 5.385 7.395 5.615 12.245 ;
+      RECT 7.045 7.395 7.275 12.245 ;
+      RECT 8.425 7.395 8.655 12.245 ;
+      RECT 9.805 7.395 10.035 12.245 ;
+      RECT 11.385 7.395 11.615 12.245 ;
+      RECT 11.975 7.395 12.205 12.245 ;
+      RECT 13.555 7.395 13.785 12.245 ;
+      RECT 15.135 7.395 15.365 12.245 ;
+      RECT 16.715 7.395 16.945 12.245 ;
+      RECT 18.295 7.395 18.525 12.245 ;
+      RECT 19.875 7.395 20.105 12.245 ;
+      RECT 21.455 7.395 21.685 12.245 ;
+      RECT 23.035 7.395 23.265 12.245 ;
+      RECT 24.615 7.395 24.845 12.245 ;
     LAYER met2 ;
-      RECT 0.200 1.005 1.380 1.305 ;
-      RECT 17.100 1.345 18.830 1.645 ;
-      RECT 19.280 2.945 21.800 3.245 ;
-      RECT 5.710 3.325 7.440 3.625 ;
-      RECT 7.890 3.325 9.620 3.625 ;
-      RECT 22.250 4.865 27.930 5.165 ;
-      RECT 0.095 5.440 9.820 5.740 ;
-      RECT 5.510 5.880 12.900 6.180 ;
-      POLYGON 5.605 6.320 5.605 6.620 14.250 6.620 14.250 6.840 19.030 6.840 19.030 6.540 14.550 6.540 14.550 6.320 ;
-      RECT 16.995 6.980 22.740 7.280 ;
-      RECT 19.125 7.420 35.140 7.720 ;
-      RECT 0.965 8.365 2.145 8.665 ;
-      RECT 22.940 9.645 34.940 9.945 ;
-      RECT 19.230 10.155 22.540 10.455 ;
-      RECT 5.710 10.245 7.940 10.545 ;
-      RECT 8.340 10.245 10.570 10.545 ;
-      RECT 17.100 12.025 18.830 12.325 ;
+      RECT 1.630 0.870 2.390 1.170 ;
+      RECT 0.380 2.195 1.140 2.495 ;
+      RECT 3.730 4.555 4.840 4.855 ;
+      RECT 5.110 4.555 6.220 4.855 ;
+      RECT 7.970 4.555 9.080 4.855 ;
+      RECT 9.350 4.555 10.460 4.855 ;
+      RECT 10.730 4.555 12.630 4.855 ;
+      RECT 0.200 5.145 6.125 5.445 ;
+      RECT 6.820 5.145 10.365 5.445 ;
+      RECT 0.300 5.585 4.745 5.885 ;
+      RECT 8.200 5.585 12.505 5.885 ;
+      RECT 0.610 6.025 7.605 6.325 ;
+      RECT 9.580 6.025 20.025 6.325 ;
+      RECT 0.915 6.465 8.985 6.765 ;
+      RECT 0.790 7.405 2.400 7.705 ;
+      RECT 2.670 7.405 4.280 7.705 ;
+      RECT 7.000 7.405 8.110 7.705 ;
+      RECT 8.380 7.405 9.490 7.705 ;
+      RECT 9.760 7.405 11.660 7.705 ;
+      POLYGON 18.265 0.515 18.265 4.865 20.385 4.865 20.385 7.395 11.945 7.395 11.945 12.105 25.665 12.105 25.665 0.515 ;
     LAYER met3 ;
-      RECT 0.295 0.990 0.625 5.755 ;
-      RECT 7.985 3.310 8.315 6.195 ;
-      RECT 5.805 3.310 6.135 6.635 ;
-      RECT 22.345 4.850 22.675 6.855 ;
-      RECT 17.195 1.330 17.525 7.295 ;
-      RECT 19.375 2.930 19.705 7.735 ;
-      RECT 1.060 5.425 1.390 8.680 ;
-      RECT 23.035 6.525 23.365 9.960 ;
-      RECT 20.005 7.405 20.335 10.470 ;
-      RECT 6.435 6.305 6.765 10.560 ;
-      RECT 8.615 5.865 8.945 10.560 ;
-      RECT 17.825 6.965 18.155 12.340 ;
+      RECT 0.400 2.180 0.730 5.460 ;
+      RECT 1.650 0.855 1.980 5.460 ;
+      RECT 7.990 4.540 8.320 5.460 ;
+      RECT 9.370 4.540 9.700 5.900 ;
+      RECT 3.750 4.540 4.080 6.340 ;
+      RECT 10.750 4.540 11.080 6.340 ;
+      RECT 5.130 4.540 5.460 6.780 ;
+      RECT 0.810 6.010 1.140 7.720 ;
+      RECT 2.690 6.450 3.020 7.720 ;
+      RECT 7.020 5.130 7.350 7.720 ;
+      RECT 8.620 5.570 8.950 7.720 ;
+      RECT 10.000 6.010 10.330 7.720 ;
   END
 END cross_coupled
 

@@ -36,7 +36,7 @@ library (zapshift_sky130_cross_coupled_tt_27C_L1_H1) {
     index_2 ("1.0000, 2.0000, 3.0000") ;
   }
   cell (cross_coupled) {
-    area : 577.860 ;
+    area : 359.790 ;
     is_level_shifter : true ;
     level_shifter_type : LH ;
     dont_use : false ;
@@ -52,20 +52,20 @@ library (zapshift_sky130_cross_coupled_tt_27C_L1_H1) {
       voltage_name : VSS ;
       pg_type : primary_ground ;
     }
-    cell_leakage_power : 0.8205 ;
+    cell_leakage_power : 0.8359 ;
     leakage_power () {
       when : "!IN" ;
-      value : 0.6621 ;
+      value : 0.4188 ;
     }
     leakage_power () {
       when : "IN" ;
-      value : 0.9789 ;
+      value : 1.2530 ;
     }
     pin (IN) {
       direction : input ;
-      capacitance : 0.01513 ;
-      rise_capacitance : 0.01508 ;
-      fall_capacitance : 0.01519 ;
+      capacitance : 0.01391 ;
+      rise_capacitance : 0.01386 ;
+      fall_capacitance : 0.01396 ;
       related_power_pin : VDDL ;
       related_ground_pin : VSS ;
       level_shifter_data_pin : true ;
@@ -83,24 +83,24 @@ library (zapshift_sky130_cross_coupled_tt_27C_L1_H1) {
         timing_sense : positive_unate ;
         timing_type : combinational ;
         cell_rise (zap_3x3) {
-          values ("0.9299, 1.0918, 1.2504", \
-            "1.0700, 1.2319, 1.3905", \
-            "1.3959, 1.5578, 1.7164") ;
+          values ("1.4649, 1.6036, 1.7401", \
+            "1.5989, 1.7377, 1.8741", \
+            "1.8846, 2.0234, 2.1598") ;
         }
         rise_transition (zap_3x3) {
-          values ("0.4268, 0.7483, 1.0784", \
-            "0.4268, 0.7483, 1.0785", \
-            "0.4268, 0.7484, 1.0785") ;
+          values ("0.3706, 0.6485, 0.9336", \
+            "0.3708, 0.6486, 0.9335", \
+            "0.3708, 0.6486, 0.9335") ;
         }
         cell_fall (zap_3x3) {
-          values ("1.9789, 2.1663, 2.3503", \
-            "2.0643, 2.2516, 2.4356", \
-            "2.1890, 2.3764, 2.5604") ;
+          values ("1.4827, 1.6324, 1.7679", \
+            "1.5760, 1.7257, 1.8611", \
+            "1.6987, 1.8485, 1.9839") ;
         }
         fall_transition (zap_3x3) {
-          values ("0.4197, 0.7432, 1.0754", \
-            "0.4197, 0.7433, 1.0754", \
-            "0.4197, 0.7433, 1.0754") ;
+          values ("0.4066, 0.6229, 0.8418", \
+            "0.4065, 0.6229, 0.8418", \
+            "0.4066, 0.6229, 0.8418") ;
         }
       }
     }

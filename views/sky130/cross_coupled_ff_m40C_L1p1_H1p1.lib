@@ -36,7 +36,7 @@ library (zapshift_sky130_cross_coupled_ff_m40C_L1p1_H1p1) {
     index_2 ("1.0000, 2.0000, 3.0000") ;
   }
   cell (cross_coupled) {
-    area : 577.860 ;
+    area : 359.790 ;
     is_level_shifter : true ;
     level_shifter_type : LH ;
     dont_use : false ;
@@ -52,20 +52,20 @@ library (zapshift_sky130_cross_coupled_ff_m40C_L1p1_H1p1) {
       voltage_name : VSS ;
       pg_type : primary_ground ;
     }
-    cell_leakage_power : 0.3324 ;
+    cell_leakage_power : 0.6431 ;
     leakage_power () {
       when : "!IN" ;
-      value : 0.3024 ;
+      value : 1.0732 ;
     }
     leakage_power () {
       when : "IN" ;
-      value : 0.3625 ;
+      value : 0.2130 ;
     }
     pin (IN) {
       direction : input ;
-      capacitance : 0.01539 ;
-      rise_capacitance : 0.01533 ;
-      fall_capacitance : 0.01545 ;
+      capacitance : 0.01415 ;
+      rise_capacitance : 0.01410 ;
+      fall_capacitance : 0.01420 ;
       related_power_pin : VDDL ;
       related_ground_pin : VSS ;
       level_shifter_data_pin : true ;
@@ -83,24 +83,24 @@ library (zapshift_sky130_cross_coupled_ff_m40C_L1p1_H1p1) {
         timing_sense : positive_unate ;
         timing_type : combinational ;
         cell_rise (zap_3x3) {
-          values ("0.7010, 0.8218, 0.9407", \
-            "0.8292, 0.9500, 1.0689", \
-            "1.0885, 1.2092, 1.3281") ;
+          values ("1.0275, 1.1307, 1.2328", \
+            "1.1487, 1.2520, 1.3540", \
+            "1.3770, 1.4803, 1.5824") ;
         }
         rise_transition (zap_3x3) {
-          values ("0.3151, 0.5518, 0.7951", \
-            "0.3151, 0.5517, 0.7951", \
-            "0.3152, 0.5519, 0.7952") ;
+          values ("0.2745, 0.4785, 0.6882", \
+            "0.2745, 0.4786, 0.6882", \
+            "0.2745, 0.4786, 0.6882") ;
         }
         cell_fall (zap_3x3) {
-          values ("1.4338, 1.5857, 1.7359", \
-            "1.5107, 1.6626, 1.8128", \
-            "1.6201, 1.7720, 1.9222") ;
+          values ("1.0962, 1.2145, 1.3231", \
+            "1.1747, 1.2930, 1.4016", \
+            "1.2915, 1.4098, 1.5184") ;
         }
         fall_transition (zap_3x3) {
-          values ("0.3251, 0.5812, 0.8441", \
-            "0.3250, 0.5812, 0.8441", \
-            "0.3251, 0.5813, 0.8441") ;
+          values ("0.3117, 0.4810, 0.6534", \
+            "0.3117, 0.4810, 0.6534", \
+            "0.3118, 0.4810, 0.6534") ;
         }
       }
     }

@@ -36,7 +36,7 @@ library (zapshift_sky130_cross_coupled_ss_125C_L0p9_H0p9) {
     index_2 ("1.0000, 2.0000, 3.0000") ;
   }
   cell (cross_coupled) {
-    area : 577.860 ;
+    area : 359.790 ;
     is_level_shifter : true ;
     level_shifter_type : LH ;
     dont_use : false ;
@@ -52,20 +52,20 @@ library (zapshift_sky130_cross_coupled_ss_125C_L0p9_H0p9) {
       voltage_name : VSS ;
       pg_type : primary_ground ;
     }
-    cell_leakage_power : 10.4526 ;
+    cell_leakage_power : 12.2692 ;
     leakage_power () {
       when : "!IN" ;
-      value : 2.9420 ;
+      value : 3.6471 ;
     }
     leakage_power () {
       when : "IN" ;
-      value : 17.9632 ;
+      value : 20.8914 ;
     }
     pin (IN) {
       direction : input ;
-      capacitance : 0.01496 ;
-      rise_capacitance : 0.01491 ;
-      fall_capacitance : 0.01502 ;
+      capacitance : 0.01376 ;
+      rise_capacitance : 0.01371 ;
+      fall_capacitance : 0.01381 ;
       related_power_pin : VDDL ;
       related_ground_pin : VSS ;
       level_shifter_data_pin : true ;
@@ -83,24 +83,24 @@ library (zapshift_sky130_cross_coupled_ss_125C_L0p9_H0p9) {
         timing_sense : positive_unate ;
         timing_type : combinational ;
         cell_rise (zap_3x3) {
-          values ("1.3371, 1.5632, 1.7823", \
-            "1.4810, 1.7071, 1.9263", \
-            "1.8519, 2.0780, 2.2972") ;
+          values ("2.3060, 2.4994, 2.6880", \
+            "2.4539, 2.6473, 2.8360", \
+            "2.8262, 3.0196, 3.2082") ;
         }
         rise_transition (zap_3x3) {
-          values ("0.6105, 1.0616, 1.5244", \
-            "0.6105, 1.0617, 1.5244", \
-            "0.6105, 1.0616, 1.5244") ;
+          values ("0.5289, 0.9189, 1.3186", \
+            "0.5289, 0.9190, 1.3187", \
+            "0.5288, 0.9189, 1.3186") ;
         }
         cell_fall (zap_3x3) {
-          values ("2.9021, 3.1587, 3.4098", \
-            "2.9867, 3.2433, 3.4943", \
-            "3.1037, 3.3603, 3.6113") ;
+          values ("2.1461, 2.3536, 2.5402", \
+            "2.2425, 2.4500, 2.6366", \
+            "2.3534, 2.5609, 2.7475") ;
         }
         fall_transition (zap_3x3) {
-          values ("0.6041, 1.0646, 1.5370", \
-            "0.6041, 1.0645, 1.5370", \
-            "0.6041, 1.0646, 1.5370") ;
+          values ("0.5810, 0.8924, 1.2058", \
+            "0.5810, 0.8924, 1.2058", \
+            "0.5810, 0.8924, 1.2058") ;
         }
       }
     }

@@ -1,0 +1,108 @@
+/* split_input on sg13g2, typical corner tt_27C_L1_H1: post-extraction NLDM (zapshift views) */
+library (zapshift_sg13g2_split_input_tt_27C_L1_H1) {
+  comment : "zapshift split_input on sg13g2; post-extraction (Magic, C only) NLDM from templates/benches/liberty.cir.j2 at tt_27C_L1_H1" ;
+  delay_model : table_lookup ;
+  time_unit : "1ns" ;
+  voltage_unit : "1V" ;
+  current_unit : "1uA" ;
+  leakage_power_unit : "1nW" ;
+  capacitive_load_unit (1, pf) ;
+  pulling_resistance_unit : "1kohm" ;
+  nom_process : 1 ;
+  nom_temperature : 27 ;
+  nom_voltage : 3.3 ;
+  operating_conditions (tt_27C_L1_H1) {
+    process : 1 ;
+    temperature : 27 ;
+    voltage : 3.3 ;
+  }
+  default_operating_conditions : tt_27C_L1_H1 ;
+  voltage_map (VDDL, 1.2) ;
+  voltage_map (VDDH, 3.3) ;
+  voltage_map (VSS, 0) ;
+  input_threshold_pct_rise : 50 ;
+  input_threshold_pct_fall : 50 ;
+  output_threshold_pct_rise : 50 ;
+  output_threshold_pct_fall : 50 ;
+  slew_lower_threshold_pct_rise : 10 ;
+  slew_upper_threshold_pct_rise : 90 ;
+  slew_lower_threshold_pct_fall : 10 ;
+  slew_upper_threshold_pct_fall : 90 ;
+  slew_derate_from_library : 1 ;
+  lu_table_template (zap_3x3) {
+    variable_1 : input_net_transition ;
+    variable_2 : total_output_net_capacitance ;
+    index_1 ("0.1000, 0.5000, 1.5000") ;
+    index_2 ("1.0000, 2.0000, 3.0000") ;
+  }
+  cell (split_input) {
+    area : 249.149 ;
+    is_level_shifter : true ;
+    level_shifter_type : LH ;
+    dont_use : false ;
+    pg_pin (VDDL) {
+      voltage_name : VDDL ;
+      pg_type : primary_power ;
+    }
+    pg_pin (VDDH) {
+      voltage_name : VDDH ;
+      pg_type : primary_power ;
+    }
+    pg_pin (VSS) {
+      voltage_name : VSS ;
+      pg_type : primary_ground ;
+    }
+    cell_leakage_power : 0.7257 ;
+    leakage_power () {
+      when : "!IN" ;
+      value : 0.8038 ;
+    }
+    leakage_power () {
+      when : "IN" ;
+      value : 0.6477 ;
+    }
+    pin (IN) {
+      direction : input ;
+      capacitance : 0.02752 ;
+      rise_capacitance : 0.02745 ;
+      fall_capacitance : 0.02760 ;
+      related_power_pin : VDDL ;
+      related_ground_pin : VSS ;
+      level_shifter_data_pin : true ;
+      input_signal_level : VDDL ;
+    }
+    pin (OUT) {
+      direction : output ;
+      function : "IN" ;
+      max_capacitance : 3 ;
+      related_power_pin : VDDH ;
+      related_ground_pin : VSS ;
+      power_down_function : "!VDDL + !VDDH + VSS" ;
+      timing () {
+        related_pin : "IN" ;
+        timing_sense : positive_unate ;
+        timing_type : combinational ;
+        cell_rise (zap_3x3) {
+          values ("1.4647, 1.5894, 1.7086", \
+            "1.6152, 1.7400, 1.8591", \
+            "1.9458, 2.0706, 2.1898") ;
+        }
+        rise_transition (zap_3x3) {
+          values ("0.3581, 0.5828, 0.8185", \
+            "0.3581, 0.5828, 0.8185", \
+            "0.3580, 0.5828, 0.8185") ;
+        }
+        cell_fall (zap_3x3) {
+          values ("1.7202, 1.8727, 2.0223", \
+            "1.8289, 1.9814, 2.1310", \
+            "2.0847, 2.2372, 2.3868") ;
+        }
+        fall_transition (zap_3x3) {
+          values ("0.3543, 0.6185, 0.8912", \
+            "0.3544, 0.6185, 0.8913", \
+            "0.3544, 0.6185, 0.8912") ;
+        }
+      }
+    }
+  }
+}

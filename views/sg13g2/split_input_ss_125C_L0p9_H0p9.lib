@@ -1,0 +1,108 @@
+/* split_input on sg13g2, slow corner ss_125C_L0.9_H0.9: post-extraction NLDM (zapshift views) */
+library (zapshift_sg13g2_split_input_ss_125C_L0p9_H0p9) {
+  comment : "zapshift split_input on sg13g2; post-extraction (Magic, C only) NLDM from templates/benches/liberty.cir.j2 at ss_125C_L0.9_H0.9" ;
+  delay_model : table_lookup ;
+  time_unit : "1ns" ;
+  voltage_unit : "1V" ;
+  current_unit : "1uA" ;
+  leakage_power_unit : "1nW" ;
+  capacitive_load_unit (1, pf) ;
+  pulling_resistance_unit : "1kohm" ;
+  nom_process : 1 ;
+  nom_temperature : 125 ;
+  nom_voltage : 2.97 ;
+  operating_conditions (ss_125C_L0.9_H0.9) {
+    process : 1 ;
+    temperature : 125 ;
+    voltage : 2.97 ;
+  }
+  default_operating_conditions : ss_125C_L0.9_H0.9 ;
+  voltage_map (VDDL, 1.08) ;
+  voltage_map (VDDH, 2.97) ;
+  voltage_map (VSS, 0) ;
+  input_threshold_pct_rise : 50 ;
+  input_threshold_pct_fall : 50 ;
+  output_threshold_pct_rise : 50 ;
+  output_threshold_pct_fall : 50 ;
+  slew_lower_threshold_pct_rise : 10 ;
+  slew_upper_threshold_pct_rise : 90 ;
+  slew_lower_threshold_pct_fall : 10 ;
+  slew_upper_threshold_pct_fall : 90 ;
+  slew_derate_from_library : 1 ;
+  lu_table_template (zap_3x3) {
+    variable_1 : input_net_transition ;
+    variable_2 : total_output_net_capacitance ;
+    index_1 ("0.1000, 0.5000, 1.5000") ;
+    index_2 ("1.0000, 2.0000, 3.0000") ;
+  }
+  cell (split_input) {
+    area : 249.149 ;
+    is_level_shifter : true ;
+    level_shifter_type : LH ;
+    dont_use : false ;
+    pg_pin (VDDL) {
+      voltage_name : VDDL ;
+      pg_type : primary_power ;
+    }
+    pg_pin (VDDH) {
+      voltage_name : VDDH ;
+      pg_type : primary_power ;
+    }
+    pg_pin (VSS) {
+      voltage_name : VSS ;
+      pg_type : primary_ground ;
+    }
+    cell_leakage_power : 3.3500 ;
+    leakage_power () {
+      when : "!IN" ;
+      value : 4.5747 ;
+    }
+    leakage_power () {
+      when : "IN" ;
+      value : 2.1252 ;
+    }
+    pin (IN) {
+      direction : input ;
+      capacitance : 0.02640 ;
+      rise_capacitance : 0.02633 ;
+      fall_capacitance : 0.02648 ;
+      related_power_pin : VDDL ;
+      related_ground_pin : VSS ;
+      level_shifter_data_pin : true ;
+      input_signal_level : VDDL ;
+    }
+    pin (OUT) {
+      direction : output ;
+      function : "IN" ;
+      max_capacitance : 3 ;
+      related_power_pin : VDDH ;
+      related_ground_pin : VSS ;
+      power_down_function : "!VDDL + !VDDH + VSS" ;
+      timing () {
+        related_pin : "IN" ;
+        timing_sense : positive_unate ;
+        timing_type : combinational ;
+        cell_rise (zap_3x3) {
+          values ("2.3445, 2.5416, 2.7286", \
+            "2.5050, 2.7021, 2.8891", \
+            "2.9213, 3.1184, 3.3054") ;
+        }
+        rise_transition (zap_3x3) {
+          values ("0.5586, 0.9167, 1.2903", \
+            "0.5586, 0.9167, 1.2903", \
+            "0.5586, 0.9167, 1.2903") ;
+        }
+        cell_fall (zap_3x3) {
+          values ("2.8225, 3.0423, 3.2557", \
+            "2.9169, 3.1367, 3.3501", \
+            "3.2197, 3.4394, 3.6529") ;
+        }
+        fall_transition (zap_3x3) {
+          values ("0.5268, 0.9150, 1.3148", \
+            "0.5268, 0.9150, 1.3148", \
+            "0.5269, 0.9150, 1.3148") ;
+        }
+      }
+    }
+  }
+}
