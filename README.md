@@ -175,7 +175,20 @@ did not change; a block whose sign-off is fresh and whose study is complete is n
 sign-off -> ranking, fronts, `reports/summary.json` -> views and datasheet of each kit's winner.
 A progress display per step and a summary table at the end. `make study KIT=sg13g2 TOPOLOGY=wilson`
 narrows it; a narrowed run writes its ranking under `build/study/`, never over the committed
-whole-study reports.
+whole-study reports. Blocks are sized side by side (cores/2 at a time, each its own study and
+build folder); a monitor line per minute gives each block's trials, feasible count and best area.
+
+**Measured (2026-12-16, 8 cores, fresh clone, default budget of 64 trials per block):** 119 min
+end to end, against the 45-minute aim: a first pass of 92 min (venv, hand analysis, stackup, six
+optimiser studies four at a time, five sign-offs) stopped on a report line in the last block's
+verification (fixed), and `make study` resumed in 27 min (the finished studies and fresh sign-offs
+reused; the last verification, ranking, views and datasheets run). Another job held 3 of the 8
+cores throughout. Where the time goes: the searches took 27-35 min per block with four running;
+the full-corner sign-off of one candidate took 15-25 min under that load (schematic and extracted
+views at 60 corners with 40-run Monte Carlo, plus 120 start-up decks per view that the `vstress`
+row runs at 3.3 V as information). Cutting the sign-off (extracted view first, the schematic only
+for the chosen point; the stress row's start-up decks at the fast ramp only) is the next step
+toward 45 minutes.
 
 ## Views of a block (`python -m zapshift views --kit K --topology T`)
 
