@@ -190,9 +190,12 @@ def run_bank(kit: Kit, topology: str, quiet: bool = False, jobs: int | None = No
     spec = load_spec()
     cload = f"{spec.row('load').limit:g}p"
     chans = {}
+    # every row of the table per channel; the device-stress row (held only at an operating point
+    # such as sky130_5v, information elsewhere) is the single block's: it names devices of one block
+    rows = [r.id for r in spec.rows if r.bench and r.measure != "stress"]
     if agr.ok:
         for k in range(n):
-            chans[k] = sim.simulate(kit, topology, rec=rec, ci=True, mc_runs=0, jobs=jobs, quiet=quiet,
+            chans[k] = sim.simulate(kit, topology, rec=rec, ci=True, mc_runs=0, jobs=jobs, quiet=quiet, rows=rows,
                                     outdir=base / f"sim_ch{k}", view="extracted", waves=False,
                                     block_text=c.text + channel_wrapper(topology, sub, pins, k, n, cload))
     corners = sorted({cc for r in spec.rows if r.id == "tpd_worst" for cc in spec.corners(r.condition, ci=True)},

@@ -173,7 +173,7 @@ class RowResult:
 
 # ---------------------------------------------------------------- device voltage stress
 # Top-level nets of the benches' DUT instance (templates/benches/common.j2 `dut`), by subckt pin
-DUT_NETS = {"IN": "in", "OUT": "out", "VDDL": "vddl", "VDDH": "vddh", "VSS": "0"}
+DUT_NETS = BENCH_NODE
 PAIRS = {"gate": (("g", "s"), ("g", "d"), ("g", "b")), "junction": (("d", "s"), ("d", "b"), ("s", "b"))}
 # a kit whose documentation rates the gate-to-drain voltage apart from the oxide (ratings
 # <role>.gate_drain) holds |Vgd| to that figure instead of the gate's
