@@ -192,7 +192,8 @@ def run_bank(kit: Kit, topology: str, quiet: bool = False, jobs: int | None = No
     chans = {}
     # every row of the table per channel; the device-stress row (held only at an operating point
     # such as sky130_5v, information elsewhere) is the single block's: it names devices of one block
-    rows = [r.id for r in spec.rows if r.bench and r.measure != "stress"]
+    bio = sim.block_io(topology, rec)
+    rows = [r.id for r in spec.rows if r.bench and r.measure != "stress" and bio.applies(r)]
     if agr.ok:
         for k in range(n):
             chans[k] = sim.simulate(kit, topology, rec=rec, ci=True, mc_runs=0, jobs=jobs, quiet=quiet, rows=rows,
