@@ -86,7 +86,7 @@ def test_regular_benches_hold_en_at_vddl_and_connect_by_the_block_pins(tmp_path)
                            ("startup", {"first": "vddh", "state": "hi", "ramp": 1e-7})):
             text = render(kit, f"benches/{bench}.cir.j2", topology=t, block=tmp_path / "b.spice", cload="2p",
                           corner=c, vddl=1.8, vddh=3.3, mc=None, name="x", per_cycle=[], form="short",
-                          periods=f["periods"], toggled=False, tstep=f["tstep"], waves=False, io=bio, **ctx)
+                          periods=f["periods"], toggled=False, tstep=f["tstep"], waves=False, io=bio, stress={}, **ctx)
             assert want in text, (t, bench)
             ven = [ln for ln in text.splitlines() if ln.startswith(("VEN ", "alter VEN"))]
             if not bio.enable:
