@@ -444,9 +444,10 @@ def test_utilisation_is_device_footprint_over_block(sky):
 
 @pytest.mark.parametrize("topology", TOPOLOGIES)
 def test_committed_blocks_stay_packed(sky, topology):
-    """Packing regression guard for the committed records (first cut was 578-631 um^2, 18-20 %)."""
+    """Packing regression guard for the committed records (first cut was 578-631 um^2, 18-20 %).
+    The optimiser now chooses the sizes (the signed-off blocks are 360-432 um^2), so the guard is on
+    the packing, not on the sizes: utilisation well above the first cut's."""
     b = sky[topology]["built"]
-    assert b.areas["block"] < 400
     assert b.extra["utilisation"] > 0.28
 
 
@@ -654,7 +655,9 @@ def test_enable_block_extracts_its_devices_and_six_pins(sky, tmp_path):
     ref = render_block(kit, r["rec"])
     agr = compare(kit, ref, ext.text, BLOCK_PINS[EN_TOPO])
     assert agr.ok, agr.problems
-    assert agr.extracted == len(merge_fingers(parse_devices(kit, ref))) == len(_devices_of(ref)) == 18
+    n_rec = len(r["rec"]["shifter"]) + 2 * len(r["rec"]["driver"])     # every record device, once
+    assert agr.extracted == len(merge_fingers(parse_devices(kit, ref))) == len(_devices_of(ref)) == n_rec
+    assert {f"X{n}" for n in LV_GATE} <= set(_devices_of(ref))
 
 
 @pytest.mark.parametrize("name", FAULTS)
