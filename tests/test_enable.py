@@ -144,10 +144,11 @@ def test_cli_takes_variants_by_name_only(capsys):
     finally:
         sim.cli = orig
     assert seen == [list(TOPOLOGIES)]
-    assert {"sim", "layout", "drc", "lvs", "pex", "signoff"} <= set(VARIANT_STEPS)
-    assert main(["views", "--kit", "sky130", "--topology", "wilson_en"]) == 1
+    assert {"sim", "layout", "drc", "lvs", "pex", "signoff", "views"} <= set(VARIANT_STEPS)
+    assert "rank" not in VARIANT_STEPS
+    assert main(["rank", "--kit", "sky130", "--topology", "wilson_en"]) == 1
     err = capsys.readouterr().err
-    assert "step 'views' takes the plain topologies only" in err and "VARIANT_STEPS" in err
+    assert "step 'rank' takes the plain topologies only" in err and "VARIANT_STEPS" in err
     with pytest.raises(SystemExit):
         main(["sim", "--topology", "no_such_block"])
 

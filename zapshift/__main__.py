@@ -30,7 +30,7 @@ STEPS = {
     "study": "study",         # everything, in flow order
 }
 # Steps that take an enable variant by name (--topology <topology>_en); a default run never includes them
-VARIANT_STEPS = ("sim", "layout", "drc", "lvs", "pex", "signoff", "bank")
+VARIANT_STEPS = ("sim", "layout", "drc", "lvs", "pex", "signoff", "views", "bank")
 
 
 def _int_at_least(lo: int, what: str):

@@ -2,21 +2,29 @@
 
     python -m zapshift views --kit K --topology T [--corners ci|full] [--mc N]
 
-writes views/<kit>/ for that block and datasheet/<kit>.md:
+writes views/<kit>/ for that block and datasheet/<kit>.md (an enable variant, <topology>_en: its
+views beside the winner's, manifest views_<topology>.json, no datasheet):
 
-- `<topology>.sym` / `<topology>.sch`: xschem symbol (pins IN OUT VDDL VDDH VSS) and schematic of the
+- `<topology>.sym` / `<topology>.sch`: xschem symbol (the block's pins, netlist.BLOCK_PINS: IN OUT
+  VDDL VDDH VSS, or IN EN OUT VDDL VDDH VSS for an enable variant) and schematic of the
   block drawn with the kit's own device symbols (kits/<kit>.yaml `views.xschem`), generated from the
   rendered block netlist; netlisted headless (`xschem -n -q -x -s`, see `xschem_netlist`) it gives
   the devices, models, sizes and nets of netlists/<kit>/<topology>.spice;
 - `<topology>.lef`: abstract of the built layout (SIZE = the drawn boundary = the top cell's bounding
   box, pins = the pin-purpose shapes under the pin labels, OBS = the rest of the metal);
 - `<topology>.v` + `tb_<topology>.v`: behavioural Verilog (OUT follows IN after the typical
-  post-extraction rise/fall delay at the spec's load; X on OUT while a supply is off) and its
-  Icarus Verilog testbench;
+  post-extraction rise/fall delay at the spec's load; X on OUT while a supply is off; with EN:
+  OUT = IN AND EN (xor the record's invert), EN low holds OUT whatever IN, an EN edge reaches OUT
+  after the EN arc's own delay, EN x/z gives X) and its Icarus Verilog testbench;
 - `<topology>.lib` (typical) and `<topology>_<corner>.lib` (the two extreme CI corners): NLDM
-  delay and output transition over input slew x output load, leakage per input state, IN pin
+  delay and output transition over input slew x output load for every input pin's arc to OUT
+  (IN; and EN with IN held high), leakage per input state (IN, or IN x EN), each input pin's
   capacitance, all from templates/benches/liberty.cir.j2 run on the extracted block;
-- `views.json`: the manifest (topology, record, corners, the figures the views were made from).
+- `views.json` / `views_<topology>.json`: the manifest (topology, record, corners, the figures the
+  views were made from; a variant's also holds the enable rows of its extracted benches).
+
+The pins, their roles (PIN_ROLE) and functions (PIN_FUNCTION: data or enable) decide the arcs,
+leakage states and Verilog behaviour; no view names a topology.
 
 Nothing here knows a kit or a size: devices, nets and pins come from the block netlist, geometry from
 the GDS, kit differences from kits/<kit>.yaml.
@@ -39,8 +47,12 @@ from .netlist import load_record, render, render_block
 
 VIEWS = ROOT / "views"
 # What each block pin is, for every view (the block netlist names the pins; this says their roles)
-PIN_ROLE = {"IN": ("input", "signal"), "OUT": ("output", "signal"), "VDDL": ("inout", "power"),
-            "VDDH": ("inout", "power"), "VSS": ("inout", "ground")}
+PIN_ROLE = {"IN": ("input", "signal"), "EN": ("input", "signal"), "OUT": ("output", "signal"),
+            "VDDL": ("inout", "power"), "VDDH": ("inout", "power"), "VSS": ("inout", "ground")}
+# What an input pin does in the block's function, OUT = AND(data, enables) (xor the record's
+# `invert`): the data pin is the level-shifted signal; an enable pin gates it (low: OUT rests in its
+# IN = 0 state whatever IN). Every view takes its arcs, states and checks from this and the pin list.
+PIN_FUNCTION = {"IN": "data", "EN": "enable"}
 # Liberty grid: input slews (ns, 10-90 %) and loads as multiples of the spec's load row
 SLEWS = (0.1, 0.5, 1.5)
 LOAD_FACTORS = (0.5, 1.0, 1.5)
@@ -59,6 +71,72 @@ def vcfg(kit: Kit) -> dict:
 
 def view_dir(kit_name: str) -> Path:
     return VIEWS / kit_name
+
+
+def manifest_name(topology: str) -> str:
+    """views.json names the kit's winner (the datasheet's block); an enable variant written beside
+    it has its own manifest, views_<topology>.json."""
+    from . import VARIANT_TOPOLOGIES
+    return f"views_{topology}.json" if topology in VARIANT_TOPOLOGIES else "views.json"
+
+
+# ============================================================================ pins and function
+def input_pins(pins) -> list[str]:
+    """The block's input pins, the data pin first (each has an arc to OUT in the Liberty view)."""
+    ins = [p for p in pins if PIN_ROLE.get(p, ("",))[0] == "input"]
+    unknown = [p for p in ins if p not in PIN_FUNCTION]
+    if unknown:
+        raise ZapError(f"zapshift/views.py: input pin(s) {unknown} have no entry in PIN_FUNCTION")
+    data = [p for p in ins if PIN_FUNCTION[p] == "data"]
+    if len(data) != 1:
+        raise ZapError(f"views: a block has one data input, pins {list(pins)} have {data}")
+    return data + [p for p in ins if PIN_FUNCTION[p] != "data"]
+
+
+def out_level(levels: dict, invert: bool = False) -> bool:
+    """OUT for input levels {pin: 0/1}: AND of the inputs (data and enables), xor invert."""
+    return all(bool(v) for v in levels.values()) != bool(invert)
+
+
+def out_function(pins, invert: bool = False) -> str:
+    """Liberty function of OUT: 'IN' for a plain block, 'IN & EN' with an enable pin."""
+    f = " & ".join(input_pins(pins))
+    return f"!({f})" if invert else f
+
+
+def leak_key(levels: dict) -> str:
+    """Name of an input state: 'hi' / 'lo' with one input (the plain block's names), else e.g.
+    'in1_en0'."""
+    if len(levels) == 1:
+        return "hi" if next(iter(levels.values())) else "lo"
+    return "_".join(f"{p.lower()}{int(v)}" for p, v in levels.items())
+
+
+def leak_when(levels: dict) -> str:
+    return " & ".join(p if v else f"!{p}" for p, v in levels.items())
+
+
+LEAK_SEG = 300e-9          # s: one input state of the leakage run (measured over its last 100 ns)
+
+
+def leakage_plan(pins) -> dict:
+    """Every input state in turn, each input a PULSE: input k is high in segments j with
+    (j >> k) even, so the data pin alternates fastest (plain block: IN high 100..400 ns, low
+    400..700 ns) and the states are visited once each."""
+    ins = input_pins(pins)
+    n = 2 ** len(ins)
+    t0 = 100e-9
+    sources = [{"node": p.lower(), "td": t0, "pw": LEAK_SEG * 2 ** k, "per": 2 * LEAK_SEG * 2 ** k}
+               for k, p in enumerate(ins)]
+    states = []
+    for j in range(n):
+        levels = {p: int((j >> k) % 2 == 0) for k, p in enumerate(ins)}
+        end = t0 + (j + 1) * LEAK_SEG
+        states.append({"key": leak_key(levels), "levels": levels, "t0": end - 100e-9, "t1": end})
+    order = ", then ".join(" ".join(f"{p} {'high' if v else 'low'}" for p, v in s["levels"].items())
+                           for s in states)
+    return {"sources": sources, "states": states, "stop": t0 + n * LEAK_SEG,
+            "comment": f"{LEAK_SEG * 1e9:g} ns each from 100 ns: {order}"}
 
 
 # ============================================================================ netlists
@@ -565,7 +643,9 @@ def liberty_corners(spec) -> list[LibCorner]:
 
 @dataclass
 class Char:
-    """Characterisation of the block at one corner (units: ns, pF, nW)."""
+    """Characterisation of the block at one corner (units: ns, pF, nW): the arc from input `pin` to
+    OUT (tables, the pin's capacitance); on the data pin's Char, `arcs` holds the other inputs' Chars
+    (an enable block: 'EN') and `leakage` the supply power per input state (views.leak_key)."""
     corner: object
     vddl: float
     vddh: float
@@ -574,8 +654,10 @@ class Char:
     tables: dict                    # cell_rise, cell_fall, rise_transition, fall_transition: [slew][load]
     cin_rise: float
     cin_fall: float
-    leakage: dict = field(default_factory=dict)   # 'lo' / 'hi' -> nW
+    leakage: dict = field(default_factory=dict)   # 'lo' / 'hi' (or 'in1_en0', ...) -> nW
     seconds: float = 0.0
+    pin: str = "IN"
+    arcs: dict = field(default_factory=dict)      # other input pin -> its Char
 
 
 def _point(key: str, slew: float, load: float) -> dict:
@@ -591,23 +673,38 @@ def _point(key: str, slew: float, load: float) -> dict:
 
 
 def characterise(kit: Kit, topology: str, block: Path, corners: list, slews, loads, outdir: Path,
-                 leakage: bool = True, jobs: int | None = None, quiet: bool = True) -> list[Char]:
+                 leakage: bool = True, jobs: int | None = None, quiet: bool = True, io=None,
+                 arcs: list | None = None) -> list[Char]:
     """NLDM tables over slews (ns) x loads (pF) at each corner, from templates/benches/liberty.cir.j2
-    run on the netlist in `block`: one deck per (corner, slew), the loads in turn inside it, all
-    decks in one parallel run. Leakage rides on each corner's first deck."""
+    run on the netlist in `block`: one deck per (corner, input pin, slew), the loads in turn inside
+    it, all decks in one parallel run. Each input pin of the block (io: sim.BlockIO, default from
+    netlist.BLOCK_PINS; `arcs` narrows them) toggles in its own decks while the others are held at
+    VDDL (enabled). Leakage, in every input state, rides on each corner's first data-pin deck."""
     from .ngspice import prepare_dir, run
+    from .sim import block_io
+    io = io or block_io(topology)
+    ins = input_pins(io.pins)
+    arcs = [p for p in ins if arcs is None or p in arcs]
+    if not arcs or arcs[0] != ins[0]:
+        raise ZapError(f"views: characterise needs the data pin {ins[0]} among the arcs, got {arcs}")
+    plan_leak = leakage_plan(io.pins) if leakage else None
     d = prepare_dir(kit, outdir)
     decks, plan = [], []
     for corner in corners:
         vddl, vddh = kit.vddl * corner.vddl_f, kit.vddh * corner.vddh_f
-        for i, s in enumerate(slews):
-            pts = [_point(f"s{i}l{j}", s, c) for j, c in enumerate(loads)]
-            name = f"liberty_{corner.name}_s{i}".replace(".", "p").replace("-", "m")
-            deck = d / f"{name}.cir"
-            render(kit, "benches/liberty.cir.j2", deck, topology=topology, block=block, cload=f"{loads[0]:g}p",
-                   corner=corner, vddl=vddl, vddh=vddh, points=pts, leakage=leakage and i == 0, name=name)
-            decks.append(deck)
-            plan.append((corner, i, [p["key"] for p in pts]))
+        for pin in arcs:
+            tag = "" if pin == ins[0] else f"_{pin.lower()}"
+            held = [q.lower() for q in ins if q != pin]
+            for i, s in enumerate(slews):
+                pts = [_point(f"s{i}l{j}", s, c) for j, c in enumerate(loads)]
+                name = f"liberty_{corner.name}{tag}_s{i}".replace(".", "p").replace("-", "m")
+                deck = d / f"{name}.cir"
+                lk = plan_leak if (pin == ins[0] and i == 0) else None
+                render(kit, "benches/liberty.cir.j2", deck, topology=topology, block=block,
+                       cload=f"{loads[0]:g}p", corner=corner, vddl=vddl, vddh=vddh, points=pts, leak=lk,
+                       name=name, io=io, drive=pin.lower(), held=held)
+                decks.append(deck)
+                plan.append((corner, pin, i, [p["key"] for p in pts], lk))
     t0 = time.monotonic()
     res = run(kit, decks, jobs=jobs, label=f"liberty {kit.name}/{topology}", quiet=quiet)
     secs = time.monotonic() - t0
@@ -615,33 +712,44 @@ def characterise(kit: Kit, topology: str, block: Path, corners: list, slews, loa
     out = []
     for corner in corners:
         vddl, vddh = kit.vddl * corner.vddl_f, kit.vddh * corner.vddh_f
-        tables = {k: [[None] * len(loads) for _ in slews]
-                  for k in ("cell_rise", "cell_fall", "rise_transition", "fall_transition")}
-        qs, leak = [], {}
-        for r, (c, i, ks) in zip(res, plan):
-            if c is not corner:
-                continue
-            lk = leakage and i == 0
-            need = [f"{f}_{k}" for k in ks for f in figs] + (["p_hi", "p_lo", "v_hi", "v_lo"] if lk else [])
-            miss = [k for k in need if k not in r.values]
-            if not r.ok or miss:
-                raise ZapError(f"liberty bench failed: {r.error or 'not measured: ' + ', '.join(miss[:4])}\n"
-                               f"  deck: {r.deck}\n  log:  {r.log}")
-            v = r.values
-            for j, k in enumerate(ks):
-                tables["cell_rise"][i][j] = v[f"dr_{k}"] * 1e9
-                tables["cell_fall"][i][j] = v[f"df_{k}"] * 1e9
-                tables["rise_transition"][i][j] = v[f"tr_{k}"] * 1e9
-                tables["fall_transition"][i][j] = v[f"tf_{k}"] * 1e9
-                qs.append((abs(v[f"qr_{k}"]), abs(v[f"qf_{k}"])))
-            if lk:
-                if v["v_hi"] < 0.9 * vddh or v["v_lo"] > 0.1 * vddh:
-                    raise ZapError(f"liberty bench: OUT not at its level in the leakage states "
-                                   f"({v['v_hi']:.3g} / {v['v_lo']:.3g} V); deck {r.deck}")
-                leak = {"hi": v["p_hi"] * 1e9, "lo": v["p_lo"] * 1e9}
-        cr = sum(q[0] for q in qs) / len(qs) / vddl * 1e12
-        cf = sum(q[1] for q in qs) / len(qs) / vddl * 1e12
-        out.append(Char(corner, vddl, vddh, list(slews), list(loads), tables, cr, cf, leak, secs))
+        by_pin = {}
+        leak = {}
+        for pin in arcs:
+            tables = {k: [[None] * len(loads) for _ in slews]
+                      for k in ("cell_rise", "cell_fall", "rise_transition", "fall_transition")}
+            qs = []
+            for r, (c, p_, i, ks, lk) in zip(res, plan):
+                if c is not corner or p_ != pin:
+                    continue
+                need = [f"{f}_{k}" for k in ks for f in figs]
+                if lk:
+                    need += [f"{q}_{st['key']}" for st in lk["states"] for q in ("p", "v")]
+                miss = [k for k in need if k not in r.values]
+                if not r.ok or miss:
+                    raise ZapError(f"liberty bench failed: {r.error or 'not measured: ' + ', '.join(miss[:4])}\n"
+                                   f"  deck: {r.deck}\n  log:  {r.log}")
+                v = r.values
+                for j, k in enumerate(ks):
+                    tables["cell_rise"][i][j] = v[f"dr_{k}"] * 1e9
+                    tables["cell_fall"][i][j] = v[f"df_{k}"] * 1e9
+                    tables["rise_transition"][i][j] = v[f"tr_{k}"] * 1e9
+                    tables["fall_transition"][i][j] = v[f"tf_{k}"] * 1e9
+                    qs.append((abs(v[f"qr_{k}"]), abs(v[f"qf_{k}"])))
+                if lk:
+                    for st in lk["states"]:
+                        vo, high = v[f"v_{st['key']}"], out_level(st["levels"], io.invert)
+                        if (vo < 0.9 * vddh) if high else (vo > 0.1 * vddh):
+                            raise ZapError(f"liberty bench: OUT not at its level in the leakage state "
+                                           f"{leak_when(st['levels'])} ({vo:.3g} V, expected "
+                                           f"{'high' if high else 'low'}); deck {r.deck}")
+                        leak[st["key"]] = v[f"p_{st['key']}"] * 1e9
+            cr = sum(q[0] for q in qs) / len(qs) / vddl * 1e12
+            cf = sum(q[1] for q in qs) / len(qs) / vddl * 1e12
+            by_pin[pin] = Char(corner, vddl, vddh, list(slews), list(loads), tables, cr, cf, {}, secs, pin)
+        main = by_pin.pop(ins[0])
+        main.leakage = leak
+        main.arcs = by_pin
+        out.append(main)
     return out
 
 
@@ -650,7 +758,10 @@ def _fmt_row(vals) -> str:
 
 
 def write_liberty(kit: Kit, topology: str, pins: list[str], ch: Char, area: float, out: Path,
-                  libname: str, note: str = "") -> Path:
+                  libname: str, note: str = "", invert: bool = False) -> Path:
+    """One corner's Liberty view: per input pin (views.input_pins: the data pin, then an enable
+    pin) its capacitance and its NLDM arc to OUT (with more than one input, each arc under the
+    condition that the other inputs are high); leakage per input state; OUT's function."""
     c = ch.corner
     tmpl = f"zap_{len(ch.slews)}x{len(ch.loads)}"
     idx1, idx2 = _fmt_row(ch.slews), _fmt_row(ch.loads)
@@ -682,30 +793,48 @@ def write_liberty(kit: Kit, topology: str, pins: list[str], ch: Char, area: floa
         if role != "signal":
             L += [f"    pg_pin ({p}) {{", f"      voltage_name : {p} ;",
                   f"      pg_type : {'primary_power' if role == 'power' else 'primary_ground'} ;", "    }"]
-    L += [f"    cell_leakage_power : {(leak['lo'] + leak['hi']) / 2:.4f} ;",
-          "    leakage_power () {", '      when : "!IN" ;', f"      value : {leak['lo']:.4f} ;", "    }",
-          "    leakage_power () {", '      when : "IN" ;', f"      value : {leak['hi']:.4f} ;", "    }"]
+    ins = input_pins(pins)
+    chars = {ins[0]: ch, **ch.arcs}
+    missing = [p for p in ins if p not in chars]
+    if missing:
+        raise ZapError(f"views: no characterisation of the arc(s) {missing} -> OUT for {topology}")
+    states = sorted(leakage_plan(pins)["states"], key=lambda st: tuple(st["levels"].values()))
+    if {st["key"] for st in states} != set(leak):
+        raise ZapError(f"views: leakage states {sorted(leak)}, expected {[st['key'] for st in states]}")
+    L += [f"    cell_leakage_power : {sum(leak.values()) / len(leak):.4f} ;"]
+    for st in states:
+        L += ["    leakage_power () {", f'      when : "{leak_when(st["levels"])}" ;',
+              f"      value : {leak[st['key']]:.4f} ;", "    }"]
+    sense = "negative_unate" if invert else "positive_unate"
     for p in pins:
         direction, role = PIN_ROLE.get(p, ("inout", "signal"))
         if role != "signal":
             continue
         if direction == "input":
+            cp = chars[p]
+            kind = "enable" if PIN_FUNCTION[p] == "enable" else "data"
             L += [f"    pin ({p}) {{", "      direction : input ;",
-                  f"      capacitance : {(ch.cin_rise + ch.cin_fall) / 2:.5f} ;",
-                  f"      rise_capacitance : {ch.cin_rise:.5f} ;", f"      fall_capacitance : {ch.cin_fall:.5f} ;",
+                  f"      capacitance : {(cp.cin_rise + cp.cin_fall) / 2:.5f} ;",
+                  f"      rise_capacitance : {cp.cin_rise:.5f} ;", f"      fall_capacitance : {cp.cin_fall:.5f} ;",
                   "      related_power_pin : VDDL ;", "      related_ground_pin : VSS ;",
-                  "      level_shifter_data_pin : true ;", "      input_signal_level : VDDL ;", "    }"]
+                  f"      level_shifter_{kind}_pin : true ;", "      input_signal_level : VDDL ;", "    }"]
         else:
-            L += [f"    pin ({p}) {{", "      direction : output ;", '      function : "IN" ;',
+            L += [f"    pin ({p}) {{", "      direction : output ;", f'      function : "{out_function(pins, invert)}" ;',
                   f"      max_capacitance : {max(ch.loads):g} ;",
                   "      related_power_pin : VDDH ;", "      related_ground_pin : VSS ;",
-                  "      power_down_function : \"!VDDL + !VDDH + VSS\" ;",
-                  "      timing () {", '        related_pin : "IN" ;', "        timing_sense : positive_unate ;",
-                  "        timing_type : combinational ;"]
-            for t in ("cell_rise", "rise_transition", "cell_fall", "fall_transition"):
-                rows = ", \\\n            ".join(f'"{_fmt_row(r)}"' for r in ch.tables[t])
-                L += [f"        {t} ({tmpl}) {{", f"          values ({rows}) ;", "        }"]
-            L += ["      }", "    }"]
+                  "      power_down_function : \"!VDDL + !VDDH + VSS\" ;"]
+            for q in ins:
+                L += ["      timing () {", f'        related_pin : "{q}" ;', f"        timing_sense : {sense} ;",
+                      "        timing_type : combinational ;"]
+                others = [o for o in ins if o != q]
+                if others:
+                    cond = " & ".join(others)
+                    L += [f'        when : "{cond}" ;', f'        sdf_cond : "{cond}" ;']
+                for t in ("cell_rise", "rise_transition", "cell_fall", "fall_transition"):
+                    rows = ", \\\n            ".join(f'"{_fmt_row(r)}"' for r in chars[q].tables[t])
+                    L += [f"        {t} ({tmpl}) {{", f"          values ({rows}) ;", "        }"]
+                L += ["      }"]
+            L += ["    }"]
     L += ["  }", "}", ""]
     out.parent.mkdir(parents=True, exist_ok=True)
     out.write_text("\n".join(ln for ln in L if ln != "") + "\n")
@@ -720,16 +849,37 @@ def read_liberty(path: Path) -> dict:
     t = re.search(r"lu_table_template\s*\(\S+\)\s*\{(.*?)\}", text, re.S).group(1)
     out = {"index_1": nums(re.search(r'index_1\s*\("([^"]*)"\)', t).group(1)),
            "index_2": nums(re.search(r'index_2\s*\("([^"]*)"\)', t).group(1)), "tables": {}}
-    for k in ("cell_rise", "cell_fall", "rise_transition", "fall_transition"):
-        m = re.search(rf"{k}\s*\(\S+\)\s*\{{\s*values\s*\((.*?)\)\s*;", text, re.S)
-        rows = re.findall(r'"([^"]*)"', m.group(1))
-        out["tables"][k] = [nums(r) for r in rows]
-    out["leakage"] = {("hi" if w == "IN" else "lo"): float(v) for w, v in
-                      re.findall(r'when\s*:\s*"(!?IN)"\s*;\s*value\s*:\s*(\S+)\s*;', text)}
+    tk = ("cell_rise", "cell_fall", "rise_transition", "fall_transition")
+
+    def tables(body):
+        got = {}
+        for k in tk:
+            m = re.search(rf"{k}\s*\(\S+\)\s*\{{\s*values\s*\((.*?)\)\s*;", body, re.S)
+            if m:
+                got[k] = [nums(r) for r in re.findall(r'"([^"]*)"', m.group(1))]
+        return got
+    # one timing group per related pin, each up to the next (or the end of the text)
+    starts = [m.start() for m in re.finditer(r"^\s*timing\s*\(\)", text, re.M)] + [len(text)]
+    out["arcs"], out["when"] = {}, {}
+    for a, b in zip(starts, starts[1:]):
+        body = text[a:b]
+        rp = re.search(r'related_pin\s*:\s*"(\w+)"', body).group(1)
+        out["arcs"][rp] = tables(body)
+        w = re.search(r'when\s*:\s*"([^"]*)"', body)
+        out["when"][rp] = w.group(1) if w else None
+    out["tables"] = out["arcs"].get("IN") or tables(text)
+    out["leakage"] = {}
+    for w, v in re.findall(r'leakage_power\s*\(\)\s*\{\s*when\s*:\s*"([^"]*)"\s*;\s*value\s*:\s*(\S+)\s*;', text):
+        terms = [t.strip() for t in w.split("&")]
+        out["leakage"][leak_key({t.lstrip("!"): int(not t.startswith("!")) for t in terms})] = float(v)
     out["pins"] = re.findall(r"^\s*pin\s*\((\w+)\)", text, re.M)
     out["pg_pins"] = re.findall(r"^\s*pg_pin\s*\((\w+)\)", text, re.M)
-    m = re.search(r"pin\s*\(IN\)\s*\{[^}]*?capacitance\s*:\s*(\S+)\s*;", text, re.S)
-    out["cin"] = float(m.group(1)) if m else None
+    out["caps"] = {p: float(c) for p, c in
+                   re.findall(r"pin\s*\((\w+)\)\s*\{\s*direction\s*:\s*input\s*;\s*capacitance\s*:\s*(\S+)\s*;", text)}
+    out["cin"] = out["caps"].get("IN")
+    m = re.search(r'function\s*:\s*"([^"]*)"', text)
+    out["function"] = m.group(1) if m else None
+    out["enable_pins"] = re.findall(r"pin\s*\((\w+)\)\s*\{[^}]*?level_shifter_enable_pin\s*:\s*true", text, re.S)
     return out
 
 
@@ -745,9 +895,14 @@ def bilinear(xs, ys, table, x, y) -> float:
 
 
 # ============================================================================ Verilog
-def write_verilog(topology: str, pins: list[str], tplh: float, tphl: float, out: Path, note: str = "") -> Path:
+def write_verilog(topology: str, pins: list[str], tplh: float, tphl: float, out: Path, note: str = "",
+                  arcs: dict | None = None, invert: bool = False) -> Path:
     """Behavioural model: OUT follows IN after TPLH (rising) / TPHL (falling), ns; OUT is X while a
-    supply is off (a power pin not at its on level: 1 for power, 0 for ground) and for IN not 0/1."""
+    supply is off (a power pin not at its on level: 1 for power, 0 for ground) and for IN not 0/1.
+    A block with enable pins (views.input_pins) gets write_verilog_en's model; arcs: enable pin ->
+    (OUT rise, OUT fall) delay in ns after an edge of that pin."""
+    if len(input_pins(pins)) > 1:
+        return write_verilog_en(topology, pins, tplh, tphl, arcs or {}, out, note, invert)
     power = [p for p in pins if PIN_ROLE.get(p, ("", ""))[1] == "power"]
     ground = [p for p in pins if PIN_ROLE.get(p, ("", ""))[1] == "ground"]
     ins = [p for p in pins if PIN_ROLE.get(p, ("",))[0] == "input"]
@@ -775,9 +930,12 @@ def write_verilog(topology: str, pins: list[str], tplh: float, tphl: float, out:
     return out
 
 
-def write_verilog_tb(topology: str, pins: list[str], out: Path) -> Path:
+def write_verilog_tb(topology: str, pins: list[str], out: Path, invert: bool = False) -> Path:
     """Testbench: both edges just before and after their delays, each supply switched off and on,
-    an unknown input. Prints 'TB PASS' or 'TB FAIL <n>' and one line per failed check."""
+    an unknown input. Prints 'TB PASS' or 'TB FAIL <n>' and one line per failed check. A block with
+    enable pins: write_verilog_tb_en."""
+    if len(input_pins(pins)) > 1:
+        return write_verilog_tb_en(topology, pins, out, invert)
     power = [p for p in pins if PIN_ROLE.get(p, ("", ""))[1] == "power"]
     ground = [p for p in pins if PIN_ROLE.get(p, ("", ""))[1] == "ground"]
     i = next(p for p in pins if PIN_ROLE.get(p, ("",))[0] == "input")
@@ -817,6 +975,153 @@ def write_verilog_tb(topology: str, pins: list[str], out: Path) -> Path:
     return out
 
 
+def _vname(p: str) -> str:
+    return f"T{p}"
+
+
+def _supply_expr(pins) -> tuple[list, list, str]:
+    power = [p for p in pins if PIN_ROLE.get(p, ("", ""))[1] == "power"]
+    ground = [p for p in pins if PIN_ROLE.get(p, ("", ""))[1] == "ground"]
+    ok = " && ".join([f"({p} === 1'b1)" for p in power] + [f"({p} === 1'b0)" for p in ground]) or "1'b1"
+    return power, ground, ok
+
+
+def write_verilog_en(topology: str, pins: list[str], tplh: float, tphl: float, arcs: dict, out: Path,
+                     note: str = "", invert: bool = False) -> Path:
+    """Behavioural model of a block with enable pins: OUT = (data AND every enable) xor INVERT. An
+    edge of the data pin reaches OUT after TPLH / TPHL (OUT rising / falling), an edge of an enable
+    pin after T<pin>_LH / T<pin>_HL (its own measured arc). An enable low forces the IN = 0 state
+    whatever the data pin (also x/z); an enable x/z, a data pin x/z with every enable high, or a
+    supply off gives OUT = x."""
+    ins = input_pins(pins)
+    data, ens = ins[0], ins[1:]
+    outs = [p for p in pins if PIN_ROLE.get(p, ("",))[0] == "output"]
+    if len(outs) != 1:
+        raise ZapError(f"views: the Verilog model wants one output pin, got {pins}")
+    o = outs[0]
+    missing = [p for p in ens if p not in arcs]
+    if missing:
+        raise ZapError(f"views: no {missing} -> {o} delays for the Verilog model of {topology}")
+    power, ground, ok = _supply_expr(pins)
+    lvl = lambda p: f"(({p} === 1'b1) ? 1'b1 : ({p} === 1'b0) ? 1'b0 : 1'bx)"  # noqa: E731
+    en_all = " & ".join(f"{p.lower()}_level" for p in ens)
+    en_known = " || ".join(f"({p.lower()}_level === 1'bx)" for p in ens)
+    L = [f"// {note or f'{topology}: behavioural model written by zapshift views'}",
+         f"// OUT = ({' AND '.join(ins)}){' inverted (record invert: true)' if invert else ''}: "
+         f"{' / '.join(ens)} low holds OUT at {'1' if invert else '0'} whatever {data};",
+         f"// x on OUT while a supply is off, while {' / '.join(ens)} is x or z, and for {data} x/z with "
+         f"{' / '.join(ens)} high.",
+         "// Supplies are inout ports: drive them 1 (power on) / 0 (ground) from the testbench; any other",
+         "// value (0, x, z on a power pin) means that supply is off and OUT is x.",
+         "`timescale 1ns/1ps",
+         f"module {topology} ({', '.join(pins)});"] + [f"  input {p};" for p in ins] + [
+         f"  output {o};"] + [f"  inout {p};" for p in power + ground] + [
+         f"  parameter real TPLH = {tplh:.4f};   // ns, {data} edge -> OUT rise (typical, post-extraction)",
+         f"  parameter real TPHL = {tphl:.4f};   // ns, {data} edge -> OUT fall"]
+    for p in ens:
+        r, f = arcs[p]
+        L += [f"  parameter real {_vname(p)}_LH = {r:.4f};   // ns, {p} edge -> OUT rise (typical, post-extraction)",
+              f"  parameter real {_vname(p)}_HL = {f:.4f};   // ns, {p} edge -> OUT fall"]
+    L += [f"  parameter INVERT = 1'b{int(bool(invert))};",
+          f"  wire supplies_on = {ok};"] + [f"  wire {p.lower()}_level = {lvl(p)};" for p in ins] + [
+          "  reg out_r = 1'bx;",
+          "  reg target;",
+          "  real d;"] + [f"  reg {p.lower()}_last = 1'bx;" for p in ens] + [
+          "  // the new OUT and the delay of the arc whose input moved (an enable edge wins over a",
+          "  // simultaneous data edge); computed here, not by continuous assigns, so no race with them",
+          f"  always @({' or '.join(f'{p.lower()}_level' for p in ins)}) begin",
+          f"    target = (({en_known}) ? 1'bx : ({data.lower()}_level & {en_all})) ^ INVERT;",
+          "    d = (target === 1'b1) ? TPLH : (target === 1'b0) ? TPHL : ((TPLH < TPHL) ? TPLH : TPHL);"]
+    for p in ens:
+        n = _vname(p)
+        L += [f"    if ({p.lower()}_level !== {p.lower()}_last)",
+              f"      d = (target === 1'b1) ? {n}_LH : (target === 1'b0) ? {n}_HL : (({n}_LH < {n}_HL) ? {n}_LH : {n}_HL);",
+              f"    {p.lower()}_last = {p.lower()}_level;"]
+    L += ["    out_r <= #(d) target;", "  end",
+          f"  assign {o} = supplies_on ? out_r : 1'bx;", "endmodule", ""]
+    out.parent.mkdir(parents=True, exist_ok=True)
+    out.write_text("\n".join(L))
+    return out
+
+
+def write_verilog_tb_en(topology: str, pins: list[str], out: Path, invert: bool = False) -> Path:
+    """Testbench of the enable model: with every enable high the data edges before and after
+    TPLH / TPHL; each enable's falling and rising edge (data high) before and after its own delay;
+    an enable low holds OUT whatever the data pin does (toggles, x); an enable x or z gives x;
+    each supply off and floating gives x. Prints 'TB PASS' or 'TB FAIL <n>'."""
+    ins = input_pins(pins)
+    data, ens = ins[0], ins[1:]
+    o = next(p for p in pins if PIN_ROLE.get(p, ("",))[0] == "output")
+    power, ground, _ = _supply_expr(pins)
+    inv = bool(invert)
+
+    def exp(levels):                       # expected OUT as a Verilog literal
+        return f"1'b{int(out_level(levels, inv))}"
+
+    def dly(p, levels):                   # the delay of p's arc to the expected new OUT
+        hi = out_level(levels, inv)
+        if p == data:
+            return "dut.TPLH" if hi else "dut.TPHL"
+        return f"dut.{_vname(p)}_{'LH' if hi else 'HL'}"
+
+    state = {p: 1 for p in ins}
+    state[data] = 0
+    conn = {p: (f"r_{p}" if p in ins else p) for p in pins}
+    L = ["`timescale 1ns/1ps", f"module tb_{topology};"] + [
+        f"  reg r_{p} = 1'b{state[p]};" for p in ins] + [f"  reg r_{p} = 1'b1;" for p in power] + [
+        f"  reg r_{p} = 1'b0;" for p in ground] + [f"  wire {p} = r_{p};" for p in power + ground] + [
+        f"  wire {o};", "  integer errors = 0;",
+        f"  {topology} dut ({', '.join(f'.{p}({conn[p]})' for p in pins)});",
+        "  task check(input exp, input [8*48:1] what);",
+        "    begin",
+        f"      if ({o} !== exp) begin",
+        f'        $display("FAIL %0s: {o}=%b, expected %b at %0t", what, {o}, exp, $realtime);',
+        "        errors = errors + 1;", "      end",
+        "    end", "  endtask",
+        "  real settle;",
+        "  initial begin",
+        "    settle = 20 * (dut.TPLH + dut.TPHL" + "".join(f" + dut.{_vname(p)}_LH + dut.{_vname(p)}_HL" for p in ens) + ");",
+        "    #(settle);",
+        f'    check({exp(state)}, "settled, {data} low, enabled");']
+
+    def edge(p, v, what):
+        before = exp(state)
+        state[p] = v
+        d = dly(p, state)
+        return [f"    r_{p} = 1'b{v};", f'    #(0.9 * {d}) check({before}, "before the {what} delay");',
+                f'    #(0.2 * {d}) check({exp(state)}, "after the {what} delay");', "    #(settle);"]
+    L += edge(data, 1, f"{data} rise")
+    L += edge(data, 0, f"{data} fall")
+    L += [f"    r_{data} = 1'b1;", "    #(settle);"]
+    state[data] = 1
+    L.append(f'    check({exp(state)}, "{data} high, enabled");')
+    for e in ens:
+        L += edge(e, 0, f"{e} fall")
+        off = exp(state)
+        # disabled: the data pin toggles, goes x and z; OUT holds
+        for v, name in (("0", "low"), ("1", "high"), ("x", "x"), ("z", "z"), ("0", "low"), ("1", "high")):
+            L += [f"    r_{data} = 1'b{v};", f'    #(settle) check({off}, "{e} low, {data} {name}");']
+        L += edge(e, 1, f"{e} rise")
+        for v in ("x", "z"):
+            L += [f"    r_{e} = 1'b{v};", f'    #(settle) check(1\'bx, "{e} {v}");']
+        L += [f"    r_{e} = 1'b1;", f'    #(settle) check({exp(state)}, "{e} high again");']
+    for p in power + ground:
+        off, on = ("1'b0", "1'b1") if p in power else ("1'b1", "1'b0")
+        L += [f"    r_{p} = {off};", f'    #1 check(1\'bx, "{p} off");',
+              f"    r_{p} = 1'bz;", f'    #1 check(1\'bx, "{p} floating");',
+              f"    r_{p} = {on};", f'    #1 check({exp(state)}, "{p} back on");']
+    L += [f"    r_{data} = 1'bx;", f'    #(settle) check(1\'bx, "{data} unknown, enabled");',
+          f"    r_{data} = 1'b0;"]
+    state[data] = 0
+    L += [f'    #(settle) check({exp(state)}, "{data} low again");',
+          '    if (errors == 0) $display("TB PASS");',
+          '    else $display("TB FAIL %0d", errors);',
+          "    $finish;", "  end", "endmodule", ""]
+    out.parent.mkdir(parents=True, exist_ok=True)
+    out.write_text("\n".join(L))
+    return out
+
+
 def run_verilog_tb(model: Path, tb: Path, workdir: Path) -> tuple[bool, str]:
     """Compile and run with Icarus Verilog; (passed, output)."""
     for tool in ("iverilog", "vvp"):
@@ -845,6 +1150,7 @@ class Views:
     tplh: float
     tphl: float
     manifest: dict
+    arcs: dict = field(default_factory=dict)     # other input pin -> (OUT rise, OUT fall) ns, Verilog's
 
 
 def record_hash(kit: Kit, rec: dict) -> str:
@@ -853,9 +1159,12 @@ def record_hash(kit: Kit, rec: dict) -> str:
 
 def make_views(kit: Kit, topology: str, built, extracted_text: str, rec: dict | None = None,
                outdir: Path | None = None, workdir: Path | None = None, jobs: int | None = 3,
-               quiet: bool = True, spec=None, corners: list | None = None) -> Views:
+               quiet: bool = True, spec=None, corners: list | None = None, extra: dict | None = None) -> Views:
     """Every view of one block: from its record (schematic side), its built layout (LEF) and its
-    extracted netlist (Verilog delays, Liberty). `corners` narrows the Liberty corners by label."""
+    extracted netlist (Verilog delays, Liberty). `corners` narrows the Liberty corners by label.
+    The pins come from the block netlist (netlist.BLOCK_PINS), the arcs from its input pins
+    (views.input_pins), the polarity from the record; `extra` goes into the manifest as it is."""
+    from .sim import block_io
     from .spec import load_spec
     spec = spec or load_spec()
     rec = rec or load_record(kit, topology)
@@ -866,6 +1175,10 @@ def make_views(kit: Kit, topology: str, built, extracted_text: str, rec: dict | 
     name, pins = subckt_pins(block_text)
     if name != topology:
         raise ZapError(f"views: the block netlist's subckt is '{name}', expected '{topology}'")
+    io = block_io(topology, rec)
+    if list(io.pins) != pins:
+        raise ZapError(f"views: the block netlist's pins {pins} are not netlist.BLOCK_PINS['{topology}'] {list(io.pins)}")
+    ins = input_pins(pins)
     files = {}
     files["sym"] = write_symbol(kit, block_text, out / f"{topology}.sym")
     files["sch"] = write_schematic(kit, block_text, out / f"{topology}.sch")
@@ -881,14 +1194,14 @@ def make_views(kit: Kit, topology: str, built, extracted_text: str, rec: dict | 
     loads = [round(load * f, 6) for f in LOAD_FACTORS]
     lcs = [lc for lc in liberty_corners(spec) if not corners or lc.label in corners]
     got = characterise(kit, topology, blk, [lc.corner for lc in lcs], SLEWS, loads, work / "liberty",
-                       jobs=jobs, quiet=quiet)
+                       jobs=jobs, quiet=quiet, io=io)
     chars = []
     for lc, ch in zip(lcs, got):
         tag = lc.corner.name.replace(".", "p").replace("-", "m")
         fname = f"{topology}.lib" if lc.label == "typical" else f"{topology}_{tag}.lib"
         files[f"lib_{lc.label}"] = write_liberty(
             kit, topology, pins, ch, built.areas["block"], out / fname,
-            libname=f"zapshift_{kit.name}_{topology}_{tag}",
+            libname=f"zapshift_{kit.name}_{topology}_{tag}", invert=io.invert,
             note=f"{topology} on {kit.name}, {lc.label} corner {lc.corner.name}: post-extraction NLDM (zapshift views)")
         chars.append((lc.label, ch))
     typ = next((c for lbl, c in chars if lbl == "typical"), None)
@@ -896,10 +1209,14 @@ def make_views(kit: Kit, topology: str, built, extracted_text: str, rec: dict | 
         raise ZapError("views: the typical corner is needed (Verilog delays)")
     tplh = bilinear(typ.slews, typ.loads, typ.tables["cell_rise"], VERILOG_SLEW, load)
     tphl = bilinear(typ.slews, typ.loads, typ.tables["cell_fall"], VERILOG_SLEW, load)
+    arcs = {p: (bilinear(typ.slews, typ.loads, c.tables["cell_rise"], VERILOG_SLEW, load),
+                bilinear(typ.slews, typ.loads, c.tables["cell_fall"], VERILOG_SLEW, load))
+            for p, c in typ.arcs.items()}
     files["v"] = write_verilog(topology, pins, tplh, tphl, out / f"{topology}.v",
                                note=f"{topology} on {kit.name}: behavioural model (zapshift views); delays = "
-                                    f"typical post-extraction at {VERILOG_SLEW:g} ns input slew, {load:g} pF")
-    files["tb"] = write_verilog_tb(topology, pins, out / f"tb_{topology}.v")
+                                    f"typical post-extraction at {VERILOG_SLEW:g} ns input slew, {load:g} pF",
+                               arcs=arcs, invert=io.invert)
+    files["tb"] = write_verilog_tb(topology, pins, out / f"tb_{topology}.v", invert=io.invert)
     manifest = {
         "kit": kit.name, "topology": topology, "record": str(Path("netlists") / kit.name / f"{topology}.yaml"),
         "record_hash": record_hash(kit, rec), "pins": pins,
@@ -910,14 +1227,41 @@ def make_views(kit: Kit, topology: str, built, extracted_text: str, rec: dict | 
                           "cin_pf": round((c.cin_rise + c.cin_fall) / 2, 5)} for lbl, c in chars},
         "files": {k: p.name for k, p in files.items()},
     }
-    mp = out / "views.json"
+    if len(ins) > 1:                 # the other inputs' arcs (an enable block): delays, capacitance, states
+        manifest["invert"] = io.invert
+        manifest["function"] = out_function(pins, io.invert)
+        manifest["verilog_delay_ns"]["arcs"] = {p: {"rise": round(r, 4), "fall": round(f, 4)}
+                                                for p, (r, f) in arcs.items()}
+        for lbl, c in chars:
+            manifest["liberty"][lbl]["arcs"] = {
+                p: {"cin_pf": round((a.cin_rise + a.cin_fall) / 2, 5),
+                    "delay_ns_at_verilog_point": {
+                        t: round(bilinear(a.slews, a.loads, a.tables[t], VERILOG_SLEW, load), 4)
+                        for t in ("cell_rise", "cell_fall")}}
+                for p, a in c.arcs.items()}
+    if extra:
+        manifest.update(extra)
+    mp = out / manifest_name(topology)
     mp.write_text(json.dumps(manifest, indent=1) + "\n")
     files["manifest"] = mp
-    return Views(kit.name, topology, out, files, chars, ab, tplh, tphl, manifest)
+    return Views(kit.name, topology, out, files, chars, ab, tplh, tphl, manifest, arcs)
+
+
+def bench_rows(sim_result, only_enable: bool = False) -> dict:
+    """Row id -> worst point, figure, limit, pass of a SimResult (only_enable: the rows that hold
+    on blocks with an EN pin, 'applies_to: enable'): the enable bench's figures for the manifest."""
+    out = {}
+    for rr in sim_result.rows:
+        if only_enable and rr.row.extra.get("applies_to") != "enable":
+            continue
+        k, v = rr.worst()
+        out[rr.row.id] = {"bench": rr.row.bench, "point": k, "value": None if v is None else round(v, 4),
+                          "unit": rr.row.unit, "limit": rr.row.limit, "kind": rr.row.kind, "pass": rr.ok}
+    return out
 
 
 def cli(args) -> int:
-    from . import pex
+    from . import VARIANT_TOPOLOGIES, pex
     from .datasheet import datasheet
     if not args.kit or not args.topology:
         raise ZapError("views: name the block: --kit K --topology T (views are made for one block per kit)")
@@ -930,11 +1274,31 @@ def cli(args) -> int:
     t0 = time.monotonic()
     p = pex.run_block(kit, t, corners, mc, jobs=args.jobs or 3, quiet=args.quiet, rec=rec,
                       outdir=base / "pex", with_rc=False)
-    v = make_views(kit, t, p.built, p.c_only.text, rec=rec, workdir=base, jobs=args.jobs or 3, quiet=args.quiet)
+    extra = None
+    if t in VARIANT_TOPOLOGIES:      # what the variant's benches said (the winner's datasheet says it there)
+        extra = {"bench_rows_extracted": bench_rows(p.ext, only_enable=True),
+                 "spec_check": {"corners": corners, "mc": mc,
+                                **{view: {"pass": r.ok, "failed_rows": sorted(k for k, v in bench_rows(r).items()
+                                                                               if not v["pass"]),
+                                         "failed_runs": len(r.failures)}
+                                   for view, r in (("schematic", p.sch), ("extracted", p.ext))}}}
+    v = make_views(kit, t, p.built, p.c_only.text, rec=rec, workdir=base, jobs=args.jobs or 3, quiet=args.quiet,
+                   extra=extra)
     for k, f in v.files.items():
         print(f"  {k:12s} {f.relative_to(ROOT)}")
-    ds = datasheet(kit, t, p, v)
-    print(f"  {'datasheet':12s} {ds.relative_to(ROOT)}")
+    for pin, (r, f) in v.arcs.items():
+        print(f"  {pin} -> OUT (typical, {VERILOG_SLEW:g} ns, Liberty): rise {r:.3f} ns, fall {f:.3f} ns")
+    for rid, row in (extra or {}).get("bench_rows_extracted", {}).items():
+        print(f"  {rid} (extracted, {row['bench']} bench): {row['value']} {row['unit']} at {row['point']} "
+              f"(limit {row['limit']:g}): {'PASS' if row['pass'] else 'FAIL'}")
+    for view, chk in (extra or {}).get("spec_check", {}).items():
+        if isinstance(chk, dict):
+            print(f"  spec ({view}, {corners} corners): {'PASS' if chk['pass'] else 'FAIL ' + ', '.join(chk['failed_rows'])}")
+    if t in VARIANT_TOPOLOGIES:      # the datasheet is the winner's (views.json); a variant has none
+        print(f"  (no datasheet for the variant {t}: datasheet/{kit.name}.md stays the winner's)")
+    else:
+        ds = datasheet(kit, t, p, v)
+        print(f"  {'datasheet':12s} {ds.relative_to(ROOT)}")
     print(f"{kit.name}/{t}: views written in {time.monotonic() - t0:.0f} s (extracted block "
           f"{'PASS' if p.ok else 'FAIL'} against the spec)")
     return 0

@@ -117,7 +117,7 @@ with its `reason`); asked by name of a block without EN they stop with a `ZapErr
 | `en_hold` | `enable_off.cir.j2` | EN low; rails in either order (start-up ramps); IN low, high, toggling; max v(OUT) | 10 % of VDDH, every corner |
 | `istatic_en` | `static_en.cir.j2` | static current in the four IN/EN states, both rails | 10 nA, as istatic |
 
-`python -m zapshift sim|layout|drc|lvs|pex|signoff|bank --kit K --topology cross_coupled_en` runs
+`python -m zapshift sim|layout|drc|lvs|pex|signoff|views|bank --kit K --topology cross_coupled_en` runs
 a variant; a run without `--topology` stays on the three plain topologies.
 
 ## Extraction (`python -m zapshift pex`)
@@ -203,6 +203,16 @@ made from the sizing record, the built GDS and the extracted netlist; nothing na
 | `<T>.v`, `tb_<T>.v` | OUT follows IN after the typical post-extraction TPLH/TPHL (0.1 ns slew, spec load); OUT = x while a supply pin is not 1 (power) / 0 (ground) | the typical Liberty table |
 | `<T>.lib`, `<T>_<corner>.lib` | NLDM cell_rise/fall, rise/fall_transition over slew 0.1/0.5/1.5 ns x load 0.5/1/1.5 x the spec load; leakage per IN state; IN capacitance | `templates/benches/liberty.cir.j2` on the extracted block at typical, ss/125 C/low and ff/-40 C/high |
 | `views.json` | topology, record hash, the figures the views were made from | |
+
+An enable variant (`python -m zapshift views --kit sg13g2 --topology split_input_en`, committed:
+sg13g2 `split_input_en`, sky130 `cross_coupled_en`) writes its views beside the winner's with the
+pins IN EN OUT VDDL VDDH VSS (`netlist.BLOCK_PINS`), its own manifest `views_<T>.json` (with the
+extracted view's enable rows, e.g. `ten_typ`) and no datasheet. The Liberty view has an EN pin
+(`level_shifter_enable_pin`, its capacitance) and an EN -> OUT NLDM arc (the same bench with EN
+toggled and IN held high; the IN arc with EN held high), `function : "IN & EN"`, leakage in the
+four IN/EN states; the Verilog model holds OUT low while EN is low whatever IN (high with
+`invert: true`), gives x for EN x/z, and times EN edges by the EN arc (`TEN_LH`/`TEN_HL`).
+`tests/test_views_en.py` checks them.
 
 Headless xschem: netlist with `xschem -n -q -x -s --rcfile $PDK_ROOT/<kit>/libs.tech/xschem/xschemrc
 --tcl 'set top_is_subckt 1' -o DIR -N FILE <T>.sch` (PDK/PDK_ROOT from the kit); picture with
