@@ -104,13 +104,39 @@ def summary(kit: Kit, so: SignOff) -> dict:
                        "flow": flow_hash(kit, so.topology)}}
 
 
+# templates no sign-off renders: the views' characterisation deck and the bank's (the bank step
+# stamps its own report with them)
+NOT_SIGNED_OFF = ("benches/liberty.cir.j2", "benches/crosstalk.cir.j2", "blocks/bank.spice.j2")
+
+
+def signoff_templates(topology: str) -> list[Path]:
+    """The templates a sign-off of `topology` renders: its block template with everything that
+    imports or includes (closure), every bench and layout template but NOT_SIGNED_OFF. A change to
+    another topology's block template or to the views' deck leaves this sign-off fresh."""
+    import re
+    tdir = ROOT / "templates"
+    need, seen = [f"blocks/{topology}.spice.j2"], set()
+    while need:
+        rel = need.pop()
+        if rel in seen:
+            continue
+        path = tdir / rel
+        if not path.is_file():
+            raise ZapError(f"signoff: template {path} (block template of {topology}) not found")
+        seen.add(rel)
+        need += re.findall(r"\{%-?\s*(?:from|import|include|extends)\s+[\"']([^\"']+)[\"']", path.read_text())
+    others = {p.relative_to(tdir).as_posix() for p in tdir.rglob("*.j2")
+              if not p.relative_to(tdir).as_posix().startswith("blocks/")}
+    return [tdir / r for r in sorted(seen | (others - set(NOT_SIGNED_OFF)))]
+
+
 def flow_hash(kit: Kit, topology: str) -> str:
     """Everything a sign-off result depends on besides the record: spec, kit, templates, the layout
     generator, the project rules, benches, extraction and netlist code."""
     import hashlib
     h = hashlib.sha256()
     files = [ROOT / "spec" / "spec.yaml", *kit.sources]
-    files += sorted((ROOT / "templates").rglob("*.j2"))
+    files += signoff_templates(topology)
     files += sorted((ROOT / "zapshift" / "layout").glob("*.py"))
     files += sorted((ROOT / "rules").glob("*"))
     files += [ROOT / "zapshift" / f for f in ("sim.py", "pex.py", "netlist.py", "ngspice.py")]
