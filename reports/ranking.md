@@ -1,5 +1,5 @@
-<!-- zapshift stamp b187ff0be41f7ca9  2026-12-16T12:09:18+00:00  git fbee08f1e525+dirty
-     inputs (sha256): signoff:sg13g2/cross_coupled 43845c5c17d7, signoff:sg13g2/split_input fa4e2b66d162, signoff:sg13g2/wilson b3dbe8251074, signoff:sky130/cross_coupled 5a54c14d23d8, signoff:sky130/split_input 59130977f84b, signoff:sky130/wilson 79bbaddc02ac
+<!-- zapshift stamp d266385b8036817b  2026-12-16T15:52:05+00:00  git 668e1eed558f+dirty
+     inputs (sha256): signoff:sg13g2/cross_coupled 25fdd43a8a42, signoff:sg13g2/split_input c14251183d46, signoff:sg13g2/wilson 7dbca537067d, signoff:sky130/cross_coupled f557f183967a, signoff:sky130/split_input 4210a89a3d00, signoff:sky130/wilson b471224e7fab
      tools: -
      status: PASS
      scope: whole study -->

@@ -1,5 +1,5 @@
-<!-- zapshift stamp 8c188865e3190497  2026-12-16T11:31:18+00:00  git 00efce3095cf+dirty
-     inputs (sha256): record 1f715df2d26a, kit 9b7f6985b852, spec 67936866aa16, template:blocks/split_input.spice.j2 8b86b4990d3e, template:benches/common.j2 13cec1ca8aea, template:benches/crosstalk.cir.j2 e95db386aab5, template:benches/enable.cir.j2 96c2b4d02aae, template:benches/enable_off.cir.j2 7acedac77d01, template:benches/liberty.cir.j2 79c6af06d457, template:benches/startup.cir.j2 0940a20c5b98, template:benches/static.cir.j2 dfd2e477d187, template:benches/static_en.cir.j2 f4fe54841607, template:benches/transient.cir.j2 08e28d1f09d4, gds 6d64ffd4c610, extracted 62576e1cce11, template:magic/pex.tcl.j2 da0915943f39
+<!-- zapshift stamp 7f55ced224fd3223  2026-12-16T15:41:25+00:00  git f22f7b0ab39e+dirty
+     inputs (sha256): record 1f715df2d26a, kit 9b7f6985b852, spec 67936866aa16, template:blocks/split_input.spice.j2 8b86b4990d3e, template:benches/common.j2 13cec1ca8aea, template:benches/crosstalk.cir.j2 e95db386aab5, template:benches/enable.cir.j2 96c2b4d02aae, template:benches/enable_off.cir.j2 7acedac77d01, template:benches/liberty.cir.j2 79c6af06d457, template:benches/startup.cir.j2 0940a20c5b98, template:benches/static.cir.j2 dfd2e477d187, template:benches/static_en.cir.j2 f4fe54841607, template:benches/transient.cir.j2 08e28d1f09d4, gds 6d64ffd4c610, extracted 063f66ffcb71, template:magic/pex.tcl.j2 da0915943f39
      tools: ngspice ngspice-45 : Circuit level simulation program; magic 8.3.629
      status: PASS
      scope: full corners, 40-run Monte Carlo, extracted (C only) -->
@@ -446,7 +446,7 @@ Block 249.1 um^2 (shifter 71.2, driver 178.0), utilisation 37 %. Extraction: 43 
 | vstress | ff_-40C_L1.1_H1.1 vddl first, IN lo, 10000 ns ramp | 100 | 100 | 0 | 100 % | (text) | PASS |
 | vstress | ff_-40C_L1.1_H1.1 vddl first, IN hi, 10000 ns ramp | 100 | 100 | 0 | 100 % | (text) | PASS |
 | vstress | ff_-40C_L1.1_H1.1 vddh first, IN lo, 10000 ns ramp | 100 | 100 | 0 | 100 % | (text) | FAIL |
-| vstress | ff_-40C_L1.1_H1.1 vddh first, IN hi, 10000 ns ramp | 100 | 100 | 0.5 | 100 % | (text) | FAIL |
+| vstress | ff_-40C_L1.1_H1.1 vddh first, IN hi, 10000 ns ramp | 100 | 100 | 0.2 | 100 % | (text) | FAIL |
 | vstress | ff_27C_L1.1_H1.1 vddl first, IN lo, 100 ns ramp | 100 | 100 | 0 | 100 % | (text) | PASS |
 | vstress | ff_27C_L1.1_H1.1 vddl first, IN hi, 100 ns ramp | 100 | 100 | 0 | 100 % | (text) | PASS |
 | vstress | ff_27C_L1.1_H1.1 vddh first, IN lo, 100 ns ramp | 101 | 101 | 0.2 | 100 % | (text) | FAIL |
@@ -454,7 +454,7 @@ Block 249.1 um^2 (shifter 71.2, driver 178.0), utilisation 37 %. Extraction: 43 
 | vstress | ff_27C_L1.1_H1.1 vddl first, IN lo, 10000 ns ramp | 100 | 100 | 0 | 100 % | (text) | PASS |
 | vstress | ff_27C_L1.1_H1.1 vddl first, IN hi, 10000 ns ramp | 100 | 100 | 0 | 100 % | (text) | PASS |
 | vstress | ff_27C_L1.1_H1.1 vddh first, IN lo, 10000 ns ramp | 100 | 100 | -0.1 | 100 % | (text) | FAIL |
-| vstress | ff_27C_L1.1_H1.1 vddh first, IN hi, 10000 ns ramp | 100 | 101 | 0.8 | 100 % | (text) | FAIL |
+| vstress | ff_27C_L1.1_H1.1 vddh first, IN hi, 10000 ns ramp | 100 | 100 | 0.4 | 100 % | (text) | FAIL |
 | vstress | ff_125C_L1.1_H1.1 vddl first, IN lo, 100 ns ramp | 100 | 100 | 0 | 100 % | (text) | PASS |
 | vstress | ff_125C_L1.1_H1.1 vddl first, IN hi, 100 ns ramp | 100 | 100 | 0 | 100 % | (text) | PASS |
 | vstress | ff_125C_L1.1_H1.1 vddh first, IN lo, 100 ns ramp | 100 | 101 | 0.3 | 100 % | (text) | FAIL |
@@ -502,7 +502,7 @@ Block 249.1 um^2 (shifter 71.2, driver 178.0), utilisation 37 %. Extraction: 43 
 | vstress | fs_27C_L1.1_H1.1 vddl first, IN lo, 10000 ns ramp | 100 | 100 | 0 | 100 % | (text) | PASS |
 | vstress | fs_27C_L1.1_H1.1 vddl first, IN hi, 10000 ns ramp | 100 | 100 | 0 | 100 % | (text) | PASS |
 | vstress | fs_27C_L1.1_H1.1 vddh first, IN lo, 10000 ns ramp | 100 | 100 | 0 | 100 % | (text) | FAIL |
-| vstress | fs_27C_L1.1_H1.1 vddh first, IN hi, 10000 ns ramp | 100 | 100 | 0.2 | 100 % | (text) | FAIL |
+| vstress | fs_27C_L1.1_H1.1 vddh first, IN hi, 10000 ns ramp | 100 | 101 | 0.6 | 100 % | (text) | FAIL |
 | vstress | fs_125C_L1.1_H1.1 vddl first, IN lo, 100 ns ramp | 100 | 100 | 0 | 100 % | (text) | PASS |
 | vstress | fs_125C_L1.1_H1.1 vddl first, IN hi, 100 ns ramp | 100 | 100 | 0 | 100 % | (text) | PASS |
 | vstress | fs_125C_L1.1_H1.1 vddh first, IN lo, 100 ns ramp | 101 | 101 | -0.1 | 100 % | (text) | FAIL |

@@ -1,5 +1,5 @@
-<!-- zapshift stamp af11e734dfa4f622  2026-12-16T11:13:50+00:00  git 00efce3095cf+dirty
-     inputs (sha256): record d2eb80c66349, kit bdbbb1dee7e6, spec 67936866aa16, template:blocks/cross_coupled.spice.j2 798fd05225ab, template:benches/common.j2 13cec1ca8aea, template:benches/crosstalk.cir.j2 e95db386aab5, template:benches/enable.cir.j2 96c2b4d02aae, template:benches/enable_off.cir.j2 7acedac77d01, template:benches/liberty.cir.j2 79c6af06d457, template:benches/startup.cir.j2 0940a20c5b98, template:benches/static.cir.j2 dfd2e477d187, template:benches/static_en.cir.j2 f4fe54841607, template:benches/transient.cir.j2 08e28d1f09d4, gds ee19e552e5df, extracted 5b57ff7d25f5, template:magic/pex.tcl.j2 da0915943f39
+<!-- zapshift stamp 829e9e53d7e7456c  2026-12-16T13:06:47+00:00  git 6905fe2a8279
+     inputs (sha256): record d2eb80c66349, kit bdbbb1dee7e6, spec 67936866aa16, template:blocks/cross_coupled.spice.j2 798fd05225ab, template:benches/common.j2 13cec1ca8aea, template:benches/crosstalk.cir.j2 e95db386aab5, template:benches/enable.cir.j2 96c2b4d02aae, template:benches/enable_off.cir.j2 7acedac77d01, template:benches/liberty.cir.j2 79c6af06d457, template:benches/startup.cir.j2 0940a20c5b98, template:benches/static.cir.j2 dfd2e477d187, template:benches/static_en.cir.j2 f4fe54841607, template:benches/transient.cir.j2 08e28d1f09d4, gds ee19e552e5df, extracted add6665e11dc, template:magic/pex.tcl.j2 da0915943f39
      tools: ngspice ngspice-45 : Circuit level simulation program; magic 8.3.629
      status: PASS
      scope: full corners, 40-run Monte Carlo, extracted (C only) -->

@@ -1,5 +1,5 @@
-<!-- zapshift stamp 0ccfde18b8d16a8e  2026-12-16T11:52:31+00:00  git 00efce3095cf+dirty
-     inputs (sha256): record 14ab6dea1b31, kit bdbbb1dee7e6, spec 67936866aa16, template:blocks/split_input.spice.j2 8b86b4990d3e, template:benches/common.j2 13cec1ca8aea, template:benches/crosstalk.cir.j2 e95db386aab5, template:benches/enable.cir.j2 96c2b4d02aae, template:benches/enable_off.cir.j2 7acedac77d01, template:benches/liberty.cir.j2 79c6af06d457, template:benches/startup.cir.j2 0940a20c5b98, template:benches/static.cir.j2 dfd2e477d187, template:benches/static_en.cir.j2 f4fe54841607, template:benches/transient.cir.j2 08e28d1f09d4, gds 50d0162983c5, extracted 2226add6be88, template:magic/pex.tcl.j2 da0915943f39
+<!-- zapshift stamp ce63de10f1eb7739  2026-12-16T14:38:38+00:00  git f22f7b0ab39e+dirty
+     inputs (sha256): record 14ab6dea1b31, kit bdbbb1dee7e6, spec 67936866aa16, template:blocks/split_input.spice.j2 8b86b4990d3e, template:benches/common.j2 13cec1ca8aea, template:benches/crosstalk.cir.j2 e95db386aab5, template:benches/enable.cir.j2 96c2b4d02aae, template:benches/enable_off.cir.j2 7acedac77d01, template:benches/liberty.cir.j2 79c6af06d457, template:benches/startup.cir.j2 0940a20c5b98, template:benches/static.cir.j2 dfd2e477d187, template:benches/static_en.cir.j2 f4fe54841607, template:benches/transient.cir.j2 08e28d1f09d4, gds 50d0162983c5, extracted 0e58736700e8, template:magic/pex.tcl.j2 da0915943f39
      tools: ngspice ngspice-45 : Circuit level simulation program; magic 8.3.629
      status: PASS
      scope: full corners, 40-run Monte Carlo, extracted (C only) -->

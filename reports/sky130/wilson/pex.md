@@ -1,5 +1,5 @@
-<!-- zapshift stamp a148888e8ad0de1f  2026-12-16T11:41:35+00:00  git 00efce3095cf+dirty
-     inputs (sha256): record fc27b1e9f45d, kit bdbbb1dee7e6, spec 67936866aa16, template:blocks/wilson.spice.j2 e8d061cf0f2a, template:benches/common.j2 13cec1ca8aea, template:benches/crosstalk.cir.j2 e95db386aab5, template:benches/enable.cir.j2 96c2b4d02aae, template:benches/enable_off.cir.j2 7acedac77d01, template:benches/liberty.cir.j2 79c6af06d457, template:benches/startup.cir.j2 0940a20c5b98, template:benches/static.cir.j2 dfd2e477d187, template:benches/static_en.cir.j2 f4fe54841607, template:benches/transient.cir.j2 08e28d1f09d4, gds 550dce7b925a, extracted 1d0e53cbf7a3, template:magic/pex.tcl.j2 da0915943f39
+<!-- zapshift stamp 4d1d4de79ded09a1  2026-12-16T14:04:57+00:00  git f22f7b0ab39e+dirty
+     inputs (sha256): record fc27b1e9f45d, kit bdbbb1dee7e6, spec 67936866aa16, template:blocks/wilson.spice.j2 e8d061cf0f2a, template:benches/common.j2 13cec1ca8aea, template:benches/crosstalk.cir.j2 e95db386aab5, template:benches/enable.cir.j2 96c2b4d02aae, template:benches/enable_off.cir.j2 7acedac77d01, template:benches/liberty.cir.j2 79c6af06d457, template:benches/startup.cir.j2 0940a20c5b98, template:benches/static.cir.j2 dfd2e477d187, template:benches/static_en.cir.j2 f4fe54841607, template:benches/transient.cir.j2 08e28d1f09d4, gds 550dce7b925a, extracted d624530f37ab, template:magic/pex.tcl.j2 da0915943f39
      tools: ngspice ngspice-45 : Circuit level simulation program; magic 8.3.629
      status: FAIL
      scope: full corners, 40-run Monte Carlo, extracted (C only) -->
