@@ -568,3 +568,39 @@ def test_random_enable_record_is_clean(signoff, i):
     assert rec["topology"].endswith("_en")
     _drc_clean(checks)
     assert lvs.clean, (rec, lvs.detail, lvs.counts)
+
+
+def _stall_first(real, stalls: int):
+    """A _start_kit_drc whose first `stalls` attempts start a process that never finishes (a
+    stalled deck run) under a 2 s attempt limit; later attempts run the real deck."""
+    from zapshift import tools
+    calls = []
+
+    def start(kit, b, d):
+        calls.append(d)
+        if len(calls) <= stalls:
+            d.mkdir(parents=True, exist_ok=True)
+            log = open(d / "run.log", "w")
+            return tools.start(["sleep", "120"], stdout=log, timeout=2, what="run_drc.py"), log
+        return real(kit, b, d)
+    return start, calls
+
+
+def test_stalled_kit_drc_is_ended_and_run_once_more(kit, tmp_path, monkeypatch):
+    """A kit DRC attempt that stalls past its limit (DRC_ATTEMPT) is ended with its process tree
+    and run once more: the verdict is the second run's and the check says it was retried. Two
+    stalls in a row stop with one message, never a verdict."""
+    from zapshift.layout import sg13g2_klayout as K
+    rec = load_record(kit, "cross_coupled")
+    b = build(kit, "cross_coupled", outdir=tmp_path / "blk", rec=rec)
+    start, calls = _stall_first(K._start_kit_drc, stalls=1)
+    monkeypatch.setattr(K, "_start_kit_drc", start)
+    checks = K.drc(kit, b)
+    assert len(calls) == 2
+    deck = checks[0]
+    assert deck.clean and "retried once after a stalled deck run" in deck.detail, deck.detail
+    start, calls = _stall_first(K._start_kit_drc, stalls=2)
+    monkeypatch.setattr(K, "_start_kit_drc", start)
+    with pytest.raises(ZapError, match="stalled past 2 s.*twice"):
+        K.drc(kit, b)
+    assert len(calls) == 2

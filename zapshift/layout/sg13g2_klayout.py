@@ -48,6 +48,11 @@ from . import sg13g2_geom as G
 FAULTS = ("short_out", "open_out", "wrong_width", "wrong_length", "vddh_vddl_short", "well_spacing",
           "guard_ring_gap")
 TIMEOUT = 1800             # s, per kit DRC/LVS runner or KLayout rule run (its process tree is ended after)
+# s, one attempt of the kit DRC deck. KLayout's multi-threaded deep mode has been seen to stall: in
+# the CI run of 2026-12-16 the sg13g2_maximal deck sat for 30 min at 240 % CPU right after "deep mode
+# is enabled" on a bank GDS that it checks in 43 s alone (250 s with six copies at once on 8 cores).
+# A stalled attempt is ended (whole tree) and run once more; a second stall fails the check.
+DRC_ATTEMPT = 900
 
 
 def _layout_cfg(kit: Kit) -> dict:
@@ -205,8 +210,19 @@ def _start_kit_drc(kit: Kit, b: Built, d: Path):
     cmd = [py, str(kit.tool_path("drc")), f"--path={b.gds}", f"--run_dir={d}", f"--topcell={b.cell}",
            "--no_density"]
     log = open(d / "run.log", "w")
-    return tools.start(cmd, stdout=log, stderr=subprocess.STDOUT, env=kit.env(), cwd=d, timeout=TIMEOUT,
-                       source=kit.source("python"), what="run_drc.py"), log
+    return tools.start(cmd, stdout=log, stderr=subprocess.STDOUT, env=kit.env(), cwd=d,
+                       timeout=min(TIMEOUT, DRC_ATTEMPT), source=kit.source("python"), what="run_drc.py"), log
+
+
+def _wait_kit_drc(pk, lk) -> tuple[int | None, str]:
+    """(exit code, '') of a started kit DRC run, or (None, why) when it stalled past DRC_ATTEMPT
+    (its process tree ended)."""
+    try:
+        return pk.wait(), ""
+    except tools.ToolTimeout as e:
+        return None, f"stalled past {e.timeout:g} s ({tools.describe_ended(e.ended)})"
+    finally:
+        lk.close()
 
 
 def _start_guard(kit: Kit, gds: Path, cell: str, d: Path):
@@ -257,16 +273,15 @@ def drc(kit: Kit, b: Built) -> list[Check]:
     pg, lg = _start_guard(kit, b.gds, b.cell, base)
     rg = pg.wait()
     tg = time.monotonic() - t0
-    rk = pk.wait()
-    lk.close()
     lg.close()
+    rk, stalled = _wait_kit_drc(pk, lk)
     log = (base / "kit" / "run.log").read_text(errors="replace")
     retried = ""
-    if rk != 0 and _crashed(log):           # one retry of a crashed run (never of a violation)
-        retried = "; retried once after a crashed deck run"
-        pk, lk = _start_kit_drc(kit, b, base / "kit")
-        rk = pk.wait()
-        lk.close()
+    if stalled or (rk != 0 and _crashed(log)):   # one retry of a stalled or crashed run, never of a violation
+        retried = f"; retried once after a {'stalled' if stalled else 'crashed'} deck run{' (' + stalled + ')' if stalled else ''}"
+        rk, stalled = _wait_kit_drc(*_start_kit_drc(kit, b, base / "kit"))
+        if stalled:
+            raise ZapError(f"kit DRC of {b.gds} {stalled}, twice; see {base / 'kit' / 'run.log'}")
         log = (base / "kit" / "run.log").read_text(errors="replace")
     tk = time.monotonic() - t0
     checks = []
