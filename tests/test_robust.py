@@ -200,6 +200,34 @@ def test_study_counts_a_stale_signoff_as_not_signed_off(scratch, monkeypatch):
     assert signoff.load_summary(kit, "cross_coupled", rec) is None
 
 
+def test_committed_summary_counts_only_while_its_inputs_hold(scratch):
+    """Without a signoff.json under build/, the committed reports/summary.json entry is the block's
+    sign-off while its record and flow hashes match (a fresh clone ranks the committed study);
+    a changed record or flow makes it stale, and a malformed file is no sign-off."""
+    import json as _json
+    from zapshift import rank, reports_dir, signoff
+    kit = load_kit("sky130")
+    rec = load_record(kit, "cross_coupled")
+    entry = {"kit": "sky130", "topology": "cross_coupled", "signed_off": True,
+             "areas": {"shifter": 1, "driver": 2, "block": 3}, "verdicts": {"drc": True, "lvs": True}, "rows": [],
+             "inputs": {"record": signoff._sha(_json.dumps(rec, sort_keys=True)),
+                        "flow": signoff.flow_hash(kit, "cross_coupled")}}
+    rep = reports_dir()
+    rep.mkdir(parents=True, exist_ok=True)
+    (rep / "summary.json").write_text(_json.dumps({"blocks": {"sky130/cross_coupled": entry}}))
+    assert not signoff.summary_path("sky130", "cross_coupled").exists()
+    assert signoff.load_summary(kit, "cross_coupled", rec)["signed_off"]
+    assert rank.blocks(["sky130"], ["cross_coupled"])["sky130", "cross_coupled"]["areas"]["block"] == 3
+    other = copy.deepcopy(rec)
+    other["driver"][-1]["n"]["nf"] += 1
+    assert signoff.load_summary(kit, "cross_coupled", other) is None
+    entry["inputs"]["flow"] = "0" * 12
+    (rep / "summary.json").write_text(_json.dumps({"variants": {"sky130/cross_coupled": entry}}))
+    assert signoff.load_summary(kit, "cross_coupled", rec) is None
+    (rep / "summary.json").write_text("{not json")
+    assert signoff.load_summary(kit, "cross_coupled", rec) is None
+
+
 # ============================================================ row: two sim runs of one block at once
 def test_concurrent_runs_of_one_block_keep_their_own_figures(scratch):
     from zapshift.sim import simulate

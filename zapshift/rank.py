@@ -168,34 +168,24 @@ def invert_cost(kit_name: str, topology: str) -> tuple[float, float] | None:
     return a, b
 
 
-def variants(got: dict, kits=KITS) -> str:
-    """The next release beside the 3.3 V blocks: each kit winner's enable variant, its inverting
-    option's area cost, and the SKY130 5 V operating point."""
+def variant_blocks(got: dict, kits=KITS) -> list[tuple[str, str, str, dict | None, dict | None]]:
+    """The next release's blocks: each kit winner's enable variant and every topology at each
+    operating point (SKY130 5 V), as (kit point, topology, label, fresh sign-off or None, the 3.3 V
+    winner it is compared with)."""
     from . import POINTS
-    from .signoff import load_summary
     win = winners(got, kits)
-    L = ["## Next release: enable variants, inverting option, 5 V", "",
-         "Post-extraction worst cases from the variants' own sign-offs (full corner set, 40-run Monte "
-         "Carlo, DRC, LVS); 'vs 3.3 V' is the block area against the kit's winner.", "",
-         "| block | block um^2 | vs winner um^2 | tpd typ ns | tpd worst ns | duty % | energy pJ | DRC / LVS | verdict |",
-         "|---|---|---|---|---|---|---|---|---|"]
+    out = []
     for k in kits:
         w = win.get(k)
         if not w:
             continue
-        base = got.get((k, w))
         kit = load_kit(k)
         en = f"{w}_en"
         try:
             s = load_summary(kit, en, load_record(kit, en))
         except Exception:          # no record of the variant: listed as not signed off
             s = None
-        L.append(_variant_line(f"{k}/{en}", s, base))
-        try:
-            a, b = invert_cost(k, w)
-            L.append(f"| {k}/{w} with invert: true | {b:.1f} | {b - a:+.1f} (inverting option) | | | | | | drawn only |")
-        except Exception as e:      # a layout failure is shown, not hidden
-            L.append(f"| {k}/{w} with invert: true | | | | | | | | layout failed: {str(e).splitlines()[0]} |")
+        out.append((k, en, f"{k}/{en}", s, got.get((k, w))))
     for p in POINTS:
         kit = load_kit(p)
         base_kit = kit.bases[0].stem if getattr(kit, "bases", None) else None
@@ -205,7 +195,35 @@ def variants(got: dict, kits=KITS) -> str:
                 s = load_summary(kit, t, load_record(kit, t))
             except Exception:
                 s = None
-            L.append(_variant_line(f"{p}/{t}", s, base))
+            out.append((p, t, f"{p}/{t}", s, base))
+    return out
+
+
+def variants(got: dict, kits=KITS) -> str:
+    """The next release beside the 3.3 V blocks: each kit winner's enable variant, its inverting
+    option's area cost, and the SKY130 5 V operating point."""
+    win = winners(got, kits)
+    L = ["## Next release: enable variants, inverting option, 5 V", "",
+         "Post-extraction worst cases from the variants' own sign-offs (full corner set, 40-run Monte "
+         "Carlo, DRC, LVS); 'vs 3.3 V' is the block area against the kit's winner.", "",
+         "| block | block um^2 | vs winner um^2 | tpd typ ns | tpd worst ns | duty % | energy pJ | DRC / LVS | verdict |",
+         "|---|---|---|---|---|---|---|---|---|"]
+    vb = variant_blocks(got, kits)
+    for k in kits:
+        w = win.get(k)
+        if not w:
+            continue
+        for kp, t, label, s, base in vb:
+            if kp == k:
+                L.append(_variant_line(label, s, base))
+        try:
+            a, b = invert_cost(k, w)
+            L.append(f"| {k}/{w} with invert: true | {b:.1f} | {b - a:+.1f} (inverting option) | | | | | | drawn only |")
+        except Exception as e:      # a layout failure is shown, not hidden
+            L.append(f"| {k}/{w} with invert: true | | | | | | | | layout failed: {str(e).splitlines()[0]} |")
+    for kp, t, label, s, base in vb:
+        if kp not in kits:
+            L.append(_variant_line(label, s, base))
     L.append("")
     return "\n".join(L)
 
@@ -218,10 +236,16 @@ def winners(got: dict, kits=KITS) -> dict:
     return out
 
 
-def summary_json(got: dict) -> dict:
-    return {"winners": winners(got, sorted({k for k, _ in got})),
-            "blocks": {f"{k}/{t}": s if s else {"signed_off": False, "note": "no fresh sign-off"}
-                       for (k, t), s in sorted(got.items())}}
+def summary_json(got: dict, var: list | None = None) -> dict:
+    """winners, the plain blocks and (whole study) the next release's variants, each the sign-off
+    summary with the hashes of its inputs (signoff.load_summary reads them back while fresh)."""
+    out = {"winners": winners(got, sorted({k for k, _ in got})),
+           "blocks": {f"{k}/{t}": s if s else {"signed_off": False, "note": "no fresh sign-off"}
+                      for (k, t), s in sorted(got.items())}}
+    if var is not None:
+        out["variants"] = {label: s if s else {"signed_off": False, "note": "no fresh sign-off"}
+                           for _, _, label, s, _ in var}
+    return out
 
 
 def write(got: dict, whole: bool = True) -> list[Path]:
@@ -232,9 +256,12 @@ def write(got: dict, whole: bool = True) -> list[Path]:
     base = reports_dir() if whole else build_root() / "study"
     kits = sorted({k for k, _ in got})
     files = {base / k / "front.png": plot_front(k, got, base / k / "front.png") for k in kits}
-    files[base / "summary.json"] = json.dumps(summary_json(got), indent=1, default=str).encode()
+    var = variant_blocks(got, kits) if whole else None
+    files[base / "summary.json"] = json.dumps(summary_json(got, var), indent=1, default=str).encode()
     ins = {f"signoff:{k}/{t}": json.dumps(s, sort_keys=True, default=str) if s else "none"
            for (k, t), s in sorted(got.items())}
+    ins.update({f"signoff:{label}": json.dumps(s, sort_keys=True, default=str) if s else "none"
+                for _, _, label, s, _ in var or []})
     st = stamp(ins, status="PASS" if all(winners(got, kits).values()) else "FAIL",
                scope="whole study" if whole else "narrowed")
     text = ranking(got, kits) + ("\n" + variants(got, kits) if whole else "")

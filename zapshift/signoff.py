@@ -180,22 +180,39 @@ def _utilisation(so: SignOff) -> str:
     return "" if u is None else f"utilisation (device footprint / block boundary): {100 * u:.1f} %\n"
 
 
-def load_summary(kit: Kit, topology: str, rec: dict | None = None) -> dict | None:
-    """The block's signoff.json when it describes the committed record and the present flow inputs,
-    else None (stale: never counted as signed off)."""
-    p = summary_path(kit.name, topology)
-    if not p.exists():
-        return None
+def committed_summary(kit_name: str, topology: str) -> dict | None:
+    """The block's entry in the committed reports/summary.json ('blocks', or 'variants' for the
+    enable variants and operating points), or None."""
+    p = reports_dir() / "summary.json"
     try:
-        s = json.loads(p.read_text())
-    except json.JSONDecodeError:
+        data = json.loads(p.read_text())
+    except (OSError, json.JSONDecodeError):
         return None
+    key = f"{kit_name}/{topology}"
+    s = (data.get("blocks") or {}).get(key) or (data.get("variants") or {}).get(key)
+    return s if isinstance(s, dict) and "inputs" in s else None
+
+
+def load_summary(kit: Kit, topology: str, rec: dict | None = None) -> dict | None:
+    """The block's sign-off when it describes the committed record and the present flow inputs,
+    else None (stale: never counted as signed off). Read from build/<kit>/<topology>/signoff.json,
+    or else from the committed reports/summary.json, whose entries carry the same hashes (a fresh
+    clone ranks the committed study without re-running it, and only while nothing it depends on
+    has changed)."""
     rec = rec or load_record(kit, topology)
-    if s.get("inputs", {}).get("record") != _sha(json.dumps(rec, sort_keys=True)):
+    want = {"record": _sha(json.dumps(rec, sort_keys=True)), "flow": flow_hash(kit, topology)}
+    p = summary_path(kit.name, topology)
+    for s in (_read_json(p), committed_summary(kit.name, topology)):
+        if s and all(s.get("inputs", {}).get(k) == v for k, v in want.items()):
+            return s
+    return None
+
+
+def _read_json(p: Path) -> dict | None:
+    try:
+        return json.loads(p.read_text())
+    except (OSError, json.JSONDecodeError):
         return None
-    if s["inputs"].get("flow") != flow_hash(kit, topology):
-        return None
-    return s
 
 
 def cli(args) -> int:
