@@ -52,6 +52,9 @@ block at the full corner set (and 40-run Monte Carlo where the row says so), the
 deck 0 errors (no density), LVS matching pins and sizes against the simulated netlist, the
 guard-ring rule clean. `signoff.json` records all of it with the hashes of its inputs; a stale one
 (record, spec, kit, templates, generator or benches changed) is never counted.
+The committed `reports/summary.json` carries the same entries (plain blocks under `blocks`, the
+next release's under `variants`) with those hashes: without a `signoff.json` under build/ (a fresh
+clone), `rank` and the study read a block's sign-off from there, and only while it is fresh.
 
 `sim` runs the CI corner set (typical, slow/hot/low, fast/cold/high, slow-N/fast-P/cold/skewed
 supplies, fast at 27 C; each row's own set is projected onto it, so every measured row is held at
