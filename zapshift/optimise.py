@@ -29,9 +29,11 @@ netlists/<kit>/<topology>.yaml (+ .spice), the trials go to reports/<kit>/<topol
 from __future__ import annotations
 
 import csv
+import datetime
 import hashlib
 import json
 import math
+import os
 import re
 import shutil
 import threading
@@ -520,6 +522,19 @@ def time_to_optimum(study, number: int) -> float | None:
     return None if t is None else (t.datetime_complete - t0).total_seconds() / 60
 
 
+def csv_time_to(kit_name: str, topology: str, number: int) -> tuple[float | None, int | None]:
+    """(minutes of candidate evaluation summed over trials 0..number, trials in the file) from the
+    committed reports/<kit>/<topology>/trials.csv, or (None, None)."""
+    from . import reports_dir
+    p = reports_dir() / kit_name / topology / "trials.csv"
+    if not p.exists():
+        return None, None
+    with open(p) as f:
+        rows = list(csv.DictReader(f))
+    secs = [float(r["seconds"]) for r in rows if r.get("seconds") and int(r["trial"]) <= number]
+    return (sum(secs) / 60 if secs else None), len(rows)
+
+
 def benchmark(kit: Kit, topology: str, trials: int = 12) -> str:
     """Trials per minute, serial (one candidate, one ngspice at a time) against parallel (four
     candidates on all cores), on fresh studies with the same seed; and, per committed block, the
@@ -529,6 +544,7 @@ def benchmark(kit: Kit, topology: str, trials: int = 12) -> str:
     from .signoff import load_summary
     n = cores()
     rows = []
+    load0 = os.getloadavg()[0]
     with tempfile.TemporaryDirectory(prefix="zapshift_bench_") as tmp:
         for label, jobs, per in (("serial", 1, 1), ("parallel", 4, None)):
             t0 = time.monotonic()
@@ -539,13 +555,20 @@ def benchmark(kit: Kit, topology: str, trials: int = 12) -> str:
     L = ["# Optimiser benchmark", "",
          f"Written by `python -m zapshift optimise --benchmark --kit {kit.name} --topology {topology}`: "
          f"{trials} trials of a fresh study (same seed; staged evaluation on the extracted block), "
-         f"machine with {n} usable cores.", "",
+         f"machine with {n} usable cores; {datetime.date.today().isoformat()}, load average "
+         f"{load0:.1f} at the start and {os.getloadavg()[0]:.1f} at the end (other jobs on the machine "
+         "slow both modes; the parallel one more).", "",
          "| mode | candidates at once | ngspice per candidate | wall time (s) | trials per minute |",
          "|---|---|---|---|---|"]
     for label, jobs, per, dt, tpm in rows:
         L.append(f"| {label} | {jobs} | {per} | {dt:.0f} | {tpm:.1f} |")
     L += ["", f"Speed-up: **{rows[0][3] / rows[1][3]:.2f}x**.", "",
           "## Time to the committed optimum (the study that produced each committed record)", "",
+          "From the study under build/ when it is there (wall minutes from its first trial), else from "
+          "the committed reports/<kit>/<topology>/trials.csv (candidate evaluation seconds summed up to "
+          "and including the committed trial: compute, not wall time). Trial 0 is the warm start (the "
+          "record the study started from), so a committed trial 0 means the search found nothing smaller "
+          "that signed off.", "",
           "| kit | topology | committed trial | trials in study | minutes to it | block um^2 |", "|---|---|---|---|---|---|"]
     st = settings()
     for k in KITS_ALL():
@@ -563,8 +586,13 @@ def benchmark(kit: Kit, topology: str, trials: int = 12) -> str:
                 n_tr = len(study.trials)
             except ZapError:
                 mins, n_tr = None, None
-            L.append(f"| {k} | {t} | {m.group(1)} | {n_tr if n_tr else 'study not in build/'} | "
-                     f"{'n/a' if mins is None else f'{mins:.1f}'} | {s['areas']['block'] if s else 'n/a'} |")
+            how = "wall"
+            if mins is None:
+                mins, n_csv = csv_time_to(k, t, int(m.group(1)))
+                n_tr, how = n_csv or n_tr, "summed"
+            area = f"{s['areas']['block']:.1f}" if s else "n/a"
+            L.append(f"| {k} | {t} | {m.group(1)} | {n_tr if n_tr else 'no study, no trials.csv'} | "
+                     f"{'n/a' if mins is None else f'{mins:.1f} ({how})'} | {area} |")
     return "\n".join(L) + "\n"
 
 
