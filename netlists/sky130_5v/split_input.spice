@@ -1,10 +1,10 @@
 * Contention-reduced split-input level shifter + tapered driver, SkyWater SKY130 (130 nm, open PDK, sky130A), 5 V high side
 * Rendered from templates/blocks/split_input.spice.j2 with netlists/sky130_5v/split_input.yaml
-* (first cut at VDDH 5.0 V: the sky130 first cut with MN1/MN2 1.49 -> 4.2 um: at 5 V the LV-driven series PMOS MP3/MP4 (gate at most VDDL) no longer turn off, so the split input no longer reduces contention; ratio against MP1+MP3 in series 3.5 -> 10.0 (5 V hand minimum 9.56; at 3.5 one of 40 Monte Carlo samples did not toggle at sf -40 C, 0.8 x VDDL)). Pins: IN OUT VDDL VDDH VSS. Every device is a kit transistor.
+* (5 V re-sizing of the first cut against vstress (sized by hand from swept ngspice runs, Dec 2026; HV devices and driver kept: ratio 10.0 against MP1+MP3 in series). MNI 0.84/0.15 -> 0.42/0.15 um: INB falls later at the IN rise, so MN2 and MP4 let go of Q when QB is already lower and MP2 conducts (tt 27 C, 5.0 V, schematic: Q undershoot 0.40 -> 0.24 V). QB's undershoot at the IN fall (0.31 V: MN1 and MP3, both gated by IN, switching off/on) is left; a larger stage 1 and dummy (2.0/5.0 um) took it to 0.23 V but put extracted duty at 5.25 % (limit 5). Extracted, full corners: vstress 97.3 % worst at VDDH 5.0 / 4.5 V, every other row held; still 106 % at VDDH 5.5 V, where no sizing holds it (Miller overshoot of every HV gate node and of INB against an allowed voltage equal to the rail)). Pins: IN OUT VDDL VDDH VSS. Every device is a kit transistor.
 
 .subckt split_input IN OUT VDDL VDDH VSS
 * LV input inverter: INB = not IN, on VDDL
-XMNI INB IN VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XMNI INB IN VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XMPI INB IN VDDL VDDL sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 nf=1 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
 
 * HV pull-downs: IN pulls QB, INB pulls Q (Q follows IN)
