@@ -36,7 +36,7 @@ library (zapshift_sky130_cross_coupled_en_tt_27C_L1_H1) {
     index_2 ("1.0000, 2.0000, 3.0000") ;
   }
   cell (cross_coupled_en) {
-    area : 435.960 ;
+    area : 443.180 ;
     is_level_shifter : true ;
     level_shifter_type : LH ;
     dont_use : false ;
@@ -52,22 +52,22 @@ library (zapshift_sky130_cross_coupled_en_tt_27C_L1_H1) {
       voltage_name : VSS ;
       pg_type : primary_ground ;
     }
-    cell_leakage_power : 1.2812 ;
+    cell_leakage_power : 1.0981 ;
     leakage_power () {
       when : "!IN & !EN" ;
-      value : 0.9779 ;
+      value : 0.9491 ;
     }
     leakage_power () {
       when : "!IN & EN" ;
-      value : 1.4044 ;
+      value : 1.4325 ;
     }
     leakage_power () {
       when : "IN & !EN" ;
-      value : 2.2978 ;
+      value : 1.5652 ;
     }
     leakage_power () {
       when : "IN & EN" ;
-      value : 0.4449 ;
+      value : 0.4454 ;
     }
     pin (IN) {
       direction : input ;
@@ -103,24 +103,24 @@ library (zapshift_sky130_cross_coupled_en_tt_27C_L1_H1) {
         when : "EN" ;
         sdf_cond : "EN" ;
         cell_rise (zap_3x3) {
-          values ("1.2454, 1.3728, 1.4958", \
-            "1.3516, 1.4790, 1.6019", \
-            "1.5405, 1.6679, 1.7908") ;
+          values ("1.9044, 2.0411, 2.1670", \
+            "2.0109, 2.1476, 2.2735", \
+            "2.2151, 2.3518, 2.4777") ;
         }
         rise_transition (zap_3x3) {
-          values ("0.3567, 0.6004, 0.8517", \
-            "0.3567, 0.6005, 0.8517", \
-            "0.3567, 0.6004, 0.8517") ;
+          values ("0.4143, 0.6514, 0.8955", \
+            "0.4143, 0.6515, 0.8955", \
+            "0.4143, 0.6515, 0.8955") ;
         }
         cell_fall (zap_3x3) {
-          values ("1.7457, 1.8924, 2.0348", \
-            "1.8692, 2.0158, 2.1582", \
-            "2.1752, 2.3218, 2.4642") ;
+          values ("1.9533, 2.0999, 2.2423", \
+            "2.0766, 2.2233, 2.3657", \
+            "2.3844, 2.5311, 2.6734") ;
         }
         fall_transition (zap_3x3) {
-          values ("0.3470, 0.5932, 0.8466", \
-            "0.3470, 0.5932, 0.8466", \
-            "0.3470, 0.5932, 0.8467") ;
+          values ("0.3489, 0.5944, 0.8474", \
+            "0.3488, 0.5944, 0.8474", \
+            "0.3488, 0.5944, 0.8474") ;
         }
       }
       timing () {
@@ -130,24 +130,24 @@ library (zapshift_sky130_cross_coupled_en_tt_27C_L1_H1) {
         when : "IN" ;
         sdf_cond : "IN" ;
         cell_rise (zap_3x3) {
-          values ("1.2548, 1.3822, 1.5052", \
-            "1.3411, 1.4686, 1.5915", \
-            "1.5013, 1.6288, 1.7517") ;
+          values ("1.9139, 2.0506, 2.1764", \
+            "2.0014, 2.1381, 2.2640", \
+            "2.1710, 2.3077, 2.4336") ;
         }
         rise_transition (zap_3x3) {
-          values ("0.3567, 0.6004, 0.8517", \
-            "0.3567, 0.6005, 0.8517", \
-            "0.3566, 0.6005, 0.8517") ;
+          values ("0.4143, 0.6515, 0.8955", \
+            "0.4143, 0.6515, 0.8955", \
+            "0.4142, 0.6514, 0.8955") ;
         }
         cell_fall (zap_3x3) {
-          values ("1.7821, 1.9287, 2.0711", \
-            "1.9070, 2.0536, 2.1960", \
-            "2.2210, 2.3676, 2.5100") ;
+          values ("1.9867, 2.1334, 2.2757", \
+            "2.1116, 2.2582, 2.4006", \
+            "2.4263, 2.5729, 2.7153") ;
         }
         fall_transition (zap_3x3) {
-          values ("0.3471, 0.5932, 0.8466", \
-            "0.3470, 0.5932, 0.8466", \
-            "0.3470, 0.5932, 0.8466") ;
+          values ("0.3488, 0.5944, 0.8474", \
+            "0.3489, 0.5943, 0.8474", \
+            "0.3489, 0.5944, 0.8474") ;
         }
       }
     }

@@ -11,10 +11,10 @@ module cross_coupled_en (IN, EN, OUT, VDDL, VDDH, VSS);
   inout VDDL;
   inout VDDH;
   inout VSS;
-  parameter real TPLH = 1.3728;   // ns, IN edge -> OUT rise (typical, post-extraction)
-  parameter real TPHL = 1.8924;   // ns, IN edge -> OUT fall
-  parameter real TEN_LH = 1.3822;   // ns, EN edge -> OUT rise (typical, post-extraction)
-  parameter real TEN_HL = 1.9287;   // ns, EN edge -> OUT fall
+  parameter real TPLH = 2.0411;   // ns, IN edge -> OUT rise (typical, post-extraction)
+  parameter real TPHL = 2.0999;   // ns, IN edge -> OUT fall
+  parameter real TEN_LH = 2.0506;   // ns, EN edge -> OUT rise (typical, post-extraction)
+  parameter real TEN_HL = 2.1334;   // ns, EN edge -> OUT fall
   parameter INVERT = 1'b0;
   wire supplies_on = (VDDL === 1'b1) && (VDDH === 1'b1) && (VSS === 1'b0);
   wire in_level = ((IN === 1'b1) ? 1'b1 : (IN === 1'b0) ? 1'b0 : 1'bx);

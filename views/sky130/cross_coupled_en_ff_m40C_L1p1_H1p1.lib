@@ -36,7 +36,7 @@ library (zapshift_sky130_cross_coupled_en_ff_m40C_L1p1_H1p1) {
     index_2 ("1.0000, 2.0000, 3.0000") ;
   }
   cell (cross_coupled_en) {
-    area : 435.960 ;
+    area : 443.180 ;
     is_level_shifter : true ;
     level_shifter_type : LH ;
     dont_use : false ;
@@ -52,22 +52,22 @@ library (zapshift_sky130_cross_coupled_en_ff_m40C_L1p1_H1p1) {
       voltage_name : VSS ;
       pg_type : primary_ground ;
     }
-    cell_leakage_power : 0.8756 ;
+    cell_leakage_power : 0.9744 ;
     leakage_power () {
       when : "!IN & !EN" ;
-      value : 0.4775 ;
+      value : 0.4770 ;
     }
     leakage_power () {
       when : "!IN & EN" ;
-      value : 0.7675 ;
+      value : 1.7772 ;
     }
     leakage_power () {
       when : "IN & !EN" ;
-      value : 1.8110 ;
+      value : 1.2186 ;
     }
     leakage_power () {
       when : "IN & EN" ;
-      value : 0.4466 ;
+      value : 0.4250 ;
     }
     pin (IN) {
       direction : input ;
@@ -81,9 +81,9 @@ library (zapshift_sky130_cross_coupled_en_ff_m40C_L1p1_H1p1) {
     }
     pin (EN) {
       direction : input ;
-      capacitance : 0.00449 ;
-      rise_capacitance : 0.00447 ;
-      fall_capacitance : 0.00451 ;
+      capacitance : 0.00450 ;
+      rise_capacitance : 0.00448 ;
+      fall_capacitance : 0.00452 ;
       related_power_pin : VDDL ;
       related_ground_pin : VSS ;
       level_shifter_enable_pin : true ;
@@ -103,24 +103,24 @@ library (zapshift_sky130_cross_coupled_en_ff_m40C_L1p1_H1p1) {
         when : "EN" ;
         sdf_cond : "EN" ;
         cell_rise (zap_3x3) {
-          values ("0.9123, 1.0076, 1.1002", \
-            "0.9965, 1.0918, 1.1844", \
-            "1.0871, 1.1824, 1.2750") ;
+          values ("1.3526, 1.4527, 1.5464", \
+            "1.4404, 1.5405, 1.6342", \
+            "1.5445, 1.6446, 1.7383") ;
         }
         rise_transition (zap_3x3) {
-          values ("0.2645, 0.4442, 0.6298", \
-            "0.2644, 0.4441, 0.6299", \
-            "0.2645, 0.4442, 0.6298") ;
+          values ("0.3008, 0.4752, 0.6561", \
+            "0.3009, 0.4752, 0.6561", \
+            "0.3009, 0.4752, 0.6561") ;
         }
         cell_fall (zap_3x3) {
-          values ("1.2829, 1.4011, 1.5170", \
-            "1.4021, 1.5204, 1.6362", \
-            "1.6663, 1.7846, 1.9005") ;
+          values ("1.4340, 1.5522, 1.6680", \
+            "1.5530, 1.6711, 1.7869", \
+            "1.8198, 1.9380, 2.0538") ;
         }
         fall_transition (zap_3x3) {
-          values ("0.2678, 0.4625, 0.6629", \
-            "0.2678, 0.4625, 0.6629", \
-            "0.2678, 0.4625, 0.6629") ;
+          values ("0.2693, 0.4633, 0.6635", \
+            "0.2692, 0.4633, 0.6635", \
+            "0.2693, 0.4633, 0.6635") ;
         }
       }
       timing () {
@@ -130,24 +130,24 @@ library (zapshift_sky130_cross_coupled_en_ff_m40C_L1p1_H1p1) {
         when : "IN" ;
         sdf_cond : "IN" ;
         cell_rise (zap_3x3) {
-          values ("0.9178, 1.0131, 1.1057", \
-            "0.9822, 1.0775, 1.1701", \
-            "1.0621, 1.1574, 1.2500") ;
+          values ("1.3583, 1.4584, 1.5521", \
+            "1.4252, 1.5253, 1.6190", \
+            "1.5159, 1.6160, 1.7097") ;
         }
         rise_transition (zap_3x3) {
-          values ("0.2644, 0.4442, 0.6299", \
-            "0.2645, 0.4442, 0.6298", \
-            "0.2644, 0.4441, 0.6299") ;
+          values ("0.3009, 0.4752, 0.6561", \
+            "0.3008, 0.4752, 0.6561", \
+            "0.3009, 0.4752, 0.6561") ;
         }
         cell_fall (zap_3x3) {
-          values ("1.3120, 1.4303, 1.5462", \
-            "1.4324, 1.5507, 1.6665", \
-            "1.7124, 1.8306, 1.9465") ;
+          values ("1.4609, 1.5791, 1.6949", \
+            "1.5810, 1.6992, 1.8150", \
+            "1.8618, 1.9799, 2.0958") ;
         }
         fall_transition (zap_3x3) {
-          values ("0.2678, 0.4625, 0.6629", \
-            "0.2678, 0.4625, 0.6629", \
-            "0.2680, 0.4626, 0.6630") ;
+          values ("0.2692, 0.4634, 0.6635", \
+            "0.2692, 0.4634, 0.6635", \
+            "0.2694, 0.4634, 0.6635") ;
         }
       }
     }

@@ -36,7 +36,7 @@ library (zapshift_sky130_cross_coupled_en_ss_125C_L0p9_H0p9) {
     index_2 ("1.0000, 2.0000, 3.0000") ;
   }
   cell (cross_coupled_en) {
-    area : 435.960 ;
+    area : 443.180 ;
     is_level_shifter : true ;
     level_shifter_type : LH ;
     dont_use : false ;
@@ -52,28 +52,28 @@ library (zapshift_sky130_cross_coupled_en_ss_125C_L0p9_H0p9) {
       voltage_name : VSS ;
       pg_type : primary_ground ;
     }
-    cell_leakage_power : 12.9285 ;
+    cell_leakage_power : 11.9599 ;
     leakage_power () {
       when : "!IN & !EN" ;
-      value : 13.0288 ;
+      value : 11.7274 ;
     }
     leakage_power () {
       when : "!IN & EN" ;
-      value : 13.1274 ;
+      value : 11.9195 ;
     }
     leakage_power () {
       when : "IN & !EN" ;
-      value : 13.9625 ;
+      value : 12.3390 ;
     }
     leakage_power () {
       when : "IN & EN" ;
-      value : 11.5953 ;
+      value : 11.8537 ;
     }
     pin (IN) {
       direction : input ;
-      capacitance : 0.00471 ;
-      rise_capacitance : 0.00469 ;
-      fall_capacitance : 0.00473 ;
+      capacitance : 0.00472 ;
+      rise_capacitance : 0.00470 ;
+      fall_capacitance : 0.00474 ;
       related_power_pin : VDDL ;
       related_ground_pin : VSS ;
       level_shifter_data_pin : true ;
@@ -81,9 +81,9 @@ library (zapshift_sky130_cross_coupled_en_ss_125C_L0p9_H0p9) {
     }
     pin (EN) {
       direction : input ;
-      capacitance : 0.00441 ;
-      rise_capacitance : 0.00439 ;
-      fall_capacitance : 0.00443 ;
+      capacitance : 0.00442 ;
+      rise_capacitance : 0.00440 ;
+      fall_capacitance : 0.00444 ;
       related_power_pin : VDDL ;
       related_ground_pin : VSS ;
       level_shifter_enable_pin : true ;
@@ -103,24 +103,24 @@ library (zapshift_sky130_cross_coupled_en_ss_125C_L0p9_H0p9) {
         when : "EN" ;
         sdf_cond : "EN" ;
         cell_rise (zap_3x3) {
-          values ("1.8543, 2.0327, 2.2027", \
-            "1.9702, 2.1486, 2.3186", \
-            "2.2531, 2.4315, 2.6014") ;
+          values ("2.8629, 3.0593, 3.2366", \
+            "2.9789, 3.1753, 3.3526", \
+            "3.2690, 3.4654, 3.6427") ;
         }
         rise_transition (zap_3x3) {
-          values ("0.5110, 0.8529, 1.2047", \
-            "0.5110, 0.8531, 1.2050", \
-            "0.5111, 0.8532, 1.2050") ;
+          values ("0.6088, 0.9428, 1.2839", \
+            "0.6088, 0.9431, 1.2841", \
+            "0.6088, 0.9430, 1.2841") ;
         }
         cell_fall (zap_3x3) {
-          values ("2.5019, 2.7034, 2.8981", \
-            "2.6228, 2.8244, 3.0190", \
-            "2.9301, 3.1316, 3.3263") ;
+          values ("2.7973, 2.9989, 3.1936", \
+            "2.9184, 3.1201, 3.3147", \
+            "3.2267, 3.4283, 3.6230") ;
         }
         fall_transition (zap_3x3) {
-          values ("0.5004, 0.8513, 1.2120", \
-            "0.5004, 0.8514, 1.2120", \
-            "0.5004, 0.8514, 1.2121") ;
+          values ("0.5033, 0.8534, 1.2134", \
+            "0.5033, 0.8533, 1.2134", \
+            "0.5033, 0.8533, 1.2134") ;
         }
       }
       timing () {
@@ -130,24 +130,24 @@ library (zapshift_sky130_cross_coupled_en_ss_125C_L0p9_H0p9) {
         when : "IN" ;
         sdf_cond : "IN" ;
         cell_rise (zap_3x3) {
-          values ("1.8705, 2.0489, 2.2189", \
-            "1.9788, 2.1572, 2.3272", \
-            "2.2141, 2.3925, 2.5625") ;
+          values ("2.8791, 3.0755, 3.2528", \
+            "2.9881, 3.1845, 3.3618", \
+            "3.2290, 3.4255, 3.6027") ;
         }
         rise_transition (zap_3x3) {
-          values ("0.5110, 0.8531, 1.2050", \
-            "0.5111, 0.8532, 1.2050", \
-            "0.5111, 0.8531, 1.2050") ;
+          values ("0.6088, 0.9431, 1.2841", \
+            "0.6088, 0.9431, 1.2841", \
+            "0.6088, 0.9430, 1.2841") ;
         }
         cell_fall (zap_3x3) {
-          values ("2.5437, 2.7452, 2.9399", \
-            "2.6660, 2.8675, 3.0621", \
-            "2.9770, 3.1786, 3.3732") ;
+          values ("2.8345, 3.0362, 3.2308", \
+            "2.9570, 3.1587, 3.3533", \
+            "3.2689, 3.4706, 3.6652") ;
         }
         fall_transition (zap_3x3) {
-          values ("0.5003, 0.8513, 1.2120", \
-            "0.5004, 0.8514, 1.2120", \
-            "0.5004, 0.8513, 1.2120") ;
+          values ("0.5033, 0.8533, 1.2133", \
+            "0.5033, 0.8534, 1.2134", \
+            "0.5033, 0.8534, 1.2134") ;
         }
       }
     }
