@@ -286,3 +286,16 @@ def test_committed_views_are_current(kit_name, tmp_path):
         f"views/{kit_name} were made from another record: run python -m zapshift views --kit {kit_name} --topology {topo}"
     ok, out = V.run_verilog_tb(files["v"], files["tb"], tmp_path)
     assert ok, out
+
+
+def test_datasheet_weak_points_skip_rows_held_elsewhere():
+    """A row measured as information only at this kit point (spec 'hold_at', e.g. vstress at
+    3.3 V) is labelled so in the datasheet's table and is never listed as a weak point."""
+    from zapshift.datasheet import _verdict, weakest
+    rows = [{"id": "trf", "rel": 0.08, "held": True, "ok": True},
+            {"id": "vstress", "rel": -0.11, "held": False, "ok": True, "hold_at": ["sky130_5v"]},
+            {"id": "duty", "rel": -0.02, "held": True, "ok": False},
+            {"id": "energy", "rel": 0.09, "held": True, "ok": True}]
+    assert [r["id"] for r in weakest(rows)] == ["duty", "trf", "energy"]
+    assert _verdict(rows[1]) == "info (held at sky130_5v only)"
+    assert _verdict(rows[0]) == "PASS" and _verdict(rows[2]) == "FAIL"

@@ -191,7 +191,8 @@ def spec_rows(p) -> list[dict]:
         out.append({"id": r.id, "name": r.name, "unit": r.unit, "limit": r.limit, "brief": r.brief,
                     "kind": r.kind, "typical": tv, "worst": v, "where": where, "schematic": sv,
                     "mc_mean": mc.get("mean"), "mc_sigma": mc.get("sigma"), "mc_worst": mc.get("worst"),
-                    "mc_n": mc.get("n"), "yield": mc.get("yield"), "ok": rr.ok, "margin": margin, "rel": rel})
+                    "mc_n": mc.get("n"), "yield": mc.get("yield"), "ok": rr.ok, "margin": margin, "rel": rel,
+                    "held": r.held, "hold_at": r.extra.get("hold_at")})
     a = p.built.areas
     for rid, key in (("area_shifter", "shifter"), ("area_driver", "driver")):
         try:
@@ -207,7 +208,15 @@ def spec_rows(p) -> list[dict]:
 
 
 def weakest(rows: list[dict], n: int = 3) -> list[dict]:
-    return sorted([r for r in rows if r["rel"] is not None], key=lambda r: r["rel"])[:n]
+    """The n held rows with the least relative margin (a row measured as information only at this
+    kit point, spec 'hold_at', is not a weak point of the block)."""
+    return sorted([r for r in rows if r["rel"] is not None and r.get("held", True)], key=lambda r: r["rel"])[:n]
+
+
+def _verdict(r: dict) -> str:
+    if not r.get("held", True):
+        return f"info (held at {', '.join(r.get('hold_at') or [])} only)"
+    return "PASS" if r["ok"] else "FAIL"
 
 
 # ------------------------------------------------------------------------------------ the page
@@ -275,8 +284,7 @@ def datasheet(kit: Kit, topology: str, pex_result, views=None, out: Path | None 
         brief = r["brief"] if isinstance(r["brief"], (int, float)) else "(text)"
         L.append(f"| {r['id']} | {r['limit']:g} {r['unit']} | {brief} | {_f(r['typical'])} | "
                  f"{_f(r['worst'])} ({r['where']}) | {_f(r['schematic'])} | {_f(r['mc_mean'])} | "
-                 f"{_f(r['mc_sigma'])} | {_pct(r['rel'])} | "
-                 f"{'PASS' if r['ok'] else 'FAIL'} |")
+                 f"{_f(r['mc_sigma'])} | {_pct(r['rel'])} | {_verdict(r)} |")
     L += ["", "## Plots", ""]
     for key, cap in (("corners", "Delay and duty distortion per corner, against temperature (post-extraction)"),
                      ("wave", "Output waveform at typical (post-extraction)"),
@@ -313,6 +321,11 @@ def datasheet(kit: Kit, topology: str, pex_result, views=None, out: Path | None 
         L.append(f"- **{r['id']}** ({r['name']}): {_f(r['worst'])} {r['unit']} at {r['where']} against "
                  f"{r['limit']:g} ({100 * r['rel']:.0f} % margin)"
                  + (f"; Monte Carlo worst {_f(r['mc_worst'])}, yield {100 * r['yield']:.0f} %" if r["mc_n"] else "") + ".")
+    info = [r for r in rows if not r.get("held", True)]
+    for r in info:
+        L.append(f"- Information only at this operating point: **{r['id']}** ({r['name']}) reads "
+                 f"{_f(r['worst'])} {r['unit']} at {r['where']} against {r['limit']:g}; the spec holds it at "
+                 f"{', '.join(r.get('hold_at') or [])} only (its reason in spec/spec.yaml).")
     fails = [r for r in rows if not r["ok"]]
     if fails:
         L.append("")

@@ -49,7 +49,7 @@ Typical and worst corner are post-extraction; 'schematic worst' is the same benc
 | energy | 30 pJ | 30.0 | 26.9 | 27.2 (ff_27C_L1_H1) | 26.3 | n/a | n/a | 9 % | PASS |
 | toggle_lowvddl | 90 % | (text) | n/a | 100 (ss_125C_L0.8_H0.9) | 100 | 100 | 0 | 11 % | PASS |
 | startup | 1 us | (text) | n/a | 0.00017 (tt_27C_L1_H1 vddl first, IN hi, 100 ns ramp) | 0.00017 | n/a | n/a | 100 % | PASS |
-| vstress | 100 % | (text) | 103 | 111 (sf_-40C_L0.9_H1.1) | 116 | n/a | n/a | -11 % | PASS |
+| vstress | 100 % | (text) | 103 | 111 (sf_-40C_L0.9_H1.1) | 116 | n/a | n/a | -11 % | info (held at sky130_5v only) |
 | area_shifter | 250 um^2 | 250.0 | 71.2 | 71.2 (drawn) | n/a | n/a | n/a | 72 % | PASS |
 | area_driver | 600 um^2 | 600.0 | 178 | 178 (drawn) | n/a | n/a | n/a | 70 % | PASS |
 
@@ -102,8 +102,9 @@ Place and route: `../views/sg13g2/split_input.lef` (abstract) with `../views/sg1
 
 The rows with the least margin (post-extraction, worst corner or worst Monte Carlo sample):
 
-- **vstress** (Device voltage stress, worst device and terminal pair (% of its allowed voltage)): 111 % at sf_-40C_L0.9_H1.1 against 100 (-11 % margin).
 - **trf** (Output rise and fall time 10-90 % (worse edge)): 0.917 ns at ss_125C_L0.9_H0.9 against 1 (8 % margin).
 - **energy** (Switching energy per cycle at 50 MHz, both rails (ideal C V^2 = 21.8 pJ)): 27.2 pJ at ff_27C_L1_H1 against 30 (9 % margin).
+- **toggle_lowvddl** (Correct toggling at 0.8 x nominal VDDL (worst edge's swing, % of VDDH)): 100 % at ss_125C_L0.8_H0.9 against 90 (11 % margin); Monte Carlo worst 100, yield 100 %.
+- Information only at this operating point: **vstress** (Device voltage stress, worst device and terminal pair (% of its allowed voltage)) reads 111 % at sf_-40C_L0.9_H1.1 against 100; the spec holds it at sky130_5v only (its reason in spec/spec.yaml).
 
 Corner coverage: the CI subset (typical and the extremes); the full set is run by `--corners full`.

@@ -49,7 +49,7 @@ Typical and worst corner are post-extraction; 'schematic worst' is the same benc
 | energy | 30 pJ | 30.0 | 27.5 | 27.7 (ff_27C_L1_H1) | 26.6 | n/a | n/a | 8 % | PASS |
 | toggle_lowvddl | 90 % | (text) | n/a | 100 (ss_125C_L0.8_H0.9) | 100 | 100 | 7.68e-08 | 11 % | PASS |
 | startup | 1 us | (text) | n/a | 0.0002 (tt_27C_L1_H1 vddl first, IN hi, 100 ns ramp) | 0.00019 | n/a | n/a | 100 % | PASS |
-| vstress | 100 % | (text) | 95.7 | 104 (ff_-40C_L1.1_H1.1) | 103 | n/a | n/a | -4 % | PASS |
+| vstress | 100 % | (text) | 95.7 | 104 (ff_-40C_L1.1_H1.1) | 103 | n/a | n/a | -4 % | info (held at sky130_5v only) |
 | area_shifter | 250 um^2 | 250.0 | 88.8 | 88.8 (drawn) | n/a | n/a | n/a | 64 % | PASS |
 | area_driver | 600 um^2 | 600.0 | 271 | 271 (drawn) | n/a | n/a | n/a | 55 % | PASS |
 
@@ -102,8 +102,9 @@ Place and route: `../views/sky130/cross_coupled.lef` (abstract) with `../views/s
 
 The rows with the least margin (post-extraction, worst corner or worst Monte Carlo sample):
 
-- **vstress** (Device voltage stress, worst device and terminal pair (% of its allowed voltage)): 104 % at ff_-40C_L1.1_H1.1 against 100 (-4 % margin).
 - **energy** (Switching energy per cycle at 50 MHz, both rails (ideal C V^2 = 21.8 pJ)): 27.7 pJ at ff_27C_L1_H1 against 30 (8 % margin).
 - **trf** (Output rise and fall time 10-90 % (worse edge)): 0.919 ns at ss_125C_L0.9_H0.9 against 1 (8 % margin).
+- **toggle_lowvddl** (Correct toggling at 0.8 x nominal VDDL (worst edge's swing, % of VDDH)): 100 % at ss_125C_L0.8_H0.9 against 90 (11 % margin); Monte Carlo worst 100, yield 100 %.
+- Information only at this operating point: **vstress** (Device voltage stress, worst device and terminal pair (% of its allowed voltage)) reads 104 % at ff_-40C_L1.1_H1.1 against 100; the spec holds it at sky130_5v only (its reason in spec/spec.yaml).
 
 Corner coverage: the CI subset (typical and the extremes); the full set is run by `--corners full`.
