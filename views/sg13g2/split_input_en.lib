@@ -52,28 +52,28 @@ library (zapshift_sg13g2_split_input_en_tt_27C_L1_H1) {
       voltage_name : VSS ;
       pg_type : primary_ground ;
     }
-    cell_leakage_power : 0.6225 ;
+    cell_leakage_power : 0.5919 ;
     leakage_power () {
       when : "!IN & !EN" ;
-      value : 0.3574 ;
+      value : 0.3306 ;
     }
     leakage_power () {
       when : "!IN & EN" ;
-      value : 0.6705 ;
+      value : 0.6126 ;
     }
     leakage_power () {
       when : "IN & !EN" ;
-      value : 0.9182 ;
+      value : 0.8599 ;
     }
     leakage_power () {
       when : "IN & EN" ;
-      value : 0.5439 ;
+      value : 0.5647 ;
     }
     pin (IN) {
       direction : input ;
-      capacitance : 0.00511 ;
-      rise_capacitance : 0.00509 ;
-      fall_capacitance : 0.00513 ;
+      capacitance : 0.00510 ;
+      rise_capacitance : 0.00508 ;
+      fall_capacitance : 0.00512 ;
       related_power_pin : VDDL ;
       related_ground_pin : VSS ;
       level_shifter_data_pin : true ;
@@ -81,9 +81,9 @@ library (zapshift_sg13g2_split_input_en_tt_27C_L1_H1) {
     }
     pin (EN) {
       direction : input ;
-      capacitance : 0.00600 ;
-      rise_capacitance : 0.00598 ;
-      fall_capacitance : 0.00602 ;
+      capacitance : 0.00560 ;
+      rise_capacitance : 0.00559 ;
+      fall_capacitance : 0.00562 ;
       related_power_pin : VDDL ;
       related_ground_pin : VSS ;
       level_shifter_enable_pin : true ;
@@ -103,24 +103,24 @@ library (zapshift_sg13g2_split_input_en_tt_27C_L1_H1) {
         when : "EN" ;
         sdf_cond : "EN" ;
         cell_rise (zap_3x3) {
-          values ("1.5425, 1.6589, 1.7725", \
-            "1.6599, 1.7763, 1.8899", \
-            "1.9433, 2.0597, 2.1733") ;
+          values ("1.9679, 2.0852, 2.1985", \
+            "2.0853, 2.2027, 2.3160", \
+            "2.3675, 2.4848, 2.5981") ;
         }
         rise_transition (zap_3x3) {
-          values ("0.3040, 0.5282, 0.7595", \
-            "0.3040, 0.5282, 0.7595", \
-            "0.3040, 0.5282, 0.7595") ;
+          values ("0.3256, 0.5431, 0.7699", \
+            "0.3256, 0.5431, 0.7699", \
+            "0.3256, 0.5432, 0.7699") ;
         }
         cell_fall (zap_3x3) {
-          values ("2.0643, 2.2071, 2.3481", \
-            "2.1972, 2.3399, 2.4809", \
-            "2.5290, 2.6717, 2.8127") ;
+          values ("1.6730, 1.8160, 1.9573", \
+            "1.8059, 1.9489, 2.0902", \
+            "2.1360, 2.2790, 2.4203") ;
         }
         fall_transition (zap_3x3) {
-          values ("0.3259, 0.5758, 0.8341", \
-            "0.3259, 0.5758, 0.8341", \
-            "0.3259, 0.5758, 0.8341") ;
+          values ("0.3176, 0.5706, 0.8308", \
+            "0.3175, 0.5705, 0.8309", \
+            "0.3175, 0.5706, 0.8308") ;
         }
       }
       timing () {
@@ -130,24 +130,24 @@ library (zapshift_sg13g2_split_input_en_tt_27C_L1_H1) {
         when : "IN" ;
         sdf_cond : "IN" ;
         cell_rise (zap_3x3) {
-          values ("1.5653, 1.6817, 1.7953", \
-            "1.6772, 1.7936, 1.9072", \
-            "1.9348, 2.0511, 2.1648") ;
+          values ("1.9913, 2.1087, 2.2220", \
+            "2.1031, 2.2205, 2.3338", \
+            "2.3596, 2.4769, 2.5902") ;
         }
         rise_transition (zap_3x3) {
-          values ("0.3041, 0.5281, 0.7594", \
-            "0.3041, 0.5282, 0.7594", \
-            "0.3040, 0.5282, 0.7595") ;
+          values ("0.3256, 0.5432, 0.7699", \
+            "0.3256, 0.5431, 0.7699", \
+            "0.3256, 0.5431, 0.7698") ;
         }
         cell_fall (zap_3x3) {
-          values ("2.0935, 2.2363, 2.3773", \
-            "2.2252, 2.3679, 2.5089", \
-            "2.5584, 2.7011, 2.8421") ;
+          values ("1.7001, 1.8431, 1.9844", \
+            "1.8317, 1.9748, 2.1160", \
+            "2.1636, 2.3067, 2.4479") ;
         }
         fall_transition (zap_3x3) {
-          values ("0.3259, 0.5758, 0.8341", \
-            "0.3259, 0.5758, 0.8341", \
-            "0.3259, 0.5758, 0.8341") ;
+          values ("0.3175, 0.5706, 0.8308", \
+            "0.3176, 0.5706, 0.8308", \
+            "0.3175, 0.5706, 0.8308") ;
         }
       }
     }

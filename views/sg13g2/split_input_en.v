@@ -11,10 +11,10 @@ module split_input_en (IN, EN, OUT, VDDL, VDDH, VSS);
   inout VDDL;
   inout VDDH;
   inout VSS;
-  parameter real TPLH = 1.6589;   // ns, IN edge -> OUT rise (typical, post-extraction)
-  parameter real TPHL = 2.2071;   // ns, IN edge -> OUT fall
-  parameter real TEN_LH = 1.6817;   // ns, EN edge -> OUT rise (typical, post-extraction)
-  parameter real TEN_HL = 2.2363;   // ns, EN edge -> OUT fall
+  parameter real TPLH = 2.0852;   // ns, IN edge -> OUT rise (typical, post-extraction)
+  parameter real TPHL = 1.8160;   // ns, IN edge -> OUT fall
+  parameter real TEN_LH = 2.1087;   // ns, EN edge -> OUT rise (typical, post-extraction)
+  parameter real TEN_HL = 1.8431;   // ns, EN edge -> OUT fall
   parameter INVERT = 1'b0;
   wire supplies_on = (VDDL === 1'b1) && (VDDH === 1'b1) && (VSS === 1'b0);
   wire in_level = ((IN === 1'b1) ? 1'b1 : (IN === 1'b0) ? 1'b0 : 1'bx);

@@ -52,28 +52,28 @@ library (zapshift_sg13g2_split_input_en_ff_m40C_L1p1_H1p1) {
       voltage_name : VSS ;
       pg_type : primary_ground ;
     }
-    cell_leakage_power : 0.8650 ;
+    cell_leakage_power : 0.8382 ;
     leakage_power () {
       when : "!IN & !EN" ;
-      value : 0.7331 ;
+      value : 0.7056 ;
     }
     leakage_power () {
       when : "!IN & EN" ;
-      value : 0.9808 ;
+      value : 0.9303 ;
     }
     leakage_power () {
       when : "IN & !EN" ;
-      value : 1.2109 ;
+      value : 1.1625 ;
     }
     leakage_power () {
       when : "IN & EN" ;
-      value : 0.5354 ;
+      value : 0.5544 ;
     }
     pin (IN) {
       direction : input ;
-      capacitance : 0.00518 ;
-      rise_capacitance : 0.00516 ;
-      fall_capacitance : 0.00520 ;
+      capacitance : 0.00517 ;
+      rise_capacitance : 0.00515 ;
+      fall_capacitance : 0.00519 ;
       related_power_pin : VDDL ;
       related_ground_pin : VSS ;
       level_shifter_data_pin : true ;
@@ -81,9 +81,9 @@ library (zapshift_sg13g2_split_input_en_ff_m40C_L1p1_H1p1) {
     }
     pin (EN) {
       direction : input ;
-      capacitance : 0.00610 ;
-      rise_capacitance : 0.00609 ;
-      fall_capacitance : 0.00612 ;
+      capacitance : 0.00569 ;
+      rise_capacitance : 0.00568 ;
+      fall_capacitance : 0.00571 ;
       related_power_pin : VDDL ;
       related_ground_pin : VSS ;
       level_shifter_enable_pin : true ;
@@ -103,24 +103,24 @@ library (zapshift_sg13g2_split_input_en_ff_m40C_L1p1_H1p1) {
         when : "EN" ;
         sdf_cond : "EN" ;
         cell_rise (zap_3x3) {
-          values ("1.0233, 1.1024, 1.1793", \
-            "1.1322, 1.2113, 1.2882", \
-            "1.3501, 1.4292, 1.5061") ;
+          values ("1.3275, 1.4070, 1.4835", \
+            "1.4364, 1.5159, 1.5924", \
+            "1.6527, 1.7322, 1.8088") ;
         }
         rise_transition (zap_3x3) {
-          values ("0.2118, 0.3605, 0.5146", \
-            "0.2118, 0.3605, 0.5145", \
-            "0.2118, 0.3605, 0.5146") ;
+          values ("0.2272, 0.3710, 0.5222", \
+            "0.2273, 0.3710, 0.5222", \
+            "0.2272, 0.3710, 0.5222") ;
         }
         cell_fall (zap_3x3) {
-          values ("1.3699, 1.4805, 1.5907", \
-            "1.4948, 1.6053, 1.7156", \
-            "1.7699, 1.8805, 1.9907") ;
+          values ("1.0879, 1.1991, 1.3098", \
+            "1.2126, 1.3238, 1.4345", \
+            "1.4816, 1.5927, 1.7034") ;
         }
         fall_transition (zap_3x3) {
-          values ("0.2461, 0.4377, 0.6360", \
-            "0.2461, 0.4377, 0.6360", \
-            "0.2461, 0.4377, 0.6360") ;
+          values ("0.2394, 0.4336, 0.6336", \
+            "0.2391, 0.4337, 0.6335", \
+            "0.2395, 0.4336, 0.6336") ;
         }
       }
       timing () {
@@ -130,24 +130,24 @@ library (zapshift_sg13g2_split_input_en_ff_m40C_L1p1_H1p1) {
         when : "IN" ;
         sdf_cond : "IN" ;
         cell_rise (zap_3x3) {
-          values ("1.0379, 1.1169, 1.1939", \
-            "1.1327, 1.2117, 1.2887", \
-            "1.3200, 1.3991, 1.4760") ;
+          values ("1.3425, 1.4220, 1.4986", \
+            "1.4371, 1.5166, 1.5932", \
+            "1.6232, 1.7027, 1.7792") ;
         }
         rise_transition (zap_3x3) {
-          values ("0.2120, 0.3603, 0.5146", \
-            "0.2118, 0.3605, 0.5145", \
-            "0.2118, 0.3605, 0.5146") ;
+          values ("0.2274, 0.3712, 0.5221", \
+            "0.2272, 0.3710, 0.5222", \
+            "0.2272, 0.3711, 0.5222") ;
         }
         cell_fall (zap_3x3) {
-          values ("1.3882, 1.4987, 1.6090", \
-            "1.5127, 1.6232, 1.7335", \
-            "1.7929, 1.9034, 2.0137") ;
+          values ("1.1049, 1.2161, 1.3268", \
+            "1.2293, 1.3404, 1.4511", \
+            "1.5040, 1.6151, 1.7258") ;
         }
         fall_transition (zap_3x3) {
-          values ("0.2460, 0.4377, 0.6360", \
-            "0.2461, 0.4377, 0.6360", \
-            "0.2460, 0.4377, 0.6360") ;
+          values ("0.2394, 0.4337, 0.6335", \
+            "0.2394, 0.4336, 0.6336", \
+            "0.2394, 0.4336, 0.6336") ;
         }
       }
     }

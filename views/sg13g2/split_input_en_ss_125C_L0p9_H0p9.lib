@@ -52,28 +52,28 @@ library (zapshift_sg13g2_split_input_en_ss_125C_L0p9_H0p9) {
       voltage_name : VSS ;
       pg_type : primary_ground ;
     }
-    cell_leakage_power : 3.8091 ;
+    cell_leakage_power : 3.7677 ;
     leakage_power () {
       when : "!IN & !EN" ;
-      value : 4.0481 ;
+      value : 3.9980 ;
     }
     leakage_power () {
       when : "!IN & EN" ;
-      value : 4.7676 ;
+      value : 4.6462 ;
     }
     leakage_power () {
       when : "IN & !EN" ;
-      value : 4.3319 ;
+      value : 4.2815 ;
     }
     leakage_power () {
       when : "IN & EN" ;
-      value : 2.0886 ;
+      value : 2.1451 ;
     }
     pin (IN) {
       direction : input ;
-      capacitance : 0.00505 ;
-      rise_capacitance : 0.00503 ;
-      fall_capacitance : 0.00507 ;
+      capacitance : 0.00504 ;
+      rise_capacitance : 0.00502 ;
+      fall_capacitance : 0.00506 ;
       related_power_pin : VDDL ;
       related_ground_pin : VSS ;
       level_shifter_data_pin : true ;
@@ -81,9 +81,9 @@ library (zapshift_sg13g2_split_input_en_ss_125C_L0p9_H0p9) {
     }
     pin (EN) {
       direction : input ;
-      capacitance : 0.00592 ;
-      rise_capacitance : 0.00590 ;
-      fall_capacitance : 0.00594 ;
+      capacitance : 0.00553 ;
+      rise_capacitance : 0.00551 ;
+      fall_capacitance : 0.00555 ;
       related_power_pin : VDDL ;
       related_ground_pin : VSS ;
       level_shifter_enable_pin : true ;
@@ -103,24 +103,24 @@ library (zapshift_sg13g2_split_input_en_ss_125C_L0p9_H0p9) {
         when : "EN" ;
         sdf_cond : "EN" ;
         cell_rise (zap_3x3) {
-          values ("2.5898, 2.7714, 2.9485", \
-            "2.7117, 2.8934, 3.0705", \
-            "3.0262, 3.2078, 3.3849") ;
+          values ("3.2778, 3.4620, 3.6390", \
+            "3.3997, 3.5839, 3.7609", \
+            "3.7141, 3.8983, 4.0753") ;
         }
         rise_transition (zap_3x3) {
-          values ("0.4705, 0.8263, 1.1923", \
-            "0.4704, 0.8263, 1.1923", \
-            "0.4705, 0.8263, 1.1923") ;
+          values ("0.5052, 0.8506, 1.2094", \
+            "0.5052, 0.8506, 1.2094", \
+            "0.5052, 0.8506, 1.2094") ;
         }
         cell_fall (zap_3x3) {
-          values ("3.3605, 3.5651, 3.7656", \
-            "3.4994, 3.7039, 3.9044", \
-            "3.8546, 4.0592, 4.2596") ;
+          values ("2.7665, 2.9710, 3.1716", \
+            "2.9053, 3.1098, 3.3104", \
+            "3.2606, 3.4651, 3.6656") ;
         }
         fall_transition (zap_3x3) {
-          values ("0.4815, 0.8477, 1.2254", \
-            "0.4815, 0.8477, 1.2254", \
-            "0.4815, 0.8477, 1.2254") ;
+          values ("0.4704, 0.8407, 1.2207", \
+            "0.4703, 0.8407, 1.2206", \
+            "0.4703, 0.8407, 1.2207") ;
         }
       }
       timing () {
@@ -130,24 +130,24 @@ library (zapshift_sg13g2_split_input_en_ss_125C_L0p9_H0p9) {
         when : "IN" ;
         sdf_cond : "IN" ;
         cell_rise (zap_3x3) {
-          values ("2.6266, 2.8082, 2.9853", \
-            "2.7527, 2.9343, 3.1114", \
-            "3.0502, 3.2318, 3.4089") ;
+          values ("3.3157, 3.4998, 3.6769", \
+            "3.4416, 3.6258, 3.8028", \
+            "3.7388, 3.9229, 4.1000") ;
         }
         rise_transition (zap_3x3) {
-          values ("0.4706, 0.8263, 1.1923", \
-            "0.4704, 0.8263, 1.1923", \
-            "0.4706, 0.8263, 1.1923") ;
+          values ("0.5052, 0.8505, 1.2094", \
+            "0.5052, 0.8506, 1.2094", \
+            "0.5052, 0.8505, 1.2094") ;
         }
         cell_fall (zap_3x3) {
-          values ("3.4075, 3.6120, 3.8125", \
-            "3.5445, 3.7490, 3.9494", \
-            "3.8991, 4.1036, 4.3041") ;
+          values ("2.8102, 3.0147, 3.2153", \
+            "2.9471, 3.1516, 3.3521", \
+            "3.3016, 3.5061, 3.7067") ;
         }
         fall_transition (zap_3x3) {
-          values ("0.4815, 0.8478, 1.2254", \
-            "0.4814, 0.8478, 1.2254", \
-            "0.4814, 0.8478, 1.2254") ;
+          values ("0.4704, 0.8407, 1.2207", \
+            "0.4704, 0.8407, 1.2207", \
+            "0.4704, 0.8407, 1.2207") ;
         }
       }
     }
