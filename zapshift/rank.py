@@ -86,7 +86,7 @@ def plot_front(kit: str, got: dict, out: Path) -> bytes:
     ax.axhline(TARGETS.get(kit, 0), color="0.5", ls=":", lw=1)
     ax.set_xlabel("worst-corner propagation delay, extracted (ns)")
     ax.set_ylabel("drawn block area (um^2)")
-    ax.set_title(f"{kit}: area versus delay (trials at the CI corners; committed points at the full set)")
+    ax.set_title(f"{kit}: area versus delay\n(trials at the CI corners; committed points at the full set)", fontsize=10)
     ax.grid(alpha=0.3)
     ax.legend(fontsize=7)
     fig.tight_layout()
@@ -112,9 +112,11 @@ def ranking(got: dict, kits=KITS) -> str:
          "Rank = smallest drawn block area among the blocks that are **signed off**: every row of "
          "spec/spec.yaml held on the extracted block at the full corner set (40-run Monte Carlo where "
          "the row asks), the kit's full DRC deck clean, LVS matching the simulated netlist, the "
-         "guard-ring rule clean. All figures are post-extraction worst cases from "
-         "build/<kit>/<topology>/signoff.json; a block without a fresh sign-off is listed as not "
-         f"signed off. Brief's area limits: shifter {lim_s:g} um^2, driver {lim_d:g} um^2.", ""]
+         "guard-ring rule clean. All figures are post-extraction worst cases from each block's "
+         "sign-off: build/<kit>/<topology>/signoff.json, or the block's entry in the committed "
+         "reports/summary.json while its record and flow hashes hold; a block without a fresh "
+         f"sign-off is listed as not signed off. Brief's area limits: shifter {lim_s:g} um^2, driver "
+         f"{lim_d:g} um^2.", ""]
     for k in kits:
         L += [f"## {k}", "", f"Front: ![front]({k}/front.png)", "",
               f"| rank | topology | block um^2 | shifter um^2 (<= {lim_s:g}) | driver um^2 (<= {lim_d:g}) | utilisation "

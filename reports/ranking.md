@@ -1,12 +1,12 @@
-<!-- zapshift stamp d266385b8036817b  2026-12-16T15:52:05+00:00  git 668e1eed558f+dirty
-     inputs (sha256): signoff:sg13g2/cross_coupled 25fdd43a8a42, signoff:sg13g2/split_input c14251183d46, signoff:sg13g2/wilson 7dbca537067d, signoff:sky130/cross_coupled f557f183967a, signoff:sky130/split_input 4210a89a3d00, signoff:sky130/wilson b471224e7fab
+<!-- zapshift stamp 69bb920e973680ad  2026-12-16T19:51:37+00:00  git 4821c6483ead+dirty
+     inputs (sha256): signoff:sg13g2/cross_coupled bf9ee2eccdb4, signoff:sg13g2/split_input 0adc1d3f73b7, signoff:sg13g2/wilson 8c600b958be6, signoff:sky130/cross_coupled 4d3a620fb734, signoff:sky130/split_input c9a28a5c808f, signoff:sky130/wilson c9e978177c62, signoff:sg13g2/split_input_en cce4f050ec5f, signoff:sky130/cross_coupled_en c52e5a89e610, signoff:sky130_5v/cross_coupled 5f156242c81e, signoff:sky130_5v/wilson eefe9f2babf2, signoff:sky130_5v/split_input bf03b175dfbe
      tools: -
      status: PASS
      scope: whole study -->
 
 # zapshift study: ranking
 
-Rank = smallest drawn block area among the blocks that are **signed off**: every row of spec/spec.yaml held on the extracted block at the full corner set (40-run Monte Carlo where the row asks), the kit's full DRC deck clean, LVS matching the simulated netlist, the guard-ring rule clean. All figures are post-extraction worst cases from build/<kit>/<topology>/signoff.json; a block without a fresh sign-off is listed as not signed off. Brief's area limits: shifter 250 um^2, driver 600 um^2.
+Rank = smallest drawn block area among the blocks that are **signed off**: every row of spec/spec.yaml held on the extracted block at the full corner set (40-run Monte Carlo where the row asks), the kit's full DRC deck clean, LVS matching the simulated netlist, the guard-ring rule clean. All figures are post-extraction worst cases from each block's sign-off: build/<kit>/<topology>/signoff.json, or the block's entry in the committed reports/summary.json while its record and flow hashes hold; a block without a fresh sign-off is listed as not signed off. Brief's area limits: shifter 250 um^2, driver 600 um^2.
 
 ## sg13g2
 
@@ -25,8 +25,8 @@ Front: ![front](sky130/front.png)
 | rank | topology | block um^2 | shifter um^2 (<= 250) | driver um^2 (<= 600) | utilisation | tpd typ ns | tpd worst ns | trf ns | duty % | energy pJ | I static nA | MC yield | DRC | LVS | verdict |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
 | 1 | cross_coupled | 359.8 | 88.8 | 270.9 | 35.6 % | 1.63 | 2.49 | 0.919 | 0.789 | 28.1 | 6.87 | 100 % | clean | match | PASS |
-| 2 | split_input | 414.2 | 124.9 | 289.3 | 33.9 % | 1.55 | 2.19 | 0.946 | 1.29 | 27.8 | 5 | 100 % | clean | match | PASS |
-| - | wilson | 431.6 | 134.0 | 297.6 | 33.3 % | 2.6 | 5.9 | 0.917 | 16.9 | 29.3 | 2.57 | 100 % | clean | match | FAIL |
+| 2 | wilson | 373.1 | 123.2 | 249.9 | 38 % | 1.86 | 2.92 | 0.921 | 3.49 | 28.5 | 0.783 | 100 % | clean | match | PASS |
+| 3 | split_input | 414.2 | 124.9 | 289.3 | 33.9 % | 1.55 | 2.19 | 0.946 | 1.29 | 27.8 | 5 | 100 % | clean | match | PASS |
 
 ## Next release: enable variants, inverting option, 5 V
 
@@ -34,10 +34,10 @@ Post-extraction worst cases from the variants' own sign-offs (full corner set, 4
 
 | block | block um^2 | vs winner um^2 | tpd typ ns | tpd worst ns | duty % | energy pJ | DRC / LVS | verdict |
 |---|---|---|---|---|---|---|---|---|
-| sg13g2/split_input_en | | | | | | | | not signed off (no fresh sign-off) |
+| sg13g2/split_input_en | 325.9 | +76.7 | 2.08 | 3.5 | 3.78 | 27.7 | clean / match | PASS |
 | sg13g2/split_input with invert: true | 249.1 | +0.0 (inverting option) | | | | | | drawn only |
-| sky130/cross_coupled_en | | | | | | | | not signed off (no fresh sign-off) |
+| sky130/cross_coupled_en | 443.2 | +83.4 | 2.09 | 3.05 | 2.37 | 29 | clean / match | PASS |
 | sky130/cross_coupled with invert: true | 359.8 | +0.0 (inverting option) | | | | | | drawn only |
-| sky130_5v/cross_coupled | | | | | | | | not signed off (no fresh sign-off) |
-| sky130_5v/wilson | | | | | | | | not signed off (no fresh sign-off) |
-| sky130_5v/split_input | | | | | | | | not signed off (no fresh sign-off) |
+| sky130_5v/cross_coupled | 374.3 | +14.5 | 1.28 | 1.8 | 2.27 | 67.6 | clean / match | FAIL (vstress) |
+| sky130_5v/wilson | 344.8 | -15.0 | 1.41 | 1.98 | 2.59 | 63.5 | clean / match | FAIL (toggle_lowvddl, vstress) |
+| sky130_5v/split_input | 353.1 | -6.7 | 1.43 | 1.98 | 4.58 | 63.7 | clean / match | FAIL (vstress) |
