@@ -17,7 +17,7 @@ make study    # the main study, with a progress display; installs .venv on first
 make test     # the tests (what CI runs)
 ```
 
-`make test` on a fresh clone: about 26 min on 2 cores (`taskset -c 0,1 bash .ci/run`; 54 min with the other six cores loaded), about 22 min on 8;
+`make test` on a fresh clone: about 26 min on 2 cores (`taskset -c 0,1 bash .ci/run`; 54 min with the other six cores loaded), about 12 min on 8;
 measured figures and where the time goes in `reports/ci_time.md`.
 
 Needs Python 3.11 and the EDA tools of this machine on PATH (ngspice 45, Magic 8.3, netgen,
