@@ -82,6 +82,18 @@ def test_stress_row_held_at_5v_and_information_elsewhere():
         assert not spec.at(k).row("vstress").held
 
 
+def test_pex_report_labels_a_row_held_elsewhere_as_information():
+    """pex.md's per-corner verdict: PASS/FAIL against the limit where the row is held, 'info' at a
+    kit point where the spec holds it elsewhere only (never a FAIL that the block verdict ignores)."""
+    from zapshift.pex import corner_verdict
+    spec = load_spec()
+    at5, at3 = spec.at("sky130_5v").row("vstress"), spec.at("sky130").row("vstress")
+    assert corner_verdict(at5, 99.0) == "PASS" and corner_verdict(at5, 112.0) == "FAIL"
+    assert corner_verdict(at5, None) == "FAIL"
+    assert corner_verdict(at3, 112.0) == corner_verdict(at3, 99.0) == "info (held at sky130_5v only)"
+    assert corner_verdict(spec.at("sky130").row("trf"), 1.2) == "FAIL"
+
+
 @pytest.mark.parametrize("case,needle", [
     ("spec_limit_at_no_reason.yaml", "rows[energy].limit_at.sky130_5v.reason"),
     ("spec_hold_at_unknown.yaml", "rows[vstress].hold_at"),

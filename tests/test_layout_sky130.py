@@ -675,3 +675,23 @@ def test_planted_fault_on_an_enable_block(sky, name):
         assert any("nwell.8" in k for k in r["drc"].counts), r["drc"].counts
     else:
         assert not r["guard"].clean and any("LV n-well" in k for k in r["guard"].counts)
+
+
+def test_netgen_crash_is_a_clear_error_not_a_verdict(tmp_path, monkeypatch):
+    """netgen exits 0 on a match and on a mismatch; a non-zero exit (a crash: 1.5.321 segfaults on
+    a very long netlist comment line) stops with one message naming the log, never an LVS verdict."""
+    import subprocess
+    from zapshift import tools
+    from zapshift.layout import sky130_magic as M
+    kit = load_kit("sky130")
+    rec = load_record(kit, TOPO)
+    b = build(kit, TOPO, outdir=tmp_path / "blk", rec=rec)
+    real = tools.run
+
+    def fake(cmd, **kw):
+        if cmd[0] == "netgen":
+            return subprocess.CompletedProcess(cmd, -11, "Segmentation fault", "")
+        return real(cmd, **kw)
+    monkeypatch.setattr(tools, "run", fake)
+    with pytest.raises(ZapError, match=r"netgen crashed \(exit -11\).*netgen\.log"):
+        M.lvs(kit, b, rec)

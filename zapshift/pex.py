@@ -454,9 +454,8 @@ def report(kit: Kit, p: PexResult, png: str | None = None) -> str:
             sv = s_rr.values.get(corner) if s_rr else None
             d = (v - sv) if (isinstance(v, float) and isinstance(sv, float) and math.isfinite(v)
                              and math.isfinite(sv)) else None
-            ok = v is not None and r.passes(v)
             L.append(f"| {r.id} | {corner} | {_fmt(sv)} | {_fmt(v)} | {_fmt(d, 2)} | {r.limit:g} {r.unit} "
-                     f"| {brief} | {'PASS' if ok else 'FAIL'} |")
+                     f"| {brief} | {corner_verdict(r, v)} |")
         for corner, v in rr.info.items():
             sv = s_rr.info.get(corner) if s_rr else None
             L.append(f"| {r.id} (info, not held) | {corner} | {_fmt(sv)} | {_fmt(v)} | | | {brief} | info |")
@@ -558,6 +557,14 @@ def pex_inputs(kit: Kit, p: PexResult, rec: dict) -> dict:
     from .sim import sim_inputs
     return {**sim_inputs(kit, rec), "gds": p.built.gds, "extracted": p.c_only.spice,
             "template:magic/pex.tcl.j2": ROOT / "templates" / "magic" / "pex.tcl.j2"}
+
+
+def corner_verdict(row, value) -> str:
+    """One corner's verdict in pex.md: PASS/FAIL against the limit where the row is held at this kit
+    point, 'info' where the spec holds it elsewhere only ('hold_at', e.g. vstress at 3.3 V)."""
+    if not row.held:
+        return f"info (held at {', '.join(row.extra.get('hold_at') or [])} only)"
+    return "PASS" if value is not None and row.passes(value) else "FAIL"
 
 
 def write(kit: Kit, p: PexResult, rec: dict, rdir: Path | None = None) -> Path:

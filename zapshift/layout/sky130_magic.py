@@ -371,6 +371,10 @@ def lvs(kit: Kit, built: Built, rec: dict) -> Check:
            str(kit.tool_path("netgen_setup")), str(rep)]
     p = tools.run(cmd, cwd=d, env=kit.env(), timeout=600, source=kit.source("need"), what="netgen")
     (d / "netgen.log").write_text(p.stdout + p.stderr)
+    if p.returncode != 0:      # netgen exits 0 on a mismatch too: non-zero is a crash, never a verdict
+        raise ZapError(f"netgen crashed (exit {p.returncode}) comparing {lay.name} with {sch.name}; see "
+                       f"{d / 'netgen.log'} (netgen 1.5.321 crashes on a netlist comment line of ~1300 "
+                       "characters, e.g. a long record 'source')")
     if not rep.exists():
         raise ZapError(f"netgen: no report {rep} (see {d / 'netgen.log'})")
     return read_netgen(rep, time.monotonic() - t0)
