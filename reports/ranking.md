@@ -1,5 +1,5 @@
-<!-- zapshift stamp 69bb920e973680ad  2026-12-16T19:51:37+00:00  git 4821c6483ead+dirty
-     inputs (sha256): signoff:sg13g2/cross_coupled bf9ee2eccdb4, signoff:sg13g2/split_input 0adc1d3f73b7, signoff:sg13g2/wilson 8c600b958be6, signoff:sky130/cross_coupled 4d3a620fb734, signoff:sky130/split_input c9a28a5c808f, signoff:sky130/wilson c9e978177c62, signoff:sg13g2/split_input_en cce4f050ec5f, signoff:sky130/cross_coupled_en c52e5a89e610, signoff:sky130_5v/cross_coupled 5f156242c81e, signoff:sky130_5v/wilson eefe9f2babf2, signoff:sky130_5v/split_input bf03b175dfbe
+<!-- zapshift stamp f50ca1fe2710efd1  2026-12-16T20:12:48+00:00  git 49db51c80e27+dirty
+     inputs (sha256): signoff:sg13g2/cross_coupled 16f5490806f8, signoff:sg13g2/split_input 1ef0f44f22df, signoff:sg13g2/wilson 6de3f43176c3, signoff:sky130/cross_coupled 048d73375b0a, signoff:sky130/split_input 37ea44f13a3e, signoff:sky130/wilson 85b7dffe65de, signoff:sg13g2/split_input_en ed03a8ac1ff4, signoff:sky130/cross_coupled_en 701b0e9345e0, signoff:sky130_5v/cross_coupled 8c16ca896b7b, signoff:sky130_5v/wilson 8837df35a728, signoff:sky130_5v/split_input 81b49124951c
      tools: -
      status: PASS
      scope: whole study -->
