@@ -10,6 +10,7 @@
 | 5fcef00 | 8 | 21 min 51 s | 21 min 04 s | 406 passed; 20 of 20 planted faults caught | load average 7-10 (sign-offs beside it) |
 | 796e485 | 2 (`taskset -c 0,1`) | **25 min 37 s** | 24 min 53 s | 406 passed; 20 of 20 planted faults caught; 172 % CPU (user 2551 s, sys 95 s) | load average 3-6 on the other cores (a sign-off, views runs) |
 | 7f28b1c | 8 | **11 min 59 s** | 11 min 27 s | 407 passed; 20 of 20 planted faults caught | none (the machine otherwise idle) |
+| c56d2ee | 8 | **11 min 27 s** | 10 min 49 s | 409 passed; 20 of 20 planted faults caught | none (the machine otherwise idle) |
 
 The stall: the deck logged "deep mode is enabled" and then nothing for 30 min at 240 % CPU, on a
 bank GDS that it checks in 43 s alone and in 250 s with six copies at once on 8 cores (measured
