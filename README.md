@@ -263,6 +263,10 @@ PyYAML, matplotlib, klayout, rich, pytest); all are served by the package regist
   read-only folder is one message, exit 1, old files untouched). A tool failure rewrites DRC/LVS
   reports marked FAILED. The study ranks DRC/LVS from the stamped reports: a stale one is not clean.
   Reports written before stamps existed read as stale.
+- **Tool stalls and crashes**: the SG13G2 kit DRC (`run_drc.py`) gets 900 s per attempt; a stalled
+  attempt (KLayout's multi-threaded deep mode once sat 30 min on a 43 s job) is ended with its
+  tree and run once more, and a second stall stops with one message. netgen exits 0 on a match
+  and on a mismatch, so a non-zero exit (a crash) stops with one message, never an LVS verdict.
 - **Narrowed study** (`--kit`, `--topology` or `--corners ci`) writes its ranking under
   `build/study/<scope>/`, never `reports/study.md`.
 - `ZAPSHIFT_REPORTS` and `ZAPSHIFT_BUILD` move reports/ and build/ (the tests use scratch folders).
