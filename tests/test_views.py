@@ -292,10 +292,13 @@ def test_datasheet_weak_points_skip_rows_held_elsewhere():
     """A row measured as information only at this kit point (spec 'hold_at', e.g. vstress at
     3.3 V) is labelled so in the datasheet's table and is never listed as a weak point."""
     from zapshift.datasheet import _verdict, weakest
-    rows = [{"id": "trf", "rel": 0.08, "held": True, "ok": True},
-            {"id": "vstress", "rel": -0.11, "held": False, "ok": True, "hold_at": ["sky130_5v"]},
-            {"id": "duty", "rel": -0.02, "held": True, "ok": False},
-            {"id": "energy", "rel": 0.09, "held": True, "ok": True}]
+    from zapshift.pex import corner_verdict
+    from zapshift.spec import load_spec
+    at3 = load_spec().at("sky130")          # as datasheet.spec_rows labels a row held elsewhere only
+    rows = [{"id": "trf", "rel": 0.08, "info": None, "ok": True},
+            {"id": "vstress", "rel": -0.11, "info": corner_verdict(at3.row("vstress"), 112.0), "ok": True},
+            {"id": "duty", "rel": -0.02, "info": None, "ok": False},
+            {"id": "energy", "rel": 0.09, "info": None, "ok": True}]
     assert [r["id"] for r in weakest(rows)] == ["duty", "trf", "energy"]
     assert _verdict(rows[1]) == "info (held at sky130_5v only)"
     assert _verdict(rows[0]) == "PASS" and _verdict(rows[2]) == "FAIL"

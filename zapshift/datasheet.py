@@ -173,6 +173,7 @@ def plots(kit: Kit, p, samples: dict, d: Path) -> dict[str, Path]:
 def spec_rows(p) -> list[dict]:
     """One entry per spec row: limit, brief, typical and worst post-extraction figures, schematic
     worst, MC statistics, margin relative to the limit."""
+    from .pex import corner_verdict
     from .spec import load_spec
     spec = load_spec()
     typ = spec.corners("typical")[0].name
@@ -192,7 +193,8 @@ def spec_rows(p) -> list[dict]:
                     "kind": r.kind, "typical": tv, "worst": v, "where": where, "schematic": sv,
                     "mc_mean": mc.get("mean"), "mc_sigma": mc.get("sigma"), "mc_worst": mc.get("worst"),
                     "mc_n": mc.get("n"), "yield": mc.get("yield"), "ok": rr.ok, "margin": margin, "rel": rel,
-                    "held": r.held, "hold_at": r.extra.get("hold_at")})
+                    "info": None if r.held else corner_verdict(r, v),
+                    "hold_at": r.extra.get("hold_at")})
     a = p.built.areas
     for rid, key in (("area_shifter", "shifter"), ("area_driver", "driver")):
         try:
@@ -210,13 +212,11 @@ def spec_rows(p) -> list[dict]:
 def weakest(rows: list[dict], n: int = 3) -> list[dict]:
     """The n held rows with the least relative margin (a row measured as information only at this
     kit point, spec 'hold_at', is not a weak point of the block)."""
-    return sorted([r for r in rows if r["rel"] is not None and r.get("held", True)], key=lambda r: r["rel"])[:n]
+    return sorted([r for r in rows if r["rel"] is not None and not r.get("info")], key=lambda r: r["rel"])[:n]
 
 
 def _verdict(r: dict) -> str:
-    if not r.get("held", True):
-        return f"info (held at {', '.join(r.get('hold_at') or [])} only)"
-    return "PASS" if r["ok"] else "FAIL"
+    return r.get("info") or ("PASS" if r["ok"] else "FAIL")
 
 
 # ------------------------------------------------------------------------------------ the page
@@ -321,8 +321,7 @@ def datasheet(kit: Kit, topology: str, pex_result, views=None, out: Path | None 
         L.append(f"- **{r['id']}** ({r['name']}): {_f(r['worst'])} {r['unit']} at {r['where']} against "
                  f"{r['limit']:g} ({100 * r['rel']:.0f} % margin)"
                  + (f"; Monte Carlo worst {_f(r['mc_worst'])}, yield {100 * r['yield']:.0f} %" if r["mc_n"] else "") + ".")
-    info = [r for r in rows if not r.get("held", True)]
-    for r in info:
+    for r in (r for r in rows if r.get("info")):
         L.append(f"- Information only at this operating point: **{r['id']}** ({r['name']}) reads "
                  f"{_f(r['worst'])} {r['unit']} at {r['where']} against {r['limit']:g}; the spec holds it at "
                  f"{', '.join(r.get('hold_at') or [])} only (its reason in spec/spec.yaml).")

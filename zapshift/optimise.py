@@ -525,12 +525,10 @@ def time_to_optimum(study, number: int) -> float | None:
 def csv_time_to(kit_name: str, topology: str, number: int) -> tuple[float | None, int | None]:
     """(minutes of candidate evaluation summed over trials 0..number, trials in the file) from the
     committed reports/<kit>/<topology>/trials.csv, or (None, None)."""
-    from . import reports_dir
-    p = reports_dir() / kit_name / topology / "trials.csv"
-    if not p.exists():
+    from .rank import trials
+    rows = trials(kit_name, topology)
+    if not rows:
         return None, None
-    with open(p) as f:
-        rows = list(csv.DictReader(f))
     secs = [float(r["seconds"]) for r in rows if r.get("seconds") and int(r["trial"]) <= number]
     return (sum(secs) / 60 if secs else None), len(rows)
 

@@ -201,16 +201,17 @@ def variant_blocks(got: dict, kits=KITS) -> list[tuple[str, str, str, dict | Non
     return out
 
 
-def variants(got: dict, kits=KITS) -> str:
+def variants(got: dict, kits=KITS, vb: list | None = None) -> str:
     """The next release beside the 3.3 V blocks: each kit winner's enable variant, its inverting
-    option's area cost, and the SKY130 5 V operating point."""
+    option's area cost, and the SKY130 5 V operating point (vb: variant_blocks, when the caller
+    has them already)."""
     win = winners(got, kits)
     L = ["## Next release: enable variants, inverting option, 5 V", "",
          "Post-extraction worst cases from the variants' own sign-offs (full corner set, 40-run Monte "
          "Carlo, DRC, LVS); 'vs 3.3 V' is the block area against the kit's winner.", "",
          "| block | block um^2 | vs winner um^2 | tpd typ ns | tpd worst ns | duty % | energy pJ | DRC / LVS | verdict |",
          "|---|---|---|---|---|---|---|---|---|"]
-    vb = variant_blocks(got, kits)
+    vb = variant_blocks(got, kits) if vb is None else vb
     for k in kits:
         w = win.get(k)
         if not w:
@@ -266,7 +267,7 @@ def write(got: dict, whole: bool = True) -> list[Path]:
                 for _, _, label, s, _ in var or []})
     st = stamp(ins, status="PASS" if all(winners(got, kits).values()) else "FAIL",
                scope="whole study" if whole else "narrowed")
-    text = ranking(got, kits) + ("\n" + variants(got, kits) if whole else "")
+    text = ranking(got, kits) + ("\n" + variants(got, kits, var) if whole else "")
     write_report(base / "ranking.md", text, st, extra_files=files)
     return [base / "ranking.md", *files]
 

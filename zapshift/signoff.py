@@ -183,10 +183,8 @@ def _utilisation(so: SignOff) -> str:
 def committed_summary(kit_name: str, topology: str) -> dict | None:
     """The block's entry in the committed reports/summary.json ('blocks', or 'variants' for the
     enable variants and operating points), or None."""
-    p = reports_dir() / "summary.json"
-    try:
-        data = json.loads(p.read_text())
-    except (OSError, json.JSONDecodeError):
+    data = _read_json(reports_dir() / "summary.json")
+    if not isinstance(data, dict):
         return None
     key = f"{kit_name}/{topology}"
     s = (data.get("blocks") or {}).get(key) or (data.get("variants") or {}).get(key)
@@ -199,13 +197,13 @@ def load_summary(kit: Kit, topology: str, rec: dict | None = None) -> dict | Non
     or else from the committed reports/summary.json, whose entries carry the same hashes (a fresh
     clone ranks the committed study without re-running it, and only while nothing it depends on
     has changed)."""
+    found = [s for s in (_read_json(summary_path(kit.name, topology)), committed_summary(kit.name, topology))
+             if isinstance(s, dict)]
+    if not found:
+        return None
     rec = rec or load_record(kit, topology)
     want = {"record": _sha(json.dumps(rec, sort_keys=True)), "flow": flow_hash(kit, topology)}
-    p = summary_path(kit.name, topology)
-    for s in (_read_json(p), committed_summary(kit.name, topology)):
-        if s and all(s.get("inputs", {}).get(k) == v for k, v in want.items()):
-            return s
-    return None
+    return next((s for s in found if all(s.get("inputs", {}).get(k) == v for k, v in want.items())), None)
 
 
 def _read_json(p: Path) -> dict | None:
