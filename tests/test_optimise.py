@@ -7,7 +7,7 @@ import threading
 
 import pytest
 
-from zapshift import build_dir
+from zapshift import TOPOLOGIES, build_dir
 from zapshift.kit import load_kit
 from zapshift.netlist import SHIFTER_ROLES, load_record, on_grid
 from zapshift.optimise import (Evaluation, feasible, local_step, make_study, nearest, params_of, run_study, seeds, settings, space,
@@ -115,8 +115,17 @@ def test_candidates_are_valid_records_on_the_drawable_grid(kit_name, topology, t
     assert ps[0] == params_of(kit, rec, st, sp) and len(ps) >= 2
     fixed = optuna.trial.FixedTrial(ps[0])
     again = suggest(fixed, kit, topology, st, sp)
-    assert len(again["driver"]) == len(rec["driver"])
+    # the search space holds every committed record exactly (its warm start is the record itself,
+    # not a neighbour: a hand-sized record mapped to another point once failed where it signs off)
+    # (the enable variants were tuned by hand off the grid of l factors and contention ranges)
     assert again["driver"][-1]["n"]["w"] == pytest.approx(rec["driver"][-1]["n"]["w"], rel=0.05)
+    if topology not in TOPOLOGIES:
+        return
+    size = lambda d: (d["w"], d["l"], d["nf"])  # noqa: E731
+    assert {n: size(d) for n, d in again["shifter"].items()} == {n: size(d) for n, d in rec["shifter"].items()}
+    assert [(size(s["n"]), size(s["p"])) for s in again["driver"]] == \
+        [(size(s["n"]), size(s["p"])) for s in rec["driver"]]
+    assert again["dummy"] == bool(rec.get("dummy"))
 
 
 def test_violation_signs():

@@ -101,3 +101,21 @@ def test_extracted_view_needs_a_netlist():
     with pytest.raises(ZapError, match="extracted view needs"):
         simulate(kit, "cross_coupled", view="extracted", mc_runs=0, quiet=True,
                  outdir=build_dir("sg13g2", "cross_coupled") / "test_pex" / "noview")
+
+
+def test_schematic_view_runs_at_the_ci_corners_unless_asked(tmp_path):
+    """The sign-off's schematic view is the CI set without Monte Carlo (pex.SCHEMATIC_CORNERS); the
+    scope printed in pex.md, sim.txt and the datasheet says which; a bad choice stops before any run."""
+    from types import SimpleNamespace
+    from zapshift import ZapError
+    from zapshift.pex import PexResult, SCHEMATIC_CORNERS, run_block
+    assert SCHEMATIC_CORNERS == "ci"
+    mk = lambda corners, mc, sch: PexResult("sky130", "wilson", corners, mc, None, None, None, None, None,  # noqa: E731
+                                           None, None, None, None, sch)
+    assert mk("full", 40, "ci").sch_scope == "ci corners, no Monte Carlo"
+    assert mk("full", 40, "same").sch_scope == "full corners, 40-run Monte Carlo"
+    assert mk("ci", 40, "ci").sch_scope == "ci corners, 0-run Monte Carlo"
+    kit = load_kit("sky130")
+    built = SimpleNamespace()
+    with pytest.raises(ZapError, match="schematic corners 'all'"):
+        run_block(kit, "wilson", "full", 40, built=built, schematic="all", with_rc=False, outdir=tmp_path)

@@ -548,7 +548,7 @@ def _fake_blocks(monkeypatch):
     monkeypatch.setattr(study, "hand_step", lambda k, quiet: ("hand", True))
     monkeypatch.setattr(study, "stackup_step", lambda k: ("stackup", True))
     monkeypatch.setattr(study, "size_and_signoff", lambda *a: ("signed off", True))
-    monkeypatch.setattr(study, "views_step", lambda k, w, q: ("views", True))
+    monkeypatch.setattr(study, "views_step", lambda k, w, q, jobs=3: ("views", True))
 
     def blocks(kits, topologies):
         return {(k, t): {"kit": k, "topology": t, "signed_off": True, "areas": {"shifter": 100.0, "driver": 200.0,

@@ -1,5 +1,7 @@
 """zapshift-study: level shifter + tapered gate driver, sized and signed off on SG13G2 and SKY130."""
+import functools
 import os
+import threading
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -31,3 +33,16 @@ def build_dir(kit: str, topology: str | None = None) -> Path:
     d = build_root() / kit / (topology or "_kit")
     d.mkdir(parents=True, exist_ok=True)
     return d
+
+
+PLOT_LOCK = threading.RLock()
+
+
+def plotting(fn):
+    """One matplotlib figure at a time: pyplot's figure registry is not thread-safe, and the study
+    writes several blocks' (and both kits') reports from threads."""
+    @functools.wraps(fn)
+    def locked(*a, **k):
+        with PLOT_LOCK:
+            return fn(*a, **k)
+    return locked

@@ -13,7 +13,7 @@ from __future__ import annotations
 import math
 from pathlib import Path
 
-from . import ROOT, ZapError
+from . import ROOT, ZapError, plotting
 from .kit import Kit
 
 DATASHEETS = ROOT / "datasheet"
@@ -92,6 +92,7 @@ def mc_samples(kit: Kit, p) -> dict[str, list[float]]:
     return out
 
 
+@plotting
 def plots(kit: Kit, p, samples: dict, d: Path) -> dict[str, Path]:
     import matplotlib
     matplotlib.use("Agg")
@@ -276,7 +277,7 @@ def datasheet(kit: Kit, topology: str, pex_result, views=None, out: Path | None 
     L += ["", f"Boundary {lef['size'][0]:.3f} x {lef['size'][1]:.3f} um (LEF SIZE; the top cell's bounding box).", "",
           "## Spec table", "",
           "Typical and worst corner are post-extraction; 'schematic worst' is the same benches on the "
-          "record's netlist. Margin is the distance to the limit at the worst point (or the worst MC "
+          f"record's netlist ({p.sch_scope}). Margin is the distance to the limit at the worst point (or the worst MC "
           "sample, if worse), relative to the limit.", "",
           "| row | limit | brief | typical | worst corner (post-extraction) | schematic worst | MC mean | MC sigma | margin | verdict |",
           "|---|---|---|---|---|---|---|---|---|---|"]

@@ -76,7 +76,24 @@ def space(kit: Kit) -> dict:
     need(o, "shifter_w", kit.path, "optimise.", dict)
     need(o, "contention", kit.path, "optimise.", list)
     need(o, "wn_first_min", kit.path, "optimise.", (int, float))
+    for key, v in {"skew": o.get("skew", SKEW), **{f"contention_by.{t}": r for t, r in
+                                                  (o.get("contention_by") or {}).items()}}.items():
+        if not isinstance(v, list) or len(v) != 2 or not all(isinstance(x, (int, float)) and x > 0 for x in v) \
+                or v[0] >= v[1]:
+            raise ZapError(f"{kit.path}: field 'optimise.{key}' should be [low, high], got {v!r}")
     return o
+
+
+SKEW = [0.5, 2.0]     # default range of an inner driver stage's width against the geometric taper
+
+
+def contention_range(sp: dict, topology: str) -> list:
+    """The contention-ratio range of `topology`: the kit's `contention_by` entry, else `contention`."""
+    return (sp.get("contention_by") or {}).get(topology, sp["contention"])
+
+
+def _polarity(role: str) -> str:
+    return "p" if role.endswith("pmos") else "n"
 
 
 def inputs_hash(kit: Kit, topology: str, extra: dict | None = None) -> str:
@@ -94,13 +111,16 @@ def inputs_hash(kit: Kit, topology: str, extra: dict | None = None) -> str:
 
 
 # the functions whose source names the study (inputs_hash): a change to any of them starts a new one
-DECIDES = ("settings", "space", "_dev", "suggest", "params_of", "seeds", "Evaluation", "violation", "evaluate",
+DECIDES = ("settings", "space", "contention_range", "_polarity", "_dev", "suggest", "params_of", "seeds", "Evaluation", "violation", "evaluate",
            "row_ids", "make_study", "run_study", "search", "local_step", "feasible", "nearest")
 
 
 # ------------------------------------------------------------------------------------ candidates
-def _dev(kit: Kit, role: str, w: float, l: float, finger: float) -> dict:
+def _dev(kit: Kit, role: str, w: float, l: float, finger) -> dict:
+    """A device on the drawable grid, folded to `finger` (a width, or {'n': w, 'p': w} by polarity)."""
     d = kit.device(role)
+    if isinstance(finger, dict):
+        finger = finger[_polarity(role)]
     w = max(w, d["wmin"])
     nf = max(1, math.ceil(w / min(finger, d["wfmax"]) - 1e-9))
     g = float(d.get("grid", 0.005))
@@ -111,7 +131,8 @@ def _dev(kit: Kit, role: str, w: float, l: float, finger: float) -> dict:
 def suggest(trial, kit: Kit, topology: str, st: dict, sp: dict) -> dict:
     """A sizing record from the trial's parameters (on the drawable grid)."""
     roles = SHIFTER_ROLES[topology]
-    finger = trial.suggest_float("finger", *sp["finger"])
+    # fold widths per polarity: the NMOS and PMOS rows of the layout take their own heights
+    finger = {x: trial.suggest_float(f"finger_{x}", *sp["finger"]) for x in "np"}
     shifter = {}
     pullup = {pu: pd for pd, pu in CONTENTION[topology]}
     groups = sorted(SHIFTER_PAIRS[topology], key=lambda g: "_".join(g) in pullup)   # pull-downs first
@@ -126,7 +147,7 @@ def suggest(trial, kit: Kit, topology: str, st: dict, sp: dict) -> dict:
             # the pull-up from the contention ratio (W/L)pd / (W/L)pu against its pull-down: at the
             # minimum width a weaker pull-up takes a longer gate instead
             pd = shifter[pullup[key].split("_")[0]]
-            k = trial.suggest_float(f"k_{pullup[key]}", *sp["contention"], log=True)
+            k = trial.suggest_float(f"k_{pullup[key]}", *contention_range(sp, topology), log=True)
             wl = pd["w"] / pd["l"] / k
             w = wl * l
             if w < dev["wmin"]:
@@ -143,7 +164,10 @@ def suggest(trial, kit: Kit, topology: str, st: dict, sp: dict) -> dict:
     for k in range(1, n + 1):
         r = trial.suggest_float(f"ratio{k}" if k < n else "ratio_last",
                                 *(sp["ratio"] if k < n else sp["ratio_last"]), log=True)
-        wn = max(sp["wn_first_min"], wn_last / taper ** (n - k))
+        # an inner stage may leave the geometric taper (skew x its width): a designer's chain is
+        # rarely geometric, e.g. a wider second stage that the shifter's slow edge drives
+        skew = trial.suggest_float(f"skew{k}", *sp.get("skew", SKEW), log=True) if 1 < k < n else 1.0
+        wn = max(sp["wn_first_min"], wn_last / taper ** (n - k) * skew)
         driver.append({"n": _dev(kit, "hv_nmos", wn, kit.device("hv_nmos")["lmin"], finger),
                        "p": _dev(kit, "hv_pmos", wn * r, kit.device("hv_pmos")["lmin"], finger)})
     dummy = trial.suggest_categorical("dummy", [True, False]) if topology in DUMMY_LOAD else False
@@ -158,8 +182,10 @@ def params_of(kit: Kit, rec: dict, st: dict, sp: dict) -> dict:
     topo = rec["topology"]
     roles = SHIFTER_ROLES[topo]
     drv = rec["driver"]
-    wf = max(d[s]["w"] / d[s]["nf"] for d in drv for s in ("n", "p"))
-    p = {"finger": clip(wf, *sp["finger"])}
+    devs = [(roles[n], d) for n, d in rec["shifter"].items()] + \
+        [(f"hv_{'n' if s == 'n' else 'p'}mos", st_[s]) for st_ in drv for s in ("n", "p")]
+    p = {f"finger_{x}": clip(max(d["w"] / d["nf"] for r, d in devs if _polarity(r) == x), *sp["finger"])
+         for x in "np"}
     pullup = {pu: pd for pd, pu in CONTENTION[topo]}
     for group in SHIFTER_PAIRS[topo]:
         role = roles[group[0]]
@@ -169,7 +195,7 @@ def params_of(kit: Kit, rec: dict, st: dict, sp: dict) -> dict:
         p[f"lf_{key}"] = min(st["l_factors"], key=lambda f: abs(f - lf))
         if key in pullup:
             pd = rec["shifter"][pullup[key].split("_")[0]]
-            p[f"k_{pullup[key]}"] = clip((pd["w"] / pd["l"]) / (d["w"] / d["l"]), *sp["contention"])
+            p[f"k_{pullup[key]}"] = clip((pd["w"] / pd["l"]) / (d["w"] / d["l"]), *contention_range(sp, topo))
         else:
             p[f"w_{key}"] = clip(d["w"], *sp["shifter_w"]["lv" if role.startswith("lv") else "hv"])
     n = len(drv)
@@ -177,10 +203,14 @@ def params_of(kit: Kit, rec: dict, st: dict, sp: dict) -> dict:
     p["wn_last"] = clip(drv[-1]["n"]["w"], *sp["wn_last"])
     t = (drv[-1]["n"]["w"] / drv[0]["n"]["w"]) ** (1 / (n - 1)) if n > 1 else sp["taper"][0]
     p["taper"] = clip(t, *sp["taper"])
-    for k in range(1, p["stages"] + 1):
-        d = drv[min(k, n) - 1] if k < p["stages"] else drv[-1]
-        p[f"ratio{k}" if k < p["stages"] else "ratio_last"] = clip(d["p"]["w"] / d["n"]["w"],
-                                                                  *sp["ratio" if k < p["stages"] else "ratio_last"])
+    m = p["stages"]
+    for k in range(1, m + 1):
+        d = drv[min(k, n) - 1] if k < m else drv[-1]
+        p[f"ratio{k}" if k < m else "ratio_last"] = clip(d["p"]["w"] / d["n"]["w"],
+                                                        *sp["ratio" if k < m else "ratio_last"])
+        if 1 < k < m:       # the inner stage's width against the geometric chain
+            geo = p["wn_last"] / p["taper"] ** (m - k)
+            p[f"skew{k}"] = clip(d["n"]["w"] / geo if m == n else 1.0, *sp.get("skew", SKEW))
     if topo in DUMMY_LOAD:
         p["dummy"] = bool(rec.get("dummy"))
     return p
@@ -200,6 +230,9 @@ def seeds(kit: Kit, rec: dict, st: dict, sp: dict) -> list[dict]:
         p["taper"] = clip((p["wn_last"] / max(sp["wn_first_min"], 1.0)) ** (1 / max(1, stages - 1)), *sp["taper"])
         for k in range(1, stages):
             p[f"ratio{k}"] = clip(0.35 if k == 1 else base.get(f"ratio{k}", base["ratio_last"]), *sp["ratio"])
+            if k > 1:
+                p[f"skew{k}"] = 1.0                   # these variants are geometric chains
+        p = {x: v for x, v in p.items() if not (x.startswith("skew") and int(x[4:]) >= stages)}
         out.append(p)
     return out
 

@@ -31,7 +31,7 @@ from collections import Counter
 from dataclasses import dataclass, field
 from pathlib import Path
 
-from . import ROOT, ZapError, build_dir
+from . import ROOT, ZapError, build_dir, plotting
 from .kit import Kit, load_kit
 from .netlist import load_record, render, render_block
 
@@ -356,6 +356,13 @@ def _hand_width(kit: Kit) -> float:
 
 
 # ------------------------------------------------------------------------------------ the step
+# The schematic view is the reference that shows what extraction costs; the sign-off figures are
+# the extracted view's. It runs at the CI corners (typical and the extremes) without Monte Carlo:
+# at the full set it doubled a sign-off's simulation time (issue 13: the study's time budget) and
+# decided nothing. `schematic="same"` runs it at the extracted view's corners and Monte Carlo.
+SCHEMATIC_CORNERS = "ci"
+
+
 @dataclass
 class PexResult:
     kit: str
@@ -366,11 +373,19 @@ class PexResult:
     c_only: Extracted
     rc: Extracted | None
     agreement: Agreement
-    sch: object                 # sim.SimResult, schematic view
+    sch: object                 # sim.SimResult, schematic view (at SCHEMATIC_CORNERS, no Monte Carlo)
     ext: object                 # sim.SimResult, extracted view (C only): the sign-off figures
     rc_typ: object | None       # sim.SimResult of the RC netlist at typical (information)
     strap: dict | None
     strap_error: str | None = None
+    schematic: str = SCHEMATIC_CORNERS     # the schematic view's corners: "ci" or "same" (as the extracted)
+
+    @property
+    def sch_scope(self) -> str:
+        """The schematic view's corners and Monte Carlo, in words."""
+        if self.schematic == "same" or self.corners == "ci":
+            return f"{self.corners} corners, {self.mc if self.schematic == 'same' else 0}-run Monte Carlo"
+        return "ci corners, no Monte Carlo"
 
     @property
     def ok(self) -> bool:
@@ -379,10 +394,13 @@ class PexResult:
 
 def run_block(kit: Kit, topology: str, corners: str = "ci", mc: int = 40, jobs: int | None = None,
               quiet: bool = False, rec: dict | None = None, outdir: Path | None = None,
-              with_rc: bool = True, built=None) -> PexResult:
-    """Build (unless `built` is given), extract, check the devices, run both views."""
+              with_rc: bool = True, built=None, schematic: str = SCHEMATIC_CORNERS) -> PexResult:
+    """Build (unless `built` is given), extract, check the devices, run both views (the schematic
+    at the CI corners without Monte Carlo unless schematic == "same")."""
     from . import sim
     from .layout import build
+    if schematic not in ("ci", "same"):
+        raise ZapError(f"pex: schematic corners '{schematic}', expected 'ci' or 'same'")
     rec = rec or load_record(kit, topology)
     base = Path(outdir or build_dir(kit.name, topology) / "pex")
     if built is None:
@@ -394,8 +412,9 @@ def run_block(kit: Kit, topology: str, corners: str = "ci", mc: int = 40, jobs: 
         raise ZapError(f"pex {kit.name}/{topology}: extracted devices differ from the schematic:\n  "
                        + "\n  ".join(agr.problems[:8]))
     ci = corners == "ci"
-    sch = sim.simulate(kit, topology, rec=rec, ci=ci, mc_runs=mc, jobs=jobs, quiet=quiet,
-                       outdir=base / "sim_schematic")
+    same = schematic == "same"
+    sch = sim.simulate(kit, topology, rec=rec, ci=ci if same else True, mc_runs=mc if same else 0, jobs=jobs,
+                       quiet=quiet, outdir=base / "sim_schematic")
     ext = sim.simulate(kit, topology, rec=rec, ci=ci, mc_runs=mc, jobs=jobs, quiet=quiet,
                        outdir=base / "sim_extracted", view="extracted", block_text=c_only.text)
     rc_typ = None
@@ -408,7 +427,7 @@ def run_block(kit: Kit, topology: str, corners: str = "ci", mc: int = 40, jobs: 
         strap = strap_resistance(kit, built, base / "strap")
     except ZapError as e:
         err = str(e)
-    return PexResult(kit.name, topology, corners, mc, built, c_only, rc, agr, sch, ext, rc_typ, strap, err)
+    return PexResult(kit.name, topology, corners, mc, built, c_only, rc, agr, sch, ext, rc_typ, strap, err, schematic)
 
 
 def _typical_only():
@@ -437,7 +456,10 @@ def report(kit: Kit, p: PexResult, png: str | None = None) -> str:
     L = [f"# Post-extraction check: {p.topology} on {kit.name}", "",
          f"**Verdict: {'PASS' if p.ok else 'FAIL'}** on the extracted block ({p.corners} corner set, "
          f"{p.mc}-run Monte Carlo on the rows that ask for it). Extracted view = Magic, C only "
-         f"(coupling kept); the schematic column is the sizing record's netlist through the same benches.", ""]
+         f"(coupling kept); the schematic column is the sizing record's netlist through the same benches"
+         + (f" ({p.sch_scope}; blank at the other corners)." if p.sch_scope != f"{p.corners} corners, {p.mc}-run Monte Carlo"
+            else ".")
+         , ""]
     a = p.built.areas
     L += [f"Block {a['block']:.1f} um^2 (shifter {a['shifter']:.1f}, driver {a['driver']:.1f})"
           + (f", utilisation {100 * p.built.extra['utilisation']:.0f} %" if "utilisation" in p.built.extra else "")
@@ -504,6 +526,7 @@ def report(kit: Kit, p: PexResult, png: str | None = None) -> str:
     return "\n".join(L)
 
 
+@plotting
 def plot(kit: Kit, p: PexResult, out: Path) -> Path:
     import matplotlib
     matplotlib.use("Agg")
@@ -536,8 +559,8 @@ def plot(kit: Kit, p: PexResult, out: Path) -> Path:
         sv.append(s / r.limit)
         ev.append(v / r.limit)
     y = np.arange(len(ids))
-    bx.barh(y - 0.2, sv, 0.4, label="schematic", color="0.6")
-    bx.barh(y + 0.2, ev, 0.4, label="extracted", color="C0")
+    bx.barh(y - 0.2, sv, 0.4, label=f"schematic ({p.sch_scope})", color="0.6")
+    bx.barh(y + 0.2, ev, 0.4, label=f"extracted ({p.corners} corners)", color="C0")
     bx.axvline(1.0, color="C3", lw=1)
     bx.set_yticks(y, ids)
     bx.set_xlabel("worst corner / limit")

@@ -165,8 +165,8 @@ def write(kit: Kit, so: SignOff) -> dict:
     lvs_mod.write_report(kit, so.built, rec, "lvs.txt", lvs_mod.report(kit.name, so.topology, so.lvs),
                          "PASS" if so.lvs.clean else "FAIL")
     pex_mod.write(kit, so.pex, rec)
-    sim.write_sim_report(kit, so.pex.sch, rec, f"schematic view, corners: {so.corners}, Monte Carlo: {so.mc} runs "
-                         "(the extracted view: pex.md)")
+    sim.write_sim_report(kit, so.pex.sch, rec, f"schematic view, {so.pex.sch_scope} (the sign-off: the extracted "
+                         f"view at {so.corners} corners, {so.mc}-run Monte Carlo, pex.md)")
     s = summary(kit, so)
     out = summary_path(kit.name, so.topology)
     tmp = out.with_suffix(".tmp")

@@ -24,7 +24,7 @@ from pathlib import Path
 
 import numpy as np
 
-from . import ZapError, build_dir, reports_dir
+from . import ZapError, build_dir, plotting, reports_dir
 from .kit import Kit, load_kit
 from .netlist import BLOCK_PINS, TEMPLATES, load_record, render, render_block
 from .ngspice import prepare_dir, run
@@ -648,6 +648,7 @@ def write_json(res: SimResult, path: Path) -> Path:
     return path
 
 
+@plotting
 def waves_png(kit: Kit, res: SimResult) -> bytes | None:
     """The typical transient of this run (its own waveform file), as PNG bytes; None without one."""
     if res.waves is None or not res.waves.is_file():

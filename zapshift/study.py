@@ -53,6 +53,11 @@ class Log:
         print(f"  -> {s.result} ({'skipped: inputs unchanged, ' if s.skipped else ''}{s.seconds:.0f} s)", flush=True)
         return s
 
+    def add(self, n: int, total: int, s: Step) -> None:
+        """A step run elsewhere (a thread): printed and logged as `run` does."""
+        self.steps.append(s)
+        print(f"\n[{n}/{total}] {s.what}\n  -> {s.result} ({s.seconds:.0f} s)", flush=True)
+
     def table(self) -> str:
         w = max(len(s.what) for s in self.steps)
         lines = [f"{'step':{w}s}  {'time':>7s}  result", "-" * (w + 40)]
@@ -60,6 +65,18 @@ class Log:
             lines.append(f"{s.what:{w}s}  {s.seconds / 60:6.1f}m  {s.result}{' (reused)' if s.skipped else ''}")
         lines.append(f"{'total':{w}s}  {(time.monotonic() - self.t0) / 60:6.1f}m")
         return "\n".join(lines)
+
+
+def _quiet_step(what: str, fn) -> Step:
+    """Run one step's function (for a thread), catching its ZapError as the Log does."""
+    s = Step(what.split(":")[0], what)
+    t = time.monotonic()
+    try:
+        s.result, s.skipped = fn()
+    except ZapError as e:
+        s.result = f"FAILED: {str(e).splitlines()[0]}"
+    s.seconds = time.monotonic() - t
+    return s
 
 
 def _rel(p) -> str:
@@ -145,7 +162,7 @@ class _Args:
     topology: str | None = None
 
 
-def views_step(k: str, winner: str | None, quiet: bool):
+def views_step(k: str, winner: str | None, quiet: bool, jobs: int = 3):
     """Views and datasheet of the kit's winner, from its sign-off's extraction when this run made
     it (else the views step extracts and characterises it again at the CI corners)."""
     from . import views
@@ -156,12 +173,12 @@ def views_step(k: str, winner: str | None, quiet: bool):
     kit = load_kit(k)
     so = SIGNOFFS.get((k, winner))
     if so is None:
-        views.cli(_Args(kit=k, kits=[k], topologies=[winner], trials=0, storage=None, jobs=3, seed=None,
+        views.cli(_Args(kit=k, kits=[k], topologies=[winner], trials=0, storage=None, jobs=jobs, seed=None,
                         quiet=quiet, topology=winner))
     else:
         rec = load_record(kit, winner)
         v = views.make_views(kit, winner, so.built, so.pex.c_only.text, rec=rec,
-                             workdir=build_dir(k, winner) / "views", jobs=3, quiet=quiet)
+                             workdir=build_dir(k, winner) / "views", jobs=jobs, quiet=quiet)
         datasheet(kit, winner, so.pex, v)
     return f"views/{k}/ and datasheet/{k}.md for {winner}", False
 
@@ -194,11 +211,14 @@ def cli(args) -> int:
     trials = args.trials or int(st["trials"])
     cores = os.cpu_count() or 1
     blocks = [(k, t) for k in args.kits for t in args.topologies]
-    # blocks are sized side by side (each its own Optuna study and build folder), cores/2 at a time,
-    # each evaluating `jobs` candidates at once: the candidates' layout and extraction are serial
-    # work, so several blocks keep the cores busier than one block with more candidates
-    par = max(1, min(len(blocks), cores // 2))
-    jobs = args.jobs or max(1, min(4, cores // (2 * par)))
+    # every block is sized at once (each its own Optuna study and build folder, up to one per core),
+    # each evaluating `jobs` candidates at a time (a whole batch: 4) with cores/jobs ngspice each: a
+    # candidate's layout and extraction are serial and most candidates stop after the first stage's
+    # few decks, so one block alone keeps about 3 of 8 cores busy (measured, sky130/wilson); with
+    # six blocks the cores stay full, and no block waits for another's turn (with four at a time the
+    # last two started after the first four's 30 min)
+    par = max(1, min(len(blocks), cores))
+    jobs = args.jobs or max(1, min(int(st["batch"]), cores // 2))
     whole = set(args.kits) == set(KITS) and set(args.topologies) == set(TOPOLOGIES)
     total = len(args.kits) * 3 + 2
     log = Log()
@@ -243,11 +263,16 @@ def cli(args) -> int:
             "" if whole else " (narrowed run: under build/, the committed whole-study reports untouched)"), False
     log.run(n, total, "rank", "ranking, fronts, summary.json", _rank)
     win = rank.winners(got, args.kits)
-    for k in args.kits:
-        n += 1
-        if whole or len(args.topologies) == len(TOPOLOGIES):
-            log.run(n, total, "views", f"{k}: views and datasheet of the winner ({win.get(k)})",
-                    lambda: views_step(k, win.get(k), args.quiet))
+    if whole or len(args.topologies) == len(TOPOLOGIES):
+        # the kits' views side by side (the characterisation decks share the cores); logged in kit order
+        vk = list(args.kits)
+        with ThreadPoolExecutor(max_workers=len(vk)) as pool:
+            futs = [pool.submit(_quiet_step, f"{k}: views and datasheet of the winner ({win.get(k)})",
+                                lambda k=k: views_step(k, win.get(k), True, jobs=max(1, cores // len(vk))))
+                    for k in vk]
+            for f in futs:
+                n += 1
+                log.add(n, total, f.result())
     print("\n" + rank.ranking(got, args.kits))
     print("\nStudy summary\n" + log.table())
     (build_dir("study") / "steps.json").write_text(json.dumps([s.__dict__ for s in log.steps], indent=1))

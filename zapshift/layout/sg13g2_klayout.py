@@ -52,7 +52,7 @@ TIMEOUT = 1800             # s, per kit DRC/LVS runner or KLayout rule run (its 
 # the CI run of 2026-12-16 the sg13g2_maximal deck sat for 30 min at 240 % CPU right after "deep mode
 # is enabled" on a bank GDS that it checks in 43 s alone (250 s with six copies at once on 8 cores).
 # A stalled attempt is ended (whole tree) and run once more; a second stall fails the check.
-DRC_ATTEMPT = 900
+DRC_ATTEMPT = 900          # (below TIMEOUT: the attempt's own limit is the one that applies)
 
 
 def _layout_cfg(kit: Kit) -> dict:
@@ -211,7 +211,7 @@ def _start_kit_drc(kit: Kit, b: Built, d: Path):
            "--no_density"]
     log = open(d / "run.log", "w")
     return tools.start(cmd, stdout=log, stderr=subprocess.STDOUT, env=kit.env(), cwd=d,
-                       timeout=min(TIMEOUT, DRC_ATTEMPT), source=kit.source("python"), what="run_drc.py"), log
+                       timeout=DRC_ATTEMPT, source=kit.source("python"), what="run_drc.py"), log
 
 
 def _wait_kit_drc(pk, lk) -> tuple[int | None, str]:
@@ -278,7 +278,8 @@ def drc(kit: Kit, b: Built) -> list[Check]:
     log = (base / "kit" / "run.log").read_text(errors="replace")
     retried = ""
     if stalled or (rk != 0 and _crashed(log)):   # one retry of a stalled or crashed run, never of a violation
-        retried = f"; retried once after a {'stalled' if stalled else 'crashed'} deck run{' (' + stalled + ')' if stalled else ''}"
+        why = f"stalled deck run ({stalled})" if stalled else "crashed deck run"
+        retried = f"; retried once after a {why}"
         rk, stalled = _wait_kit_drc(*_start_kit_drc(kit, b, base / "kit"))
         if stalled:
             raise ZapError(f"kit DRC of {b.gds} {stalled}, twice; see {base / 'kit' / 'run.log'}")

@@ -133,6 +133,10 @@ KLayout GDS read with the kit's `ihp-sg13g2.magicrc` (`kits/<kit>.yaml pex.sourc
 `templates/magic/pex.tcl.j2`. The subckt keeps the block's name and pin order. The extracted
 transistors (one per finger) are merged and matched to the schematic's in count, model, W, L and
 connectivity (nets by colour refinement from the pins), else the step stops.
+Both views run through the same benches: the extracted one at the corner set asked for (the
+sign-off: full, 40-run Monte Carlo), the schematic one, the reference that shows what extraction
+costs, at the CI corners without Monte Carlo (`pex.SCHEMATIC_CORNERS`; at the full set it doubled
+the sign-off's simulation time and decided nothing).
 
 The sign-off benches use the **C-only** extraction (coupling capacitors kept between nets): in
 Magic's RC mode every coupling capacitance is added again to ground on nets with a resistor network
@@ -148,8 +152,11 @@ python -m zapshift optimise --kit K --topology T [--trials N] [--storage URL] [-
 
 - **Variables** (ranges in `kits/<kit>.yaml optimise`, on the drawable grid): W and L of every
   shifter device (symmetric halves tied; each pull-up sized by its contention ratio against its
-  pull-down, the hand analysis' variable), driver stage count, last-stage NMOS width, taper, Wp/Wn
-  of every stage, the finger width the driver folds to, the dummy load.
+  pull-down, the hand analysis' variable, with a per-topology range where the fight is not a
+  latch's, `contention_by`), driver stage count, last-stage NMOS width, taper, each inner stage's
+  width against the geometric chain (`skew`), Wp/Wn of every stage, the finger widths NMOS and
+  PMOS fold to, the dummy load. Every committed record is a point of this space exactly (a test
+  holds it), so a study's warm start is the record itself.
 - **Objective**: the drawn block area from the layout generator's boundary for the candidate.
 - **Constraints**: every row with a bench, measured on the candidate's *extracted* block at the CI
   corner set, with the margins of `spec/optimise.yaml` (standing in for the Monte Carlo only the
