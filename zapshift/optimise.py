@@ -36,7 +36,6 @@ import math
 import os
 import re
 import shutil
-import threading
 import time
 from dataclasses import dataclass, field
 from pathlib import Path
@@ -50,7 +49,6 @@ from .yamlio import load_yaml, need
 
 SETTINGS = ROOT / "spec" / "optimise.yaml"
 BIG = 10.0          # constraint value of a figure that could not be measured
-_BUILD_LOCK = threading.Lock()
 
 
 # ------------------------------------------------------------------------------------ settings
@@ -275,8 +273,8 @@ def evaluate(kit: Kit, rec: dict, work: Path, st: dict, spec: Spec, jobs: int | 
         shutil.rmtree(work)
     work.mkdir(parents=True)
     try:
-        with _BUILD_LOCK:      # klayout.db PCells are not thread-safe: one build at a time
-            built = build(kit, topo, rec=rec, outdir=work / "layout")
+        # (a kit backend that is not thread-safe serialises its own builds: SG13G2's PCells)
+        built = build(kit, topo, rec=rec, outdir=work / "layout")
     except ZapError as e:
         return Evaluation(None, error=f"layout: {e}")
     ev = Evaluation(built.areas["block"], dict(built.areas), built.extra.get("utilisation"))
