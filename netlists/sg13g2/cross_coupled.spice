@@ -1,6 +1,6 @@
 * Cross-coupled level shifter + tapered driver, IHP SG13G2 (130 nm BiCMOS, open PDK)
 * Rendered from templates/blocks/cross_coupled.spice.j2 with netlists/sg13g2/cross_coupled.yaml
-* (optimiser: trial 0 of study zapshift-sg13g2-cross_coupled-c1e98153ac18 (64 trials), signed off at the full corner set with 40-run Monte Carlo after extraction, DRC and LVS clean). Pins: IN OUT VDDL VDDH VSS. Every device is a kit transistor.
+* (optimiser: trial 0 of study zapshift-sg13g2-cross_coupled-3c6c5b4986c3 (64 trials), signed off at the full corner set with 40-run Monte Carlo after extraction, DRC and LVS clean). Pins: IN OUT VDDL VDDH VSS. Every device is a kit transistor.
 
 .subckt cross_coupled IN OUT VDDL VDDH VSS
 * LV input inverter: INB = not IN, on VDDL

@@ -1,6 +1,6 @@
 * Wilson current-mirror level shifter + tapered driver, SkyWater SKY130 (130 nm, open PDK, sky130A)
 * Rendered from templates/blocks/wilson.spice.j2 with netlists/sky130/wilson.yaml
-* (optimiser: trial 51 of study zapshift-sky130-wilson-25c7a3f9c8f7 (64 trials), signed off at the full corner set with 40-run Monte Carlo after extraction, DRC and LVS clean). Pins: IN OUT VDDL VDDH VSS. Every device is a kit transistor.
+* (optimiser: trial 0 of study zapshift-sky130-wilson-d8ac8ad9a55a (64 trials), signed off at the full corner set with 40-run Monte Carlo after extraction, DRC and LVS clean). Pins: IN OUT VDDL VDDH VSS. Every device is a kit transistor.
 
 .subckt wilson IN OUT VDDL VDDH VSS
 * LV input inverter: INB = not IN, on VDDL

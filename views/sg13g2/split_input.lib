@@ -36,7 +36,7 @@ library (zapshift_sg13g2_split_input_tt_27C_L1_H1) {
     index_2 ("1.0000, 2.0000, 3.0000") ;
   }
   cell (split_input) {
-    area : 249.149 ;
+    area : 244.118 ;
     is_level_shifter : true ;
     level_shifter_type : LH ;
     dont_use : false ;
@@ -52,20 +52,20 @@ library (zapshift_sg13g2_split_input_tt_27C_L1_H1) {
       voltage_name : VSS ;
       pg_type : primary_ground ;
     }
-    cell_leakage_power : 0.7257 ;
+    cell_leakage_power : 0.5268 ;
     leakage_power () {
       when : "!IN" ;
-      value : 0.8038 ;
+      value : 0.6307 ;
     }
     leakage_power () {
       when : "IN" ;
-      value : 0.6477 ;
+      value : 0.4228 ;
     }
     pin (IN) {
       direction : input ;
-      capacitance : 0.02752 ;
-      rise_capacitance : 0.02745 ;
-      fall_capacitance : 0.02760 ;
+      capacitance : 0.02912 ;
+      rise_capacitance : 0.02905 ;
+      fall_capacitance : 0.02919 ;
       related_power_pin : VDDL ;
       related_ground_pin : VSS ;
       level_shifter_data_pin : true ;
@@ -83,24 +83,24 @@ library (zapshift_sg13g2_split_input_tt_27C_L1_H1) {
         timing_sense : positive_unate ;
         timing_type : combinational ;
         cell_rise (zap_3x3) {
-          values ("1.4647, 1.5894, 1.7086", \
-            "1.6152, 1.7400, 1.8591", \
-            "1.9458, 2.0706, 2.1898") ;
+          values ("1.3635, 1.4843, 1.6007", \
+            "1.5152, 1.6360, 1.7524", \
+            "1.8524, 1.9732, 2.0897") ;
         }
         rise_transition (zap_3x3) {
-          values ("0.3581, 0.5828, 0.8185", \
-            "0.3581, 0.5828, 0.8185", \
-            "0.3580, 0.5828, 0.8185") ;
+          values ("0.3404, 0.5621, 0.7942", \
+            "0.3405, 0.5621, 0.7942", \
+            "0.3404, 0.5621, 0.7942") ;
         }
         cell_fall (zap_3x3) {
-          values ("1.7202, 1.8727, 2.0223", \
-            "1.8289, 1.9814, 2.1310", \
-            "2.0847, 2.2372, 2.3868") ;
+          values ("1.7816, 1.9238, 2.0637", \
+            "1.8843, 2.0265, 2.1664", \
+            "2.1358, 2.2780, 2.4179") ;
         }
         fall_transition (zap_3x3) {
-          values ("0.3543, 0.6185, 0.8912", \
-            "0.3544, 0.6185, 0.8913", \
-            "0.3544, 0.6185, 0.8912") ;
+          values ("0.3270, 0.5752, 0.8316", \
+            "0.3269, 0.5752, 0.8316", \
+            "0.3270, 0.5752, 0.8316") ;
         }
       }
     }

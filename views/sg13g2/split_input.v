@@ -8,8 +8,8 @@ module split_input (IN, OUT, VDDL, VDDH, VSS);
   inout VDDL;
   inout VDDH;
   inout VSS;
-  parameter real TPLH = 1.5894;   // ns, IN rise -> OUT rise (typical, post-extraction)
-  parameter real TPHL = 1.8727;   // ns, IN fall -> OUT fall
+  parameter real TPLH = 1.4843;   // ns, IN rise -> OUT rise (typical, post-extraction)
+  parameter real TPHL = 1.9238;   // ns, IN fall -> OUT fall
   wire supplies_on = (VDDL === 1'b1) && (VDDH === 1'b1) && (VSS === 1'b0);
   wire in_level = (IN === 1'b1) ? 1'b1 : (IN === 1'b0) ? 1'b0 : 1'bx;
   wire out_delayed;

@@ -36,7 +36,7 @@ library (zapshift_sg13g2_split_input_ff_m40C_L1p1_H1p1) {
     index_2 ("1.0000, 2.0000, 3.0000") ;
   }
   cell (split_input) {
-    area : 249.149 ;
+    area : 244.118 ;
     is_level_shifter : true ;
     level_shifter_type : LH ;
     dont_use : false ;
@@ -52,20 +52,20 @@ library (zapshift_sg13g2_split_input_ff_m40C_L1p1_H1p1) {
       voltage_name : VSS ;
       pg_type : primary_ground ;
     }
-    cell_leakage_power : 0.8157 ;
+    cell_leakage_power : 0.6583 ;
     leakage_power () {
       when : "!IN" ;
-      value : 1.0593 ;
+      value : 0.9240 ;
     }
     leakage_power () {
       when : "IN" ;
-      value : 0.5721 ;
+      value : 0.3926 ;
     }
     pin (IN) {
       direction : input ;
-      capacitance : 0.02894 ;
-      rise_capacitance : 0.02889 ;
-      fall_capacitance : 0.02900 ;
+      capacitance : 0.03045 ;
+      rise_capacitance : 0.03039 ;
+      fall_capacitance : 0.03052 ;
       related_power_pin : VDDL ;
       related_ground_pin : VSS ;
       level_shifter_data_pin : true ;
@@ -83,24 +83,24 @@ library (zapshift_sg13g2_split_input_ff_m40C_L1p1_H1p1) {
         timing_sense : positive_unate ;
         timing_type : combinational ;
         cell_rise (zap_3x3) {
-          values ("1.0553, 1.1397, 1.2201", \
-            "1.1697, 1.2541, 1.3345", \
-            "1.3711, 1.4555, 1.5359") ;
+          values ("0.9717, 1.0532, 1.1318", \
+            "1.0901, 1.1717, 1.2502", \
+            "1.2967, 1.3782, 1.4568") ;
         }
         rise_transition (zap_3x3) {
-          values ("0.2511, 0.3991, 0.5553", \
-            "0.2512, 0.3989, 0.5554", \
-            "0.2512, 0.3991, 0.5553") ;
+          values ("0.2373, 0.3834, 0.5377", \
+            "0.2373, 0.3835, 0.5377", \
+            "0.2373, 0.3834, 0.5377") ;
         }
         cell_fall (zap_3x3) {
-          values ("1.1503, 1.2677, 1.3843", \
-            "1.2569, 1.3744, 1.4909", \
-            "1.4496, 1.5670, 1.6836") ;
+          values ("1.1787, 1.2882, 1.3970", \
+            "1.2811, 1.3906, 1.4994", \
+            "1.4725, 1.5819, 1.6908") ;
         }
         fall_transition (zap_3x3) {
-          values ("0.2657, 0.4678, 0.6767", \
-            "0.2657, 0.4677, 0.6767", \
-            "0.2657, 0.4677, 0.6767") ;
+          values ("0.2449, 0.4344, 0.6303", \
+            "0.2449, 0.4344, 0.6304", \
+            "0.2449, 0.4345, 0.6303") ;
         }
       }
     }

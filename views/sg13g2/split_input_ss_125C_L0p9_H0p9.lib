@@ -36,7 +36,7 @@ library (zapshift_sg13g2_split_input_ss_125C_L0p9_H0p9) {
     index_2 ("1.0000, 2.0000, 3.0000") ;
   }
   cell (split_input) {
-    area : 249.149 ;
+    area : 244.118 ;
     is_level_shifter : true ;
     level_shifter_type : LH ;
     dont_use : false ;
@@ -52,20 +52,20 @@ library (zapshift_sg13g2_split_input_ss_125C_L0p9_H0p9) {
       voltage_name : VSS ;
       pg_type : primary_ground ;
     }
-    cell_leakage_power : 3.3500 ;
+    cell_leakage_power : 3.2375 ;
     leakage_power () {
       when : "!IN" ;
-      value : 4.5747 ;
+      value : 4.4595 ;
     }
     leakage_power () {
       when : "IN" ;
-      value : 2.1252 ;
+      value : 2.0156 ;
     }
     pin (IN) {
       direction : input ;
-      capacitance : 0.02640 ;
-      rise_capacitance : 0.02633 ;
-      fall_capacitance : 0.02648 ;
+      capacitance : 0.02807 ;
+      rise_capacitance : 0.02800 ;
+      fall_capacitance : 0.02813 ;
       related_power_pin : VDDL ;
       related_ground_pin : VSS ;
       level_shifter_data_pin : true ;
@@ -83,24 +83,24 @@ library (zapshift_sg13g2_split_input_ss_125C_L0p9_H0p9) {
         timing_sense : positive_unate ;
         timing_type : combinational ;
         cell_rise (zap_3x3) {
-          values ("2.3445, 2.5416, 2.7286", \
-            "2.5050, 2.7021, 2.8891", \
-            "2.9213, 3.1184, 3.3054") ;
+          values ("2.1846, 2.3752, 2.5577", \
+            "2.3451, 2.5356, 2.7182", \
+            "2.7627, 2.9533, 3.1358") ;
         }
         rise_transition (zap_3x3) {
-          values ("0.5586, 0.9167, 1.2903", \
-            "0.5586, 0.9167, 1.2903", \
-            "0.5586, 0.9167, 1.2903") ;
+          values ("0.5314, 0.8844, 1.2522", \
+            "0.5314, 0.8844, 1.2522", \
+            "0.5313, 0.8844, 1.2522") ;
         }
         cell_fall (zap_3x3) {
-          values ("2.8225, 3.0423, 3.2557", \
-            "2.9169, 3.1367, 3.3501", \
-            "3.2197, 3.4394, 3.6529") ;
+          values ("2.9469, 3.1519, 3.3519", \
+            "3.0343, 3.2393, 3.4392", \
+            "3.3265, 3.5315, 3.7314") ;
         }
         fall_transition (zap_3x3) {
-          values ("0.5268, 0.9150, 1.3148", \
-            "0.5268, 0.9150, 1.3148", \
-            "0.5269, 0.9150, 1.3148") ;
+          values ("0.4866, 0.8521, 1.2286", \
+            "0.4866, 0.8521, 1.2286", \
+            "0.4866, 0.8521, 1.2285") ;
         }
       }
     }

@@ -36,7 +36,7 @@ library (zapshift_sky130_cross_coupled_tt_27C_L1_H1) {
     index_2 ("1.0000, 2.0000, 3.0000") ;
   }
   cell (cross_coupled) {
-    area : 359.790 ;
+    area : 338.990 ;
     is_level_shifter : true ;
     level_shifter_type : LH ;
     dont_use : false ;
@@ -52,20 +52,20 @@ library (zapshift_sky130_cross_coupled_tt_27C_L1_H1) {
       voltage_name : VSS ;
       pg_type : primary_ground ;
     }
-    cell_leakage_power : 0.8359 ;
+    cell_leakage_power : 0.7755 ;
     leakage_power () {
       when : "!IN" ;
-      value : 0.4188 ;
+      value : 0.4780 ;
     }
     leakage_power () {
       when : "IN" ;
-      value : 1.2530 ;
+      value : 1.0730 ;
     }
     pin (IN) {
       direction : input ;
-      capacitance : 0.01391 ;
-      rise_capacitance : 0.01386 ;
-      fall_capacitance : 0.01396 ;
+      capacitance : 0.01533 ;
+      rise_capacitance : 0.01527 ;
+      fall_capacitance : 0.01538 ;
       related_power_pin : VDDL ;
       related_ground_pin : VSS ;
       level_shifter_data_pin : true ;
@@ -83,24 +83,24 @@ library (zapshift_sky130_cross_coupled_tt_27C_L1_H1) {
         timing_sense : positive_unate ;
         timing_type : combinational ;
         cell_rise (zap_3x3) {
-          values ("1.4649, 1.6036, 1.7401", \
-            "1.5989, 1.7377, 1.8741", \
-            "1.8846, 2.0234, 2.1598") ;
+          values ("1.5785, 1.7228, 1.8645", \
+            "1.7149, 1.8592, 2.0009", \
+            "2.0064, 2.1507, 2.2924") ;
         }
         rise_transition (zap_3x3) {
-          values ("0.3706, 0.6485, 0.9336", \
-            "0.3708, 0.6486, 0.9335", \
-            "0.3708, 0.6486, 0.9335") ;
+          values ("0.3857, 0.6739, 0.9696", \
+            "0.3857, 0.6740, 0.9696", \
+            "0.3857, 0.6740, 0.9696") ;
         }
         cell_fall (zap_3x3) {
-          values ("1.4827, 1.6324, 1.7679", \
-            "1.5760, 1.7257, 1.8611", \
-            "1.6987, 1.8485, 1.9839") ;
+          values ("1.4739, 1.6264, 1.7643", \
+            "1.5692, 1.7217, 1.8596", \
+            "1.6927, 1.8452, 1.9831") ;
         }
         fall_transition (zap_3x3) {
-          values ("0.4066, 0.6229, 0.8418", \
-            "0.4065, 0.6229, 0.8418", \
-            "0.4066, 0.6229, 0.8418") ;
+          values ("0.4145, 0.6348, 0.8578", \
+            "0.4145, 0.6349, 0.8578", \
+            "0.4145, 0.6349, 0.8579") ;
         }
       }
     }

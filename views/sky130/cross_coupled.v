@@ -8,8 +8,8 @@ module cross_coupled (IN, OUT, VDDL, VDDH, VSS);
   inout VDDL;
   inout VDDH;
   inout VSS;
-  parameter real TPLH = 1.6036;   // ns, IN rise -> OUT rise (typical, post-extraction)
-  parameter real TPHL = 1.6324;   // ns, IN fall -> OUT fall
+  parameter real TPLH = 1.7228;   // ns, IN rise -> OUT rise (typical, post-extraction)
+  parameter real TPHL = 1.6264;   // ns, IN fall -> OUT fall
   wire supplies_on = (VDDL === 1'b1) && (VDDH === 1'b1) && (VSS === 1'b0);
   wire in_level = (IN === 1'b1) ? 1'b1 : (IN === 1'b0) ? 1'b0 : 1'bx;
   wire out_delayed;

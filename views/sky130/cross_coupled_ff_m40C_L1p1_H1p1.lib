@@ -36,7 +36,7 @@ library (zapshift_sky130_cross_coupled_ff_m40C_L1p1_H1p1) {
     index_2 ("1.0000, 2.0000, 3.0000") ;
   }
   cell (cross_coupled) {
-    area : 359.790 ;
+    area : 338.990 ;
     is_level_shifter : true ;
     level_shifter_type : LH ;
     dont_use : false ;
@@ -52,20 +52,20 @@ library (zapshift_sky130_cross_coupled_ff_m40C_L1p1_H1p1) {
       voltage_name : VSS ;
       pg_type : primary_ground ;
     }
-    cell_leakage_power : 0.6431 ;
+    cell_leakage_power : 0.5583 ;
     leakage_power () {
       when : "!IN" ;
-      value : 1.0732 ;
+      value : 0.7013 ;
     }
     leakage_power () {
       when : "IN" ;
-      value : 0.2130 ;
+      value : 0.4152 ;
     }
     pin (IN) {
       direction : input ;
-      capacitance : 0.01415 ;
-      rise_capacitance : 0.01410 ;
-      fall_capacitance : 0.01420 ;
+      capacitance : 0.01558 ;
+      rise_capacitance : 0.01554 ;
+      fall_capacitance : 0.01563 ;
       related_power_pin : VDDL ;
       related_ground_pin : VSS ;
       level_shifter_data_pin : true ;
@@ -83,24 +83,24 @@ library (zapshift_sky130_cross_coupled_ff_m40C_L1p1_H1p1) {
         timing_sense : positive_unate ;
         timing_type : combinational ;
         cell_rise (zap_3x3) {
-          values ("1.0275, 1.1307, 1.2328", \
-            "1.1487, 1.2520, 1.3540", \
-            "1.3770, 1.4803, 1.5824") ;
+          values ("1.1483, 1.2554, 1.3610", \
+            "1.2675, 1.3746, 1.4802", \
+            "1.4926, 1.5996, 1.7052") ;
         }
         rise_transition (zap_3x3) {
-          values ("0.2745, 0.4785, 0.6882", \
-            "0.2745, 0.4786, 0.6882", \
-            "0.2745, 0.4786, 0.6882") ;
+          values ("0.2849, 0.4965, 0.7139", \
+            "0.2849, 0.4966, 0.7139", \
+            "0.2849, 0.4966, 0.7139") ;
         }
         cell_fall (zap_3x3) {
-          values ("1.0962, 1.2145, 1.3231", \
-            "1.1747, 1.2930, 1.4016", \
-            "1.2915, 1.4098, 1.5184") ;
+          values ("1.0813, 1.2011, 1.3110", \
+            "1.1606, 1.2804, 1.3903", \
+            "1.2681, 1.3879, 1.4977") ;
         }
         fall_transition (zap_3x3) {
-          values ("0.3117, 0.4810, 0.6534", \
-            "0.3117, 0.4810, 0.6534", \
-            "0.3118, 0.4810, 0.6534") ;
+          values ("0.3167, 0.4879, 0.6623", \
+            "0.3167, 0.4879, 0.6623", \
+            "0.3167, 0.4879, 0.6623") ;
         }
       }
     }

@@ -36,7 +36,7 @@ library (zapshift_sky130_cross_coupled_ss_125C_L0p9_H0p9) {
     index_2 ("1.0000, 2.0000, 3.0000") ;
   }
   cell (cross_coupled) {
-    area : 359.790 ;
+    area : 338.990 ;
     is_level_shifter : true ;
     level_shifter_type : LH ;
     dont_use : false ;
@@ -52,20 +52,20 @@ library (zapshift_sky130_cross_coupled_ss_125C_L0p9_H0p9) {
       voltage_name : VSS ;
       pg_type : primary_ground ;
     }
-    cell_leakage_power : 12.2692 ;
+    cell_leakage_power : 12.3010 ;
     leakage_power () {
       when : "!IN" ;
-      value : 3.6471 ;
+      value : 3.5403 ;
     }
     leakage_power () {
       when : "IN" ;
-      value : 20.8914 ;
+      value : 21.0618 ;
     }
     pin (IN) {
       direction : input ;
-      capacitance : 0.01376 ;
-      rise_capacitance : 0.01371 ;
-      fall_capacitance : 0.01381 ;
+      capacitance : 0.01514 ;
+      rise_capacitance : 0.01509 ;
+      fall_capacitance : 0.01519 ;
       related_power_pin : VDDL ;
       related_ground_pin : VSS ;
       level_shifter_data_pin : true ;
@@ -83,24 +83,24 @@ library (zapshift_sky130_cross_coupled_ss_125C_L0p9_H0p9) {
         timing_sense : positive_unate ;
         timing_type : combinational ;
         cell_rise (zap_3x3) {
-          values ("2.3060, 2.4994, 2.6880", \
-            "2.4539, 2.6473, 2.8360", \
-            "2.8262, 3.0196, 3.2082") ;
+          values ("2.3660, 2.5675, 2.7637", \
+            "2.5102, 2.7117, 2.9079", \
+            "2.8635, 3.0650, 3.2612") ;
         }
         rise_transition (zap_3x3) {
-          values ("0.5289, 0.9189, 1.3186", \
-            "0.5289, 0.9190, 1.3187", \
-            "0.5288, 0.9189, 1.3186") ;
+          values ("0.5506, 0.9550, 1.3696", \
+            "0.5506, 0.9551, 1.3695", \
+            "0.5506, 0.9551, 1.3696") ;
         }
         cell_fall (zap_3x3) {
-          values ("2.1461, 2.3536, 2.5402", \
-            "2.2425, 2.4500, 2.6366", \
-            "2.3534, 2.5609, 2.7475") ;
+          values ("2.1343, 2.3466, 2.5374", \
+            "2.2325, 2.4448, 2.6356", \
+            "2.3469, 2.5592, 2.7500") ;
         }
         fall_transition (zap_3x3) {
-          values ("0.5810, 0.8924, 1.2058", \
-            "0.5810, 0.8924, 1.2058", \
-            "0.5810, 0.8924, 1.2058") ;
+          values ("0.5938, 0.9128, 1.2339", \
+            "0.5938, 0.9128, 1.2340", \
+            "0.5938, 0.9128, 1.2340") ;
         }
       }
     }

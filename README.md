@@ -188,20 +188,19 @@ did not change; a block whose sign-off is fresh and whose study is complete is n
 sign-off -> ranking, fronts, `reports/summary.json` -> views and datasheet of each kit's winner.
 A progress display per step and a summary table at the end. `make study KIT=sg13g2 TOPOLOGY=wilson`
 narrows it; a narrowed run writes its ranking under `build/study/`, never over the committed
-whole-study reports. Blocks are sized side by side (cores/2 at a time, each its own study and
-build folder); a monitor line per minute gives each block's trials, feasible count and best area.
+whole-study reports. Every block is sized at once (each its own study and build folder, 4
+candidates at a time with 2 ngspice each); a monitor line per minute gives each block's trials,
+feasible count and best area. Both kits' views are written side by side at the end.
 
-**Measured (2026-12-16, 8 cores, fresh clone, default budget of 64 trials per block):** 119 min
-end to end, against the 45-minute aim: a first pass of 92 min (venv, hand analysis, stackup, six
-optimiser studies four at a time, five sign-offs) stopped on a report line in the last block's
-verification (fixed), and `make study` resumed in 27 min (the finished studies and fresh sign-offs
-reused; the last verification, ranking, views and datasheets run). Another job held 3 of the 8
-cores throughout. Where the time goes: the searches took 27-35 min per block with four running;
-the full-corner sign-off of one candidate took 15-25 min under that load (schematic and extracted
-views at 60 corners with 40-run Monte Carlo, plus 120 start-up decks per view that the `vstress`
-row runs at 3.3 V as information). Cutting the sign-off (extracted view first, the schematic only
-for the chosen point; the stress row's start-up decks at the fast ramp only) is the next step
-toward 45 minutes.
+**Measured (2026-12-16, 8 cores, nothing else running, fresh clone of 9fbcd92, default budget of 64
+trials per block):** `make study` **42 min 17 s** end to end, venv included (764 % CPU, exit 0), all six
+blocks signed off in that run: sizing and sign-off 22.5 min (sky130/wilson) to 40.9 min
+(sg13g2/split_input; the SG13G2 decks run about twice as long as SKY130's), ranking 1 s, both kits'
+views and datasheets 0.6 min. The first measurement (the earlier code, 4 blocks at a time, one
+candidate each, the schematic view at the full corner set) took 119 min. What made the difference:
+the schematic view of a sign-off at the CI corners without Monte Carlo (it doubled the simulation
+time and decided nothing), all six blocks at once with 4 candidates each (one block alone kept 3 of 8
+cores busy), and no study-wide lock on the candidates' layouts.
 
 ## Views of a block (`python -m zapshift views --kit K --topology T`)
 
@@ -264,7 +263,7 @@ PyYAML, matplotlib, klayout, rich, pytest); all are served by the package regist
   writes no log fails its rows); each `sim` run gets `build/<kit>/<topology>/sim/<run-id>/` (locked
   while in use, the latest 5 kept), so two runs of one block never share a file.
 - **Stamped reports** (`zapshift/report.py`): `drc.txt`, `lvs.txt`, `sim.txt` (+ `sim.png`,
-  `build/.../sim.json`), `study.md` start with a stamp (sha256 of what was checked: GDS with its
+  `build/.../sim.json`), `pex.md`, `ranking.md` start with a stamp (sha256 of what was checked: GDS with its
   dates zeroed, record, kit, spec, templates; tool versions; date; commit) and have a sidecar
   `<name>.stamp.json`. A report and its sidecars are replaced together or not at all (a full disk or
   read-only folder is one message, exit 1, old files untouched). A tool failure rewrites DRC/LVS
@@ -275,7 +274,7 @@ PyYAML, matplotlib, klayout, rich, pytest); all are served by the package regist
   tree and run once more, and a second stall stops with one message. netgen exits 0 on a match
   and on a mismatch, so a non-zero exit (a crash) stops with one message, never an LVS verdict.
 - **Narrowed study** (`--kit`, `--topology` or `--corners ci`) writes its ranking under
-  `build/study/<scope>/`, never `reports/study.md`.
+  `build/study/<scope>/`, never `reports/ranking.md`.
 - `ZAPSHIFT_REPORTS` and `ZAPSHIFT_BUILD` move reports/ and build/ (the tests use scratch folders).
 
 ## SG13G2 layout notes

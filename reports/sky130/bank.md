@@ -1,5 +1,5 @@
-<!-- zapshift stamp cf8b3a04b8918e97  2026-12-16T14:29:31+00:00  git f22f7b0ab39e+dirty
-     inputs (sha256): gds bc3be28f2b47, record d2eb80c66349, kit bdbbb1dee7e6, template:blocks/bank.spice.j2 60fff5fcb582, template:benches/crosstalk.cir.j2 e95db386aab5
+<!-- zapshift stamp a5a2f621402bec68  2026-12-16T22:41:52+00:00  git 9fbcd92674f8+dirty
+     inputs (sha256): gds cf3b6ad859c3, record b9dce559b9ff, kit 60802430a1c6, template:blocks/bank.spice.j2 60fff5fcb582, template:benches/crosstalk.cir.j2 e95db386aab5
      tools: ngspice ngspice-45 : Circuit level simulation program; magic 8.3.629
      status: PASS
      scope: bank of 4 x cross_coupled, CI corners -->
@@ -14,7 +14,7 @@
 
 | bank um^2 | single block um^2 | 4 x single | saved by the shared ring | bank / 4 x single |
 |---|---|---|---|---|
-| 1489.9 | 359.8 | 1439.2 | -50.8 | 1.035 |
+| 1496.1 | 339.0 | 1356.0 | -140.1 | 1.103 |
 
 ## Sign-off of the bank layout
 
@@ -22,20 +22,20 @@
 - KLayout sky130A_mr.drc (feol, beol, offgrid; no density): CLEAN (0 errors)
 - guard-ring rule (rules/guard_ring_sky130.yaml, bank mode): CLEAN (0 errors)
 - netgen (sky130A_setup.tcl), flattened block vs record netlist: MATCH (Circuits match uniquely.; no property errors)
-- Extraction (Magic, C only): 168 fingers -> 64 devices, matching the flattened bank netlist's 64
+- Extraction (Magic, C only): 180 fingers -> 64 devices, matching the flattened bank netlist's 64
 
 ## Every row per channel (extracted bank, CI corners; the other channels held low and loaded)
 
 | row | limit | brief | channel 0 | channel 1 | channel 2 | channel 3 | verdict |
 |---|---|---|---|---|---|---|---|
-| tpd_typ | 3 ns | 3.0 | 1.76 | 1.71 | 1.77 | 1.79 | PASS |
-| tpd_worst | 6 ns | 6.0 | 2.76 | 2.51 | 2.54 | 2.56 | PASS |
-| trf | 1 ns | 1.0 | 0.921 | 0.92 | 0.92 | 0.919 | PASS |
-| duty | 5 % | 5.0 | 1.1 | 1.17 | 1.62 | 1.73 | PASS |
-| istatic | 10 nA | 10.0 | 7.33 | 7.33 | 7.33 | 7.33 | PASS |
-| energy | 30 pJ | 30.0 | 27.9 | 27.8 | 27.8 | 27.8 | PASS |
+| tpd_typ | 3 ns | 3.0 | 1.96 | 1.73 | 1.76 | 1.8 | PASS |
+| tpd_worst | 6 ns | 6.0 | 2.94 | 2.52 | 2.52 | 2.58 | PASS |
+| trf | 1 ns | 1.0 | 0.958 | 0.956 | 0.956 | 0.956 | PASS |
+| duty | 5 % | 5.0 | 1.89 | 0.756 | 1.04 | 1.33 | PASS |
+| istatic | 10 nA | 10.0 | 6.85 | 6.85 | 6.85 | 6.85 | PASS |
+| energy | 30 pJ | 30.0 | 27.7 | 27.5 | 27.5 | 27.5 | PASS |
 | toggle_lowvddl | 90 % | (text) | 100 | 100 | 100 | 100 | PASS |
-| startup | 1 us | (text) | 0.0002 | 0.0002 | 0.0002 | 0.0002 | PASS |
+| startup | 1 us | (text) | 0.00021 | 0.00021 | 0.00021 | 0.00021 | PASS |
 
 ## Crosstalk (extracted bank with its rail resistance: Magic RC; each OUT loaded with 2 pF)
 
@@ -43,61 +43,61 @@ Quiet outputs' glitch = largest excursion from their level, limit 10 % of VDDH; 
 
 | corner | case | glitch % VDDH | tpd ns | duty % | verdict |
 |---|---|---|---|---|---|
-| ff_-40C_L1.1_H1.1 | ch0_quiet_lo | 1.73 | 1.36 | 0.468 | PASS |
-| ff_-40C_L1.1_H1.1 | ch0_quiet_hi | 1.39 | 1.36 | 0.474 | PASS |
-| ff_-40C_L1.1_H1.1 | ch1_quiet_lo | 3.42 | 1.35 | 0.88 | PASS |
-| ff_-40C_L1.1_H1.1 | ch1_quiet_hi | 2.96 | 1.35 | 0.902 | PASS |
-| ff_-40C_L1.1_H1.1 | ch2_quiet_lo | 5.06 | 1.4 | 1.2 | PASS |
-| ff_-40C_L1.1_H1.1 | ch2_quiet_hi | 4.47 | 1.41 | 1.24 | PASS |
-| ff_-40C_L1.1_H1.1 | ch3_quiet_lo | 4.97 | 1.43 | 1.33 | PASS |
-| ff_-40C_L1.1_H1.1 | ch3_quiet_hi | 4.4 | 1.43 | 1.37 | PASS |
-| ff_-40C_L1.1_H1.1 | all | n/a | 1.5 | 1.39 | PASS |
-| ff_27C_L1.1_H1.1 | ch0_quiet_lo | 1.52 | 1.53 | 0.431 | PASS |
-| ff_27C_L1.1_H1.1 | ch0_quiet_hi | 1.22 | 1.53 | 0.435 | PASS |
-| ff_27C_L1.1_H1.1 | ch1_quiet_lo | 3.01 | 1.5 | 0.846 | PASS |
-| ff_27C_L1.1_H1.1 | ch1_quiet_hi | 2.63 | 1.5 | 0.865 | PASS |
-| ff_27C_L1.1_H1.1 | ch2_quiet_lo | 4.47 | 1.56 | 1.17 | PASS |
-| ff_27C_L1.1_H1.1 | ch2_quiet_hi | 3.97 | 1.56 | 1.2 | PASS |
-| ff_27C_L1.1_H1.1 | ch3_quiet_lo | 4.4 | 1.58 | 1.31 | PASS |
-| ff_27C_L1.1_H1.1 | ch3_quiet_hi | 3.9 | 1.59 | 1.34 | PASS |
-| ff_27C_L1.1_H1.1 | all | n/a | 1.66 | 1.37 | PASS |
-| fs_-40C_L0.9_H0.9 | ch0_quiet_lo | 1.51 | 1.86 | 0.17 | PASS |
-| fs_-40C_L0.9_H0.9 | ch0_quiet_hi | 1.02 | 1.86 | 0.177 | PASS |
-| fs_-40C_L0.9_H0.9 | ch1_quiet_lo | 3 | 1.86 | 0.908 | PASS |
-| fs_-40C_L0.9_H0.9 | ch1_quiet_hi | 2.21 | 1.86 | 0.93 | PASS |
-| fs_-40C_L0.9_H0.9 | ch2_quiet_lo | 4.44 | 1.96 | 1.45 | PASS |
-| fs_-40C_L0.9_H0.9 | ch2_quiet_hi | 3.33 | 1.97 | 1.49 | PASS |
-| fs_-40C_L0.9_H0.9 | ch3_quiet_lo | 4.35 | 2 | 1.61 | PASS |
-| fs_-40C_L0.9_H0.9 | ch3_quiet_hi | 3.26 | 2.01 | 1.66 | PASS |
-| fs_-40C_L0.9_H0.9 | all | n/a | 2.1 | 1.68 | PASS |
-| sf_-40C_L0.9_H1.1 | ch0_quiet_lo | 1.62 | 1.7 | 0.682 | PASS |
-| sf_-40C_L0.9_H1.1 | ch0_quiet_hi | 1.37 | 1.71 | 0.688 | PASS |
-| sf_-40C_L0.9_H1.1 | ch1_quiet_lo | 3.2 | 1.7 | 1.26 | PASS |
-| sf_-40C_L0.9_H1.1 | ch1_quiet_hi | 2.93 | 1.7 | 1.28 | PASS |
-| sf_-40C_L0.9_H1.1 | ch2_quiet_lo | 4.74 | 1.78 | 1.71 | PASS |
-| sf_-40C_L0.9_H1.1 | ch2_quiet_hi | 4.42 | 1.79 | 1.75 | PASS |
-| sf_-40C_L0.9_H1.1 | ch3_quiet_lo | 4.65 | 1.82 | 1.87 | PASS |
-| sf_-40C_L0.9_H1.1 | ch3_quiet_hi | 4.35 | 1.83 | 1.91 | PASS |
-| sf_-40C_L0.9_H1.1 | all | n/a | 1.9 | 1.95 | PASS |
-| ss_125C_L0.9_H0.9 | ch0_quiet_lo | 0.992 | 2.83 | 1.08 | PASS |
-| ss_125C_L0.9_H0.9 | ch0_quiet_hi | 0.781 | 2.83 | 1.08 | PASS |
-| ss_125C_L0.9_H0.9 | ch1_quiet_lo | 1.99 | 2.6 | 0.201 | PASS |
-| ss_125C_L0.9_H0.9 | ch1_quiet_hi | 1.72 | 2.6 | 0.187 | PASS |
-| ss_125C_L0.9_H0.9 | ch2_quiet_lo | 2.95 | 2.64 | 0.409 | PASS |
-| ss_125C_L0.9_H0.9 | ch2_quiet_hi | 2.6 | 2.65 | 0.436 | PASS |
-| ss_125C_L0.9_H0.9 | ch3_quiet_lo | 2.92 | 2.69 | 0.62 | PASS |
-| ss_125C_L0.9_H0.9 | ch3_quiet_hi | 2.56 | 2.69 | 0.647 | PASS |
-| ss_125C_L0.9_H0.9 | all | n/a | 2.86 | 1.07 | PASS |
-| tt_27C_L1_H1 | ch0_quiet_lo | 1.37 | 1.82 | 0.059 | PASS |
-| tt_27C_L1_H1 | ch0_quiet_hi | 1.06 | 1.82 | 0.0645 | PASS |
-| tt_27C_L1_H1 | ch1_quiet_lo | 2.73 | 1.79 | 0.641 | PASS |
-| tt_27C_L1_H1 | ch1_quiet_hi | 2.31 | 1.79 | 0.66 | PASS |
-| tt_27C_L1_H1 | ch2_quiet_lo | 4.05 | 1.86 | 0.99 | PASS |
-| tt_27C_L1_H1 | ch2_quiet_hi | 3.48 | 1.86 | 1.02 | PASS |
-| tt_27C_L1_H1 | ch3_quiet_lo | 3.99 | 1.89 | 1.12 | PASS |
-| tt_27C_L1_H1 | ch3_quiet_hi | 3.42 | 1.9 | 1.15 | PASS |
-| tt_27C_L1_H1 | all | n/a | 1.97 | 1.18 | PASS |
+| ff_-40C_L1.1_H1.1 | ch0_quiet_lo | 1.84 | 1.47 | 0.606 | PASS |
+| ff_-40C_L1.1_H1.1 | ch0_quiet_hi | 1.48 | 1.47 | 0.599 | PASS |
+| ff_-40C_L1.1_H1.1 | ch1_quiet_lo | 3.55 | 1.35 | 0.286 | PASS |
+| ff_-40C_L1.1_H1.1 | ch1_quiet_hi | 3.02 | 1.35 | 0.31 | PASS |
+| ff_-40C_L1.1_H1.1 | ch2_quiet_lo | 5.21 | 1.38 | 0.461 | PASS |
+| ff_-40C_L1.1_H1.1 | ch2_quiet_hi | 4.52 | 1.39 | 0.504 | PASS |
+| ff_-40C_L1.1_H1.1 | ch3_quiet_lo | 5.12 | 1.43 | 0.628 | PASS |
+| ff_-40C_L1.1_H1.1 | ch3_quiet_hi | 4.44 | 1.43 | 0.671 | PASS |
+| ff_-40C_L1.1_H1.1 | all | n/a | 1.51 | 0.716 | PASS |
+| ff_27C_L1.1_H1.1 | ch0_quiet_lo | 1.62 | 1.67 | 0.778 | PASS |
+| ff_27C_L1.1_H1.1 | ch0_quiet_hi | 1.3 | 1.67 | 0.772 | PASS |
+| ff_27C_L1.1_H1.1 | ch1_quiet_lo | 3.13 | 1.5 | 0.185 | PASS |
+| ff_27C_L1.1_H1.1 | ch1_quiet_hi | 2.68 | 1.5 | 0.206 | PASS |
+| ff_27C_L1.1_H1.1 | ch2_quiet_lo | 4.6 | 1.53 | 0.348 | PASS |
+| ff_27C_L1.1_H1.1 | ch2_quiet_hi | 4.01 | 1.54 | 0.386 | PASS |
+| ff_27C_L1.1_H1.1 | ch3_quiet_lo | 4.53 | 1.58 | 0.489 | PASS |
+| ff_27C_L1.1_H1.1 | ch3_quiet_hi | 3.95 | 1.58 | 0.528 | PASS |
+| ff_27C_L1.1_H1.1 | all | n/a | 1.71 | 0.861 | PASS |
+| fs_-40C_L0.9_H0.9 | ch0_quiet_lo | 1.6 | 2.04 | 0.784 | PASS |
+| fs_-40C_L0.9_H0.9 | ch0_quiet_hi | 1.09 | 2.04 | 0.777 | PASS |
+| fs_-40C_L0.9_H0.9 | ch1_quiet_lo | 3.1 | 1.89 | 0.63 | PASS |
+| fs_-40C_L0.9_H0.9 | ch1_quiet_hi | 2.27 | 1.9 | 0.654 | PASS |
+| fs_-40C_L0.9_H0.9 | ch2_quiet_lo | 4.55 | 1.95 | 0.93 | PASS |
+| fs_-40C_L0.9_H0.9 | ch2_quiet_hi | 3.37 | 1.96 | 0.974 | PASS |
+| fs_-40C_L0.9_H0.9 | ch3_quiet_lo | 4.46 | 2.04 | 1.24 | PASS |
+| fs_-40C_L0.9_H0.9 | ch3_quiet_hi | 3.3 | 2.04 | 1.28 | PASS |
+| fs_-40C_L0.9_H0.9 | all | n/a | 2.14 | 1.37 | PASS |
+| sf_-40C_L0.9_H1.1 | ch0_quiet_lo | 1.71 | 1.79 | 0.19 | PASS |
+| sf_-40C_L0.9_H1.1 | ch0_quiet_hi | 1.46 | 1.79 | 0.183 | PASS |
+| sf_-40C_L0.9_H1.1 | ch1_quiet_lo | 3.31 | 1.73 | 0.818 | PASS |
+| sf_-40C_L0.9_H1.1 | ch1_quiet_hi | 2.99 | 1.73 | 0.841 | PASS |
+| sf_-40C_L0.9_H1.1 | ch2_quiet_lo | 4.86 | 1.77 | 1.09 | PASS |
+| sf_-40C_L0.9_H1.1 | ch2_quiet_hi | 4.47 | 1.78 | 1.13 | PASS |
+| sf_-40C_L0.9_H1.1 | ch3_quiet_lo | 4.77 | 1.85 | 1.43 | PASS |
+| sf_-40C_L0.9_H1.1 | ch3_quiet_hi | 4.4 | 1.85 | 1.47 | PASS |
+| sf_-40C_L0.9_H1.1 | all | n/a | 1.94 | 1.57 | PASS |
+| ss_125C_L0.9_H0.9 | ch0_quiet_lo | 1.05 | 3.01 | 1.86 | PASS |
+| ss_125C_L0.9_H0.9 | ch0_quiet_hi | 0.838 | 3.01 | 1.86 | PASS |
+| ss_125C_L0.9_H0.9 | ch1_quiet_lo | 2.05 | 2.6 | 0.115 | PASS |
+| ss_125C_L0.9_H0.9 | ch1_quiet_hi | 1.76 | 2.6 | 0.0991 | PASS |
+| ss_125C_L0.9_H0.9 | ch2_quiet_lo | 3.02 | 2.63 | 0.162 | PASS |
+| ss_125C_L0.9_H0.9 | ch2_quiet_hi | 2.63 | 2.63 | 0.191 | PASS |
+| ss_125C_L0.9_H0.9 | ch3_quiet_lo | 2.98 | 2.7 | 0.448 | PASS |
+| ss_125C_L0.9_H0.9 | ch3_quiet_hi | 2.6 | 2.71 | 0.478 | PASS |
+| ss_125C_L0.9_H0.9 | all | n/a | 3.06 | 1.96 | PASS |
+| tt_27C_L1_H1 | ch0_quiet_lo | 1.46 | 2.02 | 0.941 | PASS |
+| tt_27C_L1_H1 | ch0_quiet_hi | 1.14 | 2.02 | 0.935 | PASS |
+| tt_27C_L1_H1 | ch1_quiet_lo | 2.83 | 1.81 | 0.233 | PASS |
+| tt_27C_L1_H1 | ch1_quiet_hi | 2.36 | 1.81 | 0.254 | PASS |
+| tt_27C_L1_H1 | ch2_quiet_lo | 4.16 | 1.85 | 0.433 | PASS |
+| tt_27C_L1_H1 | ch2_quiet_hi | 3.52 | 1.85 | 0.47 | PASS |
+| tt_27C_L1_H1 | ch3_quiet_lo | 4.09 | 1.91 | 0.644 | PASS |
+| tt_27C_L1_H1 | ch3_quiet_hi | 3.47 | 1.91 | 0.682 | PASS |
+| tt_27C_L1_H1 | all | n/a | 2.06 | 1.04 | PASS |
 
-Worst quiet-output glitch: **5.06 % of VDDH**; all four switching together: worst tpd 2.86 ns, worst duty 1.95 %.
+Worst quiet-output glitch: **5.21 % of VDDH**; all four switching together: worst tpd 3.06 ns, worst duty 1.96 %.
 
 Re-run: `python -m zapshift bank --kit sky130 --topology cross_coupled`
