@@ -92,7 +92,7 @@ ORDERS_ROUTED = 6  # of those that route, the lowest channel wins
 V3 = 64          # via3 tile (0.32: cut 0.2 + metal3 enclosure)
 V3X = 8          # metal3 beyond a via3 tile in one direction (0.09 - 0.06, rounded up)
 V2X = 10         # metal2 beyond a via2 tile in one direction (0.085 - 0.04, rounded up)
-M4W, M4S = 80, 60  # metal4 bus lines of a bank (0.40 wide: via3 + 0.04 each side; 0.30 apart)
+M4W, M4S = 68, 60  # metal4 bus lines of a bank (0.34 wide: via3 + 0.01 each side; 0.30 apart)
 M3_LEN = 148     # metal3 drop length for the minimum area 0.24 um^2 (met3.6) at M3W
 LAND = V1 // 2 + V1X                     # half height of a via1 landing on metal1
 PITCH2 = M2W + M2S                       # metal2 strap level pitch
@@ -200,6 +200,24 @@ def parse_block(kit: Kit, rec: dict) -> list[Dev]:
         devs.append(Dev(name, roles[model], d, g, s, b,
                         {"w": float(kv["w"]), "l": float(kv["l"]), "nf": int(kv["nf"])}))
     return devs
+
+
+def _clear_band(r: Rect, others: list) -> Rect:
+    """The tallest full-width band of r (same x range) that overlaps none of `others`."""
+    x0, y0, x1, y1 = r
+    cuts = sorted((max(o[1], y0), min(o[3], y1)) for o in others
+                  if o[0] < x1 and x0 < o[2] and o[1] < y1 and y0 < o[3])
+    free, y = [], y0
+    for a, b in cuts:
+        if a > y:
+            free.append((y, a))
+        y = max(y, b)
+    if y < y1:
+        free.append((y, y1))
+    if not free:
+        raise ZapError(f"layout: no part of the rail {r} clear of metal4 for a terminal marker")
+    lo, hi = max(free, key=lambda f: f[1] - f[0])
+    return (x0, lo, x1, hi)
 
 
 # ------------------------------------------------------------------------------------ channel router
@@ -1372,6 +1390,11 @@ def plan(kit: Kit, rec: dict, p: dict, fault: str | None = None, channels: int =
     blk.labels = [{"text": n, "layer": "metal1", "rect": rects[n], "port": i + 1} for i, n in enumerate(pins)]
     marks = [{"OUT": c.pin, "VDDH": (c.op.diff[0], vddh[1], c.op.diff[2], vddh[3]),
               "VSS": (c.on.diff[0], vss[1], c.on.diff[2], vss[3])} for c in chans]
+    if bank:
+        # a terminal marker covers metal of its own net only: a rail's marker keeps to the part of
+        # the rail that no metal4 line (the channels' bus lines, the VDDL line) crosses
+        lines = [r for layer, r in blk.rects if layer == "metal4"]
+        marks = [{t: (r if t == "OUT" else _clear_band(r, lines)) for t, r in m.items()} for m in marks]
     blk.marks = marks[0] if not bank else {(c.k, t): r for c in chans for t, r in marks[c.k].items()}
 
     footprint = sum(d.w * d.h for d in devs) * IU * IU

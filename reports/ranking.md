@@ -1,5 +1,5 @@
-<!-- zapshift stamp dd71dd028bde26c5  2026-12-16T22:27:57+00:00  git 9fbcd92674f8+dirty
-     inputs (sha256): signoff:sg13g2/cross_coupled cf660d6f8af4, signoff:sg13g2/split_input 97d76543024a, signoff:sg13g2/wilson 24c3b3fee3b2, signoff:sky130/cross_coupled 1ab46d9ceb24, signoff:sky130/split_input 9a481acdf634, signoff:sky130/wilson a83e52d270d7, signoff:sg13g2/split_input_en f158b3d583c6, signoff:sky130/cross_coupled_en 481c243527a8, signoff:sky130_5v/cross_coupled 586853fd4a28, signoff:sky130_5v/wilson 87b45fedb9f7, signoff:sky130_5v/split_input ee8454b27cd6
+<!-- zapshift stamp 19c0aad36447f0b8  2026-12-16T23:04:55+00:00  git a5bc891c8243+dirty
+     inputs (sha256): signoff:sg13g2/cross_coupled 5369e7ca2efa, signoff:sg13g2/split_input 01db55a5c706, signoff:sg13g2/wilson a0541e33e6eb, signoff:sky130/cross_coupled a7a7032519be, signoff:sky130/split_input a023b1a989df, signoff:sky130/wilson a6baaf60d663, signoff:sg13g2/split_input_en 2f240bf56efc, signoff:sky130/cross_coupled_en 892140d7af32, signoff:sky130_5v/cross_coupled 32323eca2b0b, signoff:sky130_5v/wilson f15907a82baa, signoff:sky130_5v/split_input be00ba7eade6
      tools: -
      status: PASS
      scope: whole study -->
