@@ -576,13 +576,13 @@ def _stall_first(real, stalls: int):
     from zapshift import tools
     calls = []
 
-    def start(kit, b, d):
-        calls.append(d)
+    def start(kit, b, d, threads=None):
+        calls.append((d, threads))
         if len(calls) <= stalls:
             d.mkdir(parents=True, exist_ok=True)
             log = open(d / "run.log", "w")
             return tools.start(["sleep", "120"], stdout=log, timeout=2, what="run_drc.py"), log
-        return real(kit, b, d)
+        return real(kit, b, d, threads)
     return start, calls
 
 
@@ -596,9 +596,10 @@ def test_stalled_kit_drc_is_ended_and_run_once_more(kit, tmp_path, monkeypatch):
     start, calls = _stall_first(K._start_kit_drc, stalls=1)
     monkeypatch.setattr(K, "_start_kit_drc", start)
     checks = K.drc(kit, b)
-    assert len(calls) == 2
+    assert [t for _, t in calls] == [None, 1]          # the retry runs single-threaded
     deck = checks[0]
-    assert deck.clean and "retried once after a stalled deck run" in deck.detail, deck.detail
+    assert deck.clean and "retried once single-threaded after a stalled deck run" in deck.detail, deck.detail
+    assert "KLayout will use 1 thread(s)" in (calls[1][0] / "run.log").read_text()
     start, calls = _stall_first(K._start_kit_drc, stalls=2)
     monkeypatch.setattr(K, "_start_kit_drc", start)
     with pytest.raises(ZapError, match="stalled past 2 s.*twice"):

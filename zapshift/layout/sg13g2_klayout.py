@@ -52,6 +52,8 @@ TIMEOUT = 1800             # s, per kit DRC/LVS runner or KLayout rule run (its 
 # the CI run of 2026-12-16 the sg13g2_maximal deck sat for 30 min at 240 % CPU right after "deep mode
 # is enabled" on a bank GDS that it checks in 43 s alone (250 s with six copies at once on 8 cores).
 # A stalled attempt is ended (whole tree) and run once more; a second stall fails the check.
+# The retry runs the deck with one thread (KLayout's threaded deep mode has also segfaulted, twice in
+# a row on one bank in CI, 2026-12-16).
 DRC_ATTEMPT = 900          # (below TIMEOUT: the attempt's own limit is the one that applies)
 
 
@@ -202,13 +204,15 @@ def _rdb_counts(path: Path, with_total: bool = False):
     return (counts, ncat) if with_total else counts
 
 
-def _start_kit_drc(kit: Kit, b: Built, d: Path):
+def _start_kit_drc(kit: Kit, b: Built, d: Path, threads: int | None = None):
+    """run_drc.py on the block; threads: KLayout's thread count for the deck (run_drc.py passes
+    --density_thr to every deck as `threads`; default: all cores)."""
     py = kit.python()                      # ZapError naming kits/<kit>.yaml tools.python when missing
     if d.exists():
         shutil.rmtree(d)
     d.mkdir(parents=True)
     cmd = [py, str(kit.tool_path("drc")), f"--path={b.gds}", f"--run_dir={d}", f"--topcell={b.cell}",
-           "--no_density"]
+           "--no_density"] + ([f"--density_thr={threads}"] if threads else [])
     log = open(d / "run.log", "w")
     return tools.start(cmd, stdout=log, stderr=subprocess.STDOUT, env=kit.env(), cwd=d,
                        timeout=DRC_ATTEMPT, source=kit.source("python"), what="run_drc.py"), log
@@ -278,9 +282,12 @@ def drc(kit: Kit, b: Built) -> list[Check]:
     log = (base / "kit" / "run.log").read_text(errors="replace")
     retried = ""
     if stalled or (rk != 0 and _crashed(log)):   # one retry of a stalled or crashed run, never of a violation
+        # single-threaded: the stalls and the segfaults are KLayout's threaded deep mode (a crash
+        # twice in a row in the CI run of 7626742; KLayout issue 1907 "iHP DRC causes segfaults
+        # randomly", threaded); one thread is slower and has not failed
         why = f"stalled deck run ({stalled})" if stalled else "crashed deck run"
-        retried = f"; retried once after a {why}"
-        rk, stalled = _wait_kit_drc(*_start_kit_drc(kit, b, base / "kit"))
+        retried = f"; retried once single-threaded after a {why}"
+        rk, stalled = _wait_kit_drc(*_start_kit_drc(kit, b, base / "kit", threads=1))
         if stalled:
             raise ZapError(f"kit DRC of {b.gds} {stalled}, twice; see {base / 'kit' / 'run.log'}")
         log = (base / "kit" / "run.log").read_text(errors="replace")

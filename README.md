@@ -270,8 +270,9 @@ PyYAML, matplotlib, klayout, rich, pytest); all are served by the package regist
   reports marked FAILED. The study ranks DRC/LVS from the stamped reports: a stale one is not clean.
   Reports written before stamps existed read as stale.
 - **Tool stalls and crashes**: the SG13G2 kit DRC (`run_drc.py`) gets 900 s per attempt; a stalled
-  attempt (KLayout's multi-threaded deep mode once sat 30 min on a 43 s job) is ended with its
-  tree and run once more, and a second stall stops with one message. netgen exits 0 on a match
+  attempt (KLayout's multi-threaded deep mode once sat 30 min on a 43 s job) or a crashed one (it
+  has segfaulted too, twice in a row on one bank; KLayout issue 1907) is run once more with one
+  thread, and a second stall stops with one message. netgen exits 0 on a match
   and on a mismatch, so a non-zero exit (a crash) stops with one message, never an LVS verdict.
 - **Narrowed study** (`--kit`, `--topology` or `--corners ci`) writes its ranking under
   `build/study/<scope>/`, never `reports/ranking.md`.

@@ -1,5 +1,5 @@
-<!-- zapshift stamp 19c0aad36447f0b8  2026-12-16T23:04:55+00:00  git a5bc891c8243+dirty
-     inputs (sha256): signoff:sg13g2/cross_coupled 5369e7ca2efa, signoff:sg13g2/split_input 01db55a5c706, signoff:sg13g2/wilson a0541e33e6eb, signoff:sky130/cross_coupled a7a7032519be, signoff:sky130/split_input a023b1a989df, signoff:sky130/wilson a6baaf60d663, signoff:sg13g2/split_input_en 2f240bf56efc, signoff:sky130/cross_coupled_en 892140d7af32, signoff:sky130_5v/cross_coupled 32323eca2b0b, signoff:sky130_5v/wilson f15907a82baa, signoff:sky130_5v/split_input be00ba7eade6
+<!-- zapshift stamp e0f3d6990f2c92a7  2026-12-16T23:20:53+00:00  git 7626742759e3+dirty
+     inputs (sha256): signoff:sg13g2/cross_coupled f29ed419a019, signoff:sg13g2/split_input 283b7ad19b22, signoff:sg13g2/wilson f433d4a2dc27, signoff:sky130/cross_coupled f41d95a2dcd1, signoff:sky130/split_input 4042f4c04bb9, signoff:sky130/wilson 19fed4245fbb, signoff:sg13g2/split_input_en 9e4c7a6ad024, signoff:sky130/cross_coupled_en 259503fb8b58, signoff:sky130_5v/cross_coupled f3790c6a6efa, signoff:sky130_5v/wilson 111133a343ec, signoff:sky130_5v/split_input 6adf031e8db4
      tools: -
      status: PASS
      scope: whole study -->
