@@ -109,8 +109,9 @@ def inputs_hash(kit: Kit, topology: str, extra: dict | None = None) -> str:
 
 
 # the functions whose source names the study (inputs_hash): a change to any of them starts a new one
-DECIDES = ("settings", "space", "contention_range", "_polarity", "_dev", "suggest", "params_of", "seeds", "Evaluation", "violation", "evaluate",
-           "row_ids", "make_study", "run_study", "search", "local_step", "feasible", "nearest")
+DECIDES = ("settings", "space", "contention_range", "_polarity", "_dev", "suggest", "params_of", "seeds",
+           "Evaluation", "violation", "evaluate", "row_ids", "make_study", "run_study", "search", "local_step",
+           "feasible", "nearest")
 
 
 # ------------------------------------------------------------------------------------ candidates
@@ -181,7 +182,7 @@ def params_of(kit: Kit, rec: dict, st: dict, sp: dict) -> dict:
     roles = SHIFTER_ROLES[topo]
     drv = rec["driver"]
     devs = [(roles[n], d) for n, d in rec["shifter"].items()] + \
-        [(f"hv_{'n' if s == 'n' else 'p'}mos", st_[s]) for st_ in drv for s in ("n", "p")]
+        [(f"hv_{s}mos", stage[s]) for stage in drv for s in ("n", "p")]
     p = {f"finger_{x}": clip(max(d["w"] / d["nf"] for r, d in devs if _polarity(r) == x), *sp["finger"])
          for x in "np"}
     pullup = {pu: pd for pd, pu in CONTENTION[topo]}

@@ -41,20 +41,13 @@ class Log:
 
     def run(self, n: int, total: int, name: str, what: str, fn):
         print(f"\n[{n}/{total}] {what}   (study {(time.monotonic() - self.t0) / 60:.1f} min)", flush=True)
-        s = Step(name, what)
-        t = time.monotonic()
-        try:
-            s.result, s.skipped = fn()
-        except ZapError as e:
-            s.result = f"FAILED: {str(e).splitlines()[0]}"
-            print(f"  {s.result}")
-        s.seconds = time.monotonic() - t
+        s = run_step(name, what, fn)
         self.steps.append(s)
         print(f"  -> {s.result} ({'skipped: inputs unchanged, ' if s.skipped else ''}{s.seconds:.0f} s)", flush=True)
         return s
 
     def add(self, n: int, total: int, s: Step) -> None:
-        """A step run elsewhere (a thread): printed and logged as `run` does."""
+        """A step run elsewhere (a thread, by run_step): printed and logged as `run` does."""
         self.steps.append(s)
         print(f"\n[{n}/{total}] {s.what}\n  -> {s.result} ({s.seconds:.0f} s)", flush=True)
 
@@ -67,9 +60,9 @@ class Log:
         return "\n".join(lines)
 
 
-def _quiet_step(what: str, fn) -> Step:
-    """Run one step's function (for a thread), catching its ZapError as the Log does."""
-    s = Step(what.split(":")[0], what)
+def run_step(name: str, what: str, fn) -> Step:
+    """One step's function, timed; its ZapError becomes the step's 'FAILED: ...' result."""
+    s = Step(name, what)
     t = time.monotonic()
     try:
         s.result, s.skipped = fn()
@@ -267,7 +260,7 @@ def cli(args) -> int:
         # the kits' views side by side (the characterisation decks share the cores); logged in kit order
         vk = list(args.kits)
         with ThreadPoolExecutor(max_workers=len(vk)) as pool:
-            futs = [pool.submit(_quiet_step, f"{k}: views and datasheet of the winner ({win.get(k)})",
+            futs = [pool.submit(run_step, "views", f"{k}: views and datasheet of the winner ({win.get(k)})",
                                 lambda k=k: views_step(k, win.get(k), True, jobs=max(1, cores // len(vk))))
                     for k in vk]
             for f in futs:
