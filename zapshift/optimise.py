@@ -67,18 +67,20 @@ def space(kit: Kit) -> dict:
     o = kit.data.get("optimise")
     if not isinstance(o, dict):
         raise ZapError(f"{kit.path}: missing field 'optimise' (the sizing search space)")
-    for key in ("wn_last", "ratio", "ratio_last", "taper", "finger", "contention"):
-        v = need(o, key, kit.path, "optimise.", list)
-        if len(v) != 2 or not all(isinstance(x, (int, float)) and x > 0 for x in v) or v[0] >= v[1]:
-            raise ZapError(f"{kit.path}: field 'optimise.{key}' should be [low, high], got {v!r}")
-    need(o, "shifter_w", kit.path, "optimise.", dict)
-    need(o, "contention", kit.path, "optimise.", list)
-    need(o, "wn_first_min", kit.path, "optimise.", (int, float))
-    for key, v in {"skew": o.get("skew", SKEW), **{f"contention_by.{t}": r for t, r in
-                                                  (o.get("contention_by") or {}).items()}}.items():
+    def check_range(key: str, v) -> None:
         if not isinstance(v, list) or len(v) != 2 or not all(isinstance(x, (int, float)) and x > 0 for x in v) \
                 or v[0] >= v[1]:
             raise ZapError(f"{kit.path}: field 'optimise.{key}' should be [low, high], got {v!r}")
+    for key in ("wn_last", "ratio", "ratio_last", "taper", "finger", "contention"):
+        check_range(key, need(o, key, kit.path, "optimise.", list))
+    need(o, "shifter_w", kit.path, "optimise.", dict)
+    need(o, "wn_first_min", kit.path, "optimise.", (int, float))
+    check_range("skew", o.get("skew", SKEW))
+    by = o.get("contention_by") or {}
+    if not isinstance(by, dict):
+        raise ZapError(f"{kit.path}: field 'optimise.contention_by' should map topology to [low, high], got {by!r}")
+    for t, v in by.items():
+        check_range(f"contention_by.{t}", v)
     return o
 
 
